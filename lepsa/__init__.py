@@ -1,0 +1,1 @@
+"""LEPSA receiver slice: measurements, control codes and the link model."""
