@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Operating-point testbench of term, both CTLE stages and the bias, with tails moved by +-10 %."""
+
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from ctle import BenchError, deck_start, environment, front_end, run_deck  # noqa: E402
+
+TAIL_SHIFTS = (-0.1, 0.0, 0.1)
+STAGES = {"ctle1": ("midp", "midn"), "ctle2": ("xp", "xn")}
+START_RAMPS = (1e-9, 200e-9)
+START_TOLERANCE = 2e-3
+
+
+def headroom_expressions(stage, outp, outn):
+    """Vds - vdssat of every pair and tail device of one stage."""
+    x = f"x{stage}"
+    drain_source = {
+        "nip": (outn, f"{x}.sp"), "nin": (outp, f"{x}.sn"),
+        "nxp": (outp, f"{x}.sx"), "nxn": (outn, f"{x}.sx"),
+        "ntp": (f"{x}.sp", "0"), "ntn": (f"{x}.sn", "0"), "ntx": (f"{x}.sx", "0"),
+    }
+    return {f"{stage}_{device}": (f"v({d})" if s == "0" else f"v({d})-v({s})") + f"-@n.{x}.{device}[vdssat]"
+            for device, (d, s) in drain_source.items()}
+
+
+def op_values(log_text, names):
+    values = {}
+    for name in names:
+        match = re.findall(rf"^opv {re.escape(name)} (\S+)\s*$", log_text, re.MULTILINE)
+        if len(match) != 1:
+            raise BenchError(f"no single value for {name} in the log")
+        try:
+            values[name] = float(match[0])
+        except ValueError:
+            raise BenchError(f"{name} reads {match[0]!r}")
+    return values
+
+
+def main():
+    env = environment()
+    lines = deck_start("op: operating point with tails at -10, 0 and +10 %", env)
+    lines += [".param code=0 tcode=8 sig=1 inj1=0 inj2=0 tshift=0"]
+    lines += front_end(term_code="tcode", tail_shift="tshift")
+    expressions = {"cm_mid": "(v(midp)+v(midn))/2", "cm_x": "(v(xp)+v(xn))/2", "vbn": "v(vbn)",
+                   "tail_ctle1": "@n.xctle1.ntp[ids]", "tail_cc_ctle1": "@n.xctle1.ntx[ids]",
+                   "tail_ctle2": "@n.xctle2.ntp[ids]", "unit": "@n.xbias.nref[ids]",
+                   "i_term": "-i(vdd_term)", "i_ctle1": "-i(vdd_ctle1)", "i_ctle2": "-i(vdd_ctle2)",
+                   "i_bias": "-i(vdd_bias)"}
+    for stage, (outp, outn) in STAGES.items():
+        expressions.update(headroom_expressions(stage, outp, outn))
+    control = [".control"]
+    names = []
+    for index, shift in enumerate(TAIL_SHIFTS):
+        control += [f"alterparam tshift={shift}", "reset", "op"]
+        for name, expression in expressions.items():
+            control += [f"let {name}_{index} = {expression}", f"echo opv {name}_{index} $&{name}_{index}"]
+            names.append(f"{name}_{index}")
+    control += [".endc"]
+    run_deck(env, "op", lines + control, [])
+    log = open(os.path.join(env["dir"], "op.log"), errors="replace").read()
+    values = op_values(log, names)
+
+    # start-up from a supply ramp, every block at once
+    start = {}
+    for ramp in START_RAMPS:
+        tag = f"{ramp * 1e9:g}ns".replace(".", "p")
+        ramp_lines = deck_start(f"op: start-up on a {ramp * 1e9:g} ns supply ramp", env)
+        ramp_lines += [".param code=0 tcode=8 sig=0 inj1=0 inj2=0"]
+        body = front_end(term_code="tcode")
+        body = [re.sub(r"^(Vdd_\w+ \w+ 0) \{vdd\}$", rf"\1 pwl(0 0 {ramp:g} {{vdd}})", line) for line in body]
+        # the transmitter powers up with the slice, as the module's AC coupling would let it
+        body = [re.sub(r"^(Vtx[pn] tx[pn] 0) dc \{vtxcm[+-]vdm/2\}.*$", rf"\1 pwl(0 0 {ramp:g} {{vtxcm}})", line)
+                for line in body]
+        ramp_lines += body
+        stop = 3 * ramp + 20e-9
+        ramp_lines += [".control", f"tran {ramp / 200:g} {stop:g}",
+                       f"meas tran vbn_end find v(vbn) at={stop:g}",
+                       f"meas tran cm_end find v(xp) at={stop:g}",
+                       "echo opv vbn_end $&vbn_end", "echo opv cm_end $&cm_end", ".endc"]
+        run_deck(env, f"start_{tag}", ramp_lines, [])
+        text = open(os.path.join(env["dir"], f"start_{tag}.log"), errors="replace").read()
+        start[ramp] = op_values(text, ["vbn_end", "cm_end"])
+
+    nominal = TAIL_SHIFTS.index(0.0)
+    cms = [values[f"cm_{node}_{i}"] for node in ("mid", "x") for i in range(len(TAIL_SHIFTS))]
+    headrooms = {name: value for name, value in values.items()
+                 if re.match(r"ctle[12]_n", name)}
+    worst_name = min(headrooms, key=headrooms.get)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if vdd != vdd:
+        raise BenchError("SIGNOFF_VDD is not set")
+
+    print(f"cm_min_v = {min(cms):.4f}")
+    print(f"cm_max_v = {max(cms):.4f}")
+    print(f"cm_nominal_v = {values[f'cm_x_{nominal}']:.4f}")
+    print(f"cm_stage1_nominal_v = {values[f'cm_mid_{nominal}']:.4f}")
+    print(f"headroom_min_mv = {1e3 * headrooms[worst_name]:.1f}")
+    print(f"headroom_nominal_min_mv = {1e3 * min(v for n, v in headrooms.items() if n.endswith(f'_{nominal}')):.1f}")
+    print(f"tail_ctle_ua = {1e6 * values[f'tail_ctle1_{nominal}']:.1f}")
+    print(f"tail_cc_ua = {1e6 * values[f'tail_cc_ctle1_{nominal}']:.1f}")
+    print(f"unit_ua = {1e6 * values[f'unit_{nominal}']:.2f}")
+    print(f"tail_low_ratio = {values['tail_ctle1_0'] / values[f'tail_ctle1_{nominal}']:.3f}")
+    print(f"tail_high_ratio = {values[f'tail_ctle1_{len(TAIL_SHIFTS) - 1}'] / values[f'tail_ctle1_{nominal}']:.3f}")
+    print(f"power_ctle_mw = {1e3 * vdd * (values[f'i_ctle1_{nominal}'] + values[f'i_ctle2_{nominal}']):.3f}")
+    print(f"power_term_mw = {1e3 * vdd * values[f'i_term_{nominal}']:.4f}")
+    print(f"power_bias_mw = {1e3 * vdd * values[f'i_bias_{nominal}']:.4f}")
+    errors = []
+    for ramp, result in start.items():
+        errors.append(abs(result["vbn_end"] - values[f"vbn_{nominal}"]))
+        errors.append(abs(result["cm_end"] - values[f"cm_x_{nominal}"]))
+    print(f"startup_error_mv = {1e3 * max(errors):.2f}")
+    print(f"worst headroom: {worst_name}", file=sys.stderr)
+    if max(errors) > START_TOLERANCE:
+        raise BenchError(f"start-up settles {1e3 * max(errors):.1f} mV away from the operating point")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"op bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
