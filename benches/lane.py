@@ -32,7 +32,8 @@ class LaneError(RuntimeError):
 
 
 def settings():
-    with open(ROOT / "benches" / "lane_codes.toml", "rb") as handle:
+    path = os.environ.get("LANE_CODES", str(ROOT / "benches" / "lane_codes.toml"))
+    with open(path, "rb") as handle:
         return tomllib.load(handle)
 
 
@@ -224,6 +225,15 @@ def main():
     opening = eye.measure(time, diff, bits, UI, start=first * UI, count=int((STOP - start) / UI) - 24)
     print(f"eye_height_mv = {opening.height * 1e3:.2f}")
     print(f"eye_width_ui = {opening.width:.4f}")
+
+    # data slicers sample on rising ck0 and ck180; where that falls against the eye centre
+    clocks = crossings(time, result["v(xlane.ck0)"], vdd / 2)
+    clocks = clocks[clocks >= start]
+    if not len(clocks):
+        raise LaneError("ck0 has no rising edge in the counted window")
+    centre = opening.latency + opening.phase
+    offset = (clocks - centre + UI / 2) % UI - UI / 2
+    print(f"sample_offset_ps = {np.mean(offset) * 1e12:.2f}")
 
     shares = energy(result, vdd, reads[counted][0] - 4 * PERIOD, reads[counted][-1])
     for name, share in shares.items():
