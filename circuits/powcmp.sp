@@ -1,0 +1,212 @@
+* powcmp: clocked squaring power comparator with auto-zero
+.subckt powcmp lp ln hp hn strobe az r0 r1 r2 r3 r4 r5 r6 up vbn vdd vss
+
+* control phases
+Nazbp azb az vdd vdd pmos_lvt l=20n nfin=2
+Nazbn azb az vss vss nmos_lvt l=20n nfin=2
+Nep1 e1 strobe vdd vdd pmos_lvt l=20n nfin=4
+Nep2 e az e1 vdd pmos_lvt l=20n nfin=4
+Nen1 e strobe vss vss nmos_lvt l=20n nfin=2
+Nen2 e az vss vss nmos_lvt l=20n nfin=2
+
+* bias levels
+* vq sits at 0.38 V at tt, which leaves the squarer tails about 0.19 V.
+Rq1 vdd vq {100k*rscale}
+Rq2 vq vss {119k*rscale}
+Cq vq vss {1p*cscale}
+Rr1 vdd vr {100k*rscale}
+Rr2 vr vss {180k*rscale}
+Cr vr vss {200f*cscale}
+
+* squarer tail bias, 0.21 uA per fin of a four-device stack
+Nbr pb vbn vss vss nmos_lvt l=20n nfin=1
+Nbd pb pb vdd vdd pmos_lvt l=20n nfin=2
+Nbm vbt pb vdd vdd pmos_lvt l=20n nfin=2
+Nbt1 vbt vbt bt1 vss nmos_lvt l=20n nfin=30
+Nbt2 bt1 vbt bt2 vss nmos_lvt l=20n nfin=30
+Nbt3 bt2 vbt bt3 vss nmos_lvt l=20n nfin=30
+Nbt4 bt3 vbt vss vss nmos_lvt l=20n nfin=30
+
+* input coupling and attenuation
+* The h path is attenuated about 2.6 times more than the l path, so the two squarers
+* see equal swings when P2 = 6.8 P1 and P2 needs 68 units against one per code step.
+* Coupling plus shunt capacitance is 8 to 11 times the gate load in both paths, so the
+* gate capacitance, which does not follow cscale, moves both attenuations alike. The
+* shunt on the h path was set in the powcmp bench at tt, code 68.
+Cclp lp glp {16f*cscale}
+Ccln ln gln {16f*cscale}
+Calp glp vss {24f*cscale}
+Caln gln vss {24f*cscale}
+Rblp glp vq {1meg*rscale}
+Rbln gln vq {1meg*rscale}
+Cchp hp ghp {3.3f*cscale}
+Cchn hn ghn {3.3f*cscale}
+Cahp ghp vss {21f*cscale}
+Cahn ghn vss {21f*cscale}
+Rbhp ghp vq {470k*rscale}
+Rbhn ghn vq {470k*rscale}
+
+* auto-zero input short
+* During az the filter outputs are shorted at our pins, so the squarers see no signal
+* while the coupling nodes keep their charge and their common mode. The 192 MHz filter
+* then takes about 4 ns of the window to recover, which costs lpf1's power about 1.3 %
+* at every code and corner alike; the attenuation ratio below includes it.
+xzl lp ln az azb vdd vss powcmp_tg nn=16 np=16
+xzh hp hn az azb vdd vss powcmp_tg nn=16 np=16
+
+* leaks that stand for switch leakage
+* The held nodes keep a dc path, so an operating point exists in either phase. Over
+* one window they move a held level by well under 1 mV.
+Rka ga a {1g*rscale}
+Rkb gb b {1g*rscale}
+Rkp lip vr {1g*rscale}
+Rkn lin vr {1g*rscale}
+
+* squarers
+* P2 weight 68 units on node a; P1 weight 1 unit per code step on node b.
+xsqh ghp ghn vq a vdd vbt vdd vss powcmp_cell w=68
+xsq0 glp gln vq b r0 vbt vdd vss powcmp_cell w=1
+xsq1 glp gln vq b r1 vbt vdd vss powcmp_cell w=2
+xsq2 glp gln vq b r2 vbt vdd vss powcmp_cell w=4
+xsq3 glp gln vq b r3 vbt vdd vss powcmp_cell w=8
+xsq4 glp gln vq b r4 vbt vdd vss powcmp_cell w=16
+xsq5 glp gln vq b r5 vbt vdd vss powcmp_cell w=32
+xsq6 glp gln vq b r6 vbt vdd vss powcmp_cell w=64
+
+* replica currents, so that both nodes carry the same dc at every code
+xrp0 a r0 vbt vss powcmp_replica w=1
+xrp1 a r1 vbt vss powcmp_replica w=2
+xrp2 a r2 vbt vss powcmp_replica w=4
+xrp3 a r3 vbt vss powcmp_replica w=8
+xrp4 a r4 vbt vss powcmp_replica w=16
+xrp5 a r5 vbt vss powcmp_replica w=32
+xrp6 a r6 vbt vss powcmp_replica w=64
+xrqh b vdd vbt vss powcmp_replica w=68
+
+* current memories and integration capacitors
+* Each pmos stack is a diode during az and then holds that current on its gate, so
+* the nodes integrate only what the signal adds.
+Nmap1 a ga ma vdd pmos_slvt l=20n nfin=16
+Nmap2 ma ga vdd vdd pmos_slvt l=20n nfin=16
+Nmbp1 b gb mb vdd pmos_slvt l=20n nfin=16
+Nmbp2 mb gb vdd vdd pmos_slvt l=20n nfin=16
+Cha ga vdd {100f*cscale}
+Chb gb vdd {100f*cscale}
+xmsa ga a az azb vdd vss powcmp_tg nn=1 np=1
+xmsb gb b az azb vdd vss powcmp_tg nn=1 np=1
+Cia a vss {400f*cscale}
+Cib b vss {400f*cscale}
+
+* preamplifier, gain about 6
+Npa yn a sy vss nmos_slvt l=20n nfin=8
+Npb yp b sy vss nmos_slvt l=20n nfin=8
+Npt sy vbn vss vss nmos_lvt l=20n nfin=2
+Rya yn vdd {40k*rscale}
+Ryb yp vdd {40k*rscale}
+
+* output offset storage
+Csp yp lip {50f*cscale}
+Csn yn lin {50f*cscale}
+xrsp lip vr az azb vdd vss powcmp_tg nn=1 np=1
+xrsn lin vr az azb vdd vss powcmp_tg nn=1 np=1
+
+* StrongARM decision, evaluated while e is high
+Nlt lt e vss vss nmos_lvt l=20n nfin=8
+Nli1 dp lip lt vss nmos_slvt l=20n nfin=16
+Nli2 dn lin lt vss nmos_slvt l=20n nfin=16
+Nln1 on op dp vss nmos_lvt l=20n nfin=4
+Nln2 op on dn vss nmos_lvt l=20n nfin=4
+Nlp1 on op vdd vdd pmos_lvt l=20n nfin=4
+Nlp2 op on vdd vdd pmos_lvt l=20n nfin=4
+Nlr1 on e vdd vdd pmos_lvt l=20n nfin=2
+Nlr2 op e vdd vdd pmos_lvt l=20n nfin=2
+Nlr3 dp e vdd vdd pmos_lvt l=20n nfin=2
+Nlr4 dn e vdd vdd pmos_lvt l=20n nfin=2
+
+* set-reset latch, holds up while the StrongARM precharges
+Nsq1 q on vdd vdd pmos_lvt l=20n nfin=2
+Nsq2 q qb vdd vdd pmos_lvt l=20n nfin=2
+Nsq3 q on sq vss nmos_lvt l=20n nfin=2
+Nsq4 sq qb vss vss nmos_lvt l=20n nfin=2
+Nsb1 qb op vdd vdd pmos_lvt l=20n nfin=2
+Nsb2 qb q vdd vdd pmos_lvt l=20n nfin=2
+Nsb3 qb op sb vss nmos_lvt l=20n nfin=2
+Nsb4 sb q vss vss nmos_lvt l=20n nfin=2
+Nup1 up qb vdd vdd pmos_lvt l=20n nfin=4
+Nup2 up qb vss vss nmos_lvt l=20n nfin=4
+
+* wire loads
+Cw_azb azb vss {cwire}
+Cw_e1 e1 vss {cwire}
+Cw_e e vss {cwire}
+Cw_vq vq vss {cwire}
+Cw_vr vr vss {cwire}
+Cw_pb pb vss {cwire}
+Cw_vbt vbt vss {cwire}
+Cw_bt1 bt1 vss {cwire}
+Cw_bt2 bt2 vss {cwire}
+Cw_bt3 bt3 vss {cwire}
+Cw_glp glp vss {cwire}
+Cw_gln gln vss {cwire}
+Cw_ghp ghp vss {cwire}
+Cw_ghn ghn vss {cwire}
+Cw_a a vss {cwire}
+Cw_b b vss {cwire}
+Cw_ga ga vss {cwire}
+Cw_gb gb vss {cwire}
+Cw_ma ma vss {cwire}
+Cw_mb mb vss {cwire}
+Cw_yp yp vss {cwire}
+Cw_yn yn vss {cwire}
+Cw_sy sy vss {cwire}
+Cw_lip lip vss {cwire}
+Cw_lin lin vss {cwire}
+Cw_lt lt vss {cwire}
+Cw_dp dp vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_on on vss {cwire}
+Cw_op op vss {cwire}
+Cw_q q vss {cwire}
+Cw_qb qb vss {cwire}
+Cw_sq sq vss {cwire}
+Cw_sb sb vss {cwire}
+.ends powcmp
+
+* transmission gate
+.subckt powcmp_tg x y on onb vdd vss nn=1 np=1
+Nn x on y vss nmos_lvt l=20n nfin={nn}
+Np x onb y vdd pmos_lvt l=20n nfin={np}
+.ends powcmp_tg
+
+* squarer of w units
+* M3 is ten times one input device, which cancels the fourth-order term of the
+* exponential law: the drain current of M1 and M2 then rises with the square of
+* the input to within 1 % up to 80 mV differential.
+.subckt powcmp_cell gp gn q d en vbt vdd vss w=1
+N1 d gp s vss nmos_lvt l=20n nfin={w}
+N2 d gn s vss nmos_lvt l=20n nfin={w}
+N3 vdd q s vss nmos_lvt l=20n nfin={10*w}
+Nen s en t vss nmos_lvt l=20n nfin={2*w}
+Nt1 t vbt t1 vss nmos_lvt l=20n nfin={6*w}
+Nt2 t1 vbt t2 vss nmos_lvt l=20n nfin={6*w}
+Nt3 t2 vbt t3 vss nmos_lvt l=20n nfin={6*w}
+Nt4 t3 vbt vss vss nmos_lvt l=20n nfin={6*w}
+Cw_s s vss {cwire}
+Cw_t t vss {cwire}
+Cw_t1 t1 vss {cwire}
+Cw_t2 t2 vss {cwire}
+Cw_t3 t3 vss {cwire}
+.ends powcmp_cell
+
+* replica of the quiescent drain current of a w-unit squarer
+.subckt powcmp_replica d en vbt vss w=1
+Nen d en t vss nmos_lvt l=20n nfin={w}
+Nt1 t vbt t1 vss nmos_lvt l=20n nfin={w}
+Nt2 t1 vbt t2 vss nmos_lvt l=20n nfin={w}
+Nt3 t2 vbt t3 vss nmos_lvt l=20n nfin={w}
+Nt4 t3 vbt vss vss nmos_lvt l=20n nfin={w}
+Cw_t t vss {cwire}
+Cw_t1 t1 vss {cwire}
+Cw_t2 t2 vss {cwire}
+Cw_t3 t3 vss {cwire}
+.ends powcmp_replica

@@ -1,0 +1,364 @@
+"""Measurement functions of the deserialiser bench."""
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from benchlib import FakeResult, assert_import_is_quiet, load, square
+from lepsa import prbs
+
+deser = load("deser")
+
+PERIOD = deser.PERIOD
+QUARTER = deser.QUARTER
+VDD = 0.7
+STEP = 0.5e-12
+FIRST_RISE = 50e-12
+
+
+def test_import_runs_nothing(monkeypatch, capsys):
+    assert_import_is_quiet("deser", monkeypatch, capsys)
+
+
+def clock(time, delay=0.0, duty=0.5):
+    return square(time, PERIOD, FIRST_RISE + delay, high=VDD, duty=duty)
+
+
+def toggling(time, after_edge):
+    """Data that changes after_edge past every clock rise, from the first one on."""
+    return square(time, 2 * PERIOD, FIRST_RISE + after_edge, high=VDD, edge=4e-12)
+
+
+# crossings
+
+def test_crossings_by_direction():
+    time = np.arange(0, 3 * PERIOD, STEP)
+    wave = 0.35 + 0.3 * np.sin(2 * math.pi * (time - 30e-12) / PERIOD)
+    rising = 30e-12 + PERIOD * np.arange(3)
+    falling = rising + PERIOD / 2
+    assert deser.crossings(time, wave, 0.35, +1) == pytest.approx(rising, abs=0.01e-12)
+    assert deser.crossings(time, wave, 0.35, -1) == pytest.approx(falling, abs=0.01e-12)
+    assert deser.crossings(time, wave, 0.35) == pytest.approx(np.sort(np.concatenate([rising, falling])),
+                                                               abs=0.01e-12)
+    assert deser.crossings(time, -wave, -0.35, +1) == pytest.approx(falling, abs=0.01e-12)
+
+
+# margins
+
+def test_margins_known_answer():
+    edges = PERIOD * np.arange(6)
+    transitions = edges[:-1] + 30e-12
+    assert deser.margins(transitions, edges) == pytest.approx((PERIOD - 30e-12, 30e-12), abs=1e-18)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_take_the_worst_of_each(order):
+    edges = PERIOD * np.arange(6)
+    transitions = edges[1:4] + np.array([30e-12, 100e-12, 60e-12])[::order]
+    # a transition outside the first and last edges is not timed
+    transitions = np.sort(np.concatenate([transitions, [-10e-12, edges[-1] + 5e-12]]))
+    setup, hold = deser.margins(transitions, edges)
+    assert setup == pytest.approx(25e-12, abs=1e-18)
+    assert hold == pytest.approx(30e-12, abs=1e-18)
+
+
+def test_margins_fail_without_edges_or_transitions():
+    with pytest.raises(deser.BenchError):
+        deser.margins(np.array([10e-12]), np.array([0.0]))
+    with pytest.raises(deser.BenchError):
+        deser.margins(np.array([-10e-12, 2 * PERIOD]), PERIOD * np.arange(2))
+    with pytest.raises(deser.BenchError):
+        deser.margins(np.array([]), PERIOD * np.arange(4))
+
+
+@pytest.mark.xfail(reason="margins returns a NaN setup when an edge time in the middle is NaN", strict=True)
+def test_margins_fail_on_nan_edge():
+    edges = PERIOD * np.arange(8.0)
+    edges[3] = np.nan
+    with pytest.raises((deser.BenchError, ValueError)):
+        deser.margins(PERIOD * np.arange(7) + 30e-12, edges)
+
+
+# stage_margins
+
+class DeserWaves(FakeResult):
+    """Every deserialiser clock is the same clock, every data net toggles a fixed time after it."""
+
+    CLOCKS = {clock for _, clock in deser.STAGES} | set(deser.PHASES)
+    COMPLEMENTS = {"an", "bn", "d0n", "d1n", "e0n", "e1n"}
+
+    def __init__(self, time, after_edge, late=None):
+        super().__init__(time, {})
+        self.after_edge = after_edge
+        self.late = late or {}
+
+    def __getitem__(self, name):
+        net = re.fullmatch(r"v\((.*)\)", name).group(1)
+        local = net.split(".")[-1]
+        if local in self.CLOCKS:
+            return clock(self.scale)
+        wave = toggling(self.scale, self.late.get(net, self.after_edge))
+        return VDD - wave if local in self.COMPLEMENTS else wave
+
+
+def stage_time():
+    return np.arange(0, 24 * PERIOD, STEP)
+
+
+def test_stage_margins_known_answer():
+    setup, hold = deser.stage_margins(DeserWaves(stage_time(), 40e-12), VDD, 0.0)
+    assert setup == pytest.approx(PERIOD - 40e-12, abs=0.05e-12)
+    assert hold == pytest.approx(40e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("late", [{"xdese.pa": 100e-12, "xdesd.oa": 15e-12},
+                                  {"xdesd.pa": 100e-12, "xdese.oa": 15e-12},
+                                  {"d1p": 100e-12, "d1n": 100e-12, "xdesd.b3": 15e-12}])
+def test_stage_margins_find_the_worst_stage(late):
+    setup, hold = deser.stage_margins(DeserWaves(stage_time(), 40e-12, late), VDD, 0.0)
+    assert setup == pytest.approx(25e-12, abs=0.05e-12)
+    assert hold == pytest.approx(15e-12, abs=0.05e-12)
+
+
+# input_margin
+
+class SlicerSources(FakeResult):
+    def __init__(self, time, after_edge):
+        vectors = {}
+        for index, (slicer, name) in enumerate(deser.SLICERS):
+            delay = index * QUARTER
+            vectors[f"v({name})"] = clock(time, delay)
+            if after_edge[index] is None:
+                data = np.full_like(time, VDD / 2)
+            else:
+                data = square(time, 2 * PERIOD, FIRST_RISE + delay + after_edge[index], high=VDD, edge=4e-12)
+            vectors[f"v({slicer}ips)"] = data
+            vectors[f"v({slicer}ins)"] = VDD - data
+        super().__init__(time, vectors)
+
+
+@pytest.mark.parametrize("after_edge", [[62.5e-12, 40e-12, 62.5e-12, 70e-12],
+                                        [70e-12, 62.5e-12, 40e-12, 62.5e-12]])
+def test_input_margin_is_the_closest_source_change(after_edge):
+    result = SlicerSources(stage_time(), after_edge)
+    assert deser.input_margin(result, VDD, 0.0) == pytest.approx(40e-12, abs=0.05e-12)
+
+
+@pytest.mark.xfail(reason="input_margin skips a slicer whose source never changes and returns inf when "
+                          "none does, so a missing stimulus passes the 40 ps check", strict=True)
+@pytest.mark.parametrize("after_edge", [[None] * 4, [62.5e-12, None, 62.5e-12, 62.5e-12]])
+def test_input_margin_fails_on_a_flat_source(after_edge):
+    with pytest.raises(deser.BenchError):
+        deser.input_margin(SlicerSources(stage_time(), after_edge), VDD, 0.0)
+
+
+# read_words
+
+def word_run(period=deser.WORD, drop=None, seed=3):
+    time = np.arange(0, deser.STOP, 1e-12)
+    ck2g = square(time, period, 100e-12, high=VDD, edge=20e-12)
+    if drop is not None:
+        ck2g[(time > drop - 10e-12) & (time < drop + period / 2 + 10e-12)] = 0.0
+    edges = 100e-12 + period * np.arange(int(deser.STOP / period) + 1)
+    edges = edges[edges < deser.STOP]
+    words = np.random.default_rng(seed).integers(0, 2, size=(len(edges), 8))
+    vectors = {"v(ck2g)": ck2g}
+    latched = np.searchsorted(edges + 50e-12, time, side="right") - 1
+    for bit in range(8):
+        level = np.where(latched >= 0, words[np.maximum(latched, 0), bit], 0)
+        vectors[f"v(wd{bit})"] = VDD * level
+    return FakeResult(time, vectors), edges, words
+
+
+def test_read_words_reads_the_word_of_the_previous_edge():
+    result, edges, words = word_run()
+    read = deser.read_words(result, VDD, "wd")
+    counted = np.nonzero(edges > deser.COUNT_FROM)[0]
+    assert read.dtype == np.uint8
+    assert read.shape == (len(counted), 8)
+    assert np.array_equal(read, words[counted - 1])
+
+
+def test_read_words_fails_on_a_bad_clock():
+    with pytest.raises(deser.BenchError, match="period"):
+        deser.read_words(word_run(period=deser.WORD / 2)[0], VDD, "wd")
+    with pytest.raises(deser.BenchError, match="dropped"):
+        deser.read_words(word_run(drop=100e-12 + 10 * deser.WORD)[0], VDD, "wd")
+    with pytest.raises(deser.BenchError, match="rising edges"):
+        deser.read_words(word_run(period=4 * deser.WORD)[0], VDD, "wd")
+    with pytest.raises(KeyError):
+        deser.read_words(word_run()[0], VDD, "we")
+
+
+@pytest.mark.xfail(reason="read_words turns a NaN word voltage into a 0 bit", strict=True)
+def test_read_words_fails_on_nan_bit():
+    result, _, _ = word_run()
+    result.vectors["v(wd3)"][:] = np.nan
+    with pytest.raises((deser.BenchError, ValueError)):
+        deser.read_words(result, VDD, "wd")
+
+
+# check_words
+
+SYMBOLS = prbs.prbs7(400)
+
+
+def received(offset, words):
+    data = SYMBOLS[0::2][offset:offset + 8 * words].reshape(words, 8).copy()
+    edge = SYMBOLS[1::2][offset:offset + 8 * words].reshape(words, 8).copy()
+    return data, edge
+
+
+def test_check_words_clean_stream():
+    data, edge = received(13, 20)
+    assert deser.check_words(SYMBOLS, data, edge) == (0, 320, 13)
+
+
+def test_check_words_counts_errors_in_both_words():
+    data, edge = received(13, 20)
+    data[2, 5] ^= 1
+    data[7, 0] ^= 1
+    edge[11, 3] ^= 1
+    assert deser.check_words(SYMBOLS, data, edge) == (3, 320, 13)
+
+
+def test_check_words_swapped_words_fail_the_count():
+    data, edge = received(13, 20)
+    errors, bits, _ = deser.check_words(SYMBOLS, edge, data)
+    assert errors > bits / 4
+
+
+def test_check_words_fails_when_more_is_received_than_sent():
+    data, edge = received(0, 20)
+    with pytest.raises(deser.BenchError):
+        deser.check_words(SYMBOLS[:300], data, edge)
+
+
+@pytest.mark.xfail(reason="check_words returns 0 errors in 0 bits for empty words; main catches it later "
+                          "with its MIN_WORDS check, the function itself does not", strict=True)
+def test_check_words_fails_on_no_words():
+    empty = np.zeros((0, 8), dtype=np.uint8)
+    with pytest.raises(deser.BenchError):
+        deser.check_words(SYMBOLS, empty, empty)
+
+
+# clock_figures
+
+def clock_run(shift=None, duty=None, iip_lead=25e-12):
+    time = np.arange(0, 40 * PERIOD, STEP)
+    shift, duty = shift or {}, duty or {}
+    vectors = {f"v({name})": clock(time, index * QUARTER + shift.get(name, 0.0), duty.get(name, 0.5))
+               for index, name in enumerate(deser.PHASES)}
+    low = VDD - deser.CLOCK_HIGH - deser.CLOCK_SWING
+    vectors["v(iip)"] = square(time, PERIOD, FIRST_RISE - iip_lead, low=low, high=low + deser.CLOCK_SWING)
+    return FakeResult(time, vectors)
+
+
+def test_clock_figures_ideal_clocks():
+    quadrature, duty, delay = deser.clock_figures(clock_run(), VDD, 0.0)
+    assert quadrature == pytest.approx(0.0, abs=0.05e-12)
+    assert duty == pytest.approx(0.0, abs=1e-3)
+    assert delay == pytest.approx(25e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("shift", [{"ck90": 2e-12, "ck270": -3e-12}, {"ck90": -3e-12, "ck270": 2e-12},
+                                   {"ck180": 3e-12}])
+def test_clock_figures_worst_quadrature(shift):
+    quadrature, _, _ = deser.clock_figures(clock_run(shift=shift), VDD, 0.0)
+    assert quadrature == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_clock_figures_swapped_phases():
+    swapped = {"ck90": 2 * QUARTER, "ck270": -2 * QUARTER}
+    quadrature, _, _ = deser.clock_figures(clock_run(shift=swapped), VDD, 0.0)
+    assert quadrature == pytest.approx(2 * QUARTER, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("duty", [{"ck180": 0.55, "ck0": 0.47}, {"ck0": 0.55, "ck270": 0.47}])
+def test_clock_figures_worst_duty(duty):
+    _, error, _ = deser.clock_figures(clock_run(duty=duty), VDD, 0.0)
+    assert error == pytest.approx(0.05, abs=1e-3)
+
+
+def test_clock_figures_delay():
+    _, _, delay = deser.clock_figures(clock_run(iip_lead=37e-12), VDD, 0.0)
+    assert delay == pytest.approx(37e-12, abs=0.05e-12)
+
+
+def test_clock_figures_fail_on_a_dead_clock():
+    result = clock_run()
+    result.vectors["v(ck90)"][:] = 0.0
+    with pytest.raises((deser.BenchError, ValueError, IndexError)):
+        deser.clock_figures(result, VDD, 0.0)
+
+
+# slicer_delay
+
+def slicer_outputs(delays):
+    time = np.arange(0, 20 * PERIOD, STEP)
+    vectors = {}
+    for index, (slicer, name) in enumerate(deser.SLICERS):
+        vectors[f"v({name})"] = clock(time, index * QUARTER)
+        data = square(time, 2 * PERIOD, FIRST_RISE + index * QUARTER + delays[index], high=VDD, edge=4e-12)
+        vectors[f"v({slicer}p)"] = data
+        vectors[f"v({slicer}n)"] = VDD - data
+    return FakeResult(time, vectors)
+
+
+@pytest.mark.parametrize("delays", [[30e-12, 45e-12, 20e-12, 38e-12], [45e-12, 20e-12, 38e-12, 30e-12]])
+def test_slicer_delay_is_the_slowest(delays):
+    assert deser.slicer_delay(slicer_outputs(delays), VDD, 0.0) == pytest.approx(45e-12, abs=0.05e-12)
+
+
+def test_slicer_delay_fails_without_decisions():
+    result = slicer_outputs([30e-12] * 4)
+    result.vectors["v(e1p)"][:] = VDD
+    result.vectors["v(e1n)"][:] = 0.0
+    with pytest.raises((deser.BenchError, ValueError)):
+        deser.slicer_delay(result, VDD, 0.0)
+
+
+# power
+
+def test_power_of_a_drawn_current():
+    time = np.arange(0, 4e-9, 1e-12)
+    current = np.where(time >= 1e-9, -2e-3, -50e-3)
+    current[(time >= 2e-9) & (time < 3e-9)] = -4e-3
+    result = FakeResult(time, {"i(vddclk)": current})
+    expected = VDD * (2e-3 * 2 + 4e-3) / 3
+    assert deser.power(result, VDD, "vddclk", 1e-9) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.xfail(reason="power returns NaN when the supply current holds a NaN", strict=True)
+def test_power_fails_on_nan():
+    time = np.arange(0, 4e-9, 1e-12)
+    current = np.full_like(time, -2e-3)
+    current[2000] = np.nan
+    with pytest.raises((deser.BenchError, ValueError)):
+        deser.power(FakeResult(time, {"i(vddclk)": current}), VDD, "vddclk", 1e-9)
+
+
+# slicer_input: each bit holds around its own sample
+
+def pwl_points(text):
+    values = np.array(re.fullmatch(r"pwl\((.*)\)", text).group(1).split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
+@pytest.mark.parametrize("phase", range(4))
+def test_slicer_input_is_settled_at_each_sample(phase):
+    symbols = prbs.prbs7(40)[phase::4]
+    plus, minus = deser.slicer_input(symbols, phase, 0.1, 0.45)
+    times_p, values_p = pwl_points(plus)
+    times_n, values_n = pwl_points(minus)
+    first = deser.CLOCK_START + deser.CLKBUF_DELAY + phase * QUARTER
+    samples = first + PERIOD * np.arange(len(symbols))
+    guard = PERIOD / 2 - deser.INPUT_EDGE / 2
+    for offset in (-guard, 0.0, guard):
+        at = np.clip(samples + offset, 0.0, None)
+        difference = np.interp(at, times_p, values_p) - np.interp(at, times_n, values_n)
+        assert difference == pytest.approx(np.where(symbols > 0, 0.1, -0.1), abs=1e-9)
+    assert np.interp(samples, times_p, values_p) + np.interp(samples, times_n, values_n) == \
+        pytest.approx(np.full(len(symbols), 0.9), abs=1e-9)
