@@ -19,11 +19,12 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 25e-12            # 0 to 100 %, so 15 ps from 20 to 80 %
 SWING = 0.8              # per side peak to peak, open circuit: 0.8 Vppd into a matched load
-CLOCK_SWING = 0.3        # per side, peak to peak
-CLOCK_CM = 0.45
+CLOCK_SWING = 0.4        # per side, peak to peak
+CLOCK_CM = 0.5
 CLOCK_START = 20e-12     # first rising crossing of the I clock
-STOP = 16e-9
-COUNT_FROM = 5e-9        # words sampled before this are start-up
+STOP = 13e-9
+COUNT_FROM = 4e-9        # words sampled before this are start-up
+RAMP = 200e-12           # supplies from 0 to vdd
 SUPPLIES = ("term", "ctle", "lpf", "pcmp", "slicer", "pi", "clkbuf", "deser", "bias")
 
 
@@ -42,8 +43,8 @@ def pwl(times, values):
     return f"pwl({pairs})"
 
 
-def transmitter(bits, cm):
-    """Thevenin voltages of both sides, with linear edges centred on the bit boundaries."""
+def transmitter(bits):
+    """Differential Thevenin voltages of both sides, with linear edges centred on the bit boundaries."""
     level = np.where(bits > 0, 1.0, -1.0)
     times, values = [0.0], [level[0]]
     for index in range(1, len(bits)):
@@ -53,8 +54,8 @@ def transmitter(bits, cm):
             values += [level[index - 1], level[index]]
     times.append(len(bits) * UI)
     values.append(level[-1])
-    plus = [cm + SWING / 2 * v for v in values]
-    minus = [cm - SWING / 2 * v for v in values]
+    plus = [SWING / 2 * v for v in values]
+    minus = [-SWING / 2 * v for v in values]
     return pwl(times, plus), pwl(times, minus)
 
 
@@ -85,7 +86,7 @@ def deck(folder, setting, bits, vdd):
         cells = folder / "cells_mixed.spice"
         cells.write_text(behavioural(netlist, stand_ins))
         netlist = cells
-    txp, txn = transmitter(bits, 0.45 * vdd / 0.7)
+    txp, txn = transmitter(bits)
 
     def tie(level):
         return "vdig" if level else "0"
@@ -109,8 +110,10 @@ def deck(folder, setting, bits, vdd):
         f".include {ROOT}/circuits/lane.sp",
         "",
         "* Transmitter and channel",
-        f"vtxp txp 0 {txp}",
-        f"vtxn txn 0 {txn}",
+        "* The common mode and the supplies ramp up together, since nothing holds the pads above a dead supply.",
+        f"vtxcm txcm 0 pwl(0 0 {RAMP:.4e} {{0.45*vdd/0.7}})",
+        f"vtxp txp txcm {txp}",
+        f"vtxn txn txcm {txn}",
         "rtxp txp chp 50",
         "rtxn txn chn 50",
         "xch chp chn padp padn channel_long",
@@ -126,12 +129,13 @@ def deck(folder, setting, bits, vdd):
         "rckqn ckqn qn 50",
         "",
         "* One supply source a block",
-        *[f"vdd_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES],
-        "vdig vdig 0 {vdd}",
+        *[f"vdd_{name} vdd_{name} 0 pwl(0 0 {RAMP:.4e} {{vdd}})" for name in SUPPLIES],
+        f"vdig vdig 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
         "",
         f"xlane padp padn ip in qp qn {boost} {term} {lpf} {pi_i} {pi_q} 0 0 {ratio} {words} clk2g up {supplies} 0 lane",
         "",
-        f".tran 1p {STOP:.4e} 0 1p",
+        "* Latches, slicers and the divider are bistable, so the run starts from zero and powers up.",
+        f".tran 1p {STOP:.4e} 0 2p uic",
         ".save v(padp) v(padn) v(xlane.xp) v(xlane.xn) v(clk2g) v(xlane.ck0) "
         + " ".join(f"v(wd{i})" for i in range(8)) + " " + " ".join(f"v(we{i})" for i in range(8)) + " "
         + " ".join(f"i(vdd_{name})" for name in SUPPLIES),
@@ -174,12 +178,16 @@ def received_words(result, vdd, prefix):
         raise LaneError(f"clk2g runs at {1e-9 / period:.3f} GHz, not 2 GHz")
     reads = edges + period / 2
     reads = reads[reads < time[-1]]
-    bits = np.array([[np.interp(reads, time, result[f"v({prefix}{bit})"]) > vdd / 2 for bit in range(8)]])[0].T
-    return reads, bits.astype(np.uint8)
+    levels = np.array([np.interp(reads, time, result[f"v({prefix}{bit})"]) for bit in range(8)]).T
+    if not np.all(np.isfinite(levels)):
+        raise LaneError(f"a word bit of {prefix} is not a number")
+    return reads, (levels > vdd / 2).astype(np.uint8)
 
 
 def align(sent, stream):
     """Offset into sent that gives the fewest mismatches, and those mismatches."""
+    if len(stream) == 0:
+        raise LaneError("no bit was received")
     best = None
     for offset in range(0, len(sent) - len(stream) + 1):
         wrong = int(np.count_nonzero(sent[offset:offset + len(stream)] != stream))
@@ -190,12 +198,22 @@ def align(sent, stream):
     return best
 
 
+def sample_offset(clocks, opening):
+    """Mean time of the sampling edges after the eye centre, folded into one UI (negative: early)."""
+    if len(clocks) == 0 or not np.all(np.isfinite(clocks)):
+        raise LaneError("no sampling edge to place against the eye")
+    centre = opening.latency + opening.phase
+    return float(np.mean((clocks - centre + UI / 2) % UI - UI / 2))
+
+
 def energy(result, vdd, start, stop):
     time = result.scale
     window = (time >= start) & (time <= stop)
     shares = {}
     for name in SUPPLIES:
         current = -result[f"i(vdd_{name})"]
+        if not np.all(np.isfinite(current[window])):
+            raise LaneError(f"the current of vdd_{name} is not a number")
         average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
         shares[name] = vdd * average / 16e9 * 1e12
     return shares
@@ -231,9 +249,7 @@ def main():
     clocks = clocks[clocks >= start]
     if not len(clocks):
         raise LaneError("ck0 has no rising edge in the counted window")
-    centre = opening.latency + opening.phase
-    offset = (clocks - centre + UI / 2) % UI - UI / 2
-    print(f"sample_offset_ps = {np.mean(offset) * 1e12:.2f}")
+    print(f"sample_offset_ps = {sample_offset(clocks, opening) * 1e12:.2f}")
 
     shares = energy(result, vdd, reads[counted][0] - 4 * PERIOD, reads[counted][-1])
     for name, share in shares.items():

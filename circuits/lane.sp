@@ -19,8 +19,8 @@ xctle1 padp padn c1p c1n b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vbn v
 xctle2 c1p c1n xp xn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vbn vdd_ctle vss ctle_stage
 
 * Spectral balancing
-xlpf1 xp xn l1p l1n lt0 lt1 lt2 lt3 vbn vdd_lpf vss lpf rload=2.3k cload=360f
-xlpf2 xp xn l2p l2n lt0 lt1 lt2 lt3 vbn vdd_lpf vss lpf rload=1.3k cload=32f
+xlpf1 xp xn l1p l1n lt0 lt1 lt2 lt3 vbn vdd_lpf vss lpf rload=8.95k cload=142.9f
+xlpf2 xp xn l2p l2n lt0 lt1 lt2 lt3 vbn vdd_lpf vss lpf rload=4.845k cload=9.1f
 xpcmp l1p l1n l2p l2n strobe az r0 r1 r2 r3 r4 r5 r6 up vbn vdd_pcmp vss powcmp
 
 * Clocks
@@ -35,8 +35,8 @@ xd1 xp xn ck180 d1p d1n vdd_slicer vss slicer
 xe1 xp xn ck270 e1p e1n vdd_slicer vss slicer
 
 * Deserialisers
-xdesd d0p d0n d1p d1n ck270 ck90 ck180 ck4g clk2g wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 vdd_deser vss deser
-xdese e0p e0n e1p e1n ck0 ck180 ck270 ck4g clk2g we0 we1 we2 we3 we4 we5 we6 we7 vdd_deser vss deser
+xdesd d0p d0n d1p d1n ck270 ck90 ck0 ck4g clk2g wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 vdd_deser vss deser
+xdese e0p e0n e1p e1n ck0 ck180 ck0 ck4g clk2g we0 we1 we2 we3 we4 we5 we6 we7 vdd_deser vss deser
 
 * Routes between blocks
 Cw_cm cm vss {cwire}

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benchlib import FakeResult, assert_import_is_quiet, load, square
-from lepsa import prbs
+from lepsa import eye, prbs
 
 lane = load("lane")
 
@@ -106,7 +106,6 @@ def test_received_words_fails_on_a_bad_clock():
         lane.received_words(word_run()[0], VDD, "we")
 
 
-@pytest.mark.xfail(reason="received_words turns a NaN word voltage into a 0 bit", strict=True)
 def test_received_words_fails_on_nan_bit():
     result, _, _ = word_run()
     result.vectors["v(wd0)"][:] = np.nan
@@ -137,8 +136,6 @@ def test_align_fails_when_more_is_received_than_sent():
         lane.align(SENT[:100], SENT[:144])
 
 
-@pytest.mark.xfail(reason="align returns 0 errors at offset 0 for an empty stream; main catches it earlier "
-                          "with its counted.any() check, the function itself does not", strict=True)
 def test_align_fails_on_an_empty_stream():
     with pytest.raises(lane.LaneError):
         lane.align(SENT, np.zeros(0, dtype=np.uint8))
@@ -173,7 +170,6 @@ def test_energy_fails_on_a_missing_supply():
         lane.energy(result, VDD, 2e-9, 5e-9)
 
 
-@pytest.mark.xfail(reason="energy returns a NaN share when a supply current holds a NaN", strict=True)
 def test_energy_fails_on_nan():
     result = supply_run([1e-3] * len(lane.SUPPLIES), nan_in="pi")
     with pytest.raises((lane.LaneError, ValueError)):
@@ -203,3 +199,22 @@ def test_behavioural_takes_out_only_the_named_block(tmp_path):
     assert ".subckt pi_unit a b" in text and ".subckt slicer a b" in text
     with pytest.raises(lane.LaneError):
         lane.behavioural(path, ["pi_unit"])
+
+
+# sample offset
+
+def test_sample_offset_is_signed():
+    opening = eye.Eye(height=0.1, width=0.5, phase=20e-12, latency=1e-9)
+    centre = 1e-9 + 20e-12
+    late = centre + 7e-12 + np.arange(10) * 2 * lane.UI
+    early = centre - 5e-12 + np.arange(10) * 2 * lane.UI
+    assert lane.sample_offset(late, opening) == pytest.approx(7e-12, abs=1e-15)
+    assert lane.sample_offset(early, opening) == pytest.approx(-5e-12, abs=1e-15)
+
+
+def test_sample_offset_fails_without_edges():
+    opening = eye.Eye(height=0.1, width=0.5, phase=20e-12, latency=1e-9)
+    with pytest.raises(lane.LaneError):
+        lane.sample_offset(np.zeros(0), opening)
+    with pytest.raises(lane.LaneError):
+        lane.sample_offset(np.array([1e-9, np.nan]), opening)
