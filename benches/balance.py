@@ -157,9 +157,11 @@ def run(env, boost):
     for index in range(WARMUP, WARMUP + VOTES):
         if f"up{index}" not in values:
             raise BenchError(f"{name}: vote {index} was not measured, see {log}")
+        if not np.isfinite(values[f"up{index}"]):
+            raise BenchError(f"{name}: vote {index} reads {values[f'up{index}']}, see {log}")
         votes.append(values[f"up{index}"] > env["vdd"] / 2)
     for key in ("swing", "cm"):
-        if key not in values:
+        if key not in values or not np.isfinite(values[key]):
             raise BenchError(f"{name}: {key} was not measured")
     return sum(votes) / len(votes), values["swing"], values["cm"]
 

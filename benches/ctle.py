@@ -147,10 +147,16 @@ def run_deck(env, name, lines, raws):
 def value_at(frequency, values, target):
     """Value at exactly one of the swept frequencies."""
     frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values)
+    if values.shape != frequency.shape:
+        raise BenchError(f"{values.shape} values for a sweep of {frequency.shape} frequencies")
     index = np.flatnonzero(np.isclose(frequency, target, rtol=1e-6))
     if len(index) != 1:
         raise BenchError(f"{target:.4g} Hz is not a point of the sweep")
-    return values[index[0]]
+    value = values[index[0]]
+    if not np.isfinite(value):
+        raise BenchError(f"the value at {target:.4g} Hz is {value}")
+    return value
 
 
 def peaking(frequency, response, low=DC_FREQUENCY, high=PEAK_FREQUENCY):

@@ -181,6 +181,8 @@ def simulate(folder, path):
 
 def crossings(time, wave, level, direction=0):
     """Times where wave crosses level, linearly interpolated; direction +1 rising, -1 falling, 0 both."""
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise BenchError("a waveform holds NaN or infinite points")
     above = wave > level
     change = np.nonzero(above[:-1] != above[1:])[0]
     if direction > 0:
@@ -195,6 +197,8 @@ def margins(transitions, edges):
     """Smallest setup (transition to next edge) and hold (previous edge to transition), in seconds."""
     if len(edges) < 2:
         raise BenchError("fewer than two clock edges to time a stage against")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(transitions))):
+        raise BenchError("a clock edge or data transition time is NaN or infinite")
     transitions = transitions[(transitions > edges[0]) & (transitions < edges[-1])]
     if len(transitions) == 0:
         raise BenchError("a stage's data never changed between two clock edges")
@@ -239,7 +243,7 @@ def input_margin(result, vdd, symbols_time_start):
         diff = result[f"v({slicer}ips)"][window] - result[f"v({slicer}ins)"][window]
         transitions = crossings(time[window], diff, 0.0)
         if len(transitions) == 0:
-            continue
+            raise BenchError(f"the input source of {slicer} never changes")
         setup, hold = margins(transitions, edges)
         worst = min(worst, setup, hold)
     return worst
@@ -257,7 +261,11 @@ def read_words(result, vdd, prefix):
     if np.max(np.abs(np.diff(edges[edges > COUNT_FROM]) - WORD)) > 0.02 * WORD:
         raise BenchError("ck2g dropped or added an edge after start-up")
     reads = edges[edges > COUNT_FROM] - 100e-12
-    bits = np.array([np.interp(reads, time, result[f"v({prefix}{bit})"]) > vdd / 2 for bit in range(8)]).T
+    waves = [result[f"v({prefix}{bit})"] for bit in range(8)]
+    for bit, wave in enumerate(waves):
+        if not np.all(np.isfinite(wave)):
+            raise BenchError(f"{prefix}{bit} holds NaN or infinite points")
+    bits = np.array([np.interp(reads, time, wave) > vdd / 2 for wave in waves]).T
     return bits.astype(np.uint8)
 
 
@@ -265,6 +273,8 @@ def check_words(symbols, data_words, edge_words):
     """Errors in both words, aligned once by searching the data stream against the even symbols."""
     data = data_words.reshape(-1)
     edge = edge_words.reshape(-1)
+    if data.size == 0 or data.size != edge.size:
+        raise BenchError(f"{data.size} data bits and {edge.size} edge bits to check")
     even, odd = symbols[0::2], symbols[1::2]
     best = None
     for offset in range(0, len(even) - len(data) + 1):
@@ -274,7 +284,10 @@ def check_words(symbols, data_words, edge_words):
     if best is None:
         raise BenchError("fewer bits were sent than received")
     offset, data_errors = best
-    edge_errors = int(np.count_nonzero(odd[offset:offset + len(edge)] != edge))
+    sent = odd[offset:offset + len(edge)]
+    if len(sent) != len(edge):
+        raise BenchError("fewer odd bits were sent than received")
+    edge_errors = int(np.count_nonzero(sent != edge))
     return data_errors + edge_errors, data.size + edge.size, offset
 
 
@@ -283,6 +296,9 @@ def clock_figures(result, vdd, start):
     window = time >= start
     rising = {name: crossings(time[window], result[f"v({name})"][window], vdd / 2, +1) for name in PHASES}
     falling = {name: crossings(time[window], result[f"v({name})"][window], vdd / 2, -1) for name in PHASES}
+    for name in PHASES:
+        if len(rising[name]) < 3 or len(falling[name]) < 3:
+            raise BenchError(f"{name} has too few edges to time")
     reference = rising["ck0"]
     quadrature = 0.0
     for index, name in enumerate(PHASES[1:], start=1):
@@ -298,6 +314,8 @@ def clock_figures(result, vdd, start):
         high = (fall[:count] - rise[:count]) / PERIOD
         duty = max(duty, float(np.max(np.abs(high - 0.5))))
     iip = crossings(time[window], result["v(iip)"][window], vdd - CLOCK_HIGH - CLOCK_SWING / 2, +1)
+    if len(iip) < 3:
+        raise BenchError("iip has too few edges to time")
     following = np.searchsorted(reference, iip[:-2])
     delay = float(np.median(reference[following] - iip[:-2]))
     return quadrature, duty, delay
@@ -311,7 +329,11 @@ def slicer_delay(result, vdd, start):
     for slicer, clock in SLICERS:
         edges = crossings(time[window], result[f"v({clock})"][window], vdd / 2, +1)
         outputs = crossings(time[window], result[f"v({slicer}p)"][window] - result[f"v({slicer}n)"][window], 0.0)
+        if len(edges) == 0:
+            raise BenchError(f"{clock} never rises")
         outputs = outputs[outputs > edges[0]]
+        if len(outputs) == 0:
+            raise BenchError(f"the output of {slicer} never changes")
         previous = edges[np.searchsorted(edges, outputs) - 1]
         worst = max(worst, float(np.max(outputs - previous)))
     return worst
@@ -321,6 +343,10 @@ def power(result, vdd, source, start):
     time = result.scale
     window = time >= start
     current = -result[f"i({source})"][window]
+    if np.count_nonzero(window) < 2:
+        raise BenchError(f"fewer than two points of i({source}) after {start:.4g} s")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(time[window]))):
+        raise BenchError(f"i({source}) holds NaN or infinite points")
     return vdd * float(np.trapezoid(current, time[window]) / (time[window][-1] - time[window][0]))
 
 

@@ -132,6 +132,14 @@ def build(env):
 
 def corner(frequency, gain):
     """-3 dB frequency by log interpolation; fails when the response never falls 3 dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if len(gain) < 2 or gain.shape != frequency.shape:
+        raise BenchError(f"{gain.shape} gain points for {frequency.shape} frequencies")
+    if not (np.all(np.isfinite(gain)) and np.all(np.isfinite(frequency))):
+        raise BenchError("the response holds NaN or infinite points")
+    if not (gain[0] > 0 and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
+        raise BenchError("the sweep is not ascending in frequency from a positive gain")
     limit = gain[0] / math.sqrt(2)
     below = np.nonzero(gain < limit)[0]
     if len(below) == 0 or below[0] == 0:
@@ -146,8 +154,8 @@ def main():
     env = environment()
     text = run_deck(env, "lpf", build(env))
     currents = [float(value) for value in re.findall(r"i\(vddh?l?\)\s*=\s*(\S+)", text)]
-    if len(currents) != 2:
-        raise BenchError("supply currents not found in the log")
+    if len(currents) != 2 or not all(math.isfinite(value) for value in currents):
+        raise BenchError("supply currents not found in the log, or not finite")
     paths = [os.path.join(env["dir"], name) for name in ("lpf_ac.dat", "lpf_cin.dat")]
     for path in paths:
         if not os.path.exists(path):
@@ -160,6 +168,8 @@ def main():
     cin = np.loadtxt(paths[1], ndmin=2)[:, 1]
     if len(cin) != len(frequency):
         raise BenchError("input capacitance data does not match the sweep")
+    if not (np.all(np.isfinite(data)) and np.all(np.isfinite(cin))):
+        raise BenchError("ac data holds NaN or infinite points")
     results = {}
     for index in range(32):
         code, tag = divmod(index, 2)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Operating-point testbench of term, both CTLE stages and the bias, with tails moved by +-10 %."""
 
+import math
 import os
 import re
 import sys
@@ -38,6 +39,8 @@ def op_values(log_text, names):
         try:
             values[name] = float(match[0])
         except ValueError:
+            raise BenchError(f"{name} reads {match[0]!r}")
+        if not math.isfinite(values[name]):
             raise BenchError(f"{name} reads {match[0]!r}")
     return values
 

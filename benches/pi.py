@@ -199,6 +199,8 @@ def run_deck(path, data, stop):
 
 def rising_crossings(time, wave):
     """Times where wave crosses zero going up, by linear interpolation."""
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise RuntimeError("a waveform holds NaN or infinite points")
     below = wave[:-1] < 0
     above = wave[1:] >= 0
     index = np.nonzero(below & above)[0]
@@ -243,11 +245,17 @@ def swing(time, output, windows):
         mask = (time >= end - PERIOD) & (time < end)
         if mask.sum() < 10:
             raise RuntimeError(f"too few points in the window ending at {end:.4e} s")
+        if not np.all(np.isfinite(output[mask])):
+            raise RuntimeError(f"the output holds NaN or infinite points in the window ending at {end:.4e} s")
         peaks.append((output[mask].max() - output[mask].min()) / 2)
+    if not peaks:
+        raise RuntimeError("no code windows to measure the swing in")
     return min(peaks)
 
 
 def measure(table, windows):
+    if not np.all(np.isfinite(table)):
+        raise RuntimeError("the waveform table holds NaN or infinite points")
     time, clock, output, supply = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
     phase, drift = phases(time, clock, output, windows)
     if drift.max() > SETTLE_LIMIT:

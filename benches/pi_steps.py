@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Interpolator code steps through clkbuf: ck0 edge movement and divider edges across every quadrant boundary."""
 
+import math
 import os
 import re
 import subprocess
@@ -159,6 +160,8 @@ def simulate(folder, path, stop):
 
 
 def rising(time, wave, level):
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise BenchError("a waveform holds NaN or infinite points")
     above = wave > level
     index = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
@@ -167,17 +170,32 @@ def rising(time, wave, level):
 
 def edge_steps(edges):
     """Movement of each edge from the one before, against the bench clock period."""
+    edges = np.asarray(edges, dtype=float)
     if len(edges) < 3:
         raise BenchError("fewer than three clock edges to compare")
+    if not np.all(np.isfinite(edges)):
+        raise BenchError("a clock edge time is NaN or infinite")
     return np.diff(edges) - PERIOD
 
 
-def divider_faults(edges, divide):
-    """Intervals between divider edges that are not divide periods, within the tolerance."""
+def divider_faults(edges, divide, end):
+    """Intervals between divider edges that are not divide periods, within the tolerance.
+
+    Edges that are missing between the last edge and the end of the run count as well, one fault
+    each, so that a divider that stops toggling is seen.
+    """
+    edges = np.asarray(edges, dtype=float)
     if len(edges) < 3:
         raise BenchError(f"the divide-by-{divide} output has fewer than three rising edges")
-    intervals = np.diff(edges)
-    return int(np.count_nonzero(np.abs(intervals - divide * PERIOD) > DIVIDER_TOLERANCE))
+    if not (np.all(np.isfinite(edges)) and np.isfinite(end)):
+        raise BenchError(f"a divide-by-{divide} edge time or the end of the run is NaN or infinite")
+    if end < edges[-1]:
+        raise BenchError(f"the divide-by-{divide} output has an edge after the end of the run")
+    interval = divide * PERIOD
+    faults = np.count_nonzero(np.abs(np.diff(edges) - interval) > DIVIDER_TOLERANCE)
+    tail = end - edges[-1] - DIVIDER_TOLERANCE
+    missing = max(0, math.ceil(tail / interval) - 1)
+    return int(faults) + missing
 
 
 def main():
@@ -195,7 +213,7 @@ def main():
         worst_step = max(worst_step, float(np.max(np.abs(edge_steps(ck0)))))
         for name, divide in (("ck4g", 2), ("ck2g", 4)):
             edges = rising(time, result[f"v({name})"], vdd / 2)
-            faults += divider_faults(edges[edges > start], divide)
+            faults += divider_faults(edges[edges > start], divide, time[-1])
     print(f"edge_step_max_ps = {worst_step * 1e12:.3f}")
     print(f"divider_faults = {faults}")
     return 0

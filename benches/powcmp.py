@@ -225,27 +225,33 @@ def run(env, name, netlist, windows):
     for index in range(len(windows)):
         if f"up{index}" not in values or f"dl{index}" not in values:
             raise BenchError(f"{name}: window {index} was not measured, see {log}")
+        if not (math.isfinite(values[f"up{index}"]) and math.isfinite(values[f"dl{index}"])):
+            raise BenchError(f"{name}: window {index} measures NaN or infinite, see {log}")
         decisions.append(values[f"up{index}"] > env["vdd"] / 2)
         differences.append(values[f"dl{index}"])
-    if "supply" not in values:
+    if "supply" not in values or not math.isfinite(values["supply"]):
         raise BenchError(f"{name}: supply current was not measured")
     return decisions, differences, -values["supply"] * env["vdd"]
 
 
 def flip(ratios, decisions, differences):
     """Ratio (over nominal) where up turns from 1 to 0, refined by the latch-input difference."""
+    if not len(ratios) == len(decisions) == len(differences) or len(ratios) < 2:
+        raise BenchError(f"{len(decisions)} decisions and {len(differences)} differences for {len(ratios)} ratios")
+    if not np.all(np.isfinite(differences)):
+        raise BenchError(f"latch differences hold NaN or infinite values: {differences}")
+    if any(not earlier and later for earlier, later in zip(decisions, decisions[1:])):
+        raise BenchError(f"decisions are not monotonic: {decisions}")
     if not decisions[0]:
         return ratios[0], False
     if decisions[-1]:
         return ratios[-1], False
-    for index in range(len(ratios) - 1):
-        if decisions[index] and not decisions[index + 1]:
-            low, high = ratios[index], ratios[index + 1]
-            first, second = differences[index], differences[index + 1]
-            if first > 0 > second:
-                return low + (high - low) * first / (first - second), True
-            return (low + high) / 2, True
-    raise BenchError(f"decisions are not monotonic: {decisions}")
+    index = list(map(bool, decisions)).index(False) - 1
+    low, high = ratios[index], ratios[index + 1]
+    first, second = differences[index], differences[index + 1]
+    if first > 0 > second:
+        return low + (high - low) * first / (first - second), True
+    return (low + high) / 2, True
 
 
 def windows_for(code):

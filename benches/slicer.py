@@ -173,6 +173,8 @@ def search_stage(env, stage, names, spans):
     decisions = {}
     for index, name in enumerate(names):
         difference = np.interp(reads, time, data[:, 2 * index + 1])
+        if not np.all(np.isfinite(difference)):
+            raise BenchError(f"stage {stage}, {name}: an output reads NaN or infinite")
         if np.any(np.abs(difference) < 0.8 * env["vdd"]):
             raise BenchError(f"stage {stage}, {name}: an output did not settle to a full level")
         decisions[name] = (difference > 0).astype(int)
@@ -236,6 +238,8 @@ def delay_and_power(env):
     stop = edge_time(cycles - 1) + PERIOD
     lines += [f".tran 0.5p {stop:.5e}", ".control", "run", f"wrdata delay.dat {' '.join(probes)}", ".endc"]
     data = run_deck(env, "delay", lines, "delay.dat", stop)
+    if data.shape[1] != 2 * len(probes) or not np.all(np.isfinite(data)):
+        raise BenchError("delay: the data holds missing, NaN or infinite columns")
     time = data[:, 0]
     half = env["vdd"] / 2
 
@@ -289,6 +293,8 @@ def input_capacitance(env):
               f"wrdata cin.dat {' '.join(f'imag({c})' for c in cases)}", ".endc"]
     data = run_deck(env, "cin", lines, "cin.dat", None)
     values = np.abs(data[0, 1::2]) / (2 * np.pi * frequency)
+    if len(values) != len(cases) or not np.all(np.isfinite(values)):
+        raise BenchError(f"input capacitance reads {values} for {len(cases)} cases")
     return max(values)
 
 

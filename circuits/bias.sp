@@ -19,10 +19,12 @@ Npa2 pa d2 vdd vdd pmos_lvt l=20n nfin=16
 Npb1 d2 d2 pb vdd pmos_lvt l=20n nfin=16
 Npb2 pb d2 vdd vdd pmos_lvt l=20n nfin=16
 
-* output mirror and reference unit
-Npo1 vbn d2 po vdd pmos_lvt l=20n nfin=16
-Npo2 po d2 vdd vdd pmos_lvt l=20n nfin=16
-Nref vbn vbn vss vss nmos_lvt l=20n nfin=4
+* output mirror and reference, four units in parallel
+* vbn carries about 0.5 pF of tail gates and PI decoupling, and one 25 uA unit took over 4 ns to
+* charge it at slow; four units at the same density keep vbn's level and settle it within 1.5 ns.
+Npo1 vbn d2 po vdd pmos_lvt l=20n nfin=64
+Npo2 po d2 vdd vdd pmos_lvt l=20n nfin=64
+Nref vbn vbn vss vss nmos_lvt l=20n nfin=16
 
 * start-up
 * A weak stacked pmos lifts st while vbn is low, and nst then pulls d2 down.

@@ -37,18 +37,19 @@ def test_value_at_fails_off_the_sweep():
         ctle.value_at([8e9, 8e9], [1.0, 2.0], 8e9)
 
 
-@pytest.mark.xfail(reason="value_at returns NaN when the swept value is NaN; the ctle gains and the rl "
-                          "pin capacitance are printed from it without a check", strict=True)
-def test_value_at_fails_on_nan_value():
-    with pytest.raises(ctle.BenchError):
-        ctle.value_at(FREQUENCY, np.array([1.0, np.nan, 3.0, np.nan]), 8e9)
+@pytest.mark.parametrize("bad", [np.nan, np.inf, complex(np.nan, 1.0), complex(1.0, -np.inf)])
+def test_value_at_fails_on_a_bad_value_at_the_target(bad):
+    values = np.array([1.0, 2.0, 3.0, bad], dtype=complex)
+    with pytest.raises(ctle.BenchError, match="value at"):
+        ctle.value_at(FREQUENCY, values, 8e9)
+    assert ctle.value_at(FREQUENCY, values, 4e9) == 3.0
 
 
-@pytest.mark.xfail(reason="value_at accepts values shorter than the frequency sweep and returns the "
-                          "value at the frequency's index", strict=True)
 def test_value_at_fails_on_length_mismatch():
-    with pytest.raises((ctle.BenchError, ValueError, IndexError)):
+    with pytest.raises(ctle.BenchError, match="values for a sweep"):
         ctle.value_at(FREQUENCY, np.array([1.0, 2.0, 3.0]), 4e9)
+    with pytest.raises(ctle.BenchError, match="values for a sweep"):
+        ctle.value_at(FREQUENCY, np.arange(5.0), 1e6)
 
 
 # peaking
@@ -173,6 +174,12 @@ def test_pin_capacitance_fails_off_the_sweep():
         rl.pin_capacitance(np.array([1e9, 4e9]), np.array([100.0, 100.0]))
 
 
+def test_pin_capacitance_fails_on_a_nan_impedance():
+    frequency = np.array([100e6, 4e9, 8e9])
+    with pytest.raises(rl.BenchError):
+        rl.pin_capacitance(frequency, np.array([100.0, 90.0 - 5j, np.nan], dtype=complex))
+
+
 # op: values echoed into the log
 
 LOG = """Circuit: op
@@ -197,8 +204,9 @@ def test_op_values_fails_on_missing_repeated_or_garbled():
         op.op_values("opv vbn_0 $&vbn_0\n", ["vbn_0"])
 
 
-@pytest.mark.xfail(reason="op_values accepts 'nan' and 'inf' from the log as numbers", strict=True)
-@pytest.mark.parametrize("text", ["nan", "inf"])
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf", "NaN"])
 def test_op_values_fails_on_nan(text):
-    with pytest.raises(op.BenchError):
+    with pytest.raises(op.BenchError, match="vbn_0 reads"):
         op.op_values(f"opv vbn_0 {text}\n", ["vbn_0"])
+    with pytest.raises(op.BenchError, match="vbn_0 reads"):
+        op.op_values(LOG.replace("3.1e-01", text), ["cm_x_1", "vbn_0"])

@@ -73,12 +73,27 @@ def test_margins_fail_without_edges_or_transitions():
         deser.margins(np.array([]), PERIOD * np.arange(4))
 
 
-@pytest.mark.xfail(reason="margins returns a NaN setup when an edge time in the middle is NaN", strict=True)
-def test_margins_fail_on_nan_edge():
+@pytest.mark.parametrize("position", [0, 3, 7])
+def test_margins_fail_on_nan_edge(position):
     edges = PERIOD * np.arange(8.0)
-    edges[3] = np.nan
-    with pytest.raises((deser.BenchError, ValueError)):
+    edges[position] = np.nan
+    with pytest.raises(deser.BenchError, match="NaN or infinite"):
         deser.margins(PERIOD * np.arange(7) + 30e-12, edges)
+
+
+def test_margins_fail_on_nan_transition():
+    transitions = PERIOD * np.arange(7) + 30e-12
+    transitions[4] = np.nan
+    with pytest.raises(deser.BenchError, match="NaN or infinite"):
+        deser.margins(transitions, PERIOD * np.arange(8.0))
+
+
+def test_crossings_fail_on_nan():
+    time = np.arange(0, 3 * PERIOD, STEP)
+    wave = 0.35 + 0.3 * np.sin(2 * math.pi * (time - 30e-12) / PERIOD)
+    wave[300] = np.nan
+    with pytest.raises(deser.BenchError, match="NaN or infinite"):
+        deser.crossings(time, wave, 0.35, +1)
 
 
 # stage_margins
@@ -146,11 +161,10 @@ def test_input_margin_is_the_closest_source_change(after_edge):
     assert deser.input_margin(result, VDD, 0.0) == pytest.approx(40e-12, abs=0.05e-12)
 
 
-@pytest.mark.xfail(reason="input_margin skips a slicer whose source never changes and returns inf when "
-                          "none does, so a missing stimulus passes the 40 ps check", strict=True)
-@pytest.mark.parametrize("after_edge", [[None] * 4, [62.5e-12, None, 62.5e-12, 62.5e-12]])
+@pytest.mark.parametrize("after_edge", [[None] * 4, [62.5e-12, None, 62.5e-12, 62.5e-12],
+                                        [62.5e-12, 62.5e-12, 62.5e-12, None]])
 def test_input_margin_fails_on_a_flat_source(after_edge):
-    with pytest.raises(deser.BenchError):
+    with pytest.raises(deser.BenchError, match="never changes"):
         deser.input_margin(SlicerSources(stage_time(), after_edge), VDD, 0.0)
 
 
@@ -192,11 +206,18 @@ def test_read_words_fails_on_a_bad_clock():
         deser.read_words(word_run()[0], VDD, "we")
 
 
-@pytest.mark.xfail(reason="read_words turns a NaN word voltage into a 0 bit", strict=True)
-def test_read_words_fails_on_nan_bit():
+@pytest.mark.parametrize("samples", [slice(None), slice(5000, 5001)])
+def test_read_words_fails_on_nan_bit(samples):
     result, _, _ = word_run()
-    result.vectors["v(wd3)"][:] = np.nan
-    with pytest.raises((deser.BenchError, ValueError)):
+    result.vectors["v(wd3)"][samples] = np.nan
+    with pytest.raises(deser.BenchError, match="wd3 holds NaN"):
+        deser.read_words(result, VDD, "wd")
+
+
+def test_read_words_fails_on_a_nan_clock():
+    result, _, _ = word_run()
+    result.vectors["v(ck2g)"][3000] = np.nan
+    with pytest.raises(deser.BenchError, match="NaN or infinite"):
         deser.read_words(result, VDD, "wd")
 
 
@@ -236,12 +257,27 @@ def test_check_words_fails_when_more_is_received_than_sent():
         deser.check_words(SYMBOLS[:300], data, edge)
 
 
-@pytest.mark.xfail(reason="check_words returns 0 errors in 0 bits for empty words; main catches it later "
-                          "with its MIN_WORDS check, the function itself does not", strict=True)
 def test_check_words_fails_on_no_words():
     empty = np.zeros((0, 8), dtype=np.uint8)
-    with pytest.raises(deser.BenchError):
+    with pytest.raises(deser.BenchError, match="0 data bits"):
         deser.check_words(SYMBOLS, empty, empty)
+
+
+def test_check_words_fails_on_unequal_words():
+    data, edge = received(13, 20)
+    with pytest.raises(deser.BenchError, match="160 data bits and 152 edge bits"):
+        deser.check_words(SYMBOLS, data, edge[:-1])
+    with pytest.raises(deser.BenchError, match="152 data bits and 160 edge bits"):
+        deser.check_words(SYMBOLS, data[:-1], edge)
+
+
+def test_check_words_fails_when_the_odd_bits_run_out():
+    # the data words fit at the very end of the even symbols, where one odd symbol is missing
+    symbols = SYMBOLS[:321]
+    data = symbols[0::2][-160:].reshape(20, 8)
+    edge = np.zeros((20, 8), dtype=symbols.dtype)
+    with pytest.raises(deser.BenchError, match="odd bits"):
+        deser.check_words(symbols, data, edge)
 
 
 # clock_figures
@@ -287,10 +323,18 @@ def test_clock_figures_delay():
     assert delay == pytest.approx(37e-12, abs=0.05e-12)
 
 
-def test_clock_figures_fail_on_a_dead_clock():
+@pytest.mark.parametrize("name", ["ck0", "ck90", "ck270"])
+def test_clock_figures_fail_on_a_dead_clock(name):
     result = clock_run()
-    result.vectors["v(ck90)"][:] = 0.0
-    with pytest.raises((deser.BenchError, ValueError, IndexError)):
+    result.vectors[f"v({name})"][:] = 0.0
+    with pytest.raises(deser.BenchError, match=f"{name} has too few edges"):
+        deser.clock_figures(result, VDD, 0.0)
+
+
+def test_clock_figures_fail_on_a_dead_input_clock():
+    result = clock_run()
+    result.vectors["v(iip)"][:] = VDD
+    with pytest.raises(deser.BenchError, match="iip has too few edges"):
         deser.clock_figures(result, VDD, 0.0)
 
 
@@ -316,7 +360,14 @@ def test_slicer_delay_fails_without_decisions():
     result = slicer_outputs([30e-12] * 4)
     result.vectors["v(e1p)"][:] = VDD
     result.vectors["v(e1n)"][:] = 0.0
-    with pytest.raises((deser.BenchError, ValueError)):
+    with pytest.raises(deser.BenchError, match="e1 never changes"):
+        deser.slicer_delay(result, VDD, 0.0)
+
+
+def test_slicer_delay_fails_without_a_clock():
+    result = slicer_outputs([30e-12] * 4)
+    result.vectors["v(ck180)"][:] = 0.0
+    with pytest.raises(deser.BenchError, match="ck180 never rises"):
         deser.slicer_delay(result, VDD, 0.0)
 
 
@@ -331,13 +382,22 @@ def test_power_of_a_drawn_current():
     assert deser.power(result, VDD, "vddclk", 1e-9) == pytest.approx(expected, rel=2e-3)
 
 
-@pytest.mark.xfail(reason="power returns NaN when the supply current holds a NaN", strict=True)
-def test_power_fails_on_nan():
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_power_fails_on_nan(bad):
     time = np.arange(0, 4e-9, 1e-12)
     current = np.full_like(time, -2e-3)
-    current[2000] = np.nan
-    with pytest.raises((deser.BenchError, ValueError)):
+    current[2000] = bad
+    with pytest.raises(deser.BenchError, match="NaN or infinite"):
         deser.power(FakeResult(time, {"i(vddclk)": current}), VDD, "vddclk", 1e-9)
+
+
+def test_power_fails_on_an_empty_window():
+    time = np.arange(0, 4e-9, 1e-12)
+    result = FakeResult(time, {"i(vddclk)": np.full_like(time, -2e-3)})
+    with pytest.raises(deser.BenchError, match="fewer than two points"):
+        deser.power(result, VDD, "vddclk", time[-1])
+    with pytest.raises(deser.BenchError, match="fewer than two points"):
+        deser.power(result, VDD, "vddclk", 5e-9)
 
 
 # slicer_input: each bit holds around its own sample

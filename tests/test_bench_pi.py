@@ -145,15 +145,28 @@ def test_swing_fails_on_a_sparse_window():
         pi.swing(time[keep], output[keep], windows)
 
 
-@pytest.mark.xfail(reason="swing takes min() over the window peaks, so a NaN peak gives a NaN figure when "
-                          "it comes first and is dropped otherwise; it must raise", strict=True)
 @pytest.mark.parametrize("bad_window", [0, 1])
-def test_swing_fails_on_nan(bad_window):
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_swing_fails_on_nan(bad_window, bad):
     time, _, output, windows = interpolator_run([10e-12] * 2)
     end = windows[bad_window][1]
-    output[(time > end - PERIOD / 2) & (time < end - PERIOD / 4)] = np.nan
-    with pytest.raises((RuntimeError, ValueError)):
+    output[(time > end - PERIOD / 2) & (time < end - PERIOD / 4)] = bad
+    with pytest.raises(RuntimeError, match="NaN or infinite"):
         pi.swing(time, output, windows)
+
+
+def test_swing_fails_without_windows():
+    time, _, output, _ = interpolator_run([10e-12] * 2)
+    with pytest.raises(RuntimeError, match="no code windows"):
+        pi.swing(time, output, [])
+
+
+def test_rising_crossings_fail_on_nan():
+    time = np.arange(0, 4 * PERIOD, STEP)
+    wave = np.sin(2 * math.pi * (time - 30e-12) / PERIOD)
+    wave[100] = np.nan
+    with pytest.raises(RuntimeError, match="NaN or infinite"):
+        pi.rising_crossings(time, wave)
 
 
 # measure
@@ -186,6 +199,14 @@ def test_measure_fails_when_the_steps_miss_a_period():
 def test_measure_fails_when_the_output_is_still_moving():
     with pytest.raises(RuntimeError, match="not settled"):
         pi.measure(*measured_table(QUARTERS, late_shift=0.4e-12))
+
+
+@pytest.mark.parametrize("column", [0, 1, 2, 3])
+def test_measure_fails_on_a_nan_in_any_column(column):
+    table, windows = measured_table(QUARTERS)
+    table[len(table) // 2, column] = np.nan
+    with pytest.raises(RuntimeError, match="NaN or infinite"):
+        pi.measure(table, windows)
 
 
 # netlist_devices and mismatch_lines
@@ -254,41 +275,74 @@ def test_edge_steps_show_the_moved_edge():
         pi_steps.edge_steps(edges[:2])
 
 
-@pytest.mark.xfail(reason="edge_steps returns NaN steps for a NaN edge time; main then folds them into "
-                          "the running maximum, where max(0.0, nan) keeps 0.0", strict=True)
-def test_edge_steps_fail_on_nan():
+@pytest.mark.parametrize("position", [0, 2, 4])
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_edge_steps_fail_on_nan(position, bad):
     edges = PERIOD * np.arange(5.0)
-    edges[2] = np.nan
-    with pytest.raises((pi_steps.BenchError, ValueError)):
+    edges[position] = bad
+    with pytest.raises(pi_steps.BenchError, match="NaN or infinite"):
         pi_steps.edge_steps(edges)
+
+
+def test_rising_fails_on_nan():
+    time = np.arange(0, 3 * PERIOD, STEP)
+    wave = 0.35 + 0.3 * np.sin(2 * math.pi * (time - 30e-12) / PERIOD)
+    wave[50] = np.nan
+    with pytest.raises(pi_steps.BenchError, match="NaN or infinite"):
+        pi_steps.rising(time, wave, 0.35)
 
 
 @pytest.mark.parametrize("divide", [2, 4])
 def test_divider_faults_counts_dropped_and_added_edges(divide):
     edges = list(divide * PERIOD * np.arange(10) + 5e-12)
-    assert pi_steps.divider_faults(np.array(edges), divide) == 0
+    end = edges[-1] + PERIOD
+    assert pi_steps.divider_faults(np.array(edges), divide, end) == 0
     dropped = edges[:4] + edges[5:]
-    assert pi_steps.divider_faults(np.array(dropped), divide) == 1
+    assert pi_steps.divider_faults(np.array(dropped), divide, end) == 1
     added = sorted(edges + [edges[6] + PERIOD])
-    assert pi_steps.divider_faults(np.array(added), divide) == 2
+    assert pi_steps.divider_faults(np.array(added), divide, end) == 2
     other = 6 - divide
-    assert pi_steps.divider_faults(np.array(edges), other) == 9
+    assert pi_steps.divider_faults(np.array(edges), other, end) == 9
 
 
 def test_divider_faults_tolerance():
     edges = 2 * PERIOD * np.arange(5)
+    end = edges[-1] + PERIOD
     edges[2] += 0.9 * pi_steps.DIVIDER_TOLERANCE
-    assert pi_steps.divider_faults(edges, 2) == 0
+    assert pi_steps.divider_faults(edges, 2, end) == 0
     edges[2] += 0.2 * pi_steps.DIVIDER_TOLERANCE
-    assert pi_steps.divider_faults(edges, 2) == 2
+    assert pi_steps.divider_faults(edges, 2, end) == 2
     with pytest.raises(pi_steps.BenchError):
-        pi_steps.divider_faults(edges[:2], 2)
+        pi_steps.divider_faults(edges[:2], 2, end)
 
 
-@pytest.mark.xfail(reason="divider_faults counts a NaN edge time as no fault, so a garbled edge list "
-                          "reads 0 faults", strict=True)
-def test_divider_faults_fails_on_nan():
+@pytest.mark.parametrize("divide", [2, 4])
+def test_divider_faults_count_edges_missing_at_the_end(divide):
+    interval = divide * PERIOD
+    tolerance = pi_steps.DIVIDER_TOLERANCE
+    edges = interval * np.arange(10) + 5e-12
+    # the run may end up to one interval and the tolerance after the last edge
+    assert pi_steps.divider_faults(edges, divide, edges[-1] + interval + 0.9 * tolerance) == 0
+    assert pi_steps.divider_faults(edges, divide, edges[-1] + interval + 1.1 * tolerance) == 1
+    assert pi_steps.divider_faults(edges, divide, edges[-1] + 2 * interval + 0.9 * tolerance) == 1
+    # a divider that stops after six edges of a ten-edge run
+    assert pi_steps.divider_faults(edges[:6], divide, edges[-1] + 0.5 * interval) == 4
+    assert pi_steps.divider_faults(edges[:6], divide, edges[-1] + 0.5 * interval) == \
+        pi_steps.divider_faults(np.delete(edges, [6, 7, 8, 9]), divide, edges[-1] + 0.5 * interval)
+
+
+def test_divider_faults_fail_on_an_end_before_the_last_edge():
     edges = 2 * PERIOD * np.arange(6.0)
-    edges[3] = np.nan
-    with pytest.raises((pi_steps.BenchError, ValueError)):
-        pi_steps.divider_faults(edges, 2)
+    with pytest.raises(pi_steps.BenchError, match="after the end"):
+        pi_steps.divider_faults(edges, 2, edges[-1] - 1e-12)
+
+
+@pytest.mark.parametrize("position", [0, 3, 5])
+def test_divider_faults_fails_on_nan(position):
+    edges = 2 * PERIOD * np.arange(6.0)
+    end = edges[-1] + PERIOD
+    edges[position] = np.nan
+    with pytest.raises(pi_steps.BenchError, match="NaN or infinite"):
+        pi_steps.divider_faults(edges, 2, end)
+    with pytest.raises(pi_steps.BenchError, match="NaN or infinite"):
+        pi_steps.divider_faults(2 * PERIOD * np.arange(6.0), 2, np.nan)

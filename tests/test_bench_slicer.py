@@ -140,6 +140,19 @@ def test_search_stage_fails_on_an_unsettled_output(monkeypatch, env):
         slicer.search_stage(env, 1, ["slicer"], [(-60e-3, 60e-3)])
 
 
+def test_search_stage_fails_on_a_nan_output(monkeypatch, env):
+    model = ModelSlicer({"slicer": 1e-3})
+
+    def garbled(*args):
+        data = model.run_deck(*args)
+        data[len(data) // 2:, 1] = np.nan
+        return data
+
+    monkeypatch.setattr(slicer, "run_deck", garbled)
+    with pytest.raises(slicer.BenchError, match="NaN or infinite"):
+        slicer.search_stage(env, 1, ["slicer"], [(-60e-3, 60e-3)])
+
+
 # delay and power
 
 def delay_data(delays, currents):
@@ -181,6 +194,22 @@ def test_delay_and_power_fails_on_a_wrong_decision(monkeypatch, env):
         slicer.delay_and_power(env)
 
 
+@pytest.mark.parametrize("column", [1, 7, 23])
+def test_delay_and_power_fails_on_nan(monkeypatch, env, column):
+    data = delay_data([(30e-12, 30e-12)] * 3, [20e-6] * 3)
+    data[len(data) // 2, column] = np.nan
+    monkeypatch.setattr(slicer, "run_deck", lambda *args: data)
+    with pytest.raises(slicer.BenchError, match="NaN or infinite"):
+        slicer.delay_and_power(env)
+
+
+def test_delay_and_power_fails_on_a_missing_column(monkeypatch, env):
+    data = delay_data([(30e-12, 30e-12)] * 3, [20e-6] * 3)[:, :-2]
+    monkeypatch.setattr(slicer, "run_deck", lambda *args: data)
+    with pytest.raises(slicer.BenchError, match="missing"):
+        slicer.delay_and_power(env)
+
+
 # input capacitance
 
 def cin_row(capacitances):
@@ -198,14 +227,19 @@ def test_input_capacitance_is_the_largest_case(monkeypatch, env, capacitances):
     assert slicer.input_capacitance(env) == pytest.approx(1.4e-15, rel=1e-9)
 
 
-@pytest.mark.xfail(reason="input_capacitance takes the builtin max over the cases, so a NaN case gives a "
-                          "NaN figure when it comes first and is dropped otherwise", strict=True)
 @pytest.mark.parametrize("bad_case", [0, 2])
-def test_input_capacitance_fails_on_nan(monkeypatch, env, bad_case):
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_input_capacitance_fails_on_nan(monkeypatch, env, bad_case, bad):
     capacitances = [1.0e-15, 1.4e-15, 0.9e-15, 1.2e-15]
-    capacitances[bad_case] = np.nan
+    capacitances[bad_case] = bad
     monkeypatch.setattr(slicer, "run_deck", lambda *args: cin_row(capacitances))
-    with pytest.raises((slicer.BenchError, ValueError)):
+    with pytest.raises(slicer.BenchError, match="input capacitance reads"):
+        slicer.input_capacitance(env)
+
+
+def test_input_capacitance_fails_on_a_missing_case(monkeypatch, env):
+    monkeypatch.setattr(slicer, "run_deck", lambda *args: cin_row([1.0e-15, 1.4e-15, 0.9e-15]))
+    with pytest.raises(slicer.BenchError, match="for 4 cases"):
         slicer.input_capacitance(env)
 
 
