@@ -18,13 +18,13 @@ from lepsa.codes import PI_CODES, pi_bits  # noqa: E402
 
 PERIOD = 125e-12
 HOLD = 500e-12               # one code step per 500 ps
-SETTLE = 1.5e-9              # power-up and first code before the first step
+SETTLE = 2.5e-9              # power-up and first code before the first step
 RAMP = 200e-12
 Q_AHEAD = 16
 
 # bench quadrature clocks into both interpolators
 CLOCK_CM = 0.5
-CLOCK_SWING = 0.3
+CLOCK_SWING = 0.4
 CLOCK_EDGE = 25e-12
 CLOCK_OHMS = 50
 CLOCK_START = 20e-12
@@ -106,11 +106,10 @@ def deck(folder, boundary):
         f".include {ROOT}/benches/params.inc",
         f".include {netlist}",
         "",
-        "* supplies ramp up from zero and the bias comes from a bench reference unit",
+        "* supplies ramp up from zero, with the slice's own bias",
         *[f"{source} {source} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for source in ("vddpi", "vddclk", "vddl")],
-        "vddb vddb 0 {vdd}",
-        "iref vddb vbn {25u*vdd/0.7/rscale}",
-        "nref vbn vbn 0 0 nmos_lvt l=20n nfin=4",
+        f"vddb vddb 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+        "xbias vbn vddb 0 bias",
         "",
         "* quadrature clocks",
         *clock_source("ip", CLOCK_START, False),
