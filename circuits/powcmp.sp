@@ -103,6 +103,12 @@ Npb yp b sy vss nmos_slvt l=20n nfin=8
 Npt sy vbn vss vss nmos_lvt l=20n nfin=2
 Rya yn vdd {40k*rscale}
 Ryb yp vdd {40k*rscale}
+* The output capacitors give lip and lin a real capacitance to ground through the
+* 50 fF storage capacitors. Without them the StrongARM kickback moved lip - lin by
+* several mV before the decision, and the 1 GHz ripple of the squared signal reached
+* the latch unfiltered. With 40 kohm the pole sits at 2 ns, short against the window.
+Cya yn vss {50f*cscale}
+Cyb yp vss {50f*cscale}
 
 * output offset storage
 Csp yp lip {50f*cscale}
@@ -123,14 +129,32 @@ Nlr2 op e vdd vdd pmos_lvt l=20n nfin=2
 Nlr3 dp e vdd vdd pmos_lvt l=20n nfin=2
 Nlr4 dn e vdd vdd pmos_lvt l=20n nfin=2
 
+* output buffers
+* The set-reset latch loads on and op unequally, depending on the state it holds, which
+* biased every decision toward the previous one by about 5 mV at lip - lin. The buffers
+* present equal loads. The 2 fF on their nodes keeps the transient from stalling when
+* az rises right after a decision.
+Nbo1 onb on vdd vdd pmos_lvt l=20n nfin=2
+Nbo2 onb on vss vss nmos_lvt l=20n nfin=2
+Nbo3 ond onb vdd vdd pmos_lvt l=20n nfin=2
+Nbo4 ond onb vss vss nmos_lvt l=20n nfin=2
+Nbp1 opb op vdd vdd pmos_lvt l=20n nfin=2
+Nbp2 opb op vss vss nmos_lvt l=20n nfin=2
+Nbp3 opd opb vdd vdd pmos_lvt l=20n nfin=2
+Nbp4 opd opb vss vss nmos_lvt l=20n nfin=2
+Cbo1 onb vss {2f*cscale}
+Cbo2 ond vss {2f*cscale}
+Cbp1 opb vss {2f*cscale}
+Cbp2 opd vss {2f*cscale}
+
 * set-reset latch, holds up while the StrongARM precharges
-Nsq1 q on vdd vdd pmos_lvt l=20n nfin=2
+Nsq1 q ond vdd vdd pmos_lvt l=20n nfin=2
 Nsq2 q qb vdd vdd pmos_lvt l=20n nfin=2
-Nsq3 q on sq vss nmos_lvt l=20n nfin=2
+Nsq3 q ond sq vss nmos_lvt l=20n nfin=2
 Nsq4 sq qb vss vss nmos_lvt l=20n nfin=2
-Nsb1 qb op vdd vdd pmos_lvt l=20n nfin=2
+Nsb1 qb opd vdd vdd pmos_lvt l=20n nfin=2
 Nsb2 qb q vdd vdd pmos_lvt l=20n nfin=2
-Nsb3 qb op sb vss nmos_lvt l=20n nfin=2
+Nsb3 qb opd sb vss nmos_lvt l=20n nfin=2
 Nsb4 sb q vss vss nmos_lvt l=20n nfin=2
 Nup1 up qb vdd vdd pmos_lvt l=20n nfin=4
 Nup2 up qb vss vss nmos_lvt l=20n nfin=4
@@ -166,6 +190,10 @@ Cw_dp dp vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_on on vss {cwire}
 Cw_op op vss {cwire}
+Cw_onb onb vss {cwire}
+Cw_ond ond vss {cwire}
+Cw_opb opb vss {cwire}
+Cw_opd opd vss {cwire}
 Cw_q q vss {cwire}
 Cw_qb qb vss {cwire}
 Cw_sq sq vss {cwire}

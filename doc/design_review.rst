@@ -97,8 +97,10 @@ whose part is not built yet says what it waits for, and the part stands in signo
        signal of about 9 %, so three sigma swamps the 5 % ratio budget and the boost settles
        off or pins.
      - major
-     - PENDING_S1
-     - PENDING_S1_COVER
+     - The comparator auto-zeroes before each window: its filter inputs are shorted at its pins and
+       each squarer's load stores its own current, which the window then subtracts.
+     - Bench ``powcmp`` runs fixed mismatch seeds (delvtrand, 7.5 mV/sqrt(nfin)) and prints the
+       worst ratio error with mismatch. The model's use of that worst case waits for the model.
    * - S2
      - The sequencer waited for CDR lock before adapting the boost, so at code 0 on the 16 dB
        channel (12 dB uncorrected) the eye is closed, lock times out and the boost never moves.
