@@ -22,7 +22,8 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - blocker
      - One 4-bit capacitor trim shared by both filters, set by the time-constant calibration
        before adaptation.
-     - Bench ``lpf`` at every corner reports both corners at the trim code nearest nominal. The
+     - Bench ``lpf`` at every corner, at the trim code nearest nominal: worst corner error 0.8 %
+       at typical, 3.4 % at slow and 4.1 % at fast, so the row stands in signoff/pending. The
        calibration itself (taucal) and the model's adapted code wait for the logic and the model.
    * - R2
      - The target 6.8 lies above the ratio of a flat spectrum (about 5.2 for PRBS7), so the
@@ -32,36 +33,42 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - The CTLE is placed so that the adapted code lies within codes 2 to 13 and within one code
        of the best-eye code on both channels.
      - Waits for the model bench, which prints adapted and best-eye codes per channel and corner.
-       Bench ``balance`` shows the votes turn over between the lowest and the highest code.
+       Bench ``balance`` at typical on the 16 dB channel still asks for more boost at code 15,
+       so this case is open: the filters read 5.8 % low at that swing, and even ideal filters
+       sit only 4 % above 6.8 there (signoff/pending).
    * - R3
      - Filters of identical structure that differ only in capacitor have equal DC gains, so the
        comparator reads about 16 instead of 5 and every vote asks for less boost.
      - major
      - Load resistors in the ratio 2.3 : 1.3, capacitors about 11.3 : 1.
-     - Bench ``lpf`` prints the gain ratio and both -3 dB frequencies at every corner.
+     - Bench ``lpf``: gain ratio 1.769 at typical and slow, 1.668 at fast (pending).
    * - R4
      - At slow, 57.5 ohm per side with 230 fF of pad and 12 fF of ctle1 gives 9.995 dB of return
        loss at 8 GHz, and Miller capacitance and doubled wires only add.
      - major
      - Termination trimmed to 100 ohm +-2 % against the external resistor on rext; ctle1 with
        Miller, route and trim parasitics at most 20 fF per pin.
-     - Bench ``rl`` at every corner with ctle1 at its highest code. The rcal calibration waits
-       for the logic, so the bench holds the trim at mid code.
+     - Bench ``rl`` at every corner with ctle1 at its highest code: 11.3, 9.6 and 12.7 dB at
+       typical, slow and fast with the trim held at mid code. The code a calibration would pick
+       at slow gives 10.4 dB. rcal waits for the logic, so the row stands in signoff/pending.
    * - R5
      - Edge bits retimed on the data clock leave -13.75 ps of setup, so the edge word is stale
        and the CDR can't lock.
      - blocker
      - Each slicer output is retimed on the phase 270 degrees after its own clock, then the four
        streams are aligned. deser takes its first-stage clocks as ports.
-     - Bench ``deser`` drives the transistor slicers with large and 1 mV inputs and checks every
-       bit of word_d and word_e.
+     - Bench ``deser`` drives the transistor slicers with 100 mV and 1 mV inputs and checks every
+       bit of word_d and word_e: no error at slow and fast, 43.4 ps of setup and 41.9 ps of hold
+       at slow.
    * - R6
      - A PI step across a quadrant boundary switched 17 control wires at once, so an 8 GHz edge
        could jump 0.5 UI and a clk2g cycle shrink from 500 to 469 ps.
      - major
      - 16 unit cells with a 2-bit Gray select each, so each code step changes one wire.
      - Bench ``pi_steps`` steps the two PIs, clkbuf and the divider across every boundary and
-       the wrap. The code map is lepsa/codes.py.
+       the wrap (code map in lepsa/codes.py). At slow the divider loses no edge, but one step
+       moves ck0 by 5.0 ps, and at fast the run stops in ngspice; both stand in
+       signoff/pending.
    * - R7
      - Multi-bit codes and counters crossed to cfg_clk bit by bit return any value across a
        carry.
@@ -73,7 +80,9 @@ whose part is not built yet says what it waits for, and the part stands in signo
        0.54 V at fast.
      - major
      - Constant I x R bias (bias block), output CM 0.45 +- 0.03 V.
-     - Bench ``op`` at every corner with tails at -10 % and +10 %.
+     - Bench ``op`` at every corner with tails at -10 % and +10 %: at least 72.8 mV of
+       Vds - Vdsat, xp/xn at 0.427 to 0.471 V with nominal tails. With the tails moved by 10 %
+       the common mode reaches 0.407 V (slow) and 0.495 V (fast).
    * - R9
      - CDR dither of +-3 codes exceeds the model-to-transistor agreement, so a last-sample PI
        code can sit 6 ps off.
@@ -91,7 +100,8 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - The energy table did not add up.
      - minor
      - Corrected to 14.4 mW; each block has its own supply source in the lane.
-     - Bench ``lane`` prints each block's share, and the parts add to the total.
+     - Bench ``lane`` prints each block's share, and the parts add to the total (0.45 pJ/bit at
+       typical).
    * - S1
      - A 1 mV threshold mismatch in the squarers moves the comparator's bias by 2 %, against a
        signal of about 9 %, so three sigma swamps the 5 % ratio budget and the boost settles
@@ -99,8 +109,9 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - major
      - The comparator auto-zeroes before each window: its filter inputs are shorted at its pins and
        each squarer's load stores its own current, which the window then subtracts.
-     - Bench ``powcmp`` runs fixed mismatch seeds (delvtrand, 7.5 mV/sqrt(nfin)) and prints the
-       worst ratio error with mismatch. The model's use of that worst case waits for the model.
+     - Bench ``powcmp`` runs three fixed mismatch seeds (delvtrand, 7.5 mV/sqrt(nfin)); at code
+       68 the decision flips within 1.1 % of the nominal ratio. Its error over the ratio codes is
+       still 12 % (pending), and the model's use of the worst case waits for the model.
    * - S2
      - The sequencer waited for CDR lock before adapting the boost, so at code 0 on the 16 dB
        channel (12 dB uncorrected) the eye is closed, lock times out and the boost never moves.
