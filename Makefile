@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff pending lane plots channel-plot
+.PHONY: test pytest signoff pending lane plots channel-plot balance-study
 
 # Tests: measurement scripts, then signoff on every configuration, then what stays open
 test: pytest signoff pending
@@ -29,3 +29,7 @@ plots: channel-plot lane
 
 channel-plot:
 	$(PYTHON) -m lepsa.plot_channel doc/plots/channel_loss.png
+
+# Balance point against boost code, both channels, every corner (about 2 minutes on 6 cores)
+balance-study:
+	$(PYTHON) benches/balance_study.py

@@ -24,8 +24,10 @@ RATIO_CODE = 68
 SLICER_LOAD = "3f"  # four slicer inputs on each of xp and xn
 
 # Two PRBS7 periods a window keep the run to minutes; the integration runs from the
-# fall of az to the fall of strobe, so it spans exactly those 254 UI.
-AUTOZERO = 4e-9
+# fall of az to the fall of strobe, so it spans exactly those 254 UI. The auto-zero
+# lasts 8 ns as in the powcmp bench, because the current memories were still moving
+# at the end of a 4 ns one and carried part of the previous window into the next.
+AUTOZERO = 8e-9
 WINDOW = 2 * 127 * UI
 GAP = 1e-9
 PERIOD = AUTOZERO + WINDOW + GAP
@@ -110,8 +112,8 @@ def deck(env, boost):
         f"Csln xn 0 {{4*{SLICER_LOAD}}}",
         "",
         "* balancing filters and comparator",
-        f"xlpf1 xp xn l1p l1n {trim} vbn vdd_lpf 0 lpf rload=8.95k cload=142.9f",
-        f"xlpf2 xp xn l2p l2n {trim} vbn vdd_lpf 0 lpf rload=4.845k cload=9.1f",
+        f"xlpf1 xp xn l1p l1n {trim} vbn vdd_lpf 0 lpf rload=8.95k cload=153.5f cext=26.6f",
+        f"xlpf2 xp xn l2p l2n {trim} vbn vdd_lpf 0 lpf rload=4.845k cload=12f cext=6.2f",
         f"xpcmp l1p l1n l2p l2n strobe az {ratio} up vbn vdd_pcmp 0 powcmp",
         "Cup up 0 2f",
         f"Vaz azs 0 pulse({vdd} 0 {AUTOZERO} {CONTROL_EDGE} {CONTROL_EDGE} {WINDOW + GAP - CONTROL_EDGE} {PERIOD})",

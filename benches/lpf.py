@@ -13,17 +13,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = os.path.join(ROOT, "benches", "params.inc")
 
 # instance values, the same as in the lane
-LOW = {"rload": "8.95k", "cload": "142.9f"}
-HIGH = {"rload": "4.845k", "cload": "9.1f"}
+LOW = {"rload": "8.95k", "cload": "153.5f", "cext": "26.6f"}
+HIGH = {"rload": "4.845k", "cload": "12f", "cext": "6.2f"}
 TARGET_LOW = 192e6
 TARGET_HIGH = 3.84e9
 NOMINAL_CODE = 8
 SOURCE_RESISTANCE = 320  # ctle output
 COMMON_MODE = 0.45
 
-# replica of the comparator inputs: coupling, shunt and gate load
-LOW_LOAD = {"coupling": "16f", "shunt": "24f", "fins": 127}
-HIGH_LOAD = {"coupling": "3.3f", "shunt": "21f", "fins": 68}
+# replica of the comparator inputs: coupling, shunt and gate load, and the common-mode
+# pickoff that hangs twice that network on the two outputs together
+LOW_LOAD = {"coupling": "16f", "shunt": "24f", "fins": 127, "bias": "1meg"}
+HIGH_LOAD = {"coupling": "3.3f", "shunt": "19.2f", "fins": 68, "bias": "470k"}
 
 
 class BenchError(Exception):
@@ -65,8 +66,18 @@ def load_lines(tag, node, load):
     return [
         f"Cc{tag} {node} k{tag} {{{load['coupling']}*cscale}}",
         f"Ca{tag} k{tag} 0 {{{load['shunt']}*cscale}}",
-        f"Rb{tag} k{tag} vq {{1meg*rscale}}",
+        f"Rb{tag} k{tag} vq {{{load['bias']}*rscale}}",
         f"Ng{tag} qs k{tag} qs 0 nmos_lvt l=20n nfin={load['fins']}",
+    ]
+
+
+def pickoff_lines(tag, plus, minus, load):
+    return [
+        f"Ccp{tag} {plus} m{tag} {{{load['coupling']}*cscale}}",
+        f"Ccn{tag} {minus} m{tag} {{{load['coupling']}*cscale}}",
+        f"Ca{tag} m{tag} 0 {{2*{load['shunt']}*cscale}}",
+        f"Rb{tag} m{tag} vq {{{load['bias']}*rscale/2}}",
+        f"Ng{tag} qs m{tag} qs 0 nmos_lvt l=20n nfin={2 * load['fins']}",
     ]
 
 
@@ -107,14 +118,16 @@ def build(env):
             name = f"{tag}{code}"
             rail = supply if code == NOMINAL_CODE else "vdd"
             lines.append(f"x{name} ip in {name}p {name}n {bits} vbn {rail} 0 lpf "
-                         f"rload={values['rload']} cload={values['cload']}")
+                         f"rload={values['rload']} cload={values['cload']} cext={values['cext']}")
             lines += load_lines(name + "p", f"{name}p", load)
             lines += load_lines(name + "n", f"{name}n", load)
+            lines += pickoff_lines(name + "m", f"{name}p", f"{name}n", load)
             lines += short_lines(name, f"{name}p", f"{name}n")
             probes.append(f"mag(v({name}p)-v({name}n))")
     nominal = " ".join("hi" if (NOMINAL_CODE >> bit) & 1 else "0" for bit in range(4))
-    lines.append(f"xcin cp cn cop con {nominal} vbn vdd 0 lpf rload={LOW['rload']} cload={LOW['cload']}")
+    lines.append(f"xcin cp cn cop con {nominal} vbn vdd 0 lpf rload={LOW['rload']} cload={LOW['cload']} cext={LOW['cext']}")
     lines += load_lines("cinp", "cop", LOW_LOAD) + load_lines("cinn", "con", LOW_LOAD)
+    lines += pickoff_lines("cinm", "cop", "con", LOW_LOAD)
     lines += short_lines("cin", "cop", "con")
     lines += [
         ".control",

@@ -20,9 +20,13 @@ EDGE = 20e-12
 LOW_FREQUENCY = 4 / WINDOW
 HIGH_FREQUENCY = 32 / WINDOW
 LOW_AMPLITUDE = 0.1  # differential peak at lpf1's output
-# the filters' output impedance: load resistor and the capacitance on the output
-LOW_SOURCE = (8.95e3, 150e-15)
-HIGH_SOURCE = (4.845e3, 8.6e-15)
+# the filters' output impedance: load resistor and the whole capacitance on the output at
+# trim code 8, the comparator's inputs included, which sets the pole; the bench's own
+# capacitor is the filter's share alone, since the comparator brings the rest
+LOW_SOURCE = (8.95e3, 153.5e-15)
+HIGH_SOURCE = (4.845e3, 12e-15)
+LOW_OWN = 126.9e-15
+HIGH_OWN = 5.8e-15
 LOW_CM = 0.48
 HIGH_CM = 0.55
 CONTROL_RESISTANCE = 200
@@ -167,10 +171,10 @@ def deck(env, netlist, windows, name):
         f"Rhn shn hn {{{HIGH_SOURCE[0]}*rscale}}",
         f"Rlp slp lp {{{LOW_SOURCE[0]}*rscale}}",
         f"Rln sln ln {{{LOW_SOURCE[0]}*rscale}}",
-        f"Chp hp 0 {{{HIGH_SOURCE[1]}*cscale}}",
-        f"Chn hn 0 {{{HIGH_SOURCE[1]}*cscale}}",
-        f"Clp lp 0 {{{LOW_SOURCE[1]}*cscale}}",
-        f"Cln ln 0 {{{LOW_SOURCE[1]}*cscale}}",
+        f"Chp hp 0 {{{HIGH_OWN}*cscale}}",
+        f"Chn hn 0 {{{HIGH_OWN}*cscale}}",
+        f"Clp lp 0 {{{LOW_OWN}*cscale}}",
+        f"Cln ln 0 {{{LOW_OWN}*cscale}}",
         f"Vaz azs 0 pulse({vdd} 0 {AUTOZERO} {EDGE} {EDGE} {WINDOW + GAP - EDGE} {PERIOD})",
         f"Vst sts 0 pulse(0 {vdd} {AUTOZERO} {EDGE} {EDGE} {WINDOW - EDGE} {PERIOD})",
         f"Raz azs az {CONTROL_RESISTANCE}",

@@ -11,30 +11,19 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lepsa import corners  # noqa: E402
+
 CELLS = ("term", "ctle_stage", "bias", "lpf", "powcmp", "slicer", "pi", "clkbuf", "deser")
 
 
-def header(folder):
-    """The typical corner as signoff writes it."""
-    limits = tomllib.loads((ROOT / "signoff" / "lepsa.limits.toml").read_text())
-    corner = next(entry for entry in limits["corner"] if entry["name"] == "tt")
-    lines = [f"* {corner['name']}", f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_TT.pm", ".option seed=1",
-             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in corner["params"].items()]
-    path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path, corner["vdd"]
-
-
 def run(code, base, stand_ins, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n"
-                                       f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    path, vdd = corners.write_header("tt", folder)
     codes = dict(base, boost=code)
     (folder / "codes.toml").write_text("".join(f"{key} = {value}\n" for key, value in codes.items()))
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
-    path, vdd = header(folder)
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(path), "SIGNOFF_NETLIST": str(netlist),
                                 "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": "tt", "SPICE_USERINIT_DIR": str(folder),
                                 "LANE_CODES": str(folder / "codes.toml"), "LANE_BEHAVIOURAL": ",".join(stand_ins)}

@@ -34,68 +34,70 @@ Nxn outn outp sx vss nmos_slvt l=20n nfin=12
 Ntx sx vbn vss vss nmos_lvt l=20n nfin=4
 
 * degeneration capacitor legs, one per thermometer bit
-* Leg sizes rise along the code to give roughly even dB steps; each switch has
-* about 2 fins per fF so that its on-resistance costs under 3 ps.
-Cdp0 sp cp0 {17.7f*cscale}
-Cdn0 sn cn0 {17.7f*cscale}
-Nswp0 cp0 b0 vss vss nmos_lvt l=20n nfin=36
-Nswn0 cn0 b0 vss vss nmos_lvt l=20n nfin=36
-Cdp1 sp cp1 {13.5f*cscale}
-Cdn1 sn cn1 {13.5f*cscale}
-Nswp1 cp1 b1 vss vss nmos_lvt l=20n nfin=28
-Nswn1 cn1 b1 vss vss nmos_lvt l=20n nfin=28
-Cdp2 sp cp2 {12.2f*cscale}
-Cdn2 sn cn2 {12.2f*cscale}
-Nswp2 cp2 b2 vss vss nmos_lvt l=20n nfin=24
-Nswn2 cn2 b2 vss vss nmos_lvt l=20n nfin=24
-Cdp3 sp cp3 {11.9f*cscale}
-Cdn3 sn cn3 {11.9f*cscale}
-Nswp3 cp3 b3 vss vss nmos_lvt l=20n nfin=24
-Nswn3 cn3 b3 vss vss nmos_lvt l=20n nfin=24
-Cdp4 sp cp4 {11.9f*cscale}
-Cdn4 sn cn4 {11.9f*cscale}
-Nswp4 cp4 b4 vss vss nmos_lvt l=20n nfin=24
-Nswn4 cn4 b4 vss vss nmos_lvt l=20n nfin=24
-Cdp5 sp cp5 {12.3f*cscale}
-Cdn5 sn cn5 {12.3f*cscale}
-Nswp5 cp5 b5 vss vss nmos_lvt l=20n nfin=24
-Nswn5 cn5 b5 vss vss nmos_lvt l=20n nfin=24
-Cdp6 sp cp6 {12.9f*cscale}
-Cdn6 sn cn6 {12.9f*cscale}
-Nswp6 cp6 b6 vss vss nmos_lvt l=20n nfin=26
-Nswn6 cn6 b6 vss vss nmos_lvt l=20n nfin=26
-Cdp7 sp cp7 {13.7f*cscale}
-Cdn7 sn cn7 {13.7f*cscale}
-Nswp7 cp7 b7 vss vss nmos_lvt l=20n nfin=28
-Nswn7 cn7 b7 vss vss nmos_lvt l=20n nfin=28
-Cdp8 sp cp8 {14.6f*cscale}
-Cdn8 sn cn8 {14.6f*cscale}
-Nswp8 cp8 b8 vss vss nmos_lvt l=20n nfin=30
-Nswn8 cn8 b8 vss vss nmos_lvt l=20n nfin=30
-Cdp9 sp cp9 {15.8f*cscale}
-Cdn9 sn cn9 {15.8f*cscale}
-Nswp9 cp9 b9 vss vss nmos_lvt l=20n nfin=32
-Nswn9 cn9 b9 vss vss nmos_lvt l=20n nfin=32
-Cdp10 sp cp10 {17.1f*cscale}
-Cdn10 sn cn10 {17.1f*cscale}
-Nswp10 cp10 b10 vss vss nmos_lvt l=20n nfin=34
-Nswn10 cn10 b10 vss vss nmos_lvt l=20n nfin=34
-Cdp11 sp cp11 {18.8f*cscale}
-Cdn11 sn cn11 {18.8f*cscale}
-Nswp11 cp11 b11 vss vss nmos_lvt l=20n nfin=38
-Nswn11 cn11 b11 vss vss nmos_lvt l=20n nfin=38
-Cdp12 sp cp12 {20.8f*cscale}
-Cdn12 sn cn12 {20.8f*cscale}
-Nswp12 cp12 b12 vss vss nmos_lvt l=20n nfin=42
-Nswn12 cn12 b12 vss vss nmos_lvt l=20n nfin=42
-Cdp13 sp cp13 {23.2f*cscale}
-Cdn13 sn cn13 {23.2f*cscale}
-Nswp13 cp13 b13 vss vss nmos_lvt l=20n nfin=46
-Nswn13 cn13 b13 vss vss nmos_lvt l=20n nfin=46
-Cdp14 sp cp14 {26.1f*cscale}
-Cdn14 sn cn14 {26.1f*cscale}
-Nswp14 cp14 b14 vss vss nmos_lvt l=20n nfin=52
-Nswn14 cn14 b14 vss vss nmos_lvt l=20n nfin=52
+* The legs are 1.8 times the sizes that gave even dB steps at 8 GHz. That moves the
+* zero down far enough that the balance point at ratio 6.8 lies near code 9 at tt
+* on the 16 dB channel and stays inside codes 4 to 12 on both channels at every
+* corner. Each switch has about 2 fins per fF, so its on-resistance costs under 3 ps.
+Cdp0 sp cp0 {31.9f*cscale}
+Cdn0 sn cn0 {31.9f*cscale}
+Nswp0 cp0 b0 vss vss nmos_lvt l=20n nfin=64
+Nswn0 cn0 b0 vss vss nmos_lvt l=20n nfin=64
+Cdp1 sp cp1 {24.3f*cscale}
+Cdn1 sn cn1 {24.3f*cscale}
+Nswp1 cp1 b1 vss vss nmos_lvt l=20n nfin=48
+Nswn1 cn1 b1 vss vss nmos_lvt l=20n nfin=48
+Cdp2 sp cp2 {22.0f*cscale}
+Cdn2 sn cn2 {22.0f*cscale}
+Nswp2 cp2 b2 vss vss nmos_lvt l=20n nfin=44
+Nswn2 cn2 b2 vss vss nmos_lvt l=20n nfin=44
+Cdp3 sp cp3 {21.4f*cscale}
+Cdn3 sn cn3 {21.4f*cscale}
+Nswp3 cp3 b3 vss vss nmos_lvt l=20n nfin=42
+Nswn3 cn3 b3 vss vss nmos_lvt l=20n nfin=42
+Cdp4 sp cp4 {21.4f*cscale}
+Cdn4 sn cn4 {21.4f*cscale}
+Nswp4 cp4 b4 vss vss nmos_lvt l=20n nfin=42
+Nswn4 cn4 b4 vss vss nmos_lvt l=20n nfin=42
+Cdp5 sp cp5 {22.1f*cscale}
+Cdn5 sn cn5 {22.1f*cscale}
+Nswp5 cp5 b5 vss vss nmos_lvt l=20n nfin=44
+Nswn5 cn5 b5 vss vss nmos_lvt l=20n nfin=44
+Cdp6 sp cp6 {23.2f*cscale}
+Cdn6 sn cn6 {23.2f*cscale}
+Nswp6 cp6 b6 vss vss nmos_lvt l=20n nfin=46
+Nswn6 cn6 b6 vss vss nmos_lvt l=20n nfin=46
+Cdp7 sp cp7 {24.7f*cscale}
+Cdn7 sn cn7 {24.7f*cscale}
+Nswp7 cp7 b7 vss vss nmos_lvt l=20n nfin=50
+Nswn7 cn7 b7 vss vss nmos_lvt l=20n nfin=50
+Cdp8 sp cp8 {26.3f*cscale}
+Cdn8 sn cn8 {26.3f*cscale}
+Nswp8 cp8 b8 vss vss nmos_lvt l=20n nfin=52
+Nswn8 cn8 b8 vss vss nmos_lvt l=20n nfin=52
+Cdp9 sp cp9 {28.4f*cscale}
+Cdn9 sn cn9 {28.4f*cscale}
+Nswp9 cp9 b9 vss vss nmos_lvt l=20n nfin=56
+Nswn9 cn9 b9 vss vss nmos_lvt l=20n nfin=56
+Cdp10 sp cp10 {30.8f*cscale}
+Cdn10 sn cn10 {30.8f*cscale}
+Nswp10 cp10 b10 vss vss nmos_lvt l=20n nfin=62
+Nswn10 cn10 b10 vss vss nmos_lvt l=20n nfin=62
+Cdp11 sp cp11 {33.8f*cscale}
+Cdn11 sn cn11 {33.8f*cscale}
+Nswp11 cp11 b11 vss vss nmos_lvt l=20n nfin=68
+Nswn11 cn11 b11 vss vss nmos_lvt l=20n nfin=68
+Cdp12 sp cp12 {37.4f*cscale}
+Cdn12 sn cn12 {37.4f*cscale}
+Nswp12 cp12 b12 vss vss nmos_lvt l=20n nfin=74
+Nswn12 cn12 b12 vss vss nmos_lvt l=20n nfin=74
+Cdp13 sp cp13 {41.8f*cscale}
+Cdn13 sn cn13 {41.8f*cscale}
+Nswp13 cp13 b13 vss vss nmos_lvt l=20n nfin=84
+Nswn13 cn13 b13 vss vss nmos_lvt l=20n nfin=84
+Cdp14 sp cp14 {47.0f*cscale}
+Cdn14 sn cn14 {47.0f*cscale}
+Nswp14 cp14 b14 vss vss nmos_lvt l=20n nfin=94
+Nswn14 cn14 b14 vss vss nmos_lvt l=20n nfin=94
 
 * wire loads
 Cw_sp sp vss {cwire}

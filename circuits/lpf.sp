@@ -1,5 +1,5 @@
 * lpf: first-order balancing low-pass filter with 4-bit capacitor trim
-.subckt lpf inp inn outp outn t0 t1 t2 t3 vbn vdd vss rload=8.95k cload=142.9f
+.subckt lpf inp inn outp outn t0 t1 t2 t3 vbn vdd vss rload=8.95k cload=153.5f cext=26.6f
 
 * input pair, split tails of 4 units
 Nip outn inp sp vss nmos_slvt l=20n nfin=48
@@ -23,8 +23,12 @@ Rlp outp vdd {rload*rscale}
 Rln outn vdd {rload*rscale}
 
 * capacitor bank, cload at code 8, 5.5 % of cload per LSB
-Cfp outp vss {0.56*cload*cscale}
-Cfn outn vss {0.56*cload*cscale}
+* cload counts the comparator's inputs (cext) hanging on each output, and the fixed
+* part gives way to them, so both filters trim by the same fraction of their whole
+* capacitance. Without that the 3.84 GHz filter, where cext is half of cload, reached
+* only half the range of the 192 MHz one.
+Cfp outp vss {(0.56*cload-cext)*cscale}
+Cfn outn vss {(0.56*cload-cext)*cscale}
 Cp0 outp bp0 {0.055*cload*cscale}
 Cp1 outp bp1 {0.11*cload*cscale}
 Cp2 outp bp2 {0.22*cload*cscale}

@@ -41,8 +41,8 @@ Rblp glp vq {1meg*rscale}
 Rbln gln vq {1meg*rscale}
 Cchp hp ghp {3.3f*cscale}
 Cchn hn ghn {3.3f*cscale}
-Cahp ghp vss {21f*cscale}
-Cahn ghn vss {21f*cscale}
+Cahp ghp vss {19.2f*cscale}
+Cahn ghn vss {19.2f*cscale}
 Rbhp ghp vq {470k*rscale}
 Rbhn ghn vq {470k*rscale}
 
@@ -73,15 +73,34 @@ xsq4 glp gln vq b r4 vbt vdd vss powcmp_cell w=16
 xsq5 glp gln vq b r5 vbt vdd vss powcmp_cell w=32
 xsq6 glp gln vq b r6 vbt vdd vss powcmp_cell w=64
 
-* replica currents, so that both nodes carry the same dc at every code
-xrp0 a r0 vbt vss powcmp_replica w=1
-xrp1 a r1 vbt vss powcmp_replica w=2
-xrp2 a r2 vbt vss powcmp_replica w=4
-xrp3 a r3 vbt vss powcmp_replica w=8
-xrp4 a r4 vbt vss powcmp_replica w=16
-xrp5 a r5 vbt vss powcmp_replica w=32
-xrp6 a r6 vbt vss powcmp_replica w=64
-xrqh b vdd vbt vss powcmp_replica w=68
+* common-mode replicas
+* Each node also carries a full squarer cell of the other path, with both its gates on
+* that path's common mode, so both nodes carry the same dc at every code. The squarer
+* current moves about 0.3 uA per mV of input common mode against 1.3 uA for a 40 mV
+* signal, and the filters' outputs drop by up to 20 mV under a large swing, which on
+* its own reversed the votes at the highest boost. The replica moves with its own
+* path's common mode, so the difference a - b keeps only the squared signal.
+xrp0 glc glc vq a r0 vbt vdd vss powcmp_cell w=1
+xrp1 glc glc vq a r1 vbt vdd vss powcmp_cell w=2
+xrp2 glc glc vq a r2 vbt vdd vss powcmp_cell w=4
+xrp3 glc glc vq a r3 vbt vdd vss powcmp_cell w=8
+xrp4 glc glc vq a r4 vbt vdd vss powcmp_cell w=16
+xrp5 glc glc vq a r5 vbt vdd vss powcmp_cell w=32
+xrp6 glc glc vq a r6 vbt vdd vss powcmp_cell w=64
+xrqh ghc ghc vq b vdd vbt vdd vss powcmp_cell w=68
+
+* common-mode pickoffs
+* Twice the coupling, shunt and gate load of one input node at half its bias
+* resistance, so each follows its path's common mode exactly as the inputs do and
+* cancels the differential signal.
+Cclc1 lp glc {16f*cscale}
+Cclc2 ln glc {16f*cscale}
+Calc glc vss {48f*cscale}
+Rblc glc vq {500k*rscale}
+Cchc1 hp ghc {3.3f*cscale}
+Cchc2 hn ghc {3.3f*cscale}
+Cahc ghc vss {38.4f*cscale}
+Rbhc ghc vq {235k*rscale}
 
 * current memories and integration capacitors
 * Each pmos stack is a diode during az and then holds that current on its gate, so
@@ -174,6 +193,8 @@ Cw_glp glp vss {cwire}
 Cw_gln gln vss {cwire}
 Cw_ghp ghp vss {cwire}
 Cw_ghn ghn vss {cwire}
+Cw_glc glc vss {2*cwire}
+Cw_ghc ghc vss {2*cwire}
 Cw_a a vss {cwire}
 Cw_b b vss {cwire}
 Cw_ga ga vss {cwire}
@@ -225,16 +246,3 @@ Cw_t1 t1 vss {cwire}
 Cw_t2 t2 vss {cwire}
 Cw_t3 t3 vss {cwire}
 .ends powcmp_cell
-
-* replica of the quiescent drain current of a w-unit squarer
-.subckt powcmp_replica d en vbt vss w=1
-Nen d en t vss nmos_lvt l=20n nfin={w}
-Nt1 t vbt t1 vss nmos_lvt l=20n nfin={w}
-Nt2 t1 vbt t2 vss nmos_lvt l=20n nfin={w}
-Nt3 t2 vbt t3 vss nmos_lvt l=20n nfin={w}
-Nt4 t3 vbt vss vss nmos_lvt l=20n nfin={w}
-Cw_t t vss {cwire}
-Cw_t1 t1 vss {cwire}
-Cw_t2 t2 vss {cwire}
-Cw_t3 t3 vss {cwire}
-.ends powcmp_replica

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand.
-A second reading of the plan and the specification added the cases S1 to S3. Each row gives the
+A second reading of the plan and the specification added the cases S1 to S3, and the review
+of the first transistor lane added L1. Each row gives the
 failing case, how bad it is, the fix now in the design, and the bench or run that covers it. A row
 whose part is not built yet says what it waits for, and the part stands in signoff/pending.
 
@@ -22,8 +23,8 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - blocker
      - One 4-bit capacitor trim shared by both filters, set by the time-constant calibration
        before adaptation.
-     - Bench ``lpf`` at every corner, at the trim code nearest nominal: worst corner error 0.8 %
-       at typical, 3.4 % at slow and 4.1 % at fast, so the row stands in signoff/pending. The
+     - Bench ``lpf`` at every corner, at the trim code nearest nominal, with the comparator's
+       inputs as load: worst corner error 1.2 % at typical, 1.7 % at slow and 2.4 % at fast. The
        calibration itself (taucal) and the model's adapted code wait for the logic and the model.
    * - R2
      - The target 6.8 lies above the ratio of a flat spectrum (about 5.2 for PRBS7), so the
@@ -32,10 +33,10 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - major
      - The CTLE is placed so that the adapted code lies within codes 2 to 13 and within one code
        of the best-eye code on both channels.
-     - Waits for the model bench, which prints adapted and best-eye codes per channel and corner.
-       Bench ``balance`` at typical on the 16 dB channel still asks for more boost at code 15,
-       so this case is open: the filters read 5.8 % low at that swing, and even ideal filters
-       sit only 4 % above 6.8 there (signoff/pending).
+     - ``make balance-study`` (doc/runs/balance_study.rst, doc/plots/balance.png) puts the
+       balance point with ideal filters at codes 9.35, 7.92 and 11.74 on the 16 dB channel and
+       5.85, 4.69 and 7.84 on the 8 dB channel at typical, slow and fast. The adapted and
+       best-eye codes per channel and corner wait for the model bench.
    * - R3
      - Filters of identical structure that differ only in capacitor have equal DC gains, so the
        comparator reads about 16 instead of 5 and every vote asks for less boost.
@@ -109,9 +110,9 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - major
      - The comparator auto-zeroes before each window: its filter inputs are shorted at its pins and
        each squarer's load stores its own current, which the window then subtracts.
-     - Bench ``powcmp`` runs three fixed mismatch seeds (delvtrand, 7.5 mV/sqrt(nfin)); at code
-       68 the decision flips within 1.1 % of the nominal ratio. Its error over the ratio codes is
-       still 12 % (pending), and the model's use of the worst case waits for the model.
+     - Bench ``powcmp`` at typical flips at 1.021, 1.012 and 1.005 of the nominal ratio at codes
+       34, 68 and 102, and within 0.9 % at code 68 over three fixed mismatch seeds (delvtrand,
+       7.5 mV/sqrt(nfin)). The model's use of the worst case waits for the model.
    * - S2
      - The sequencer waited for CDR lock before adapting the boost, so at code 0 on the 16 dB
        channel (12 dB uncorrected) the eye is closed, lock times out and the boost never moves.
@@ -127,3 +128,17 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - rcal and taucal get an auto-zeroed comparator of about 2 mV offset, with mismatch seeds
        on both residuals and the return loss taken at the worst resulting trim code.
      - Waits for rcal and taucal, whose rows in signoff/pending carry the rule.
+   * - L1
+     - On the 16 dB channel the balance point lay between codes 14 and 15 at typical, 12 and 13
+       at slow and beyond code 15 at fast, and the transistor balance run still asked for more
+       boost at code 15.
+     - blocker
+     - CTLE capacitor legs scaled by 1.8 (doc/failures/ctle-balance-range.rst). The comparator
+       got common-mode replicas, because the filters' common-mode drop under a large swing
+       outweighed the squared signal, and an 8 ns auto-zero (powcmp-filter-common-mode.rst).
+       The filters take the comparator's load into their banks (lpf-trim-range.rst).
+     - Bench ``balance`` at typical votes up in 3 of 3 windows at code 0 and in 0 of 3 at code
+       15. The balance runs at slow and fast, the filters' linear range at the lane's swing, and
+       the model's adapted code with the filter and comparator errors at their worst signs are
+       not done yet.
+

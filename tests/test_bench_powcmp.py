@@ -89,9 +89,9 @@ def test_pole_known_answer():
 
 
 def test_pole_of_the_bench_sources():
-    # lpf1 at 63 MHz loses 12 %, lpf2 at 504 MHz under 1 %
-    assert powcmp.pole(powcmp.LOW_SOURCE, powcmp.LOW_FREQUENCY, 1.0) == pytest.approx(0.8831, abs=1e-4)
-    assert powcmp.pole(powcmp.HIGH_SOURCE, powcmp.HIGH_FREQUENCY, 1.0) == pytest.approx(0.99141, abs=1e-5)
+    # lpf1 at 63 MHz loses 12 %, lpf2 at 504 MHz 1.7 %
+    assert powcmp.pole(powcmp.LOW_SOURCE, powcmp.LOW_FREQUENCY, 1.0) == pytest.approx(0.8785, abs=1e-4)
+    assert powcmp.pole(powcmp.HIGH_SOURCE, powcmp.HIGH_FREQUENCY, 1.0) == pytest.approx(0.98347, abs=1e-5)
 
 
 # windows_for

@@ -12,3 +12,11 @@ the two filters want different codes at the extreme corners, and the fast corner
 runs out of range at code 15. Widening the LSB from 5.25 % to 5.5 % of cload
 moved fast from 5.8 % to 4.8 % before the load was completed. Still open: less
 device capacitance on the lpf2 output, or one more bank bit.
+
+Fixed with the comparator's common-mode pickoffs, which added 3.3 fF to each lpf2 output and
+made things worse first: 6.5 % at slow and 12.7 % at fast, because the fixed comparator load
+was half of lpf2's capacitance and a tenth of lpf1's. The filter now takes the comparator's
+share as a parameter (cext) and its fixed capacitor gives way to it, so cload is the whole
+output capacitance at code 8 and both filters trim by the same fraction of it. The lpf bench
+then reads 1.15 % at tt (code 8), 1.69 % at slow (code 5) and 2.45 % at fast (code 15), after the
+comparator's h-path shunt was retuned to 19.2 fF.
