@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Spectral balancing on transistors: comparator votes at the lowest and highest boost, 16 dB channel."""
 
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -171,8 +172,10 @@ def run(env, boost):
 def main():
     env = environment()
     lowest, highest = 0, codes.BOOST_CODES - 1
-    share_low, swing_low, cm_low = run(env, lowest)
-    share_high, swing_high, cm_high = run(env, highest)
+    # the two codes are independent decks, one ngspice each, run side by side
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        low, high = pool.submit(run, env, lowest), pool.submit(run, env, highest)
+        (share_low, swing_low, cm_low), (share_high, swing_high, cm_high) = low.result(), high.result()
     print(f"up_share_lowest = {share_low:.4g}")
     print(f"up_share_highest = {share_high:.4g}")
     print(f"window_ns = {WINDOW * 1e9:.5g}")

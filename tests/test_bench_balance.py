@@ -140,7 +140,7 @@ def test_main_keeps_each_boost_apart_and_the_lower_common_mode(monkeypatch, caps
     balance.main()
     out = capsys.readouterr().out
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
-    assert calls == ["balance_boost0", "balance_boost15"]
+    assert sorted(calls) == ["balance_boost0", "balance_boost15"]
     assert figures["up_share_lowest"] == pytest.approx(1.0, abs=1e-4)
     assert figures["up_share_highest"] == pytest.approx(1 / 3, abs=1e-4)
     assert figures["xp_swing_lowest_mv"] == pytest.approx(120.0)
