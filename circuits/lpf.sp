@@ -1,5 +1,5 @@
 * lpf: first-order balancing low-pass filter with 4-bit capacitor trim
-.subckt lpf inp inn outp outn t0 t1 t2 t3 vbn vdd vss rload=8.95k cload=153.5f cext=26.6f
+.subckt lpf inp inn outp outn t0 t1 t2 t3 vbn vdd vss rload=8.95k cload=153.5f cext=0
 
 * input pair, split tails of 4 units
 Nip outn inp sp vss nmos_slvt l=20n nfin=48
@@ -24,7 +24,7 @@ Rln outn vdd {rload*rscale}
 
 * capacitor bank, cload at code 8, 5.5 % of cload per LSB
 * cload counts the comparator's inputs (cext) hanging on each output, and the fixed
-* part gives way to them, so both filters trim by the same fraction of their whole
+* part gives way to them, so both filters trim by about the same fraction of their
 * capacitance. Without that the 3.84 GHz filter, where cext is half of cload, reached
 * only half the range of the 192 MHz one.
 Cfp outp vss {(0.56*cload-cext)*cscale}

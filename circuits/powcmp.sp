@@ -91,8 +91,8 @@ xrqh ghc ghc vq b vdd vbt vdd vss powcmp_cell w=68
 
 * common-mode pickoffs
 * Twice the coupling, shunt and gate load of one input node at half its bias
-* resistance, so each follows its path's common mode exactly as the inputs do and
-* cancels the differential signal.
+* resistance, so each follows its path's common mode as the inputs do and cancels
+* the differential signal.
 Cclc1 lp glc {16f*cscale}
 Cclc2 ln glc {16f*cscale}
 Calc glc vss {48f*cscale}

@@ -24,7 +24,8 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - One 4-bit capacitor trim shared by both filters, set by the time-constant calibration
        before adaptation.
      - Bench ``lpf`` at every corner, at the trim code nearest nominal, with the comparator's
-       inputs as load: worst corner error 1.2 % at typical, 1.7 % at slow and 2.4 % at fast. The
+       inputs as load: worst corner error 1.15 % at typical, 1.69 % at slow and 2.45 % at fast, fast at
+       the last trim code. The
        calibration itself (taucal) and the model's adapted code wait for the logic and the model.
    * - R2
      - The target 6.8 lies above the ratio of a flat spectrum (about 5.2 for PRBS7), so the
@@ -138,7 +139,7 @@ whose part is not built yet says what it waits for, and the part stands in signo
        outweighed the squared signal, and an 8 ns auto-zero (powcmp-filter-common-mode.rst).
        The filters take the comparator's load into their banks (lpf-trim-range.rst).
      - Bench ``balance`` at typical votes up in 3 of 3 windows at code 0 and in 0 of 3 at code
-       15. The balance runs at slow and fast, the filters' linear range at the lane's swing, and
-       the model's adapted code with the filter and comparator errors at their worst signs are
-       not done yet.
+       15. Not done yet: the balance runs at slow and fast, the filters' linear range (they read
+       P2/P1 5 to 6 % low at code 9 against ideal filters on the same waveform), and the model's
+       adapted code with the filter and comparator errors at their worst signs.
 

@@ -27,7 +27,7 @@ def test_first_order_power_of_white_lines():
     power = study.first_order_power(np.ones_like(frequency), frequency, 200e6, 2.0)
     # sum of 1/(1+(f/fc)^2) over 1 MHz steps is close to fc atan(fmax/fc) / step
     expected = 4.0 * 200 * np.arctan(100e9 / 200e6)
-    assert power == pytest.approx(expected, rel=0.01)
+    assert power == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_power_ratio_of_white_lines_is_the_corner_ratio():
@@ -35,7 +35,7 @@ def test_power_ratio_of_white_lines_is_the_corner_ratio():
     ratio = study.power_ratio(np.ones_like(frequency), frequency)
     # a wide flat spectrum reads (1.3/2.3)^2 x 3.84 GHz / 192 MHz, about 6.4
     expected = (1.3 / 2.3) ** 2 * np.arctan(400e9 / 3.84e9) / np.arctan(400e9 / 192e6) * 20
-    assert ratio == pytest.approx(expected, rel=5e-3)
+    assert ratio == pytest.approx(expected, rel=5e-3, abs=0)
     assert 6.2 < ratio < 6.5
 
 
@@ -70,3 +70,27 @@ def test_balance_code_refuses_garbled_ratios():
         study.balance_code([5.0, np.nan, 8.0])
     with pytest.raises(ValueError):
         study.balance_code([7.0])
+
+
+# the AC deck
+
+def test_study_deck_drives_the_channel_and_reads_xp_xn():
+    lines = study.study_deck("header.spice", "cells.spice", "long")
+    text = "\n".join(lines)
+    assert "Rtxp txp chp" in text and "Rtxn txn chn" in text
+    assert "Rtxp txp padp" not in text and "Rtxn txn padn" not in text
+    assert "xch chp chn padp padn channel_long" in lines
+    assert text.count("write response_") == study.BOOST_CODES
+    assert all(f"write response_{code}.raw v(xp) v(xn)" in lines for code in range(study.BOOST_CODES))
+    sweeps = [line.split() for line in lines if line.startswith("ac lin")]
+    assert len(sweeps) == study.BOOST_CODES
+    count, first, last = int(sweeps[0][2]), float(sweeps[0][3]), float(sweeps[0][4])
+    # the lines of a 127-bit pattern at 16 Gb/s: 126 MHz apart, from the first one up
+    assert first == pytest.approx(16e9 / 127, rel=1e-9, abs=0)
+    assert last == pytest.approx(count * 16e9 / 127, rel=1e-9, abs=0)
+
+
+def test_study_deck_refuses_a_front_end_without_its_transmitter_resistors(monkeypatch):
+    monkeypatch.setattr(study, "front_end", lambda: ["Rsource txp padp 50"])
+    with pytest.raises(RuntimeError):
+        study.study_deck("header.spice", "cells.spice", "short")

@@ -95,8 +95,8 @@ def rc_impedance(resistance, capacitance, frequency):
 def test_pole_of_a_parallel_rc():
     # 1 kohm with 100 fF: 1.5915 GHz, read at any frequency
     expected = 1 / (2 * math.pi * 1e3 * 100e-15)
-    assert ctle.pole_frequency(rc_impedance(1e3, 100e-15, 8e9)) == pytest.approx(expected, rel=1e-9)
-    assert ctle.pole_frequency(rc_impedance(1e3, 100e-15, 2e9), 2e9) == pytest.approx(expected, rel=1e-9)
+    assert ctle.pole_frequency(rc_impedance(1e3, 100e-15, 8e9)) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert ctle.pole_frequency(rc_impedance(1e3, 100e-15, 2e9), 2e9) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_pole_fails_on_non_rc_admittance():
@@ -156,7 +156,7 @@ def matched_plot(load):
 
 def test_differential_impedance_of_a_resistor():
     load = np.array([100.0, 150.0, 60.0], dtype=complex)
-    assert rl.differential_impedance(matched_plot(load)) == pytest.approx(load, rel=1e-12)
+    assert rl.differential_impedance(matched_plot(load)) == pytest.approx(load, rel=1e-12, abs=0)
 
 
 def test_pin_capacitance_of_two_shunt_capacitors():
@@ -165,8 +165,8 @@ def test_pin_capacitance_of_two_shunt_capacitors():
     omega = 2 * math.pi * frequency
     load = 1 / (1 / 100.0 + 1j * omega * 120e-15 / 2)
     impedance = rl.differential_impedance(matched_plot(load))
-    assert rl.pin_capacitance(frequency, impedance) == pytest.approx(120e-15, rel=1e-9)
-    assert rl.pin_capacitance(frequency, impedance, at=4e9) == pytest.approx(120e-15, rel=1e-9)
+    assert rl.pin_capacitance(frequency, impedance) == pytest.approx(120e-15, rel=1e-9, abs=0)
+    assert rl.pin_capacitance(frequency, impedance, at=4e9) == pytest.approx(120e-15, rel=1e-9, abs=0)
 
 
 def test_pin_capacitance_fails_off_the_sweep():

@@ -379,7 +379,7 @@ def test_power_of_a_drawn_current():
     current[(time >= 2e-9) & (time < 3e-9)] = -4e-3
     result = FakeResult(time, {"i(vddclk)": current})
     expected = VDD * (2e-3 * 2 + 4e-3) / 3
-    assert deser.power(result, VDD, "vddclk", 1e-9) == pytest.approx(expected, rel=2e-3)
+    assert deser.power(result, VDD, "vddclk", 1e-9) == pytest.approx(expected, rel=2e-3, abs=0)
 
 
 @pytest.mark.parametrize("bad", [np.nan, np.inf])

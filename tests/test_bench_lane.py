@@ -160,7 +160,7 @@ def test_energy_per_bit_of_each_supply():
     assert list(shares) == list(lane.SUPPLIES)
     # 1 mA at 0.7 V is 0.7 mW, 43.75 fJ a bit at 16 Gb/s
     for name, current in zip(lane.SUPPLIES, currents):
-        assert shares[name] == pytest.approx(0.04375 * current / 1e-3, rel=1e-9)
+        assert shares[name] == pytest.approx(0.04375 * current / 1e-3, rel=1e-9, abs=0)
 
 
 def test_energy_fails_on_a_missing_supply():

@@ -29,14 +29,14 @@ def one_pole(gain, corner, frequency=SWEEP):
 @pytest.mark.parametrize("target", [lpf.TARGET_LOW, lpf.TARGET_HIGH])
 @pytest.mark.parametrize("gain", [0.4, 2.5])
 def test_corner_of_a_single_pole(target, gain):
-    assert lpf.corner(SWEEP, one_pole(gain, target)) == pytest.approx(target, rel=2e-3)
+    assert lpf.corner(SWEEP, one_pole(gain, target)) == pytest.approx(target, rel=2e-3, abs=0)
 
 
 def test_corner_interpolates_in_log_frequency():
     # 0.7071 lies 0.535 of the way from 0.8 to 0.6, so the corner is 10 * 10**0.4645 Hz
     limit = 1 / math.sqrt(2)
     expected = 10 * 10 ** ((0.8 - limit) / 0.2)
-    assert lpf.corner([1.0, 10.0, 100.0, 1000.0], [1.0, 0.8, 0.6, 0.1]) == pytest.approx(expected, rel=1e-12)
+    assert lpf.corner([1.0, 10.0, 100.0, 1000.0], [1.0, 0.8, 0.6, 0.1]) == pytest.approx(expected, rel=1e-12, abs=0)
     assert expected == pytest.approx(29.14, abs=0.01)
 
 
@@ -44,7 +44,7 @@ def test_corner_takes_the_first_fall():
     # a response that recovers above the limit later still has its corner at the first fall
     gain = one_pole(1.0, 1e8)
     gain[SWEEP > 1e10] = 1.0
-    assert lpf.corner(SWEEP, gain) == pytest.approx(1e8, rel=2e-3)
+    assert lpf.corner(SWEEP, gain) == pytest.approx(1e8, rel=2e-3, abs=0)
 
 
 def test_corner_fails_without_a_fall():
@@ -128,22 +128,22 @@ def test_main_figures_known_answer(monkeypatch, capsys, tmp_path, centre, slopes
     figures = run_main(monkeypatch, capsys, tmp_path, filter_bank(centre, *slopes))
     gain1, gain2 = 0.80 + 0.01 * centre, 0.40 + 0.005 * centre
     assert figures["trim_code"] == centre
-    assert figures["gain1"] == pytest.approx(gain1, rel=1e-4)
-    assert figures["gain2"] == pytest.approx(gain2, rel=1e-3)
-    assert figures["gain_ratio"] == pytest.approx(gain1 / gain2, rel=1e-3)
-    assert figures["corner1_mhz"] == pytest.approx(192.0, rel=2e-3)
-    assert figures["corner2_mhz"] == pytest.approx(3840.0, rel=2e-3)
+    assert figures["gain1"] == pytest.approx(gain1, rel=1e-4, abs=0)
+    assert figures["gain2"] == pytest.approx(gain2, rel=1e-3, abs=0)
+    assert figures["gain_ratio"] == pytest.approx(gain1 / gain2, rel=1e-3, abs=0)
+    assert figures["corner1_mhz"] == pytest.approx(192.0, rel=2e-3, abs=0)
+    assert figures["corner2_mhz"] == pytest.approx(3840.0, rel=2e-3, abs=0)
     assert figures["corner_error_pct"] < 0.2
     # code 8 is off by (8 - centre) steps of each slope; the worst of the two is reported
     steps = 8 - centre
     low, high = slopes[0] * steps, slopes[1] * steps
-    assert figures["gain1_code8"] == pytest.approx(0.88, rel=1e-4)
-    assert figures["gain2_code8"] == pytest.approx(0.44, rel=1e-3)
-    assert figures["corner1_mhz_code8"] == pytest.approx(192.0 * (1 + low), rel=2e-3)
-    assert figures["corner2_mhz_code8"] == pytest.approx(3840.0 * (1 + high), rel=2e-3)
+    assert figures["gain1_code8"] == pytest.approx(0.88, rel=1e-4, abs=0)
+    assert figures["gain2_code8"] == pytest.approx(0.44, rel=1e-3, abs=0)
+    assert figures["corner1_mhz_code8"] == pytest.approx(192.0 * (1 + low), rel=2e-3, abs=0)
+    assert figures["corner2_mhz_code8"] == pytest.approx(3840.0 * (1 + high), rel=2e-3, abs=0)
     assert figures["corner_error_pct_code8"] == pytest.approx(100 * max(abs(low), abs(high)), abs=0.2)
-    assert figures["cin_ff"] == pytest.approx(3.5, rel=1e-6)
-    assert figures["power_uw"] == pytest.approx(50e-6 * VDD * 1e6, rel=1e-6)
+    assert figures["cin_ff"] == pytest.approx(3.5, rel=1e-6, abs=0)
+    assert figures["power_uw"] == pytest.approx(50e-6 * VDD * 1e6, rel=1e-6, abs=0)
 
 
 def test_main_picks_the_code_with_the_smaller_worst_error(monkeypatch, capsys, tmp_path):

@@ -135,7 +135,7 @@ def test_phases_fail_without_output_edges():
 @pytest.mark.parametrize("amplitudes", [[0.30, 0.15, 0.25], [0.25, 0.30, 0.15], [0.15, 0.25, 0.30]])
 def test_swing_is_the_smallest_window(amplitudes):
     time, _, output, windows = interpolator_run([10e-12] * 3, amplitudes=amplitudes)
-    assert pi.swing(time, output, windows) == pytest.approx(0.15, rel=1e-3)
+    assert pi.swing(time, output, windows) == pytest.approx(0.15, rel=1e-3, abs=0)
 
 
 def test_swing_fails_on_a_sparse_window():
@@ -186,8 +186,8 @@ def test_measure_known_answer():
     result = pi.measure(table, windows)
     assert result["steps"] == pytest.approx(np.full(4, PERIOD / 4), abs=0.05e-12)
     assert result["repeat"] < 0.05e-12
-    assert result["swing"] == pytest.approx(0.18, rel=1e-3)
-    assert result["supply_current"] == pytest.approx(1.5e-3, rel=1e-3)
+    assert result["swing"] == pytest.approx(0.18, rel=1e-3, abs=0)
+    assert result["supply_current"] == pytest.approx(1.5e-3, rel=1e-3, abs=0)
 
 
 def test_measure_fails_when_the_steps_miss_a_period():
@@ -250,7 +250,7 @@ def test_mismatch_sigma_falls_with_fins():
     assert lines == pi.mismatch_lines(devices, seed=1)
     shifts = np.array([float(re.fullmatch(r"alter @n\.xpi\.n\d+\[delvtrand\] = (\S+)", line).group(1))
                        for line in lines])
-    assert shifts.std() == pytest.approx(pi.SIGMA_VT / 2, rel=0.05)
+    assert shifts.std() == pytest.approx(pi.SIGMA_VT / 2, rel=0.05, abs=0)
     assert abs(shifts.mean()) < 0.2e-3
 
 

@@ -82,9 +82,9 @@ def test_flip_fails_on_unequal_lengths():
 def test_pole_known_answer():
     resistance, capacitance = 1e3, 1e-12
     corner = 1 / (2 * math.pi * resistance * capacitance)
-    assert powcmp.pole((resistance, capacitance), corner, 1.0) == pytest.approx(1 / math.sqrt(2), rel=1e-12)
-    assert powcmp.pole((resistance, capacitance), math.sqrt(3) * corner, 1.0) == pytest.approx(0.5, rel=1e-12)
-    assert powcmp.pole((resistance, capacitance), corner / 2, 2.0) == pytest.approx(1 / math.sqrt(2), rel=1e-12)
+    assert powcmp.pole((resistance, capacitance), corner, 1.0) == pytest.approx(1 / math.sqrt(2), rel=1e-12, abs=0)
+    assert powcmp.pole((resistance, capacitance), math.sqrt(3) * corner, 1.0) == pytest.approx(0.5, rel=1e-12, abs=0)
+    assert powcmp.pole((resistance, capacitance), corner / 2, 2.0) == pytest.approx(1 / math.sqrt(2), rel=1e-12, abs=0)
     assert powcmp.pole((resistance, capacitance), 0.0, 1.0) == 1.0
 
 
@@ -102,8 +102,8 @@ def test_windows_hold_the_code_and_scale_the_power(code):
     assert len(windows) == powcmp.WARMUP + len(RATIOS)
     assert all(window_code == code for window_code, _ in windows)
     powers = np.array([(amplitude / powcmp.LOW_AMPLITUDE) ** 2 for _, amplitude in windows])
-    assert powers[:powcmp.WARMUP] == pytest.approx(code / 10, rel=1e-12)
-    assert powers[powcmp.WARMUP:] == pytest.approx(code / 10 * np.array(RATIOS), rel=1e-12)
+    assert powers[:powcmp.WARMUP] == pytest.approx(code / 10, rel=1e-12, abs=0)
+    assert powers[powcmp.WARMUP:] == pytest.approx(code / 10 * np.array(RATIOS), rel=1e-12, abs=0)
 
 
 # mismatched_netlist
@@ -157,7 +157,7 @@ def test_mismatched_netlist_sigma_follows_the_resolved_fins():
     # the text holds the top level first, so Ntail comes before the copies
     ordered = [float(re.search(r"delvtrand=(\S+)", line).group(1)) for line in text.splitlines()
                if "delvtrand=" in line]
-    assert ordered == pytest.approx([expected[4]] + expected[:4], rel=1e-5)
+    assert ordered == pytest.approx([expected[4]] + expected[:4], rel=1e-5, abs=0)
 
 
 def test_mismatched_netlist_is_fixed_by_its_seed():
@@ -205,7 +205,7 @@ def test_run_reads_decisions_differences_and_power(monkeypatch, env):
     decisions, differences, power = powcmp.run(env, "code68", "cells.spice", powcmp.windows_for(68))
     assert decisions == [True, True, False, True, False]
     assert differences == [4e-3, 3e-3, -1e-3, 2e-3, -5e-3]
-    assert power == pytest.approx(40e-6 * VDD, rel=1e-12)
+    assert power == pytest.approx(40e-6 * VDD, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("garble", [("up2", "nan"), ("dl3", "nan"), ("dl0", "inf"), ("supply", "nan")])
@@ -267,6 +267,6 @@ def test_main_reports_the_worst_code_and_seed(monkeypatch, capsys, tmp_path, ord
         assert figures[f"flip_seed{seed}"] == pytest.approx(RATIOS[after] + 0.08 * fraction, abs=1e-4)
     assert figures["ratio_error_pct"] == pytest.approx(10.0, abs=1e-3)
     assert figures["ratio_error_mismatch_pct"] == pytest.approx(8.0, abs=1e-3)
-    assert figures["power_uw"] == pytest.approx(69 * VDD, rel=1e-4)
+    assert figures["power_uw"] == pytest.approx(69 * VDD, rel=1e-4, abs=0)
     assert figures["mismatch_seeds"] == len(powcmp.SEEDS)
     assert (tmp_path / "mismatch1.spice").read_text() == powcmp.mismatched_netlist(NETLIST, 1)

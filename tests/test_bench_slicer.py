@@ -182,7 +182,7 @@ def test_delay_and_power_known_answer(monkeypatch, env, delays):
     monkeypatch.setattr(slicer, "run_deck", lambda *args: data)
     delay, power = slicer.delay_and_power(env)
     assert delay == pytest.approx(45e-12, abs=1e-12)
-    assert power == pytest.approx(20e-6 * VDD, rel=1e-3)
+    assert power == pytest.approx(20e-6 * VDD, rel=1e-3, abs=0)
 
 
 def test_delay_and_power_fails_on_a_wrong_decision(monkeypatch, env):
@@ -224,7 +224,7 @@ def cin_row(capacitances):
                                           [1.4e-15, 0.9e-15, 1.2e-15, 1.0e-15]])
 def test_input_capacitance_is_the_largest_case(monkeypatch, env, capacitances):
     monkeypatch.setattr(slicer, "run_deck", lambda *args: cin_row(capacitances))
-    assert slicer.input_capacitance(env) == pytest.approx(1.4e-15, rel=1e-9)
+    assert slicer.input_capacitance(env) == pytest.approx(1.4e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("bad_case", [0, 2])
@@ -275,7 +275,7 @@ def test_seeded_sigma_falls_with_fins():
     body = [f"N{index} d g s vss nmos_lvt l=20n nfin=4" for index in range(3000)]
     lines, _ = slicer.mismatched_copy(["d", "g", "s", "vss"], body, seed=1)
     shifts = np.array([float(line.split("delvtrand=")[1]) for line in lines[1:-1]])
-    assert shifts.std() == pytest.approx(slicer.SIGMA_UNIT / 2, rel=0.05)
+    assert shifts.std() == pytest.approx(slicer.SIGMA_UNIT / 2, rel=0.05, abs=0)
 
 
 def test_seeded_copy_fails_on_unreadable_lines(tmp_path):

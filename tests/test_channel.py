@@ -81,7 +81,7 @@ def test_pulse_response_matches_s21(length, tmp_path, spice_env):
     analysis = f"tran 0.5p {stop:g} 0 0.5p\nwrdata out.txt v(outp)-v(outn)"
     run_ngspice(channel_deck(length, analysis, source), tmp_path, spice_env)
     data = np.loadtxt(tmp_path / "out.txt", skiprows=1, ndmin=2)
-    assert data[-1, 0] == pytest.approx(stop, rel=1e-6), "transient stopped early"
+    assert data[-1, 0] == pytest.approx(stop, rel=1e-6, abs=0), "transient stopped early"
 
     time, expected = fft_pulse_response(length)
     inside = time <= stop
@@ -89,13 +89,13 @@ def test_pulse_response_matches_s21(length, tmp_path, spice_env):
     simulated = np.interp(time, data[:, 0], data[:, 1])
 
     peak = np.max(expected)
-    assert np.max(simulated) == pytest.approx(peak, rel=0.03)
+    assert np.max(simulated) == pytest.approx(peak, rel=0.03, abs=0)
     assert abs(time[np.argmax(simulated)] - time[np.argmax(expected)]) <= 2e-12
     assert np.max(np.abs(simulated - expected)) < 0.01 * peak
 
     # the cursor must come after the trace's delay, about 1.1 ns long and 0.5 ns short
     delay = time[np.argmax(expected)] - 100e-12 - UI / 2
-    assert delay == pytest.approx({"long": 1.1e-9, "short": 0.53e-9}[length], rel=0.15)
+    assert delay == pytest.approx({"long": 1.1e-9, "short": 0.53e-9}[length], rel=0.15, abs=0)
 
 
 def test_model_matches_ngspice_ac(tmp_path, spice_env):

@@ -54,7 +54,7 @@ def test_known_eye(level, post, rise, delay):
 
     # the first-order ISI eye opens from rise*post/(2 level) after the slot start
     # to the slot end, and its flat top is centred in the slot
-    assert eye.height == pytest.approx(2 * (level - post), rel=0.01)
+    assert eye.height == pytest.approx(2 * (level - post), rel=0.01, abs=0)
     assert eye.width == pytest.approx(1 - rise * post / (2 * level * UI), abs=0.01)
     assert 0 <= eye.phase < UI
     assert eye.latency + eye.phase == pytest.approx(delay + UI / 2, abs=2 * UI / 64)

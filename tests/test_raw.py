@@ -40,7 +40,7 @@ def test_transient_matches_rc(name):
     assert plot["v(in)"][-1] == pytest.approx(1.0)
 
     # the source delivers current, so ngspice's branch current is negative
-    assert plot["I(VDD_CTLE)"][-1] == pytest.approx(-(1 - plot["v(out)"][-1]) / 1e3, rel=1e-6)
+    assert plot["I(VDD_CTLE)"][-1] == pytest.approx(-(1 - plot["v(out)"][-1]) / 1e3, rel=1e-6, abs=0)
 
 
 def test_binary_and_ascii_agree():

@@ -17,13 +17,14 @@ adds some capacitance on the lpf2 output that the lpf bench does not model. With
 ideal filters the highest code would sit only 4 % above the 6.8 target, so the
 CTLE range leaves little room as well.
 
-Fixed in three steps, each with its own note. The CTLE legs were scaled so that the balance
+The votes now turn over, after three changes with their own notes. The CTLE legs were scaled so that the balance
 point moves to about code 9 at tt (ctle-balance-range.rst). That alone did not turn the votes:
 at code 15 the filters now read 10.8 to 12.5 against the target 6.8, but the comparator still
 voted up, because the filters' common-mode drop under the 0.79 V peak-to-peak swing reached the
 squarer gates (powcmp-filter-common-mode.rst). With the comparator's common-mode replicas, an
 8 ns auto-zero and the filters' banks sized for the comparator's load (lpf-trim-range.rst), the
 balance bench at tt votes up in every window at code 0 and down in every window at code 15. The
-filters still compress near the balance point: at code 9 their outputs give P2/P1 = 5.8, where
-the linear study gives 6.34 with ideal filters. Part of that 8 % is the CTLE's own compression,
-and the split between the two has not been measured. This stays open.
+filters' own error is not fixed. Ideal first-order filters applied to the same xp/xn waveform, as
+in the first measurement, give P2/P1 6.18 to 6.22 at code 9 where the transistor filters read 5.80
+to 5.88 (5 to 6 % low), 3 % low at code 0 and 18 to 19 % low at code 15, against a 3 % share of the
+ratio budget. This stays open with the balance margin that the model has to show.

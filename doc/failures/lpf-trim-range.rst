@@ -15,8 +15,12 @@ device capacitance on the lpf2 output, or one more bank bit.
 
 Fixed with the comparator's common-mode pickoffs, which added 3.3 fF to each lpf2 output and
 made things worse first: 6.5 % at slow and 12.7 % at fast, because the fixed comparator load
-was half of lpf2's capacitance and a tenth of lpf1's. The filter now takes the comparator's
-share as a parameter (cext) and its fixed capacitor gives way to it, so cload is the whole
-output capacitance at code 8 and both filters trim by the same fraction of it. The lpf bench
+was half of lpf2's capacitance and a sixth of lpf1's. The filter now takes the comparator's
+share as a parameter (cext) and its fixed capacitor gives way to it, so cload counts the bank,
+the fixed capacitor and the comparator's inputs at code 8, and both filters trim by about the
+same fraction of it. The filter's own device capacitance is not in cload. The lpf bench
 then reads 1.15 % at tt (code 8), 1.69 % at slow (code 5) and 2.45 % at fast (code 15), after the
-comparator's h-path shunt was retuned to 19.2 fF.
+comparator's h-path shunt was retuned to 19.2 fF. Fast still needs the last code, so nothing is
+left there for the calibration's residual, while slow leaves four codes unused: the bank sits low
+for the RC spread (0.72 to 1.32), and a bank of 0.48 plus 0.055 per code would centre it. Not done
+yet.

@@ -21,7 +21,10 @@ carrying up to 0.25 uA from one window into the next.
 Each node now carries, in place of the plain current replicas, full squarer cells of the other
 path whose two gates sit on a pickoff of that path's common mode: two coupling capacitors from
 the filter outputs, with twice the shunt and gate load of one input node. The difference a - b
-then keeps only the squared signal. With the auto-zero at 8 ns, the same two-window runs vote
-down at code 15 (a - b = -5.7 and -6.6 mV) and up at code 0 (+8.0 and +7.3 mV). The pickoffs
+then keeps only the squared signal. An 8 ns auto-zero alone still voted up in the second window
+at code 15 (a - b = +3.8 mV). With the replicas and the 8 ns auto-zero, the same two-window runs
+vote down at code 15 (a - b = -5.7 and -6.6 mV) and up at code 0 (+8.0 and +7.3 mV). The replicas
+are whole squarer cells, so the squarers' bias current rises about 1.7 times. The logic must hold
+az for at least 8 ns before each window. The pickoffs
 add about 3.3 fF to each lpf2 output and 16 fF to each lpf1 output, which the filters' banks
 now take into account (see lpf-trim-range.rst).

@@ -99,7 +99,7 @@ has no delay, so it is not the transistor lane's offset.
      - 0.6257
      - 11.70
 
-The eye opens at code 2 and is flat at 184 to 186 mV from code 7 to 12, where it is also widest
+The eye opens at code 2 and is flat at 183.6 to 186.4 mV from code 7 to 12, where it is also widest
 (0.78 UI at code 8). Above code 12 the height grows with the overshoot while the width shrinks.
 Code 9 is taken for the lane: it sits on the flat top of the eye and at the balance point of the
 linear study at typical (9.35, doc/runs/balance_study.rst), which is where spectral balancing
