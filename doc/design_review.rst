@@ -50,9 +50,9 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - major
      - Termination trimmed to 100 ohm +-2 % against the external resistor on rext; ctle1 with
        Miller, route and trim parasitics at most 20 fF per pin.
-     - Bench ``rl`` at every corner with ctle1 at its highest code: 11.3, 9.6 and 12.7 dB at
+     - Bench ``rl`` at every corner with ctle1 at its highest code: 11.2, 9.5 and 12.5 dB at
        typical, slow and fast with the trim held at mid code. The code a calibration would pick
-       at slow gives 10.4 dB. rcal waits for the logic, so the row stands in signoff/pending.
+       at slow gives 10.3 dB. rcal waits for the logic, so the row stands in signoff/pending.
    * - R5
      - Edge bits retimed on the data clock leave -13.75 ps of setup, so the edge word is stale
        and the CDR can't lock.

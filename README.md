@@ -31,27 +31,50 @@ yet (see `signoff/pending`).
 ## Results
 
 Every figure below comes from the transistor schematics with estimated wire loads (no layout exists),
-from the run named beside it, at the typical corner unless the row says otherwise.
+at the typical corner unless the row says otherwise, from one `signoff run signoff/lepsa.toml` of
+commit f23543e in a clean clone through `.ci/run` on 2026-12-20. Its table is
+`build/signoff/lepsa/spec/table.md` after a run.
 
 | figure | specification | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| PRBS7 errors through the 16 dB channel | 0, at least 127 bits | 0 of 144 | 0 of 144 | no figure (ngspice stopped at 12.3 ns) | lane |
-| eye height at xp/xn | at least 90 mV at slow | 185 mV | 168 mV | no figure | lane |
-| eye width at xp/xn | at least 0.4 UI at slow | 0.78 UI | 0.77 UI | no figure | lane |
+| PRBS7 errors through the 16 dB channel | 0, at least 127 bits | 0 of 144 | 0 of 144 | no figure (ngspice stopped at 1.90 ns) | lane |
+| eye height at xp/xn | at least 90 mV at slow | 184 mV | 175 mV | no figure | lane |
+| eye width at xp/xn | at least 0.4 UI at slow | 0.78 UI | 0.76 UI | no figure | lane |
 | energy of the analog lane | at most 1.1 pJ/bit at typical | 0.45 pJ/bit | 0.35 pJ/bit | no figure | lane |
-| differential return loss, 100 MHz to 8 GHz | at least 10 dB | 11.3 dB | 9.6 dB (trim held at code 8) | 12.7 dB | rl |
-| CTLE peaking at 8 GHz, lowest code | at most 4 dB | -0.9 dB | -1.0 dB | -0.7 dB | ctle |
-| CTLE peaking at 8 GHz, highest code | at least 12 dB | 19.0 dB | 19.9 dB | 15.8 dB | ctle |
+| differential return loss, 100 MHz to 8 GHz | at least 10 dB | 11.2 dB | 9.5 dB (trim held at code 8) | 12.5 dB | rl |
+| CTLE peaking at 8 GHz, lowest code | at most 4 dB | -0.7 dB | -0.7 dB | -0.6 dB | ctle |
+| CTLE peaking at 8 GHz, highest code | at least 12 dB | 25.3 dB | 24.4 dB | 23.4 dB | ctle |
 | slicer offset, \|mean\| + 3 sigma, 40 seeds | at most 35 mV | 13.9 mV | 15.0 mV | 13.4 mV | slicer |
 | PI step, 64 codes with the wrap, 2 mismatch seeds | at most 4 ps, no reversal | 3.07 ps, 0 | 2.75 ps, 0 | 3.66 ps, 0 | pi |
 | channel loss at 8 GHz, long and short | 16.0 to 16.4 dB, 8.0 to 8.4 dB | 16.16 dB, 8.18 dB | | | channel |
+| balancing filters, worst corner error at the trim code nearest nominal | at most 3 % | 1.15 % | 1.69 % | 2.45 % | lpf |
+| balancing filters, gain ratio (2.3 : 1.3) | 1.752 to 1.788 | 1.769 | 1.769 | 1.668 | lpf |
+| power comparator, flip ratio error over codes 34 to 102 | at most 5 % | 2.1 % | | | powcmp |
+| comparator votes for more boost, 16 dB channel, ratio 6.8 | code 0: at least 0.6, code 15: at most 0.4 | 3 of 3, 0 of 3 | | | balance |
 
-The figures come from one `signoff run signoff/lepsa.toml` of the schematics on 2026-12-19, whose
-table is `build/signoff/lepsa/spec/table.md` after a run. The lane runs 208 UI of PRBS7 with fixed
-codes (boost 13, PI 10, both trims at code 8, from the sweep in `doc/runs/lane_sweep.rst`) and
-counts the 144 bits of the words read after 4 ns. A run this short shows no low error rate, and
-ngspice's devices make no noise in a transient. Energy is the slice's supply current over the
-counted words, block by block, times vdd, over 16 Gb/s.
+The lane runs 208 UI of PRBS7 with fixed codes (boost 9, PI 8, both trims at code 8, from the sweep
+in `doc/runs/lane_sweep.rst`) and counts the 144 bits of the words read after 4 ns. A run this short
+shows no low error rate, and ngspice's devices make no noise in a transient. Energy is the slice's
+supply current over the counted words, block by block, times vdd, over 16 Gb/s. The lane cost
+1059 CPU seconds at typical (about 5 s per simulated bit), and the whole CI run took 28.9 minutes
+of wall time and 166 CPU-minutes on 8 cores, so a 2-core machine would need about 85 minutes.
+
+## Spectral balancing
+
+The comparator integrates the squared outputs of both filters over a window of two PRBS7 periods in
+the bench (127 clk2g cycles in the design) after an auto-zero of 8 ns, and asks for more boost while
+P2 stays below 6.8 P1. A linear study of the front end per boost code (`make balance-study`, ideal
+filters, doc/runs/balance_study.rst and doc/plots/balance.png) puts the balance point at these codes:
+
+| channel | typical | slow | fast |
+|---|---|---|---|
+| 16 dB | 9.35 | 7.92 | 11.74 |
+| 8 dB | 5.85 | 4.69 | 7.84 |
+
+On transistors, bench `balance` runs the 16 dB channel into term, both CTLE stages, both filters and
+the comparator at typical: it votes for more boost in every window at code 0 and for less in every
+window at code 15. The transistor filters still read P2/P1 5 to 6 % low near the balance point.
+The eye plot `doc/plots/eye_tt.png` comes from `make lane` on the same tree, with the same figures.
 
 The figures not met and the parts not built are listed, with their reasons, in `signoff/pending`,
 which CI prints. Design failures met on the way are kept in `doc/failures/`, and the plan's review
@@ -60,16 +83,20 @@ in `doc/design_review.rst`.
 ## Running it
 
 The main job runs the transistor lane at typical through the 16 dB channel, prints its errors and
-eye, and draws `doc/plots/eye_tt.png` (about 20 minutes on one core):
+eye, and draws `doc/plots/eye_tt.png` (about 15 minutes on one core):
 
     make lane
+
+It exits non-zero while the lane's rows that wait for the logic and the model (prbs_adapted,
+model_agreement) are open; the errors, eye and energy it prints are the figures.
 
 The tests run the measurement scripts' pytest cases, then `signoff run` on every configuration in
 `signoff/`, then print `signoff/pending`:
 
     make test
 
-CI runs `.ci/run`, which installs what the project uses and then calls `make test`.
+Both build the Python environment in `build/venv` from `requirements.txt` when it is missing. CI
+runs `.ci/run`, which installs the system packages that the project uses and then calls `make test`.
 
 ## Tools
 
