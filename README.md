@@ -57,7 +57,8 @@ in `doc/runs/lane_sweep.rst`) and counts the 144 bits of the words read after 4 
 shows no low error rate, and ngspice's devices make no noise in a transient. Energy is the slice's
 supply current over the counted words, block by block, times vdd, over 16 Gb/s. The lane cost
 1059 CPU seconds at typical (about 5 s per simulated bit), and the whole CI run took 28.9 minutes
-of wall time and 166 CPU-minutes on 8 cores, so a 2-core machine would need about 85 minutes.
+of wall time and 166 CPU-minutes on 8 cores (29.7 and 178 in a second clean-clone run of commit
+42129bc, with the same figures), so a 2-core machine would need about 85 to 90 minutes.
 
 ## Spectral balancing
 
