@@ -1,0 +1,114 @@
+"""Plumbing of the testbenches: signoff's environment, the deck's head, one ngspice run and its checks."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from lepsa import raw
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMS = ROOT / "benches" / "params.inc"
+
+# Gmin and source stepping print these while the operating point is searched; once an analysis runs,
+# every one of them is fatal.
+FATAL_ALWAYS = r"^\s*error\b|\babort|simulation\(s\) aborted|is not a valid|unknown subckt|unable to find definition"
+FATAL_ONCE_RUNNING = r"timestep too small|singular matrix|no convergence|\bfailed\b"
+RUNNING = ("Initial Transient Solution", "Doing analysis", "No. of Data Rows")
+
+
+class BenchError(Exception):
+    """A bench that could not measure: a missing input, a failed run or an unreadable result."""
+
+
+@dataclass(frozen=True)
+class Environment:
+    folder: Path
+    header: str
+    netlist: str
+    vdd: float
+    corner: str
+
+
+def environment(variables=None):
+    """The run folder, corner header, cells' netlist and supply that signoff hands every bench."""
+    variables = os.environ if variables is None else variables
+    try:
+        return Environment(folder=Path(variables["SIGNOFF_DIR"]), header=variables["SIGNOFF_HEADER"],
+                           netlist=variables["SIGNOFF_NETLIST"], vdd=float(variables["SIGNOFF_VDD"]),
+                           corner=variables.get("SIGNOFF_CORNER", ""))
+    except KeyError as missing:
+        raise BenchError(f"environment variable {missing} is not set")
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {variables['SIGNOFF_VDD']!r}")
+
+
+def deck_head(title, env, includes=()):
+    """Title line and includes of a deck: corner header, shared parameters, cells, then the bench's own."""
+    lines = [f"* {title}" if not title.startswith("*") else title, f".include {env.header}",
+             f".include {PARAMS}", f".include {env.netlist}"]
+    return lines + [f".include {path}" for path in includes]
+
+
+def check_log(text, name="deck"):
+    """Raises on an ngspice log that shows an error, an abort or an analysis that never ran."""
+    running = False
+    for line in text.splitlines():
+        running = running or any(mark in line for mark in RUNNING)
+        pattern = FATAL_ALWAYS + ("|" + FATAL_ONCE_RUNNING if running else "")
+        if re.search(pattern, line, re.IGNORECASE):
+            raise BenchError(f"{name}: '{line.strip()}'")
+    if not running:
+        raise BenchError(f"{name}: no analysis ran")
+
+
+def run(folder, name, lines, raw_file=True, plot=None, stop=None):
+    """Writes NAME.sp into folder, runs ngspice in batch and returns (log text, raw plot or None).
+
+    With stop given, the transient must reach it: ngspice can stop early and still exit with 0.
+    """
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    data = folder / f"{name}.raw"
+    if data.exists():
+        data.unlink()
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    command = ["ngspice", "-b"] + (["-r", str(data)] if raw_file else []) + [str(deck)]
+    with open(log, "w") as stream:
+        done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+    try:
+        check_log(text, name)
+    except BenchError as problem:
+        raise BenchError(f"{problem} in {log}")
+    if not raw_file:
+        return text, None
+    try:
+        result = raw.read(data, plot=plot)
+    except raw.RawError as problem:
+        raise BenchError(f"{name}: {problem}")
+    if stop is not None and result.scale[-1] < stop * (1 - 1e-3):
+        raise BenchError(f"{name}: the transient stopped at {result.scale[-1]:.4g} s, not {stop:.4g} s; see {log}")
+    return text, result
+
+
+def report(figures, stream=None):
+    """Prints figures as 'name = value' lines, the form signoff reads from a command bench."""
+    for key, value in figures.items():
+        if value is None or (isinstance(value, float) and value != value):
+            raise BenchError(f"figure {key} has no value")
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}", file=stream or sys.stdout)
+
+
+def main_guard(main, name):
+    """Runs a bench's main and turns a BenchError into a message and exit code 1."""
+    try:
+        main()
+    except BenchError as problem:
+        print(f"{name} bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

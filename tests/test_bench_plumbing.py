@@ -1,0 +1,75 @@
+"""Shared bench plumbing: environment, log checks, one ngspice run."""
+
+import pytest
+
+from lepsa import bench
+
+VARIABLES = {"SIGNOFF_DIR": "/tmp/x", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+             "SIGNOFF_VDD": "0.665", "SIGNOFF_CORNER": "slow"}
+
+
+def test_environment_reads_every_variable():
+    env = bench.environment(VARIABLES)
+    assert env.vdd == 0.665 and env.corner == "slow" and str(env.folder) == "/tmp/x"
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+def test_environment_missing_variable_raises(missing):
+    variables = {key: value for key, value in VARIABLES.items() if key != missing}
+    with pytest.raises(bench.BenchError, match=missing):
+        bench.environment(variables)
+
+
+def test_environment_garbled_supply_raises():
+    with pytest.raises(bench.BenchError):
+        bench.environment(dict(VARIABLES, SIGNOFF_VDD="0.7V"))
+
+
+def test_deck_head_order():
+    lines = bench.deck_head("lpf bench", bench.environment(VARIABLES), ["extra.sp"])
+    assert lines[0] == "* lpf bench"
+    assert lines[1:] == [".include h.spice", f".include {bench.PARAMS}", ".include n.spice", ".include extra.sp"]
+
+
+def test_stepping_warning_before_analysis_is_harmless():
+    bench.check_log("Warning: singular matrix\nNote: gmin stepping failed\nInitial Transient Solution\n")
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector", "doAnalyses: TRAN:  Timestep too small",
+                                  "simulation(s) aborted", "Warning: singular matrix"])
+def test_fatal_lines_after_start_raise(line):
+    with pytest.raises(bench.BenchError):
+        bench.check_log(f"Initial Transient Solution\n{line}\n")
+
+
+def test_log_without_analysis_raises():
+    with pytest.raises(bench.BenchError, match="no analysis"):
+        bench.check_log("Circuit: x\n")
+
+
+RC_DECK = ["* rc", "v1 in 0 pulse(0 1 10p 1p 1p 1 2)", "r1 in out 1k", "c1 out 0 10f", ".tran 1p 40p"]
+
+
+def test_run_reads_transient(tmp_path):
+    text, result = bench.run(tmp_path, "rc", RC_DECK, stop=40e-12)
+    out = result["v(out)"]
+    # 10 ps time constant: 1 - exp(-29/10) at the end, within the step's error
+    assert out[-1] == pytest.approx(1 - 2.718281828 ** -2.9, rel=0.03, abs=0)
+    assert (tmp_path / "rc.log").exists()
+
+
+def test_run_short_of_stop_raises(tmp_path):
+    with pytest.raises(bench.BenchError, match="stopped"):
+        bench.run(tmp_path, "rc", RC_DECK, stop=80e-12)
+
+
+def test_run_bad_deck_raises(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.run(tmp_path, "bad", ["* bad", "r1 in out", ".tran 1p 40p"])
+
+
+def test_report_prints_and_refuses_missing(capsys):
+    bench.report({"eye_mv": 184.38, "errors": 0})
+    assert capsys.readouterr().out == "eye_mv = 184.38\nerrors = 0\n"
+    with pytest.raises(bench.BenchError):
+        bench.report({"eye_mv": float("nan")})
