@@ -1,0 +1,371 @@
+Logic
+=====
+
+The logic (rtl/, top module ``lepsa_logic``) turns the deserialisers' words into a 16-bit word at
+1 GHz, closes the CDR on the phase interpolators, adapts the CTLE boost, calibrates the termination
+and the balancing filters, and brings the slice up in order. It is synthesisable SystemVerilog, one
+module a file, listed in rtl/files.f.
+
+Clocks and data path
+--------------------
+
+Every flip-flop runs on clk2g. The 1 GHz part of the logic is enabled on every second cycle by
+``tick``, which is high on the cycles where the divided clock ``clk1g`` rises, so the flow sees one
+clock. Every path is timed at the clk2g period (500 ps). A blanket multicycle constraint on the
+tick-enabled registers would be wrong, because many of them feed logic that runs on every cycle.
+For example, the calibrated trim codes are registered again on every cycle, and the sequencer's
+state starts and stops the comparator protocol, which counts clk2g cycles. ``clk1g`` is also an
+output, and ``rx_word`` changes while it falls.
+
+The deserialisers change ``word_d`` and ``word_e`` a short time after clk2g rises, so the gearbox
+takes them on the falling edge. It pairs two words on the tick, the older one in bits 0 to 7. The
+PRBS7 checker and the CDR filter work on these 16-bit words.
+
+From a word change to a change of the interpolator wires the logic takes 2.5 ns or 3 ns (the
+falling-edge capture, the gearbox, one tick for the vote and one for the code), depending on which
+half of a pair the bit is in. The deserialiser's own delay adds to this in the 4 ns CDR budget.
+
+CDR
+---
+
+An Alexander detector compares each edge bit with the data bits on either side of it (edge bit k
+lies between data bits k and k+1, and the last edge bit of a word pairs with the first data bit of
+the next). An edge bit equal to the bit before it means the clock is early. The word's early and
+late counts give one vote a tick, and a tie gives none.
+
+The vote moves a phase accumulator by Kp (default 10/16 = 5/8 code a tick) and an integrator by Ki
+(default 4/1024 code a tick). The integrator saturates at 511/1024 code a tick, about 980 ppm, and
+is added to the accumulator every tick, so a 200 ppm offset settles at about 105/1024. The I code
+follows the accumulator's integer part by at most one step a tick, so exactly one select wire of
+each interpolator changes per step, and the Q code is the I code plus 16, modulo 64. Code 16q + m
+puts cells 0 to m-1 on phase q+1 and the others on phase q, with I, Q, Ib and Qb in Gray code 00,
+01, 11 and 10 (lepsa/codes.py, ``pi_bits``).
+
+The accumulator and the integrator carry 10 fraction bits (1/1024 code), where the Logic section
+of the LEPSA architecture gives the accumulator 4. With 4 bits the smallest frequency step would
+be 1/16 code a tick, about 120 ppm, which is too coarse for the integral path and for a Ki of a
+few 1/1024. Kp still moves the accumulator in steps of 1/16 code.
+
+The CDR reports lock after two windows of 256 ticks in a row in which the votes sum to within
++-64 and at least 128 ticks carry a vote.
+
+Boost adaptation
+----------------
+
+The comparator runs back to back. ``pcmp_az`` is high for the auto-zero length (16 clk2g cycles by
+default and never less), then ``pcmp_strobe`` is high for the window (127 clk2g cycles, 1016 UI),
+and then both stay low for 2 clk2g cycles (1 ns). The comparator's StrongARM evaluates only while
+strobe and az are both low, so this gap is where the decision is taken. Its set-reset latch holds
+``pcmp_up`` through the next auto-zero, and we read it 3 clk2g cycles (1.5 ns) after the strobe
+falls, one cycle after az rises. A new ratio target reaches ``pcmp_ratio`` at the same moment, so a
+window never sees it change. With the defaults a vote takes 16 + 127 + 2 = 145 clk2g cycles.
+
+Every 8 decisions the majority steps the code by one, starting from code 8: 5 or more asking for
+more boost step up, 3 or fewer step down, and 4 hold. A step lands on the next tick, and the
+thermometer ``boost_therm`` changes one wire. A majority that pushes past code 15 or 0 leaves the
+code there and raises ``boost_pinned_high`` or ``boost_pinned_low``. The loop counts as settled
+after two reversals of its step direction, or after a tie once it has taken at least one step,
+since a loop can hold at its balance code on 4-of-8 ties and never reverse. A tie before the first
+step does not count. With the defaults a step takes 8 x 145 clk2g cycles (580 ns), so the 15 steps
+from one end of the range to the other take 8.7 us.
+
+Calibration
+-----------
+
+``term_trim`` and ``lpf_trim`` are found by successive approximation, MSB first, starting at 8. For
+each trial the shared comparator is held in auto-zero (``cal_az``) for the settle time (32 clk1g
+cycles by default), ``tau_charge`` is high for exactly one clk1g period after ``cal_az`` falls
+(taucal only), and ``cal_strobe`` is high for 4 clk1g cycles. The decision is read on the last
+strobe cycle, and a bit is kept when the comparator asks for a higher code. A calibration takes
+4 x 37 ticks. A result of 15 with a last decision asking for more, or 0 with one asking for less,
+raises ``term_range`` or ``lpf_range``. Both trims are held at code 8 until their calibration runs.
+
+A calibration that is still running when its time-out ends the state is aborted by the sequencer,
+on the same tick as the next start, because calib ignores a start while it is busy. The trim keeps
+its last trial code, which has the bits decided so far and the bit under trial set. For example,
+with ``CAL_SETTLE`` at 200 a calibration needs 4 x 205 ticks against the 512 of ``TIMEOUT_CAL``,
+so both calibrations are cut short after two trials and both flags are raised.
+
+PRBS7 checker
+-------------
+
+The checker predicts every bit from the received bits 6 and 7 before it and seeds its own generator
+after 4 clean words in a row. The generator then runs on its own, so one wrong bit counts as one
+error. A word with more than 4 errors drops the lock, and the next 4 clean words seed the generator
+again. The counters compare every word with the generator whether the checker is locked or not, so
+an outage or a dead link reads as errors (about half the bits for a stuck input, every bit for an
+inverted one) and a slipped stream counts until it is seeded again. Both counters are held at zero
+by the sequencer until READY or FAIL and saturate at all ones.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 40 38
+
+   * - state
+     - name
+     - leaves when
+     - on time-out (register, default)
+   * - 0
+     - RESET
+     - after one tick
+     -
+   * - 1
+     - BIAS
+     - the bias wait has passed
+     - the wait is the state's length (``BIAS_WAIT``, 16 = 256 ns)
+   * - 2
+     - CAL_TERM
+     - the termination calibration is done
+     - flag 0, aborts the calibration, moves on (``TIMEOUT_CAL``, 32 = 512 ns)
+   * - 3
+     - CAL_LPF
+     - the filter calibration is done
+     - flag 1, aborts the calibration, moves on (``TIMEOUT_CAL``)
+   * - 4
+     - ADAPT
+     - the boost loop has settled (interpolator code held)
+     - flag 2, moves on (``TIMEOUT_ADAPT``, 500 = 8 us)
+   * - 5
+     - LOCK
+     - the CDR reports lock (boost loop running)
+     - flag 3, moves on (``TIMEOUT_LOCK``, 250 = 4 us)
+   * - 6
+     - CHECK
+     - 512 error-free PRBS7 words in a row
+     - flag 4, goes to FAIL (``TIMEOUT_CHECK``, 250 = 4 us)
+   * - 7
+     - READY
+     - never (``ready`` is high, the error counters run from here)
+     -
+   * - 8
+     - FAIL
+     - never, the loops and the error counters keep running
+     -
+
+Time-outs count in units of 16 ticks (16 ns). A channel beyond the equaliser's reach pins the boost
+at 15, so the boost loop never settles and ADAPT times out with flag 2. Whether the PRBS check
+then passes depends on how far the eye is closed.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - port
+     - dir
+     - function
+   * - clk2g
+     - in
+     - 2 GHz clock from the deserialisers
+   * - rst_n
+     - in
+     - reset, asserted asynchronously and released synchronously to clk2g
+   * - word_d[7:0], word_e[7:0]
+     - in
+     - data and edge words, oldest bit in bit 0
+   * - pcmp_up, rcal_up, taucal_up
+     - in
+     - comparator decisions, 1 asks for more boost or a higher trim code
+   * - boost_therm[14:0]
+     - out
+     - CTLE boost, code n sets wires 0 to n-1
+   * - term_trim[3:0], lpf_trim[3:0]
+     - out
+     - termination and filter trims, binary
+   * - pi_i_cell[31:0], pi_q_cell[31:0]
+     - out
+     - interpolator phase selects, bits 2k and 2k+1 are the low and high Gray bits of cell k
+   * - pcmp_az, pcmp_strobe, pcmp_ratio[6:0]
+     - out
+     - power comparator control, ratio in steps of 0.1
+   * - cal_az, cal_strobe, tau_charge
+     - out
+     - control of the rcal and taucal comparators
+   * - clk1g, rx_word[15:0], ready
+     - out
+     - parallel data, oldest bit in bit 0, and the end of bring-up
+   * - cfg_clk
+     - in
+     - register clock, asynchronous to clk2g
+   * - cfg_addr[4:0], cfg_wdata[15:0], cfg_write, cfg_read
+     - in
+     - register access, one cfg_clk cycle each
+   * - cfg_rdata[15:0], cfg_busy
+     - out
+     - read data, valid when cfg_busy falls after a read
+
+Registers
+---------
+
+A write goes to a shadow on the cfg side, and the lane copies the whole shadow on a clk2g cycle
+between ticks, so a setting never changes in the middle of a code step and never arrives in part.
+A read of a code, counter or status word sends one toggle to the lane, which takes a snapshot of
+all of them on one clk2g edge. The low half of a 32-bit counter takes the snapshot and its high half
+reads the same one, so read the low half first. ``cfg_busy`` is high while the cfg side is in
+reset and while a write or read is in flight, and an access while it is high is ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 8 14 52
+
+   * - addr
+     - name
+     - access
+     - default
+     - fields
+   * - 0x00
+     - CONTROL
+     - rw
+     - 0
+     - bit 0 force boost, 1 force PI code, 2 force term_trim, 3 force lpf_trim
+   * - 0x01
+     - RATIO
+     - rw
+     - 68
+     - [6:0] comparator ratio target in steps of 0.1 (6.8)
+   * - 0x02
+     - WINDOW
+     - rw
+     - 127
+     - [7:0] strobe window, clk2g cycles
+   * - 0x03
+     - AUTOZERO
+     - rw
+     - 16
+     - [7:0] comparator auto-zero, clk2g cycles, at least 16
+   * - 0x04
+     - CAL_SETTLE
+     - rw
+     - 32
+     - [7:0] calibration auto-zero, clk1g cycles
+   * - 0x05
+     - FORCE_BOOST
+     - rw
+     - 8
+     - [3:0] forced boost code, reached one step a tick
+   * - 0x06
+     - FORCE_PI
+     - rw
+     - 0
+     - [5:0] forced I code, reached one step a tick
+   * - 0x07
+     - FORCE_TRIM
+     - rw
+     - 0x88
+     - [3:0] forced term_trim, [7:4] forced lpf_trim
+   * - 0x08
+     - GAINS
+     - rw
+     - 0x4A
+     - [3:0] Kp in 1/16 code, [7:4] Ki in 1/1024 code a tick
+   * - 0x09
+     - BIAS_WAIT
+     - rw
+     - 16
+     - bias wait, 16-tick units
+   * - 0x0A to 0x0D
+     - TIMEOUT_CAL, _ADAPT, _LOCK, _CHECK
+     - rw
+     - 32, 500, 250, 250
+     - time-outs, 16-tick units
+   * - 0x10
+     - STATUS
+     - r
+     -
+     - [3:0] state, 4 ready, 5 CDR lock, 6 PRBS lock, 7 boost pinned low, 8 pinned high,
+       9 term_range, 10 lpf_range, 11 boost settled
+   * - 0x11
+     - TIMEOUTS
+     - r
+     -
+     - time-out flags: bit 0 CAL_TERM, 1 CAL_LPF, 2 ADAPT, 3 LOCK, 4 CHECK
+   * - 0x12
+     - LOOP_CODES
+     - r
+     -
+     - [3:0] boost code, [13:8] I code
+   * - 0x13
+     - TRIM_CODES
+     - r
+     -
+     - [3:0] term_trim code, [7:4] lpf_trim code (calibrated)
+   * - 0x14, 0x15
+     - ERRORS
+     - r
+     -
+     - PRBS7 bit errors since READY or FAIL, low and high half, saturating
+   * - 0x16, 0x17
+     - WORDS
+     - r
+     -
+     - 16-bit words checked since READY or FAIL, low and high half, saturating
+   * - 0x18
+     - FREQUENCY
+     - r
+     -
+     - CDR integrator, signed, 1/1024 code a tick
+
+Verification
+------------
+
+``verilator --lint-only -Wall`` on rtl/files.f is clean, with and without ``LEPSA_SYNC_MODEL``
+(tests/test_rtl.py). Each module has a cocotb testbench in tb/, one test a behaviour, run on Icarus
+from tests/test_rtl.py. Among them, every one of the 64 interpolator codes and 16 boost codes is
+compared with ``pi_bits`` and ``boost_bits`` while the codes step through the wrap in both
+directions, with one wire changing per step. The comparator in the boost_adapt testbench decides
+only when strobe and az stay low for 0.9 ns after a window, and its output is wrong until then, so
+a missing gap or an early read fails the tests.
+
+The reset test (bench ``reset``, tb/reset/) runs lepsa_logic in Icarus for 12000 clk2g cycles after
+reset with known inputs, checks every output on both edges of both clocks, and prints the number of
+outputs ever unknown, and the ratio code read back over the register port. A copy of the RTL with
+the comparator's ratio register left out of reset (tests/faults/) must read at least one.
+
+The logic bench (bench ``logic``) builds lepsa_logic once in Verilator and runs the cases of
+tb/test_logic.py, in which tb/loop.py closes every loop around ``lepsa.model.link.Link``. Each
+clk2g cycle the harness decodes the I code and the boost code from the wires and drives the link's
+next data and edge words. After each strobe window it answers with the link's vote, but only if
+strobe and az then both stay low for 0.9 ns, as the StrongARM needs, and otherwise ``pcmp_up``
+keeps its last decision. Each calibration strobe is answered with the link's decisions. cfg_clk
+runs with random half periods, and the synchronisers resolve a cycle late at random
+(``LEPSA_SYNC_MODEL``). The link's block figures come from ``$LEPSA_LINK_PARAMS`` and otherwise
+from the model's synthetic set (tests/cases/model/synthetic.py). The same harness serves the model
+bench through ``tb.simulate.run_logic_on_model``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - passes when
+   * - short and long channel
+     - READY within 20 us, no time-out or pin flag, no PRBS7 error after ready, and a decision
+       for every comparator window
+   * - beyond reach
+     - boost code 15 with its pin flag, not settled, ADAPT time-out flag
+   * - termination out of reach (the rcal comparator always asks for more)
+     - term_trim 15 with ``term_range``, and the sequencer goes on to adaptation
+   * - calibration time-outs (``CAL_SETTLE`` 200)
+     - both calibration flags, at least one ``tau_charge`` pulse, calib idle in ADAPT
+   * - +200 ppm and -200 ppm (long channel)
+     - as above, and the integrator within a factor 1.5 of 105/1024 with the right sign
+   * - 0.3 UIpp at 10 MHz (long channel)
+     - as for the long channel
+   * - register reads (R7)
+     - every read of the I code and of the error counter, driven across carries by flipped
+       bits, equals a value held while the read was in flight
+   * - PI code (R9)
+     - the harness's code equals the rounded circular mean of the last 2 us, the 2 us before
+       agree within a code, and the eye is open there
+   * - ratio after reset (R10)
+     - RATIO reads 68 (6.8) and pcmp_ratio is 68
+
+Run on 2026-12-20 with ``signoff sim`` (benches ``logic`` and ``reset``, corner tt, synthetic
+block figures): 11 cases, 0 failures, 40 CPU-s for both benches (41 s wall, one core), of which the
+Verilator build is about 20 CPU-s. The reset bench read 0 unknown outputs and ratio code 68 in
+2.4 CPU-s, and 1 unknown output with tests/faults/reset_ratio_unreset.patch applied to a copy.
