@@ -1,23 +1,37 @@
 #!/usr/bin/env python3
 """Return-loss testbench: differential input match at the pads, ctle1 at its highest boost code."""
 
-import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from ctle import (BOOST_CODES, SOURCE_RESISTANCE, TERM_CODE, BenchError, deck_start,  # noqa: E402
-                  environment, front_end, run_deck, value_at)
+import ctle  # noqa: E402
+from ctle import BOOST_CODES, SOURCE_RESISTANCE, front_end  # noqa: E402
+from lepsa import bench, raw  # noqa: E402
+from lepsa.bench import BenchError  # noqa: E402
 from lepsa.rl import worst_in_band  # noqa: E402
 
 LOW = 100e6
 HIGH = 8e9
 POINTS = 80
 TERM_CODES = 16
+MID_CODE = 8
+TARGET = 100.0
+
+# rcal's residual row: every code within it is one that the calibration may leave in place
+RESIDUAL_LIMIT = 0.02
+
+
+def value_at(frequency, values, target):
+    try:
+        return ctle.value_at(frequency, values, target)
+    except ctle.BenchError as problem:
+        raise BenchError(str(problem)) from None
 
 
 def differential_impedance(plot):
@@ -33,51 +47,79 @@ def pin_capacitance(frequency, impedance, at=HIGH):
     return 2 * admittance.imag / (2 * np.pi * at)
 
 
+def allowed_codes(resistance, limit=RESIDUAL_LIMIT, target=TARGET):
+    """Codes whose resistance lies within the calibration's residual; the nearest code if none does."""
+    if not resistance:
+        raise BenchError("no resistance per code")
+    if any(not value > 0 for value in resistance.values()):
+        raise BenchError(f"a code reads a resistance that is not positive: {resistance}")
+    inside = sorted(code for code, value in resistance.items() if abs(value / target - 1) <= limit)
+    return inside or [min(resistance, key=lambda code: abs(resistance[code] / target - 1))]
+
+
+def worst_code(losses, codes):
+    """(code, dB) of the smallest return loss among the given codes."""
+    if not codes:
+        raise BenchError("no code to choose from")
+    code = min(codes, key=lambda code: losses[code][1])
+    return code, losses[code][1]
+
+
 def main():
-    env = environment()
-    lines = deck_start("rl: differential return loss at the pads", env)
-    lines += [f".param code={BOOST_CODES - 1} tcode={TERM_CODE} sig=1 inj1=0 inj2=0"]
+    env = bench.environment()
+    lines = bench.deck_head("rl: differential return loss at the pads, every trim code", env)
+    lines += [f".param code={BOOST_CODES - 1} tcode=0 sig=1 inj1=0 inj2=0"]
     lines += front_end(term_code="tcode")
     sweep = f"ac lin {POINTS} {LOW:g} {HIGH:g}"
     probes = "v(padp) v(padn) v(txp) v(txn) i(vsense_p)"
-    control = [".control", "set filetype=binary", sweep, f"write rl_code{TERM_CODE}.raw {probes}"]
+    control = [".control", "set filetype=binary"]
     for tcode in range(TERM_CODES):
         control += [f"alterparam tcode={tcode}", "reset", sweep, f"write rl_term{tcode}.raw {probes}"]
     control += [".endc"]
-    raws = [f"rl_code{TERM_CODE}.raw"] + [f"rl_term{tcode}.raw" for tcode in range(TERM_CODES)]
-    plots = run_deck(env, "rl_ac", lines + control, raws)
-
-    plot = plots[f"rl_code{TERM_CODE}.raw"]
-    frequency = plot.scale
-    impedance = differential_impedance(plot)
-    # ctle1 share of the pin, Miller included, from the current into its input
-    ctle1 = value_at(frequency, plot["i(vsense_p)"] / plot["v(padp)"], HIGH).imag / (2 * np.pi * HIGH)
-    worst_frequency, worst_db = worst_in_band(frequency, impedance, LOW, HIGH)
-
-    # the code a calibration to 100 ohm would pick, from the impedance at 100 MHz
-    resistance = {}
     for tcode in range(TERM_CODES):
-        trial = plots[f"rl_term{tcode}.raw"]
-        resistance[tcode] = value_at(trial.scale, differential_impedance(trial), LOW).real
-    calibrated = min(resistance, key=lambda tcode: abs(resistance[tcode] - 100.0))
-    trial = plots[f"rl_term{calibrated}.raw"]
-    _, calibrated_db = worst_in_band(trial.scale, differential_impedance(trial), LOW, HIGH)
+        (env.folder / f"rl_term{tcode}.raw").unlink(missing_ok=True)
+    bench.run(env.folder, "rl_ac", lines + control, raw_file=False)
 
-    print(f"worst_db = {worst_db:.3f}")
-    print(f"worst_frequency_ghz = {worst_frequency / 1e9:.2f}")
-    print(f"resistance_code{TERM_CODE}_ohm = {resistance[TERM_CODE]:.2f}")
-    print(f"pin_capacitance_ff = {pin_capacitance(frequency, impedance) * 1e15:.2f}")
-    print(f"ctle1_input_ff = {ctle1 * 1e15:.2f}")
-    print(f"trim_step_pct = {100 * np.mean(-np.diff([resistance[t] for t in range(TERM_CODES)]) / 100.0):.2f}")
-    print(f"resistance_code0_ohm = {resistance[0]:.2f}")
-    print(f"resistance_code15_ohm = {resistance[TERM_CODES - 1]:.2f}")
-    print(f"calibrated_code = {calibrated}")
-    print(f"worst_calibrated_db = {calibrated_db:.3f}")
+    plots, resistance, losses = {}, {}, {}
+    for tcode in range(TERM_CODES):
+        try:
+            plots[tcode] = raw.read(env.folder / f"rl_term{tcode}.raw")
+        except raw.RawError as problem:
+            raise BenchError(f"rl_ac: {problem}")
+        frequency = plots[tcode].scale
+        impedance = differential_impedance(plots[tcode])
+        resistance[tcode] = value_at(frequency, impedance, LOW).real
+        try:
+            losses[tcode] = worst_in_band(frequency, impedance, LOW, HIGH)
+        except ValueError as problem:
+            raise BenchError(f"code {tcode}: {problem}")
+
+    allowed = allowed_codes(resistance)
+    code, loss = worst_code(losses, allowed)
+    nearest = min(resistance, key=lambda tcode: abs(resistance[tcode] / TARGET - 1))
+    plot = plots[code]
+    frequency = plot.scale
+    # ctle1's share of the pin, Miller included, from the current into its input
+    ctle1 = value_at(frequency, plot["i(vsense_p)"] / plot["v(padp)"], HIGH).imag / (2 * np.pi * HIGH)
+    steps = -np.diff([resistance[tcode] for tcode in range(TERM_CODES)])
+
+    bench.report({
+        "worst_db": loss,
+        "worst_frequency_ghz": losses[code][0] / 1e9,
+        "worst_code": code,
+        "allowed_lowest_code": allowed[0],
+        "allowed_highest_code": allowed[-1],
+        "resistance_worst_code_ohm": resistance[code],
+        "nearest_code": nearest,
+        "nearest_db": losses[nearest][1],
+        "mid_code_db": losses[MID_CODE][1],
+        "pin_capacitance_ff": pin_capacitance(frequency, differential_impedance(plot)) * 1e15,
+        "ctle1_input_ff": ctle1 * 1e15,
+        "trim_step_pct": 100 * float(np.mean(steps)) / TARGET,
+        "resistance_code0_ohm": resistance[0],
+        "resistance_code15_ohm": resistance[TERM_CODES - 1],
+    })
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"rl bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main_guard(main, "rl")
