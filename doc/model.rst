@@ -1,0 +1,303 @@
+Link model
+==========
+
+The link model (``lepsa/model/``) runs the slice bit by bit in numpy, with every analog block reduced to
+the figures that its own bench measured at the corner being judged. The logic's cocotb harness drives it
+one clk2g cycle at a time, so the boost, CDR and calibration loops that close around it are the real
+RTL. The model also gives the eye, a bathtub and an error-rate estimate on its own.
+
+Signal path
+-----------
+
+The transmitter sends PRBS7 at 0.8 Vppd into a matched load, with linear 25 ps edges (15 ps from 20 to
+80 %). We build the response of one bit in the frequency domain on a 62.5 MHz grid up to 40 GHz and take
+it to the time domain by an inverse FFT over 256 UI at 64 samples a UI
+(``pulse_response_from_s21``).
+
+The channel is the project's RLGC ladder, computed from ``channel/*.sp`` as a differential 2-port by
+``lepsa/channel.py``. The "beyond" channel is the long one cascaded with itself. The front end loads the
+channel with its own input impedance, so the pad voltage is
+
+.. math::
+
+   \frac{V_{pad}}{V_{s}} = \frac{S_{21}(1 + \Gamma_L)}{2(1 - S_{22}\Gamma_L)}, \qquad
+   \Gamma_L = \frac{Z_{in} - 100}{Z_{in} + 100}
+
+for a source matched to 100 ohm (``loaded_pad_transfer``). Because PRBS7 repeats every 127 UI, the pad
+waveform is one period long and is built once per boost code by circular convolution of the bits with
+the pad's pulse response (``periodic_waveform``). The front end compresses at its input pair, where the
+pad's low-frequency swing is largest, so the pad waveform is limited as :math:`A\tanh(x/A)` before the
+front end's measured gain from pad to xp/xn shapes it (``filter_periodic``). A is set so that the secant
+gain at the transmitter's full DC swing matches the deck's operating points (``compression_limit``).
+A limit at the front end's output was tried first. It flattened the overshoot to 170 mV where the
+transistor lane shows 240 mV, and it moved the short channel's balance code up by two codes.
+
+Each slicer sees the waveform averaged over its aperture, centred on its clock edge
+(``aperture_average``), plus its own offset, drawn once per run from the measured mean and sigma, and
+Gaussian noise on every decision. Data bits are taken on ck0 and ck180, edge bits on ck90 and ck270.
+The slicer's clock-to-output delay is kept with the figures but does not move the sampling instant, and
+the words reach the logic at the harness's own fixed point in the clk2g cycle.
+
+Clocks
+------
+
+Every delay is referred to the rising zero crossing of the bench's I clock at the PI input, which the
+lane bench places 20 ps after the start of the first bit. The data sample of bit k of a cycle falls at
+20 ps + the PI's measured ck0 phase for the I code + k UI (``sampling_phase``). The edge sample falls
+later by the Q code's phase less the I code's, taken within one UI (``edge_offset``). When the code
+changes, the clocks move the short way round the 125 ps period (``phase_step``), as the real clocks do,
+so a wrap from code 63 to 0 is one step and not a jump of two UI.
+
+The transmitter carries the frequency offset and the sinusoidal jitter. A receiver instant t maps to the
+transmitter's time as :math:`(t - J(t))(1 + ppm \cdot 10^{-6})` with
+:math:`J(t) = \frac{A_{pp}}{2} UI \sin(2\pi f_{sj} t)` (``transmitter_position``). Random jitter of the
+clock's measured rms is added to every sampling instant.
+
+Spectral balancing
+------------------
+
+The comparator's vote is computed from the line spectrum of the periodic waveform at xp/xn. Each line
+k/(127 UI) passes through the two first-order filters with their measured gains and corners
+(``first_order_filter_power``), and P2/P1 is the power behind the 3.84 GHz filter over the power behind
+the 192 MHz filter (``squared_power_ratio``). The vote asks for more boost while
+P2/P1 < (ratio code / 10) (1 + e), where e is the comparator's measured ratio error at that code
+(``comparator_vote``). A window of 1016 UI holds exactly eight PRBS7 periods, so every strobe of the
+same code gives the same vote and the model adds no comparator noise.
+
+The filters are measured at the lpf_trim code that a 4-bit successive approximation on the model's own
+taucal decisions settles at. When the logic asks for a vote at another trim, both corners are scaled by
+the replica's time constant at the two codes.
+
+Calibrations
+------------
+
+rcal and taucal each give, for all 16 codes, the comparator's input and its offset (mV) and the trimmed
+quantity against its target (the termination in ohm, the replica's time constant in ps). The comparator
+asks for a higher code where its input exceeds its offset, as in the transistor benches. The model's
+successive approximation on these decisions gives the trim codes at which the front end and the filters
+are measured.
+
+Figures and their benches
+-------------------------
+
+The model bench (``benches/model.py``) calls these functions at its own corner, through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and writes the set it used to ``block_parameters.json`` in
+its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (BlockParameters)
+     - bench and function
+   * - frontend_gain, frontend_impedance_ohm, frontend_full_swing_v, frontend_compression
+     - benches/model.py ``frontend_figures``, on the ctle bench's ``front_end()``: AC 125 MHz to 40 GHz per
+       boost code, operating points at codes 0 and 15
+   * - filter_gain1, filter_gain2, filter_corner1_hz, filter_corner2_hz
+     - benches/lpf.py ``filter_figures(env, trim)``
+   * - ratio_errors (code 68)
+     - benches/powcmp.py ``code_run(env, 68)``, the first of the three runs of ``ratio_errors(env)``
+   * - slicer_offset_mean_mv, slicer_offset_sigma_mv, slicer_noise_mv, slicer_aperture_ps, slicer_delay_ps
+     - benches/slicer.py ``slicer_figures(env)``
+   * - pi_phase_ps (64 codes), clock_jitter_ps
+     - benches/pi.py ``phase_table(env)``, ``clock_jitter_ps(env)``
+   * - rcal, taucal (margin_mv, offset_mv, quantity, target)
+     - benches/rcal.py ``rcal_figures(env)``, benches/taucal.py ``taucal_figures(env)``
+
+The bench and the lane bench list every cell that these decks instantiate: term, ctle_stage, bias,
+lpf, powcmp, slicer, pi, clkbuf and deser, and calcmp, rcal and taucal for the calibrations. A missing
+or garbled figure raises ``ParameterError``, and the bench then fails.
+
+The comparator is measured at ratio code 68 only. This is the code that the logic's RATIO register
+resets to, and neither the model bench nor the lane changes it, so the runs of ``ratio_errors`` at
+codes 34 and 100 would cost about 18 CPU seconds for figures that nothing reads. ``Link.vote`` raises
+``ParameterError`` for a code without a measured error.
+
+Model bench
+-----------
+
+After the block figures, the bench runs the logic on the model through ``tb/loop.py``
+``run_cases_on_model`` and prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - settle_us
+     - time from reset release to ready, worst of the 8 dB and 16 dB channels
+   * - jtol_uipp
+     - largest 10 MHz sinusoidal jitter of 0.3, 0.4 and 0.5 UIpp that holds with no PRBS error at +200 and
+       at -200 ppm on both channels; 0 when 0.3 fails
+   * - logic_runs
+     - runs of the logic that the figures above took
+   * - adapted_boost_CHANNEL, pi_code_CHANNEL
+     - the logic's boost code at the end of the settling run and the rounded mean PI code of the 2 us after ready
+   * - best_eye_boost_CHANNEL
+     - boost code with the highest eye at its best phase
+   * - balance_low_CHANNEL, balance_high_CHANNEL
+     - fractional balance code with the filters' corners off by 3 % and the comparator's ratio off by 5 %,
+       at their worst signs, around the nominal filters
+   * - balance_margin_codes
+     - distance of the worst of those codes from the range 1 to 14 (negative outside)
+   * - balance_best_eye_distance
+     - largest distance of those codes from the best-eye code
+   * - eye_height_mv, eye_width_ui, eye_best_height_mv
+     - the model's eye at xp/xn on the long channel at the adapted codes, at the PI code and at the best phase
+   * - estimate_errors, estimate_bits, estimate_statistical_ber, estimate_rj_ps, estimate_noise_mv
+     - error-rate estimate at the adapted codes on the long channel, with what it assumes
+   * - cpu_PART_s, cpu_total_s
+     - CPU seconds of each part of the bench, ngspice, Verilator and its compiler included
+
+Every run starts from reset, reads the registers 2 us after ready (20 periods of the jitter) and stops.
+A run that has not reached ready by 21 us stops there, since it fails the 20 us row anyway. The settling
+runs come first and give the codes. The jitter runs follow in the order 0.3 then 0.5 UIpp, each at
++200 ppm and -200 ppm on the short and then the long channel, and the list ends at the first run that
+does not reach ready or counts an error. Only when 0.5 fails do the 0.4 UIpp runs follow, in a second
+list. For a tolerance that falls with the amplitude this gives the same figure as a plain upward
+search, and when everything holds it takes 10 runs in one simulator process.
+
+All runs of a list share one Verilator process, so the simulator starts once or twice a corner. Between
+runs the harness stops its clocks and coroutines and holds ``rst_n`` low for 8 cycles. We also set
+``COCOTB_REWRITE_ASSERTION_FILES`` to the test modules only. By default cocotb rewrites the asserts of
+every module that a test imports, numpy and scipy included, and that cost about 4 CPU seconds per
+start, more than a 6 us run of the loops itself.
+
+With ``--lane`` it goes on to ``benches/lane.py`` ``run_lane`` with the long channel's adapted codes and
+the calibration codes, and prints the lane's figures, ``adapted = 1`` and ``eye_error_pct``, the model's
+best-phase eye height against the lane's, in percent of the lane's. The lane prints its eye under the
+same names as the model, so in this mode the model's own figures carry the prefix ``model_`` (for
+example ``model_settle_us``). The lane bench of the signoff configuration is this script with
+``--lane``, so its ``adapted`` flag is 1 only when the codes came from the logic's run at the same
+corner.
+
+Error rates
+-----------
+
+Every error rate from the model is an estimate. ``error_rate_estimate`` and ``bathtub`` count decisions
+bit by bit at a fixed phase and also give the statistical rate of the same link: for every bit of the
+pattern, the chance that the slicer's Gaussian noise flips it, integrated over the Gaussian clock jitter.
+Both state the rms jitter, the rms noise and the bits counted. The model knows no jitter or noise beyond
+these, so a rate far below 1/(bits counted) rests on the Gaussian tails alone.
+
+Speed
+-----
+
+``make model-speed`` (``benches/model_speed.py``) drives ``Link.words`` and a reference bang-bang CDR in
+Python one cycle at a time on the long channel with +200 ppm and 0.3 UIpp of jitter, then samples at a
+fixed phase in bulk. Run on 2026-12-20 with the synthetic figures of the tests
+(``build/venv/bin/python benches/model_speed.py``), it printed 2.3e5 data bits per CPU second for the
+cycle loop and 1.3e7 in bulk, and a counted bathtub of 33 phases down to 1e-6 took 1.8 CPU seconds.
+
+Checks
+------
+
+The model's equations have known-answer tests in ``tests/test_model_equations.py``, the link as a whole
+in ``tests/test_model_link.py`` (a single-pole channel, an eye of known ISI, the spectral balance of ideal
+filters, an ideal CDR on a slow phase ramp, a bathtub of pure Gaussian jitter, missing figures) and the
+bench's own measurements in ``tests/test_model_bench.py``.
+
+The front end's AC deck was run at tt on 2026-12-20 outside signoff (``frontend_figures`` with the
+corner header of ``lepsa.corners``), with the other blocks' figures synthetic. Its P2/P1 per boost code
+on both channels, with the front end linear and the filters ideal, matched the in-deck channel of
+``doc/runs/balance_study.rst`` to 0.01 at every code (balance code 9.34 against 9.35 on the long
+channel), which checks the channel's S-parameters and the front end's loading together. With the
+compression at the pad, the model's eye on the long channel at boost 9 was 186 mV and 0.78 UI, against
+186 mV and 0.78 UI of the transistor front end in ``doc/runs/lane_sweep.rst``. The two agree within 5 %
+from boost 6 to 11. Below that the model reads up to 25 % low, and above code 12 the transistor eye grows
+with its overshoot while the model's falls (121 against 202 mV at code 14).
+
+The logic's cocotb cases (``tb/test_logic.py``) were run in Verilator on this model with the same
+figures on 2026-12-20, and all 10 passed: the short channel adapted to boost 5 and the long one to
+boost 9, within one code of their best-eye codes (6 and 9).
+
+The harness's lists were checked against single runs on 2026-12-20, with the tt block figures of an
+earlier run and 2 mV of slicer noise in place of the 35 mV that the slicer bench gave then: the
+long channel at +200 ppm and 0.3 UIpp, run alone and as the fourth of ten runs in one process, settled
+at the same 3.908 us, locked at the same PI code and counted no error. Only the bits counted differed
+(37072 against 38720), because the registers are read over cfg_clk, whose phase to clk2g differs
+between the two. With the changed harness the logic bench (``signoff sim ... logic``, 2026-12-20) passed
+all 11 of its cases in 37 CPU seconds.
+
+Results
+-------
+
+The model bench was run under signoff on 2026-12-20 at the three corners, with ``signoff sim`` on a copy
+of ``signoff/lepsa.toml`` that also includes ``signoff/parts/calib.toml`` and
+``signoff/parts/model.toml`` (``signoff sim ... model --corner tt,slow,fast -j 2``). Every block figure
+came from the transistor benches at the corner. The rows settle, jtol and jtol_stretch were met at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - settle_us
+     - 4.488
+     - 5.068
+     - 5.068
+   * - jtol_uipp (10 runs each)
+     - 0.5
+     - 0.5
+     - 0.5
+   * - term_trim, lpf_trim
+     - 8, 8
+     - 15, 3
+     - 2, 15
+   * - adapted boost, short and long channel
+     - 6, 9
+     - 5, 8
+     - 8, 11
+   * - best-eye boost, short and long channel
+     - 6, 8
+     - 3, 7
+     - 5, 10
+   * - PI code, long channel
+     - 53
+     - 50
+     - 55
+   * - eye at the PI code, mV and UI
+     - 174.8, 0.779
+     - 139.8, 0.752
+     - 188.7, 0.813
+   * - eye at the best phase, mV
+     - 186.4
+     - 165.3
+     - 203.7
+   * - slicer noise (mV rms), clock jitter (ps rms)
+     - 1.74, 0.051
+     - 2.10, 0.085
+     - 1.44, 0.035
+   * - balance_margin_codes
+     - 3.88
+     - 2.67
+     - 1.78
+   * - cpu_total_s
+     - 146.9
+     - 144.8
+     - 172.4
+
+The fast corner ran beside the lane bench below, which explains most of its higher CPU time. The
+error-rate estimate counted no error in 1e6 bits at any corner, with the noise and jitter of the
+table and nothing else, so it says no more than a rate below about 1e-6. At slow the logic raised
+``term_range`` (term_trim 15) and at fast ``lpf_range`` (lpf_trim 15), and the model's own successive
+approximation settled at the same codes. After ready the boost loop keeps stepping between two
+neighbouring codes (9 and 10 on the long channel at tt), so the code handed to the lane is the one in
+place 2 us after ready.
+
+The lane bench (``benches/model.py --lane`` with the same cells, ``signoff sim ... lane --corner tt``)
+was run at tt on the same day and took the codes of its own model run: boost 9, PI code 53, term_trim 8
+and lpf_trim 8. The transistor lane counted no error in 136 bits and printed ``adapted = 1``. Its eye at
+xp/xn was 185.5 mV and 0.794 UI, against the model's 186.4 mV at the best phase, so
+``eye_error_pct`` was 0.46. The lane's ck0 edges fell 16 ps after the centre of its eye. In the model
+too, the CDR locks near the middle of the open region, about 15 ps after the highest point of this
+asymmetric eye (174.8 against 186.4 mV). The lane part cost 428 CPU seconds and the whole bench
+597 (``cpu_lane_s``, ``cpu_total_s``). ``doc/plots/training.png`` and ``doc/plots/bathtub.png`` come
+from the model part of this run, with ``MODEL_PLOTS`` set to ``doc/plots``.
+
+The lane was not run at slow and fast with the final tree. A run made an hour earlier, at 11:24 UTC, on
+a copy of the tree, whose model bench still measured the comparator at three codes, counted no error
+in 128 bits at both corners, with ``eye_error_pct`` 4.5 at slow and 1.3 at fast. The lane part cost 462
+CPU seconds at slow and 689 at fast.
