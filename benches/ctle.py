@@ -1,19 +1,17 @@
 #!/usr/bin/env python3
 """CTLE testbench: pad to xp/xn response of term and two stages for every boost code."""
 
-import os
 import re
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from lepsa.raw import RawError, read  # noqa: E402
-
-PARAMS = os.path.join(ROOT, "benches", "params.inc")
+from lepsa import raw  # noqa: E402
+from lepsa.bench import BenchError, deck_head, environment, main_guard, report, run  # noqa: E402,F401
 
 BOOST_CODES = 16
 TERM_CODE = 8
@@ -30,25 +28,6 @@ FULL_SWING = 0.8
 SLICER_INPUT = "3f"
 FILTER_INPUT = "2f"
 XP_FANOUT = 6
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    try:
-        return {
-            "dir": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-        }
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set")
-
-
-def deck_start(title, env):
-    return [title, f".include {env['header']}", f".include {PARAMS}", f".include {env['netlist']}"]
 
 
 def front_end(code="code", term_code=TERM_CODE, tail_shift=0.0):
@@ -116,31 +95,14 @@ def front_end(code="code", term_code=TERM_CODE, tail_shift=0.0):
     return lines
 
 
-def run_deck(env, name, lines, raws):
-    """Writes and runs one deck; returns the raw files it must have written, read."""
-    deck = os.path.join(env["dir"], name + ".sp")
-    log = os.path.join(env["dir"], name + ".log")
-    for raw in raws:
-        path = os.path.join(env["dir"], raw)
-        if os.path.exists(path):
-            os.remove(path)
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n.end\n")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=env["dir"])
-    text = open(log, errors="replace").read()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
-        if re.search(r"\berror\b|aborted|too small|singular|failed", line, re.IGNORECASE):
-            raise BenchError(f"{name}: '{line.strip()}' in {log}")
+def read_raws(folder, names):
+    """Raw files that a deck's control block wrote, read; a missing or cut one fails."""
     plots = {}
-    for raw in raws:
+    for name in names:
         try:
-            plots[raw] = read(os.path.join(env["dir"], raw))
-        except RawError as error:
-            raise BenchError(f"{name}: {error}")
+            plots[name] = raw.read(Path(folder) / name)
+        except raw.RawError as problem:
+            raise BenchError(str(problem))
     return plots
 
 
@@ -195,7 +157,7 @@ def compression_db(points):
 
 def main():
     env = environment()
-    lines = deck_start("ctle: pad to xp/xn per boost code, stage output poles", env)
+    lines = deck_head("ctle: pad to xp/xn per boost code, stage output poles", env)
     lines += [".param code=0 sig=1 inj1=0 inj2=0"]
     lines += front_end()
     control = [".control", "set filetype=binary"]
@@ -230,7 +192,10 @@ def main():
     control += [".endc"]
     raws = [f"response_{kind}_{code}.raw" for code in range(BOOST_CODES) for kind in ("dc", "8g")]
     raws += [f"zout{stage}_{code}.raw" for stage in (1, 2) for code in (0, BOOST_CODES - 1)]
-    plots = run_deck(env, "ctle_ac", lines + control, raws)
+    for name in raws:
+        (env.folder / name).unlink(missing_ok=True)
+    log, _ = run(env.folder, "ctle_ac", lines + control, raw_file=False)
+    plots = read_raws(env.folder, raws)
 
     table = []
     stage1 = []
@@ -256,7 +221,6 @@ def main():
             impedance = value_at(plot.scale, plot[p] - plot[n], PEAK_FREQUENCY)
             poles[(stage, code)] = pole_frequency(impedance)
 
-    log = open(os.path.join(env["dir"], "ctle_ac.log"), errors="replace").read()
     swing = {}
     for index in range(4):
         match = re.findall(rf"^swing {index} (\S+) (\S+)\s*$", log, re.MULTILINE)
@@ -264,28 +228,25 @@ def main():
             raise BenchError(f"no single static point {index} in ctle_ac.log")
         swing[index] = tuple(float(value) for value in match[0])
 
-    for code, dc, peak in table:
-        print(f"peaking_code{code}_db = {peak:.3f}")
-    for code, dc, peak in table:
-        print(f"dc_gain_code{code}_db = {dc:.3f}")
     steps = np.diff([peak for _, _, peak in table])
-    print(f"peaking_lowest_db = {table[0][2]:.3f}")
-    print(f"peaking_highest_db = {table[-1][2]:.3f}")
-    print(f"stage1_peaking_lowest_db = {stage1[0]:.3f}")
-    print(f"stage1_peaking_highest_db = {stage1[-1]:.3f}")
-    print(f"peaking_step_min_db = {steps.min():.3f}")
-    print(f"peaking_step_max_db = {steps.max():.3f}")
-    print(f"compression_db = {compression_db(swing):.3f}")
-    print(f"full_swing_pad_vppd = {swing[3][0] - swing[2][0]:.3f}")
+    figures = {f"peaking_code{code}_db": peak for code, _, peak in table}
+    figures.update({f"dc_gain_code{code}_db": dc for code, dc, _ in table})
+    figures.update({
+        "peaking_lowest_db": table[0][2],
+        "peaking_highest_db": table[-1][2],
+        "stage1_peaking_lowest_db": stage1[0],
+        "stage1_peaking_highest_db": stage1[-1],
+        "peaking_step_min_db": steps.min(),
+        "peaking_step_max_db": steps.max(),
+        "compression_db": compression_db(swing),
+        "full_swing_pad_vppd": swing[3][0] - swing[2][0],
+    })
     for stage in (1, 2):
-        print(f"pole{stage}_ghz = {min(poles[(stage, c)] for c in (0, BOOST_CODES - 1)) / 1e9:.2f}")
+        figures[f"pole{stage}_ghz"] = min(poles[(stage, c)] for c in (0, BOOST_CODES - 1)) / 1e9
+    report({name: float(value) for name, value in figures.items()})
     if np.any(steps <= 0):
         print("peaking is not monotonic in the boost code", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"ctle bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    main_guard(main, "ctle")

@@ -1,65 +1,36 @@
 #!/usr/bin/env python3
 """Balancing filters: gains, gain ratio, corners, trim code, input capacitance and power."""
 
+import importlib.util
 import math
-import os
 import re
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARAMS = os.path.join(ROOT, "benches", "params.inc")
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lepsa import raw  # noqa: E402
+from lepsa.bench import BenchError, deck_head, environment, main_guard, report, run  # noqa: E402
 
 # instance values, the same as in the lane
-LOW = {"rload": "8.95k", "cload": "153.5f", "cext": "26.6f"}
-HIGH = {"rload": "4.845k", "cload": "12f", "cext": "6.2f"}
+LOW = {"rload": "5.81k", "cload": "153.5f", "cext": "26.6f"}
+HIGH = {"rload": "3.165k", "cload": "12f", "cext": "6.2f"}
 TARGET_LOW = 192e6
 TARGET_HIGH = 3.84e9
 NOMINAL_CODE = 8
+TRIM_CODES = 16
 SOURCE_RESISTANCE = 320  # ctle output
 COMMON_MODE = 0.45
+CIN_FREQUENCY = 1e9
 
 # replica of the comparator inputs: coupling, shunt and gate load, and the common-mode
 # pickoff that hangs twice that network on the two outputs together
 LOW_LOAD = {"coupling": "16f", "shunt": "24f", "fins": 127, "bias": "1meg"}
-HIGH_LOAD = {"coupling": "3.3f", "shunt": "19.2f", "fins": 68, "bias": "470k"}
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    try:
-        return {
-            "dir": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set")
-
-
-def run_deck(env, name, lines):
-    deck = os.path.join(env["dir"], name + ".sp")
-    log = os.path.join(env["dir"], name + ".log")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n.end\n")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=env["dir"])
-    text = open(log, errors="replace").read()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
-        if re.search(r"\berror\b|abort|too small|singular", line, re.IGNORECASE):
-            raise BenchError(f"{name}: '{line.strip()}' in {log}")
-    if "Doing analysis" not in text:
-        raise BenchError(f"{name}: no analysis ran, see {log}")
-    return text
+HIGH_LOAD = {"coupling": "3.3f", "shunt": "18.1f", "fins": 68, "bias": "470k"}
+FILTERS = (("l", LOW, LOW_LOAD), ("h", HIGH, HIGH_LOAD))
 
 
 def load_lines(tag, node, load):
@@ -87,13 +58,25 @@ def short_lines(tag, plus, minus):
             f"Nzp{tag} {plus} vdd {minus} vdd pmos_lvt l=20n nfin=16"]
 
 
-def build(env):
-    vdd = env["vdd"]
-    lines = [
-        "* balancing filters, every trim code",
-        f".include {env['header']}",
-        f".include {PARAMS}",
-        f".include {env['netlist']}",
+def trim_wires(code):
+    if not 0 <= code < TRIM_CODES:
+        raise BenchError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
+    return " ".join("hi" if (code >> bit) & 1 else "0" for bit in range(4))
+
+
+def loaded_filter(name, inputs, code, values, load, supply="vdd"):
+    """One filter instance with the comparator's inputs, pickoff and auto-zero switch on its outputs."""
+    plus, minus = f"{name}p", f"{name}n"
+    lines = [f"x{name} {inputs} {plus} {minus} {trim_wires(code)} vbn {supply} 0 lpf "
+             f"rload={values['rload']} cload={values['cload']} cext={values['cext']}"]
+    lines += load_lines(plus, plus, load) + load_lines(minus, minus, load)
+    lines += pickoff_lines(name + "m", plus, minus, load)
+    return lines + short_lines(name, plus, minus)
+
+
+def sweep_deck(env, codes, probe_input=False):
+    """AC deck with both filters at each code; the pair at the first code has its own supplies."""
+    lines = deck_head("balancing filters, AC at each trim code", env) + [
         "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 {vdd}",
         "Vddh vddh 0 {vdd}",
@@ -107,40 +90,51 @@ def build(env):
         "Ein sn cm sp cm -1",
         f"Rsp sp ip {SOURCE_RESISTANCE}",
         f"Rsn sn in {SOURCE_RESISTANCE}",
-        # input capacitance probe: one low filter on its own ideal source
-        "Vcin cp cm dc 0 ac 0.5",
-        "Ecin cn cm cp cm -1",
     ]
-    probes = []
-    for code in range(16):
-        bits = " ".join("hi" if (code >> bit) & 1 else "0" for bit in range(4))
-        for tag, values, load, supply in (("l", LOW, LOW_LOAD, "vddl"), ("h", HIGH, HIGH_LOAD, "vddh")):
-            name = f"{tag}{code}"
-            rail = supply if code == NOMINAL_CODE else "vdd"
-            lines.append(f"x{name} ip in {name}p {name}n {bits} vbn {rail} 0 lpf "
-                         f"rload={values['rload']} cload={values['cload']} cext={values['cext']}")
-            lines += load_lines(name + "p", f"{name}p", load)
-            lines += load_lines(name + "n", f"{name}n", load)
-            lines += pickoff_lines(name + "m", f"{name}p", f"{name}n", load)
-            lines += short_lines(name, f"{name}p", f"{name}n")
-            probes.append(f"mag(v({name}p)-v({name}n))")
-    nominal = " ".join("hi" if (NOMINAL_CODE >> bit) & 1 else "0" for bit in range(4))
-    lines.append(f"xcin cp cn cop con {nominal} vbn vdd 0 lpf rload={LOW['rload']} cload={LOW['cload']} cext={LOW['cext']}")
-    lines += load_lines("cinp", "cop", LOW_LOAD) + load_lines("cinn", "con", LOW_LOAD)
-    lines += pickoff_lines("cinm", "cop", "con", LOW_LOAD)
-    lines += short_lines("cin", "cop", "con")
-    lines += [
-        ".control",
-        "op",
-        "print i(vddl) i(vddh)",
-        "ac dec 40 1e6 1e11",
-        "let input=mag(v(ip)-v(in))",
-        "let cin=abs(imag(i(vcin)))/(2*pi*frequency)",
-        f"wrdata lpf_ac.dat input {' '.join(probes)}",
-        "wrdata lpf_cin.dat cin",
-        ".endc",
-    ]
-    return lines
+    vectors = ["v(ip)", "v(in)"]
+    for code in codes:
+        for tag, values, load in FILTERS:
+            supply = {"l": "vddl", "h": "vddh"}[tag] if code == codes[0] else "vdd"
+            lines += loaded_filter(f"{tag}{code}", "ip in", code, values, load, supply)
+            vectors += [f"v({tag}{code}p)", f"v({tag}{code}n)"]
+    control = [".control", "set filetype=binary", "op",
+               "echo supply vddl $&i(vddl)", "echo supply vddh $&i(vddh)"]
+    if probe_input:
+        # one low filter on its own ideal source, for the input capacitance
+        lines += ["Vcin cp cm dc 0 ac 0.5", "Ecin cn cm cp cm -1"]
+        lines += loaded_filter("cin", "cp cn", codes[0], LOW, LOW_LOAD)
+        vectors.append("i(vcin)")
+    control += ["ac dec 40 1e6 1e11", f"write lpf_ac.raw {' '.join(vectors)}", ".endc"]
+    return lines + control
+
+
+def supply_currents(log):
+    currents = {}
+    for name in ("vddl", "vddh"):
+        found = re.findall(rf"^supply {name} (\S+)\s*$", log, re.MULTILINE)
+        try:
+            currents[name] = float(found[0]) if len(found) == 1 else math.nan
+        except ValueError:
+            currents[name] = math.nan
+    if not all(math.isfinite(value) for value in currents.values()):
+        raise BenchError(f"supply currents not found in the log, or not finite: {currents}")
+    return currents
+
+
+def responses(plot, codes):
+    """(tag, code) -> |v(out)| / |v(in)| over the sweep, from the AC plot."""
+    frequency = np.asarray(plot.scale, dtype=float)
+    drive = np.abs(plot["v(ip)"] - plot["v(in)"])
+    if drive.shape != frequency.shape or not (np.all(np.isfinite(drive)) and np.all(drive > 0)):
+        raise BenchError("the filters' drive holds NaN, infinite or zero points")
+    gains = {}
+    for code in codes:
+        for tag, _, _ in FILTERS:
+            gains[(tag, code)] = np.abs(plot[f"v({tag}{code}p)"] - plot[f"v({tag}{code}n)"]) / drive
+    for gain in gains.values():
+        if gain.shape != frequency.shape or not np.all(np.isfinite(gain)):
+            raise BenchError("ac data holds NaN or infinite points, or is cut short")
+    return frequency, gains
 
 
 def corner(frequency, gain):
@@ -163,61 +157,95 @@ def corner(frequency, gain):
     return math.exp(x0 + (limit - y0) * (x1 - x0) / (y1 - y0))
 
 
+def pair_figures(frequency, gains, code):
+    """Gains and -3 dB corners of both filters at one code."""
+    return {"gain1": float(gains[("l", code)][0]), "gain2": float(gains[("h", code)][0]),
+            "corner1_hz": corner(frequency, gains[("l", code)]),
+            "corner2_hz": corner(frequency, gains[("h", code)])}
+
+
+def corner_error(figures):
+    """Worst relative error of the two corners against their targets, with both signed errors."""
+    low = figures["corner1_hz"] / TARGET_LOW - 1
+    high = figures["corner2_hz"] / TARGET_HIGH - 1
+    return max(abs(low), abs(high)), low, high
+
+
+def nearest_code(by_code):
+    """Code whose worst corner error is smallest."""
+    if not by_code:
+        raise BenchError("no trim code was measured")
+    return min(sorted(by_code), key=lambda code: corner_error(by_code[code])[0])
+
+
+def taucal_code(env):
+    """Code the time-constant calibration settles at, or None while benches/taucal.py is not built."""
+    path = ROOT / "benches" / "taucal.py"
+    if not path.exists():
+        return None
+    spec = importlib.util.spec_from_file_location("taucal_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    from lepsa.model.parameters import Calibration, ParameterError
+    figures = module.taucal_figures(env)
+    try:
+        return Calibration(margin_mv=figures["margin_mv"], offset_mv=figures["offset_mv"], quantity=figures["tau_ps"],
+                           target=figures["target_ps"]).settled_code()
+    except (KeyError, TypeError, ParameterError) as problem:
+        raise BenchError(f"taucal figures are not usable: {problem!r}")
+
+
+def sweep(env, codes, probe_input=False):
+    codes = list(codes)
+    log, _ = run(env.folder, "lpf", sweep_deck(env, codes, probe_input), raw_file=False)
+    try:
+        plot = raw.read(env.folder / "lpf_ac.raw")
+    except raw.RawError as problem:
+        raise BenchError(f"lpf: {problem}")
+    frequency, gains = responses(plot, codes)
+    return log, plot, frequency, gains
+
+
+def filter_figures(env, trim):
+    """Gains and corners of both filters at one lpf_trim code, from one AC run."""
+    _, _, frequency, gains = sweep(env, [trim])
+    return pair_figures(frequency, gains, trim)
+
+
+def input_capacitance(plot, at=CIN_FREQUENCY):
+    frequency = np.asarray(plot.scale, dtype=float)
+    index = int(np.argmin(abs(frequency - at)))
+    current = plot["i(vcin)"][index]
+    if not np.isfinite(current):
+        raise BenchError("input current of the capacitance probe is not finite")
+    return abs(current.imag) / (2 * math.pi * frequency[index])
+
+
 def main():
     env = environment()
-    text = run_deck(env, "lpf", build(env))
-    currents = [float(value) for value in re.findall(r"i\(vddh?l?\)\s*=\s*(\S+)", text)]
-    if len(currents) != 2 or not all(math.isfinite(value) for value in currents):
-        raise BenchError("supply currents not found in the log, or not finite")
-    paths = [os.path.join(env["dir"], name) for name in ("lpf_ac.dat", "lpf_cin.dat")]
-    for path in paths:
-        if not os.path.exists(path):
-            raise BenchError(f"{path} was not written")
-    data = np.loadtxt(paths[0], ndmin=2)
-    if data.shape[1] != 2 * 33 or data.shape[0] < 100:
-        raise BenchError(f"ac data has shape {data.shape}")
-    frequency = data[:, 0]
-    input_gain = data[:, 1]
-    cin = np.loadtxt(paths[1], ndmin=2)[:, 1]
-    if len(cin) != len(frequency):
-        raise BenchError("input capacitance data does not match the sweep")
-    if not (np.all(np.isfinite(data)) and np.all(np.isfinite(cin))):
-        raise BenchError("ac data holds NaN or infinite points")
-    results = {}
-    for index in range(32):
-        code, tag = divmod(index, 2)
-        gain = data[:, 3 + 2 * index] / input_gain
-        results[(tag, code)] = (gain[0], corner(frequency, gain))
+    codes = [NOMINAL_CODE] + [code for code in range(TRIM_CODES) if code != NOMINAL_CODE]
+    log, plot, frequency, gains = sweep(env, codes, probe_input=True)
+    currents = supply_currents(log)
+    by_code = {code: pair_figures(frequency, gains, code) for code in codes}
 
-    def error(code):
-        low = results[(0, code)][1] / TARGET_LOW - 1
-        high = results[(1, code)][1] / TARGET_HIGH - 1
-        return max(abs(low), abs(high)), low, high
-
-    # the calibration picks one code for both filters; we search all 16 for the one nearest nominal
-    trim = min(range(16), key=lambda code: error(code)[0])
+    # The calibration's code when taucal exists, else the code nearest nominal.
+    picked = taucal_code(env)
+    trim = nearest_code(by_code) if picked is None else picked
     figures = {}
     for suffix, code in (("", trim), ("_code8", NOMINAL_CODE)):
-        gain1, corner1 = results[(0, code)]
-        gain2, corner2 = results[(1, code)]
-        worst, low, high = error(code)
-        figures[f"gain1{suffix}"] = gain1
-        figures[f"gain2{suffix}"] = gain2
-        figures[f"gain_ratio{suffix}"] = gain1 / gain2
-        figures[f"corner1_mhz{suffix}"] = corner1 / 1e6
-        figures[f"corner2_mhz{suffix}"] = corner2 / 1e6
-        figures[f"corner_error_pct{suffix}"] = 100 * worst
+        pair = by_code[code]
+        figures[f"gain1{suffix}"] = pair["gain1"]
+        figures[f"gain2{suffix}"] = pair["gain2"]
+        figures[f"gain_ratio{suffix}"] = pair["gain1"] / pair["gain2"]
+        figures[f"corner1_mhz{suffix}"] = pair["corner1_hz"] / 1e6
+        figures[f"corner2_mhz{suffix}"] = pair["corner2_hz"] / 1e6
+        figures[f"corner_error_pct{suffix}"] = 100 * corner_error(pair)[0]
     figures["trim_code"] = trim
-    at = int(np.argmin(abs(frequency - 1e9)))
-    figures["cin_ff"] = abs(cin[at]) * 1e15
-    figures["power_uw"] = -sum(currents) * env["vdd"] * 1e6
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["trim_from_taucal"] = int(picked is not None)
+    figures["cin_ff"] = input_capacitance(plot) * 1e15
+    figures["power_uw"] = -sum(currents.values()) * env.vdd * 1e6
+    report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as problem:
-        print(f"lpf bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    main_guard(main, "lpf")

@@ -2,20 +2,22 @@
 """Operating-point testbench of term, both CTLE stages and the bias, with tails moved by +-10 %."""
 
 import math
-import os
 import re
 import sys
+from pathlib import Path
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from ctle import BenchError, deck_start, environment, front_end, run_deck  # noqa: E402
+from ctle import front_end  # noqa: E402
+from lepsa.bench import BenchError, deck_head, environment, main_guard, report, run  # noqa: E402
 
 TAIL_SHIFTS = (-0.1, 0.0, 0.1)
 STAGES = {"ctle1": ("midp", "midn"), "ctle2": ("xp", "xn")}
 START_RAMPS = (1e-9, 200e-9)
 START_TOLERANCE = 2e-3
+MAX_START_STEP = 0.2e-9
 
 
 def headroom_expressions(stage, outp, outn):
@@ -28,6 +30,16 @@ def headroom_expressions(stage, outp, outn):
     }
     return {f"{stage}_{device}": (f"v({d})" if s == "0" else f"v({d})-v({s})") + f"-@n.{x}.{device}[vdssat]"
             for device, (d, s) in drain_source.items()}
+
+
+def start_step(ramp):
+    """Step limit of a start-up run.
+
+    Steps are held to 0.2 ns. With 1 ns steps on the 200 ns ramp, ngspice stopped with
+    "timestep too small" on padp near 0.4 V of supply at slow -40 C and at fast with R and
+    C +15 %. Finer steps pass the same point smoothly and end at the same values.
+    """
+    return min(ramp / 200, MAX_START_STEP)
 
 
 def op_values(log_text, names):
@@ -47,7 +59,7 @@ def op_values(log_text, names):
 
 def main():
     env = environment()
-    lines = deck_start("op: operating point with tails at -10, 0 and +10 %", env)
+    lines = deck_head("op: operating point with tails at -10, 0 and +10 %", env)
     lines += [".param code=0 tcode=8 sig=1 inj1=0 inj2=0 tshift=0"]
     lines += front_end(term_code="tcode", tail_shift="tshift")
     expressions = {"cm_mid": "(v(midp)+v(midn))/2", "cm_x": "(v(xp)+v(xn))/2", "vbn": "v(vbn)",
@@ -65,15 +77,14 @@ def main():
             control += [f"let {name}_{index} = {expression}", f"echo opv {name}_{index} $&{name}_{index}"]
             names.append(f"{name}_{index}")
     control += [".endc"]
-    run_deck(env, "op", lines + control, [])
-    log = open(os.path.join(env["dir"], "op.log"), errors="replace").read()
+    log, _ = run(env.folder, "op", lines + control, raw_file=False)
     values = op_values(log, names)
 
     # start-up from a supply ramp, every block at once
     start = {}
     for ramp in START_RAMPS:
         tag = f"{ramp * 1e9:g}ns".replace(".", "p")
-        ramp_lines = deck_start(f"op: start-up on a {ramp * 1e9:g} ns supply ramp", env)
+        ramp_lines = deck_head(f"op: start-up on a {ramp * 1e9:g} ns supply ramp", env)
         ramp_lines += [".param code=0 tcode=8 sig=0 inj1=0 inj2=0"]
         body = front_end(term_code="tcode")
         body = [re.sub(r"^(Vdd_\w+ \w+ 0) \{vdd\}$", rf"\1 pwl(0 0 {ramp:g} {{vdd}})", line) for line in body]
@@ -82,12 +93,11 @@ def main():
                 for line in body]
         ramp_lines += body
         stop = 3 * ramp + 20e-9
-        ramp_lines += [".control", f"tran {ramp / 200:g} {stop:g}",
+        ramp_lines += [".control", f"tran {start_step(ramp):g} {stop:g}",
                        f"meas tran vbn_end find v(vbn) at={stop:g}",
                        f"meas tran cm_end find v(xp) at={stop:g}",
                        "echo opv vbn_end $&vbn_end", "echo opv cm_end $&cm_end", ".endc"]
-        run_deck(env, f"start_{tag}", ramp_lines, [])
-        text = open(os.path.join(env["dir"], f"start_{tag}.log"), errors="replace").read()
+        text, _ = run(env.folder, f"start_{tag}", ramp_lines, raw_file=False)
         start[ramp] = op_values(text, ["vbn_end", "cm_end"])
 
     nominal = TAIL_SHIFTS.index(0.0)
@@ -95,37 +105,33 @@ def main():
     headrooms = {name: value for name, value in values.items()
                  if re.match(r"ctle[12]_n", name)}
     worst_name = min(headrooms, key=headrooms.get)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if vdd != vdd:
-        raise BenchError("SIGNOFF_VDD is not set")
-
-    print(f"cm_min_v = {min(cms):.4f}")
-    print(f"cm_max_v = {max(cms):.4f}")
-    print(f"cm_nominal_v = {values[f'cm_x_{nominal}']:.4f}")
-    print(f"cm_stage1_nominal_v = {values[f'cm_mid_{nominal}']:.4f}")
-    print(f"headroom_min_mv = {1e3 * headrooms[worst_name]:.1f}")
-    print(f"headroom_nominal_min_mv = {1e3 * min(v for n, v in headrooms.items() if n.endswith(f'_{nominal}')):.1f}")
-    print(f"tail_ctle_ua = {1e6 * values[f'tail_ctle1_{nominal}']:.1f}")
-    print(f"tail_cc_ua = {1e6 * values[f'tail_cc_ctle1_{nominal}']:.1f}")
-    print(f"unit_ua = {1e6 * values[f'unit_{nominal}']:.2f}")
-    print(f"tail_low_ratio = {values['tail_ctle1_0'] / values[f'tail_ctle1_{nominal}']:.3f}")
-    print(f"tail_high_ratio = {values[f'tail_ctle1_{len(TAIL_SHIFTS) - 1}'] / values[f'tail_ctle1_{nominal}']:.3f}")
-    print(f"power_ctle_mw = {1e3 * vdd * (values[f'i_ctle1_{nominal}'] + values[f'i_ctle2_{nominal}']):.3f}")
-    print(f"power_term_mw = {1e3 * vdd * values[f'i_term_{nominal}']:.4f}")
-    print(f"power_bias_mw = {1e3 * vdd * values[f'i_bias_{nominal}']:.4f}")
+    vdd = env.vdd
     errors = []
     for ramp, result in start.items():
         errors.append(abs(result["vbn_end"] - values[f"vbn_{nominal}"]))
         errors.append(abs(result["cm_end"] - values[f"cm_x_{nominal}"]))
-    print(f"startup_error_mv = {1e3 * max(errors):.2f}")
+    last = len(TAIL_SHIFTS) - 1
+    report({
+        "cm_min_v": min(cms),
+        "cm_max_v": max(cms),
+        "cm_nominal_v": values[f"cm_x_{nominal}"],
+        "cm_stage1_nominal_v": values[f"cm_mid_{nominal}"],
+        "headroom_min_mv": 1e3 * headrooms[worst_name],
+        "headroom_nominal_min_mv": 1e3 * min(v for n, v in headrooms.items() if n.endswith(f"_{nominal}")),
+        "tail_ctle_ua": 1e6 * values[f"tail_ctle1_{nominal}"],
+        "tail_cc_ua": 1e6 * values[f"tail_cc_ctle1_{nominal}"],
+        "unit_ua": 1e6 * values[f"unit_{nominal}"],
+        "tail_low_ratio": values["tail_ctle1_0"] / values[f"tail_ctle1_{nominal}"],
+        "tail_high_ratio": values[f"tail_ctle1_{last}"] / values[f"tail_ctle1_{nominal}"],
+        "power_ctle_mw": 1e3 * vdd * (values[f"i_ctle1_{nominal}"] + values[f"i_ctle2_{nominal}"]),
+        "power_term_mw": 1e3 * vdd * values[f"i_term_{nominal}"],
+        "power_bias_mw": 1e3 * vdd * values[f"i_bias_{nominal}"],
+        "startup_error_mv": 1e3 * max(errors),
+    })
     print(f"worst headroom: {worst_name}", file=sys.stderr)
     if max(errors) > START_TOLERANCE:
         raise BenchError(f"start-up settles {1e3 * max(errors):.1f} mV away from the operating point")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"op bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    main_guard(main, "op")

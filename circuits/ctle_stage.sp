@@ -8,12 +8,12 @@ Nip outn inp sp vss nmos_slvt l=20n nfin=640
 Nin outp inn sn vss nmos_slvt l=20n nfin=640
 
 * neutralisation
-* Each input also couples to the output of its own sign through about 3/4 of the
-* pair's Cgd (7.2 fF), which cancels most of the Miller capacitance that ctle1 would
-* put on the pads. Full cancellation is avoided because these capacitors grow by 15 %
-* at slow while Cgd does not.
-Cnp inp outp {6.3f*cscale}
-Cnn inn outn {6.3f*cscale}
+* Each input also couples to the output of its own sign, which cancels most of the
+* Miller capacitance that ctle1 would put on the pads. The pair's Cgd is 7.25, 6.85 and
+* 7.68 fF at tt, slow and fast while these capacitors follow cscale, so 5.2 fF covers
+* 72 % of Cgd at tt, 87 % at slow and 58 % at fast. Full cancellation is avoided.
+Cnp inp outp {5.2f*cscale}
+Cnn inn outn {5.2f*cscale}
 
 * loads
 Rlp vdd outp {207*rscale}

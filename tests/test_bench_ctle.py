@@ -210,3 +210,18 @@ def test_op_values_fails_on_nan(text):
         op.op_values(f"opv vbn_0 {text}\n", ["vbn_0"])
     with pytest.raises(op.BenchError, match="vbn_0 reads"):
         op.op_values(LOG.replace("3.1e-01", text), ["cm_x_1", "vbn_0"])
+
+
+def test_start_up_steps_stay_fine_on_the_slow_ramp():
+    assert op.start_step(1e-9) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert op.start_step(200e-9) == pytest.approx(0.2e-9, rel=1e-9, abs=0)
+
+
+# raw files a deck's control block writes
+
+def test_read_raws_fails_on_a_missing_or_empty_file(tmp_path):
+    with pytest.raises(ctle.BenchError, match="response_dc_0.raw"):
+        ctle.read_raws(tmp_path, ["response_dc_0.raw"])
+    (tmp_path / "response_dc_1.raw").write_bytes(b"")
+    with pytest.raises(ctle.BenchError, match="empty"):
+        ctle.read_raws(tmp_path, ["response_dc_1.raw"])

@@ -28,3 +28,8 @@ filters' own error is not fixed. Ideal first-order filters applied to the same x
 in the first measurement, give P2/P1 6.18 to 6.22 at code 9 where the transistor filters read 5.80
 to 5.88 (5 to 6 % low), 3 % low at code 0 and 18 to 19 % low at code 15, against a 3 % share of the
 ratio budget. This stays open with the balance margin that the model has to show.
+
+The filters were reworked since (lpf-gain-ratio.rst, lpf-output-window.rst). The balance
+study's transient at tt now reads P2/P1 3.8 % low at code 9 against ideal filters, of which
+1.6 % is compression and the rest the trim step, 4.2 % low at code 0 and 19 % low at code
+15. The balance bench with the new filters has not been rerun here.

@@ -49,5 +49,27 @@ Halving both gains fixes the linearity. With the degeneration raised to
 compression once the small-signal gain ratio error is taken out. The ratio
 P2/P1 depends only on the ratio of the gains, so the balance condition is
 unchanged if the comparator's input coupling ratios are doubled to keep its
-squarer levels. This moves the filter gains away from 2.3 and 1.3, so it was
-not done here. The filters are unchanged.
+squarer levels.
+
+The degeneration is now 8 kohm, which brings the gains to 1.43 and 0.80 at tt in the
+cascoded filters (lpf-gain-ratio.rst). The comparator's squarers therefore see 0.62 of
+the former amplitude, and its coupling ratios have not been changed with it. Since the
+CTLE legs were scaled, xp/xn reaches 793 mVpp at boost 15, so the balance study
+(``make balance-study``, doc/runs/balance_study.rst) measures the filters on the lane's
+own transient at tt, at the code taucal picks (7):
+
+==========  ===========  ====================  ====================
+boost code  xp/xn        P2/P1 against ideal   compression only
+==========  ===========  ====================  ====================
+0           241 mVpp     -4.2 %                -1.8 %
+9           478 mVpp     -3.8 %                -1.6 %
+15          793 mVpp     -19.0 %               -16.9 %
+==========  ===========  ====================  ====================
+
+The second column compares with first-order filters of gains 2.3 and 1.3 at 192 MHz and
+3.84 GHz, the third with first-order filters of the transistor filters' own small-signal
+gains and corners, so the difference is the trim step at code 7 (lpf1 1.8 % high). The
+first design read -5.4 % and -19.0 % at codes 9 and 15 on the same kind of run. Code 15
+is not better because the cascodes hold lpf2's common mode at about 0.41 V, so its
+output runs into the input device's triode region on the large swings. That code only
+has to vote for less boost, and P2/P1 still reads 12.2 there against the target 6.8.

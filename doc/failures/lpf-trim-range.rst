@@ -24,3 +24,18 @@ comparator's h-path shunt was retuned to 19.2 fF. Fast still needs the last code
 left there for the calibration's residual, while slow leaves four codes unused: the bank sits low
 for the RC spread (0.72 to 1.32), and a bank of 0.48 plus 0.055 per code would centre it. Not done
 yet.
+
+The cascoded filters (lpf-gain-ratio.rst) first showed the other half of the problem.
+lpf2's corner moved only 1.96 times over the codes where lpf1's moved 2.32 times, so the
+ratio of the two corners ran from 17.7 at code 0 to 21.0 at code 15 and slow, at code 3,
+missed lpf2's corner by 5.7 %. The bank switches had been sized for lpf1, and their drain
+capacitance with the wire on each bank node stayed on lpf2's 12 fF whether a bit was on or
+off. The switches now scale with cload (at least one fin), and the corner ratio stays
+within 19.1 to 20.2 over every code at every corner.
+
+The trim code is now the one taucal settles at when benches/taucal.py is there. Its
+replica reads 1351 ps at code 7 and 1431 ps at code 8 against a 1374 ps target at tt, so it
+settles one code below the code nearest nominal for the filters as drawn (7, 3 and 14 at tt,
+slow and fast). The load resistors are set so that the filters meet their corners at those
+codes (1.78, 1.82 and 0.54 % worst error). Fast keeps one code of range. If the replica's
+offset is changed, the load resistors must follow.
