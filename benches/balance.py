@@ -2,57 +2,37 @@
 """Spectral balancing on transistors: comparator votes at the lowest and highest boost, 16 dB channel."""
 
 import concurrent.futures
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from lepsa import codes, prbs  # noqa: E402
+import lpf  # noqa: E402
+import powcmp  # noqa: E402
+from lepsa import bench, codes, prbs  # noqa: E402
+from lepsa.bench import BenchError  # noqa: E402
 
 UI = 62.5e-12
 EDGE = 25e-12  # 0 to 100 %, so 15 ps from 20 to 80 %
 SWING = 0.8  # per side peak to peak, open circuit: 0.8 Vppd into a matched load
 SEED = 0x5A
 TERM_CODE = 8
-LPF_CODE = 8
+LPF_CODE = lpf.NOMINAL_CODE
 RATIO_CODE = 68
 SLICER_LOAD = "3f"  # four slicer inputs on each of xp and xn
 
-# Two PRBS7 periods a window keep the run to minutes; the integration runs from the
-# fall of az to the fall of strobe, so it spans exactly those 254 UI. The auto-zero
-# lasts 8 ns as in the powcmp bench, because the current memories were still moving
-# at the end of a 4 ns one and carried part of the previous window into the next.
-AUTOZERO = 8e-9
+# Two PRBS7 periods a window keep the run short; the comparator integrates from the fall of
+# az to the fall of strobe, so it sees exactly those 254 UI. One vote a code after the first
+# auto-zero: lip - lin in the first window at tt stood within 5 mV of the next two, against
+# 41 mV of decision.
 WINDOW = 2 * 127 * UI
-GAP = 1e-9
-PERIOD = AUTOZERO + WINDOW + GAP
-CONTROL_EDGE = 20e-12
-CONTROL_RESISTANCE = 200
-WARMUP = 2  # windows while the channel, filters and coupling nodes settle
-VOTES = 3
-MAX_STEP = "5p"
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    try:
-        return {
-            "dir": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set")
+WARMUP = 0
+VOTES = 1
+MAX_STEP = "10p"
 
 
 def transmitter(bits, cm):
@@ -74,9 +54,9 @@ def transmitter(bits, cm):
 
 
 def deck(env, boost):
-    vdd = env["vdd"]
+    vdd = env.vdd
     count = WARMUP + VOTES
-    stop = count * PERIOD
+    stop = count * powcmp.period(WINDOW) + powcmp.READ_DELAY
     bits = prbs.prbs7(int(stop / UI) + 2, seed=SEED)
     txp, txn = transmitter(bits, 0.45 * vdd / 0.7)
 
@@ -87,13 +67,9 @@ def deck(env, boost):
     term = " ".join(tie(bit) for bit in codes.binary_bits(TERM_CODE, 4))
     trim = " ".join(tie(bit) for bit in codes.binary_bits(LPF_CODE, 4))
     ratio = " ".join(tie(bit) for bit in codes.binary_bits(RATIO_CODE, 7))
-    lines = [
-        "* spectral balancing through the 16 dB channel",
-        f".include {env['header']}",
-        f".include {ROOT}/benches/params.inc",
-        f".include {env['netlist']}",
-        f".include {ROOT}/channel/section.sp",
-        f".include {ROOT}/channel/long.sp",
+    head = bench.deck_head("spectral balancing through the 16 dB channel", env,
+                           [ROOT / "channel" / "section.sp", ROOT / "channel" / "long.sp"])
+    lines = head + [
         "Vhi hi 0 {vdd}",
         *[f"Vdd_{name} vdd_{name} 0 {{vdd}}" for name in ("bias", "term", "ctle", "lpf", "pcmp")],
         "",
@@ -113,82 +89,72 @@ def deck(env, boost):
         f"Csln xn 0 {{4*{SLICER_LOAD}}}",
         "",
         "* balancing filters and comparator",
-        f"xlpf1 xp xn l1p l1n {trim} vbn vdd_lpf 0 lpf rload=8.95k cload=153.5f cext=26.6f",
-        f"xlpf2 xp xn l2p l2n {trim} vbn vdd_lpf 0 lpf rload=4.845k cload=12f cext=6.2f",
+        f"xlpf1 xp xn l1p l1n {trim} vbn vdd_lpf 0 lpf rload=5.81k cload=153.5f cext=26.6f",
+        f"xlpf2 xp xn l2p l2n {trim} vbn vdd_lpf 0 lpf rload=3.165k cload=12f cext=6.2f",
         f"xpcmp l1p l1n l2p l2n strobe az {ratio} up vbn vdd_pcmp 0 powcmp",
         "Cup up 0 2f",
-        f"Vaz azs 0 pulse({vdd} 0 {AUTOZERO} {CONTROL_EDGE} {CONTROL_EDGE} {WINDOW + GAP - CONTROL_EDGE} {PERIOD})",
-        f"Vst sts 0 pulse(0 {vdd} {AUTOZERO} {CONTROL_EDGE} {CONTROL_EDGE} {WINDOW - CONTROL_EDGE} {PERIOD})",
-        f"Raz azs az {CONTROL_RESISTANCE}",
-        f"Rst sts strobe {CONTROL_RESISTANCE}",
     ]
-    # Breakpoints every 2 ps around each decision, where the StrongARM needs a fine step.
-    points = ["0 0"]
-    for index in range(count):
-        fall = (index + 1) * PERIOD - GAP
-        for step in range(-30, 300, 2):
-            points.append(f"{fall + step * 1e-12:.6e} {((step // 2) % 2) * 1e-6:.1e}")
-    lines += [f"Vbp bp 0 pwl({' '.join(points)})", "Rbp bp 0 1k"]
-    lines += [".options gmin=1e-15", ".ic v(xpcmp.q)=0 v(xpcmp.qb)={vdd}",
-              f".tran {MAX_STEP} {stop:.6e}", ".control", "run",
-              "let diff=v(xp)-v(xn)"]
-    for index in range(count):
-        end = (index + 1) * PERIOD
-        lines.append(f"meas tran up{index} find v(up) at={end - 0.1e-9:.6e}")
-    lines += [f"meas tran swing pp diff from={PERIOD:.6e} to={stop:.6e}",
-              f"meas tran cm avg v(xp) from={PERIOD:.6e} to={stop:.6e}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += powcmp.protocol_lines("xpcmp", vdd, count, WINDOW)
+    lines += [".options klu", ".save v(up) v(xp) v(xn) v(l1p) v(l1n) v(l2p) v(l2n) v(xpcmp.lip) v(xpcmp.lin)",
+              f".tran {MAX_STEP} {stop:.6e}"]
+    return lines, stop
+
+
+def measure(result, vdd):
+    """Share of up votes after the warm-up, lip - lin before each of them, the CTLE output's
+    swing and common mode, and the filters' output powers over the windows that vote."""
+    count = WARMUP + VOTES
+    votes = powcmp.votes(result, vdd, count, WINDOW)[WARMUP:]
+    time = result.scale
+    settled = (time >= WARMUP * powcmp.period(WINDOW) + powcmp.AUTOZERO) & (time <= count * powcmp.period(WINDOW))
+    if np.count_nonzero(settled) < 2:
+        raise BenchError("the transient holds no points in the voting windows")
+    difference = result["v(xp)"][settled] - result["v(xn)"][settled]
+    common = result["v(xp)"][settled]
+    if not (np.all(np.isfinite(difference)) and np.all(np.isfinite(common))):
+        raise BenchError("xp or xn holds NaN or infinite values")
+    span = time[settled][-1] - time[settled][0]
+    mean = np.trapezoid(common, time[settled]) / span
+    powers = [np.trapezoid((result[f"v({name}p)"][settled] - result[f"v({name}n)"][settled]) ** 2, time[settled]) / span
+              for name in ("l1", "l2")]
+    if not np.all(np.isfinite(powers)) or powers[0] <= 0:
+        raise BenchError(f"the filter outputs read powers of {powers}")
+    falls = np.array(powcmp.strobe_falls(count, WINDOW))[WARMUP:]
+    latch = np.interp(falls - 0.05e-9, time, result["v(xpcmp.lip)"] - result["v(xpcmp.lin)"])
+    return {"share": sum(votes) / len(votes), "swing": float(np.ptp(difference)), "cm": float(mean),
+            "latch": list(latch), "p1": float(powers[0]), "ratio": float(powers[1] / powers[0])}
 
 
 def run(env, boost):
-    name = f"balance_boost{boost}"
-    path = os.path.join(env["dir"], name + ".sp")
-    log = os.path.join(env["dir"], name + ".log")
-    with open(path, "w") as handle:
-        handle.write(deck(env, boost))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=env["dir"])
-    text = open(log, errors="replace").read()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
-        if re.search(r"\berror\b|abort|too small|failed!", line, re.IGNORECASE):
-            raise BenchError(f"{name}: '{line.strip()}' in {log}")
-    values = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.MULTILINE)}
-    votes = []
-    for index in range(WARMUP, WARMUP + VOTES):
-        if f"up{index}" not in values:
-            raise BenchError(f"{name}: vote {index} was not measured, see {log}")
-        if not np.isfinite(values[f"up{index}"]):
-            raise BenchError(f"{name}: vote {index} reads {values[f'up{index}']}, see {log}")
-        votes.append(values[f"up{index}"] > env["vdd"] / 2)
-    for key in ("swing", "cm"):
-        if key not in values or not np.isfinite(values[key]):
-            raise BenchError(f"{name}: {key} was not measured")
-    return sum(votes) / len(votes), values["swing"], values["cm"]
+    lines, stop = deck(env, boost)
+    _, result = bench.run(env.folder, f"balance_boost{boost}", lines, stop=stop)
+    return measure(result, env.vdd)
 
 
 def main():
-    env = environment()
+    env = bench.environment()
     lowest, highest = 0, codes.BOOST_CODES - 1
     # the two codes are independent decks, one ngspice each, run side by side
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         low, high = pool.submit(run, env, lowest), pool.submit(run, env, highest)
-        (share_low, swing_low, cm_low), (share_high, swing_high, cm_high) = low.result(), high.result()
-    print(f"up_share_lowest = {share_low:.4g}")
-    print(f"up_share_highest = {share_high:.4g}")
-    print(f"window_ns = {WINDOW * 1e9:.5g}")
-    print(f"ratio_code = {RATIO_CODE}")
-    print(f"votes = {VOTES}")
-    print(f"xp_swing_lowest_mv = {swing_low * 1e3:.4g}")
-    print(f"xp_swing_highest_mv = {swing_high * 1e3:.4g}")
-    print(f"xp_cm_mv = {min(cm_low, cm_high) * 1e3:.4g}")
+        low, high = low.result(), high.result()
+    bench.report({
+        "up_share_lowest": low["share"],
+        "up_share_highest": high["share"],
+        "latch_lowest_mv": min(low["latch"]) * 1e3,
+        "latch_highest_mv": max(high["latch"]) * 1e3,
+        "p2_over_p1_lowest": low["ratio"],
+        "p2_over_p1_highest": high["ratio"],
+        "lpf1_rms_lowest_mv": low["p1"] ** 0.5 * 1e3,
+        "lpf1_rms_highest_mv": high["p1"] ** 0.5 * 1e3,
+        "window_ns": WINDOW * 1e9,
+        "ratio_code": RATIO_CODE,
+        "votes": VOTES,
+        "xp_swing_lowest_mv": low["swing"] * 1e3,
+        "xp_swing_highest_mv": high["swing"] * 1e3,
+        "xp_cm_mv": min(low["cm"], high["cm"]) * 1e3,
+    })
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as problem:
-        print(f"balance bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    bench.main_guard(main, "balance")

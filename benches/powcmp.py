@@ -1,66 +1,146 @@
 #!/usr/bin/env python3
-"""Power comparator: ratio at which the decision flips, against the code, nominal and with mismatch."""
+"""Power comparator: ratio at which the decision flips over the ratio codes, nominal and with mismatch."""
 
+import dataclasses
 import math
-import os
 import re
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARAMS = os.path.join(ROOT, "benches", "params.inc")
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import lpf  # noqa: E402
+from lepsa import bench  # noqa: E402
+from lepsa.bench import BenchError  # noqa: E402
+
+# comparator protocol
 AUTOZERO = 8e-9
 WINDOW = 63.5e-9  # 127 clk2g cycles
 GAP = 1e-9
-PERIOD = AUTOZERO + WINDOW + GAP
-EDGE = 20e-12
-LOW_FREQUENCY = 4 / WINDOW
-HIGH_FREQUENCY = 32 / WINDOW
-LOW_AMPLITUDE = 0.1  # differential peak at lpf1's output
-# the filters' output impedance: load resistor and the whole capacitance on the output at
-# trim code 8, the comparator's inputs included, which sets the pole; the bench's own
-# capacitor is the filter's share alone, since the comparator brings the rest
-LOW_SOURCE = (8.95e3, 153.5e-15)
-HIGH_SOURCE = (4.845e3, 12e-15)
-LOW_OWN = 126.9e-15
-HIGH_OWN = 5.8e-15
+CONTROL_EDGE = 20e-12
+CONTROL_RESISTANCE = 200
+READ_DELAY = 1e-9  # up is valid this long after strobe falls
+DECISION_TRAIN = (-20, 200, 4)  # breakpoints around each fall of strobe: first, last, spacing in ps
+
+# test signals at the filters' outputs
+LOW_CYCLES = 6
+LOW_FREQUENCY = LOW_CYCLES / WINDOW
+HIGH_CYCLES = 36
+HIGH_FREQUENCY = HIGH_CYCLES / WINDOW
+LOW_AMPLITUDE = 0.05  # differential peak at lpf1's output
 LOW_CM = 0.48
 HIGH_CM = 0.55
-CONTROL_RESISTANCE = 200
-MAX_STEP = "50p"
+MAX_STEP = "100p"
 
-CODES = (34, 68, 102)
-RATIOS = (0.88, 0.96, 1.04, 1.12)  # measured over nominal, one window each
-WARMUP = 1  # the first window after the operating point is not used
+# The auto-zero shorts lpf1's output, which then recovers over the first ns of the window, and
+# the power lost depends on where the lpf1 tone stands when az falls: about 5 % of the ratio
+# between a zero crossing and a peak at tt. Data arrives at random phase, so the bench takes
+# the mean of a window that starts at a zero crossing (0 degrees) and one that starts at a
+# peak (90), which is exact for a loss that is quadratic in the signal. The bench's auto-zero
+# is stretched to 9.6 ns so that every period holds whole cycles of both tones and each
+# window starts where we set it.
+BENCH_AUTOZERO = WINDOW / LOW_CYCLES - GAP
+SLOPE_RATIO = 1.05
+CODES = (34, 68, 100)
+CHECK_CODE = 68  # this deck goes on with a slope window and a window without signal
 SEEDS = (1, 2, 3)
 SEED_CODE = 68
 SIGMA_UNIT = 7.5e-3
+# Decisions must follow lip - lin once it is clear of the latch threshold found below.
+VOTE_FLOOR = 2e-3
+HELD = ("ga", "gb", "kp", "kn", "lip", "lin")
+TRACED = HELD + ("yp", "yn", "wp", "wn", "a", "b")
+STORES = {"csp": ("kp", "yp"), "csn": ("kn", "yn"), "cwp": ("lip", "wp"), "cwn": ("lin", "wn")}
+
+# latch threshold
+# The StrongARM's own offset does not show at lip - lin, so the bench finds it from decisions.
+# A source in series with the gate of Nli2 shifts the latch's input by a known amount in short
+# windows without signal, over four sigma of the input pair either way.
+LADDER_WINDOW = 2e-9
+LADDER_STEPS = 8
+LADDER_SIGMAS = 4
+LATCH_GATE = "Nli2"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-class BenchError(Exception):
-    pass
+def spice_number(text):
+    """A SPICE value with its scale suffix, such as 5.81k or 153.5f."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"'{text}' is not a SPICE value")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def environment():
-    try:
-        return {
-            "dir": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "rc": float(os.environ["SIGNOFF_RSCALE"]) * float(os.environ["SIGNOFF_CSCALE"]),
-        }
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set")
+def source(values):
+    """A filter's output as the lane instantiates it (benches/lpf.py): load resistor and the whole
+    capacitance on the output, the comparator's inputs included, which sets the pole, then the
+    filter's own share of it, since the comparator brings the rest."""
+    capacitance = spice_number(values["cload"])
+    return (spice_number(values["rload"]), capacitance), capacitance - spice_number(values["cext"])
 
 
-def pole(source, frequency, rc):
-    """Magnitude of the source's own low-pass at the test frequency."""
-    resistance, capacitance = source
-    return 1 / math.sqrt(1 + (2 * math.pi * frequency * resistance * capacitance * rc) ** 2)
+# the filters' outputs as sources
+(LOW_SOURCE, LOW_OWN), (HIGH_SOURCE, HIGH_OWN) = source(lpf.LOW), source(lpf.HIGH)
+
+
+def period(window=WINDOW, autozero=AUTOZERO):
+    return autozero + window + GAP
+
+
+def strobe_falls(count, window=WINDOW, autozero=AUTOZERO):
+    return [index * period(window, autozero) + autozero + window for index in range(count)]
+
+
+def protocol_lines(instance, vdd, count, window=WINDOW, autozero=AUTOZERO):
+    """az and strobe for count windows through the control resistance, the set-reset latch's
+    starting state and the breakpoints that the decisions need."""
+    cycle = period(window, autozero)
+    lines = [
+        f"Vaz azs 0 pulse({vdd} 0 {autozero:.6e} {CONTROL_EDGE} {CONTROL_EDGE} {window + GAP - CONTROL_EDGE:.6e} {cycle:.6e})",
+        f"Vst sts 0 pulse(0 {vdd} {autozero:.6e} {CONTROL_EDGE} {CONTROL_EDGE} {window - CONTROL_EDGE:.6e} {cycle:.6e})",
+        f"Raz azs az {CONTROL_RESISTANCE}",
+        f"Rst sts strobe {CONTROL_RESISTANCE}",
+    ]
+    # The StrongARM stalls the solver after a long step, so each decision gets a train of
+    # breakpoints from just before the fall of strobe until up has settled. A fine step over
+    # the whole run would cost ten times the time.
+    first, last, spacing = DECISION_TRAIN
+    points = ["0 0"]
+    for fall in strobe_falls(count, window, autozero):
+        for index, step in enumerate(range(first, last, spacing)):
+            points.append(f"{fall + step * 1e-12:.6e} {(index % 2) * 1e-6:.1e}")
+    lines += [f"Vbp bp 0 pwl({' '.join(points)})", "Rbp bp 0 1k"]
+    # The set-reset latch has a metastable dc solution, so the operating point gets a state.
+    # The held nodes need no help there: az is high at time zero, so every one of them is
+    # tied to its source.
+    lines += [".options gmin=1e-15", f".ic v({instance}.q)=0 v({instance}.qb)={vdd}"]
+    return lines
+
+
+def votes(result, vdd, count, window=WINDOW, autozero=AUTOZERO, node="v(up)"):
+    """Decision of each window, read READ_DELAY after the fall of strobe."""
+    times = np.array(strobe_falls(count, window, autozero)) + READ_DELAY
+    if result.scale[-1] < times[-1]:
+        raise BenchError(f"the transient ends at {result.scale[-1]:.4g} s, before the last decision is read")
+    levels = np.interp(times, result.scale, result[node])
+    if not np.all(np.isfinite(levels)):
+        raise BenchError(f"{node} holds NaN or infinite values")
+    return [bool(level > vdd / 2) for level in levels]
+
+
+def staircase(values, cycle):
+    """PWL text that holds one value a period and moves to the next 1 to 2 ns into the period,
+    while az is high."""
+    points = [f"0 {values[0]:.6g}"]
+    for index in range(1, len(values)):
+        start = index * cycle
+        points.append(f"{start + 1e-9:.6e} {values[index - 1]:.6g}")
+        points.append(f"{start + 2e-9:.6e} {values[index]:.6g}")
+    return "pwl(" + " ".join(points) + ")"
 
 
 def split_subckts(text):
@@ -136,167 +216,324 @@ def mismatched_netlist(text, seed):
     return "\n".join(others + output + copies) + "\n"
 
 
-def deck(env, netlist, windows, name):
-    """windows: list of (code, high amplitude); returns the deck text."""
-    vdd = env["vdd"]
+def pole_gain(source, frequency):
+    """Deck expression that undoes the source's own low-pass at the test frequency."""
+    resistance, capacitance = source
+    product = f"{2 * math.pi * frequency * resistance * capacitance:.6g}*rscale*cscale"
+    return f"sqrt(1+({product})*({product}))"
+
+
+def deck(env, windows, title="power comparator, flip ratio", max_step=MAX_STEP, window=WINDOW,
+         autozero=BENCH_AUTOZERO):
+    """The comparator driven through both filters' output impedances, one window per entry."""
+    vdd = env.vdd
     count = len(windows)
-    stop = count * PERIOD
-    # source amplitudes are raised by the source pole, so the pins see the stated powers
-    low_gain = pole(LOW_SOURCE, LOW_FREQUENCY, env["rc"])
-    high_gain = pole(HIGH_SOURCE, HIGH_FREQUENCY, env["rc"])
+    cycle = period(window, autozero)
+    stop = count * cycle + READ_DELAY
 
     def pwl(values):
-        points = [f"0 {values[0]:.6g}"]
-        for index in range(1, count):
-            start = index * PERIOD
-            points.append(f"{start:.6e} {values[index - 1]:.6g}")
-            points.append(f"{start + 0.1e-9:.6e} {values[index]:.6g}")
-        return "pwl(" + " ".join(points) + ")"
+        return staircase(values, cycle)
 
-    lines = [
-        "* power comparator, flip ratio",
-        f".include {env['header']}",
-        f".include {PARAMS}",
-        f".include {netlist}",
+    lows = [0.0 if ratio is None else LOW_AMPLITUDE for _, ratio, _ in windows]
+    highs = [0.0 if ratio is None else LOW_AMPLITUDE * math.sqrt(code / 10 * ratio) for code, ratio, _ in windows]
+    phases = [math.radians(phase) for _, _, phase in windows]
+    lines = bench.deck_head(title, env) + [
         "Vdd vdd 0 {vdd}",
         "Vddb vddb 0 {vdd}",
-        "Vlog hi 0 {vdd}",
         "xbias vbn vddb 0 bias",
-        f"Vah ah 0 {pwl([amplitude / high_gain for _, amplitude in windows])}",
-        f"Bhp shp 0 V={HIGH_CM}*{vdd}/0.7+0.5*v(ah)*sin(2*pi*{HIGH_FREQUENCY}*time)",
-        f"Bhn shn 0 V={HIGH_CM}*{vdd}/0.7-0.5*v(ah)*sin(2*pi*{HIGH_FREQUENCY}*time)",
-        f"Vlp slp 0 sin({LOW_CM * vdd / 0.7} {LOW_AMPLITUDE / 2 / low_gain} {LOW_FREQUENCY})",
-        f"Vln sln 0 sin({LOW_CM * vdd / 0.7} {-LOW_AMPLITUDE / 2 / low_gain} {LOW_FREQUENCY})",
-        f"Rhp shp hp {{{HIGH_SOURCE[0]}*rscale}}",
-        f"Rhn shn hn {{{HIGH_SOURCE[0]}*rscale}}",
+        "",
+        "* filter outputs",
+        "* Amplitudes and the lpf1 phase change while az is high; the amplitudes are raised by",
+        "* the source's own pole, so the pins see the stated powers.",
+        f".param lowgain={{{pole_gain(LOW_SOURCE, LOW_FREQUENCY)}}}",
+        f".param highgain={{{pole_gain(HIGH_SOURCE, HIGH_FREQUENCY)}}}",
+        f"Val al 0 {pwl(lows)}",
+        f"Vah ah 0 {pwl(highs)}",
+        f"Vlph lph 0 {pwl(phases)}",
+        f"Blp slp 0 V={LOW_CM}*{vdd}/0.7+0.5*lowgain*v(al)*sin(2*pi*{LOW_FREQUENCY:.8g}*(time-{BENCH_AUTOZERO:.8e})+v(lph))",
+        f"Bln sln 0 V={LOW_CM}*{vdd}/0.7-0.5*lowgain*v(al)*sin(2*pi*{LOW_FREQUENCY:.8g}*(time-{BENCH_AUTOZERO:.8e})+v(lph))",
+        f"Bhp shp 0 V={HIGH_CM}*{vdd}/0.7+0.5*highgain*v(ah)*sin(2*pi*{HIGH_FREQUENCY:.8g}*time)",
+        f"Bhn shn 0 V={HIGH_CM}*{vdd}/0.7-0.5*highgain*v(ah)*sin(2*pi*{HIGH_FREQUENCY:.8g}*time)",
         f"Rlp slp lp {{{LOW_SOURCE[0]}*rscale}}",
         f"Rln sln ln {{{LOW_SOURCE[0]}*rscale}}",
-        f"Chp hp 0 {{{HIGH_OWN}*cscale}}",
-        f"Chn hn 0 {{{HIGH_OWN}*cscale}}",
+        f"Rhp shp hp {{{HIGH_SOURCE[0]}*rscale}}",
+        f"Rhn shn hn {{{HIGH_SOURCE[0]}*rscale}}",
         f"Clp lp 0 {{{LOW_OWN}*cscale}}",
         f"Cln ln 0 {{{LOW_OWN}*cscale}}",
-        f"Vaz azs 0 pulse({vdd} 0 {AUTOZERO} {EDGE} {EDGE} {WINDOW + GAP - EDGE} {PERIOD})",
-        f"Vst sts 0 pulse(0 {vdd} {AUTOZERO} {EDGE} {EDGE} {WINDOW - EDGE} {PERIOD})",
-        f"Raz azs az {CONTROL_RESISTANCE}",
-        f"Rst sts strobe {CONTROL_RESISTANCE}",
+        f"Chp hp 0 {{{HIGH_OWN}*cscale}}",
+        f"Chn hn 0 {{{HIGH_OWN}*cscale}}",
+        "",
+        "* comparator and its control",
     ]
     for bit in range(7):
-        levels = [vdd if (code >> bit) & 1 else 0.0 for code, _ in windows]
+        levels = [vdd if (code >> bit) & 1 else 0.0 for code, _, _ in windows]
         lines.append(f"Vr{bit} sr{bit} 0 {pwl(levels)}")
         lines.append(f"Rr{bit} sr{bit} r{bit} {CONTROL_RESISTANCE}")
-    lines += [
-        "xdut lp ln hp hn strobe az r0 r1 r2 r3 r4 r5 r6 up vbn vdd 0 powcmp",
-        "Cup up 0 2f",
-    ]
-    # Breakpoints every 2 ps around each decision: the StrongARM stalls the solver after a
-    # 50 ps step, and a fine step over the whole run would cost ten times the time.
-    points = ["0 0"]
-    for index in range(count):
-        fall = (index + 1) * PERIOD - GAP
-        for step in range(-30, 300, 2):
-            points.append(f"{fall + step * 1e-12:.6e} {((step // 2) % 2) * 1e-6:.1e}")
-    lines += [f"Vbp bp 0 pwl({' '.join(points)})", "Rbp bp 0 1k"]
-    # The set-reset latch has a metastable dc solution, so the operating point is given a state.
-    lines += [".options gmin=1e-15", ".ic v(xdut.q)=0 v(xdut.qb)={vdd}",
-              f".tran {MAX_STEP} {stop:.6e}", ".control", "run",
-              "let difference=v(xdut.lip)-v(xdut.lin)"]
-    for index in range(count):
-        end = (index + 1) * PERIOD
-        lines.append(f"meas tran up{index} find v(up) at={end - 0.1e-9:.6e}")
-        lines.append(f"meas tran dl{index} find difference at={end - GAP - 0.05e-9:.6e}")
-    lines += [f"meas tran supply avg i(vdd) from={AUTOZERO:.6e} to={stop:.6e}", ".endc"]
-    return "\n".join(lines) + "\n.end\n"
+    lines += ["xdut lp ln hp hn strobe az r0 r1 r2 r3 r4 r5 r6 up vbn vdd 0 powcmp", "Cup up 0 2f"]
+    lines += protocol_lines("xdut", vdd, count, window, autozero)
+    saved = " ".join(f"v(xdut.{node})" for node in TRACED)
+    lines += [".options klu", f".save v(up) v(lp) v(ln) v(hp) v(hn) {saved} i(vdd)", f".tran {max_step} {stop:.6e}"]
+    return lines, stop
 
 
-def run(env, name, netlist, windows):
-    path = os.path.join(env["dir"], name + ".sp")
-    log = os.path.join(env["dir"], name + ".log")
-    with open(path, "w") as handle:
-        handle.write(deck(env, netlist, windows, name))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=env["dir"])
-    text = open(log, errors="replace").read()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
-        if re.search(r"\berror\b|abort|too small|failed!", line, re.IGNORECASE):
-            raise BenchError(f"{name}: '{line.strip()}' in {log}")
-    values = {}
-    for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.MULTILINE):
-        values[key] = float(value)
-    decisions, differences = [], []
-    for index in range(len(windows)):
-        if f"up{index}" not in values or f"dl{index}" not in values:
-            raise BenchError(f"{name}: window {index} was not measured, see {log}")
-        if not (math.isfinite(values[f"up{index}"]) and math.isfinite(values[f"dl{index}"])):
-            raise BenchError(f"{name}: window {index} measures NaN or infinite, see {log}")
-        decisions.append(values[f"up{index}"] > env["vdd"] / 2)
-        differences.append(values[f"dl{index}"])
-    if "supply" not in values or not math.isfinite(values["supply"]):
-        raise BenchError(f"{name}: supply current was not measured")
-    return decisions, differences, -values["supply"] * env["vdd"]
+@dataclasses.dataclass
+class Windows:
+    decisions: list
+    differences: list  # lip - lin just before each decision
+    ratios: list  # P2/P1 at the pins after lpf1 has recovered from the auto-zero, None without signal
+    moves: dict  # node: its movement over each window, from the fall of az to the fall of strobe
+    power: float
 
 
-def flip(ratios, decisions, differences):
-    """Ratio (over nominal) where up turns from 1 to 0, refined by the latch-input difference."""
-    if not len(ratios) == len(decisions) == len(differences) or len(ratios) < 2:
-        raise BenchError(f"{len(decisions)} decisions and {len(differences)} differences for {len(ratios)} ratios")
-    if not np.all(np.isfinite(differences)):
-        raise BenchError(f"latch differences hold NaN or infinite values: {differences}")
-    if any(not earlier and later for earlier, later in zip(decisions, decisions[1:])):
-        raise BenchError(f"decisions are not monotonic: {decisions}")
-    if not decisions[0]:
-        return ratios[0], False
-    if decisions[-1]:
-        return ratios[-1], False
-    index = list(map(bool, decisions)).index(False) - 1
-    low, high = ratios[index], ratios[index + 1]
-    first, second = differences[index], differences[index + 1]
-    if first > 0 > second:
-        return low + (high - low) * first / (first - second), True
-    return (low + high) / 2, True
+def measure(result, vdd, windows, window=WINDOW, autozero=BENCH_AUTOZERO):
+    count = len(windows)
+    falls = np.array(strobe_falls(count, window, autozero))
+    time = result.scale
+    difference = result["v(xdut.lip)"] - result["v(xdut.lin)"]
+    differences = list(np.interp(falls - 0.05e-9, time, difference))
+    moves = {}
+    for node in TRACED:
+        wave = result[f"v(xdut.{node})"]
+        moves[node] = list(np.interp(falls, time, wave) - np.interp(falls - window, time, wave))
+    if not np.all(np.isfinite(differences)) or not all(np.all(np.isfinite(move)) for move in moves.values()):
+        raise BenchError("the latch inputs or the comparator's nodes hold NaN or infinite values")
+    ratios = [None if ratio is None else
+              pin_ratio(time, result["v(hp)"] - result["v(hn)"], result["v(lp)"] - result["v(ln)"], fall)
+              for fall, (_, ratio, _) in zip(falls, windows)]
+    supply = result["i(vdd)"]
+    inside = time >= autozero
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("no supply current after the first auto-zero")
+    current = np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return Windows(votes(result, vdd, count, window, autozero), differences, ratios, moves, -current * vdd)
 
 
-def windows_for(code):
-    """One run a code: the code is a static register, and a change of it takes several
-    windows to settle, so codes are never changed inside a run."""
+def tone_power(time, wave, frequency):
+    """Mean square of the tone at frequency in a sampled wave, fitted to the samples as they fall,
+    so that the simulator's step does not bias it."""
+    phase = 2 * np.pi * frequency * time
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(time)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, wave, rcond=None)
+    return (sine ** 2 + cosine ** 2) / 2
+
+
+def pin_ratio(time, high, low, fall, cycles=4):
+    """P2/P1 at the pins over the last whole lpf1 cycles before the fall of strobe. The pins
+    carry the filters' outputs under the comparator's own load, so the ratio does not rest on
+    an estimate of the filters' output impedance."""
+    start = fall - cycles / LOW_FREQUENCY
+    inside = (time >= start) & (time <= fall)
+    if time[0] > start or time[-1] < fall or np.count_nonzero(inside) < 8 * cycles:
+        raise BenchError(f"too few pin voltages from {start:.4g} s to {fall:.4g} s")
+    powers = [tone_power(time[inside], wave[inside], frequency)
+              for wave, frequency in ((high, HIGH_FREQUENCY), (low, LOW_FREQUENCY))]
+    if not np.all(np.isfinite(powers)) or powers[1] < 1e-8:
+        raise BenchError(f"lpf1 pins carry no signal before {fall:.4g} s")
+    return powers[0] / powers[1]
+
+
+def simulate(env, name, windows, max_step=MAX_STEP, window=WINDOW, autozero=BENCH_AUTOZERO):
+    lines, stop = deck(env, windows, max_step=max_step, window=window, autozero=autozero)
+    _, result = bench.run(env.folder, name, lines, stop=stop)
+    return measure(result, env.vdd, windows, window, autozero)
+
+
+def slope(ratios, differences):
+    """Change of lip - lin per unit of ratio over nominal between two windows at one phase."""
+    if len(ratios) != 2 or len(differences) != 2 or not np.all(np.isfinite(list(ratios) + list(differences))):
+        raise BenchError(f"a slope needs two finite ratios and differences: {ratios}, {differences}")
+    if ratios[1] == ratios[0]:
+        raise BenchError(f"both slope windows hold the ratio {ratios[0]:.4g}")
+    value = (differences[1] - differences[0]) / (ratios[1] - ratios[0])
+    if not value < 0:
+        raise BenchError(f"lip - lin does not fall as the h power rises: {differences[0] * 1e3:.3g} mV at "
+                         f"{ratios[0]:.4g}, {differences[1] * 1e3:.3g} mV at {ratios[1]:.4g}")
+    return value
+
+
+def flip(ratios, differences, per_unit):
+    """Ratio over nominal at which lip - lin crosses zero, the mean over the phases' windows."""
+    if len(ratios) != len(differences) or not ratios:
+        raise BenchError(f"{len(differences)} latch differences for {len(ratios)} ratios")
+    if not np.all(np.isfinite(list(ratios) + list(differences))) or not per_unit < 0:
+        raise BenchError(f"cannot place the flip: ratios {ratios}, differences {differences}, slope {per_unit}")
+    return float(np.mean([ratio - difference / per_unit for ratio, difference in zip(ratios, differences)]))
+
+
+def check_votes(decisions, differences, floor=VOTE_FLOOR, latch=0.0):
+    """Every decision must follow the sign of lip - lin over the latch threshold where that is
+    clear of the floor."""
+    for decision, difference in zip(decisions, differences):
+        if abs(difference - latch) > floor and decision != (difference > latch):
+            raise BenchError(f"up = {int(decision)} against a latch difference of {difference * 1e3:.3g} mV "
+                             f"and a threshold of {latch * 1e3:.3g} mV")
+
+
+def windows_for(code, sloped=False, check=False):
+    """(code, ratio over nominal, lpf1 phase in degrees) of each window; a ratio of None is a
+    window without signal. The code is a static register, so it never changes inside a run.
+
+    The first window is not measured: the coupling nodes' common mode takes the whole of it to
+    follow the signal, which moved lip - lin by up to 3 mV at tt. Each window at 0 degrees
+    follows one that ended at an lpf1 zero crossing, because the coupling nodes keep what the
+    pins carried when az rose and the next window's tone would otherwise meet that charge in
+    step."""
+    windows = [(code, 1.0, 0), (code, 1.0, 0)]
+    if sloped:
+        windows += [(code, SLOPE_RATIO, 0), (code, 1.0, 90)]
+    if check:
+        windows.append((code, None, 0))
+    return windows
+
+
+def code_run(env, code, phase_shift=None, per_unit=None, check=False, name=None, latch=0.0):
+    """Flip ratio over nominal at one code with the lpf1 tone's phases averaged, and the
+    measured windows. Without a slope the deck measures its own and the shift of the flip
+    between the phases; otherwise both come from the check code, the slope scaled to the code
+    since the h power at the flip grows with it."""
+    measured = simulate(env, name or f"code{code}", windows_for(code, per_unit is None, check))
+    check_votes(measured.decisions, measured.differences, latch=latch)
     nominal = code / 10
-    warm = [(code, LOW_AMPLITUDE * math.sqrt(nominal))] * WARMUP
-    return warm + [(code, LOW_AMPLITUDE * math.sqrt(nominal * ratio)) for ratio in RATIOS]
+    ratios = [None if ratio is None else ratio / nominal for ratio in measured.ratios]
+    differences = measured.differences
+    if per_unit is None:
+        per_unit = slope(ratios[1:3], differences[1:3])
+        phase_shift = flip([ratios[3]], [differences[3]], per_unit) - flip([ratios[1]], [differences[1]], per_unit)
+    else:
+        per_unit = per_unit * code / CHECK_CODE
+    value = flip([ratios[1]], [differences[1]], per_unit) + phase_shift / 2
+    return {"flip": value, "slope": per_unit, "phase_shift": phase_shift, "windows": measured}
+
+
+def ratio_errors(env, runs=None, check=False, latch=0.0):
+    """{ratio code: fractional error of the flip ratio} at the environment's corner, for every
+    code from the first to the last of CODES, linear in the code between the measured ones.
+    The flips are read at lip - lin, where nominal devices leave no latch threshold."""
+    runs = {} if runs is None else runs
+    runs[CHECK_CODE] = code_run(env, CHECK_CODE, check=check, latch=latch)
+    reference = runs[CHECK_CODE]
+    for code in CODES:
+        if code != CHECK_CODE:
+            runs[code] = code_run(env, code, reference["phase_shift"], reference["slope"], latch=latch)
+    measured = [runs[code]["flip"] - 1 for code in CODES]
+    return {code: float(np.interp(code, CODES, measured)) for code in range(CODES[0], CODES[-1] + 1)}
+
+
+def hold_figures(measured, per_unit):
+    """Over the window without signal: how far the charge on the held capacitors moves (the
+    memory gates against vdd, the offset stores across their plates), and where lip - lin ends
+    against the change that one percent of ratio makes."""
+    moves = {node: move[-1] for node, move in measured.moves.items()}
+    droop = {"ga": moves["ga"], "gb": moves["gb"]}
+    droop.update({store: moves[plate] - moves[other] for store, (plate, other) in STORES.items()})
+    pairs = (("ga", "gb"), ("csp", "csn"), ("cwp", "cwn"))
+    return {
+        "hold_droop_mv": max(abs(value) for value in droop.values()) * 1e3,
+        "hold_droop_differential_mv": max(abs(droop[first] - droop[second]) for first, second in pairs) * 1e3,
+        "hold_offset_pct": abs(measured.differences[-1] / per_unit) * 100,
+    }
+
+
+def latch_sigma(text):
+    """Sigma of the StrongARM's offset at lip - lin from its input pair's fins in the netlist.
+    Nothing stores this offset, so it reaches the decision whole."""
+    blocks = split_subckts(text)
+    fins = [re.search(r"nfin=(\d+)", line) for line in blocks.get("powcmp", []) if line.split()[:1] in (["Nli1"], ["Nli2"])]
+    if len(fins) != 2 or not all(fins):
+        raise BenchError("the StrongARM input pair Nli1, Nli2 is not in the powcmp netlist")
+    return math.sqrt(sum(SIGMA_UNIT ** 2 / int(match.group(1)) for match in fins))
+
+
+def offset_netlist(text, offsets, cycle):
+    """The netlist with a source in series with the gate of the StrongARM's lin device, one
+    offset a period."""
+    lines = text.splitlines()
+    inside = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "powcmp"
+        elif inside and words and words[0] == LATCH_GATE:
+            if len(words) < 5:
+                raise BenchError(f"cannot read the gate of '{line}'")
+            gate = words[2]
+            words[2] = f"{gate}_offset"
+            lines[index] = " ".join(words)
+            lines.insert(index + 1, f"Vlatch_offset {gate}_offset {gate} {staircase(offsets, cycle)}")
+            return "\n".join(lines) + "\n"
+    raise BenchError(f"{LATCH_GATE} is not in the powcmp netlist")
+
+
+def threshold(differences, offsets, decisions):
+    """Latch threshold at lip - lin, with the highest input that decided down and the lowest that
+    decided up around it. The latch sees lip - lin less the series offset."""
+    if not len(differences) == len(offsets) == len(decisions) or not decisions:
+        raise BenchError(f"{len(differences)} differences, {len(offsets)} offsets, {len(decisions)} decisions")
+    inputs = np.array(differences, dtype=float) - np.array(offsets, dtype=float)
+    if not np.all(np.isfinite(inputs)):
+        raise BenchError("the ladder's latch inputs hold NaN or infinite values")
+    chosen = np.array(decisions, dtype=bool)
+    if chosen.all() or not chosen.any():
+        raise BenchError(f"every decision of the ladder from {inputs.min() * 1e3:.3g} to {inputs.max() * 1e3:.3g} mV "
+                         f"was {int(chosen[0])}")
+    lower, upper = inputs[~chosen].max(), inputs[chosen].min()
+    if lower > upper:
+        raise BenchError(f"the latch decided down at {lower * 1e3:.3g} mV and up at {upper * 1e3:.3g} mV")
+    return float((lower + upper) / 2), float(lower), float(upper)
+
+
+def latch_threshold(env, text, name):
+    """Threshold of the StrongARM at lip - lin and the half width of the bracket around it.
+    A finer second ladder would cost as much again, which the seeds at typical cannot afford."""
+    span = LADDER_SIGMAS * latch_sigma(text)
+    offsets = list(np.linspace(span, -span, LADDER_STEPS))
+    netlist = env.folder / f"{name}.spice"
+    netlist.write_text(offset_netlist(text, offsets, period(LADDER_WINDOW, AUTOZERO)))
+    windows = [(CHECK_CODE, None, 0)] * LADDER_STEPS
+    measured = simulate(dataclasses.replace(env, netlist=str(netlist)), name, windows, window=LADDER_WINDOW,
+                        autozero=AUTOZERO)
+    value, lower, upper = threshold(measured.differences, offsets, measured.decisions)
+    return value, (upper - lower) / 2
 
 
 def main():
-    env = environment()
-    errors, power = [], []
-    for code in CODES:
-        decisions, differences, watts = run(env, f"code{code}", env["netlist"], windows_for(code))
-        power.append(watts)
-        ratio, bracketed = flip(RATIOS, decisions[WARMUP:], differences[WARMUP:])
-        print(f"flip_code{code} = {ratio:.5g}")
-        errors.append(abs(ratio - 1) * 100)
-        if not bracketed:
-            print(f"powcmp: code {code} does not flip inside {RATIOS[0]}..{RATIOS[-1]}", file=sys.stderr)
-    print(f"ratio_error_pct = {max(errors):.4g}")
-    print(f"power_uw = {power[CODES.index(68)] * 1e6:.4g}")
+    env = bench.environment()
+    text = Path(env.netlist).read_text()
+    runs = {}
+    ratio_errors(env, runs, check=True)
+    figures = {f"flip_code{code}": runs[code]["flip"] for code in CODES}
+    figures["ratio_error_pct"] = max(abs(runs[code]["flip"] - 1) for code in CODES) * 100
 
-    text = open(env["netlist"]).read()
-    worst = 0.0
+    # the check code's deck went on past its phases
+    reference = runs[CHECK_CODE]
+    figures["slope_mv_per_pct"] = reference["slope"] * 10
+    figures["phase_shift_pct"] = reference["phase_shift"] * 100
+    figures.update(hold_figures(reference["windows"], reference["slope"]))
+    figures["latch_sigma_pct"] = latch_sigma(text) / abs(reference["slope"]) * 100
+    figures["power_uw"] = reference["windows"].power * 1e6
+
+    # mismatch on every device of the comparator
+    # The seeds run at every corner, because slow, where the squarers' gain is lowest, is where
+    # they cost the most ratio. Nominal devices get no ladder: their threshold came out within
+    # 1 uV of zero at every corner, and the ladder's CPU is better spent on the seeds.
+    worst, resolution = 0.0, 0.0
     for seed in SEEDS:
-        netlist = os.path.join(env["dir"], f"mismatch{seed}.spice")
-        with open(netlist, "w") as handle:
-            handle.write(mismatched_netlist(text, seed))
-        decisions, differences, _ = run(env, f"mismatch{seed}", netlist, windows_for(SEED_CODE))
-        ratio, _ = flip(RATIOS, decisions[WARMUP:], differences[WARMUP:])
-        print(f"flip_seed{seed} = {ratio:.5g}")
-        worst = max(worst, abs(ratio - 1) * 100)
-    print(f"ratio_error_mismatch_pct = {worst:.4g}")
-    print(f"mismatch_seeds = {len(SEEDS)}")
+        varied = mismatched_netlist(text, seed)
+        netlist = env.folder / f"mismatch{seed}.spice"
+        netlist.write_text(varied)
+        offset, half_width = latch_threshold(env, varied, f"mismatch{seed}_ladder")
+        resolution = max(resolution, half_width)
+        run = code_run(dataclasses.replace(env, netlist=str(netlist)), SEED_CODE, reference["phase_shift"],
+                       reference["slope"], name=f"mismatch{seed}", latch=offset)
+        figures[f"flip_seed{seed}"] = run["flip"] + offset / run["slope"]
+        figures[f"latch_threshold_seed{seed}_mv"] = offset * 1e3
+        worst = max(worst, abs(figures[f"flip_seed{seed}"] - 1) * 100)
+    figures["ratio_error_mismatch_pct"] = worst
+    figures["ratio_error_whole_pct"] = max(worst, figures["ratio_error_pct"])
+    figures["latch_resolution_mv"] = resolution * 1e3
+    figures["mismatch_seeds"] = len(SEEDS)
+    bench.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as problem:
-        print(f"powcmp bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    bench.main_guard(main, "powcmp")

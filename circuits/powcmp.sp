@@ -32,7 +32,9 @@ Nbt4 bt3 vbt vss vss nmos_lvt l=20n nfin=30
 * see equal swings when P2 = 6.8 P1 and P2 needs 68 units against one per code step.
 * Coupling plus shunt capacitance is 8 to 11 times the gate load in both paths, so the
 * gate capacitance, which does not follow cscale, moves both attenuations alike. The
-* shunt on the h path was set in the powcmp bench at tt, code 68.
+* h-path shunt was set in the powcmp bench, with the lpf1 tone's phase averaged, so that
+* the flip ratio sits near nominal over codes and corners; it also makes up for the
+* lpf1 power lost after each auto-zero (below).
 Cclp lp glp {16f*cscale}
 Ccln ln gln {16f*cscale}
 Calp glp vss {24f*cscale}
@@ -41,26 +43,19 @@ Rblp glp vq {1meg*rscale}
 Rbln gln vq {1meg*rscale}
 Cchp hp ghp {3.3f*cscale}
 Cchn hn ghn {3.3f*cscale}
-Cahp ghp vss {19.2f*cscale}
-Cahn ghn vss {19.2f*cscale}
+Cahp ghp vss {18.1f*cscale}
+Cahn ghn vss {18.1f*cscale}
 Rbhp ghp vq {470k*rscale}
 Rbhn ghn vq {470k*rscale}
 
 * auto-zero input short
 * During az the filter outputs are shorted at our pins, so the squarers see no signal
-* while the coupling nodes keep their charge and their common mode. The 192 MHz filter
-* then takes about 4 ns of the window to recover, which costs lpf1's power about 1.3 %
-* at every code and corner alike; the attenuation ratio below includes it.
+* while the coupling nodes keep their charge and their common mode. lpf1 then takes
+* about 4 ns of the window to recover. The power lost depends on where its signal
+* stands when az falls, so each window reads P1 a few percent low and dithers about
+* that by a few percent more; the mean is taken up in the h-path shunt.
 xzl lp ln az azb vdd vss powcmp_tg nn=16 np=16
 xzh hp hn az azb vdd vss powcmp_tg nn=16 np=16
-
-* leaks that stand for switch leakage
-* The held nodes keep a dc path, so an operating point exists in either phase. Over
-* one window they move a held level by well under 1 mV.
-Rka ga a {1g*rscale}
-Rkb gb b {1g*rscale}
-Rkp lip vr {1g*rscale}
-Rkn lin vr {1g*rscale}
 
 * squarers
 * P2 weight 68 units on node a; P1 weight 1 unit per code step on node b.
@@ -99,7 +94,7 @@ Calc glc vss {48f*cscale}
 Rblc glc vq {500k*rscale}
 Cchc1 hp ghc {3.3f*cscale}
 Cchc2 hn ghc {3.3f*cscale}
-Cahc ghc vss {38.4f*cscale}
+Cahc ghc vss {36.2f*cscale}
 Rbhc ghc vq {235k*rscale}
 
 * current memories and integration capacitors
@@ -122,31 +117,49 @@ Npb yp b sy vss nmos_slvt l=20n nfin=8
 Npt sy vbn vss vss nmos_lvt l=20n nfin=2
 Rya yn vdd {40k*rscale}
 Ryb yp vdd {40k*rscale}
-* The output capacitors give lip and lin a real capacitance to ground through the
-* 50 fF storage capacitors. Without them the StrongARM kickback moved lip - lin by
-* several mV before the decision, and the 1 GHz ripple of the squared signal reached
-* the latch unfiltered. With 40 kohm the pole sits at 2 ns, short against the window.
+* The output capacitors keep the 1 GHz ripple of the squared signal away from the
+* latch. With 40 kohm the pole sits at 2 ns, short against the window.
 Cya yn vss {50f*cscale}
 Cyb yp vss {50f*cscale}
 
 * output offset storage
-Csp yp lip {50f*cscale}
-Csn yn lin {50f*cscale}
-xrsp lip vr az azb vdd vss powcmp_tg nn=1 np=1
-xrsn lin vr az azb vdd vss powcmp_tg nn=1 np=1
+Csp yp kp {50f*cscale}
+Csn yn kn {50f*cscale}
+xrsp kp vr az azb vdd vss powcmp_tg nn=1 np=1
+xrsn kn vr az azb vdd vss powcmp_tg nn=1 np=1
+
+* second preamplifier, gain about 6 (4 at slow)
+* Behind the first stage alone, the StrongARM's own offset was 5 % of ratio at tt and
+* 14 % at slow for one sigma. This stage stores its own offset on its output capacitors
+* like the first, so the latch's offset is divided by its gain. The capacitors to vss
+* give lip and lin a real capacitance to ground, without which the StrongARM kickback
+* moved lip - lin by several mV before the decision.
+Nqa wn kp sw vss nmos_slvt l=20n nfin=8
+Nqb wp kn sw vss nmos_slvt l=20n nfin=8
+Nqt sw vbn vss vss nmos_lvt l=20n nfin=2
+Rwa wn vdd {40k*rscale}
+Rwb wp vdd {40k*rscale}
+Cwa wn vss {50f*cscale}
+Cwb wp vss {50f*cscale}
+Cwp wp lip {50f*cscale}
+Cwn wn lin {50f*cscale}
+xrwp lip vr az azb vdd vss powcmp_tg nn=1 np=1
+xrwn lin vr az azb vdd vss powcmp_tg nn=1 np=1
 
 * StrongARM decision, evaluated while e is high
-Nlt lt e vss vss nmos_lvt l=20n nfin=8
-Nli1 dp lip lt vss nmos_slvt l=20n nfin=16
-Nli2 dn lin lt vss nmos_slvt l=20n nfin=16
-Nln1 on op dp vss nmos_lvt l=20n nfin=4
-Nln2 op on dn vss nmos_lvt l=20n nfin=4
-Nlp1 on op vdd vdd pmos_lvt l=20n nfin=4
-Nlp2 op on vdd vdd pmos_lvt l=20n nfin=4
-Nlr1 on e vdd vdd pmos_lvt l=20n nfin=2
-Nlr2 op e vdd vdd pmos_lvt l=20n nfin=2
-Nlr3 dp e vdd vdd pmos_lvt l=20n nfin=2
-Nlr4 dn e vdd vdd pmos_lvt l=20n nfin=2
+* Every device is four times its first size, which halves the offset (1.33 mV at one
+* sigma for the input pair alone).
+Nlt lt e vss vss nmos_lvt l=20n nfin=32
+Nli1 dp lip lt vss nmos_slvt l=20n nfin=64
+Nli2 dn lin lt vss nmos_slvt l=20n nfin=64
+Nln1 on op dp vss nmos_lvt l=20n nfin=16
+Nln2 op on dn vss nmos_lvt l=20n nfin=16
+Nlp1 on op vdd vdd pmos_lvt l=20n nfin=16
+Nlp2 op on vdd vdd pmos_lvt l=20n nfin=16
+Nlr1 on e vdd vdd pmos_lvt l=20n nfin=8
+Nlr2 op e vdd vdd pmos_lvt l=20n nfin=8
+Nlr3 dp e vdd vdd pmos_lvt l=20n nfin=8
+Nlr4 dn e vdd vdd pmos_lvt l=20n nfin=8
 
 * output buffers
 * The set-reset latch loads on and op unequally, depending on the state it holds, which
@@ -204,6 +217,11 @@ Cw_mb mb vss {cwire}
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_sy sy vss {cwire}
+Cw_kp kp vss {cwire}
+Cw_kn kn vss {cwire}
+Cw_wp wp vss {cwire}
+Cw_wn wn vss {cwire}
+Cw_sw sw vss {cwire}
 Cw_lip lip vss {cwire}
 Cw_lin lin vss {cwire}
 Cw_lt lt vss {cwire}

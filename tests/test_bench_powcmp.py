@@ -2,16 +2,15 @@
 
 import math
 import re
-import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benchlib import assert_import_is_quiet, load
+from benchlib import FakeResult, assert_import_is_quiet, load
 
 powcmp = load("powcmp")
 
-RATIOS = powcmp.RATIOS
 VDD = 0.7
 
 
@@ -19,91 +18,302 @@ def test_import_runs_nothing(monkeypatch, capsys):
     assert_import_is_quiet("powcmp", monkeypatch, capsys)
 
 
-# flip
+# protocol
 
-def test_flip_known_answer():
-    # the latch difference falls from +2 mV to -6 mV between 0.96 and 1.04: zero a quarter of the way
-    ratio, bracketed = powcmp.flip(RATIOS, [True, True, False, False], [5e-3, 2e-3, -6e-3, -9e-3])
-    assert bracketed
-    assert ratio == pytest.approx(0.98, abs=1e-12)
-    ratio, _ = powcmp.flip(RATIOS, [True, True, False, False], [5e-3, 6e-3, -2e-3, -9e-3])
-    assert ratio == pytest.approx(1.02, abs=1e-12)
-
-
-@pytest.mark.parametrize("decisions, low", [([True, False, False, False], 0.88),
-                                            ([True, True, False, False], 0.96),
-                                            ([True, True, True, False], 1.04)])
-def test_flip_is_placed_between_the_right_ratios(decisions, low):
-    differences = [1e-3 if decision else -1e-3 for decision in decisions]
-    ratio, bracketed = powcmp.flip(RATIOS, decisions, differences)
-    assert bracketed
-    assert ratio == pytest.approx(low + 0.04, abs=1e-12)
+def test_protocol_timing_and_latch_state():
+    lines = powcmp.protocol_lines("xcmp", VDD, 2)
+    az = next(line for line in lines if line.startswith("Vaz"))
+    strobe = next(line for line in lines if line.startswith("Vst"))
+    # az starts high for 8 ns, strobe low; a period is 8 + 63.5 + 1 ns
+    assert az.split("(")[1].split()[:3] == ["0.7", "0", "8.000000e-09"]
+    assert strobe.split("(")[1].split()[:3] == ["0", "0.7", "8.000000e-09"]
+    assert float(az.rstrip(")").split()[-1]) == pytest.approx(72.5e-9, rel=1e-9, abs=0)
+    assert ".ic v(xcmp.q)=0 v(xcmp.qb)=0.7" in lines
+    assert powcmp.strobe_falls(2) == pytest.approx([71.5e-9, 144e-9], rel=1e-12, abs=0)
+    assert powcmp.strobe_falls(1, window=10e-9, autozero=9e-9) == pytest.approx([19e-9], rel=1e-12, abs=0)
 
 
-def test_flip_midpoint_when_the_difference_does_not_change_sign():
-    ratio, bracketed = powcmp.flip(RATIOS, [True, True, False, False], [5e-3, -2e-3, 6e-3, 9e-3])
-    assert bracketed
-    assert ratio == pytest.approx(1.0, abs=1e-12)
+def test_protocol_breakpoints_surround_each_decision():
+    lines = powcmp.protocol_lines("xcmp", VDD, 2)
+    train = next(line for line in lines if line.startswith("Vbp"))
+    values = np.array(re.fullmatch(r".*pwl\((.*)\)", train).group(1).split(), dtype=float)
+    times, levels = values[0::2], values[1::2]
+    first, last, spacing = (value * 1e-12 for value in powcmp.DECISION_TRAIN)
+    for fall in powcmp.strobe_falls(2):
+        near = (times > fall + first - 1e-12) & (times < fall + last)
+        assert times[near][0] == pytest.approx(fall + first, abs=1e-15)
+        assert times[near][-1] == pytest.approx(fall + last - spacing, abs=1e-15)
+        assert np.diff(times[near]) == pytest.approx(spacing, abs=1e-15)
+        # every point is a corner
+        assert np.all(np.diff(levels[near]) != 0)
 
 
-def test_flip_outside_the_ratios_is_not_bracketed():
-    assert powcmp.flip(RATIOS, [False] * 4, [-1e-3] * 4) == (RATIOS[0], False)
-    assert powcmp.flip(RATIOS, [True] * 4, [1e-3] * 4) == (RATIOS[-1], False)
+# filter sources
+
+@pytest.mark.parametrize("text, value", [("5.81k", 5810.0), ("153.5f", 153.5e-15), ("1meg", 1e6), ("470K", 470e3),
+                                         ("2.5e-3", 2.5e-3), ("40", 40.0)])
+def test_spice_number(text, value):
+    assert powcmp.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("decisions", [[True, False, True, False], [True, False, False, True],
-                                       [False, True, False, False], [False, True, True, True],
-                                       [False, False, False, True]])
-def test_flip_fails_on_a_non_monotonic_vote(decisions):
-    with pytest.raises(powcmp.BenchError, match="not monotonic"):
-        powcmp.flip(RATIOS, decisions, [1e-3, -1e-3, 1e-3, -1e-3])
+@pytest.mark.parametrize("text", ["", "5.81 k", "k5", "1x"])
+def test_spice_number_fails_on_garbage(text):
+    with pytest.raises(powcmp.BenchError):
+        powcmp.spice_number(text)
 
 
-@pytest.mark.parametrize("position", [0, 1, 2, 3])
-@pytest.mark.parametrize("bad", [math.nan, math.inf])
-def test_flip_fails_on_a_bad_latch_difference(position, bad):
-    differences = [5e-3, 2e-3, -6e-3, -9e-3]
-    differences[position] = bad
-    with pytest.raises(powcmp.BenchError, match="NaN or infinite"):
-        powcmp.flip(RATIOS, [True, True, False, False], differences)
+def test_source_splits_the_filter_and_the_comparator_shares():
+    (resistance, capacitance), own = powcmp.source({"rload": "5k", "cload": "150f", "cext": "30f"})
+    assert (resistance, capacitance, own) == pytest.approx((5e3, 150e-15, 120e-15), rel=1e-12, abs=0)
 
 
-def test_flip_fails_on_unequal_lengths():
-    with pytest.raises(powcmp.BenchError, match="decisions"):
-        powcmp.flip(RATIOS, [True, True, False], [1e-3, 1e-3, -1e-3])
-    with pytest.raises(powcmp.BenchError, match="decisions"):
-        powcmp.flip(RATIOS, [True, True, False, False], [1e-3, 1e-3, -1e-3])
-    with pytest.raises(powcmp.BenchError, match="decisions"):
-        powcmp.flip([], [], [])
+# votes
+
+def up_wave(decisions, window=powcmp.WINDOW, autozero=powcmp.AUTOZERO):
+    falls = powcmp.strobe_falls(len(decisions), window, autozero)
+    time = np.linspace(0, falls[-1] + 2e-9, 20001)
+    level = np.zeros_like(time)
+    for fall, decision in zip(falls, decisions):
+        level[time > fall + 0.3e-9] = VDD if decision else 0.0
+    return FakeResult(time, {"v(up)": level})
 
 
-# pole
-
-def test_pole_known_answer():
-    resistance, capacitance = 1e3, 1e-12
-    corner = 1 / (2 * math.pi * resistance * capacitance)
-    assert powcmp.pole((resistance, capacitance), corner, 1.0) == pytest.approx(1 / math.sqrt(2), rel=1e-12, abs=0)
-    assert powcmp.pole((resistance, capacitance), math.sqrt(3) * corner, 1.0) == pytest.approx(0.5, rel=1e-12, abs=0)
-    assert powcmp.pole((resistance, capacitance), corner / 2, 2.0) == pytest.approx(1 / math.sqrt(2), rel=1e-12, abs=0)
-    assert powcmp.pole((resistance, capacitance), 0.0, 1.0) == 1.0
+@pytest.mark.parametrize("decisions", [[True, False, True], [False, True, True], [False, False, True]])
+def test_votes_read_each_decision_after_its_strobe(decisions):
+    assert powcmp.votes(up_wave(decisions), VDD, 3) == decisions
 
 
-def test_pole_of_the_bench_sources():
-    # lpf1 at 63 MHz loses 12 %, lpf2 at 504 MHz 1.7 %
-    assert powcmp.pole(powcmp.LOW_SOURCE, powcmp.LOW_FREQUENCY, 1.0) == pytest.approx(0.8785, abs=1e-4)
-    assert powcmp.pole(powcmp.HIGH_SOURCE, powcmp.HIGH_FREQUENCY, 1.0) == pytest.approx(0.98347, abs=1e-5)
+def test_votes_fail_on_a_short_run_or_a_bad_value():
+    result = up_wave([True, False])
+    with pytest.raises(powcmp.BenchError, match="before the last decision"):
+        powcmp.votes(result, VDD, 3)
+    result.vectors["v(up)"][:] = math.nan
+    with pytest.raises(powcmp.BenchError, match="NaN"):
+        powcmp.votes(result, VDD, 2)
 
 
-# windows_for
+# windows
 
-@pytest.mark.parametrize("code", [34, 68, 102])
-def test_windows_hold_the_code_and_scale_the_power(code):
-    windows = powcmp.windows_for(code)
-    assert len(windows) == powcmp.WARMUP + len(RATIOS)
-    assert all(window_code == code for window_code, _ in windows)
-    powers = np.array([(amplitude / powcmp.LOW_AMPLITUDE) ** 2 for _, amplitude in windows])
-    assert powers[:powcmp.WARMUP] == pytest.approx(code / 10, rel=1e-12, abs=0)
-    assert powers[powcmp.WARMUP:] == pytest.approx(code / 10 * np.array(RATIOS), rel=1e-12, abs=0)
+def test_windows_start_after_a_zero_crossing():
+    assert powcmp.windows_for(34) == [(34, 1.0, 0), (34, 1.0, 0)]
+    assert powcmp.windows_for(68, sloped=True) == [(68, 1.0, 0), (68, 1.0, 0), (68, powcmp.SLOPE_RATIO, 0),
+                                                   (68, 1.0, 90)]
+    assert powcmp.windows_for(68, sloped=True, check=True)[4:] == [(68, None, 0)]
+
+
+def test_bench_period_holds_whole_cycles():
+    cycle = powcmp.period(autozero=powcmp.BENCH_AUTOZERO)
+    assert cycle * powcmp.LOW_FREQUENCY == pytest.approx(round(cycle * powcmp.LOW_FREQUENCY), abs=1e-9)
+    assert cycle * powcmp.HIGH_FREQUENCY == pytest.approx(round(cycle * powcmp.HIGH_FREQUENCY), abs=1e-9)
+    assert powcmp.BENCH_AUTOZERO >= powcmp.AUTOZERO
+
+
+# pin_ratio
+
+def pins(high, low, fall=200e-9, steps=100e-12):
+    """Both tones sampled on an uneven grid about as coarse as the bench's step."""
+    generator = np.random.default_rng(3)
+    time = np.cumsum(generator.uniform(0.2, 1.0, int(fall / steps * 2)) * steps)
+    time = np.concatenate([[0.0], time[time < fall], [fall]])
+    return (time, high * np.sin(2 * np.pi * powcmp.HIGH_FREQUENCY * time + 0.3) + 0.55,
+            low * np.sin(2 * np.pi * powcmp.LOW_FREQUENCY * time + 1.1) + 0.48, fall)
+
+
+@pytest.mark.parametrize("high, low, expected", [(0.2, 0.1, 4.0), (0.1, 0.2, 0.25)])
+def test_pin_ratio_known_answer(high, low, expected):
+    assert powcmp.pin_ratio(*pins(high, low)) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_tone_power_ignores_the_other_tone_and_the_offset():
+    time = np.linspace(0, 4 / powcmp.LOW_FREQUENCY, 3001)
+    wave = 0.3 * np.cos(2 * np.pi * powcmp.LOW_FREQUENCY * time) + 0.2 * np.sin(2 * np.pi * powcmp.HIGH_FREQUENCY * time)
+    assert powcmp.tone_power(time, wave + 0.4, powcmp.LOW_FREQUENCY) == pytest.approx(0.045, rel=1e-6, abs=0)
+    assert powcmp.tone_power(time, wave + 0.4, powcmp.HIGH_FREQUENCY) == pytest.approx(0.02, rel=1e-6, abs=0)
+
+
+def test_pin_ratio_fails_without_signal_or_samples():
+    with pytest.raises(powcmp.BenchError, match="no signal"):
+        powcmp.pin_ratio(*pins(0.2, 0.0))
+    time, high, low, fall = pins(0.2, 0.1)
+    with pytest.raises(powcmp.BenchError, match="too few"):
+        powcmp.pin_ratio(time, high, low, fall + 1e-9)
+
+
+# measure
+
+def bench_run(windows, lip_lin=2e-3, high=0.2, low=0.1):
+    """A fake transient of the bench's windows: tones at the pins, lip - lin steady, up high."""
+    falls = powcmp.strobe_falls(len(windows), autozero=powcmp.BENCH_AUTOZERO)
+    time = np.linspace(0, falls[-1] + 1.5e-9, 60001)
+    vectors = {f"v(xdut.{node})": np.full_like(time, 0.4) for node in powcmp.TRACED}
+    vectors["v(xdut.lip)"] = vectors["v(xdut.lin)"] + lip_lin
+    vectors["v(hp)"] = high / 2 * np.sin(2 * np.pi * powcmp.HIGH_FREQUENCY * time)
+    vectors["v(hn)"] = -vectors["v(hp)"]
+    vectors["v(lp)"] = low / 2 * np.sin(2 * np.pi * powcmp.LOW_FREQUENCY * time)
+    vectors["v(ln)"] = -vectors["v(lp)"]
+    vectors["v(up)"] = np.full_like(time, VDD)
+    vectors["i(vdd)"] = np.full_like(time, -300e-6)
+    return FakeResult(time, vectors)
+
+
+def test_measure_reads_ratios_differences_and_power():
+    windows = powcmp.windows_for(68, sloped=True, check=True)
+    measured = powcmp.measure(bench_run(windows), VDD, windows)
+    assert measured.ratios[:4] == pytest.approx([4.0] * 4, rel=1e-4, abs=0)
+    assert measured.ratios[4] is None
+    assert measured.differences == pytest.approx([2e-3] * 5, abs=1e-9)
+    assert measured.decisions == [True] * 5
+    assert measured.power == pytest.approx(300e-6 * VDD, rel=1e-9, abs=0)
+
+
+def test_measure_fails_on_a_missing_tone():
+    windows = powcmp.windows_for(34)
+    with pytest.raises(powcmp.BenchError, match="no signal"):
+        powcmp.measure(bench_run(windows, low=0.0), VDD, windows)
+
+
+# slope and flip
+
+def test_slope_known_answer_and_sign():
+    assert powcmp.slope([1.0, 1.05], [10e-3, 2e-3]) == pytest.approx(-0.16, rel=1e-9, abs=0)
+    assert powcmp.slope([1.05, 1.0], [2e-3, 10e-3]) == pytest.approx(-0.16, rel=1e-9, abs=0)
+    with pytest.raises(powcmp.BenchError, match="does not fall"):
+        powcmp.slope([1.0, 1.05], [2e-3, 10e-3])
+    with pytest.raises(powcmp.BenchError, match="both slope windows"):
+        powcmp.slope([1.0, 1.0], [2e-3, 10e-3])
+    with pytest.raises(powcmp.BenchError, match="two finite"):
+        powcmp.slope([1.0, 1.05], [2e-3, math.nan])
+
+
+def test_flip_is_the_mean_of_the_phases():
+    # +3 mV at 1.00 and -1 mV at 1.01 with 0.2 V per unit: zeros at 1.015 and 1.005
+    assert powcmp.flip([1.0, 1.01], [3e-3, -1e-3], -0.2) == pytest.approx(1.01, abs=1e-12)
+    assert powcmp.flip([1.01, 1.0], [-1e-3, 3e-3], -0.2) == pytest.approx(1.01, abs=1e-12)
+    assert powcmp.flip([1.0], [-2e-3], -0.2) == pytest.approx(0.99, abs=1e-12)
+
+
+@pytest.mark.parametrize("ratios, differences, per_unit", [([1.0, 1.0], [1e-3], -0.2), ([], [], -0.2),
+                                                           ([1.0], [1e-3], 0.2), ([1.0], [math.inf], -0.2)])
+def test_flip_fails_on_bad_input(ratios, differences, per_unit):
+    with pytest.raises(powcmp.BenchError):
+        powcmp.flip(ratios, differences, per_unit)
+
+
+def test_check_votes():
+    powcmp.check_votes([True, False, False], [3e-3, -3e-3, 1e-3])
+    with pytest.raises(powcmp.BenchError, match="up = 1"):
+        powcmp.check_votes([True, True], [3e-3, -3e-3])
+    with pytest.raises(powcmp.BenchError, match="up = 0"):
+        powcmp.check_votes([False], [3e-3])
+
+
+def test_check_votes_around_the_latch_threshold():
+    # a 4 mV threshold: +3 mV is a clear down, +7 mV a clear up, +5 mV inside the floor
+    powcmp.check_votes([False, True, False, True], [3e-3, 7e-3, 5e-3, 5e-3], latch=4e-3)
+    with pytest.raises(powcmp.BenchError, match="threshold of 4 mV"):
+        powcmp.check_votes([True], [1e-3], latch=4e-3)
+    with pytest.raises(powcmp.BenchError, match="up = 0"):
+        powcmp.check_votes([False], [-1e-3], latch=-4e-3)
+
+
+# latch threshold
+
+def test_staircase_holds_each_value_for_a_period():
+    assert powcmp.staircase([1.0, -2.0, 0.5], 10e-9) == (
+        "pwl(0 1 1.100000e-08 1 1.200000e-08 -2 2.100000e-08 -2 2.200000e-08 0.5)")
+    assert powcmp.staircase([3e-3], 10e-9) == "pwl(0 0.003)"
+
+
+def test_offset_netlist_puts_a_source_at_the_gate_of_the_lin_device():
+    text = powcmp.offset_netlist(NETLIST, [1e-3, -2e-3], 10e-9)
+    lines = text.splitlines()
+    assert "Nli2 dn b_offset mid vss nmos_slvt l=20n nfin=16" in lines
+    index = lines.index("Nli2 dn b_offset mid vss nmos_slvt l=20n nfin=16")
+    assert lines[index + 1] == "Vlatch_offset b_offset b " + powcmp.staircase([1e-3, -2e-3], 10e-9)
+    assert "Nli1 dp a mid vss nmos_slvt l=20n nfin=9" in lines
+    assert text.count("b_offset") == 2
+
+
+def test_offset_netlist_keeps_the_mismatch():
+    text = powcmp.offset_netlist(powcmp.mismatched_netlist(NETLIST, 2), [0.0], 10e-9)
+    line = next(line for line in text.splitlines() if line.startswith("Nli2 "))
+    assert line.startswith("Nli2 dn b_offset mid vss nmos_slvt l=20n nfin=16 delvtrand=")
+
+
+def test_offset_netlist_fails_without_the_device():
+    with pytest.raises(powcmp.BenchError, match="Nli2"):
+        powcmp.offset_netlist(NETLIST.replace("Nli2 dn", "Nlx2 dn"), [0.0], 10e-9)
+    # the same name outside powcmp does not count
+    outside = NETLIST.replace("Nli2 dn b mid vss nmos_slvt l=20n nfin=16\n", "") + (
+        ".subckt other b\nNli2 dn b mid vss nmos_slvt l=20n nfin=16\n.ends other\n")
+    with pytest.raises(powcmp.BenchError, match="Nli2"):
+        powcmp.offset_netlist(outside, [0.0], 10e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_brackets_the_flip_of_the_decisions(order):
+    # the latch sees lip - lin less the offset: inputs -3, -1, +1, +3 mV, up from +1 mV
+    differences = [0.5e-3, 0.5e-3, 0.0, 1e-3][::order]
+    offsets = [3.5e-3, 1.5e-3, -1e-3, -2e-3][::order]
+    decisions = [False, False, True, True][::order]
+    value, lower, upper = powcmp.threshold(differences, offsets, decisions)
+    assert (value, lower, upper) == pytest.approx((0.0, -1e-3, 1e-3), abs=1e-12)
+
+
+@pytest.mark.parametrize("differences, offsets, decisions, message", [
+    ([0.0, 0.0], [1e-3, -1e-3], [True, True], "every decision"),
+    ([0.0, 0.0], [1e-3, -1e-3], [False, False], "every decision"),
+    ([0.0, 0.0], [1e-3, -1e-3], [True, False], "decided down at 1 mV and up at -1 mV"),
+    ([0.0], [1e-3, -1e-3], [True, False], "1 differences"),
+    ([], [], [], "0 differences"),
+    ([math.nan, 0.0], [1e-3, -1e-3], [False, True], "NaN"),
+])
+def test_threshold_fails_on_garbled_ladders(differences, offsets, decisions, message):
+    with pytest.raises(powcmp.BenchError, match=message):
+        powcmp.threshold(differences, offsets, decisions)
+
+
+def ladder_simulate(latch, residual=0.3e-3, calls=None):
+    """A fake latch with the given threshold at lip - lin: each window's offset is read back
+    from the netlist that the ladder wrote."""
+
+    def simulate(env, name, windows, **timing):
+        assert timing == {"window": powcmp.LADDER_WINDOW, "autozero": powcmp.AUTOZERO}
+        line = next(line for line in Path(env.netlist).read_text().splitlines() if line.startswith("Vlatch_offset"))
+        values = [float(value) for value in re.fullmatch(r".*pwl\((.*)\)", line).group(1).split()[1::2]]
+        offsets = values[0::2][:1] + values[2::2]
+        assert len(offsets) == len(windows) == powcmp.LADDER_STEPS
+        if calls is not None:
+            calls.append((name, offsets))
+        differences = [residual] * len(offsets)
+        decisions = [residual - offset > latch for offset in offsets]
+        return powcmp.Windows(decisions, differences, [None] * len(offsets), {}, 0.0)
+
+    return simulate
+
+
+@pytest.mark.parametrize("latch, expected", [(2.2e-3, 3.8714e-3), (-0.7e-3, 0.3e-3), (0.0, 0.3e-3)])
+def test_latch_threshold_brackets_the_flip(monkeypatch, tmp_path, latch, expected):
+    env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="tt")
+    calls = []
+    monkeypatch.setattr(powcmp, "simulate", ladder_simulate(latch, calls=calls))
+    value, resolution = powcmp.latch_threshold(env, NETLIST, "ladder")
+    assert [name for name, _ in calls] == ["ladder"]
+    # 3.125 mV of sigma: offsets from +12.5 to -12.5 mV in steps of 3.571 mV, so the latch
+    # sees 0.3 mV of residual less each of them
+    span = powcmp.LADDER_SIGMAS * 3.125e-3
+    assert calls[0][1] == pytest.approx(list(np.linspace(span, -span, powcmp.LADDER_STEPS)), abs=1e-8)
+    assert resolution == pytest.approx(span / (powcmp.LADDER_STEPS - 1), rel=1e-4, abs=0)
+    assert value == pytest.approx(expected, abs=1e-7)
+    assert abs(value - latch) <= resolution
+    assert (tmp_path / "ladder.spice").exists()
+
+
+def test_latch_threshold_fails_beyond_the_ladder(monkeypatch, tmp_path):
+    env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="tt")
+    monkeypatch.setattr(powcmp, "simulate", ladder_simulate(0.1))
+    with pytest.raises(powcmp.BenchError, match="every decision"):
+        powcmp.latch_threshold(env, NETLIST, "ladder")
 
 
 # mismatched_netlist
@@ -120,6 +330,8 @@ Nload out out vdd vdd pmos_lvt l=20n nfin=2
 Xa a b mid vdd vss powcmp_half k=2
 Xb b a out vdd vss powcmp_half
 Ntail mid vss vss vss nmos_lvt l=20n nfin=16
+Nli1 dp a mid vss nmos_slvt l=20n nfin=9
+Nli2 dn b mid vss nmos_slvt l=20n nfin=16
 Cw_mid mid vss {cwire}
 .ends powcmp
 """
@@ -145,19 +357,19 @@ def test_mismatched_netlist_flattens_and_shifts_every_device():
     assert "Nin inp out vss vss nmos_lvt l=20n nfin=4 delvtrand=" in text
     # the bias is not part of the comparator and keeps its nominal device
     assert "Nref" not in shifts_of(text)
-    assert sum("delvtrand=" in line for line in lines) == 5
+    assert sum("delvtrand=" in line for line in lines) == 7
 
 
 def test_mismatched_netlist_sigma_follows_the_resolved_fins():
     # draws in netlist order: Xa's two devices, Xb's two, then Ntail
     generator = np.random.default_rng(4)
-    fins = [8, 2, 4, 2, 16]
+    fins = [8, 2, 4, 2, 16, 9, 16]
     expected = [generator.normal(0, powcmp.SIGMA_UNIT / math.sqrt(count)) for count in fins]
     text = powcmp.mismatched_netlist(NETLIST, seed=4)
-    # the text holds the top level first, so Ntail comes before the copies
+    # the text holds the top level first, so Ntail and the pair come before the copies
     ordered = [float(re.search(r"delvtrand=(\S+)", line).group(1)) for line in text.splitlines()
                if "delvtrand=" in line]
-    assert ordered == pytest.approx([expected[4]] + expected[:4], rel=1e-5, abs=0)
+    assert ordered == pytest.approx(expected[4:] + expected[:4], rel=1e-5, abs=0)
 
 
 def test_mismatched_netlist_is_fixed_by_its_seed():
@@ -173,100 +385,183 @@ def test_mismatched_netlist_fails_on_unreadable_netlists():
                                                   "mid vss vss vss nmos_lvt l=20n"), 1)
 
 
-# run: measures read back from the log
-
-def fake_ngspice(logs, calls=None):
-    """Writes the log for the deck's name, as ngspice would on stdout."""
-    def run(args, stdout=None, **kwargs):
-        name = re.search(r"(\w+)\.sp$", args[-1]).group(1)
-        if calls is not None:
-            calls.append(name)
-        stdout.write(logs[name])
-        return subprocess.CompletedProcess(args, 0)
-    return run
+def test_latch_sigma_adds_both_devices():
+    # 7.5 mV over sqrt(9) and sqrt(16): 2.5 and 1.875 mV, 3.125 mV together
+    assert powcmp.latch_sigma(NETLIST) == pytest.approx(3.125e-3, rel=1e-9, abs=0)
+    with pytest.raises(powcmp.BenchError, match="Nli1"):
+        powcmp.latch_sigma(NETLIST.replace("Nli2 dn", "Nlx2 dn"))
 
 
-def measures(ups, differences, supply=-40e-6):
-    lines = ["Circuit: power comparator, flip ratio", "Doing analysis at TEMP = 27.000000"]
-    for index, (up, difference) in enumerate(zip(ups, differences)):
-        lines += [f"up{index}               =  {up}", f"dl{index}               =  {difference}"]
-    lines.append(f"supply              =  {supply}")
-    return "\n".join(lines) + "\n"
+# main: worst error over codes and seeds
+
+PER_UNIT = -0.25  # lip - lin per unit of ratio at the check code
 
 
-@pytest.fixture
-def env(tmp_path):
-    return {"dir": str(tmp_path), "header": "header.spice", "netlist": "cells.spice", "vdd": VDD, "rc": 1.0}
+def fake_windows(code, flip, shift=None, pin=0.99):
+    """Windows whose lip - lin crosses zero at flip (at 0 degrees) with the pins at pin times the
+    nominal ratio; with a shift, the check code's slope, 90-degree and quiet windows follow."""
+    nominal = code / 10
+    per_unit = PER_UNIT * code / powcmp.CHECK_CODE
+    ratios = [pin * nominal] * 2
+    differences = [0.0, (pin - flip) * per_unit]
+    if shift is not None:
+        ratios += [pin * powcmp.SLOPE_RATIO * nominal, pin * nominal, None]
+        differences += [(pin * powcmp.SLOPE_RATIO - flip) * per_unit, (pin - flip - shift) * per_unit, 1e-3]
+    count = len(differences)
+    moves = {node: [0.0] * count for node in powcmp.TRACED}
+    # the first stores lose 0.5 and -0.25 mV, the second 0.1 and -0.2 mV, the memory gates 0.2 and 1.2 mV
+    moves["kp"][-1], moves["yp"][-1], moves["kn"][-1], moves["yn"][-1] = 2.5e-3, 2e-3, 0.75e-3, 1e-3
+    moves["lip"][-1], moves["wp"][-1], moves["lin"][-1], moves["wn"][-1] = 0.3e-3, 0.2e-3, -0.1e-3, 0.1e-3
+    moves["ga"][-1], moves["gb"][-1] = 0.2e-3, 1.2e-3
+    return powcmp.Windows([difference > 0 for difference in differences], differences, ratios, moves, 200e-6)
 
 
-def test_run_reads_decisions_differences_and_power(monkeypatch, env):
-    log = measures([0.69, 0.68, 0.01, 0.36, 0.34], [4e-3, 3e-3, -1e-3, 2e-3, -5e-3], supply=-40e-6)
-    monkeypatch.setattr(powcmp.subprocess, "run", fake_ngspice({"code68": log}))
-    decisions, differences, power = powcmp.run(env, "code68", "cells.spice", powcmp.windows_for(68))
-    assert decisions == [True, True, False, True, False]
-    assert differences == [4e-3, 3e-3, -1e-3, 2e-3, -5e-3]
-    assert power == pytest.approx(40e-6 * VDD, rel=1e-12, abs=0)
-
-
-@pytest.mark.parametrize("garble", [("up2", "nan"), ("dl3", "nan"), ("dl0", "inf"), ("supply", "nan")])
-def test_run_fails_on_a_nan_measure(monkeypatch, env, garble):
-    log = measures([0.69, 0.68, 0.01, 0.36, 0.34], [4e-3, 3e-3, -1e-3, 2e-3, -5e-3])
-    key, value = garble
-    log = re.sub(rf"^({key}\s+=\s+)\S+$", rf"\g<1>{value}", log, flags=re.MULTILINE)
-    monkeypatch.setattr(powcmp.subprocess, "run", fake_ngspice({"code68": log}))
-    with pytest.raises(powcmp.BenchError):
-        powcmp.run(env, "code68", "cells.spice", powcmp.windows_for(68))
-
-
-def test_run_fails_on_a_missing_window_or_a_failed_measure(monkeypatch, env):
-    log = measures([0.69, 0.68, 0.01, 0.36], [4e-3, 3e-3, -1e-3, 2e-3])
-    monkeypatch.setattr(powcmp.subprocess, "run", fake_ngspice({"code68": log}))
-    with pytest.raises(powcmp.BenchError, match="window 4 was not measured"):
-        powcmp.run(env, "code68", "cells.spice", powcmp.windows_for(68))
-    log = measures([0.69] * 5, [1e-3] * 5) + "meas up4 failed!\n"
-    monkeypatch.setattr(powcmp.subprocess, "run", fake_ngspice({"code68": log}))
-    with pytest.raises(powcmp.BenchError, match="failed"):
-        powcmp.run(env, "code68", "cells.spice", powcmp.windows_for(68))
-
-
-# main: worst error over codes and over seeds
-
-def window_log(flip, power=-40e-6):
-    """Warm-up window high, then the vote falls after ratio index flip[0], with the latch
-    difference crossing zero at the fraction flip[1] of the way to the next ratio."""
-    after, fraction = flip
-    ups = [0.7] + [0.7 if index <= after else 0.0 for index in range(len(RATIOS))]
-    differences = [1e-3] + [fraction * 1e-3 if index <= after else (fraction - 1) * 1e-3
-                            for index in range(len(RATIOS))]
-    return measures(ups, differences, power)
+SHIFT = 0.04  # the flip at 90 degrees lies this far above the one at 0
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_main_reports_the_worst_code_and_seed(monkeypatch, capsys, tmp_path, order):
+@pytest.mark.parametrize("corner", ["tt", "slow"])
+def test_main_reports_the_worst_code_and_seed(monkeypatch, capsys, tmp_path, order, corner):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
-                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_VDD", str(VDD)),
-                        ("SIGNOFF_RSCALE", "1"), ("SIGNOFF_CSCALE", "1")):
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_CORNER", corner)):
         monkeypatch.setenv(name, value)
-    # flips at 0.98, 1.10 and 0.92 over the codes, 0.92, 0.98 and 1.06 over the seeds
-    code_flips = [(1, 0.25), (2, 0.75), (0, 0.5)][::order]
-    seed_flips = [(0, 0.5), (1, 0.25), (2, 0.25)][::order]
-    logs = {f"code{code}": window_log(flip, power=-(code + 1) * 1e-6)
-            for code, flip in zip(powcmp.CODES, code_flips)}
-    logs.update({f"mismatch{seed}": window_log(flip) for seed, flip in zip(powcmp.SEEDS, seed_flips)})
-    calls = []
-    monkeypatch.setattr(powcmp.subprocess, "run", fake_ngspice(logs, calls))
+    # flips at 0 degrees; the reported flip adds half the shift
+    code_flips = dict(zip(powcmp.CODES, [1.02, 0.93, 1.01][::order]))
+    seed_flips = dict(zip(powcmp.SEEDS, [0.96, 1.0, 1.03][::order]))
+    # seed thresholds of -1, 0 and +1 mV move the flips by +0.4, 0 and -0.4 %
+    seed_latches = dict(zip(powcmp.SEEDS, [-1e-3, 0.0, 1e-3][::order]))
+    calls, ladders = [], []
+
+    def latch_threshold(env, text, name):
+        ladders.append(name)
+        seed = int(name[8:9])
+        assert name == f"mismatch{seed}_ladder" and text == powcmp.mismatched_netlist(NETLIST, seed)
+        return seed_latches[seed], 0.1e-3 * seed
+
+    def simulate(env, name, windows):
+        calls.append(name)
+        code = windows[0][0]
+        assert all(window[0] == code for window in windows)
+        if name.startswith("mismatch"):
+            assert env.netlist == str(tmp_path / f"{name}.spice")
+            assert windows == powcmp.windows_for(code)
+            return fake_windows(code, seed_flips[int(name[8:])])
+        check = code == powcmp.CHECK_CODE
+        assert windows == powcmp.windows_for(code, sloped=check, check=check)
+        return fake_windows(code, code_flips[code], SHIFT if check else None)
+
+    monkeypatch.setattr(powcmp, "simulate", simulate)
+    monkeypatch.setattr(powcmp, "latch_threshold", latch_threshold)
     powcmp.main()
     out = capsys.readouterr().out
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
-    assert calls == [f"code{code}" for code in powcmp.CODES] + [f"mismatch{seed}" for seed in powcmp.SEEDS]
-    for code, (after, fraction) in zip(powcmp.CODES, code_flips):
-        assert figures[f"flip_code{code}"] == pytest.approx(RATIOS[after] + 0.08 * fraction, abs=1e-4)
-    for seed, (after, fraction) in zip(powcmp.SEEDS, seed_flips):
-        assert figures[f"flip_seed{seed}"] == pytest.approx(RATIOS[after] + 0.08 * fraction, abs=1e-4)
-    assert figures["ratio_error_pct"] == pytest.approx(10.0, abs=1e-3)
-    assert figures["ratio_error_mismatch_pct"] == pytest.approx(8.0, abs=1e-3)
-    assert figures["power_uw"] == pytest.approx(69 * VDD, rel=1e-4, abs=0)
-    assert figures["mismatch_seeds"] == len(powcmp.SEEDS)
+    assert calls[0] == f"code{powcmp.CHECK_CODE}"
+    for code, flip in code_flips.items():
+        assert figures[f"flip_code{code}"] == pytest.approx(flip + SHIFT / 2, abs=1e-6)
+    worst = max(abs(flip + SHIFT / 2 - 1) for flip in code_flips.values()) * 100
+    assert worst == pytest.approx(5.0, abs=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(worst, abs=1e-4)
+    # the widest of the seeds' brackets
+    assert figures["latch_resolution_mv"] == pytest.approx(0.3, rel=1e-6, abs=0)
+    assert figures["slope_mv_per_pct"] == pytest.approx(PER_UNIT * 10, rel=1e-6, abs=0)
+    assert figures["phase_shift_pct"] == pytest.approx(SHIFT * 100, rel=1e-6, abs=0)
+    assert figures["hold_droop_mv"] == pytest.approx(1.2, rel=1e-6, abs=0)
+    assert figures["hold_droop_differential_mv"] == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert figures["hold_offset_pct"] == pytest.approx(0.4, rel=1e-6, abs=0)
+    assert figures["power_uw"] == pytest.approx(200.0, rel=1e-6, abs=0)
+    assert figures["latch_sigma_pct"] == pytest.approx(3.125e-3 / 0.25 * 100, rel=1e-6, abs=0)
+    # the seeds run at every corner
+    assert calls[3:] == [f"mismatch{seed}" for seed in powcmp.SEEDS]
+    assert ladders == [f"mismatch{seed}_ladder" for seed in powcmp.SEEDS]
+    seed_whole = {seed: flip + SHIFT / 2 + seed_latches[seed] / PER_UNIT for seed, flip in seed_flips.items()}
+    for seed, flip in seed_whole.items():
+        assert figures[f"flip_seed{seed}"] == pytest.approx(flip, abs=1e-6)
+        assert figures[f"latch_threshold_seed{seed}_mv"] == pytest.approx(seed_latches[seed] * 1e3, abs=1e-9)
+    # seed 3's flip of 1.03 ends at 1.046 with its threshold, below the codes' 5 %
+    assert figures["ratio_error_mismatch_pct"] == pytest.approx(4.6, abs=1e-4)
+    assert figures["ratio_error_whole_pct"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["mismatch_seeds"] == 3
     assert (tmp_path / "mismatch1.spice").read_text() == powcmp.mismatched_netlist(NETLIST, 1)
+
+
+def test_main_whole_error_takes_a_worse_seed(monkeypatch, capsys, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_CORNER", "fast")):
+        monkeypatch.setenv(name, value)
+
+    def simulate(env, name, windows):
+        code = windows[0][0]
+        check = code == powcmp.CHECK_CODE and not name.startswith("mismatch")
+        return fake_windows(code, 1.0 - SHIFT / 2, SHIFT if check else None)
+
+    # nominal flips at 1.0; seed 2's 2 mV threshold puts it at 0.992
+    monkeypatch.setattr(powcmp, "simulate", simulate)
+    monkeypatch.setattr(powcmp, "latch_threshold",
+                        lambda env, text, name: (2e-3 if name == "mismatch2_ladder" else 0.0, 0.1e-3))
+    powcmp.main()
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE)}
+    assert figures["ratio_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["flip_seed2"] == pytest.approx(0.992, abs=1e-6)
+    assert figures["ratio_error_whole_pct"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_ratio_errors_runs_no_extra_window(monkeypatch, tmp_path):
+    env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="fast")
+    seen = {}
+
+    def simulate(env, name, windows):
+        seen[name] = windows
+        code = windows[0][0]
+        return fake_windows(code, 1.0, SHIFT if code == powcmp.CHECK_CODE else None)
+
+    monkeypatch.setattr(powcmp, "simulate", simulate)
+    errors = powcmp.ratio_errors(env)
+    assert sorted(errors) == list(range(34, 101))
+    assert errors == {code: pytest.approx(SHIFT / 2, abs=1e-9) for code in range(34, 101)}
+    assert sum(len(windows) for windows in seen.values()) == 8
+
+
+def test_ratio_errors_interpolate_between_the_codes(monkeypatch, tmp_path):
+    env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="slow")
+    flips = {34: 1.03, 68: 0.99, 100: 1.01}
+
+    def simulate(env, name, windows):
+        code = windows[0][0]
+        return fake_windows(code, flips[code] - SHIFT / 2, SHIFT if code == powcmp.CHECK_CODE else None)
+
+    monkeypatch.setattr(powcmp, "simulate", simulate)
+    errors = powcmp.ratio_errors(env)
+    assert [errors[code] for code in (34, 68, 100)] == pytest.approx([0.03, -0.01, 0.01], abs=1e-9)
+    assert errors[51] == pytest.approx(0.01, abs=1e-9)
+    assert errors[84] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_main_fails_on_a_failed_run(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_CORNER", "fast")):
+        monkeypatch.setenv(name, value)
+
+    def simulate(env, name, windows, **timing):
+        raise powcmp.BenchError(f"{name}: ngspice exited with 1")
+
+    monkeypatch.setattr(powcmp, "simulate", simulate)
+    with pytest.raises(powcmp.BenchError, match="exited"):
+        powcmp.main()
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_figures_cover_both_stores(sign):
+    windows = fake_windows(68, 1.0, SHIFT)
+    # the second stage's stores lose 1.5 and -0.5 mV across their plates, the worst of all
+    windows.moves["lip"][-1], windows.moves["wp"][-1] = sign * 1.7e-3, sign * 0.2e-3
+    windows.moves["lin"][-1], windows.moves["wn"][-1] = -sign * 0.4e-3, sign * 0.1e-3
+    figures = powcmp.hold_figures(windows, PER_UNIT)
+    assert figures["hold_droop_mv"] == pytest.approx(1.5, rel=1e-6, abs=0)
+    assert figures["hold_droop_differential_mv"] == pytest.approx(2.0, rel=1e-6, abs=0)

@@ -29,6 +29,13 @@ decides down at +0.6 mV, so the bench falls back to the midpoint).
 code 68, mismatch error 1.07 %). Code 102 moved from 0.91 to 0.93, and code 34
 still does not flip inside 0.88 to 1.12.
 
-Still open: the first two windows after the operating point read about 15 to
-25 mV higher at lip - lin than later windows at the same ratio, so something in
-the comparator settles over roughly 150 ns. The bench discards only one window.
+The first two windows after the operating point read about 15 to 25 mV higher
+at lip - lin than later windows at the same ratio. That came from the phase of
+the bench's lpf1 tone, which moved from window to window
+(powcmp-bench-phase.rst).
+
+The StrongARM now sits behind a second preamplifier whose own 50 fF capacitors to vss give
+lip and lin their capacitance to ground, and every StrongARM device was made four times
+larger to halve its offset (powcmp-latch-offset.rst). The seeds' latch thresholds found by the
+bench's ladder at tt stayed within 1.5 mV, so the kickback of the larger pair does not
+reach the decision as it did here.
