@@ -1,79 +1,179 @@
 #!/usr/bin/env python3
-"""Phase interpolator testbench: output phase against the I clock for every code."""
+"""Phase interpolator testbench: output phase against the I clock for every code, and the slice clock's phase table."""
 
-import os
-import pathlib
 import re
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lepsa.codes import PI_CODES, pi_bits  # noqa: E402
+from lepsa import bench, raw  # noqa: E402
+from lepsa.codes import PI_CELLS, PI_CODES, pi_bits  # noqa: E402
 
 PERIOD = 125e-12
+QUADRANT = PERIOD / 4
+CODE_STEP = PERIOD / PI_CODES
+
+# bench quadrature clocks
 CLOCK_CM = 0.5
 CLOCK_SWING = 0.4
 CLOCK_EDGE = 25e-12
-CLOCK_SOURCE_OHMS = 50
+CLOCK_OHMS = 50
 CLOCK_START = 20e-12
-CLKBUF_INPUT = 3e-15
+CLOCK_CROSSING = CLOCK_START + CLOCK_EDGE / 2
+
 SELECT_EDGE = 20e-12
-SELECT_SOURCE_OHMS = 1000
-START_PERIODS = 4
-HOLD_PERIODS = 3
+SELECT_OHMS = 1000
+Q_AHEAD = 16
+CLKBUF_INPUT = 3e-15
+
+# Code changes are placed three quarters of a period ahead of the expected output edge, so each code
+# settles for that long before it is read. The delays only place the changes and may be off by
+# 20 ps either way.
+LEAD = 0.75 * PERIOD
+PI_DELAY = 25e-12
+START_PERIODS = 5
+
 TIME_STEP = 2e-12
+MAX_STEP = 5e-12
+CHAIN_MAX_STEP = 2e-12
+REFERENCE_UNITS = 64
 SIGMA_VT = 7.5e-3
 MISMATCH_SEEDS = (1, 2)
 SETTLE_LIMIT = 0.25e-12
 REPEAT_LIMIT = 0.5e-12
+SYMMETRY_LIMIT = 0.3e-12
+SETTLE_CODES = (6, 22, 38, 54, 64)
+
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+NOISE_BAND = (1e6, 100e9)
+NOISE_POINTS_PER_DECADE = 20
 
 
-def code_sequence():
+# code plan
+
+def full_sequence():
     """Every code once, then code 0 again so that the wrap is stepped for real."""
     return list(range(PI_CODES)) + [0]
 
 
-def code_windows(codes):
-    """Start and end time of each code's hold, in order."""
-    windows = []
-    start = 0.0
-    for index, _ in enumerate(codes):
-        periods = START_PERIODS if index == 0 else HOLD_PERIODS
-        windows.append((start, start + periods * PERIOD))
-        start += periods * PERIOD
-    return windows
+def quadrant_sequence():
+    """Codes 0 to 16: the nominal slice repeats this quadrant a quarter period later in each of the others."""
+    return list(range(PI_CELLS + 1))
 
 
-def select_sources(codes, windows):
-    lines = []
+def code_windows(holds, delay, start_periods=START_PERIODS):
+    """Start and end time of each code's window for a sequence that rises by one code a window.
+
+    holds gives the periods of each code. Each code changes LEAD ahead of its first expected edge,
+    a quarter period after the last edge of the code before.
+    """
+    holds = list(holds)
+    if not holds or min(holds) < 1:
+        raise ValueError("a code plan needs at least one code and one period a code")
+    last = CLOCK_CROSSING + delay + (start_periods + holds[0] - 1) * PERIOD
+    ends = []
+    for index, hold in enumerate(holds):
+        if index:
+            last += hold * PERIOD + CODE_STEP
+        ends.append(last + PERIOD - LEAD + CODE_STEP)
+    return list(zip([0.0] + ends[:-1], ends))
+
+
+def select_sources(prefix, codes, windows):
+    """PWL select wires of one interpolator, each change driven through a resistor at its window's start."""
     levels = np.array([pi_bits(code) for code in codes])
+    lines = []
     for wire in range(levels.shape[1]):
         points = [f"0 {{{levels[0, wire]}*vdd}}"]
         for index in range(1, len(codes)):
             if levels[index, wire] != levels[index - 1, wire]:
-                t = windows[index][0]
-                points.append(f"{t:.6e} {{{levels[index - 1, wire]}*vdd}}")
-                points.append(f"{t + SELECT_EDGE:.6e} {{{levels[index, wire]}*vdd}}")
-        lines.append(f"Vsel{wire} sel{wire}_src 0 pwl({' '.join(points)})")
-        lines.append(f"Rsel{wire} sel{wire}_src s{wire} {SELECT_SOURCE_OHMS}")
+                start = windows[index][0]
+                points.append(f"{start:.6e} {{{levels[index - 1, wire]}*vdd}}")
+                points.append(f"{start + SELECT_EDGE:.6e} {{{levels[index, wire]}*vdd}}")
+        lines.append(f"v{prefix}{wire} {prefix}{wire}_src 0 pwl({' '.join(points)})")
+        lines.append(f"r{prefix}{wire} {prefix}{wire}_src {prefix}{wire} {SELECT_OHMS}")
     return lines
 
 
-def clock_source(name, node, delay, inverted):
+def clock_sources():
+    """The four bench clocks, trapezoids through a 50 ohm source each, Q a quarter period after I."""
     low, high = CLOCK_CM - CLOCK_SWING / 2, CLOCK_CM + CLOCK_SWING / 2
-    if inverted:
-        low, high = high, low
     width = PERIOD / 2 - CLOCK_EDGE
-    return [
-        f"V{name} {node}_src 0 pulse({low} {high} {delay:.6e} {CLOCK_EDGE:.6e} "
-        f"{CLOCK_EDGE:.6e} {width:.6e} {PERIOD:.6e})",
-        f"R{name} {node}_src {node} {CLOCK_SOURCE_OHMS}",
-    ]
+    lines = []
+    for name, delay, inverted in (("ip", 0, False), ("in", 0, True), ("qp", QUADRANT, False), ("qn", QUADRANT, True)):
+        first, second = (high, low) if inverted else (low, high)
+        lines += [f"v{name} {name}_src 0 pulse({first} {second} {CLOCK_START + delay:.6e} {CLOCK_EDGE:.6e} "
+                  f"{CLOCK_EDGE:.6e} {width:.6e} {PERIOD:.6e})",
+                  f"r{name} {name}_src {name} {CLOCK_OHMS}"]
+    return lines
 
+
+def transient(stop):
+    return [".options klu", f".tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"]
+
+
+# interpolator alone
+
+def interpolator_deck(env, codes, windows, devices=None, seed=None):
+    """The I interpolator on the bench clocks, its vbn from a reference of REFERENCE_UNITS 25 uA units.
+
+    Every code change charges a tail gate from vbn and empties another to ground. The bias block's
+    four units sag by 2.3 % under one change a period, so the bench reference is made strong enough
+    to hold the static tail current.
+    """
+    stop = windows[-1][1]
+    title = f"LEPSA phase interpolator, codes {codes[0]} to {max(codes)}" + ("" if seed is None else f", mismatch seed {seed}")
+    lines = bench.deck_head(title, env) + [
+        "",
+        "* supplies and bias",
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        f"iref vddb vbn {{{REFERENCE_UNITS * 25}u*vdd/0.7/rscale}}",
+        f"nref vbn vbn 0 0 nmos_lvt l=20n nfin={REFERENCE_UNITS * 4}",
+        "",
+        "* quadrature clocks",
+        *clock_sources(),
+        "",
+        "* select wires",
+        *select_sources("s", codes, windows),
+        "",
+        "xpi ip in qp qn outp outn " + " ".join(f"s{i}" for i in range(32)) + " vbn vdd 0 pi",
+        "",
+        "* clock buffer input",
+        f"cbufp outp 0 {CLKBUF_INPUT:.3e}",
+        f"cbufn outn 0 {CLKBUF_INPUT:.3e}",
+        "",
+        *transient(stop),
+        ".save v(ip) v(in) v(outp) v(outn) i(vdd)",
+    ]
+    if seed is not None:
+        lines += [".control", "set noaskquit", *mismatch_lines(devices, seed), "run",
+                  f"write {{raw}} v(ip) v(in) v(outp) v(outn) i(vdd)", ".endc"]
+    return lines, stop
+
+
+def simulate(env, name, lines, stop):
+    """Runs a deck; a deck with a control section writes its own raw file where bench.run reads it."""
+    raw_path = env.folder / f"{name}.raw"
+    lines = [line.replace("{raw}", str(raw_path)) for line in lines]
+    if any(line.strip() == ".control" for line in lines):
+        if raw_path.exists():
+            raw_path.unlink()
+        bench.run(env.folder, name, lines, raw_file=False)
+        try:
+            result = raw.read(raw_path, plot="Transient")
+        except raw.RawError as problem:
+            raise bench.BenchError(f"{name}: {problem}")
+        if result.scale[-1] < stop * (1 - 1e-3):
+            raise bench.BenchError(f"{name}: the transient stopped at {result.scale[-1]:.4g} s, not {stop:.4g} s")
+        return result
+    return bench.run(env.folder, name, lines, plot="Transient", stop=stop)[1]
+
+
+# mismatch
 
 def netlist_devices(netlist_text, top="pi", path="xpi"):
     """Hierarchical names and fin counts of every device under the top subcircuit."""
@@ -98,7 +198,7 @@ def netlist_devices(netlist_text, top="pi", path="xpi"):
         elif current is not None:
             subckts[current].append(words)
     if top not in subckts:
-        raise RuntimeError(f"subcircuit {top} is not in the netlist")
+        raise bench.BenchError(f"subcircuit {top} is not in the netlist")
 
     devices = []
 
@@ -111,7 +211,7 @@ def netlist_devices(netlist_text, top="pi", path="xpi"):
             elif first.startswith("n"):
                 fins = [w.split("=", 1)[1] for w in words if w.lower().startswith("nfin=")]
                 if len(fins) != 1 or not re.fullmatch(r"\d+", fins[0]):
-                    raise RuntimeError(f"device {prefix}.{first} has no numeric nfin")
+                    raise bench.BenchError(f"device {prefix}.{first} has no numeric nfin")
                 devices.append((f"n.{prefix}.{first}", int(fins[0])))
 
     walk(top, path)
@@ -127,83 +227,15 @@ def mismatch_lines(devices, seed):
     return lines
 
 
-def write_deck(folder, name, devices=None, seed=None):
-    codes = code_sequence()
-    windows = code_windows(codes)
-    stop = windows[-1][1]
-    data = folder / f"{name}.txt"
-    quarter = PERIOD / 4
-    deck = [
-        f"* LEPSA phase interpolator, all codes{'' if seed is None else f', mismatch seed {seed}'}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {ROOT / 'benches' / 'params.inc'}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        "",
-        "* supplies and bias",
-        "Vdd vdd 0 {vdd}",
-        "Vddb vddb 0 {vdd}",
-        "Iref vddb vbn {25u*vdd/0.7/rscale}",
-        "Nref vbn vbn 0 0 nmos_lvt l=20n nfin=4",
-        "",
-        "* quadrature clocks",
-        *clock_source("ip", "ip", CLOCK_START, False),
-        *clock_source("in", "in", CLOCK_START, True),
-        *clock_source("qp", "qp", CLOCK_START + quarter, False),
-        *clock_source("qn", "qn", CLOCK_START + quarter, True),
-        "",
-        "* select wires",
-        *select_sources(codes, windows),
-        "",
-        "Xpi ip in qp qn outp outn " + " ".join(f"s{i}" for i in range(32)) + " vbn vdd 0 pi",
-        "",
-        "* clock buffer input replica",
-        f"Cbufp outp 0 {CLKBUF_INPUT:.3e}",
-        f"Cbufn outn 0 {CLKBUF_INPUT:.3e}",
-        "",
-        ".control",
-        "set noaskquit",
-        *(mismatch_lines(devices, seed) if seed is not None else []),
-        f"tran {TIME_STEP:.3e} {stop:.6e}",
-        "let clock = v(ip) - v(in)",
-        "let output = v(outp) - v(outn)",
-        "let supply = -i(Vdd)",
-        "set wr_singlescale",
-        f"wrdata {data} clock output supply",
-        ".endc",
-        ".end",
-    ]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path, data, codes, windows, stop
+# measurement
 
-
-def run_deck(path, data, stop):
-    log = path.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}, see {log}")
-    for marker in ("Error", "aborted", "Timestep too small", "doAnalyses"):
-        if marker in text:
-            raise RuntimeError(f"'{marker}' in {log}")
-    if not data.exists():
-        raise RuntimeError(f"{data} was not written")
-    table = np.loadtxt(data, ndmin=2)
-    if table.shape[1] != 4 or table.shape[0] < 10:
-        raise RuntimeError(f"{data} holds no waveform table")
-    if table[-1, 0] < stop * (1 - 1e-6):
-        raise RuntimeError(f"transient ended at {table[-1, 0]:.4e} s, not {stop:.4e} s")
-    return table
-
-
-def rising_crossings(time, wave):
-    """Times where wave crosses zero going up, by linear interpolation."""
+def rising_crossings(time, wave, level=0.0):
+    """Times where wave crosses level going up, by linear interpolation."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise RuntimeError("a waveform holds NaN or infinite points")
-    below = wave[:-1] < 0
-    above = wave[1:] >= 0
-    index = np.nonzero(below & above)[0]
+        raise bench.BenchError("a waveform holds NaN or infinite points")
+    wave = wave - level
+    index = np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0))[0]
     fraction = -wave[index] / (wave[index + 1] - wave[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
@@ -213,105 +245,323 @@ def wrap(delay, period=PERIOD):
     return (np.asarray(delay) + period / 2) % period - period / 2
 
 
-def phases(time, clock, output, windows):
-    """Phase of the output in the last period of each window, and its drift over the period before."""
-    references = rising_crossings(time, clock)
-    edges = rising_crossings(time, output)
+def phases(references, edges, windows, holds):
+    """Phase of the last output edge in each window, and its move from the edge one period before.
+
+    Every window after the first must hold exactly as many edges as its code has periods; with one
+    edge the move is zero.
+    """
+    references, edges = np.asarray(references, dtype=float), np.asarray(edges, dtype=float)
     result, drift = [], []
-    for start, end in windows:
-        last = edges[(edges >= end - 2 * PERIOD) & (edges < end)]
-        if len(last) != 2:
-            raise RuntimeError(f"{len(last)} output edges in the last two periods before {end:.4e} s")
+    for index, ((start, end), hold) in enumerate(zip(windows, holds)):
+        inside = edges[(edges >= start) & (edges < end)]
+        if len(inside) == 0 or (index > 0 and len(inside) != hold):
+            raise bench.BenchError(f"{len(inside)} output edges in the window {start:.4e} s to {end:.4e} s, "
+                                   f"not {hold}")
         pair = []
-        for edge in last:
+        for edge in inside[-2:]:
             earlier = references[references <= edge]
             if len(earlier) == 0:
-                raise RuntimeError(f"no clock edge before the output edge at {edge:.4e} s")
+                raise bench.BenchError(f"no clock edge before the output edge at {edge:.4e} s")
             pair.append((edge - earlier[-1]) % PERIOD)
-        result.append(pair[1])
-        drift.append(abs(wrap(pair[1] - pair[0])))
+        result.append(pair[-1])
+        drift.append(abs(wrap(pair[-1] - pair[0])))
     return np.array(result), np.array(drift)
 
 
 def steps(phase):
-    """Delay change for each code step, the wrap back to code 0 included."""
+    """Delay change for each code step."""
     return wrap(np.diff(phase))
 
 
 def swing(time, output, windows):
-    """Smallest differential peak (half the peak-to-peak) over the code windows."""
+    """Smallest differential peak (half the peak-to-peak) over the last period of each window."""
+    if not windows:
+        raise bench.BenchError("no code windows to measure the swing in")
     peaks = []
     for start, end in windows:
         mask = (time >= end - PERIOD) & (time < end)
         if mask.sum() < 10:
-            raise RuntimeError(f"too few points in the window ending at {end:.4e} s")
+            raise bench.BenchError(f"too few points in the window ending at {end:.4e} s")
         if not np.all(np.isfinite(output[mask])):
-            raise RuntimeError(f"the output holds NaN or infinite points in the window ending at {end:.4e} s")
+            raise bench.BenchError(f"the output holds NaN or infinite points in the window ending at {end:.4e} s")
         peaks.append((output[mask].max() - output[mask].min()) / 2)
-    if not peaks:
-        raise RuntimeError("no code windows to measure the swing in")
     return min(peaks)
 
 
-def measure(table, windows):
-    if not np.all(np.isfinite(table)):
-        raise RuntimeError("the waveform table holds NaN or infinite points")
-    time, clock, output, supply = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
-    phase, drift = phases(time, clock, output, windows)
+def measure(time, clock, output, supply, windows, holds):
+    """Phases, steps, settling, swing and mean supply current of one code run."""
+    columns = [np.asarray(column, dtype=float) for column in (time, clock, output, supply)]
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise bench.BenchError("a waveform holds NaN or infinite points")
+    time, clock, output, supply = columns
+    phase, drift = phases(rising_crossings(time, clock), rising_crossings(time, output), windows, holds)
     if drift.max() > SETTLE_LIMIT:
-        raise RuntimeError(f"output not settled: phase moved {drift.max() * 1e12:.3f} ps over one period")
-    delta = steps(phase)
-    # The steps add to one period plus the difference between the two readings of code 0.
-    if abs(delta.sum() - PERIOD) > REPEAT_LIMIT:
-        raise RuntimeError(f"steps add to {delta.sum() * 1e12:.3f} ps, not one period")
+        raise bench.BenchError(f"output not settled: phase moved {drift.max() * 1e12:.3f} ps over one period")
     settled = time >= windows[0][1]
-    power = np.trapezoid(supply[settled], time[settled]) / (time[-1] - windows[0][1])
     return {
         "phase": phase,
-        "steps": delta,
+        "steps": steps(phase),
         "drift": drift.max(),
-        "repeat": abs(delta.sum() - PERIOD),
         "swing": swing(time, output, windows),
-        "supply_current": power,
+        "supply_current": np.trapezoid(supply[settled], time[settled]) / (time[-1] - windows[0][1]),
     }
 
 
+def check_full_turn(result):
+    """The steps of a run through every code and back to code 0 add to one period."""
+    error = abs(result["steps"].sum() - PERIOD)
+    if error > REPEAT_LIMIT:
+        raise bench.BenchError(f"steps add to {result['steps'].sum() * 1e12:.3f} ps, not one period")
+    return error
+
+
+def unfold_quadrant(phase):
+    """All 64 phases from codes 0 to 16 of the nominal slice.
+
+    Code 16 q + m steers the inputs of code m turned by q quarter periods, so its phase is that of
+    code m plus q quarter periods. Code 16 read directly must agree with code 0 plus a quarter.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if len(phase) != PI_CELLS + 1:
+        raise bench.BenchError(f"{len(phase)} quadrant phases, not {PI_CELLS + 1}")
+    error = abs(wrap(phase[PI_CELLS] - phase[0] - QUADRANT))
+    if error > SYMMETRY_LIMIT:
+        raise bench.BenchError(f"code 16 lies {error * 1e12:.3f} ps off code 0 plus a quarter period")
+    table = np.concatenate([phase[:PI_CELLS] + quadrant * QUADRANT for quadrant in range(4)])
+    return table % PERIOD
+
+
+# the slice's clock path
+
+def deser_port_loads():
+    """Each deserialiser clock port as the deserialiser presents it, for the data and the edge instance."""
+    lines = []
+    for tag, (cka, ckb, ckc) in {"d": ("ck270", "ck90", "ck0"), "e": ("ck0", "ck180", "ck0")}.items():
+        lines += [
+            f"xl{tag}a {cka} l{tag}ca l{tag}cab vddl 0 deser_clk",
+            f"xl{tag}ra 0 vddl {cka} l{tag}cab l{tag}a1 vddl 0 deser_ffd",
+            f"xl{tag}b {ckb} l{tag}cbb vddl 0 deser_unit",
+            f"xl{tag}rb 0 vddl {ckb} l{tag}cbb l{tag}b1 vddl 0 deser_ffd",
+            f"xl{tag}c {ckc} l{tag}cc l{tag}ccb vddl 0 deser_clk",
+            f"xl{tag}4 ck4g l{tag}c4 l{tag}c4b vddl 0 deser_clk",
+            f"xl{tag}2 ck2g l{tag}c2 l{tag}c2b vddl 0 deser_clk",
+        ]
+    return lines
+
+
+def load_nets():
+    """Outputs of the slicers and the deserialiser port loads. They drive nothing here but their
+    wires: the kit has no junction capacitance, and an unloaded output stalls ngspice at fast."""
+    nets = [f"s{name}{side}" for name in PHASES for side in "pn"]
+    for tag in "de":
+        nets += [f"l{tag}{net}" for net in ("ca", "cab", "a1", "cbb", "b1", "cc", "ccb", "c4", "c4b", "c2", "c2b")]
+    return nets
+
+
+def clock_path(i_codes, windows, supplies):
+    """Both interpolators on the slice's bias, clkbuf and the loads of the lane: a slicer on each phase
+    and the deserialisers' clock ports."""
+    return [
+        "* supplies and bias",
+        *supplies,
+        "xbias vbn vddb 0 bias",
+        "",
+        "* quadrature clocks",
+        *clock_sources(),
+        "",
+        "* select wires, Q runs 16 codes ahead of I",
+        *select_sources("si", i_codes, windows),
+        *select_sources("sq", [(code + Q_AHEAD) % PI_CODES for code in i_codes], windows),
+        "",
+        "xpii ip in qp qn pip pin " + " ".join(f"si{i}" for i in range(32)) + " vbn vddpi 0 pi",
+        "xpiq ip in qp qn pqp pqn " + " ".join(f"sq{i}" for i in range(32)) + " vbn vddpi 0 pi",
+        "xclk pip pin pqp pqn ck0 ck90 ck180 ck270 ck4g ck2g vddclk 0 clkbuf",
+        "",
+        "* next stages, the slicers on a steady 20 mV input",
+        *[f"xs{name} dp dn {name} s{name}p s{name}n vddl 0 slicer" for name in PHASES],
+        "vdp dp 0 {0.46*vdd/0.7}",
+        "vdn dn 0 {0.44*vdd/0.7}",
+        *deser_port_loads(),
+        "cck2g ck2g 0 {1f*cscale}",
+        "",
+        "* lane wires",
+        *[f"cw_{net} {net} 0 {{cwire}}" for net in ("pip", "pin", "pqp", "pqn", *PHASES, "ck4g", "ck2g")],
+        *[f"cw_{net} {net} 0 {{cwire}}" for net in load_nets()],
+    ]
+
+
+STEADY_SUPPLIES = [f"{name} {name} 0 {{vdd}}" for name in ("vddpi", "vddclk", "vddl", "vddb")]
+RAMP = 200e-12
+RAMPED_SUPPLIES = [f"{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for name in ("vddpi", "vddclk", "vddl", "vddb")]
+
+# The latches of clkbuf, the slicers and the port loads have no operating point at a clock crossing,
+# so the clock path powers up from zero (uic). ck0 is within about 0.6 ps of its final phase after
+# 1.4 ns at tt, an offset of the whole phase table that the CDR does not see.
+POWER_UP = 1.375e-9
+
+
+def power_up_transient(stop):
+    """The clock path keeps the 2 ps step limit: with 5 ps, ngspice stalls at fast in the power-up on
+    the fast edges of the port loads' outputs."""
+    return [".options klu", f".tran {TIME_STEP:.3e} {stop:.6e} 0 {CHAIN_MAX_STEP:.3e} uic"]
+
+
+def phase_table(env):
+    """Phase of the ck0 rising edge at the slicer pin against the rising crossing of the bench I clock
+    at the PI input, in ps, for I codes 0 to 63 with the Q interpolator 16 codes ahead.
+
+    clkbuf holds a code step's pulse in its AC coupling for about 300 ps (see
+    doc/failures/pi-code-step-clkbuf.rst), so ck0 read one period after each change is off by up to
+    1.5 ps. The table therefore takes ck0's phase at code 0 from the whole clock path after its
+    power-up and adds each code's static move of the interpolator output.
+    """
+    codes = quadrant_sequence()
+    holds = [1] * len(codes)
+    windows = code_windows(holds, PI_DELAY)
+    lines, stop = interpolator_deck(env, codes, windows)
+    result = simulate(env, "phase_table_pi", lines, stop)
+    run = measure(result.scale, result["v(ip)"] - result["v(in)"], result["v(outp)"] - result["v(outn)"],
+                  -result["i(vdd)"], windows, holds)
+    moves = unfold_quadrant(run["phase"]) - run["phase"][0]
+    return (code_zero_phase(env) + moves) % PERIOD * 1e12
+
+
+def code_zero_phase(env):
+    """ck0's phase at code 0 through both interpolators on the slice's bias, clkbuf and the lane's loads."""
+    stop = POWER_UP + PERIOD
+    lines = bench.deck_head("LEPSA slice clocks, phase of ck0 at code 0", env) + [
+        "", *clock_path([0], [(0.0, stop)], RAMPED_SUPPLIES), "", *power_up_transient(stop),
+        ".save v(ip) v(in) v(ck0)",
+    ]
+    result = simulate(env, "phase_code0", lines, stop)
+    return last_phase(result.scale, result["v(ip)"] - result["v(in)"], result["v(ck0)"], env.vdd / 2,
+                      POWER_UP - PERIOD)
+
+
+def last_phase(time, clock, wave, level, after):
+    """Delay of the last rising crossing of wave through level after a time, from the clock's rising
+    zero crossing before it, folded into one period."""
+    references = rising_crossings(time, clock)
+    edges = rising_crossings(time, wave, level)
+    edges = edges[edges >= after]
+    if len(edges) == 0:
+        raise bench.BenchError(f"no rising edge after {after:.4e} s")
+    earlier = references[references <= edges[-1]]
+    if len(earlier) == 0:
+        raise bench.BenchError("no clock edge before the last edge")
+    return (edges[-1] - earlier[-1]) % PERIOD
+
+
+# jitter
+
+def integrated_noise(frequency, density):
+    """RMS of a noise density in V/sqrt(Hz), by the trapezoid rule over the frequency points."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if len(frequency) < 2 or len(frequency) != len(density):
+        raise bench.BenchError("the noise spectrum has too few or unequal points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))) or np.any(density < 0):
+        raise bench.BenchError("the noise spectrum holds NaN, infinite or negative points")
+    if np.any(np.diff(frequency) <= 0):
+        raise bench.BenchError("the noise frequencies do not rise")
+    return float(np.sqrt(np.trapezoid(density ** 2, frequency)))
+
+
+def clock_jitter_ps(env):
+    """RMS jitter of the interpolator's output crossing from the noise of the I interpolator and the bias, in ps.
+
+    The noise is taken at the operating point of a code-0 crossing (I inputs equal, Q at its
+    extreme) with clkbuf's input as the load, and divided by the small-signal slope that the I
+    clock's fundamental gives there. clkbuf's own noise is left out: its cross-coupled stages sit at
+    their metastable point at a crossing, where ngspice finds no operating point.
+    """
+    held = {"ip": CLOCK_CM, "in": CLOCK_CM, "qp": CLOCK_CM - CLOCK_SWING / 2, "qn": CLOCK_CM + CLOCK_SWING / 2}
+    lines = bench.deck_head("LEPSA interpolator, output noise at a code-0 crossing", env) + [
+        "",
+        *STEADY_SUPPLIES,
+        "xbias vbn vddb 0 bias",
+        *[f"v{name} {name}_src 0 dc {level}" + (" ac 1" if name == "ip" else "") for name, level in held.items()],
+        *[f"r{name} {name}_src {name} {CLOCK_OHMS}" for name in held],
+        *[f"vs{wire} s{wire} 0 {{{level}*vdd}}" for wire, level in enumerate(pi_bits(0))],
+        "xpii ip in qp qn pip pin " + " ".join(f"s{i}" for i in range(32)) + " vbn vddpi 0 pi",
+        f"cbufp pip 0 {CLKBUF_INPUT:.3e}",
+        f"cbufn pin 0 {CLKBUF_INPUT:.3e}",
+        "cw_pip pip 0 {cwire}",
+        "cw_pin pin 0 {cwire}",
+        "",
+        # .noise runs without KLU, which breaks it in this ngspice.
+        f".noise v(pip,pin) vip dec {NOISE_POINTS_PER_DECADE} {NOISE_BAND[0]:.3e} {NOISE_BAND[1]:.3e}",
+    ]
+    _, spectrum = bench.run(env.folder, "clock_noise", lines, plot="Noise Spectral")
+    return jitter_from_noise(spectrum.scale, spectrum["onoise_spectrum"], spectrum["inoise_spectrum"]) * 1e12
+
+
+def clock_fundamental():
+    """Amplitude of the bench clock's differential fundamental, in V."""
+    ratio = np.pi * CLOCK_EDGE / PERIOD
+    return CLOCK_SWING * 4 / np.pi * np.sin(ratio) / ratio
+
+
+def jitter_from_noise(frequency, output_density, input_density):
+    """Edge jitter in s from an output noise density and the same noise referred to the clock source."""
+    frequency = np.asarray(frequency, dtype=float)
+    output_density = np.asarray(output_density, dtype=float)
+    input_density = np.asarray(input_density, dtype=float)
+    if len(input_density) != len(frequency) or not np.all(np.isfinite(input_density)) or np.any(input_density <= 0):
+        raise bench.BenchError("the input-referred noise is missing, zero or not finite")
+    spread = integrated_noise(frequency, output_density)
+    gain = np.abs(output_density / input_density)
+    carrier = 1 / PERIOD
+    if not frequency[0] <= carrier <= frequency[-1]:
+        raise bench.BenchError("the noise band does not hold the clock frequency")
+    slope = np.interp(carrier, frequency, gain) * 2 * np.pi * carrier * clock_fundamental()
+    return spread / slope
+
+
+def nominal_holds():
+    """One period a code, two where the steps are largest and at the wrap, to read the settling."""
+    holds = [1] * (PI_CODES + 1)
+    for code in SETTLE_CODES:
+        holds[code] = 2
+    return holds
+
+
+def code_run(env, name, holds, devices=None, seed=None):
+    codes = full_sequence()
+    windows = code_windows(holds, PI_DELAY)
+    lines, stop = interpolator_deck(env, codes, windows, devices, seed)
+    result = simulate(env, name, lines, stop)
+    run = measure(result.scale, result["v(ip)"] - result["v(in)"], result["v(outp)"] - result["v(outn)"],
+                  -result["i(vdd)"], windows, holds)
+    check_full_turn(run)
+    return run
+
+
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    env = bench.environment()
+    nominal = code_run(env, "pi_nominal", nominal_holds())
+    devices = netlist_devices(Path(env.netlist).read_text())
+    runs = [nominal] + [code_run(env, f"pi_seed{seed}", [1] * (PI_CODES + 1), devices, seed)
+                        for seed in MISMATCH_SEEDS]
 
-    path, data, codes, windows, stop = write_deck(folder, "pi_nominal")
-    nominal = measure(run_deck(path, data, stop), windows)
-    results = [nominal]
+    for label, run in zip(["nominal"] + [f"seed {seed}" for seed in MISMATCH_SEEDS], runs):
+        print(f"# {label}: step {run['steps'].min() * 1e12:.3f} to {run['steps'].max() * 1e12:.3f} ps, "
+              f"swing {run['swing'] * 1e3:.1f} mV")
+    bench.report({
+        "step_max_ps": max(run["steps"].max() for run in runs) * 1e12,
+        "step_min_ps": min(run["steps"].min() for run in runs) * 1e12,
+        "reversals": max(int((run["steps"] <= 0).sum()) for run in runs),
+        "swing_mv": min(run["swing"] for run in runs) * 1e3,
+        "power_mw": nominal["supply_current"] * env.vdd * 1e3,
+        "settle_ps": nominal["drift"] * 1e12,
+        "seeds": len(MISMATCH_SEEDS),
+    })
 
-    devices = netlist_devices(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()) if MISMATCH_SEEDS else []
-    for seed in MISMATCH_SEEDS:
-        path, data, codes, windows, stop = write_deck(folder, f"pi_seed{seed}", devices, seed)
-        results.append(measure(run_deck(path, data, stop), windows))
-
-    for index, result in enumerate(results):
-        label = "nominal" if index == 0 else f"seed {MISMATCH_SEEDS[index - 1]}"
-        print(f"# {label}: step {result['steps'].min() * 1e12:.3f} to {result['steps'].max() * 1e12:.3f} ps, "
-              f"swing {result['swing'] * 1e3:.1f} mV")
-
-    print(f"step_max_ps = {max(r['steps'].max() for r in results) * 1e12:.4f}")
-    print(f"step_min_ps = {min(r['steps'].min() for r in results) * 1e12:.4f}")
-    print(f"reversals = {max(int((r['steps'] <= 0).sum()) for r in results)}")
-    print(f"swing_mv = {min(r['swing'] for r in results) * 1e3:.2f}")
-    print(f"power_mw = {nominal['supply_current'] * vdd * 1e3:.4f}")
-    print(f"settle_ps = {max(r['drift'] for r in results) * 1e12:.4f}")
-    print(f"seeds = {len(MISMATCH_SEEDS)}")
-
-    table = folder / "pi_phase.csv"
-    with open(table, "w") as handle:
+    with open(env.folder / "pi_phase.csv", "w") as handle:
         handle.write("code,phase_ps,step_ps\n")
         for code in range(PI_CODES):
             handle.write(f"{code},{nominal['phase'][code] * 1e12:.4f},{nominal['steps'][code] * 1e12:.4f}\n")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, OSError, ValueError, KeyError) as error:
-        print(f"pi bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main_guard(main, "pi")

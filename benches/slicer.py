@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
-"""Slicer testbench: offset over seeded mismatch, delay at 1 mV, input capacitance and power."""
+"""Slicer testbench: offset over seeded mismatch, delay at 1 mV, input capacitance and power, and the link model's figures."""
 
-import os
 import re
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARAMS = os.path.join(ROOT, "benches", "params.inc")
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lepsa import bench  # noqa: E402
+from lepsa.bench import BenchError  # noqa: E402
 
 SAMPLES = 40
 SIGMA_UNIT = 7.5e-3  # threshold sigma of a one-fin device, falls as 1/sqrt(nfin)
@@ -21,100 +23,100 @@ SOURCE_RESISTANCE = 300
 COMMON_MODE = 0.45
 LOAD = "1f"
 STEP = "1p"
-MAX_STEP = "1p"
+READ = 0.88 * PERIOD  # decisions are read this long after their clock edge
 
-# offset search: nine ascending levels a stage, each stage within the bracket of the last
-LEVELS = 9
-FIRST_SPAN = 60e-3
+# offset search: seven ascending levels a stage, each stage within the bracket of the last
+LEVELS = 7
+FIRST_SPAN = 30e-3
 STAGES = 3
 MARGIN = 0.3e-3
 MEMORY = 1e-3
 NOMINAL_LIMIT = 0.5e-3
+RESOLUTION = 0.5e-3
+
+# figures for the link model
+MODEL_SEEDS = 8
+APERTURE_STEP = 5e-3             # input step, -a to +a
+APERTURE_BIAS = 0.8              # held offset as a fraction of the step: 10 % and 90 % of the window
+APERTURE_TIMES = np.arange(-6e-12, 12.1e-12, 0.5e-12)
+NOISE_BAND = (1e9, 1e12)
+PAIR_LOAD = "1k"                 # holds dn and dp near 0.55 V with the tail fully on
 
 
-class BenchError(Exception):
-    pass
+def transistors(netlist_text, top, path):
+    """(hierarchical name, fins) of every transistor below an instance path of subcircuit top."""
+    subckts, current, lines = {}, None, []
+    for raw_line in netlist_text.splitlines():
+        line = raw_line.split(" $ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = subckts.setdefault(words[1].lower(), [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current.append(words)
+    if top.lower() not in subckts:
+        raise BenchError(f"no .subckt {top} in the netlist")
+
+    found = []
+
+    def visit(name, prefix):
+        if name not in subckts:
+            raise BenchError(f"no .subckt {name} in the netlist, used under {prefix}")
+        for words in subckts[name]:
+            instance = words[0].lower()
+            if instance.startswith("x"):
+                child = [word for word in words[1:] if "=" not in word][-1].lower()
+                visit(child, f"{prefix}.{instance}")
+            elif instance.startswith("n"):
+                fins = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
+                if len(fins) != 1 or not fins[0].isdigit():
+                    raise BenchError(f"cannot set mismatch on {prefix}.{instance}: no plain nfin")
+                if any(word.lower().startswith("delvtrand") for word in words):
+                    raise BenchError(f"{prefix}.{instance} already sets delvtrand")
+                found.append((f"n.{prefix}.{instance}", int(fins[0])))
+
+    visit(top.lower(), path.lower())
+    if not found:
+        raise BenchError(f"no transistor below {path}")
+    return found
 
 
-def environment():
-    try:
-        return {
-            "dir": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set")
-
-
-def deck_start(title, env, extra_includes=()):
-    lines = [title, f".include {env['header']}", f".include {PARAMS}", f".include {env['netlist']}"]
-    lines += [f".include {path}" for path in extra_includes]
-    return lines
+def mismatch_lines(devices, seed):
+    """ngspice alter commands giving each device a threshold shift drawn from its own sigma."""
+    shifts = np.random.default_rng(seed).normal(0.0, 1.0, len(devices))
+    return [f"alter @{name}[delvtrand] = {SIGMA_UNIT / np.sqrt(fins) * shift:.6e}"
+            for (name, fins), shift in zip(devices, shifts)]
 
 
 def run_deck(env, name, lines, data_file, stop):
-    deck = os.path.join(env["dir"], name + ".sp")
-    log = os.path.join(env["dir"], name + ".log")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n.end\n")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=env["dir"])
-    text = open(log, errors="replace").read()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    # warnings while the operating point is being stepped are harmless when one of the steps converges
-    settled = False
-    for line in text.splitlines():
-        settled = settled or "Initial Transient Solution" in line or "Doing analysis" in line
-        fatal = r"\berror\b|abort" + ("|too small|fail|singular|no convergence" if settled else "")
-        if re.search(fatal, line, re.IGNORECASE):
-            raise BenchError(f"{name}: '{line.strip()}' in {log}")
-    if not settled:
-        raise BenchError(f"{name}: no analysis ran, see {log}")
-    path = os.path.join(env["dir"], data_file)
-    if not os.path.exists(path):
-        raise BenchError(f"{name}: no data written, see {log}")
+    """Runs a deck whose control section writes data_file with wrdata; returns its table."""
+    bench.run(env.folder, name, lines, raw_file=False)
+    path = Path(env.folder) / data_file
+    if not path.exists():
+        raise BenchError(f"{name}: no data written, see {name}.log")
     data = np.loadtxt(path, ndmin=2)
     if stop is not None and data[-1, 0] < stop * (1 - 1e-6):
         raise BenchError(f"{name}: simulation ended at {data[-1, 0]:.4g} s, not {stop:.4g} s")
     return data
 
 
-# seeded mismatch copies of the slicer
-
-def slicer_body(netlist_path):
-    text = open(netlist_path).read()
-    match = re.search(r"^\.subckt\s+slicer\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise BenchError("no .subckt slicer in the netlist")
-    ports = match.group(1).split()
-    body = [line for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
-    for line in body:
-        if line[0] in "xX+":
-            raise BenchError(f"unsupported line in slicer for mismatch: {line}")
-    return ports, body
-
-
-def mismatched_copy(ports, body, seed):
-    rng = np.random.default_rng(seed)
-    lines = [f".subckt slicer_seed{seed} {' '.join(ports)}"]
-    devices = 0
-    for line in body:
-        if line[0] in "nN":
-            fins = re.search(r"\bnfin\s*=\s*(\d+)\b", line, re.IGNORECASE)
-            if not fins or re.search(r"delvtrand", line, re.IGNORECASE):
-                raise BenchError(f"cannot set mismatch on: {line}")
-            shift = rng.normal(0.0, SIGMA_UNIT / np.sqrt(int(fins.group(1))))
-            line = f"{line} delvtrand={shift:.6e}"
-            devices += 1
-        lines.append(line)
-    lines.append(f".ends slicer_seed{seed}")
-    if devices == 0:
-        raise BenchError("no transistor found in the slicer")
-    return lines, devices
+def seeded_instances(env, seeds):
+    """Instance names and alter lines of one unmismatched slicer and one per seed."""
+    text = Path(env.netlist).read_text()
+    names = ["slicer"] + [f"seed{seed}" for seed in seeds]
+    alters = []
+    for seed in seeds:
+        alters += mismatch_lines(transistors(text, "slicer", f"x_seed{seed}"), seed)
+    return names, alters
 
 
 # offset search
@@ -140,48 +142,57 @@ def staircase(levels, sign):
     return " ".join(f"{t:.5e} {v:.6f}" for t, v in points)
 
 
-def search_stage(env, stage, names, spans):
-    """Applies the levels of each instance in ascending order, after one warm-up cycle."""
-    lines = deck_start(f"slicer offset search, stage {stage}", env,
-                       [os.path.join(env["dir"], "slicer_seeds.sp")])
+def slicer_under_test(name, plus, minus):
+    return [
+        f"Vp_{name} sp_{name} 0 pwl({plus})",
+        f"Vn_{name} sn_{name} 0 pwl({minus})",
+        f"Rp_{name} sp_{name} inp_{name} {SOURCE_RESISTANCE}",
+        f"Rn_{name} sn_{name} inn_{name} {SOURCE_RESISTANCE}",
+        f"Rc_{name} clksrc clk_{name} {CLOCK_RESISTANCE}",
+        f"X_{name} inp_{name} inn_{name} clk_{name} outp_{name} outn_{name} vdd 0 slicer",
+        f"Cp_{name} outp_{name} 0 {LOAD}",
+        f"Cn_{name} outn_{name} 0 {LOAD}",
+        f".ic v(outp_{name})=0 v(outn_{name})={{vdd}}",
+    ]
+
+
+def transient(name, stop, probes, alters=()):
+    saved = sorted({vector for probe in probes for vector in re.findall(r"\w+", probe[2:-1])})
+    return [f".save {' '.join(f'v({net})' for net in saved)}",
+            f".tran {STEP} {stop:.5e} 0 {STEP}", ".control", *alters, "run",
+            f"wrdata {name}.dat {' '.join(probes)}", ".endc"]
+
+
+def search_stage(env, stage, names, spans, alters=()):
+    """Applies the levels of each instance in ascending order; the outputs start low."""
+    lines = bench.deck_head(f"slicer offset search, stage {stage}", env)
     lines += [".option klu", "Vsupply vdd 0 {vdd}", clock_source()]
     levels = {}
     probes = []
     for index, name in enumerate(names):
         steps = np.linspace(*spans[index], LEVELS)
         levels[name] = steps
-        applied = np.concatenate(([steps[0]], steps))
-        lines += [
-            f"Vp_{name} sp_{name} 0 pwl({staircase(applied, +1)})",
-            f"Vn_{name} sn_{name} 0 pwl({staircase(applied, -1)})",
-            f"Rp_{name} sp_{name} inp_{name} {SOURCE_RESISTANCE}",
-            f"Rn_{name} sn_{name} inn_{name} {SOURCE_RESISTANCE}",
-            f"Rc_{name} clksrc clk_{name} {CLOCK_RESISTANCE}",
-            f"X{name} inp_{name} inn_{name} clk_{name} outp_{name} outn_{name} vdd 0 {name}",
-            f"Cp_{name} outp_{name} 0 {LOAD}",
-            f"Cn_{name} outn_{name} 0 {LOAD}",
-            f".ic v(outp_{name})=0 v(outn_{name})={{vdd}}",
-        ]
+        lines += slicer_under_test(name, staircase(steps, +1), staircase(steps, -1))
         probes.append(f"v(outp_{name},outn_{name})")
-    stop = edge_time(LEVELS) + PERIOD
-    data_file = f"search{stage}.dat"
-    lines += [f".tran {STEP} {stop:.5e} 0 {MAX_STEP}", ".control", "run",
-              f"wrdata {data_file} {' '.join(probes)}", ".endc"]
-    data = run_deck(env, f"search{stage}", lines, data_file, stop)
+    stop = edge_time(LEVELS - 1) + READ + 5e-12
+    lines += transient(f"search{stage}", stop, probes, alters)
+    data = run_deck(env, f"search{stage}", lines, f"search{stage}.dat", stop)
+    if data.shape[1] != 2 * len(names):
+        raise BenchError(f"stage {stage}: {data.shape[1]} data columns for {len(names)} instances")
     time = data[:, 0]
-    reads = np.array([edge_time(cycle) + 0.88 * PERIOD for cycle in range(1, LEVELS + 1)])
+    reads = np.array([edge_time(cycle) + READ for cycle in range(LEVELS)])
     decisions = {}
     for index, name in enumerate(names):
         difference = np.interp(reads, time, data[:, 2 * index + 1])
         if not np.all(np.isfinite(difference)):
             raise BenchError(f"stage {stage}, {name}: an output reads NaN or infinite")
-        if np.any(np.abs(difference) < 0.8 * env["vdd"]):
+        if np.any(np.abs(difference) < 0.8 * env.vdd):
             raise BenchError(f"stage {stage}, {name}: an output did not settle to a full level")
         decisions[name] = (difference > 0).astype(int)
     return levels, decisions
 
 
-def find_offsets(env, names):
+def find_offsets(env, names, alters=()):
     """Threshold of each instance after a run of low decisions, bracketed by two adjacent levels.
 
     The slicer keeps a trace of its last decision, so a level just above the threshold can read
@@ -191,11 +202,11 @@ def find_offsets(env, names):
     spans = [(-FIRST_SPAN, FIRST_SPAN)] * len(names)
     brackets = [None] * len(names)
     for stage in range(1, STAGES + 1):
-        levels, decisions = search_stage(env, stage, names, spans)
+        levels, decisions = search_stage(env, stage, names, spans, alters)
         for index, name in enumerate(names):
             steps, bits = levels[name], decisions[name]
             pattern = "".join(map(str, bits))
-            if bits[0] != 0 or bits[-1] != 1:
+            if bits[0] != 0 or not bits.any():
                 raise BenchError(f"stage {stage}, {name}: offset outside {steps[0]*1e3:+.2f} to "
                                  f"{steps[-1]*1e3:+.2f} mV (decisions {pattern})")
             flip = int(np.argmax(bits))
@@ -207,13 +218,28 @@ def find_offsets(env, names):
     return {name: 0.5 * sum(brackets[index]) for index, name in enumerate(names)}, brackets
 
 
+def seeded_offsets(env, seeds):
+    """Offsets in volts of the seeded samples, after checking the search and the unmismatched slicer."""
+    names, alters = seeded_instances(env, seeds)
+    offsets, brackets = find_offsets(env, names, alters)
+    width = max(high - low for low, high in brackets)
+    if width > RESOLUTION:
+        raise BenchError(f"search resolution {width*1e3:.3f} mV is coarser than {RESOLUTION*1e3:.1f} mV")
+    if abs(offsets["slicer"]) > NOMINAL_LIMIT:
+        raise BenchError(f"slicer without mismatch reads {offsets['slicer']*1e3:+.3f} mV")
+    values = np.array([offsets[name] for name in names[1:]])
+    if np.unique(np.round(values * 1e3, 3)).size < len(seeds) // 2:
+        raise BenchError("seeded samples give too few distinct offsets, mismatch not applied")
+    return values
+
+
 # delay, power and input capacitance without mismatch
 
-def delay_and_power(env):
+def delay_and_power(env, common_modes=(COMMON_MODE - 0.03, COMMON_MODE, COMMON_MODE + 0.03)):
+    """Largest clock to output delay at 1 mV over the common modes, and the power at the middle one."""
     cycles = 12
-    common_modes = (COMMON_MODE - 0.03, COMMON_MODE, COMMON_MODE + 0.03)
     signs = np.array([1 if cycle % 2 == 0 else -1 for cycle in range(cycles)])
-    lines = deck_start("slicer delay at 1 mV and power", env)
+    lines = bench.deck_head("slicer delay at 1 mV and power", env)
     lines += [clock_source()]
     probes = []
     for index, common in enumerate(common_modes):
@@ -236,12 +262,13 @@ def delay_and_power(env):
         ]
         probes += [f"v(clk_{name})", f"v(outp_{name})", f"v(outn_{name})", f"i(Vsupply_{name})"]
     stop = edge_time(cycles - 1) + PERIOD
-    lines += [f".tran 0.5p {stop:.5e}", ".control", "run", f"wrdata delay.dat {' '.join(probes)}", ".endc"]
+    lines += [".save " + " ".join(probes), f".tran {STEP} {stop:.5e} 0 {STEP}", ".control", "run",
+              f"wrdata delay.dat {' '.join(probes)}", ".endc"]
     data = run_deck(env, "delay", lines, "delay.dat", stop)
     if data.shape[1] != 2 * len(probes) or not np.all(np.isfinite(data)):
         raise BenchError("delay: the data holds missing, NaN or infinite columns")
     time = data[:, 0]
-    half = env["vdd"] / 2
+    half = env.vdd / 2
 
     def crossings(wave):
         above = wave > half
@@ -261,19 +288,19 @@ def delay_and_power(env):
             edge = edges[cycle]
             window = lambda c: c[(c > edge) & (c < edge + PERIOD)]
             p, n = window(p_cross), window(n_cross)
-            read = edge + 0.88 * PERIOD
+            read = edge + READ
             expected = signs[cycle] > 0
             if len(p) != 1 or len(n) != 1 or (np.interp(read, time, outp) > half) != expected:
                 raise BenchError(f"delay: wrong or missing decision at {common_modes[index]:.2f} V, cycle {cycle}")
             delays.append(max(p[0], n[0]) - edge)
         span = (time >= edges[2]) & (time <= edges[2] + 8 * PERIOD)
-        powers.append(-np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0]) * env["vdd"])
-    return max(delays), powers[1]
+        powers.append(-np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0]) * env.vdd)
+    return max(delays), powers[len(common_modes) // 2]
 
 
 def input_capacitance(env):
     frequency = 8e9
-    lines = deck_start("slicer input capacitance", env)
+    lines = bench.deck_head("slicer input capacitance", env)
     lines += ["Vsupply vdd 0 {vdd}", "Vhigh ckhigh 0 {vdd}"]
     cases = []
     for clock in ("0", "ckhigh"):
@@ -298,52 +325,139 @@ def input_capacitance(env):
     return max(values)
 
 
+# sampling window and noise for the link model
+
+def aperture_levels(bias):
+    """Input of one cycle per step time: bias - 1 before the step and bias + 1 after it, in units of
+    the step amplitude, back to bias - 1 after the decision."""
+    times, values = [0.0], [bias - 1]
+    for cycle, offset in enumerate(APERTURE_TIMES, start=1):
+        edge = edge_time(cycle)
+        times += [edge + offset - 1e-12, edge + offset + 1e-12, edge + 55e-12, edge + 57e-12]
+        values += [bias - 1, bias + 1, bias + 1, bias - 1]
+    return np.array(times), np.array(values)
+
+
+def aperture(env):
+    """Width of the sampling window from 10 % to 90 % of its weight, and the window's centre after
+    the clock edge, both in seconds.
+
+    A step from -a to +a on a held input of -0.8 a turns the decision over where 10 % of the window
+    lies before the step, and on +0.8 a where 90 % does.
+    """
+    lines = bench.deck_head("slicer sampling window", env)
+    lines += ["Vsupply vdd 0 {vdd}", clock_source()]
+    probes = []
+    for name, bias in (("early", -APERTURE_BIAS), ("late", APERTURE_BIAS)):
+        times, values = aperture_levels(bias)
+        volts = values * APERTURE_STEP / 2
+        plus = " ".join(f"{t:.5e} {COMMON_MODE + v:.6f}" for t, v in zip(times, volts))
+        minus = " ".join(f"{t:.5e} {COMMON_MODE - v:.6f}" for t, v in zip(times, volts))
+        lines += slicer_under_test(name, plus, minus)
+        probes.append(f"v(outp_{name},outn_{name})")
+    stop = edge_time(len(APERTURE_TIMES)) + PERIOD
+    lines += transient("aperture", stop, probes)
+    data = run_deck(env, "aperture", lines, "aperture.dat", stop)
+    if data.shape[1] != 2 * len(probes):
+        raise BenchError(f"aperture: {data.shape[1]} data columns for {len(probes)} instances")
+    reads = np.array([edge_time(cycle) + READ for cycle in range(1, len(APERTURE_TIMES) + 1)])
+    flips = []
+    for index, name in enumerate(("early", "late")):
+        difference = np.interp(reads, data[:, 0], data[:, 2 * index + 1])
+        flips.append(window_flip(difference, env.vdd, name))
+    return flips[1] - flips[0], 0.5 * (flips[0] + flips[1])
+
+
+def window_flip(difference, vdd, name):
+    """Step time between the last high and the first low decision of an ascending sweep."""
+    if not np.all(np.isfinite(difference)) or np.any(np.abs(difference) < 0.8 * vdd):
+        raise BenchError(f"aperture, {name}: an output is NaN or did not settle to a full level")
+    high = difference > 0
+    pattern = "".join("1" if bit else "0" for bit in high)
+    if not re.fullmatch(r"1+0+", pattern):
+        raise BenchError(f"aperture, {name}: decisions do not turn over once ({pattern})")
+    flip = int(np.argmin(high))
+    return 0.5 * (APERTURE_TIMES[flip - 1] + APERTURE_TIMES[flip])
+
+
+def pair_lines(netlist_text):
+    """The slicer's tail and input pair as top-level devices, on nodes tail, dn, dp, inp, inn."""
+    body = re.search(r"^\.subckt\s+slicer\s.*?$(.*?)^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise BenchError("no .subckt slicer in the netlist")
+    found = {}
+    for line in body.group(1).splitlines():
+        words = line.split(" $ ")[0].split()
+        if words and words[0].lower() in ("ntail", "ninp", "ninn"):
+            found[words[0].lower()] = words
+    if len(found) != 3:
+        raise BenchError(f"the slicer has no Ntail, Ninp and Ninn to take the noise of (found {sorted(found)})")
+    ports = {"ntail": "tail vdd 0 0", "ninp": "dn inp tail 0", "ninn": "dp inn tail 0"}
+    return [f"{found[name][0]}_pair {ports[name]} {' '.join(found[name][5:])}" for name in ("ntail", "ninp", "ninn")]
+
+
+def input_noise(env, window):
+    """Input-referred rms noise of the slicer's input pair, weighted by a rectangular sampling window
+    of the given width.
+
+    The StrongARM has no linear operating point while it evaluates: held at DC with the clock high,
+    the latch pulls dn and dp to 50 mV and leaves the pair in triode. The pair and its tail are
+    therefore run alone with the clock high and noiseless loads that hold dn and dp in saturation,
+    as they are at the start of the evaluation, where the pair's noise is integrated.
+    """
+    lines = bench.deck_head("slicer input pair noise", env)
+    lines += [
+        "Vsupply vdd 0 {vdd}",
+        f"Vcm inn 0 {COMMON_MODE}",
+        "Vdiff inp inn dc 0 ac 1",
+        *pair_lines(Path(env.netlist).read_text()),
+        f"Rdn vdd dn {PAIR_LOAD} noisy=0",
+        f"Rdp vdd dp {PAIR_LOAD} noisy=0",
+        f".noise v(dn,dp) Vdiff dec 20 {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}",
+        ".control", "run", "setplot noise1", "wrdata noise.dat inoise_spectrum", ".endc",
+    ]
+    data = run_deck(env, "noise", lines, "noise.dat", None)
+    frequency, density = data[:, 0], data[:, 1]
+    if len(frequency) < 10 or not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise BenchError("noise: the input-referred spectrum is missing, NaN or not positive")
+    weight = np.sinc(frequency * window) ** 2
+    return float(np.sqrt(np.trapezoid(density ** 2 * weight, frequency)))
+
+
+def slicer_figures(env):
+    """Offset, noise, sampling window and delay of the slicer for the link model, at env's corner.
+
+    The offset comes from MODEL_SEEDS seeds (not the 40 of the offset row), and the noise from a .noise
+    run of the input pair weighted by the measured window (10 to 90 % width over 0.8).
+    """
+    offsets = seeded_offsets(env, range(1, MODEL_SEEDS + 1)) * 1e3
+    width, _ = aperture(env)
+    delay, _ = delay_and_power(env, common_modes=(COMMON_MODE,))
+    noise = input_noise(env, width / 0.8)
+    return dict(offset_mean_mv=float(offsets.mean()), offset_sigma_mv=float(offsets.std(ddof=1)),
+                noise_rms_mv=float(noise * 1e3), aperture_ps=float(width * 1e12), delay_ps=float(delay * 1e12))
+
+
 def main():
-    env = environment()
-    ports, body = slicer_body(env["netlist"])
-    copies = []
-    for seed in range(1, SAMPLES + 1):
-        lines, devices = mismatched_copy(ports, body, seed)
-        copies += lines
-    with open(os.path.join(env["dir"], "slicer_seeds.sp"), "w") as handle:
-        handle.write(f"* written by benches/slicer.py: {SAMPLES} seeded copies of the slicer\n")
-        handle.write("\n".join(copies) + "\n")
-
-    names = ["slicer"] + [f"slicer_seed{seed}" for seed in range(1, SAMPLES + 1)]
-    offsets, brackets = find_offsets(env, names)
-    width = max(high - low for low, high in brackets)
-    if width > 0.5e-3:
-        raise BenchError(f"search resolution {width*1e3:.3f} mV is coarser than 0.5 mV")
-    if abs(offsets["slicer"]) > NOMINAL_LIMIT:
-        raise BenchError(f"slicer without mismatch reads {offsets['slicer']*1e3:+.3f} mV")
-    values = np.array([offsets[name] for name in names[1:]]) * 1e3
-    if np.unique(np.round(values, 3)).size < SAMPLES // 2:
-        raise BenchError("seeded samples give too few distinct offsets, mismatch not applied")
-    with open(os.path.join(env["dir"], "offsets.csv"), "w") as handle:
-        handle.write("seed,offset_mv\n")
-        for seed, value in enumerate(values, start=1):
-            handle.write(f"{seed},{value:.3f}\n")
-
+    env = bench.environment()
+    values = seeded_offsets(env, range(1, SAMPLES + 1)) * 1e3
+    (Path(env.folder) / "offsets.csv").write_text(
+        "seed,offset_mv\n" + "".join(f"{seed},{value:.3f}\n" for seed, value in enumerate(values, start=1)))
     delay, power = delay_and_power(env)
     capacitance = input_capacitance(env)
-
     mean = values.mean()
     sigma = values.std(ddof=1)
-    print(f"offsets from {devices} devices a sample, no mismatch reads {offsets['slicer']*1e3:+.3f} mV, "
-          f"resolution {width*1e3:.3f} mV")
-    print(f"samples = {SAMPLES}")
-    print(f"offset_mean_mv = {mean:.3f}")
-    print(f"offset_sigma_mv = {sigma:.3f}")
-    print(f"offset_3sigma_mv = {abs(mean) + 3 * sigma:.3f}")
-    print(f"offset_max_mv = {np.max(np.abs(values)):.3f}")
-    print(f"delay_1mv_ps = {delay * 1e12:.2f}")
-    print(f"power_uw = {power * 1e6:.2f}")
-    print(f"cin_ff = {capacitance * 1e15:.3f}")
+    bench.report({
+        "samples": len(values),
+        "offset_mean_mv": float(mean),
+        "offset_sigma_mv": float(sigma),
+        "offset_3sigma_mv": float(abs(mean) + 3 * sigma),
+        "offset_max_mv": float(np.max(np.abs(values))),
+        "delay_1mv_ps": delay * 1e12,
+        "power_uw": power * 1e6,
+        "cin_ff": capacitance * 1e15,
+    })
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as problem:
-        print(f"slicer bench failed: {problem}")
-        sys.exit(1)
+    bench.main_guard(main, "slicer")

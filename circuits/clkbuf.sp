@@ -9,11 +9,19 @@ Np y a vdd vdd pmos_lvt l=20n nfin=2
 * One differential interpolator output to two complementary CMOS clocks
 .subckt clkbuf_chain inp inn outp outn vdd vss
 
-* AC coupling into self-biased inverters, so the crossing sits at the mean of the input
-Ccp inp xp {10f*cscale}
-Ccn inn xn {10f*cscale}
-Rfp yp xp {50k*rscale} $ input corner near 1 GHz with the stage gain
-Rfn yn xn {50k*rscale}
+* input preamplifiers
+* Two mirror-loaded pairs with swapped inputs, DC coupled. The CMOS levels then cross where the
+* differential input does, so neither a code step's short pulse nor a slow move of the
+* interpolators' common mode is stored as an offset, as it was behind coupling capacitors.
+Nap xpd inp tail vss nmos_slvt l=20n nfin=8
+Nan xp inn tail vss nmos_slvt l=20n nfin=8
+Nbp xn inp tail vss nmos_slvt l=20n nfin=8
+Nbn xnd inn tail vss nmos_slvt l=20n nfin=8
+Nla xpd xpd vdd vdd pmos_lvt l=20n nfin=8
+Nlb xp xpd vdd vdd pmos_lvt l=20n nfin=8
+Nlc xnd xnd vdd vdd pmos_lvt l=20n nfin=8
+Nld xn xnd vdd vdd pmos_lvt l=20n nfin=8
+Ntail tail vdd vss vss nmos_lvt l=20n nfin=16 $ no bias port, so the tail is a device at full gate drive
 
 * gain stages
 Nyp_n yp xp vss vss nmos_lvt l=20n nfin=2
@@ -51,6 +59,9 @@ Non_p outn un vdd vdd pmos_lvt l=20n nfin=8
 
 Cw_xp xp vss {cwire}
 Cw_xn xn vss {cwire}
+Cw_xpd xpd vss {cwire}
+Cw_xnd xnd vss {cwire}
+Cw_tail tail vss {cwire}
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_zp zp vss {cwire}

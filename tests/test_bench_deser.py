@@ -171,14 +171,15 @@ def test_input_margin_fails_on_a_flat_source(after_edge):
 # read_words
 
 def word_run(period=deser.WORD, drop=None, seed=3):
-    time = np.arange(0, deser.STOP, 1e-12)
+    stop = 8e-9
+    time = np.arange(0, stop, 1e-12)
     ck2g = square(time, period, 100e-12, high=VDD, edge=20e-12)
     if drop is not None:
         ck2g[(time > drop - 10e-12) & (time < drop + period / 2 + 10e-12)] = 0.0
-    edges = 100e-12 + period * np.arange(int(deser.STOP / period) + 1)
-    edges = edges[edges < deser.STOP]
+    edges = 100e-12 + period * np.arange(int(stop / period) + 1)
+    edges = edges[edges < stop]
     words = np.random.default_rng(seed).integers(0, 2, size=(len(edges), 8))
-    vectors = {"v(ck2g)": ck2g}
+    vectors = {"v(clk2g)": ck2g}
     latched = np.searchsorted(edges + 50e-12, time, side="right") - 1
     for bit in range(8):
         level = np.where(latched >= 0, words[np.maximum(latched, 0), bit], 0)
@@ -188,22 +189,22 @@ def word_run(period=deser.WORD, drop=None, seed=3):
 
 def test_read_words_reads_the_word_of_the_previous_edge():
     result, edges, words = word_run()
-    read = deser.read_words(result, VDD, "wd")
-    counted = np.nonzero(edges > deser.COUNT_FROM)[0]
+    read = deser.read_words(result, VDD, "wd", 2e-9)
+    counted = np.nonzero(edges > 2e-9)[0]
     assert read.dtype == np.uint8
     assert read.shape == (len(counted), 8)
     assert np.array_equal(read, words[counted - 1])
 
 
 def test_read_words_fails_on_a_bad_clock():
-    with pytest.raises(deser.BenchError, match="period"):
-        deser.read_words(word_run(period=deser.WORD / 2)[0], VDD, "wd")
-    with pytest.raises(deser.BenchError, match="dropped"):
-        deser.read_words(word_run(drop=100e-12 + 10 * deser.WORD)[0], VDD, "wd")
+    with pytest.raises(deser.BenchError, match="steady"):
+        deser.read_words(word_run(period=deser.WORD / 2)[0], VDD, "wd", 2e-9)
+    with pytest.raises(deser.BenchError, match="steady"):
+        deser.read_words(word_run(drop=100e-12 + 10 * deser.WORD)[0], VDD, "wd", 2e-9)
     with pytest.raises(deser.BenchError, match="rising edges"):
-        deser.read_words(word_run(period=4 * deser.WORD)[0], VDD, "wd")
+        deser.read_words(word_run(period=4 * deser.WORD)[0], VDD, "wd", 2e-9)
     with pytest.raises(KeyError):
-        deser.read_words(word_run()[0], VDD, "we")
+        deser.read_words(word_run()[0], VDD, "we", 2e-9)
 
 
 @pytest.mark.parametrize("samples", [slice(None), slice(5000, 5001)])
@@ -211,17 +212,17 @@ def test_read_words_fails_on_nan_bit(samples):
     result, _, _ = word_run()
     result.vectors["v(wd3)"][samples] = np.nan
     with pytest.raises(deser.BenchError, match="wd3 holds NaN"):
-        deser.read_words(result, VDD, "wd")
+        deser.read_words(result, VDD, "wd", 2e-9)
 
 
 def test_read_words_fails_on_a_nan_clock():
     result, _, _ = word_run()
-    result.vectors["v(ck2g)"][3000] = np.nan
+    result.vectors["v(clk2g)"][3000] = np.nan
     with pytest.raises(deser.BenchError, match="NaN or infinite"):
-        deser.read_words(result, VDD, "wd")
+        deser.read_words(result, VDD, "wd", 2e-9)
 
 
-# check_words
+# compare_words and errors_by_level
 
 SYMBOLS = prbs.prbs7(400)
 
@@ -232,71 +233,102 @@ def received(offset, words):
     return data, edge
 
 
-def test_check_words_clean_stream():
-    data, edge = received(13, 20)
-    assert deser.check_words(SYMBOLS, data, edge) == (0, 320, 13)
+def test_compare_words_clean_stream():
+    index, errors = deser.compare_words(SYMBOLS, *received(13, 20))
+    assert len(index) == 320 and not errors.any()
+    assert np.array_equal(index[:160], 26 + 2 * np.arange(160))
+    assert np.array_equal(index[160:], 27 + 2 * np.arange(160))
 
 
-def test_check_words_counts_errors_in_both_words():
+def test_compare_words_finds_errors_in_both_words():
     data, edge = received(13, 20)
     data[2, 5] ^= 1
-    data[7, 0] ^= 1
     edge[11, 3] ^= 1
-    assert deser.check_words(SYMBOLS, data, edge) == (3, 320, 13)
+    index, errors = deser.compare_words(SYMBOLS, data, edge)
+    assert sorted(index[errors]) == [2 * (13 + 21), 2 * (13 + 91) + 1]
 
 
-def test_check_words_swapped_words_fail_the_count():
+def test_compare_words_swapped_words_do_not_pass():
+    # the odd symbols of PRBS7 are the pattern again, shifted, so swapped words align far off
     data, edge = received(13, 20)
-    errors, bits, _ = deser.check_words(SYMBOLS, edge, data)
-    assert errors > bits / 4
+    with pytest.raises(deser.BenchError, match="ahead of the first symbol"):
+        deser.compare_words(SYMBOLS, edge, data)
+    index, errors = deser.compare_words(SYMBOLS, data, data)
+    assert np.count_nonzero(errors) > len(errors) / 8
 
 
-def test_check_words_fails_when_more_is_received_than_sent():
+def test_compare_words_fails_when_more_is_received_than_sent():
     data, edge = received(0, 20)
-    with pytest.raises(deser.BenchError):
-        deser.check_words(SYMBOLS[:300], data, edge)
+    with pytest.raises(deser.BenchError, match="ahead of the first symbol"):
+        deser.compare_words(SYMBOLS[:300], data, edge)
+    with pytest.raises(deser.BenchError, match="fewer bits"):
+        deser.compare_words(SYMBOLS[:40], data, edge)
 
 
-def test_check_words_fails_on_no_words():
+def test_compare_words_leave_out_start_up_words():
+    data, edge = received(0, 10)
+    garbage = np.random.default_rng(5).integers(0, 2, size=(2, 8))
+    index, errors = deser.compare_words(SYMBOLS, np.vstack([garbage, data]), np.vstack([1 - garbage, edge]))
+    assert index[0] == 0 and len(index) == 160 and not errors.any()
+    with pytest.raises(deser.BenchError, match="4 words lie ahead"):
+        deser.compare_words(SYMBOLS, np.vstack([garbage, garbage, data]), np.vstack([garbage, garbage, edge]))
+
+
+def test_compare_words_fails_on_no_words():
     empty = np.zeros((0, 8), dtype=np.uint8)
     with pytest.raises(deser.BenchError, match="0 data bits"):
-        deser.check_words(SYMBOLS, empty, empty)
+        deser.compare_words(SYMBOLS, empty, empty)
 
 
-def test_check_words_fails_on_unequal_words():
+def test_compare_words_fails_on_unequal_words():
     data, edge = received(13, 20)
     with pytest.raises(deser.BenchError, match="160 data bits and 152 edge bits"):
-        deser.check_words(SYMBOLS, data, edge[:-1])
+        deser.compare_words(SYMBOLS, data, edge[:-1])
     with pytest.raises(deser.BenchError, match="152 data bits and 160 edge bits"):
-        deser.check_words(SYMBOLS, data[:-1], edge)
+        deser.compare_words(SYMBOLS, data[:-1], edge)
 
 
-def test_check_words_fails_when_the_odd_bits_run_out():
+def test_compare_words_fails_when_the_odd_bits_run_out():
     # the data words fit at the very end of the even symbols, where one odd symbol is missing
     symbols = SYMBOLS[:321]
     data = symbols[0::2][-160:].reshape(20, 8)
     edge = np.zeros((20, 8), dtype=symbols.dtype)
     with pytest.raises(deser.BenchError, match="odd bits"):
-        deser.check_words(symbols, data, edge)
+        deser.compare_words(symbols, data, edge)
 
 
-# clock_figures
+def test_amplitudes_follow_each_slicer_sample():
+    levels = deser.amplitudes(4 * 3 * deser.LARGE_EVERY)
+    per_slicer = levels.reshape(-1, 4)
+    assert np.all(per_slicer == per_slicer[:, :1])
+    assert list(per_slicer[:deser.LARGE_EVERY, 0]) == [0.1] + [1e-3] * (deser.LARGE_EVERY - 1)
 
-def clock_run(shift=None, duty=None, iip_lead=25e-12):
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_errors_by_level_counts_each_level(order):
+    levels = np.array([0.1, 1e-3, 1e-3, 0.1, 1e-3, 0.1, 1e-3, 1e-3])
+    index = np.arange(8)[::order]
+    errors = np.array([True, False, True, False, True, True, False, False])[::order]
+    assert deser.errors_by_level(index, errors, levels) == {"large": (2, 3), "1mv": (2, 5)}
+
+
+# clock_figures, clock_delay
+
+def clock_run(shift=None, duty=None, ip_lead=25e-12):
     time = np.arange(0, 40 * PERIOD, STEP)
     shift, duty = shift or {}, duty or {}
     vectors = {f"v({name})": clock(time, index * QUARTER + shift.get(name, 0.0), duty.get(name, 0.5))
                for index, name in enumerate(deser.PHASES)}
-    low = VDD - deser.CLOCK_HIGH - deser.CLOCK_SWING
-    vectors["v(iip)"] = square(time, PERIOD, FIRST_RISE - iip_lead, low=low, high=low + deser.CLOCK_SWING)
+    low = deser.CLOCK_CM - deser.CLOCK_SWING / 2
+    vectors["v(ip)"] = square(time, PERIOD, FIRST_RISE - ip_lead, low=low, high=low + deser.CLOCK_SWING)
     return FakeResult(time, vectors)
 
 
 def test_clock_figures_ideal_clocks():
-    quadrature, duty, delay = deser.clock_figures(clock_run(), VDD, 0.0)
+    quadrature, duty, skew = deser.clock_figures(clock_run(), VDD, 0.0)
     assert quadrature == pytest.approx(0.0, abs=0.05e-12)
     assert duty == pytest.approx(0.0, abs=1e-3)
-    assert delay == pytest.approx(25e-12, abs=0.05e-12)
+    assert skew == pytest.approx(0.0, abs=0.05e-12)
 
 
 @pytest.mark.parametrize("shift", [{"ck90": 2e-12, "ck270": -3e-12}, {"ck90": -3e-12, "ck270": 2e-12},
@@ -304,6 +336,17 @@ def test_clock_figures_ideal_clocks():
 def test_clock_figures_worst_quadrature(shift):
     quadrature, _, _ = deser.clock_figures(clock_run(shift=shift), VDD, 0.0)
     assert quadrature == pytest.approx(3e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("shift", [{"ck90": 2e-12}, {"ck90": -2e-12, "ck270": 3e-12}])
+def test_clock_figures_skew_is_ck90_with_its_sign(shift):
+    _, _, skew = deser.clock_figures(clock_run(shift=shift), VDD, 0.0)
+    assert skew == pytest.approx(shift["ck90"], abs=0.05e-12)
+
+
+def test_clock_figures_skew_against_a_late_ck0():
+    _, _, skew = deser.clock_figures(clock_run(shift={"ck0": 2e-12}), VDD, 0.0)
+    assert skew == pytest.approx(-2e-12, abs=0.05e-12)
 
 
 def test_clock_figures_swapped_phases():
@@ -318,9 +361,8 @@ def test_clock_figures_worst_duty(duty):
     assert error == pytest.approx(0.05, abs=1e-3)
 
 
-def test_clock_figures_delay():
-    _, _, delay = deser.clock_figures(clock_run(iip_lead=37e-12), VDD, 0.0)
-    assert delay == pytest.approx(37e-12, abs=0.05e-12)
+def test_clock_delay():
+    assert deser.clock_delay(clock_run(ip_lead=37e-12), VDD, 0.0) == pytest.approx(37e-12, abs=0.05e-12)
 
 
 @pytest.mark.parametrize("name", ["ck0", "ck90", "ck270"])
@@ -331,11 +373,91 @@ def test_clock_figures_fail_on_a_dead_clock(name):
         deser.clock_figures(result, VDD, 0.0)
 
 
-def test_clock_figures_fail_on_a_dead_input_clock():
+def test_clock_delay_fails_on_a_dead_input_clock():
     result = clock_run()
-    result.vectors["v(iip)"][:] = VDD
-    with pytest.raises(deser.BenchError, match="iip has too few edges"):
-        deser.clock_figures(result, VDD, 0.0)
+    result.vectors["v(ip)"][:] = VDD
+    with pytest.raises(deser.BenchError, match="too few edges"):
+        deser.clock_delay(result, VDD, 0.0)
+
+
+def test_clock_figures_end_of_window():
+    result = clock_run(shift={"ck90": 2e-12})
+    late = result.scale >= 20 * PERIOD
+    result.vectors["v(ck90)"][late] = clock(result.scale[late], QUARTER)
+    assert deser.clock_figures(result, VDD, 0.0, 19 * PERIOD)[2] == pytest.approx(2e-12, abs=0.05e-12)
+    assert deser.clock_figures(result, VDD, 21 * PERIOD)[2] == pytest.approx(0.0, abs=0.05e-12)
+
+
+def settled_clocks(ck90_shift=0.0):
+    time = np.arange(0, deser.CLOCK_STOPS["slow"], STEP)
+    vectors = {f"v({name})": clock(time, index * QUARTER + (ck90_shift if name == "ck90" else 0.0))
+               for index, name in enumerate(deser.PHASES)}
+    return FakeResult(time, vectors)
+
+
+@pytest.mark.parametrize("shift", [0.0, 1.5e-12])
+def test_skew_drift_against_the_earlier_window(shift):
+    result = settled_clocks(shift)
+    stop = result.scale[-1]
+    assert deser.skew_drift(result, VDD, shift, stop) == pytest.approx(0.0, abs=0.05e-12)
+    assert deser.skew_drift(result, VDD, shift - 0.2e-12, stop) == pytest.approx(-0.2e-12, abs=0.05e-12)
+
+
+def test_skew_drift_fails_on_clocks_still_moving():
+    with pytest.raises(deser.BenchError, match="have not settled"):
+        deser.skew_drift(settled_clocks(), VDD, 2 * deser.CLOCK_DRIFT_MAX, deser.CLOCK_STOPS["slow"])
+
+
+def test_renamed_reads_one_seed():
+    time = np.arange(0, 40 * PERIOD, STEP)
+    vectors = {f"v({name}_2)": clock(time, index * QUARTER + (1e-12 if name == "ck90" else 0.0))
+               for index, name in enumerate(deser.PHASES)}
+    vectors.update({f"v({name}_3)": clock(time, index * QUARTER) for index, name in enumerate(deser.PHASES)})
+    result = FakeResult(time, vectors)
+    assert deser.clock_figures(deser.Renamed(result, "_2"), VDD, 0.0)[2] == pytest.approx(1e-12, abs=0.05e-12)
+    assert deser.clock_figures(deser.Renamed(result, "_3"), VDD, 0.0)[2] == pytest.approx(0.0, abs=0.05e-12)
+
+
+# word_timing
+
+def word_change_run(delays, duty=0.5):
+    """clk2g and sixteen word bits; bit k changes delays[k % len(delays)] after every rising edge."""
+    time = np.arange(0, 12 * deser.WORD, STEP)
+    vectors = {"v(clk2g)": square(time, deser.WORD, FIRST_RISE, high=VDD, edge=20e-12, duty=duty)}
+    for position, net in enumerate(deser.WORD_NETS):
+        delay = delays[position % len(delays)]
+        vectors[f"v({net})"] = square(time, 2 * deser.WORD, FIRST_RISE + delay, high=VDD, edge=8e-12)
+    return FakeResult(time, vectors)
+
+
+@pytest.mark.parametrize("delays", [[30e-12, 45e-12, 38e-12], [45e-12, 38e-12, 30e-12]])
+def test_word_timing_known_answer(delays):
+    earliest, latest, setup, hold = deser.word_timing(word_change_run(delays), VDD, 0.0)
+    assert earliest == pytest.approx(30e-12, abs=0.05e-12)
+    assert latest == pytest.approx(45e-12, abs=0.05e-12)
+    assert setup == pytest.approx(deser.WORD / 2 - 45e-12, abs=0.05e-12)
+    assert hold == pytest.approx(deser.WORD / 2 + 30e-12, abs=0.05e-12)
+
+
+def test_word_timing_follows_the_falling_edge():
+    _, _, setup, hold = deser.word_timing(word_change_run([40e-12], duty=0.45), VDD, 0.0)
+    assert setup == pytest.approx(0.45 * deser.WORD - 40e-12, abs=0.1e-12)
+    assert hold == pytest.approx(0.55 * deser.WORD + 40e-12, abs=0.1e-12)
+
+
+def test_word_timing_fails_on_still_words():
+    result = word_change_run([40e-12])
+    for net in deser.WORD_NETS:
+        result.vectors[f"v({net})"][:] = 0.0
+    with pytest.raises(deser.BenchError, match="no word bit changed"):
+        deser.word_timing(result, VDD, 0.0)
+
+
+def test_word_timing_fails_on_a_missing_bit():
+    result = word_change_run([40e-12])
+    del result.vectors["v(we7)"]
+    with pytest.raises(KeyError):
+        deser.word_timing(result, VDD, 0.0)
 
 
 # slicer_delay
@@ -409,16 +531,106 @@ def pwl_points(text):
 
 @pytest.mark.parametrize("phase", range(4))
 def test_slicer_input_is_settled_at_each_sample(phase):
-    symbols = prbs.prbs7(40)[phase::4]
-    plus, minus = deser.slicer_input(symbols, phase, 0.1, 0.45)
+    symbols = prbs.prbs7(48)[phase::4]
+    levels = deser.amplitudes(48)[phase::4]
+    plus, minus = deser.slicer_input(symbols, levels, phase, 0.45)
     times_p, values_p = pwl_points(plus)
     times_n, values_n = pwl_points(minus)
-    first = deser.CLOCK_START + deser.CLKBUF_DELAY + phase * QUARTER
-    samples = first + PERIOD * np.arange(len(symbols))
+    samples = np.array([deser.sample_time(4 * index + phase) for index in range(len(symbols))])
+    assert samples[0] == pytest.approx(deser.CLOCK_START + deser.CLOCK_DELAY + phase * QUARTER, abs=1e-18)
     guard = PERIOD / 2 - deser.INPUT_EDGE / 2
     for offset in (-guard, 0.0, guard):
         at = np.clip(samples + offset, 0.0, None)
         difference = np.interp(at, times_p, values_p) - np.interp(at, times_n, values_n)
-        assert difference == pytest.approx(np.where(symbols > 0, 0.1, -0.1), abs=1e-9)
+        assert difference == pytest.approx(np.where(symbols > 0, levels, -levels), abs=1e-9)
     assert np.interp(samples, times_p, values_p) + np.interp(samples, times_n, values_n) == \
         pytest.approx(np.full(len(symbols), 0.9), abs=1e-9)
+
+
+# settled_from
+
+def starting_clock(time, late_edges):
+    """ck0 whose first edges come late_edges[k] after their place, then runs on its period."""
+    wave = clock(time)
+    for index, late in enumerate(late_edges):
+        edge = FIRST_RISE + index * PERIOD
+        span = (time > edge - PERIOD / 2) & (time <= edge + PERIOD / 2)
+        wave[span] = clock(time[span], late)
+    return wave
+
+
+def test_settled_from_one_period_after_the_last_wrong_interval():
+    time = np.arange(0, 30 * PERIOD, STEP)
+    result = FakeResult(time, {"v(ck0)": starting_clock(time, [20e-12, 12e-12, 5e-12, 1.0e-12])})
+    # intervals of 117, 118 and 121 ps are off by more than 2 %, the next one (124 ps) is not
+    assert deser.settled_from(result, VDD) == pytest.approx(FIRST_RISE + 4 * PERIOD + 1.0e-12, abs=0.05e-12)
+
+
+def test_settled_from_a_clean_clock():
+    time = np.arange(0, 30 * PERIOD, STEP)
+    result = FakeResult(time, {"v(ck0)": clock(time)})
+    assert deser.settled_from(result, VDD) == pytest.approx(FIRST_RISE + PERIOD, abs=0.05e-12)
+
+
+def test_settled_from_fails_on_a_clock_that_never_settles():
+    time = np.arange(0, 30 * PERIOD, STEP)
+    result = FakeResult(time, {"v(ck0)": clock(time, duty=0.5)})
+    result.vectors["v(ck0)"][time > 25 * PERIOD] = 0.0
+    result.vectors["v(ck0)"][(time > 26 * PERIOD) & (time < 26.3 * PERIOD)] = VDD
+    with pytest.raises(deser.BenchError, match="does not settle"):
+        deser.settled_from(result, VDD)
+    with pytest.raises(deser.BenchError, match="fewer than two"):
+        deser.settled_from(FakeResult(time, {"v(ck0)": np.zeros_like(time)}), VDD)
+
+
+def test_stage_margins_fail_on_a_stage_that_never_changes():
+    result = DeserWaves(stage_time(), 40e-12)
+    still = {"xdesd.nb", "xdese.nb"}
+    original = result.__getitem__
+
+    class Still(DeserWaves):
+        def __getitem__(self, name):
+            wave = original(name)
+            return np.zeros_like(wave) if name[2:-1] in still else wave
+
+    with pytest.raises(deser.BenchError, match="nb on c2"):
+        deser.stage_margins(Still(stage_time(), 40e-12), VDD, 0.0)
+
+
+def test_stage_margins_time_a_stage_held_in_one_instance():
+    class HalfStill(DeserWaves):
+        def __getitem__(self, name):
+            wave = super().__getitem__(name)
+            return np.zeros_like(wave) if name == "v(xdesd.nb)" else wave
+
+    setup, hold = deser.stage_margins(HalfStill(stage_time(), 40e-12), VDD, 0.0)
+    assert hold == pytest.approx(40e-12, abs=0.05e-12)
+
+
+# clock deck
+
+def test_port_loads_keep_off_the_clock_nets():
+    nets = {word for line in deser.port_loads("_7") for word in line.split()[1:-1]}
+    assert {"ck0_7", "ck90_7", "ck180_7", "ck270_7", "ck4g_7", "clk2g_7"} <= nets
+    assert not nets & {"ip_7", "in_7", "qp_7", "qn_7", "vbn_7", "vddpi_7", "vddclk_7"}
+    slicers = [line for line in deser.port_loads("_7") if line.startswith("xs")]
+    assert [line.split()[3] for line in slicers] == [f"{clock}_7" for _, clock in deser.SLICERS]
+
+
+def test_clock_window_is_the_end_of_a_settled_run():
+    time = np.arange(0, 30 * PERIOD, STEP)
+    result = FakeResult(time, {"v(ck0)": starting_clock(time, [20e-12, 12e-12, 5e-12, 1.0e-12])})
+    stop = time[-1]
+    assert deser.clock_window(result, VDD, stop, 4) == pytest.approx(stop - 4.25 * PERIOD, abs=1e-18)
+    with pytest.raises(deser.BenchError, match="settles only after"):
+        deser.clock_window(result, VDD, 6 * PERIOD, 2)
+
+
+def test_clock_devices_with_and_without_the_buffer(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pi a b\nNa a b 0 0 nmos_lvt l=20n nfin=4\n.ends pi\n"
+                       ".subckt clkbuf a b\nXu a b clkbuf_unit\n.ends clkbuf\n"
+                       ".subckt clkbuf_unit a y\nNn y a 0 0 nmos_lvt l=20n nfin=2\n.ends clkbuf_unit\n")
+    env = deser.bench.Environment(folder=tmp_path, header="h", netlist=str(netlist), vdd=VDD, corner="slow")
+    assert deser.clock_devices(env, "_2") == [("n.xpii_2.na", 4), ("n.xpiq_2.na", 4), ("n.xclk_2.xu.nn", 2)]
+    assert deser.clock_devices(env, buffer=False) == [("n.xpii.na", 4), ("n.xpiq.na", 4)]

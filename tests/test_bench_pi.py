@@ -7,13 +7,15 @@ import numpy as np
 import pytest
 
 from benchlib import assert_import_is_quiet, load
+from lepsa.bench import BenchError
+from lepsa.codes import pi_bits
 
 pi = load("pi")
 pi_steps = load("pi_steps")
 
 PERIOD = pi.PERIOD
 STEP = 0.25e-12
-CLOCK_RISE = 20e-12
+CLOCK_RISE = pi.CLOCK_CROSSING
 
 
 @pytest.mark.parametrize("name", ["pi", "pi_steps"])
@@ -21,12 +23,15 @@ def test_import_runs_nothing(name, monkeypatch, capsys):
     assert_import_is_quiet(name, monkeypatch, capsys)
 
 
-def interpolator_run(delays, amplitudes=None, late_shift=0.0, late_window=None):
-    """Sine clock and an output delayed by one value a code window, on the bench's window plan.
+def interpolator_run(extras, amplitudes=None, late_shift=0.0, late_window=None, holds=None):
+    """Sine clock and an output on the bench's window plan, each window's delay off the planned one
+    (PI_DELAY and one code step a window) by its extra.
 
     late_shift moves the output of late_window by that much over its last period only.
     """
-    windows = pi.code_windows(list(range(len(delays))))
+    delays = [pi.PI_DELAY + index * pi.CODE_STEP + extra for index, extra in enumerate(extras)]
+    holds = [1] * len(delays) if holds is None else holds
+    windows = pi.code_windows(holds, pi.PI_DELAY)
     stop = windows[-1][1]
     time = np.arange(int(round(stop / STEP)) + 1) * STEP
     delay = np.zeros_like(time)
@@ -35,26 +40,84 @@ def interpolator_run(delays, amplitudes=None, late_shift=0.0, late_window=None):
         inside = (time >= start) & (time <= end)
         delay[inside] = delays[index]
         amplitude[inside] = 0.2 if amplitudes is None else amplitudes[index]
+        # the output moves to the new delay over 20 ps, as a circuit would, instead of jumping
+        if index:
+            ramp = inside & (time < start + 20e-12)
+            delay[ramp] = delays[index - 1] + (delays[index] - delays[index - 1]) * (time[ramp] - start) / 20e-12
     if late_window is not None:
         end = windows[late_window][1]
         delay[(time >= end - PERIOD) & (time <= end)] += late_shift
     clock = np.sin(2 * math.pi * (time - CLOCK_RISE) / PERIOD)
     output = amplitude * np.sin(2 * math.pi * (time - CLOCK_RISE - delay) / PERIOD)
-    return time, clock, output, windows
+    return time, clock, output, windows, holds
 
 
 # code plan
 
-def test_code_windows_follow_the_hold_times():
-    assert pi.code_sequence()[-2:] == [pi.PI_CODES - 1, 0]
-    windows = pi.code_windows([5, 6, 7])
-    expected = PERIOD * np.array([[0, 4], [4, 7], [7, 10]])
-    assert np.array(windows) == pytest.approx(expected)
+def test_code_windows_put_each_change_three_quarters_of_a_period_before_the_edge():
+    windows = pi.code_windows([1, 2, 1], 25e-12)
+    first_edge = pi.CLOCK_CROSSING + 25e-12 + pi.START_PERIODS * PERIOD
+    ends = np.array([end for _, end in windows])
+    expected = first_edge + PERIOD / 4 + pi.CODE_STEP + np.array([0, 2 * PERIOD + pi.CODE_STEP,
+                                                                   3 * PERIOD + 2 * pi.CODE_STEP])
+    assert ends == pytest.approx(expected, abs=1e-18)
+    assert [start for start, _ in windows] == pytest.approx([0.0, *ends[:-1]], abs=1e-18)
+    with pytest.raises(ValueError):
+        pi.code_windows([], 25e-12)
+    with pytest.raises(ValueError):
+        pi.code_windows([1, 0], 25e-12)
 
 
-def test_steps_cross_each_quadrant_boundary_and_return():
+def test_code_sequences():
+    assert pi.full_sequence()[:2] == [0, 1] and pi.full_sequence()[-2:] == [pi.PI_CODES - 1, 0]
+    assert pi.quadrant_sequence() == list(range(17))
+    holds = pi.nominal_holds()
+    assert len(holds) == pi.PI_CODES + 1 and sorted(set(holds)) == [1, 2]
+    assert [code for code, hold in enumerate(holds) if hold == 2] == list(pi.SETTLE_CODES)
+
+
+def test_steps_cross_each_boundary_and_return():
+    assert pi_steps.code_sequence(48) == [46, 47, 48, 49, 50, 49, 48, 47, 46]
     assert pi_steps.code_sequence(0) == [62, 63, 0, 1, 2, 1, 0, 63, 62]
-    assert pi_steps.code_sequence(16) == [14, 15, 16, 17, 18, 17, 16, 15, 14]
+
+
+def test_steps_change_every_gray_bit_both_ways_in_both_branches():
+    changes = set()
+    for boundary in pi_steps.BOUNDARIES:
+        codes = pi_steps.code_sequence(boundary)
+        for before, after in zip(codes, codes[1:]):
+            old, new = pi_bits(before), pi_bits(after)
+            wire = next(index for index in range(32) if old[index] != new[index])
+            branch = old[2 * (wire // 2) + 1] if wire % 2 == 0 else None
+            changes.add((wire % 2, new[wire], branch))
+    assert changes == {(0, 1, 0), (0, 0, 0), (0, 1, 1), (0, 0, 1), (1, 1, None), (1, 0, None)}
+
+
+def test_steps_come_at_one_point_of_the_clock_cycle():
+    windows = pi_steps.step_windows(9)
+    changes = np.array([start for start, _ in windows[1:]])
+    assert np.diff(changes) == pytest.approx(np.full(7, 4 * PERIOD), abs=1e-18)
+    assert changes[0] == pytest.approx(pi_steps.POWER_UP, abs=1e-18)
+    assert pi.wrap(changes) == pytest.approx(np.zeros(8), abs=1e-15)
+
+
+def test_clock_sources_are_quadrature_trapezoids():
+    lines = pi.clock_sources()
+    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
+    assert set(sources) == {"vip", "vin", "vqp", "vqn"}
+    assert "pulse(0.3 0.7 2.000000e-11" in sources["vip"]
+    assert "pulse(0.7 0.3 2.000000e-11" in sources["vin"]
+    assert "pulse(0.3 0.7 5.125000e-11" in sources["vqp"]
+    assert all(f"{name}_src {name} 50" in " ".join(lines) for name in ("ip", "in", "qp", "qn"))
+
+
+def test_every_load_output_carries_a_wire():
+    path = "\n".join(pi.clock_path([0, 1], [(0.0, 1e-9), (1e-9, 2e-9)], pi.STEADY_SUPPLIES))
+    loaded = set(re.findall(r"^cw_\S+ (\S+) 0", path, re.M))
+    for line in path.splitlines():
+        if line.startswith(("xl", "xs")):
+            nets = line.split()[1:-1]
+            assert all(net in loaded or net in ("0", "vddl", "dp", "dn") for net in nets), line
 
 
 # rising_crossings and wrap
@@ -97,67 +160,79 @@ def test_steps_show_a_reversal():
 
 # phases
 
+def read_phases(time, clock, output, windows, holds):
+    return pi.phases(pi.rising_crossings(time, clock), pi.rising_crossings(time, output), windows, holds)
+
+
+def planned(extras):
+    return (pi.PI_DELAY + np.arange(len(extras)) * pi.CODE_STEP + np.array(extras)) % PERIOD
+
+
 def test_phases_known_delays():
-    delays = [3e-12, 3e-12 + PERIOD / 4, 3e-12 + PERIOD / 2, 3e-12 + 0.75 * PERIOD, 3e-12 + 1.1 * PERIOD]
-    time, clock, output, windows = interpolator_run(delays)
-    phase, drift = pi.phases(time, clock, output, windows)
-    expected = np.array(delays) % PERIOD
-    assert phase == pytest.approx(expected, abs=0.02e-12)
+    extras = [0.0, 3e-12, -5e-12, 8e-12, -10e-12]
+    time, clock, output, windows, holds = interpolator_run(extras)
+    phase, drift = read_phases(time, clock, output, windows, holds)
+    assert phase == pytest.approx(planned(extras), abs=0.02e-12)
     assert drift.max() < 0.02e-12
 
 
-def test_phases_inverted_output_is_half_a_period_off():
-    time, clock, output, windows = interpolator_run([10e-12, 40e-12])
-    phase, _ = pi.phases(time, clock, -output, windows)
-    assert phase == pytest.approx(np.array([10e-12, 40e-12]) + PERIOD / 2, abs=0.02e-12)
+def test_phases_late_clock_reads_a_shorter_delay():
+    extras = [0.0, 4e-12]
+    time, clock, output, windows, holds = interpolator_run(extras)
+    late = np.sin(2 * math.pi * (time - CLOCK_RISE - 2e-12) / PERIOD)
+    phase, _ = read_phases(time, late, output, windows, holds)
+    assert phase == pytest.approx(planned(extras) - 2e-12, abs=0.02e-12)
 
 
 @pytest.mark.parametrize("shift", [0.4e-12, -0.4e-12])
 def test_phases_drift_over_the_last_period(shift):
-    time, clock, output, windows = interpolator_run([10e-12, 40e-12, 70e-12], late_shift=shift, late_window=1)
-    phase, drift = pi.phases(time, clock, output, windows)
-    assert phase[1] == pytest.approx(40e-12 + shift, abs=0.02e-12)
+    time, clock, output, windows, holds = interpolator_run([0.0, 0.0, 0.0], late_shift=shift, late_window=1,
+                                                           holds=[1, 2, 1])
+    phase, drift = read_phases(time, clock, output, windows, holds)
+    assert phase[1] == pytest.approx(planned([0.0, 0.0])[1] + shift, abs=0.02e-12)
     assert drift == pytest.approx([0.0, 0.4e-12, 0.0], abs=0.02e-12)
 
 
-def test_phases_fail_without_output_edges():
-    time, clock, output, windows = interpolator_run([10e-12, 40e-12])
+def test_phases_fail_on_a_missing_or_extra_edge():
+    time, clock, output, windows, holds = interpolator_run([0.0, 0.0])
     flat = output.copy()
     flat[time > windows[0][1]] = 0.1
-    with pytest.raises(RuntimeError, match="output edges"):
-        pi.phases(time, clock, flat, windows)
-    with pytest.raises(RuntimeError, match="no clock edge"):
-        pi.phases(time, np.full_like(clock, -1.0), output, windows)
+    with pytest.raises(BenchError, match="output edges"):
+        read_phases(time, clock, flat, windows, holds)
+    with pytest.raises(BenchError, match="output edges"):
+        read_phases(time, clock, output, windows, [1, 2])
+    with pytest.raises(BenchError, match="no clock edge"):
+        read_phases(time, np.full_like(clock, -1.0), output, windows, holds)
 
 
 # swing
 
 @pytest.mark.parametrize("amplitudes", [[0.30, 0.15, 0.25], [0.25, 0.30, 0.15], [0.15, 0.25, 0.30]])
 def test_swing_is_the_smallest_window(amplitudes):
-    time, _, output, windows = interpolator_run([10e-12] * 3, amplitudes=amplitudes)
+    time, _, output, windows, _ = interpolator_run([0.0] * 3, amplitudes=amplitudes)
     assert pi.swing(time, output, windows) == pytest.approx(0.15, rel=1e-3, abs=0)
 
 
 def test_swing_fails_on_a_sparse_window():
-    time, _, output, windows = interpolator_run([10e-12] * 2)
+    time, _, output, windows, _ = interpolator_run([0.0] * 2)
     keep = (time < windows[1][1] - PERIOD) | (np.arange(len(time)) % 100 == 0)
-    with pytest.raises(RuntimeError, match="too few points"):
+    with pytest.raises(BenchError, match="too few points"):
         pi.swing(time[keep], output[keep], windows)
 
 
 @pytest.mark.parametrize("bad_window", [0, 1])
 @pytest.mark.parametrize("bad", [np.nan, np.inf])
 def test_swing_fails_on_nan(bad_window, bad):
-    time, _, output, windows = interpolator_run([10e-12] * 2)
+    time, _, output, windows, _ = interpolator_run([0.0] * 2)
     end = windows[bad_window][1]
     output[(time > end - PERIOD / 2) & (time < end - PERIOD / 4)] = bad
-    with pytest.raises(RuntimeError, match="NaN or infinite"):
+    with pytest.raises(BenchError, match="NaN or infinite"):
         pi.swing(time, output, windows)
 
 
 def test_swing_fails_without_windows():
-    time, _, output, _ = interpolator_run([10e-12] * 2)
-    with pytest.raises(RuntimeError, match="no code windows"):
+    time, _, output, _, _ = interpolator_run([0.0] * 2)
+    with pytest.raises(BenchError, match="no code windows"):
         pi.swing(time, output, [])
 
 
@@ -165,48 +240,140 @@ def test_rising_crossings_fail_on_nan():
     time = np.arange(0, 4 * PERIOD, STEP)
     wave = np.sin(2 * math.pi * (time - 30e-12) / PERIOD)
     wave[100] = np.nan
-    with pytest.raises(RuntimeError, match="NaN or infinite"):
+    with pytest.raises(BenchError, match="NaN or infinite"):
         pi.rising_crossings(time, wave)
 
 
 # measure
 
-def measured_table(delays, late_shift=0.0):
-    time, clock, output, windows = interpolator_run(delays, amplitudes=[0.2, 0.18, 0.22, 0.21, 0.2],
-                                                    late_shift=late_shift, late_window=2)
+TURN = [0.3e-12 * math.sin(index) for index in range(pi.PI_CODES)] + [0.0]
+
+
+def measured_run(extras, late_shift=0.0, holds=None):
+    amplitudes = [0.2 - 0.02 * (index == 7) for index in range(len(extras))]
+    time, clock, output, windows, holds = interpolator_run(extras, amplitudes=amplitudes, late_shift=late_shift,
+                                                           late_window=2, holds=holds)
     supply = np.where(time >= windows[0][1], 1.5e-3, 10e-3)
-    return np.column_stack([time, clock, output, supply]), windows
-
-
-QUARTERS = [3e-12 + code * PERIOD / 4 for code in range(4)] + [3e-12]
+    return time, clock, output, supply, windows, holds
 
 
 def test_measure_known_answer():
-    table, windows = measured_table(QUARTERS)
-    result = pi.measure(table, windows)
-    assert result["steps"] == pytest.approx(np.full(4, PERIOD / 4), abs=0.05e-12)
-    assert result["repeat"] < 0.05e-12
+    result = pi.measure(*measured_run(TURN))
+    expected = pi.CODE_STEP + np.diff(TURN)
+    assert result["steps"] == pytest.approx(expected, abs=0.03e-12)
+    assert pi.check_full_turn(result) < 0.05e-12
     assert result["swing"] == pytest.approx(0.18, rel=1e-3, abs=0)
     assert result["supply_current"] == pytest.approx(1.5e-3, rel=1e-3, abs=0)
 
 
-def test_measure_fails_when_the_steps_miss_a_period():
-    delays = QUARTERS[:-1] + [3e-12 + PERIOD / 8]
-    with pytest.raises(RuntimeError, match="not one period"):
-        pi.measure(*measured_table(delays))
+def test_full_turn_fails_when_the_steps_miss_a_period():
+    result = pi.measure(*measured_run(TURN[:-1] + [1e-12]))
+    with pytest.raises(BenchError, match="not one period"):
+        pi.check_full_turn(result)
 
 
 def test_measure_fails_when_the_output_is_still_moving():
-    with pytest.raises(RuntimeError, match="not settled"):
-        pi.measure(*measured_table(QUARTERS, late_shift=0.4e-12))
+    extras = [0.0] * 5
+    with pytest.raises(BenchError, match="not settled"):
+        pi.measure(*measured_run(extras, late_shift=0.4e-12, holds=[1, 1, 2, 1, 1]))
+    assert pi.measure(*measured_run(extras, late_shift=0.1e-12, holds=[1, 1, 2, 1, 1]))["drift"] == \
+        pytest.approx(0.1e-12, abs=0.02e-12)
 
 
 @pytest.mark.parametrize("column", [0, 1, 2, 3])
 def test_measure_fails_on_a_nan_in_any_column(column):
-    table, windows = measured_table(QUARTERS)
-    table[len(table) // 2, column] = np.nan
-    with pytest.raises(RuntimeError, match="NaN or infinite"):
-        pi.measure(table, windows)
+    columns = list(measured_run([0.0] * 5))
+    columns[column] = columns[column].copy()
+    columns[column][len(columns[0]) // 2] = np.nan
+    with pytest.raises(BenchError, match="NaN or infinite"):
+        pi.measure(*columns)
+
+
+# quadrant symmetry
+
+def test_unfold_quadrant_turns_each_quadrant_by_a_quarter():
+    phase = 20e-12 + np.arange(17) * PERIOD / 64 + 0.3e-12 * np.sin(np.arange(17))
+    phase[16] = phase[0] + PERIOD / 4
+    table = pi.unfold_quadrant(phase)
+    assert len(table) == 64
+    assert table[16:32] == pytest.approx((phase[:16] + PERIOD / 4) % PERIOD, abs=1e-18)
+    assert table[48:] == pytest.approx((phase[:16] + 0.75 * PERIOD) % PERIOD, abs=1e-18)
+    assert pi.steps(np.append(table, table[0])).sum() == pytest.approx(PERIOD, abs=1e-18)
+
+
+@pytest.mark.parametrize("error", [0.5e-12, -0.5e-12])
+def test_unfold_quadrant_fails_when_code_sixteen_disagrees(error):
+    phase = 20e-12 + np.arange(17) * PERIOD / 64
+    phase[16] += error
+    with pytest.raises(BenchError, match="code 16"):
+        pi.unfold_quadrant(phase)
+    with pytest.raises(BenchError, match="quadrant phases"):
+        pi.unfold_quadrant(phase[:16])
+
+
+# last_phase
+
+@pytest.mark.parametrize("delay", [20e-12, 90e-12, 130e-12])
+def test_last_phase_of_a_delayed_clock(delay):
+    time = np.arange(0, 6 * PERIOD, STEP)
+    clock = np.sin(2 * math.pi * (time - CLOCK_RISE) / PERIOD)
+    wave = 0.35 + 0.35 * np.sin(2 * math.pi * (time - CLOCK_RISE - delay) / PERIOD)
+    assert pi.last_phase(time, clock, wave, 0.35, 3 * PERIOD) == pytest.approx(delay % PERIOD, abs=0.02e-12)
+    assert pi.last_phase(time, clock, 0.7 - wave, 0.35, 3 * PERIOD) == pytest.approx(
+        (delay + PERIOD / 2) % PERIOD, abs=0.02e-12)
+
+
+def test_last_phase_fails_without_edges():
+    time = np.arange(0, 6 * PERIOD, STEP)
+    clock = np.sin(2 * math.pi * (time - CLOCK_RISE) / PERIOD)
+    with pytest.raises(BenchError, match="no rising edge"):
+        pi.last_phase(time, clock, np.zeros_like(time), 0.35, 3 * PERIOD)
+    with pytest.raises(BenchError, match="no clock edge"):
+        pi.last_phase(time, -np.ones_like(time), 0.35 + clock, 0.35, 3 * PERIOD)
+
+
+# noise
+
+def test_integrated_noise_of_a_white_density():
+    frequency = np.linspace(0, 1e9, 1001)
+    assert pi.integrated_noise(frequency, np.full_like(frequency, 1e-9)) == pytest.approx(
+        1e-9 * math.sqrt(1e9), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("change", ["nan", "negative", "falling", "short"])
+def test_integrated_noise_fails_on_bad_input(change):
+    frequency = np.linspace(1e6, 1e9, 11)
+    density = np.full_like(frequency, 1e-9)
+    if change == "nan":
+        density[3] = np.nan
+    elif change == "negative":
+        density[3] = -1e-9
+    elif change == "falling":
+        frequency = frequency[::-1]
+    else:
+        frequency, density = frequency[:1], density[:1]
+    with pytest.raises(BenchError):
+        pi.integrated_noise(frequency, density)
+
+
+def test_clock_fundamental_of_the_trapezoid():
+    # 25 ps edges in a 125 ps period: 4/pi x sinc(pi/5) of the 0.4 V differential peak
+    assert pi.clock_fundamental() == pytest.approx(0.4 * 4 / math.pi * 0.935489, rel=1e-5, abs=0)
+
+
+def test_jitter_from_noise_known_answer():
+    frequency = np.linspace(1e6, 20e9, 2001)
+    gain = 2.0
+    output = np.full_like(frequency, 1e-8)
+    jitter = pi.jitter_from_noise(frequency, output, output / gain)
+    spread = 1e-8 * math.sqrt(frequency[-1] - frequency[0])
+    slope = gain * 2 * math.pi * 8e9 * pi.clock_fundamental()
+    assert jitter == pytest.approx(spread / slope, rel=1e-6, abs=0)
+    assert pi.jitter_from_noise(frequency, output, output) == pytest.approx(2 * jitter, rel=1e-6, abs=0)
+    with pytest.raises(BenchError, match="input-referred"):
+        pi.jitter_from_noise(frequency, output, np.zeros_like(output))
+    with pytest.raises(BenchError, match="clock frequency"):
+        pi.jitter_from_noise(frequency / 10, output, output)
 
 
 # netlist_devices and mismatch_lines
@@ -236,11 +403,11 @@ def test_netlist_devices_walks_the_hierarchy():
 
 
 def test_netlist_devices_fails_on_unreadable_netlist():
-    with pytest.raises(RuntimeError, match="not in the netlist"):
+    with pytest.raises(BenchError, match="not in the netlist"):
         pi.netlist_devices(NETLIST.replace(".subckt pi a", ".subckt pix a"))
-    with pytest.raises(RuntimeError, match="numeric nfin"):
+    with pytest.raises(BenchError, match="numeric nfin"):
         pi.netlist_devices(NETLIST.replace("nfin=2", "nfin={2*k}"))
-    with pytest.raises(RuntimeError, match="numeric nfin"):
+    with pytest.raises(BenchError, match="numeric nfin"):
         pi.netlist_devices(NETLIST.replace(" nfin=8", ""))
 
 
@@ -259,10 +426,10 @@ def test_mismatch_sigma_falls_with_fins():
 def test_rising_at_a_level():
     time = np.arange(0, 3 * PERIOD, STEP)
     wave = 0.35 + 0.3 * np.sin(2 * math.pi * (time - 30e-12) / PERIOD)
-    assert pi_steps.rising(time, wave, 0.35) == pytest.approx(30e-12 + PERIOD * np.arange(3), abs=0.01e-12)
-    assert pi_steps.rising(time, -wave, -0.35) == pytest.approx(30e-12 + PERIOD * np.array([0.5, 1.5, 2.5]),
+    assert pi.rising_crossings(time, wave, 0.35) == pytest.approx(30e-12 + PERIOD * np.arange(3), abs=0.01e-12)
+    assert pi.rising_crossings(time, -wave, -0.35) == pytest.approx(30e-12 + PERIOD * np.array([0.5, 1.5, 2.5]),
                                                                  abs=0.01e-12)
-    assert len(pi_steps.rising(time, wave, 0.7)) == 0
+    assert len(pi.rising_crossings(time, wave, 0.7)) == 0
 
 
 def test_edge_steps_show_the_moved_edge():
@@ -271,7 +438,7 @@ def test_edge_steps_show_the_moved_edge():
     assert pi_steps.edge_steps(edges) == pytest.approx([0, 0, 2e-12, 0, 0], abs=1e-18)
     edges[3:] -= 4e-12
     assert pi_steps.edge_steps(edges) == pytest.approx([0, 0, -2e-12, 0, 0], abs=1e-18)
-    with pytest.raises(pi_steps.BenchError):
+    with pytest.raises(BenchError):
         pi_steps.edge_steps(edges[:2])
 
 
@@ -280,7 +447,7 @@ def test_edge_steps_show_the_moved_edge():
 def test_edge_steps_fail_on_nan(position, bad):
     edges = PERIOD * np.arange(5.0)
     edges[position] = bad
-    with pytest.raises(pi_steps.BenchError, match="NaN or infinite"):
+    with pytest.raises(BenchError, match="NaN or infinite"):
         pi_steps.edge_steps(edges)
 
 
@@ -288,8 +455,8 @@ def test_rising_fails_on_nan():
     time = np.arange(0, 3 * PERIOD, STEP)
     wave = 0.35 + 0.3 * np.sin(2 * math.pi * (time - 30e-12) / PERIOD)
     wave[50] = np.nan
-    with pytest.raises(pi_steps.BenchError, match="NaN or infinite"):
-        pi_steps.rising(time, wave, 0.35)
+    with pytest.raises(BenchError, match="NaN or infinite"):
+        pi.rising_crossings(time, wave, 0.35)
 
 
 @pytest.mark.parametrize("divide", [2, 4])
@@ -312,7 +479,7 @@ def test_divider_faults_tolerance():
     assert pi_steps.divider_faults(edges, 2, end) == 0
     edges[2] += 0.2 * pi_steps.DIVIDER_TOLERANCE
     assert pi_steps.divider_faults(edges, 2, end) == 2
-    with pytest.raises(pi_steps.BenchError):
+    with pytest.raises(BenchError):
         pi_steps.divider_faults(edges[:2], 2, end)
 
 
@@ -333,7 +500,7 @@ def test_divider_faults_count_edges_missing_at_the_end(divide):
 
 def test_divider_faults_fail_on_an_end_before_the_last_edge():
     edges = 2 * PERIOD * np.arange(6.0)
-    with pytest.raises(pi_steps.BenchError, match="after the end"):
+    with pytest.raises(BenchError, match="after the end"):
         pi_steps.divider_faults(edges, 2, edges[-1] - 1e-12)
 
 
@@ -342,7 +509,7 @@ def test_divider_faults_fails_on_nan(position):
     edges = 2 * PERIOD * np.arange(6.0)
     end = edges[-1] + PERIOD
     edges[position] = np.nan
-    with pytest.raises(pi_steps.BenchError, match="NaN or infinite"):
+    with pytest.raises(BenchError, match="NaN or infinite"):
         pi_steps.divider_faults(edges, 2, end)
-    with pytest.raises(pi_steps.BenchError, match="NaN or infinite"):
+    with pytest.raises(BenchError, match="NaN or infinite"):
         pi_steps.divider_faults(2 * PERIOD * np.arange(6.0), 2, np.nan)

@@ -2,11 +2,13 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benchlib import assert_import_is_quiet, load, square
+from lepsa import bench
 
 slicer = load("slicer")
 
@@ -20,13 +22,22 @@ def test_import_runs_nothing(monkeypatch, capsys):
 
 @pytest.fixture
 def env(tmp_path):
-    return {"dir": str(tmp_path), "header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
+    return bench.Environment(folder=tmp_path, header="header.spice", netlist=str(tmp_path / "cells.spice"),
+                             vdd=VDD, corner="tt")
 
 
 def pwl_source(lines, name):
     line = next(line for line in lines if line.startswith(f"{name} "))
     values = np.array(re.search(r"pwl\((.*)\)", line).group(1).split(), dtype=float)
     return values[0::2], values[1::2]
+
+
+def probed_inputs(lines):
+    """Each probed instance of a deck with the PWL points of its two inputs."""
+    probes = re.search(r"wrdata \S+ (.*)$", lines[-2]).group(1).split()
+    for probe in probes:
+        instance = re.fullmatch(r"v\(outp_(\w+),outn_\1\)", probe).group(1)
+        yield instance, pwl_source(lines, f"Vp_{instance}"), pwl_source(lines, f"Vn_{instance}")
 
 
 # staircase
@@ -55,13 +66,9 @@ class ModelSlicer:
 
     def run_deck(self, env, name, lines, data_file, stop):
         self.runs += 1
-        probes = re.search(r"wrdata \S+ (.*)$", lines[-2]).group(1).split()
         time = np.arange(0, stop + 1e-12, 1e-12)
         columns = []
-        for probe in probes:
-            instance = re.fullmatch(r"v\(outp_(\w+),outn_\1\)", probe).group(1)
-            times_p, values_p = pwl_source(lines, f"Vp_{instance}")
-            times_n, values_n = pwl_source(lines, f"Vn_{instance}")
+        for instance, (times_p, values_p), (times_n, values_n) in probed_inputs(lines):
             output = np.zeros_like(time)
             high = False
             cycle = 0
@@ -83,7 +90,7 @@ def search(monkeypatch, env, model, names):
     return slicer.find_offsets(env, names)
 
 
-THRESHOLDS = {"slicer": 0.05e-3, "slicer_seed1": 3.21e-3, "slicer_seed2": -17.4e-3, "slicer_seed3": 41.0e-3}
+THRESHOLDS = {"slicer": 0.05e-3, "slicer_seed1": 3.21e-3, "slicer_seed2": -17.4e-3, "slicer_seed3": 24.0e-3}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -115,14 +122,14 @@ def test_find_offsets_accepts_a_late_low_within_memory(monkeypatch, env):
     assert offsets["slicer"] == pytest.approx(3.0e-3, abs=0.5e-3)
 
 
-@pytest.mark.parametrize("threshold", [75e-3, -75e-3])
+@pytest.mark.parametrize("threshold", [35e-3, -35e-3])
 def test_find_offsets_fails_outside_the_span(monkeypatch, env, threshold):
     with pytest.raises(slicer.BenchError, match="outside"):
         search(monkeypatch, env, ModelSlicer({"slicer": threshold}), ["slicer"])
 
 
 def test_find_offsets_fails_on_scattered_decisions(monkeypatch, env):
-    model = ModelSlicer({"slicer": -40e-3}, wrong_band=(10e-3, 20e-3))
+    model = ModelSlicer({"slicer": -20e-3}, wrong_band=(-5e-3, 5e-3))
     with pytest.raises(slicer.BenchError, match="not monotonic"):
         search(monkeypatch, env, model, ["slicer"])
 
@@ -243,7 +250,7 @@ def test_input_capacitance_fails_on_a_missing_case(monkeypatch, env):
         slicer.input_capacitance(env)
 
 
-# seeded copies
+# mismatch by alter lines
 
 NETLIST = """* slicer
 .subckt slicer inp inn clk outp outn vdd vss
@@ -251,44 +258,222 @@ NETLIST = """* slicer
 Nin1 xp inp tail vss nmos_lvt l=20n nfin=16 $ 16 fins: 1.9 mV sigma
 Nin2 xn inn tail vss nmos_lvt l=20n nfin=16
 Ntail tail clk vss vss nmos_lvt l=20n nfin=4
+Xbuf xp xpb vdd vss slicer_inv
 Cw_tail tail vss {cwire}
 .ends slicer
+
+.subckt slicer_inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n
++ nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=9
+.ends slicer_inv
 """
 
 
-def test_slicer_body_and_seeded_copy(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(NETLIST)
-    ports, body = slicer.slicer_body(str(path))
-    assert ports == ["inp", "inn", "clk", "outp", "outn", "vdd", "vss"]
-    lines, devices = slicer.mismatched_copy(ports, body, seed=7)
-    assert devices == 3
-    assert lines[0] == ".subckt slicer_seed7 inp inn clk outp outn vdd vss"
-    assert lines[-1] == ".ends slicer_seed7"
-    shifted = [line for line in lines if "delvtrand=" in line]
-    assert len(shifted) == 3 and all(line.startswith("N") for line in shifted)
-    assert lines == slicer.mismatched_copy(ports, body, seed=7)[0]
-    assert lines != slicer.mismatched_copy(ports, body, seed=8)[0]
+def test_transistors_walk_the_hierarchy():
+    devices = slicer.transistors(NETLIST, "slicer", "x_seed3")
+    assert devices == [("n.x_seed3.nin1", 16), ("n.x_seed3.nin2", 16), ("n.x_seed3.ntail", 4),
+                       ("n.x_seed3.xbuf.nn", 2), ("n.x_seed3.xbuf.np", 9)]
 
 
-def test_seeded_sigma_falls_with_fins():
-    body = [f"N{index} d g s vss nmos_lvt l=20n nfin=4" for index in range(3000)]
-    lines, _ = slicer.mismatched_copy(["d", "g", "s", "vss"], body, seed=1)
-    shifts = np.array([float(line.split("delvtrand=")[1]) for line in lines[1:-1]])
-    assert shifts.std() == pytest.approx(slicer.SIGMA_UNIT / 2, rel=0.05, abs=0)
+def test_mismatch_lines_are_fixed_by_the_seed():
+    devices = slicer.transistors(NETLIST, "slicer", "x_seed3")
+    lines = slicer.mismatch_lines(devices, seed=7)
+    assert [line.split("[")[0] for line in lines] == [f"alter @{name}" for name, _ in devices]
+    assert lines == slicer.mismatch_lines(devices, seed=7)
+    assert lines != slicer.mismatch_lines(devices, seed=8)
 
 
-def test_seeded_copy_fails_on_unreadable_lines(tmp_path):
-    with pytest.raises(slicer.BenchError):
-        slicer.mismatched_copy(["a"], ["Nin1 a b c d nmos_lvt l=20n nfin={k}"], seed=1)
-    with pytest.raises(slicer.BenchError):
-        slicer.mismatched_copy(["a"], ["Nin1 a b c d nmos_lvt l=20n nfin=4 delvtrand=1m"], seed=1)
-    with pytest.raises(slicer.BenchError):
-        slicer.mismatched_copy(["a"], ["Cw a 0 1f"], seed=1)
-    path = tmp_path / "cells.spice"
-    path.write_text(NETLIST.replace("Ntail", "Xtail"))
-    with pytest.raises(slicer.BenchError):
-        slicer.slicer_body(str(path))
-    path.write_text(NETLIST.replace(".subckt slicer ", ".subckt slicer2 "))
-    with pytest.raises(slicer.BenchError):
-        slicer.slicer_body(str(path))
+def test_mismatch_sigma_falls_with_fins():
+    for fins in (1, 4, 16):
+        lines = slicer.mismatch_lines([(f"n.x.n{index}", fins) for index in range(4000)], seed=1)
+        shifts = np.array([float(line.split("=")[1]) for line in lines])
+        assert shifts.std() == pytest.approx(slicer.SIGMA_UNIT / np.sqrt(fins), rel=0.05, abs=0)
+        assert abs(shifts.mean()) < 0.1 * slicer.SIGMA_UNIT / np.sqrt(fins)
+
+
+def test_transistors_fail_on_unreadable_netlists():
+    with pytest.raises(slicer.BenchError, match="no .subckt slicer2"):
+        slicer.transistors(NETLIST, "slicer2", "x")
+    with pytest.raises(slicer.BenchError, match="no plain nfin"):
+        slicer.transistors(NETLIST.replace("nfin=4", "nfin={k}"), "slicer", "x")
+    with pytest.raises(slicer.BenchError, match="already sets delvtrand"):
+        slicer.transistors(NETLIST.replace("nfin=4", "nfin=4 delvtrand=1m"), "slicer", "x")
+    with pytest.raises(slicer.BenchError, match="no .subckt slicer_inv"):
+        slicer.transistors(NETLIST.split(".subckt slicer_inv")[0], "slicer", "x")
+    with pytest.raises(slicer.BenchError, match="no transistor"):
+        slicer.transistors(".subckt empty a b\nR1 a b 1k\n.ends empty\n", "empty", "x")
+
+
+def test_seeded_instances_name_and_shift_each_seed(env):
+    (env.folder / "cells.spice").write_text(NETLIST)
+    names, alters = slicer.seeded_instances(env, [2, 5])
+    assert names == ["slicer", "seed2", "seed5"]
+    assert len(alters) == 10
+    assert all(line.startswith("alter @n.x_seed2.") for line in alters[:5])
+    assert all(line.startswith("alter @n.x_seed5.") for line in alters[5:])
+
+
+# sampling window
+
+def test_aperture_levels_step_at_each_offset():
+    times, values = slicer.aperture_levels(-0.8)
+    for cycle, offset in enumerate(slicer.APERTURE_TIMES, start=1):
+        edge = slicer.edge_time(cycle)
+        assert np.interp(edge + offset - 2e-12, times, values) == pytest.approx(-1.8, abs=1e-9)
+        assert np.interp(edge + offset + 2e-12, times, values) == pytest.approx(0.2, abs=1e-9)
+        assert np.interp(edge - PERIOD / 2, times, values) == pytest.approx(-1.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("flip", [1, 10, len(slicer.APERTURE_TIMES) - 1])
+def test_window_flip_between_last_high_and_first_low(flip):
+    difference = np.where(np.arange(len(slicer.APERTURE_TIMES)) < flip, 0.9 * VDD, -0.9 * VDD)
+    expected = 0.5 * (slicer.APERTURE_TIMES[flip - 1] + slicer.APERTURE_TIMES[flip])
+    assert slicer.window_flip(difference, VDD, "early") == pytest.approx(expected, abs=1e-18)
+
+
+@pytest.mark.parametrize("pattern", ["0" * 60, "1" * 60, "1101" + "0" * 56, "0" + "1" * 20 + "0" * 39])
+def test_window_flip_fails_without_one_turn(pattern):
+    difference = np.array([0.9 * VDD if bit == "1" else -0.9 * VDD for bit in pattern[:len(slicer.APERTURE_TIMES)]])
+    with pytest.raises(slicer.BenchError, match="turn over once"):
+        slicer.window_flip(difference, VDD, "late")
+
+
+def test_window_flip_fails_on_a_weak_or_nan_output():
+    difference = np.where(np.arange(len(slicer.APERTURE_TIMES)) < 5, 0.9 * VDD, -0.9 * VDD)
+    difference[7] = 0.1
+    with pytest.raises(slicer.BenchError, match="did not settle"):
+        slicer.window_flip(difference, VDD, "late")
+    difference[7] = np.nan
+    with pytest.raises(slicer.BenchError, match="NaN"):
+        slicer.window_flip(difference, VDD, "late")
+
+
+class WindowSlicer:
+    """Decides on the input weighted by a uniform window from start to start + width after each edge."""
+
+    def __init__(self, start, width):
+        self.start, self.width = start, width
+
+    def run_deck(self, env, name, lines, data_file, stop):
+        time = np.arange(0, stop + 1e-12, 0.25e-12)
+        columns = []
+        for _, (times_p, values_p), (times_n, values_n) in probed_inputs(lines):
+            output = np.zeros_like(time)
+            cycle = 0
+            while slicer.edge_time(cycle) < stop:
+                edge = slicer.edge_time(cycle)
+                window = np.linspace(edge + self.start, edge + self.start + self.width, 200)
+                difference = np.interp(window, times_p, values_p) - np.interp(window, times_n, values_n)
+                output[time >= edge + 30e-12] = 0.9 * VDD if difference.mean() > 0 else -0.9 * VDD
+                cycle += 1
+            columns += [time, output]
+        return np.column_stack(columns)
+
+
+@pytest.mark.parametrize("start, width", [(-6e-12, 12e-12), (2e-12, 7e-12)])
+def test_aperture_of_a_uniform_window(monkeypatch, env, start, width):
+    monkeypatch.setattr(slicer, "run_deck", WindowSlicer(start, width).run_deck)
+    measured, centre = slicer.aperture(env)
+    step = slicer.APERTURE_TIMES[1] - slicer.APERTURE_TIMES[0]
+    assert measured == pytest.approx(0.8 * width, abs=step)
+    assert centre == pytest.approx(start + width / 2, abs=step / 2 + 0.1e-12)
+
+
+# noise
+
+def noise_table(density, frequencies=np.logspace(9, 12, 61)):
+    return np.column_stack([frequencies, np.full_like(frequencies, density)])
+
+
+SLICER_NETLIST = (Path(__file__).resolve().parents[1] / "circuits" / "slicer.sp").read_text()
+
+
+@pytest.fixture
+def pair_env(env):
+    Path(env.netlist).write_text(SLICER_NETLIST)
+    return env
+
+
+def test_pair_lines_take_the_slicer_devices():
+    lines = slicer.pair_lines(NETLIST.replace("Nin1", "Ninp").replace("Nin2", "Ninn"))
+    assert lines == ["Ntail_pair tail vdd 0 0 nmos_lvt l=20n nfin=4",
+                     "Ninp_pair dn inp tail 0 nmos_lvt l=20n nfin=16",
+                     "Ninn_pair dp inn tail 0 nmos_lvt l=20n nfin=16"]
+
+
+def test_pair_lines_fail_without_the_pair():
+    with pytest.raises(slicer.BenchError, match="no Ntail, Ninp and Ninn"):
+        slicer.pair_lines(NETLIST)
+    with pytest.raises(slicer.BenchError, match="no .subckt slicer"):
+        slicer.pair_lines(".subckt other a\n.ends other\n")
+
+
+def test_input_noise_of_a_flat_density(monkeypatch, pair_env):
+    env = pair_env
+    monkeypatch.setattr(slicer, "run_deck", lambda *args: noise_table(2e-9))
+    window = 10e-12
+    # flat density through a rectangular window: density^2 / (2 window), less the band below 1 GHz
+    expected = 2e-9 * np.sqrt(1 / (2 * window) - 1e9)
+    assert slicer.input_noise(env, window) == pytest.approx(expected, rel=0.03, abs=0)
+    assert slicer.input_noise(env, 2 * window) < 0.75 * slicer.input_noise(env, window)
+
+
+@pytest.mark.parametrize("bad", [np.nan, 0.0, -1e-9])
+def test_input_noise_fails_on_a_bad_spectrum(monkeypatch, pair_env, bad):
+    env = pair_env
+    table = noise_table(2e-9)
+    table[5, 1] = bad
+    monkeypatch.setattr(slicer, "run_deck", lambda *args: table)
+    with pytest.raises(slicer.BenchError, match="spectrum"):
+        slicer.input_noise(env, 10e-12)
+
+
+def test_input_noise_fails_on_a_short_table(monkeypatch, pair_env):
+    env = pair_env
+    monkeypatch.setattr(slicer, "run_deck", lambda *args: noise_table(2e-9)[:3])
+    with pytest.raises(slicer.BenchError, match="missing"):
+        slicer.input_noise(env, 10e-12)
+
+
+# plumbing and the model's figures
+
+def test_run_deck_fails_without_data(monkeypatch, env):
+    monkeypatch.setattr(slicer.bench, "run", lambda *args, **kwargs: ("", None))
+    with pytest.raises(slicer.BenchError, match="no data written"):
+        slicer.run_deck(env, "search1", [], "search1.dat", 1e-9)
+
+
+def test_run_deck_fails_short_of_stop(monkeypatch, env):
+    monkeypatch.setattr(slicer.bench, "run", lambda *args, **kwargs: ("", None))
+    np.savetxt(env.folder / "search1.dat", np.array([[0.0, 0.1], [0.5e-9, 0.2]]))
+    with pytest.raises(slicer.BenchError, match="ended at"):
+        slicer.run_deck(env, "search1", [], "search1.dat", 1e-9)
+
+
+def test_slicer_figures_units_and_window(monkeypatch, env):
+    seen = {}
+    monkeypatch.setattr(slicer, "seeded_offsets", lambda env, seeds: np.array([1e-3, -3e-3, 4e-3, 2e-3]))
+    monkeypatch.setattr(slicer, "aperture", lambda env: (8e-12, 3e-12))
+    monkeypatch.setattr(slicer, "delay_and_power", lambda env, common_modes: (21e-12, 30e-6))
+
+    def noise(env, window):
+        seen["window"] = window
+        return 0.4e-3
+
+    monkeypatch.setattr(slicer, "input_noise", noise)
+    figures = slicer.slicer_figures(env)
+    assert figures["offset_mean_mv"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["offset_sigma_mv"] == pytest.approx(np.std([1, -3, 4, 2], ddof=1), abs=1e-9)
+    assert figures["noise_rms_mv"] == pytest.approx(0.4, abs=1e-12)
+    assert figures["aperture_ps"] == pytest.approx(8.0, abs=1e-9)
+    assert figures["delay_ps"] == pytest.approx(21.0, abs=1e-9)
+    assert seen["window"] == pytest.approx(10e-12, abs=1e-18)
+
+
+def test_slicer_figures_are_plain_floats(monkeypatch, env):
+    monkeypatch.setattr(slicer, "seeded_offsets", lambda env, seeds: np.array([1e-3, -3e-3]))
+    monkeypatch.setattr(slicer, "aperture", lambda env: (np.float64(8e-12), 3e-12))
+    monkeypatch.setattr(slicer, "delay_and_power", lambda env, common_modes: (np.float64(21e-12), 30e-6))
+    monkeypatch.setattr(slicer, "input_noise", lambda env, window: np.float64(0.4e-3))
+    assert all(type(value) is float for value in slicer.slicer_figures(env).values())
