@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,22 +12,52 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lepsa import codes, eye, prbs, raw  # noqa: E402
+from lepsa import bench, codes, eye, prbs  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
+WORD = 4 * PERIOD        # clk2g period, eight bits
 EDGE = 25e-12            # 0 to 100 %, so 15 ps from 20 to 80 %
 SWING = 0.8              # per side peak to peak, open circuit: 0.8 Vppd into a matched load
 CLOCK_SWING = 0.4        # per side, peak to peak
 CLOCK_CM = 0.5
 CLOCK_START = 20e-12     # first rising crossing of the I clock
-STOP = 13e-9
-COUNT_FROM = 4e-9        # words sampled before this are start-up
 RAMP = 200e-12           # supplies from 0 to vdd
+RATIO = 68
+
+# Counted window
+# A bit reaches its word about 2.2 ns after it is sent. Bits sent in the first 0.4 ns, while the
+# pads' common mode and the bias still settle, can come out wrong (one did at fast), so counting
+# starts with the words read from 2.75 ns on, whose bits left the transmitter after 0.55 ns.
+COUNT_FROM = 2.75e-9
+WORDS = 16
+STOP = COUNT_FROM + WORDS * WORD + 50e-12
+
+# Comparator control, as the logic drives it, with the window cut to fit the run
+CONTROL_EDGE = 20e-12
+CONTROL_RESISTANCE = 200
+AUTOZERO_END = 8e-9
+UP_DELAY = 1e-9
+STROBE_END = STOP - UP_DELAY - 50e-12
+PRODUCT_AUTOZERO = 8e-9
+PRODUCT_WINDOW = 1016 * UI
+PRODUCT_HOLD = UP_DELAY
+
+# Solver
+# The clocks and the transmitter are B sources, so their corners set no breakpoints: ngspice
+# cuts the step to a tenth after every breakpoint, and the quadrature clocks alone put eight in
+# each 125 ps.
+# At fast the clock buffers' inverter chains switch in about 5 ps. A 2 ps step there lets the first
+# Newton iterate run far past the rails and the model returns NaN, and ngspice never recovers
+# because OSDI devices start every retry from that iterate.
+MAX_STEP = 2e-12
+MAX_STEP_AT = {"fast": 1.5e-12}
+OPTIONS = "klu"
+
 SUPPLIES = ("term", "ctle", "lpf", "pcmp", "slicer", "pi", "clkbuf", "deser", "bias")
 
 
-class LaneError(RuntimeError):
+class LaneError(bench.BenchError):
     pass
 
 
@@ -38,35 +67,32 @@ def settings():
         return tomllib.load(handle)
 
 
-def pwl(times, values):
-    pairs = " ".join(f"{time:.4e} {value:.5f}" for time, value in zip(times, values))
-    return f"pwl({pairs})"
-
-
 def transmitter(bits):
-    """Differential Thevenin voltages of both sides, with linear edges centred on the bit boundaries."""
-    level = np.where(bits > 0, 1.0, -1.0)
+    """B-source expressions of both sides' Thevenin voltages, linear edges centred on the bit boundaries."""
+    level = np.where(np.asarray(bits) > 0, 1.0, -1.0)
     times, values = [0.0], [level[0]]
-    for index in range(1, len(bits)):
+    for index in range(1, len(level)):
         if level[index] != level[index - 1]:
             boundary = index * UI
             times += [boundary - EDGE / 2, boundary + EDGE / 2]
             values += [level[index - 1], level[index]]
-    times.append(len(bits) * UI)
+    times.append(len(level) * UI)
     values.append(level[-1])
-    plus = [SWING / 2 * v for v in values]
-    minus = [-SWING / 2 * v for v in values]
-    return pwl(times, plus), pwl(times, minus)
+
+    def side(sign):
+        pairs = ", ".join(f"{time:.5e}, {sign * SWING / 2 * value:.5f}" for time, value in zip(times, values))
+        return f"v = pwl(time, {pairs})"
+
+    return side(1), side(-1)
 
 
 def clock(delay, invert=False):
-    low, high = CLOCK_CM - CLOCK_SWING / 2, CLOCK_CM + CLOCK_SWING / 2
-    if invert:
-        low, high = high, low
-    start = delay - EDGE / 2
-    while start < 0:
-        start += PERIOD
-    return f"pulse({low} {high} {start:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
+    """B-source expression of a trapezoidal clock that rises through its middle at delay + k PERIOD."""
+    shifted = f"(time - {delay - EDGE / 2:.6e})"
+    phase = f"({shifted} - {PERIOD:.6e}*floor({shifted}/{PERIOD:.6e}))"
+    level = f"min(1, max(0, min({phase}/{EDGE:.6e}, ({PERIOD / 2 + EDGE:.6e} - {phase})/{EDGE:.6e})))"
+    sign = -1 if invert else 1
+    return f"v = {CLOCK_CM} + {sign * CLOCK_SWING / 2:.4f}*(2*{level} - 1)"
 
 
 def behavioural(netlist, names):
@@ -79,50 +105,40 @@ def behavioural(netlist, names):
     return text
 
 
-def deck(folder, setting, bits, vdd):
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    stand_ins = [name for name in os.environ.get("LANE_BEHAVIOURAL", "").split(",") if name]
+def deck(env, boost, pi_code, term_trim, lpf_trim, ratio, bits, stand_ins=()):
     if stand_ins:
-        cells = folder / "cells_mixed.spice"
-        cells.write_text(behavioural(netlist, stand_ins))
-        netlist = cells
+        cells = env.folder / "cells_mixed.spice"
+        cells.write_text(behavioural(env.netlist, stand_ins))
+        env = bench.Environment(env.folder, env.header, str(cells), env.vdd, env.corner)
     txp, txn = transmitter(bits)
 
-    def tie(level):
-        return "vdig" if level else "0"
+    def wires(values):
+        return " ".join("vdig" if value else "0" for value in values)
 
-    boost = " ".join(tie(bit) for bit in codes.boost_bits(setting["boost"]))
-    term = " ".join(tie(bit) for bit in codes.binary_bits(setting["term_trim"], 4))
-    lpf = " ".join(tie(bit) for bit in codes.binary_bits(setting["lpf_trim"], 4))
-    pi_i = " ".join(tie(bit) for bit in codes.pi_bits(setting["pi"]))
-    pi_q = " ".join(tie(bit) for bit in codes.pi_bits((setting["pi"] + 16) % 64))
-    ratio = " ".join(tie(bit) for bit in codes.binary_bits(setting["ratio"], 7))
-    words = " ".join(f"wd{i}" for i in range(8)) + " " + " ".join(f"we{i}" for i in range(8))
+    controls = [wires(codes.boost_bits(boost)), wires(codes.binary_bits(term_trim, 4)),
+                wires(codes.binary_bits(lpf_trim, 4)), wires(codes.pi_bits(pi_code)),
+                wires(codes.pi_bits((pi_code + 16) % 64))]
+    words = " ".join(f"wd{bit}" for bit in range(8)) + " " + " ".join(f"we{bit}" for bit in range(8))
     supplies = " ".join(f"vdd_{name}" for name in SUPPLIES)
-    lines = [
-        "* LEPSA lane, PRBS7 through the 16 dB channel",
-        f".include {header}",
-        f".include {ROOT}/benches/params.inc",
-        f".include {netlist}",
-        *[f".include {ROOT}/benches/behavioural/{name}.sp" for name in stand_ins],
-        f".include {ROOT}/channel/section.sp",
-        f".include {ROOT}/channel/long.sp",
-        f".include {ROOT}/circuits/lane.sp",
+    includes = [ROOT / "benches" / "behavioural" / f"{name}.sp" for name in stand_ins]
+    includes += [ROOT / "channel" / "section.sp", ROOT / "channel" / "long.sp", ROOT / "circuits" / "lane.sp"]
+    vdd = env.vdd
+    return bench.deck_head("LEPSA lane, PRBS7 through the 16 dB channel", env, includes) + [
         "",
         "* Transmitter and channel",
         "* The common mode and the supplies ramp up together, since nothing holds the pads above a dead supply.",
         f"vtxcm txcm 0 pwl(0 0 {RAMP:.4e} {{0.45*vdd/0.7}})",
-        f"vtxp txp txcm {txp}",
-        f"vtxn txn txcm {txn}",
+        f"btxp txp txcm {txp}",
+        f"btxn txn txcm {txn}",
         "rtxp txp chp 50",
         "rtxn txn chn 50",
         "xch chp chn padp padn channel_long",
         "",
         "* Quadrature clocks through 50 ohm",
-        f"vckip ckip 0 {clock(CLOCK_START)}",
-        f"vckin ckin 0 {clock(CLOCK_START, invert=True)}",
-        f"vckqp ckqp 0 {clock(CLOCK_START + PERIOD / 4)}",
-        f"vckqn ckqn 0 {clock(CLOCK_START + PERIOD / 4, invert=True)}",
+        f"bckip ckip 0 {clock(CLOCK_START)}",
+        f"bckin ckin 0 {clock(CLOCK_START, invert=True)}",
+        f"bckqp ckqp 0 {clock(CLOCK_START + PERIOD / 4)}",
+        f"bckqn ckqn 0 {clock(CLOCK_START + PERIOD / 4, invert=True)}",
         "rckip ckip ip 50",
         "rckin ckin in 50",
         "rckqp ckqp qp 50",
@@ -132,34 +148,25 @@ def deck(folder, setting, bits, vdd):
         *[f"vdd_{name} vdd_{name} 0 pwl(0 0 {RAMP:.4e} {{vdd}})" for name in SUPPLIES],
         f"vdig vdig 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
         "",
-        f"xlane padp padn ip in qp qn {boost} {term} {lpf} {pi_i} {pi_q} 0 0 {ratio} {words} clk2g up {supplies} 0 lane",
+        "* Comparator control: auto-zero from power-up, then one window",
+        f"vaz azs 0 pwl(0 0 {RAMP:.4e} {vdd} {AUTOZERO_END - CONTROL_EDGE / 2:.4e} {vdd} "
+        f"{AUTOZERO_END + CONTROL_EDGE / 2:.4e} 0)",
+        f"vstrobe strobes 0 pwl(0 0 {AUTOZERO_END - CONTROL_EDGE / 2:.4e} 0 {AUTOZERO_END + CONTROL_EDGE / 2:.4e} {vdd} "
+        f"{STROBE_END - CONTROL_EDGE / 2:.4e} {vdd} {STROBE_END + CONTROL_EDGE / 2:.4e} 0)",
+        f"raz azs az {CONTROL_RESISTANCE}",
+        f"rstrobe strobes strobe {CONTROL_RESISTANCE}",
+        "",
+        f"xlane padp padn ip in qp qn {' '.join(controls)} strobe az {wires(codes.binary_bits(ratio, 7))} "
+        f"{words} clk2g up {supplies} 0 lane",
+        "Cup up 0 2f",
         "",
         "* Latches, slicers and the divider are bistable, so the run starts from zero and powers up.",
-        "* KLU gave the same figures at tt as the default solver, side by side, for 11 % less CPU.",
-        ".options klu",
-        f".tran 1p {STOP:.4e} 0 2p uic",
-        ".save v(padp) v(padn) v(xlane.xp) v(xlane.xn) v(clk2g) v(xlane.ck0) "
-        + " ".join(f"v(wd{i})" for i in range(8)) + " " + " ".join(f"v(we{i})" for i in range(8)) + " "
+        f".options {OPTIONS}",
+        f".tran 1p {STOP:.4e} 0 {MAX_STEP_AT.get(env.corner, MAX_STEP):.4e} uic",
+        ".save v(padp) v(padn) v(xlane.xp) v(xlane.xn) v(clk2g) v(xlane.ck0) v(up) "
+        + " ".join(f"v(wd{bit})" for bit in range(8)) + " " + " ".join(f"v(we{bit})" for bit in range(8)) + " "
         + " ".join(f"i(vdd_{name})" for name in SUPPLIES),
-        ".end",
     ]
-    path = folder / "lane.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def simulate(folder, path):
-    log = folder / "lane.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "-r", str(folder / "lane.raw"), str(path)], cwd=folder,
-                              stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", text):
-        raise LaneError(f"ngspice failed, see {log}")
-    result = raw.read(folder / "lane.raw")
-    if result.scale[-1] < STOP * 0.999:
-        raise LaneError(f"the transient stopped at {result.scale[-1]:.4g} s, not {STOP:.4g} s; see {log}")
-    return result
 
 
 def crossings(time, wave, level, rising=True):
@@ -172,11 +179,11 @@ def crossings(time, wave, level, rising=True):
 def received_words(result, vdd, prefix):
     """Bits of the words, oldest first, with the time each word was read."""
     time = result.scale
-    edges = crossings(time, result[f"v(clk2g)"], vdd / 2)
+    edges = crossings(time, result["v(clk2g)"], vdd / 2)
     if len(edges) < 4:
         raise LaneError("clk2g has fewer than four rising edges")
     period = np.median(np.diff(edges))
-    if abs(period - 4 * PERIOD) > 0.05 * 4 * PERIOD:
+    if abs(period - WORD) > 0.05 * WORD:
         raise LaneError(f"clk2g runs at {1e-9 / period:.3f} GHz, not 2 GHz")
     reads = edges + period / 2
     reads = reads[reads < time[-1]]
@@ -200,6 +207,26 @@ def align(sent, stream):
     return best
 
 
+def edge_check(data, edges):
+    """Edge bits against the data bits on either side: (errors, bits checked, early share in %).
+
+    Edge bit n lies between data bits n and n+1. Between equal data bits it must equal them;
+    across a transition either value is right, and the edge bit equal to the older data bit
+    means the edge sample came before the crossing (early).
+    """
+    data, edges = np.asarray(data), np.asarray(edges)
+    if data.shape != edges.shape or data.ndim != 1 or len(data) < 2:
+        raise LaneError("the edge and data streams differ in length or are too short")
+    older, newer, between = data[:-1], data[1:], edges[:-1]
+    steady = older == newer
+    errors = int(np.count_nonzero(steady & (between != older)))
+    transitions = int(np.count_nonzero(~steady))
+    if transitions == 0:
+        raise LaneError("the data has no transition to place the edges against")
+    early = 100.0 * np.count_nonzero(~steady & (between == older)) / transitions
+    return errors, int(np.count_nonzero(steady)), float(early)
+
+
 def sample_offset(clocks, opening):
     """Mean time of the sampling edges after the eye centre, folded into one UI (negative: early)."""
     if len(clocks) == 0 or not np.all(np.isfinite(clocks)):
@@ -208,68 +235,102 @@ def sample_offset(clocks, opening):
     return float(np.mean((clocks - centre + UI / 2) % UI - UI / 2))
 
 
-def energy(result, vdd, start, stop):
+def average_power(result, name, vdd, start, stop):
     time = result.scale
     window = (time >= start) & (time <= stop)
-    shares = {}
-    for name in SUPPLIES:
-        current = -result[f"i(vdd_{name})"]
-        if not np.all(np.isfinite(current[window])):
-            raise LaneError(f"the current of vdd_{name} is not a number")
-        average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
-        shares[name] = vdd * average / 16e9 * 1e12
-    return shares
+    if np.count_nonzero(window) < 2:
+        raise LaneError(f"no time points between {start:.4g} s and {stop:.4g} s")
+    current = -result[f"i(vdd_{name})"][window]
+    if not np.all(np.isfinite(current)):
+        raise LaneError(f"the current of vdd_{name} is not a number")
+    return vdd * np.trapezoid(current, time[window]) / (time[window][-1] - time[window][0])
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    setting = settings()
-    count = int(STOP / UI) + 8
-    bits = prbs.prbs7(count)
-    result = simulate(folder, deck(folder, setting, bits, vdd))
+def energy(result, vdd, start, stop):
+    """Energy per bit of each supply in pJ, averaged from start to stop."""
+    return {name: average_power(result, name, vdd, start, stop) / 16e9 * 1e12 for name in SUPPLIES}
 
-    reads, words = received_words(result, vdd, "wd")
+
+def comparator_energy(result, vdd, start):
+    """Comparator energy per bit in pJ over the product's cycle, from its phases in this run."""
+    phases = [(start, AUTOZERO_END, PRODUCT_AUTOZERO), (AUTOZERO_END, STROBE_END, PRODUCT_WINDOW),
+              (STROBE_END, STOP, PRODUCT_HOLD)]
+    total = sum(average_power(result, "pcmp", vdd, begin, end) * weight for begin, end, weight in phases)
+    return total / (PRODUCT_AUTOZERO + PRODUCT_WINDOW + PRODUCT_HOLD) / 16e9 * 1e12
+
+
+def logic_level(time, wave, at, vdd, name):
+    value = float(np.interp(at, time, wave))
+    if not np.isfinite(value) or 0.2 * vdd < value < 0.8 * vdd:
+        raise LaneError(f"{name} is {value:.3g} V at {at:.4g} s, not a logic level")
+    return int(value > vdd / 2)
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def measure(result, bits, vdd, plot=None, title="Lane eye at xp/xn"):
+    """The lane's figures from its transient, bit 0 of bits sent from t = 0."""
+    time = result.scale
+
+    # data and edge words
+    reads, data_words = received_words(result, vdd, "wd")
+    _, edge_words = received_words(result, vdd, "we")
     counted = reads >= COUNT_FROM
-    if not counted.any():
-        raise LaneError("no word was read after the lane settled")
-    stream = words[counted].reshape(-1)
+    if np.count_nonzero(counted) < WORDS:
+        raise LaneError(f"{np.count_nonzero(counted)} words were read after {COUNT_FROM:.3g} s, not {WORDS}")
+    stream = data_words[counted].reshape(-1)
     offset, errors = align(bits, stream)
-    print(f"errors = {errors}")
-    print(f"bits = {stream.size}")
-    print(f"latency_ui = {offset}")
+    edge_errors, edge_bits, early = edge_check(stream, edge_words[counted].reshape(-1))
+    figures = {"errors": errors, "bits": int(stream.size), "latency_ui": offset,
+               "edge_errors": edge_errors, "edge_bits": edge_bits, "edge_early_pct": early}
 
-    time, diff = result.scale, result["v(xlane.xp)"] - result["v(xlane.xn)"]
-    start = COUNT_FROM
-    first = int(np.ceil(start / UI))
-    opening = eye.measure(time, diff, bits, UI, start=first * UI, count=int((STOP - start) / UI) - 24)
-    print(f"eye_height_mv = {opening.height * 1e3:.2f}")
-    print(f"eye_width_ui = {opening.width:.4f}")
+    # eye at the data-slicer input
+    diff = result["v(xlane.xp)"] - result["v(xlane.xn)"]
+    first = int(np.ceil(COUNT_FROM / UI))
+    opening = eye.measure(time, diff, bits, UI, start=first * UI, count=int((STOP - COUNT_FROM) / UI) - 24)
+    figures["eye_height_mv"] = opening.height * 1e3
+    figures["eye_width_ui"] = opening.width
 
     # data slicers sample on rising ck0 and ck180; where that falls against the eye centre
     clocks = crossings(time, result["v(xlane.ck0)"], vdd / 2)
-    clocks = clocks[clocks >= start]
-    if not len(clocks):
-        raise LaneError("ck0 has no rising edge in the counted window")
-    print(f"sample_offset_ps = {sample_offset(clocks, opening) * 1e12:.2f}")
+    figures["sample_offset_ps"] = sample_offset(clocks[clocks >= COUNT_FROM], opening) * 1e12
+    figures["comparator_up"] = logic_level(time, result["v(up)"], STROBE_END + UP_DELAY, vdd, "up")
 
-    shares = energy(result, vdd, reads[counted][0] - 4 * PERIOD, reads[counted][-1])
-    for name, share in shares.items():
-        print(f"energy_{name}_pj_bit = {share:.4f}")
-    print(f"energy_pj_bit = {sum(shares.values()):.4f}")
-    print("adapted = 0")
-    print(f"boost_code = {setting['boost']}")
-    print(f"pi_code = {setting['pi']}")
+    # energy
+    start = reads[counted][0] - WORD
+    shares = energy(result, vdd, start, reads[counted][-1])
+    shares["pcmp"] = comparator_energy(result, vdd, start)
+    figures |= {f"energy_{name}_pj_bit": share for name, share in shares.items()}
+    figures["energy_pj_bit"] = sum(shares.values())
 
-    if plot := os.environ.get("LANE_PLOT"):
+    if plot:
         from lepsa import plots
-        plots.eye(time, diff, UI, opening, first * UI, plot, f"Lane eye at xp/xn, {os.environ.get('SIGNOFF_CORNER', '')}")
-    return 0
+        plots.eye(time, diff, UI, opening, first * UI, plot, title)
+    return figures
+
+
+def run_lane(env, boost, pi_code, term_trim, lpf_trim, ratio=RATIO, stand_ins=(), plot=None):
+    """The transistor lane's figures at env's corner with the given codes."""
+    bits = prbs.prbs7(int(STOP / UI) + 8)
+    lines = deck(env, boost, pi_code, term_trim, lpf_trim, ratio, bits, stand_ins)
+    before = cpu_seconds()
+    _, result = bench.run(env.folder, "lane", lines, stop=STOP)
+    cpu = cpu_seconds() - before
+    figures = measure(result, bits, env.vdd, plot, f"Lane eye at xp/xn, {env.corner}")
+    return figures | {"cpu_s": cpu, "cpu_s_bit": cpu / figures["bits"]}
+
+
+def main():
+    env = bench.environment()
+    setting = settings()
+    stand_ins = [name for name in os.environ.get("LANE_BEHAVIOURAL", "").split(",") if name]
+    figures = run_lane(env, setting["boost"], setting["pi"], setting["term_trim"], setting["lpf_trim"],
+                       ratio=setting["ratio"], stand_ins=stand_ins, plot=os.environ.get("LANE_PLOT"))
+    bench.report(figures | {"adapted": 0, "boost_code": setting["boost"], "pi_code": setting["pi"]})
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (LaneError, raw.RawError, eye.EyeError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main_guard(main, "lane")

@@ -19,8 +19,8 @@ xctle1 padp padn c1p c1n b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vbn v
 xctle2 c1p c1n xp xn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vbn vdd_ctle vss ctle_stage
 
 * Spectral balancing
-xlpf1 xp xn l1p l1n lt0 lt1 lt2 lt3 vbn vdd_lpf vss lpf rload=8.95k cload=153.5f cext=26.6f
-xlpf2 xp xn l2p l2n lt0 lt1 lt2 lt3 vbn vdd_lpf vss lpf rload=4.845k cload=12f cext=6.2f
+xlpf1 xp xn l1p l1n lt0 lt1 lt2 lt3 vbn vdd_lpf vss lpf rload=5.81k cload=153.5f cext=26.6f
+xlpf2 xp xn l2p l2n lt0 lt1 lt2 lt3 vbn vdd_lpf vss lpf rload=3.165k cload=12f cext=6.2f
 xpcmp l1p l1n l2p l2n strobe az r0 r1 r2 r3 r4 r5 r6 up vbn vdd_pcmp vss powcmp
 
 * Clocks

@@ -45,6 +45,10 @@ def test_stand_in_keeps_the_ports(name):
 
 # behavioural back end, wired as in the lane
 
+def pwl(times, values):
+    return "pwl(" + " ".join(f"{time:.4e} {value:.5f}" for time, value in zip(times, values)) + ")"
+
+
 def data(bits):
     """xp/xn with the centre of bit k on the k-th rising edge of ck0 or ck180."""
     times, values = [0.0], [bits[0]]
@@ -54,7 +58,7 @@ def data(bits):
             times += [boundary - 5e-12, boundary + 5e-12]
             values += [bits[index - 1], bits[index]]
     levels = [0.5 + SWING / 2 * (1 if value else -1) for value in values]
-    return lane.pwl(times, levels), lane.pwl(times, [1.0 - level for level in levels])
+    return pwl(times, levels), pwl(times, [1.0 - level for level in levels])
 
 
 def deck(folder, bits):
@@ -64,10 +68,10 @@ def deck(folder, bits):
     lines = [
         "* behavioural back end",
         *[f".include {ROOT}/benches/behavioural/{name}.sp" for name in ("slicer", "clkbuf", "deser")],
-        f"vpip pip 0 {lane.clock(lane.CLOCK_START)}",
-        f"vpin pin 0 {lane.clock(lane.CLOCK_START, invert=True)}",
-        f"vpqp pqp 0 {lane.clock(lane.CLOCK_START + lane.PERIOD / 4)}",
-        f"vpqn pqn 0 {lane.clock(lane.CLOCK_START + lane.PERIOD / 4, invert=True)}",
+        f"bpip pip 0 {lane.clock(lane.CLOCK_START)}",
+        f"bpin pin 0 {lane.clock(lane.CLOCK_START, invert=True)}",
+        f"bpqp pqp 0 {lane.clock(lane.CLOCK_START + lane.PERIOD / 4)}",
+        f"bpqn pqn 0 {lane.clock(lane.CLOCK_START + lane.PERIOD / 4, invert=True)}",
         f"vxp xp 0 {xp}",
         f"vxn xn 0 {xn}",
         *[f"vdd_{name} vdd_{name} 0 {VDD}" for name in ("slicer", "clkbuf", "deser")],
