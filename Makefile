@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches run as python3 under signoff, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending lane plots channel-plot balance-study
+.PHONY: test pytest signoff pending lane plots channel-plot balance-study lint model-speed model-plots crossed-corners
 
 # Tests: measurement scripts, then signoff on every configuration, then what stays open
 test: pytest signoff pending
@@ -35,7 +35,7 @@ lane: $(ENVIRONMENT)
 	LANE_PLOT=$(CURDIR)/doc/plots/eye_tt.png signoff sim signoff/lepsa.toml lane --corner tt
 
 # Committed plots
-plots: channel-plot lane balance-study
+plots: channel-plot lane balance-study model-plots
 
 channel-plot: $(ENVIRONMENT)
 	$(PYTHON) -m lepsa.plot_channel doc/plots/channel_loss.png
@@ -43,3 +43,29 @@ channel-plot: $(ENVIRONMENT)
 # Balance point against boost code, both channels, every corner (about 2 minutes on 6 cores)
 balance-study: $(ENVIRONMENT)
 	$(PYTHON) benches/balance_study.py
+
+# Lint of the logic
+lint:
+	verilator --lint-only -Wall --top-module lepsa_logic $(addprefix rtl/,$(shell cat rtl/files.f))
+
+# Link model speed, RTL out of the loop, on the synthetic block figures of the tests
+model-speed: $(ENVIRONMENT)
+	$(PYTHON) benches/model_speed.py
+
+# Training trace and bathtub from the model bench's own run at typical
+model-plots: $(ENVIRONMENT)
+	MODEL_PLOTS=$(CURDIR)/doc/plots signoff sim signoff/lepsa.toml model --corner tt
+
+# Shortest bench of every block where the corners' ranges cross, outside CI (about an hour of CPU).
+# Each crossing goes on when a row misses; balance runs two decks of its own, so it runs alone.
+CROSSED := build/crossed
+CROSSED_BENCHES := op ctle rl lpf slicer pi deser powcmp rcal taucal
+crossed-corners: $(ENVIRONMENT)
+	-signoff sim signoff/lepsa.toml $(CROSSED_BENCHES) --corner slow --at temp=-40 -j 2 --out $(CROSSED)/slow_cold
+	-signoff sim signoff/lepsa.toml $(CROSSED_BENCHES) --corner fast --at temp=125 --at vdd=0.665 -j 2 --out $(CROSSED)/fast_hot_low
+	-signoff sim signoff/lepsa.toml $(CROSSED_BENCHES) --corner fast --at rscale=1.15 --at cscale=1.15 -j 2 --out $(CROSSED)/fast_rc_high
+	-signoff sim signoff/lepsa.toml $(CROSSED_BENCHES) --corner slow --at rscale=0.85 --at cscale=0.85 -j 2 --out $(CROSSED)/slow_rc_low
+	-signoff sim signoff/lepsa.toml balance --corner slow --at temp=-40 -j 1 --out $(CROSSED)/balance_slow_cold
+	-signoff sim signoff/lepsa.toml balance --corner fast --at temp=125 --at vdd=0.665 -j 1 --out $(CROSSED)/balance_fast_hot_low
+	-signoff sim signoff/lepsa.toml balance --corner fast --at rscale=1.15 --at cscale=1.15 -j 1 --out $(CROSSED)/balance_fast_rc_high
+	-signoff sim signoff/lepsa.toml balance --corner slow --at rscale=0.85 --at cscale=0.85 -j 1 --out $(CROSSED)/balance_slow_rc_low

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand.
 A second reading of the plan and the specification added the cases S1 to S3, and the review
-of the first transistor lane added L1. Each row gives the
+of the first transistor lane added L1 to L12. Each row gives the
 failing case, how bad it is, the fix now in the design, and the bench or run that covers it. A row
 whose part is not built yet says what it waits for, and the part stands in signoff/pending.
 
@@ -23,10 +23,10 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - blocker
      - One 4-bit capacitor trim shared by both filters, set by the time-constant calibration
        before adaptation.
-     - Bench ``lpf`` at every corner, at the trim code nearest nominal, with the comparator's
-       inputs as load: worst corner error 1.15 % at typical, 1.69 % at slow and 2.45 % at fast, fast at
-       the last trim code. The
-       calibration itself (taucal) and the model's adapted code wait for the logic and the model.
+     - Bench ``lpf`` at every corner, at the code taucal settles at, with the comparator's inputs
+       as load: worst corner error 1.78 % at typical, 1.82 % at slow and 0.54 % at fast. Bench
+       ``taucal`` runs the logic's search at every corner with 6 mismatch seeds: residual 0.00,
+       -2.98 and -0.88 % (codes 8, 3 and 15).
    * - R2
      - The target 6.8 lies above the ratio of a flat spectrum (about 5.2 for PRBS7), so the
        balance point depends on the CTLE's zero and pole, not only on its 8 GHz peaking. Some
@@ -43,40 +43,43 @@ whose part is not built yet says what it waits for, and the part stands in signo
        comparator reads about 16 instead of 5 and every vote asks for less boost.
      - major
      - Load resistors in the ratio 2.3 : 1.3, capacitors about 11.3 : 1.
-     - Bench ``lpf``: gain ratio 1.769 at typical and slow, 1.668 at fast (pending).
+     - Bench ``lpf``: gain ratio 1.777, 1.768 and 1.773 at typical, slow and fast (row L5).
    * - R4
      - At slow, 57.5 ohm per side with 230 fF of pad and 12 fF of ctle1 gives 9.995 dB of return
        loss at 8 GHz, and Miller capacitance and doubled wires only add.
      - major
      - Termination trimmed to 100 ohm +-2 % against the external resistor on rext; ctle1 with
        Miller, route and trim parasitics at most 20 fF per pin.
-     - Bench ``rl`` at every corner with ctle1 at its highest code: 11.2, 9.5 and 12.5 dB at
-       typical, slow and fast with the trim held at mid code. The code a calibration would pick
-       at slow gives 10.3 dB. rcal waits for the logic, so the row stands in signoff/pending.
+     - Bench ``rl`` at every corner with ctle1 at its highest code takes the worst trim code
+       whose resistance lies within rcal's 2 % row: 11.10, 10.28 and 12.03 dB at typical, slow
+       and fast (mid code 8 gives 9.46 dB at slow). Bench ``rcal``: residual -0.02, -1.06 and
+       -0.14 % with 6 mismatch seeds.
    * - R5
      - Edge bits retimed on the data clock leave -13.75 ps of setup, so the edge word is stale
        and the CDR can't lock.
      - blocker
      - Each slicer output is retimed on the phase 270 degrees after its own clock, then the four
        streams are aligned. deser takes its first-stage clocks as ports.
-     - Bench ``deser`` drives the transistor slicers with 100 mV and 1 mV inputs and checks every
-       bit of word_d and word_e: no error at slow and fast, 43.4 ps of setup and 41.9 ps of hold
+     - Bench ``deser`` drives the transistor slicers from both transistor PIs on the slice's
+       bias through clkbuf, every third sample at 100 mV and the rest at 1 mV, and checks every
+       bit of word_d and word_e: no error at slow and fast, 43.7 ps of setup and 41.8 ps of hold
        at slow.
    * - R6
      - A PI step across a quadrant boundary switched 17 control wires at once, so an 8 GHz edge
        could jump 0.5 UI and a clk2g cycle shrink from 500 to 469 ps.
      - major
      - 16 unit cells with a 2-bit Gray select each, so each code step changes one wire.
-     - Bench ``pi_steps`` steps the two PIs, clkbuf and the divider across every boundary and
-       the wrap (code map in lepsa/codes.py). At slow the divider loses no edge, but one step
-       moves ck0 by 5.0 ps, and at fast the run stops in ngspice; both stand in
-       signoff/pending.
+     - Bench ``pi_steps`` steps both PIs, clkbuf and the divider one code at a time across I
+       codes 16 and 48 (Q across 32 and the wrap; code map in lepsa/codes.py): no divider fault,
+       and ck0 moves at most 2.15 ps at slow and 1.83 ps at fast (row L6).
    * - R7
      - Multi-bit codes and counters crossed to cfg_clk bit by bit return any value across a
        carry.
      - major
      - Snapshot reads on a toggle request with acknowledge; writes by a load-strobe handshake.
-     - Waits for the logic and its cocotb case.
+     - Bench ``logic``, case ``test_register_reads_equal_held_values``: 20 reads of the PI code
+       and the error counter across carries, with cfg_clk asynchronous to clk2g, each equal to a
+       value held during the read.
    * - R8
      - Tails mirrored from a fixed reference move the CTLE output CM from 0.35 V at slow to
        0.54 V at fast.
@@ -91,13 +94,15 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - major
      - Kp = 5/8 code per cycle, at most 4 ns of loop delay, and the lane takes the rounded mean
        PI code of the model's last 2 us.
-     - Waits for the logic and the model.
+     - Bench ``logic``, case ``test_pi_code_is_mean_of_last_2us``: the harness returns the
+       rounded circular mean of the last 2 us, and the lane bench takes that code.
    * - R10
      - 6.8 is not on a 0.25 ratio grid, and a 64 ns window is not a whole number of PRBS7
        periods.
      - minor
      - pcmp_ratio of 7 bits in steps of 0.1 (default 68), window of 127 clk2g cycles.
-     - powcmp takes the 7-bit code; the register default waits for the logic.
+     - powcmp takes the 7-bit code. Bench ``reset`` and case
+       ``test_ratio_reads_6p8_after_reset`` of bench ``logic`` read the ratio register as 68.
    * - R11
      - The energy table did not add up.
      - minor
@@ -111,24 +116,29 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - major
      - The comparator auto-zeroes before each window: its filter inputs are shorted at its pins and
        each squarer's load stores its own current, which the window then subtracts.
-     - Bench ``powcmp`` at typical flips at 1.021, 1.012 and 1.005 of the nominal ratio at codes
-       34, 68 and 102, and within 0.9 % at code 68 over three fixed mismatch seeds (delvtrand,
-       7.5 mV/sqrt(nfin)). The model's use of the worst case waits for the model.
+     - Bench ``powcmp`` flips within 0.75, 1.14 and 0.77 % over codes 34, 68 and 100 at
+       typical, slow and fast. With three fixed seeds on every comparator device (delvtrand,
+       7.5 mV/sqrt(nfin)) and each seed's latch threshold read from its decisions, the whole error
+       is 1.06, 4.32 and 0.92 % (row L2).
    * - S2
      - The sequencer waited for CDR lock before adapting the boost, so at code 0 on the 16 dB
        channel (12 dB uncorrected) the eye is closed, lock times out and the boost never moves.
      - major
      - Adapt the boost first with the PI code held (spectral balancing needs no recovered
        phase), keep the boost loop running during lock.
-     - Waits for the logic. The rule stands in the sequencer's row of signoff/pending, with the
-       out-of-reach channel case that must pin the code and flag a time-out.
+     - The sequencer adapts the boost with the PI code held, then locks with the boost loop
+       running. Bench ``logic``: both channels adapt and lock with no PRBS error, and case
+       ``test_beyond_reach_pins_boost_and_times_out`` pins the code at 15 with its time-out flag.
    * - S3
      - Both calibrations reused the slicer, whose 35 mV offset is a 10 % resistance error in
        rcal and a 14 % time-constant error in taucal, against 2 % and 3 %.
      - major
      - rcal and taucal get an auto-zeroed comparator of about 2 mV offset, with mismatch seeds
        on both residuals and the return loss taken at the worst resulting trim code.
-     - Waits for rcal and taucal, whose rows in signoff/pending carry the rule.
+     - Benches ``rcal`` and ``taucal`` run the logic's successive approximation on the
+       transistor calibrations (circuits/calcmp.sp, two auto-zeroed preamplifier stages and a
+       StrongARM) at every corner with 6 mismatch seeds; the comparator's offset after auto-zero
+       stays within 0.6 mV, and every seed picks the nominal code.
    * - L1
      - On the 16 dB channel the balance point lay between codes 14 and 15 at typical, 12 and 13
        at slow and beyond code 15 at fast, and the transistor balance run still asked for more
@@ -138,8 +148,157 @@ whose part is not built yet says what it waits for, and the part stands in signo
        got common-mode replicas, because the filters' common-mode drop under a large swing
        outweighed the squared signal, and an 8 ns auto-zero (powcmp-filter-common-mode.rst).
        The filters take the comparator's load into their banks (lpf-trim-range.rst).
-     - Bench ``balance`` at typical votes up in 3 of 3 windows at code 0 and in 0 of 3 at code
-       15. Not done yet: the balance runs at slow and fast, the filters' linear range (they read
-       P2/P1 5 to 6 % low at code 9 against ideal filters on the same waveform), and the model's
-       adapted code with the filter and comparator errors at their worst signs.
+     - Bench ``balance`` votes up at code 0 and down at code 15 at typical, slow and fast (one
+       vote a code after the first auto-zero). ``make balance-study`` with the trimmed transistor
+       filters puts the balance point at 9.46, 7.97 and 11.79 (16 dB) and 5.99, 4.73 and 7.91
+       (8 dB). The filters read P2/P1 3.8 % low at code 9 and 19 % low at code 15 against ideal
+       filters on the lane's signal at typical (lpf2 clips at the 0.79 Vpp swing of code 15,
+       where it still reads 12.2 against 6.8). The model bench prints the adapted code with the
+       filter and comparator errors at their worst signs.
+   * - L2
+     - The comparator read 12 % off at ratio code 34, at typical only. The bench's 63 MHz tone
+       started each window at another phase, and the StrongARM's own offset (sigma 5 % of ratio
+       at typical, 14 % at slow) lay outside the auto-zero and outside the bench's seeds.
+     - major
+     - The bench sets the tone's phase per window and reads each seed's latch threshold. A second
+       auto-zeroed preamplifier sits ahead of a StrongARM four times larger; h-path shunt 18.1 fF
+       (powcmp-bench-phase.rst, powcmp-latch-offset.rst).
+     - Bench ``powcmp`` at every corner: whole error 1.06, 4.32 and 0.92 % with three seeds.
+   * - L3
+     - ngspice stopped with "timestep too small" at fast in the lane (padp, 1.90 ns) and in
+       pi_steps (xbias.vref, 0.53 ns).
+     - major
+     - pi_steps: the deserialiser port loads in its deck had undriven, capacitance-free outputs
+       where the solution diverged; every such output now carries its wire load, and the slicers
+       get a steady input (pi-steps-unloaded-outputs.rst). The bias was not the cause.
+     - Bench ``pi_steps`` runs at slow and fast with no divider fault.
+   * - L4
+     - The lane cost about 6 CPU seconds a bit, and the clean-clone CI took 40 minutes and 165
+       CPU-minutes before the model and logic existed.
+     - major
+     - KLU, breakpoint-free clock and transmitter sources and a 128-bit window in the lane; one
+       transient that steps through the codes in pi; one vote a code in balance; a phase-set
+       tone and fewer windows in powcmp; the PIs' and slicers' runs with only the needed
+       vectors saved; benches arranged so the three corners share the cores. No figure moved by
+       more than its stated tolerance in the side-by-side runs (doc/runs/lane_cost.rst and the
+       benches' failure notes).
+     - The lane costs 3.5 to 4.7 CPU seconds a counted bit (453 to 598 s a corner), pi 2, powcmp
+       1.7, balance 1.7, deser 5.3 and pi_steps 4.5 CPU-minutes a corner. CI's wall and CPU time
+       are recorded in the README; the lane and deser stay above the budget they were given.
+   * - L5
+     - The filters' gain ratio was 1.668 at fast: lpf2's pmos load sat at the edge of triode, so
+       the ratio followed a device that changed region across the corners.
+     - major
+     - Cascoded wide pmos sources with a 0.13 V drop at every corner, degeneration 8 kohm, bank
+       switches sized with the load; load resistors 5.81 and 3.165 kohm, so the gains fall to
+       1.43 and 0.80 (still 2.3 : 1.3) for linear range (lpf-gain-ratio.rst).
+     - Bench ``lpf`` at taucal's code: ratio 1.777, 1.768, 1.773 and corner error 1.78, 1.82,
+       0.54 % at typical, slow and fast.
+   * - L6
+     - A PI code step moved ck0 by 5.0 ps at slow while its static step was 2.75 ps, and the
+       deser bench drove clkbuf with ideal 0.3 V quadrature instead of the PIs' 143 mV.
+     - major
+     - clkbuf's AC-coupled inputs held the short differential pulse of a high-bit select change
+       for about 300 ps and followed vbn's slow common-mode settling; they are now DC-coupled
+       differential preamplifiers (clkbuf-input-coupling.rst, pi-code-step-clkbuf.rst). The deser
+       bench runs from both transistor PIs, with mismatch seeds on both PIs and clkbuf.
+     - Bench ``pi_steps``: 2.15 ps at slow, 1.83 ps at fast (all four boundaries at slow 2.15,
+       2.18, 1.78 and 2.12 ps). Bench ``deser``: quadrature error 1.43 and 0.56 ps, duty error
+       1.91 and 0.91 % at slow and fast, read once the skew has settled.
+   * - L7
+     - The lane tied strobe and az low, so the comparator was frozen and word_e never checked.
+     - major
+     - az runs from power-up to 8 ns and strobe until 9.75 ns; the comparator's energy is weighted
+       to the product's cycle, and every edge bit between two equal data bits must equal them.
+     - Bench ``lane``: no edge-word error at any corner; the comparator's share is 0.003 pJ/bit
+       (about 0.04 mW, against 0.3 mW in the plan's table).
+   * - L8
+     - Four 1 Gohm resistors in powcmp held nodes that cannot be drawn and hid any droop at 125 C.
+     - minor
+     - Removed; az is high at time zero and ties every held node to its source, so the benches
+       need only gmin 1e-15 and the latch's initial condition (powcmp-hold-leaks.rst).
+     - Bench ``powcmp`` at slow: the held nodes move 0.056 mV over a window, 0.52 % of ratio
+       with no signal.
+   * - L9
+     - The words change about two inverter delays after clk2g rises, and no bench read them where
+       a flip-flop behind a clock tree would.
+     - major
+     - The logic captures word_d and word_e on the falling edge of clk2g.
+     - Bench ``deser`` with 3 fF on every word bit: the words change 45 to 56 ps after clk2g
+       rises at typical, 62 to 77 ps at slow and 34 to 43 ps at fast, which leaves at least
+       174 ps of setup and 284 ps of hold at the falling edge (doc/runs/word_timing.rst).
+   * - L10
+     - The benches carried 27 copies of the same plumbing.
+     - minor
+     - lepsa/bench.py holds the environment, the deck's head, one ngspice run with its log and
+       end-time checks and the printed figures; the comparator's drive lives once in
+       benches/powcmp.py.
+     - tests/test_bench_plumbing.py; ``duplicates`` lists what is left.
+   * - L11
+     - ctle1's neutralising capacitor was 106 % of the input pair's Cgd at slow.
+     - minor
+     - 5.2 fF: 72, 87 and 58 % of Cgd at typical, slow and fast
+       (frontend-ctle1-neutralisation.rst).
+     - Benches ``rl`` and ``ctle`` at every corner: return loss 11.10, 10.28 and 12.03 dB at the
+       worst code rcal may pick, peaking 25.4, 24.4 and 23.5 dB at the highest code.
+   * - L12
+     - In a fresh clone ``make test`` stopped with "No module named pytest", and ``make lane``
+       needed matplotlib that the machine's Python lacks.
+     - minor
+     - The Makefile builds build/venv from requirements.txt for both commands and puts it first
+       on PATH; .ci/run calls ``make test``.
+     - Every clean-clone CI run starts from an empty build/ folder.
 
+Review of the logic
+-------------------
+
+The logic got the same kind of review once it was written: concrete cases were worked through the
+RTL in Icarus (sequencer states and time-outs, calibration that cannot succeed, the CDR at
++-200 ppm with 0.3 UIpp of jitter at 10 MHz, PI steps across every quadrant and the wrap, register
+crossings and the comparator protocol against circuits/powcmp.sp). PI steps, register crossings,
+the channel beyond reach and the CDR case held. These five failed and are mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - boost_adapt dropped pcmp_strobe and raised pcmp_az on the same clk2g edge, but powcmp's
+       StrongARM evaluates only while both are low, so it never decided. With a comparator that
+       always asks for more boost, the code walked to 0 and pinned low instead of 15.
+     - blocker
+     - A decide phase of two clk2g cycles (1 ns) with both low after each window; pcmp_up is read
+       3 cycles after the strobe falls. A vote takes 145 clk2g cycles and 15 steps 8.7 us.
+     - tb/test_boost_adapt.py ``test_comparator_gets_1ns_with_strobe_and_az_low``; the
+       harness's comparator decides only in that gap, and the short-channel case of bench
+       ``logic`` checks that every window got a decision.
+   * - G2
+     - A termination calibration that timed out left calib busy, so the filter calibration's
+       start was dropped, lpf_trim stayed at 8 and no flag said so.
+     - minor
+     - The sequencer aborts calib on a time-out; each calibration has its own flag.
+     - Bench ``logic``, case ``test_calibration_timeouts_still_run_and_flag_the_filter_calibration``.
+   * - G3
+     - The error counter stopped while the PRBS checker was out of lock, so 1000 inverted words
+       after lock counted 16 errors.
+     - minor
+     - Every word is compared with a free-running generator, seeded again on relock; the counters
+       also run after a failed check.
+     - tb/test_prbs7_check.py ``test_outage_after_lock_counts_every_wrong_bit``.
+   * - G4
+     - The error counter stopped at 0xFFFFFFF0 instead of saturating.
+     - minor
+     - A 33-bit sum clamped to all ones.
+     - tb/test_prbs7_check.py ``test_error_count_saturates_at_all_ones``.
+   * - G5
+     - A boost loop that held on 4-of-8 ties at its balance code never counted as settled, so
+       adaptation timed out with the flag of a channel beyond reach.
+     - minor
+     - A tie after at least one step counts as settled; a pinned loop never does.
+     - tb/test_boost_adapt.py ``test_tie_after_a_step_counts_as_settled`` and
+       ``test_pins_at_15_with_flag``.
