@@ -411,10 +411,10 @@ def phase_table(env):
     """Phase of the ck0 rising edge at the slicer pin against the rising crossing of the bench I clock
     at the PI input, in ps, for I codes 0 to 63 with the Q interpolator 16 codes ahead.
 
-    clkbuf holds a code step's pulse in its AC coupling for about 300 ps (see
-    doc/failures/pi-code-step-clkbuf.rst), so ck0 read one period after each change is off by up to
-    1.5 ps. The table therefore takes ck0's phase at code 0 from the whole clock path after its
-    power-up and adds each code's static move of the interpolator output.
+    ck0's phase at code 0 comes from the whole clock path after its power-up, and each code adds the
+    static move of the interpolator output, so one deck serves all 64 codes. This was chosen while
+    clkbuf's inputs were AC-coupled and held a code step's pulse for about 300 ps
+    (doc/failures/pi-code-step-clkbuf.rst); the clock path after clkbuf is common to every code.
     """
     codes = quadrant_sequence()
     holds = [1] * len(codes)

@@ -94,7 +94,7 @@ Cvbn vbn vss {200f*cscale} $ holds vbn when a tail gate is charged
 * interpolation loads
 Rloadp outp vdd {300*rscale}
 Rloadn outn vdd {300*rscale}
-Cloadp outp vss {10f*cscale} $ trims the output edge, the clock buffer adds 3 fF
+Cloadp outp vss {10f*cscale} $ trims the output edge, the clock buffer's preamplifier gates add to it
 Cloadn outn vss {10f*cscale}
 
 Cw_ipf ipf vss {cwire}

@@ -182,9 +182,10 @@ whose part is not built yet says what it waits for, and the part stands in signo
        vectors saved; benches arranged so the three corners share the cores. No figure moved by
        more than its stated tolerance in the side-by-side runs (doc/runs/lane_cost.rst and the
        benches' failure notes).
-     - The lane costs 3.5 to 4.7 CPU seconds a counted bit (453 to 598 s a corner), pi 2, powcmp
-       1.7, balance 1.7, deser 5.3 and pi_steps 4.5 CPU-minutes a corner. CI's wall and CPU time
-       are recorded in the README; the lane and deser stay above the budget they were given.
+     - In the clean-clone CI run of commit 05979be the lane cost 3.7, 3.7 and 5.2 CPU seconds a
+       counted bit at typical, slow and fast, and the whole CI took 15.2 minutes of wall time and
+       94.7 CPU-minutes on 8 cores, against 30 and 100. The lane and deser stay above the
+       per-bench budgets they were given (5 and 3 CPU-minutes a corner).
    * - L5
      - The filters' gain ratio was 1.668 at fast: lpf2's pmos load sat at the edge of triode, so
        the ratio followed a device that changed region across the corners.

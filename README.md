@@ -11,85 +11,117 @@ interpolator. The design is pre-layout, on the kit's predictive models.
 ```
  TX model + board channel (8 or 16 dB at 8 GHz)
         |
- padp/padn -- term (100 ohm, 4-bit trim, 200 fF pad and ESD per pin)
+ padp/padn -- term (100 ohm, 4-bit trim from rcal, 200 fF pad and ESD per pin)
         |
-     ctle1 -> ctle2 -> xp/xn --+--> lpf1 (192 MHz, x2.3) --+
-        ^        ^             +--> lpf2 (3.84 GHz, x1.3) -+--> powcmp --> pcmp_up
-        boost_therm[14:0]      |
+     ctle1 -> ctle2 -> xp/xn --+--> lpf1 (192 MHz, x1.43) --+
+        ^        ^             +--> lpf2 (3.84 GHz, x0.80) -+--> powcmp --> pcmp_up
+        boost_therm[14:0]      |    lpf_trim[3:0] from taucal
                                +--> slicers d0 (ck0), e0 (ck90), d1 (ck180), e1 (ck270)
                                         |
-   bench I/Q 8 GHz --> pi (I, Q) --> clkbuf (ck0..ck270, divider to ck4g, clk2g)
+   bench I/Q 8 GHz --> pi (I, Q) --> clkbuf (DC-coupled preamplifiers, ck0..ck270, ck4g, clk2g)
                                         |
                           deser data 1:8, deser edge 1:8 --> word_d[7:0], word_e[7:0] at 2 GHz
+                                        |
+       logic (rtl/): gearbox 8:16, PRBS7 checker, CDR filter, boost loop, calibrations,
+                     sequencer, registers
 ```
 
 Each block is one hand-written ngspice subcircuit in `circuits/`, and `circuits/lane.sp` wires them
 into the slice. `bias` holds every tail current at a constant I x R, so the loads' drops track the
-+-15 % resistor spread. The logic, the link model and the calibrations come next and are not built
-yet (see `signoff/pending`).
++-15 % resistor spread. The two calibrations (`rcal`, `taucal`) share one auto-zeroed comparator
+(`calcmp`) of well under 1 mV after auto-zero and switch themselves off once the logic stops
+clocking them. The logic is synthesisable SystemVerilog in `rtl/`, described with its ports and
+registers in `doc/logic.rst`. The link model in `lepsa/model/` runs the slice bit by bit from the
+figures that each block's bench measures at the corner, and the logic's loops close around it in
+Verilator (`doc/model.rst`).
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads (no layout exists),
-at the typical corner unless the row says otherwise, from one `signoff run signoff/lepsa.toml` of
-commit f23543e in a clean clone through `.ci/run` on 2026-12-20. Its table is
-`build/signoff/lepsa/spec/table.md` after a run.
+Every transistor figure comes from the schematics with estimated wire loads (no layout exists).
+Figures marked model come from the link model, fed by block simulations at the same corner. The
+figures are those of one `signoff run signoff/lepsa.toml` of commit 05979be in a clean clone
+through `.ci/run` on 2026-12-20; its table is `build/signoff/lepsa/spec/table.md` after a run.
 
-| figure | specification | typical | slow | fast | bench |
-|---|---|---|---|---|---|
-| PRBS7 errors through the 16 dB channel | 0, at least 127 bits | 0 of 144 | 0 of 144 | no figure (ngspice stopped at 1.90 ns) | lane |
-| eye height at xp/xn | at least 90 mV at slow | 184 mV | 175 mV | no figure | lane |
-| eye width at xp/xn | at least 0.4 UI at slow | 0.78 UI | 0.76 UI | no figure | lane |
-| energy of the analog lane | at most 1.1 pJ/bit at typical | 0.45 pJ/bit | 0.35 pJ/bit | no figure | lane |
-| differential return loss, 100 MHz to 8 GHz | at least 10 dB | 11.2 dB | 9.5 dB (trim held at code 8) | 12.5 dB | rl |
-| CTLE peaking at 8 GHz, lowest code | at most 4 dB | -0.7 dB | -0.7 dB | -0.6 dB | ctle |
-| CTLE peaking at 8 GHz, highest code | at least 12 dB | 25.3 dB | 24.4 dB | 23.4 dB | ctle |
-| slicer offset, \|mean\| + 3 sigma, 40 seeds | at most 35 mV | 13.9 mV | 15.0 mV | 13.4 mV | slicer |
-| PI step, 64 codes with the wrap, 2 mismatch seeds | at most 4 ps, no reversal | 3.07 ps, 0 | 2.75 ps, 0 | 3.66 ps, 0 | pi |
-| channel loss at 8 GHz, long and short | 16.0 to 16.4 dB, 8.0 to 8.4 dB | 16.16 dB, 8.18 dB | | | channel |
-| balancing filters, worst corner error at the trim code nearest nominal | at most 3 % | 1.15 % | 1.69 % | 2.45 % | lpf |
-| balancing filters, gain ratio (2.3 : 1.3) | 1.752 to 1.788 | 1.769 | 1.769 | 1.668 | lpf |
-| power comparator, flip ratio error over codes 34 to 102 | at most 5 % | 2.1 % | | | powcmp |
-| comparator votes for more boost, 16 dB channel, ratio 6.8 | code 0: at least 0.6, code 15: at most 0.4 | 3 of 3, 0 of 3 | | | balance |
+| figure | specification | typical | slow | fast | source | bench |
+|---|---|---|---|---|---|---|
+| PRBS7 errors through the 16 dB channel, adapted codes | 0, at least 127 bits | 0 of 136 | 0 of 128 | 0 of 128 | transistors | lane |
+| codes found by the logic on the model (boost, PI) | adapted = 1 | 9, 53 | 8, 50 | 11, 55 | model | lane |
+| eye height at xp/xn | at least 90 mV at slow | 186 mV | 162 mV | 201 mV | transistors | lane |
+| eye width at xp/xn | at least 0.4 UI at slow | 0.79 UI | 0.78 UI | 0.82 UI | transistors | lane |
+| model against transistors, eye height | within 20 % | 0.5 % | 2.4 % | 1.5 % | both | lane |
+| energy of the analog lane | at most 1.1 pJ/bit at typical | 0.47 pJ/bit | 0.36 pJ/bit | 0.62 pJ/bit | transistors | lane |
+| boost and CDR settled, worst of both channels | at most 20 us | 4.49 us | 5.07 us | 5.07 us | model | model |
+| jitter tolerated at 10 MHz with +-200 ppm | at least 0.3 UIpp (stretch 0.5) | 0.5 UIpp | 0.5 UIpp | 0.5 UIpp | model | model |
+| differential return loss, 100 MHz to 8 GHz, worst code rcal may pick | at least 10 dB | 11.1 dB | 10.3 dB | 12.0 dB | transistors | rl |
+| CTLE peaking at 8 GHz, lowest code | at most 4 dB | -0.7 dB | -0.7 dB | -0.6 dB | transistors | ctle |
+| CTLE peaking at 8 GHz, highest code | at least 12 dB | 25.4 dB | 24.4 dB | 23.5 dB | transistors | ctle |
+| slicer offset, \|mean\| + 3 sigma, 40 seeds | at most 35 mV | 14.0 mV | 15.1 mV | 13.4 mV | transistors | slicer |
+| PI step, 64 codes with the wrap | at most 4 ps, no reversal | 3.00 ps, 0 | 2.78 ps, 0 | 3.45 ps, 0 | transistors | pi |
+| PI code step through clkbuf, ck0 edge | at most 4 ps | | 2.15 ps, no divider fault | 1.83 ps, no divider fault | transistors | pi_steps |
+| channel loss at 8 GHz, long and short | 16.0 to 16.4 dB, 8.0 to 8.4 dB | 16.16 dB, 8.18 dB | | | channel model | channel |
+| termination after rcal, 6 seeds | within 2 % | -0.02 % | -1.06 % | -0.14 % | transistors | rcal |
+| replica time constant after taucal, 6 seeds | within 3 % | -1.44 % | +1.29 % | -0.51 % | transistors | taucal |
+| balancing filters, worst corner error at taucal's code | at most 3 % | 1.78 % | 1.82 % | 0.54 % | transistors | lpf |
+| balancing filters, gain ratio (2.3 : 1.3) | 1.752 to 1.788 | 1.777 | 1.768 | 1.773 | transistors | lpf |
+| power comparator, whole flip ratio error, codes 34 to 100, 3 seeds | at most 5 % | 1.06 % | 4.32 % | 0.92 % | transistors | powcmp |
+| comparator votes for more boost at code 0 / at code 15, 16 dB channel | at least 0.6 / at most 0.4 | 1 / 0 | 1 / 0 | 1 / 0 | transistors | balance |
+| quadrature error and duty error of the slicer clocks, seeded | at most 3 ps, 3 % | | 1.43 ps, 1.91 % | 0.56 ps, 0.91 % | transistors | deser |
+| logic: cases failed of cases run, unknown outputs after reset | 0 of at least 5, 0 | 0 of 11, 0 | | | RTL | logic, reset |
 
-The lane runs 208 UI of PRBS7 with fixed codes (boost 9, PI 8, both trims at code 8, from the sweep
-in `doc/runs/lane_sweep.rst`) and counts the 144 bits of the words read after 4 ns. A run this short
-shows no low error rate, and ngspice's devices make no noise in a transient. Energy is the slice's
-supply current over the counted words, block by block, times vdd, over 16 Gb/s. The lane cost
-1059 CPU seconds at typical (about 5 s per simulated bit), and the whole CI run took 28.9 minutes
-of wall time and 166 CPU-minutes on 8 cores (29.7 and 178 in a second clean-clone run of commit
-42129bc, with the same figures), so a 2-core machine would need about 85 to 90 minutes.
+The lane bench first measures every block at its corner, runs the RTL on the link model on both
+channels, and then runs the whole slice on transistors with the boost and PI codes that the logic
+found there and the trims that the calibrations settle at. It counts the bits of the words read after
+2.75 ns of a 10.8 ns run (136 at typical, 128 at slow and fast), with the comparator running one auto-zero and one window, and
+checks every edge bit that lies between two equal data bits. A run this short shows no low error
+rate, and ngspice's devices make no noise in a transient. The model's error-rate estimate counts
+no error in 1e6 bits at every corner with the slicer's noise (1.4 to 2.1 mV rms) and the clock
+jitter (0.035 to 0.085 ps rms) that the benches measure, so it says no more than a rate below
+about 1e-6. Energy is the slice's supply current over the counted words, block by block, times
+vdd, over 16 Gb/s.
+
+With the logic out of the loop the model runs 1.9e5 bits a CPU second through the words and a
+reference CDR, and 9.1e6 in bulk, so a bathtub to 1e-6 takes about 2 CPU seconds (`make
+model-speed`, synthetic block figures, 2026-12-20). In that CI run the transistor lane cost 3.7, 3.7 and 5.2 CPU seconds a
+counted bit at typical, slow and fast (510, 478 and 667 CPU seconds, with about 130 more each for
+the block figures, the logic's runs and the model), the model bench 148 to 157 CPU seconds a
+corner, and the whole CI run 15.2 minutes of wall time and 94.7 CPU-minutes (user and system) on
+8 cores, so a 2-core machine would need about 50 minutes.
 
 ## Spectral balancing
 
-The comparator integrates the squared outputs of both filters over a window of two PRBS7 periods in
-the bench (127 clk2g cycles in the design) after an auto-zero of 8 ns, and asks for more boost while
-P2 stays below 6.8 P1. A linear study of the front end per boost code (`make balance-study`, ideal
-filters, doc/runs/balance_study.rst and doc/plots/balance.png) puts the balance point at these codes:
+The comparator integrates the squared outputs of both filters over a window of 127 clk2g cycles
+after an auto-zero of at least 8 ns, then decides in a 1 ns gap with both controls low, and asks
+for more boost while P2 stays below 6.8 P1. The filters' gains were halved from the published
+2.3 and 1.3 to 1.43 and 0.80, in the same ratio, for linear range. A linear study of the front end
+per boost code (`make balance-study`, doc/runs/balance_study.rst and doc/plots/balance.png) puts
+the balance point, with the trimmed transistor filters, at these codes:
 
 | channel | typical | slow | fast |
 |---|---|---|---|
-| 16 dB | 9.35 | 7.92 | 11.74 |
-| 8 dB | 5.85 | 4.69 | 7.84 |
+| 16 dB | 9.46 | 7.97 | 11.79 |
+| 8 dB | 5.99 | 4.73 | 7.91 |
 
-On transistors, bench `balance` runs the 16 dB channel into term, both CTLE stages, both filters and
-the comparator at typical: it votes for more boost in every window at code 0 and for less in every
-window at code 15. The transistor filters still read P2/P1 5 to 6 % low near the balance point.
-The eye plot `doc/plots/eye_tt.png` comes from `make lane` on the same tree, with the same figures.
+On transistors, bench `balance` runs the 16 dB channel into term, both CTLE stages, both filters
+and the comparator, and votes for more boost at code 0 and for less at code 15 at every corner. The
+logic adapts to codes 9, 8 and 11 on the 16 dB channel and 6, 5 and 8 on the 8 dB channel at
+typical, slow and fast on the model. The eye plots `doc/plots/eye_tt.png`, `eye_slow.png` and
+`eye_fast.png`, the training trace `doc/plots/training.png` and the bathtub
+`doc/plots/bathtub.png` come from the lane and model benches on the same tree.
 
 The figures not met and the parts not built are listed, with their reasons, in `signoff/pending`,
-which CI prints. Design failures met on the way are kept in `doc/failures/`, and the plan's review
-in `doc/design_review.rst`.
+which CI prints. The crossed corners (slow devices at -40 C, fast devices at 125 C and 0.665 V,
+and the passives at +-15 % against the devices) were run once outside CI
+(`make crossed-corners`, doc/runs/crossed_corners.rst), and the rows they miss stand in
+`signoff/pending` too. Design failures met on the way are kept in `doc/failures/`, and the reviews
+of the plan, the first lane and the logic in `doc/design_review.rst`.
 
 ## Running it
 
-The main job runs the transistor lane at typical through the 16 dB channel, prints its errors and
-eye, and draws `doc/plots/eye_tt.png` (about 15 minutes on one core):
+The main job measures the blocks at typical, trains the logic on the link model, then runs the
+transistor lane at the codes it found through the 16 dB channel, prints its errors, eye, energy and
+the model's agreement, and draws `doc/plots/eye_tt.png` (about 12 minutes on one core):
 
     make lane
-
-It exits non-zero while the lane's rows that wait for the logic and the model (prbs_adapted,
-model_agreement) are open; the errors, eye and energy it prints are the figures.
 
 The tests run the measurement scripts' pytest cases, then `signoff run` on every configuration in
 `signoff/`, then print `signoff/pending`:
@@ -98,11 +130,14 @@ The tests run the measurement scripts' pytest cases, then `signoff run` on every
 
 Both build the Python environment in `build/venv` from `requirements.txt` when it is missing. CI
 runs `.ci/run`, which installs the system packages that the project uses and then calls `make test`.
+`make lint` lints the logic with Verilator, `make model-speed` measures the model, and `make plots`,
+`make balance-study` and `make crossed-corners` are the longer runs whose results are committed.
 
 ## Tools
 
-The project needs ngspice with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Python 3
-with the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the
+The project needs ngspice with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Verilator
+and Icarus Verilog for the logic, Python 3 with the packages of `requirements.txt` (cocotb among
+them), and `signoff`, the sign-off command installed on the
 machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, and it is not a sign-off.
 
