@@ -153,8 +153,11 @@ whose part is not built yet says what it waits for, and the part stands in signo
        filters puts the balance point at 9.46, 7.97 and 11.79 (16 dB) and 5.99, 4.73 and 7.91
        (8 dB). The filters read P2/P1 3.8 % low at code 9 and 19 % low at code 15 against ideal
        filters on the lane's signal at typical (lpf2 clips at the 0.79 Vpp swing of code 15,
-       where it still reads 12.2 against 6.8). The model bench prints the adapted code with the
-       filter and comparator errors at their worst signs.
+       where it still reads 12.2 against 6.8). Bench ``model``: with the filters' 3 % and the
+       comparator's 5 % errors at their worst signs the balance point stays inside codes 3.7 to
+       12.2 on both channels at every corner (at least 1.8 codes from either end), but it lies
+       up to 1.7, 1.7 and 3.2 codes from the best-eye code at typical, slow and fast, against
+       one; this stands open in signoff/pending (balance-best-eye).
    * - L2
      - The comparator read 12 % off at ratio code 34, at typical only. The bench's 63 MHz tone
        started each window at another phase, and the StrongARM's own offset (sigma 5 % of ratio

@@ -85,7 +85,9 @@ model-speed`, synthetic block figures, 2026-12-20). In that CI run the transisto
 counted bit at typical, slow and fast (510, 478 and 667 CPU seconds, with about 130 more each for
 the block figures, the logic's runs and the model), the model bench 148 to 157 CPU seconds a
 corner, and the whole CI run 15.2 minutes of wall time and 94.7 CPU-minutes (user and system) on
-8 cores, so a 2-core machine would need about 50 minutes.
+8 cores, so a 2-core machine would need about 50 minutes. A second clean-clone run of commit
+e1bdbd8, which changed only documents, row descriptions and comments, printed the same figures in
+14.8 minutes and 93.2 CPU-minutes.
 
 ## Spectral balancing
 
@@ -104,7 +106,10 @@ the balance point, with the trimmed transistor filters, at these codes:
 On transistors, bench `balance` runs the 16 dB channel into term, both CTLE stages, both filters
 and the comparator, and votes for more boost at code 0 and for less at code 15 at every corner. The
 logic adapts to codes 9, 8 and 11 on the 16 dB channel and 6, 5 and 8 on the 8 dB channel at
-typical, slow and fast on the model. The eye plots `doc/plots/eye_tt.png`, `eye_slow.png` and
+typical, slow and fast on the model. The best eye on the model lies at codes 8, 7 and 10 on the 16 dB
+channel and 6, 3 and 5 on the 8 dB channel, so on the short channel at slow and fast the balance
+point sits 2 and 3 codes above the best eye, where the plan asks for one (open in
+`signoff/pending`); the link still runs without error there on the model. The eye plots `doc/plots/eye_tt.png`, `eye_slow.png` and
 `eye_fast.png`, the training trace `doc/plots/training.png` and the bathtub
 `doc/plots/bathtub.png` come from the lane and model benches on the same tree.
 
