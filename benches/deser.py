@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from lepsa import bench, codes, prbs, raw  # noqa: E402
 from lepsa.bench import BenchError  # noqa: E402
-from slicer import mismatch_lines, transistors  # noqa: E402
+from lepsa.mismatch import mismatch_lines, transistors  # noqa: E402
 
 PERIOD = 125e-12
 QUARTER = PERIOD / 4

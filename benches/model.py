@@ -276,8 +276,9 @@ def first_failure(cases, results):
     return None
 
 
-def closed_loops(run_cases, params):
-    """Settling on both channels and the jitter tolerance, in one simulator process where the search allows.
+def closed_loops(run_cases, params, jitter_search=True):
+    """Settling on both channels and, with jitter_search, the jitter tolerance, in one simulator process where
+    the search allows.
 
     Every run starts from reset and ends HOLD_US after ready. The tolerance is the largest amplitude of
     JTOL_START, JTOL_START + JTOL_STEP, ... JTOL_TOP that holds at +PPM and -PPM on both channels, 0 when
@@ -287,13 +288,15 @@ def closed_loops(run_cases, params):
     """
     amplitudes = jitter_amplitudes()
     ends = amplitudes[:1] + amplitudes[-1:] if len(amplitudes) > 1 else amplitudes
-    jitter = [case for amplitude in ends for case in jitter_cases(amplitude)]
+    jitter = [case for amplitude in ends for case in jitter_cases(amplitude)] if jitter_search else []
     cases = settle_cases() + jitter
     results = checked_results(run_cases(params, cases), cases)
     if len(results) < len(CHANNELS):
         raise bench.BenchError("the logic harness returned no settling run for every channel")
     settled = dict(zip(CHANNELS, results))
     runs = len(results)
+    if not jitter_search:
+        return settled, None, None, runs
 
     failed = first_failure(jitter, results[len(CHANNELS):])
     if failed is None:
@@ -331,7 +334,8 @@ def main():
 
     # loops closed around the model; the Verilator build lands in this part too
     run_cases = function("tb", "loop", "run_cases_on_model")
-    settled, tolerated, failed, runs = closed_loops(run_cases, params)
+    # The lane bench needs only the codes; the model bench holds the jitter tolerance.
+    settled, tolerated, failed, runs = closed_loops(run_cases, params, jitter_search=not arguments.lane)
     meter.lap("logic")
     settle = max(settle_time(result) for result in settled.values())
     if not math.isfinite(settle):
@@ -340,7 +344,9 @@ def main():
         settle = RUN_US
 
     # the model on its own at the codes that the logic found
-    figures = {"settle_us": float(settle), "jtol_uipp": float(tolerated), "logic_runs": runs}
+    figures = {"settle_us": float(settle), "logic_runs": runs}
+    if tolerated is not None:
+        figures["jtol_uipp"] = float(tolerated)
     models = {channel: Link(params, channel, seed=SEED) for channel in CHANNELS}
     margins, distances = [], []
     for channel, link in models.items():

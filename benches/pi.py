@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Phase interpolator testbench: output phase against the I clock for every code, and the slice clock's phase table."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lepsa import bench, raw  # noqa: E402
 from lepsa.codes import PI_CELLS, PI_CODES, pi_bits  # noqa: E402
+from lepsa.mismatch import mismatch_lines, transistors  # noqa: E402
 
 PERIOD = 125e-12
 QUADRANT = PERIOD / 4
@@ -40,7 +40,6 @@ TIME_STEP = 2e-12
 MAX_STEP = 5e-12
 CHAIN_MAX_STEP = 2e-12
 REFERENCE_UNITS = 64
-SIGMA_VT = 7.5e-3
 MISMATCH_SEEDS = (1, 2)
 SETTLE_LIMIT = 0.25e-12
 REPEAT_LIMIT = 0.5e-12
@@ -174,58 +173,6 @@ def simulate(env, name, lines, stop):
 
 
 # mismatch
-
-def netlist_devices(netlist_text, top="pi", path="xpi"):
-    """Hierarchical names and fin counts of every device under the top subcircuit."""
-    subckts = {}
-    current = None
-    logical = []
-    for line in netlist_text.splitlines():
-        line = line.split(" $ ")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:]
-        else:
-            logical.append(line)
-    for line in logical:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            subckts[current] = []
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            subckts[current].append(words)
-    if top not in subckts:
-        raise bench.BenchError(f"subcircuit {top} is not in the netlist")
-
-    devices = []
-
-    def walk(name, prefix):
-        for words in subckts[name]:
-            first = words[0].lower()
-            if first.startswith("x"):
-                child = next(w.lower() for w in reversed(words) if "=" not in w)
-                walk(child, f"{prefix}.{first}")
-            elif first.startswith("n"):
-                fins = [w.split("=", 1)[1] for w in words if w.lower().startswith("nfin=")]
-                if len(fins) != 1 or not re.fullmatch(r"\d+", fins[0]):
-                    raise bench.BenchError(f"device {prefix}.{first} has no numeric nfin")
-                devices.append((f"n.{prefix}.{first}", int(fins[0])))
-
-    walk(top, path)
-    return devices
-
-
-def mismatch_lines(devices, seed):
-    generator = np.random.default_rng(seed)
-    lines = []
-    for name, fins in devices:
-        shift = generator.normal(0.0, SIGMA_VT / np.sqrt(fins))
-        lines.append(f"alter @{name}[delvtrand] = {shift:.6e}")
-    return lines
-
 
 # measurement
 
@@ -540,7 +487,7 @@ def code_run(env, name, holds, devices=None, seed=None):
 def main():
     env = bench.environment()
     nominal = code_run(env, "pi_nominal", nominal_holds())
-    devices = netlist_devices(Path(env.netlist).read_text())
+    devices = transistors(Path(env.netlist).read_text(), "pi", "xpi")
     runs = [nominal] + [code_run(env, f"pi_seed{seed}", [1] * (PI_CODES + 1), devices, seed)
                         for seed in MISMATCH_SEEDS]
 

@@ -10,11 +10,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lepsa import bench  # noqa: E402
+from lepsa import bench
+from lepsa.mismatch import mismatch_lines, transistors  # noqa: E402
 from lepsa.bench import BenchError  # noqa: E402
 
 SAMPLES = 40
-SIGMA_UNIT = 7.5e-3  # threshold sigma of a one-fin device, falls as 1/sqrt(nfin)
 PERIOD = 125e-12
 CLOCK_EDGE = 15e-12  # 0 to 100 %, 12 ps from 10 to 90 %
 CLOCK_DELAY = 100e-12
@@ -41,60 +41,6 @@ APERTURE_BIAS = 0.8              # held offset as a fraction of the step: 10 % a
 APERTURE_TIMES = np.arange(-6e-12, 12.1e-12, 0.5e-12)
 NOISE_BAND = (1e9, 1e12)
 PAIR_LOAD = "1k"                 # holds dn and dp near 0.55 V with the tail fully on
-
-
-def transistors(netlist_text, top, path):
-    """(hierarchical name, fins) of every transistor below an instance path of subcircuit top."""
-    subckts, current, lines = {}, None, []
-    for raw_line in netlist_text.splitlines():
-        line = raw_line.split(" $ ")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = subckts.setdefault(words[1].lower(), [])
-        elif keyword == ".ends":
-            current = None
-        elif current is not None:
-            current.append(words)
-    if top.lower() not in subckts:
-        raise BenchError(f"no .subckt {top} in the netlist")
-
-    found = []
-
-    def visit(name, prefix):
-        if name not in subckts:
-            raise BenchError(f"no .subckt {name} in the netlist, used under {prefix}")
-        for words in subckts[name]:
-            instance = words[0].lower()
-            if instance.startswith("x"):
-                child = [word for word in words[1:] if "=" not in word][-1].lower()
-                visit(child, f"{prefix}.{instance}")
-            elif instance.startswith("n"):
-                fins = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
-                if len(fins) != 1 or not fins[0].isdigit():
-                    raise BenchError(f"cannot set mismatch on {prefix}.{instance}: no plain nfin")
-                if any(word.lower().startswith("delvtrand") for word in words):
-                    raise BenchError(f"{prefix}.{instance} already sets delvtrand")
-                found.append((f"n.{prefix}.{instance}", int(fins[0])))
-
-    visit(top.lower(), path.lower())
-    if not found:
-        raise BenchError(f"no transistor below {path}")
-    return found
-
-
-def mismatch_lines(devices, seed):
-    """ngspice alter commands giving each device a threshold shift drawn from its own sigma."""
-    shifts = np.random.default_rng(seed).normal(0.0, 1.0, len(devices))
-    return [f"alter @{name}[delvtrand] = {SIGMA_UNIT / np.sqrt(fins) * shift:.6e}"
-            for (name, fins), shift in zip(devices, shifts)]
 
 
 def run_deck(env, name, lines, data_file, stop):

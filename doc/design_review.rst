@@ -35,9 +35,12 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - The CTLE is placed so that the adapted code lies within codes 2 to 13 and within one code
        of the best-eye code on both channels.
      - ``make balance-study`` (doc/runs/balance_study.rst, doc/plots/balance.png) puts the
-       balance point with ideal filters at codes 9.35, 7.92 and 11.74 on the 16 dB channel and
-       5.85, 4.69 and 7.84 on the 8 dB channel at typical, slow and fast. The adapted and
-       best-eye codes per channel and corner wait for the model bench.
+       balance point with ideal filters at codes 9.34, 7.92 and 11.73 on the 16 dB channel and
+       5.86, 4.70 and 7.84 on the 8 dB channel at typical, slow and fast. Bench ``model`` (clean-
+       clone run of 05979be): the logic adapts to codes 9, 8 and 11 (16 dB) and 6, 5 and 8 (8 dB),
+       inside 2 to 13; the best-eye codes are 8, 7 and 10 and 6, 3 and 5, so on the 8 dB channel
+       at slow and fast the adapted code lies 2 and 3 codes off, against one. This part is not
+       met and stands in signoff/pending (balance-best-eye).
    * - R3
      - Filters of identical structure that differ only in capacitor have equal DC gains, so the
        comparator reads about 16 instead of 5 and every vote asks for less boost.

@@ -74,3 +74,15 @@ def changed_wires(before, after):
 def word_of_bits(bits):
     """Integer of a bit list, bit 0 first."""
     return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+def run_lengths(levels):
+    """Lengths of the runs of ones that end inside the trace; a run still open at the end is left out."""
+    lengths, count = [], 0
+    for level in levels:
+        if level:
+            count += 1
+        elif count:
+            lengths.append(count)
+            count = 0
+    return lengths

@@ -3,7 +3,7 @@
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from common import changed_wires, comparator_decides, start, word_of_bits
+from common import changed_wires, comparator_decides, run_lengths, start, word_of_bits
 from lepsa.codes import boost_bits
 
 AUTOZERO = 16
@@ -45,15 +45,8 @@ async def watch(dut, cycles):
 
 
 def runs(levels):
-    """Lengths of the runs of ones, the first and last left out since they may be cut."""
-    lengths, count = [], 0
-    for level in levels:
-        if level:
-            count += 1
-        elif count:
-            lengths.append(count)
-            count = 0
-    return lengths[1:]
+    """Run lengths with the first left out, since the trace may start inside it."""
+    return run_lengths(levels)[1:]
 
 
 @cocotb.test()

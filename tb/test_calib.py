@@ -3,7 +3,7 @@
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from common import next_tick, start
+from common import next_tick, run_lengths, start
 
 
 async def begin(dut, settle=32):
@@ -35,17 +35,6 @@ async def calibrate(dut, which, decide, cycles=400):
     return trace
 
 
-def runs(levels):
-    lengths, count = [], 0
-    for level in levels:
-        if level:
-            count += 1
-        elif count:
-            lengths.append(count)
-            count = 0
-    return lengths
-
-
 @cocotb.test()
 async def test_term_trim_converges_msb_first(dut):
     await begin(dut, settle=8)
@@ -68,9 +57,9 @@ async def test_taucal_protocol_timing(dut):
     await begin(dut, settle=32)
     trace = await calibrate(dut, "lpf", lambda code, cycle: 1, cycles=800)
     az, charge, strobe = ([entry[i] for entry in trace] for i in range(3))
-    assert runs(az) == [64] * 4, "auto-zero of 32 clk1g cycles for each trial"
-    assert runs(charge) == [2] * 4, "one clk1g period of charge"
-    assert runs(strobe) == [8] * 4, "strobe of 4 clk1g cycles"
+    assert run_lengths(az) == [64] * 4, "auto-zero of 32 clk1g cycles for each trial"
+    assert run_lengths(charge) == [2] * 4, "one clk1g period of charge"
+    assert run_lengths(strobe) == [8] * 4, "strobe of 4 clk1g cycles"
     for index in range(1, len(trace)):
         if charge[index] and not charge[index - 1]:
             assert az[index - 1] == 1 and az[index] == 0, "charge starts as auto-zero ends"

@@ -376,51 +376,6 @@ def test_jitter_from_noise_known_answer():
         pi.jitter_from_noise(frequency / 10, output, output)
 
 
-# netlist_devices and mismatch_lines
-
-NETLIST = """* interpolator
-.subckt pi_unit a b vdd vss
-* pair
-Nin1 a b vss vss nmos_lvt l=20n nfin=8 $ 8 fins: 2.7 mV sigma
-Nin2 a b
-+ vss vss nmos_lvt l=20n nfin=4
-Cw_a a vss {cwire}
-.ends pi_unit
-.subckt pi a vbn vdd vss
-Xu1 a n1 vdd vss pi_unit
-Xu2 a n2 vdd vss pi_unit
-Ntail n1 vbn vss vss nmos_lvt l=20n nfin=2
-.ends
-"""
-
-
-def test_netlist_devices_walks_the_hierarchy():
-    assert pi.netlist_devices(NETLIST) == [
-        ("n.xpi.xu1.nin1", 8), ("n.xpi.xu1.nin2", 4),
-        ("n.xpi.xu2.nin1", 8), ("n.xpi.xu2.nin2", 4),
-        ("n.xpi.ntail", 2),
-    ]
-
-
-def test_netlist_devices_fails_on_unreadable_netlist():
-    with pytest.raises(BenchError, match="not in the netlist"):
-        pi.netlist_devices(NETLIST.replace(".subckt pi a", ".subckt pix a"))
-    with pytest.raises(BenchError, match="numeric nfin"):
-        pi.netlist_devices(NETLIST.replace("nfin=2", "nfin={2*k}"))
-    with pytest.raises(BenchError, match="numeric nfin"):
-        pi.netlist_devices(NETLIST.replace(" nfin=8", ""))
-
-
-def test_mismatch_sigma_falls_with_fins():
-    devices = [(f"n.xpi.n{index}", 4) for index in range(4000)]
-    lines = pi.mismatch_lines(devices, seed=1)
-    assert lines == pi.mismatch_lines(devices, seed=1)
-    shifts = np.array([float(re.fullmatch(r"alter @n\.xpi\.n\d+\[delvtrand\] = (\S+)", line).group(1))
-                       for line in lines])
-    assert shifts.std() == pytest.approx(pi.SIGMA_VT / 2, rel=0.05, abs=0)
-    assert abs(shifts.mean()) < 0.2e-3
-
-
 # pi_steps: rising, edge_steps, divider_faults
 
 def test_rising_at_a_level():

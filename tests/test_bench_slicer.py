@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from benchlib import assert_import_is_quiet, load, square
-from lepsa import bench
+from lepsa import bench, mismatch
 
 slicer = load("slicer")
 
@@ -288,8 +288,8 @@ def test_mismatch_sigma_falls_with_fins():
     for fins in (1, 4, 16):
         lines = slicer.mismatch_lines([(f"n.x.n{index}", fins) for index in range(4000)], seed=1)
         shifts = np.array([float(line.split("=")[1]) for line in lines])
-        assert shifts.std() == pytest.approx(slicer.SIGMA_UNIT / np.sqrt(fins), rel=0.05, abs=0)
-        assert abs(shifts.mean()) < 0.1 * slicer.SIGMA_UNIT / np.sqrt(fins)
+        assert shifts.std() == pytest.approx(mismatch.SIGMA_UNIT / np.sqrt(fins), rel=0.05, abs=0)
+        assert abs(shifts.mean()) < 0.1 * mismatch.SIGMA_UNIT / np.sqrt(fins)
 
 
 def test_transistors_fail_on_unreadable_netlists():

@@ -141,6 +141,15 @@ def test_jitter_tolerance_of_a_failing_middle_step():
     assert made == 2 + 4 + 1 + 4
 
 
+def test_lane_runs_only_the_settling_cases():
+    log = []
+    settled, tolerated, failed, made = model.closed_loops(harness(lambda case: True, log=log), None,
+                                                          jitter_search=False)
+    assert set(settled) == {"short", "long"} and made == 2 and len(log) == 2
+    assert tolerated is None and failed is None
+    assert all(case["sj_uipp"] == 0 for case in log)
+
+
 def test_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
     params = BlockParameters.from_dict(synthetic.figures("tt"))
     path = tmp_path / "params.json"

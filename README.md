@@ -95,7 +95,7 @@ The comparator integrates the squared outputs of both filters over a window of 1
 after an auto-zero of at least 8 ns, then decides in a 1 ns gap with both controls low, and asks
 for more boost while P2 stays below 6.8 P1. The filters' gains were halved from the published
 2.3 and 1.3 to 1.43 and 0.80, in the same ratio, for linear range. A linear study of the front end
-per boost code (`make balance-study`, doc/runs/balance_study.rst and doc/plots/balance.png) puts
+per boost code (`make balance-study` on 2026-12-20, doc/runs/balance_study.rst and doc/plots/balance.png) puts
 the balance point, with the trimmed transistor filters, at these codes:
 
 | channel | typical | slow | fast |
@@ -106,7 +106,7 @@ the balance point, with the trimmed transistor filters, at these codes:
 On transistors, bench `balance` runs the 16 dB channel into term, both CTLE stages, both filters
 and the comparator, and votes for more boost at code 0 and for less at code 15 at every corner. The
 logic adapts to codes 9, 8 and 11 on the 16 dB channel and 6, 5 and 8 on the 8 dB channel at
-typical, slow and fast on the model. The best eye on the model lies at codes 8, 7 and 10 on the 16 dB
+typical, slow and fast on the model (bench model in the clean-clone run of 05979be). The best eye lies at codes 8, 7 and 10 on the 16 dB
 channel and 6, 3 and 5 on the 8 dB channel, so on the short channel at slow and fast the balance
 point sits 2 and 3 codes above the best eye, where the plan asks for one (open in
 `signoff/pending`); the link still runs without error there on the model. The eye plots `doc/plots/eye_tt.png`, `eye_slow.png` and
