@@ -87,7 +87,9 @@ the block figures, the logic's runs and the model), the model bench 148 to 157 C
 corner, and the whole CI run 15.2 minutes of wall time and 94.7 CPU-minutes (user and system) on
 8 cores, so a 2-core machine would need about 50 minutes. A second clean-clone run of commit
 e1bdbd8, which changed only documents, row descriptions and comments, printed the same figures in
-14.8 minutes and 93.2 CPU-minutes.
+14.8 minutes and 93.2 CPU-minutes, and a third of commit a774aa4, after the lane bench stopped
+repeating the model bench's jitter search, printed them again in 14.2 minutes and 89.2
+CPU-minutes.
 
 ## Spectral balancing
 
