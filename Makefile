@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches run as python3 under signoff, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending lane plots channel-plot balance-study lint model-speed model-plots crossed-corners
+.PHONY: test pytest signoff pending lane plots channel-plot balance-study lint model-speed model-plots crossed-corners floorplan wire-loads eye-plots
 
 # Tests: measurement scripts, then signoff on every configuration, then what stays open
 test: pytest signoff pending
@@ -35,10 +35,30 @@ lane: $(ENVIRONMENT)
 	LANE_PLOT=$(CURDIR)/doc/plots/eye_tt.png signoff sim signoff/lepsa.toml lane --corner tt
 
 # Committed plots
-plots: channel-plot lane balance-study model-plots
+plots: channel-plot lane balance-study model-plots floorplan
 
 channel-plot: $(ENVIRONMENT)
 	$(PYTHON) -m lepsa.plot_channel doc/plots/channel_loss.png
+
+# Floorplan estimate: block sizes, the routes' loads (benches/routes.inc), table and plot
+floorplan: $(ENVIRONMENT)
+	$(PYTHON) -m lepsa.floorplan
+
+# Every bench at every corner with the estimated wire loads and with them doubled, and the table of
+# how each row moves (about 3 CPU-hours, 40 minutes on 8 cores)
+WIRE := build/wire_loads
+WIRE_BENCHES := op ctle rl lpf powcmp balance slicer pi deser pi_steps rcal taucal model lane
+WIRE_RUN := signoff sim signoff/lepsa.toml $(WIRE_BENCHES) --at wire=1,2 -j 8 --out $(WIRE)
+wire-loads: $(ENVIRONMENT)
+	-$(WIRE_RUN)
+	$(PYTHON) -m lepsa.wire_loads $(WIRE) doc/runs/wire_loads.rst --command "$(WIRE_RUN)"
+
+# Eyes at the three corners, drawn from the lane runs of wire-loads at wire = 2
+eye-plots: $(ENVIRONMENT)
+	for corner in tt slow fast; do \
+	  $(PYTHON) benches/lane.py --replot $(WIRE)/spec/lane/$${corner}_wire_2.0/lane/lane.raw $$corner \
+	    doc/plots/eye_$$corner.png || exit $$?; \
+	done
 
 # Balance point against boost code, both channels, every corner (about 2 minutes on 6 cores)
 balance-study: $(ENVIRONMENT)

@@ -89,10 +89,13 @@ def deck(env, boost):
         f"Csln xn 0 {{4*{SLICER_LOAD}}}",
         "",
         "* balancing filters and comparator",
-        f"xlpf1 xp xn l1p l1n {trim} vbn vdd_lpf 0 lpf rload=5.81k cload=153.5f cext=26.6f",
-        f"xlpf2 xp xn l2p l2n {trim} vbn vdd_lpf 0 lpf rload=3.165k cload=12f cext=6.2f",
+        f"xlpf1 xp xn l1p l1n {trim} vbn vdd_lpf 0 lpf rload=5.81k cload=153.5f cext=29.1f scale=1",
+        f"xlpf2 xp xn l2p l2n {trim} vbn vdd_lpf 0 lpf rload=1.5825k cload=24.55f cext=6.71f scale=2",
         f"xpcmp l1p l1n l2p l2n strobe az {ratio} up vbn vdd_pcmp 0 powcmp",
         "Cup up 0 2f",
+        "",
+        "* routes between blocks",
+        *[bench.route_load(net) for net in ("padp", "padn", "c1p", "c1n", "xp", "xn", "l1p", "l1n", "l2p", "l2n")],
     ]
     lines += powcmp.protocol_lines("xpcmp", vdd, count, WINDOW)
     lines += [".options klu", ".save v(up) v(xp) v(xn) v(l1p) v(l1n) v(l2p) v(l2n) v(xpcmp.lip) v(xpcmp.lin)",

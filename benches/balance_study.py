@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lpf  # noqa: E402
 from ctle import BOOST_CODES, front_end, read_raws  # noqa: E402
-from lepsa import bench, corners, prbs  # noqa: E402
+from lepsa import bench, corners, prbs, rst  # noqa: E402
 
 UI = 62.5e-12
 EDGE = 25e-12                      # 0 to 100 %, 15 ps from 20 to 80 %
@@ -228,14 +228,6 @@ def ratios_of(spectra, frequency, low=LOW, high=HIGH):
     return [power_ratio(spectrum, frequency, low, high) for spectrum in spectra]
 
 
-def list_table(header, rows, indent="   "):
-    lines = [".. list-table::", f"{indent}:header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"{indent}* - {row[0]}")
-        lines += [f"{indent}  - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def code_text(ratios):
     crossing = balance_code(ratios)
     return "none" if crossing is None else f"{crossing:.2f}"
@@ -253,13 +245,15 @@ def write_table(results, filters, checks, path, today):
              "The balance code is where P2/P1 crosses 6.8, and the ratios per code are those of the ideal filters.", ""]
     rows = [[corner, length, code_text(ratios["ideal"]), code_text(ratios["trimmed"])]
             + [f"{ratio:.2f}" for ratio in ratios["ideal"]] for (corner, length), ratios in results.items()]
-    lines += list_table(["corner", "channel", "balance code", "trimmed filters"] + [str(code) for code in codes], rows)
+    lines += rst.list_table(["corner", "channel", "balance code", "trimmed filters"] + [str(code) for code in codes],
+                            rows) + [""]
     lines += ["Transistor filters", "------------------", "",
               "Small-signal figures of the filters at the trim code used above, from the lpf bench's AC deck.", ""]
     rows = [[corner, str(trim), f"{low['gain']:.3f}", f"{high['gain']:.3f}", f"{low['gain'] / high['gain']:.3f}",
              f"{low['corner_hz'] / 1e6:.1f}", f"{high['corner_hz'] / 1e9:.3f}"]
             for corner, (trim, low, high) in filters.items()]
-    lines += list_table(["corner", "trim code", "gain1", "gain2", "ratio", "corner1 (MHz)", "corner2 (GHz)"], rows)
+    lines += rst.list_table(["corner", "trim code", "gain1", "gain2", "ratio", "corner1 (MHz)", "corner2 (GHz)"],
+                            rows) + [""]
     lines += ["Compression on the lane's signal", "--------------------------------", "",
               f"A transient at {LINEARITY_CORNER} from the transmitter (0.8 Vppd into a matched load, 50 ohm per side)",
               "through the 16 dB channel, term and both CTLE stages into both transistor filters, each loaded with the",
@@ -270,8 +264,8 @@ def write_table(results, filters, checks, path, today):
     rows = [[str(code), f"{1e3 * check['swing']:.0f}", f"{check['ideal']:.3f}", f"{check['small_signal']:.3f}",
              f"{check['transistor']:.3f}", f"{100 * (check['transistor'] / check['ideal'] - 1):+.1f}",
              f"{100 * (check['transistor'] / check['small_signal'] - 1):+.1f}"] for code, check in checks.items()]
-    lines += list_table(["boost code", "xp/xn (mVpp)", "ideal", "small-signal", "transistor",
-                         "error (%)", "compression (%)"], rows)
+    lines += rst.list_table(["boost code", "xp/xn (mVpp)", "ideal", "small-signal", "transistor",
+                             "error (%)", "compression (%)"], rows) + [""]
     Path(path).write_text("\n".join(lines))
 
 

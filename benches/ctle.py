@@ -27,7 +27,6 @@ FULL_SWING = 0.8
 # replica of the xp/xn load: 4 slicer inputs and 2 filter inputs
 SLICER_INPUT = "3f"
 FILTER_INPUT = "2f"
-XP_FANOUT = 6
 
 
 def front_end(code="code", term_code=TERM_CODE, tail_shift=0.0):
@@ -73,12 +72,12 @@ def front_end(code="code", term_code=TERM_CODE, tail_shift=0.0):
     lines += [
         "",
         "* routes between blocks",
-        "Cw_padp padp 0 {cwire}",
-        "Cw_padn padn 0 {cwire}",
-        "Cw_midp midp 0 {cwire}",
-        "Cw_midn midn 0 {cwire}",
-        f"Cw_xp xp 0 {{{XP_FANOUT}*cwire}}",
-        f"Cw_xn xn 0 {{{XP_FANOUT}*cwire}}",
+        "Cw_padp padp 0 {cwire+route_padp}",
+        "Cw_padn padn 0 {cwire+route_padn}",
+        "Cw_midp midp 0 {cwire+route_c1p}",
+        "Cw_midn midn 0 {cwire+route_c1n}",
+        "Cw_xp xp 0 {cwire+route_xp}",
+        "Cw_xn xn 0 {cwire+route_xn}",
         "",
         "* data and edge slicers, both balancing filters",
         f"Cslice_xp xp 0 {{4*{SLICER_INPUT}}}",

@@ -22,7 +22,9 @@ MAX_STEP = "2p"
 MIN_WORDS = 5
 
 # Power-up and at least five words. Bits and margins count from one period after ck0 settles,
-# 0.7 ns at fast and 1.1 ns at slow.
+# 0.8 ns at fast and 1.6 ns at slow; at slow with wire = 2 the clocks settle 0.14 ns later, so the
+# run there is one word longer to count 16 bits at each level.
+STOPS = {"slow": 4.55e-9}
 STOP = 4.05e-9
 SETTLED = 0.02               # largest error of a ck0 period once settled, as a fraction
 CLOCK_STOPS = {"slow": 3.0e-9}  # clock deck, by corner
@@ -61,15 +63,14 @@ SEEDS = (1, 2)
 INPUT_CM = 0.45
 INPUT_EDGE = 20e-12
 INPUT_OHMS = 300
-# ip to ck0 at PI code 8, by corner; checked against the run by input_margin()
-# The delay reads 64 ps at fast, but with the inputs timed for it the words deck stopped at 3.8 ns with
-# "timestep too small", so they stay timed for 55 ps, which still leaves about 50 ps of margin.
-CLOCK_DELAYS = {"slow": 87e-12, "fast": 55e-12}
+# ip to ck0 at PI code 8, by corner, halfway between its values at wire = 1 and wire = 2 (93.9 and
+# 109.4 ps at slow, 66.1 and 71.1 ps at fast); checked against the run by input_margin(). Inputs
+# once timed for 64 ps at fast stopped the words deck with "timestep too small" at 3.8 ns, before
+# the route estimates; at 69 ps it runs through.
+CLOCK_DELAYS = {"slow": 102e-12, "fast": 69e-12}
 CLOCK_DELAY = 80e-12
 INPUT_MARGIN_MIN = 40e-12
 
-# logic inputs behind the words and clk2g: a flip-flop pin and its route
-LOGIC_LOAD = "3f"
 
 SLICERS = (("d0", "ck0"), ("e0", "ck90"), ("d1", "ck180"), ("e1", "ck270"))
 PHASES = ("ck0", "ck90", "ck180", "ck270")
@@ -84,10 +85,10 @@ STAGES = (
     (("a1",), "cab"),
     (("a2",), "cc"),
     (("b1d",), "cc"),
-    (("a3",), "c4"),
-    (("b3",), "c4"),
-    (("a3",), "c4b"),
-    (("b3",), "c4b"),
+    (("a3d",), "c4"),
+    (("b3d",), "c4"),
+    (("a3d",), "c4b"),
+    (("b3d",), "c4b"),
     (("oa",), "c4"),
     (("ob",), "c4"),
     *((((net,), "c2") for net in ("pa", "pb", "ea", "eb"))),
@@ -193,15 +194,15 @@ def deck(env, name, symbols, seed, stop=STOP):
         "",
         "* deserialisers, both on ck0 for the common phase",
         f"xdesd d0p d0n d1p d1n ck270 ck90 ck0 ck4g clk2g {words_d} vdddes 0 deser",
-        f"xdese e0p e0n e1p e1n ck0 ck180 ck0 ck4g clk2g {words_e} vdddes 0 deser",
+        f"xdese e0p e0n e1p e1n ck0 ck180 ck0 ck4g clk2g {words_e} vdddes 0 deser bfins=4",
         "",
         "* logic input pins",
-        *[f"cl_{net} {net} 0 {LOGIC_LOAD}" for net in ("clk2g", *WORD_NETS)],
+        *[f"cl_{net} {net} 0 {bench.LOGIC_PIN}" for net in ("clk2g", *WORD_NETS)],
         "",
-        "* lane wires between the blocks",
-        *[f"cw_{net} {net} 0 {{cwire}}" for net in
-          ("pip", "pin", "pqp", "pqn", *PHASES, "ck4g", "clk2g", "d0p", "d0n", "d1p", "d1n", "e0p", "e0n",
-           "e1p", "e1n")],
+        "* routes between the blocks",
+        *[bench.route_load(net) for net in
+          ("ip", "in", "qp", "qn", "vbn", "pip", "pin", "pqp", "pqn", *PHASES, "ck4g", "clk2g", "d0p", "d0n",
+           "d1p", "d1n", "e0p", "e0n", "e1p", "e1n", *WORD_NETS)],
         "",
         f".save {' '.join(saved_vectors())}",
         ".control",
@@ -517,9 +518,10 @@ def clock_deck(env, name, seeds, stop):
             f"{select_wires((PI_CODE + Q_AHEAD) % codes.PI_CODES, f'vddpi{tag}')} vbn{tag} vddpi{tag} 0 pi",
             f"xclk{tag} pip{tag} pin{tag} pqp{tag} pqn{tag} ck0{tag} ck90{tag} ck180{tag} ck270{tag} ck4g{tag} "
             f"clk2g{tag} vddclk{tag} 0 clkbuf",
-            f"cl_clk2g{tag} clk2g{tag} 0 {LOGIC_LOAD}",
+            f"cl_clk2g{tag} clk2g{tag} 0 {bench.LOGIC_PIN}",
             *port_loads(tag),
-            *[f"cw_{net}{tag} {net}{tag} 0 {{cwire}}" for net in ("pip", "pin", "pqp", "pqn", *PHASES, "ck4g", "clk2g")],
+            *[bench.route_load(net, tag) for net in
+              ("ip", "in", "qp", "qn", "vbn", "pip", "pin", "pqp", "pqn", *PHASES, "ck4g", "clk2g")],
         ]
         alters += mismatch_lines(clock_devices(env, tag), seed)
     saved = [f"v({net}_{seed})" for seed in seeds for net in PHASES]
@@ -569,10 +571,11 @@ def power(result, vdd, source, start):
 
 def main():
     env = bench.environment()
-    symbols = prbs.prbs7(int(STOP / QUARTER) + 16)
+    stop = STOPS.get(env.corner, STOP)
+    symbols = prbs.prbs7(int(stop / QUARTER) + 16)
     levels = amplitudes(len(symbols))
     delay = clock_delay_guess(env)
-    result = simulate(env, "words", deck(env, "words", symbols, SEEDS[0]), STOP)
+    result = simulate(env, "words", deck(env, "words", symbols, SEEDS[0], stop), stop)
     start = settled_from(result, env.vdd)
 
     margin = input_margin(result, env.vdd, start)

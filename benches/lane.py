@@ -160,6 +160,9 @@ def deck(env, boost, pi_code, term_trim, lpf_trim, ratio, bits, stand_ins=()):
         f"{words} clk2g up {supplies} 0 lane",
         "Cup up 0 2f",
         "",
+        "* Logic input pins: a flip-flop's D pin or the clock tree's root buffer",
+        *[f"cl_{net} {net} 0 {bench.LOGIC_PIN}" for net in words.split() + ["clk2g"]],
+        "",
         "* Latches, slicers and the divider are bistable, so the run starts from zero and powers up.",
         f".options {OPTIONS}",
         f".tran 1p {STOP:.4e} 0 {MAX_STEP_AT.get(env.corner, MAX_STEP):.4e} uic",
@@ -323,7 +326,21 @@ def run_lane(env, boost, pi_code, term_trim, lpf_trim, ratio=RATIO, stand_ins=()
     return figures | {"cpu_s": cpu, "cpu_s_bit": cpu / figures["bits"]}
 
 
+def replot(raw_file, corner, path):
+    """Draws the eye of a finished lane run from its raw file."""
+    from lepsa import corners, raw
+    try:
+        result = raw.read(raw_file)
+    except raw.RawError as problem:
+        raise LaneError(str(problem))
+    vdd = corners.corner(corner)["vdd"]
+    return measure(result, prbs.prbs7(int(STOP / UI) + 8), vdd, path, f"Lane eye at xp/xn, {corner}")
+
+
 def main():
+    if len(sys.argv) == 5 and sys.argv[1] == "--replot":
+        bench.report(replot(*sys.argv[2:]))
+        return
     env = bench.environment()
     setting = settings()
     stand_ins = [name for name in os.environ.get("LANE_BEHAVIOURAL", "").split(",") if name]

@@ -15,9 +15,11 @@ sys.path.insert(0, str(ROOT))
 from lepsa import raw  # noqa: E402
 from lepsa.bench import BenchError, deck_head, environment, main_guard, report, run  # noqa: E402
 
-# instance values, the same as in the lane
-LOW = {"rload": "5.81k", "cload": "153.5f", "cext": "26.6f"}
-HIGH = {"rload": "3.165k", "cload": "12f", "cext": "6.2f"}
+# instance values, the same as in the lane, and the route to the comparator
+# cext counts the comparator's inputs and 1.5 times the route with its local estimate, so that
+# the filters sit between the two wire loads; lpf2's cload was then centred on the corners.
+LOW = {"rload": "5.81k", "cload": "153.5f", "cext": "29.1f", "scale": "1", "route": "l1p"}
+HIGH = {"rload": "1.5825k", "cload": "24.55f", "cext": "6.71f", "scale": "2", "route": "l2p"}
 TARGET_LOW = 192e6
 TARGET_HIGH = 3.84e9
 NOMINAL_CODE = 8
@@ -68,9 +70,10 @@ def loaded_filter(name, inputs, code, values, load, supply="vdd"):
     """One filter instance with the comparator's inputs, pickoff and auto-zero switch on its outputs."""
     plus, minus = f"{name}p", f"{name}n"
     lines = [f"x{name} {inputs} {plus} {minus} {trim_wires(code)} vbn {supply} 0 lpf "
-             f"rload={values['rload']} cload={values['cload']} cext={values['cext']}"]
+             f"rload={values['rload']} cload={values['cload']} cext={values['cext']} scale={values['scale']}"]
     lines += load_lines(plus, plus, load) + load_lines(minus, minus, load)
     lines += pickoff_lines(name + "m", plus, minus, load)
+    lines += [f"Cw{node} {node} 0 {{cwire+route_{values['route']}}}" for node in (plus, minus)]
     return lines + short_lines(name, plus, minus)
 
 

@@ -1,3 +1,5 @@
 * Wire load on every local net
-.param wire=1
+* The slice is signed off with every wire load doubled (local nets and routes alike); a run
+* that sets wire in its header replaces this value.
+.param wire=2
 .param cwire='0.15f*wire*cscale'

@@ -330,10 +330,11 @@ def clock_path(i_codes, windows, supplies):
         "vdp dp 0 {0.46*vdd/0.7}",
         "vdn dn 0 {0.44*vdd/0.7}",
         *deser_port_loads(),
-        "cck2g ck2g 0 {1f*cscale}",
+        f"cl_ck2g ck2g 0 {bench.LOGIC_PIN}",
         "",
-        "* lane wires",
-        *[f"cw_{net} {net} 0 {{cwire}}" for net in ("pip", "pin", "pqp", "pqn", *PHASES, "ck4g", "ck2g")],
+        "* routes between the blocks, local wires of the loads",
+        *[bench.route_load(net) for net in ("ip", "in", "qp", "qn", "vbn", "pip", "pin", "pqp", "pqn", *PHASES, "ck4g")],
+        "cw_ck2g ck2g 0 {cwire+route_clk2g}",
         *[f"cw_{net} {net} 0 {{cwire}}" for net in load_nets()],
     ]
 
@@ -433,8 +434,7 @@ def clock_jitter_ps(env):
         "xpii ip in qp qn pip pin " + " ".join(f"s{i}" for i in range(32)) + " vbn vddpi 0 pi",
         f"cbufp pip 0 {CLKBUF_INPUT:.3e}",
         f"cbufn pin 0 {CLKBUF_INPUT:.3e}",
-        "cw_pip pip 0 {cwire}",
-        "cw_pin pin 0 {cwire}",
+        *[bench.route_load(net) for net in ("ip", "in", "qp", "qn", "vbn", "pip", "pin")],
         "",
         # .noise runs without KLU, which breaks it in this ngspice.
         f".noise v(pip,pin) vip dec {NOISE_POINTS_PER_DECADE} {NOISE_BAND[0]:.3e} {NOISE_BAND[1]:.3e}",

@@ -78,7 +78,7 @@ def spice_number(text):
 def source(values):
     """A filter's output as the lane instantiates it (benches/lpf.py): load resistor and the whole
     capacitance on the output, the comparator's inputs included, which sets the pole, then the
-    filter's own share of it, since the comparator brings the rest."""
+    filter's own share of it, since the comparator and the route bring the rest."""
     capacitance = spice_number(values["cload"])
     return (spice_number(values["rload"]), capacitance), capacitance - spice_number(values["cext"])
 
@@ -262,6 +262,8 @@ def deck(env, windows, title="power comparator, flip ratio", max_step=MAX_STEP, 
         f"Cln ln 0 {{{LOW_OWN}*cscale}}",
         f"Chp hp 0 {{{HIGH_OWN}*cscale}}",
         f"Chn hn 0 {{{HIGH_OWN}*cscale}}",
+        *[f"Cw_{node} {node} 0 {{cwire+route_{route}}}" for node, route in
+          (("lp", "l1p"), ("ln", "l1n"), ("hp", "l2p"), ("hn", "l2n"))],
         "",
         "* comparator and its control",
     ]

@@ -53,9 +53,9 @@ Nkun_p up un vdd vdd pmos_lvt l=20n nfin=2
 
 * output drivers
 Nop_n outp up vss vss nmos_lvt l=20n nfin=8
-Nop_p outp up vdd vdd pmos_lvt l=20n nfin=8
+Nop_p outp up vdd vdd pmos_lvt l=20n nfin=9 $ with 8 the rise lagged under the routes, 4.3 % duty error at slow, wire = 2
 Non_n outn un vss vss nmos_lvt l=20n nfin=8
-Non_p outn un vdd vdd pmos_lvt l=20n nfin=8
+Non_p outn un vdd vdd pmos_lvt l=20n nfin=9
 
 Cw_xp xp vss {cwire}
 Cw_xn xn vss {cwire}

@@ -7,11 +7,11 @@ Np cb ck vdd vdd pmos_lvt l=20n nfin=2
 .ends deser_unit
 
 * Delay of two small inverters
-.subckt deser_delay a y vdd vss
-Nan ab a vss vss nmos_lvt l=20n nfin=1
-Nap ab a vdd vdd pmos_lvt l=20n nfin=1
-Nyn y ab vss vss nmos_lvt l=20n nfin=1
-Nyp y ab vdd vdd pmos_lvt l=20n nfin=1
+.subckt deser_delay a y vdd vss fins=1
+Nan ab a vss vss nmos_lvt l=20n nfin={fins}
+Nap ab a vdd vdd pmos_lvt l=20n nfin={fins}
+Nyn y ab vss vss nmos_lvt l=20n nfin={fins}
+Nyp y ab vdd vdd pmos_lvt l=20n nfin={fins}
 Cw_ab ab vss {cwire}
 .ends deser_delay
 
@@ -40,8 +40,8 @@ Nmkp2 mkp mb vdd vdd pmos_lvt l=20n nfin=1
 * slave, open while c is high
 Nstn mb c s vss nmos_lvt l=20n nfin=2
 Nstp mb cb s vdd pmos_lvt l=20n nfin=2
-Nsin q s vss vss nmos_lvt l=20n nfin=2
-Nsip q s vdd vdd pmos_lvt l=20n nfin=2
+Nsin q s vss vss nmos_lvt l=20n nfin=3 $ 3 fins: a half-period step at slow, wire = 2 kept 39.8 ps of setup with 2
+Nsip q s vdd vdd pmos_lvt l=20n nfin=3
 Nskn1 s cb skn vss nmos_lvt l=20n nfin=1
 Nskn2 skn q vss vss nmos_lvt l=20n nfin=1
 Nskp1 s c skp vdd pmos_lvt l=20n nfin=1
@@ -82,8 +82,8 @@ Nxbp xb mb vdd vdd pmos_lvt l=20n nfin=2
 * slave, open while c is high
 Nstn x c s vss nmos_lvt l=20n nfin=2
 Nstp x cb s vdd pmos_lvt l=20n nfin=2
-Nsin q s vss vss nmos_lvt l=20n nfin=2
-Nsip q s vdd vdd pmos_lvt l=20n nfin=2
+Nsin q s vss vss nmos_lvt l=20n nfin=3 $ 3 fins: a half-period step at slow, wire = 2 kept 39.8 ps of setup with 2
+Nsip q s vdd vdd pmos_lvt l=20n nfin=3
 Nskn1 s cb skn vss nmos_lvt l=20n nfin=1
 Nskn2 skn q vss vss nmos_lvt l=20n nfin=1
 Nskp1 s c skp vdd pmos_lvt l=20n nfin=1
@@ -102,7 +102,7 @@ Cw_skn skn vss {cwire}
 Cw_skp skp vss {cwire}
 .ends deser_ffd
 
-.subckt deser ap an bp bn cka ckb ckc ck4g ck2g w0 w1 w2 w3 w4 w5 w6 w7 vdd vss
+.subckt deser ap an bp bn cka ckb ckc ck4g ck2g w0 w1 w2 w3 w4 w5 w6 w7 vdd vss bfins=1
 
 * local clock buffers
 * The retiming flip-flops take c straight from cka and ckb, so a fast slicer decision still leaves hold time.
@@ -120,19 +120,24 @@ Xrb bp bn ckb cbb b1 vdd vss deser_ffd
 Xa2 a1 cab ca a2 vdd vss deser_ff
 
 * both streams onto ckc
-* The same step is 93.75 ps in the data instance and 62.5 ps in the edge instance, so the launch delay
-* splits one window between data hold and edge setup. It is set for the slow corner. Stream b gets a
-* delay cell because its retiming flip-flop is clocked straight from the port, stream a a trim capacitor.
+* The same step is 93.75 ps in the data instance and 62.5 ps in the edge instance. Stream b gets a
+* delay cell for the data instance's hold, because its retiming flip-flop is clocked straight from the
+* port; the edge instance runs that cell at bfins = 4, since one delay for both left the edge setup at
+* 31 ps at slow with wire = 2. Stream a gets a trim capacitor.
 Cda a2 vss {0.5f*cscale}
-Xdb b1 b1d vdd vss deser_delay
+Xdb b1 b1d vdd vss deser_delay fins={bfins}
 Xa3 a2 cc ccb a3 vdd vss deser_ff
 Xb3 b1d cc ccb b3 vdd vss deser_ff
 
 * 1:2 at 4 GHz; the falling-edge half is taken again on the rising edge
-Xea a3 c4 c4b ea vdd vss deser_ff
-Xeb b3 c4 c4b eb vdd vss deser_ff
-Xoa a3 c4b c4 oa vdd vss deser_ff
-Xob b3 c4b c4 ob vdd vss deser_ff
+* ck4g comes from clkbuf's divider, which lags ck0 by more as its load grows, so a3 and b3 reach the
+* 4 GHz stage through delay cells; without them the hold there was 36.5 ps at slow with wire = 2.
+Xda a3 a3d vdd vss deser_delay
+Xdb3 b3 b3d vdd vss deser_delay
+Xea a3d c4 c4b ea vdd vss deser_ff
+Xeb b3d c4 c4b eb vdd vss deser_ff
+Xoa a3d c4b c4 oa vdd vss deser_ff
+Xob b3d c4b c4 ob vdd vss deser_ff
 Xpa oa c4 c4b pa vdd vss deser_ff
 Xpb ob c4 c4b pb vdd vss deser_ff
 
@@ -165,6 +170,8 @@ Cw_a2 a2 vss {cwire}
 Cw_b1d b1d vss {cwire}
 Cw_a3 a3 vss {cwire}
 Cw_b3 b3 vss {cwire}
+Cw_a3d a3d vss {cwire}
+Cw_b3d b3d vss {cwire}
 Cw_ea ea vss {cwire}
 Cw_eb eb vss {cwire}
 Cw_oa oa vss {cwire}

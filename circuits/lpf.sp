@@ -1,22 +1,27 @@
 * lpf: first-order balancing low-pass filter with 4-bit capacitor trim
-.subckt lpf inp inn outp outn t0 t1 t2 t3 vbn vdd vss rload=5.81k cload=153.5f cext=0
+.subckt lpf inp inn outp outn t0 t1 t2 t3 vbn vdd vss rload=5.81k cload=153.5f cext=0 scale=1
+
+* impedance scale
+* scale multiplies the pair, the tails and the pmos sources and divides the degeneration, so the
+* gain holds while rload and cload follow. lpf2 runs at scale 2 on 24.55 fF, because at 12 fF the
+* wire loads of its bank switches and output moved its corner by 5.6 % from wire = 1 to 2.
 
 * pmos share
 * The load resistors drop 0.29 V of the 95 uA tail at tt and the cascoded pmos sources
-* carry the rest, so rload sets the fins (182 in lpf1, 14 in lpf2). Below 3.05 kohm
-* a single fin is kept, because a count of zero or less crashes ngspice.
-.param pfins={max(1, floor(384*(1 - 3.05k/rload) + 0.5))}
+* carry the rest, so rload sets the fins (182 in lpf1, 28 in lpf2). Below 3.05 kohm per
+* unit of scale a single fin is kept, because a count of zero or less crashes ngspice.
+.param pfins={max(1, floor(scale*384*(1 - 3.05k/(rload*scale)) + 0.5))}
 
 * input pair, split tails of 4 units
-Nip outn inp sp vss nmos_slvt l=20n nfin=48
-Nin outp inn sn vss nmos_slvt l=20n nfin=48
-Ntp sp vbn vss vss nmos_lvt l=20n nfin=16
-Ntn sn vbn vss vss nmos_lvt l=20n nfin=16
+Nip outn inp sp vss nmos_slvt l=20n nfin={48*scale}
+Nin outp inn sn vss nmos_slvt l=20n nfin={48*scale}
+Ntp sp vbn vss vss nmos_lvt l=20n nfin={16*scale}
+Ntn sn vbn vss vss nmos_lvt l=20n nfin={16*scale}
 
 * degeneration
 * 8 kohm sets gains of about 1.43 and 0.80 at tt (2.3 : 1.3). With 4 kohm and gains of
 * 2.3 and 1.3, lpf2 swung out of its output window on the larger boost codes.
-Rdeg sp sn {8k*rscale}
+Rdeg sp sn {8k*rscale/scale}
 
 * pmos sources and cascodes
 * Both are wide enough to stay in weak inversion. Rcb puts 0.13 V across each source
@@ -38,7 +43,7 @@ Rlp outp vdd {rload*rscale}
 Rln outn vdd {rload*rscale}
 
 * capacitor bank, cload at code 8, 5.5 % of cload per LSB
-* cload counts the comparator's inputs (cext) hanging on each output, and the fixed
+* cload counts the comparator's inputs and the route (cext) hanging on each output, and the fixed
 * part gives way to them, so both filters trim by about the same fraction of their
 * capacitance. Without that the 3.84 GHz filter, where cext is half of cload, reached
 * only half the range of the 192 MHz one.

@@ -17,8 +17,8 @@ Nloadp ap an vdd vdd pmos_slvt l=20n nfin=4
 * precharge while clk is low
 Npren an clk vdd vdd pmos_slvt l=20n nfin=2
 Nprep ap clk vdd vdd pmos_slvt l=20n nfin=2
-Nprdn dn clk vdd vdd pmos_slvt l=20n nfin=1
-Nprdp dp clk vdd vdd pmos_slvt l=20n nfin=1
+Nprdn dn clk vdd vdd pmos_slvt l=20n nfin=2 $ with 1 fin the unmismatched slicer read 0.56 mV at slow, wire = 2
+Nprdp dp clk vdd vdd pmos_slvt l=20n nfin=2
 
 * Both latch nodes drive only these inverters, so their load does not depend on the held
 * decision. Driving the set devices straight from an and ap left 0.5 mV of decision memory.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand.
 A second reading of the plan and the specification added the cases S1 to S3, and the review
-of the first transistor lane added L1 to L12. Each row gives the
+of the first transistor lane added L1 to L12. The logic and the route estimates got their own
+reviews, with their own lists below. Each row gives the
 failing case, how bad it is, the fix now in the design, and the bench or run that covers it. A row
 whose part is not built yet says what it waits for, and the part stands in signoff/pending.
 
@@ -309,3 +310,119 @@ the channel beyond reach and the CDR case held. These five failed and are mended
      - A tie after at least one step counts as settled; a pinned loop never does.
      - tb/test_boost_adapt.py ``test_tie_after_a_step_counts_as_settled`` and
        ``test_pins_at_15_with_flag``.
+
+Review of the route estimates
+-----------------------------
+
+The floorplan estimate and the doubled wire loads (doc/datasheet.rst, lepsa/floorplan.py) were
+reviewed before the rerun at both loads: concrete cases were worked through the first placement at
+slow with ``wire = 2`` (return loss with the pad route, lpf2's node, the clock fan-out, route
+resistance at the layer table's values, the CTLE's output pole, the benches' loads against the
+lane's). W1 to W7 come from that review. The rerun of every bench at both loads
+(``make wire-loads``) then found W8 to W12, and each of them is mended in the circuit or the
+bench. doc/runs/wire_loads.rst gives every row at both loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The first placement ran xp and xn 42.6 um from ctle2 past the slicer column to filters
+       beside the deserialisers, 8.07 fF per side at ``wire = 1``. Bench ``ctle`` at slow with
+       ``wire = 2`` read ctle2's output pole at 12.7 GHz (18.6 GHz before the routes).
+     - major
+     - Filters under the slicer column with their inputs on their top edges, ctle2's outputs facing
+       the column: 19.0 um, 3.61 fF. doc/failures/floorplan-xp-route.rst.
+     - Bench ``ctle``'s pole figures in doc/runs/wire_loads.rst, and the lane's eye at both loads.
+       ctle1's own pole (9 um to ctle2) stays under the plan's 16 GHz at slow, as it was before the
+       routes, and no row holds it.
+   * - W2
+     - The estimate left out route resistance. At minimum width xp's 42.6 um are 865 ohm and the
+       pads' 7.5 um 94 ohm per side, which in series with the termination would read 6.3 dB of
+       return loss at slow.
+     - major
+     - The fast routes are drawn five minimum widths wide, and the floorplan script fails when a
+       route's Elmore delay into 10 fF exceeds its budget (1 ps for the data path and the 8 GHz
+       clocks). The termination legs sit at the pads, so the pads' route reaches only ctle1's
+       gates. The lane carries the capacitance only, and the wider lines' extra area capacitance
+       is covered only by ``wire = 2``, which the datasheet says.
+     - tests/test_floorplan.py ``test_route_over_its_delay_budget_raises``; the delays in
+       doc/runs/floorplan.rst (xp 0.91 ps, the largest of the fast routes).
+   * - W3
+     - The four sampling clocks had routes of 11.8 to 17.8 um. Two copies of clkbuf's output chain
+       at slow with ``wire = 2`` put 3.70 ps between ck0 and ck90 and 4.58 ps between ck270 and
+       ck90, over the 3 ps quadrature budget and the 3.75 ps duty limit.
+     - major
+     - The four are routed to one length, the longest (15.8 um). doc/failures/floorplan-clock-routes.rst.
+     - Bench ``deser``'s quadrature and duty rows at both loads.
+   * - W4
+     - padn took padp's route length, about 2 fF short at slow with ``wire = 2``.
+     - minor
+     - Each net of the pads' pair has its own route, and the pair is matched to the longer.
+     - doc/runs/floorplan.rst; bench ``rl`` at both loads.
+   * - W5
+     - The logic's and the bench clocks' pins lay inside the slice's outline, not on it.
+     - minor
+     - The logic is placed right of the deserialisers, with its pins on its own edge, and the
+       clock pins sit on the slice's top edge.
+     - doc/plots/floorplan.png.
+   * - W6
+     - Some benches did not load their block as the lane does: ip, in, qp, qn and vbn carried
+       their routes only in the lane, and the PI bench loaded clk2g with 1 fF where the lane has
+       the logic's 0.6 fF pin.
+     - minor
+     - The PI and deser decks load those nets with their routes, every bench takes the logic's pin
+       from one constant, and the floorplan reads the filters' instance values from the lane.
+     - tests/test_floorplan.py ``test_lpf_blocks_take_the_lane_instance_values`` and
+       ``test_every_lane_route_has_a_load_and_nothing_else_does``.
+   * - W7
+     - The plan's budget of 20 fF per pin for ctle1, route and trim parasitics at slow is exceeded:
+       bench ``rl`` reads 26 fF per pin above the pad, ctle1's input alone 23.5 fF.
+     - minor
+     - None in the circuit: the return-loss row is met at both loads, and its margin is recorded.
+     - Bench ``rl`` in doc/runs/wire_loads.rst.
+   * - W8
+     - With the filters' fixed capacitors sized for the route at ``wire = 1``, bench ``lpf`` read
+       3.10 % at slow with ``wire = 2`` (lpf2 at 3720.8 MHz), over the 3 % row. lpf2's 12 fF node
+       moved its corner by 5.6 % between the two loads, mostly through the wire loads of its bank
+       switches.
+     - major
+     - lpf2 is scaled to half the impedance (scale 2: 1.5825 kohm on 24.55 fF, pair, tails and
+       sources doubled, degeneration halved), which keeps its gain and halves its sensitivity, and
+       cext counts 1.5 times the route and local wire. doc/failures/lpf2-route-load.rst.
+     - Bench ``lpf`` at both loads.
+   * - W9
+     - Bench ``deser`` timed its inputs for a fixed clock delay, and the routes moved it from
+       93.9 to 109.4 ps at slow: an input changed 30.3 ps from its sampling edge at slow and
+       35.3 ps at fast with ``wire = 2``, under the bench's own 40 ps.
+     - minor
+     - The inputs are timed halfway between the delays at the two loads, and the slow run is one
+       word longer, since its clocks settle 0.14 ns later at ``wire = 2``.
+     - Bench ``deser`` at both loads.
+   * - W10
+     - At slow with ``wire = 2`` the slicer without mismatch read +0.56 mV, a trace of its last
+       decision, and the offset search lost seed 13 between its stages.
+     - minor
+     - The precharge devices of the input pair's drains have 2 fins instead of 1.
+     - Bench ``slicer`` at both loads.
+   * - W11
+     - At slow with ``wire = 2`` bench ``deser`` read 31.3 ps of setup (stream b onto ckc in the edge
+       instance) and 36.5 ps of hold (the 4 GHz stage behind ck4g), then 39.8 ps of setup on
+       stream a's half-period step once those two were mended, against 40 ps each.
+     - major
+     - The edge instance runs stream b's delay cell at 4 fins, a3 and b3 reach the 4 GHz stage
+       through delay cells, and the flip-flops' output inverters have 3 fins.
+       doc/failures/deser-retiming-wire.rst.
+     - Bench ``deser``'s setup and hold rows at both loads.
+   * - W12
+     - The slicer clocks' duty-cycle error read 4.26 % at slow with ``wire = 2`` against 3 %: with
+       equal pmos and nmos fins in clkbuf's drivers the rise was the slower edge, and the routes
+       stretched it.
+     - major
+     - 9 pmos fins against 8 nmos fins in the drivers. doc/failures/clkbuf-duty-wire.rst.
+     - Bench ``deser``'s duty row at both loads.

@@ -11,6 +11,11 @@ from lepsa import raw
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "benches" / "params.inc"
+ROUTES = ROOT / "benches" / "routes.inc"
+
+# A word bit or clk2g at the logic: a flip-flop's D pin or the clock tree's root buffer, 0.56 fF
+# and about 0.5 fF in the kit's standard cells. The routes come on top.
+LOGIC_PIN = "0.6f"
 
 # Gmin and source stepping print these while the operating point is searched; once an analysis runs,
 # every one of them is fatal.
@@ -46,10 +51,18 @@ def environment(variables=None):
 
 
 def deck_head(title, env, includes=()):
-    """Title line and includes of a deck: corner header, shared parameters, cells, then the bench's own."""
-    lines = [f"* {title}" if not title.startswith("*") else title, f".include {env.header}",
-             f".include {PARAMS}", f".include {env.netlist}"]
+    """Title line and includes of a deck: shared parameters, route loads, corner header, cells, then the
+    bench's own."""
+    # ngspice keeps the last definition of a parameter, so the header goes after the shared
+    # parameters: a wire value that a run sets (signoff sim --at wire=1) replaces the default.
+    lines = [f"* {title}" if not title.startswith("*") else title, f".include {PARAMS}", f".include {ROUTES}",
+             f".include {env.header}", f".include {env.netlist}"]
     return lines + [f".include {path}" for path in includes]
+
+
+def route_load(net, tag=""):
+    """The local-net estimate and the route of a lane net, on a bench's copy of that net."""
+    return f"cw_{net}{tag} {net}{tag} 0 {{cwire+route_{net}}}"
 
 
 def check_log(text, name="deck"):

@@ -131,8 +131,8 @@ def test_deck_drives_the_comparator_protocol(tmp_path):
     assert ctle.split()[5:20] == ["hi"] * 15
     low = next(line for line in lines if line.startswith("xlpf1")).split()
     high = next(line for line in lines if line.startswith("xlpf2")).split()
-    assert low[-3:] == [f"{key}={balance.lpf.LOW[key]}" for key in ("rload", "cload", "cext")]
-    assert high[-3:] == [f"{key}={balance.lpf.HIGH[key]}" for key in ("rload", "cload", "cext")]
+    assert low[-4:] == [f"{key}={balance.lpf.LOW[key]}" for key in ("rload", "cload", "cext", "scale")]
+    assert high[-4:] == [f"{key}={balance.lpf.HIGH[key]}" for key in ("rload", "cload", "cext", "scale")]
     ratio = next(line for line in lines if line.startswith("xpcmp")).split()[7:14]
     assert ratio == ["0", "0", "hi", "0", "0", "0", "hi"]  # 68, bit 0 first
 

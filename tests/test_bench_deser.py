@@ -130,7 +130,7 @@ def test_stage_margins_known_answer():
 
 @pytest.mark.parametrize("late", [{"xdese.pa": 100e-12, "xdesd.oa": 15e-12},
                                   {"xdesd.pa": 100e-12, "xdese.oa": 15e-12},
-                                  {"d1p": 100e-12, "d1n": 100e-12, "xdesd.b3": 15e-12}])
+                                  {"d1p": 100e-12, "d1n": 100e-12, "xdesd.b3d": 15e-12}])
 def test_stage_margins_find_the_worst_stage(late):
     setup, hold = deser.stage_margins(DeserWaves(stage_time(), 40e-12, late), VDD, 0.0)
     assert setup == pytest.approx(25e-12, abs=0.05e-12)

@@ -1,5 +1,7 @@
 """Shared bench plumbing: environment, log checks, one ngspice run."""
 
+import re
+
 import pytest
 
 from lepsa import bench
@@ -28,7 +30,25 @@ def test_environment_garbled_supply_raises():
 def test_deck_head_order():
     lines = bench.deck_head("lpf bench", bench.environment(VARIABLES), ["extra.sp"])
     assert lines[0] == "* lpf bench"
-    assert lines[1:] == [".include h.spice", f".include {bench.PARAMS}", ".include n.spice", ".include extra.sp"]
+    assert lines[1:] == [f".include {bench.PARAMS}", f".include {bench.ROUTES}", ".include h.spice",
+                         ".include n.spice", ".include extra.sp"]
+
+
+@pytest.mark.parametrize("header, expected", [("", 0.30e-15), (".param wire=1", 0.15e-15), (".param wire=3", 0.45e-15)])
+def test_header_wire_replaces_default(tmp_path, header, expected):
+    (tmp_path / "h.spice").write_text(f"* corner\n.param cscale=1 rscale=1\n{header}\n")
+    (tmp_path / "n.spice").write_text("* no cells\n")
+    env = bench.environment(dict(VARIABLES, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "h.spice"),
+                                 SIGNOFF_NETLIST=str(tmp_path / "n.spice")))
+    lines = bench.deck_head("wire default", env) + [
+        "v1 a 0 1", "cw a 0 {cwire}", ".control", "op", "echo cap $&@cw[capacitance]", ".endc"]
+    log, _ = bench.run(tmp_path, "wire", lines, raw_file=False)
+    assert float(re.search(r"^cap (\S+)", log, re.MULTILINE).group(1)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_route_load_adds_route_to_local_estimate():
+    assert bench.route_load("xp") == "cw_xp xp 0 {cwire+route_xp}"
+    assert bench.route_load("ck0", "_3") == "cw_ck0_3 ck0_3 0 {cwire+route_ck0}"
 
 
 def test_stepping_warning_before_analysis_is_harmless():

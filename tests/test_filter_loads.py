@@ -27,7 +27,7 @@ def number(text):
 
 def instance_values(text, name):
     line = next(line for line in text.splitlines() if re.match(rf"\s*f?\"?{name}\b", line.strip()))
-    return {key: number(value.strip('",')) for key, value in re.findall(r"(rload|cload|cext)=([\w.]+)", line)}
+    return {key: number(value.strip('",')) for key, value in re.findall(r"(rload|cload|cext|scale)=([\w.]+)", line)}
 
 
 def netlist_value(text, element):
@@ -38,7 +38,7 @@ def netlist_value(text, element):
 
 @pytest.mark.parametrize("name, bench", [("xlpf1", lpf.LOW), ("xlpf2", lpf.HIGH)])
 def test_lane_balance_and_lpf_bench_use_the_same_filters(name, bench):
-    expected = {key: number(value) for key, value in bench.items() if key in ("rload", "cload", "cext")}
+    expected = {key: number(value) for key, value in bench.items() if key in ("rload", "cload", "cext", "scale")}
     assert instance_values((ROOT / "circuits" / "lane.sp").read_text(), name) == exactly(expected)
     assert instance_values((ROOT / "benches" / "balance.py").read_text(), name) == exactly(expected)
 

@@ -91,6 +91,22 @@ e1bdbd8, which changed only documents, row descriptions and comments, printed th
 repeating the model bench's jitter search, printed them again in 14.2 minutes and 89.2
 CPU-minutes.
 
+## Wire loads
+
+No analog block is drawn, so the loads of the routes between blocks come from a floorplan estimate
+(`make floorplan`, doc/datasheet.rst and doc/runs/floorplan.rst): block areas from their devices,
+hand placement, route lengths from the pins, and the kit's capacitance per micron of each layer.
+Every route carries that load on top of the 0.15 fF local-net estimate, and the parameter `wire`
+scales both. The slice is signed off with every wire load doubled (`wire = 2`, the default in
+`benches/params.inc`); a run can set another value (`signoff sim ... --at wire=1`).
+`make wire-loads` runs every bench at every corner at `wire = 1` and `wire = 2` and writes
+doc/runs/wire_loads.rst, with each row's figure, move and margin at both loads (about 3
+CPU-hours, 40 minutes on 8 cores). The lane's eye moves by less than 1 mV between the two loads.
+Before it was met at both, the rerun needed five repairs, listed as W8 to W12 in
+doc/design_review.rst: lpf2 at half its impedance, the slicer's precharge, the deserialiser's
+retiming delays and output inverters, clkbuf's driver ratio, and the deserialiser bench's input
+timing. The review of the floorplan before the rerun added W1 to W7.
+
 ## Spectral balancing
 
 The comparator integrates the squared outputs of both filters over a window of 127 clk2g cycles
@@ -120,7 +136,7 @@ which CI prints. The crossed corners (slow devices at -40 C, fast devices at 125
 and the passives at +-15 % against the devices) were run once outside CI
 (`make crossed-corners`, doc/runs/crossed_corners.rst), and the rows they miss stand in
 `signoff/pending` too. Design failures met on the way are kept in `doc/failures/`, and the reviews
-of the plan, the first lane and the logic in `doc/design_review.rst`.
+of the plan, the first lane, the logic and the route estimates in `doc/design_review.rst`.
 
 ## Running it
 
@@ -138,7 +154,8 @@ The tests run the measurement scripts' pytest cases, then `signoff run` on every
 Both build the Python environment in `build/venv` from `requirements.txt` when it is missing. CI
 runs `.ci/run`, which installs the system packages that the project uses and then calls `make test`.
 `make lint` lints the logic with Verilator, `make model-speed` measures the model, and `make plots`,
-`make balance-study` and `make crossed-corners` are the longer runs whose results are committed.
+`make balance-study`, `make wire-loads` and `make crossed-corners` are the longer runs whose results
+are committed.
 
 ## Tools
 
