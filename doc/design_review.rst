@@ -36,12 +36,12 @@ whose part is not built yet says what it waits for, and the part stands in signo
      - The CTLE is placed so that the adapted code lies within codes 2 to 13 and within one code
        of the best-eye code on both channels.
      - ``make balance-study`` (doc/runs/balance_study.rst, doc/plots/balance.png) puts the
-       balance point with ideal filters at codes 9.34, 7.92 and 11.73 on the 16 dB channel and
-       5.86, 4.70 and 7.84 on the 8 dB channel at typical, slow and fast. Bench ``model`` (clean-
-       clone run of 05979be): the logic adapts to codes 9, 8 and 11 (16 dB) and 6, 5 and 8 (8 dB),
-       inside 2 to 13; the best-eye codes are 8, 7 and 10 and 6, 3 and 5, so on the 8 dB channel
-       at slow and fast the adapted code lies 2 and 3 codes off, against one. This part is not
-       met and stands in signoff/pending (balance-best-eye).
+       balance point with ideal filters at codes 9.42, 8.02 and 11.81 on the 16 dB channel and
+       5.92, 4.78 and 7.91 on the 8 dB channel at typical, slow and fast (``wire = 2``). Bench
+       ``model`` (clean-clone run of 6ae35f3): the logic adapts to codes 9, 8 and 11 (16 dB) and
+       6, 5 and 8 (8 dB), inside 2 to 13; the best-eye codes are 8, 7 and 10 and 5, 3 and 5, so
+       on the 8 dB channel the adapted code lies 1, 2 and 3 codes off, against one. This part is
+       not met and stands in signoff/pending (balance-best-eye).
    * - R3
      - Filters of identical structure that differ only in capacitor have equal DC gains, so the
        comparator reads about 16 instead of 5 and every vote asks for less boost.
@@ -154,14 +154,14 @@ whose part is not built yet says what it waits for, and the part stands in signo
        The filters take the comparator's load into their banks (lpf-trim-range.rst).
      - Bench ``balance`` votes up at code 0 and down at code 15 at typical, slow and fast (one
        vote a code after the first auto-zero). ``make balance-study`` with the trimmed transistor
-       filters puts the balance point at 9.46, 7.97 and 11.79 (16 dB) and 5.99, 4.73 and 7.91
-       (8 dB). The filters read P2/P1 3.8 % low at code 9 and 19 % low at code 15 against ideal
-       filters on the lane's signal at typical (lpf2 clips at the 0.79 Vpp swing of code 15,
-       where it still reads 12.2 against 6.8). Bench ``model``: with the filters' 3 % and the
-       comparator's 5 % errors at their worst signs the balance point stays inside codes 3.7 to
-       12.2 on both channels at every corner (at least 1.8 codes from either end), but it lies
-       up to 1.7, 1.7 and 3.2 codes from the best-eye code at typical, slow and fast, against
-       one; this stands open in signoff/pending (balance-best-eye).
+       filters puts the balance point at 9.58, 8.08 and 11.93 (16 dB) and 6.08, 4.84 and 8.04
+       (8 dB) at ``wire = 2``. The filters read P2/P1 4.4 % low at code 9 and 19 % low at code 15
+       against ideal filters on the lane's signal at typical (lpf2 clips at the 0.78 Vpp swing of
+       code 15, where it still reads 11.9 against 6.8). Bench ``model`` (6ae35f3): with the
+       filters' 3 % and the comparator's 5 % errors at their worst signs the balance point stays
+       at least 1.7 codes from either end of the range on both channels at every corner, but it
+       lies up to 1.8, 1.8 and 3.2 codes from the best-eye code at typical, slow and fast,
+       against one; this stands open in signoff/pending (balance-best-eye).
    * - L2
      - The comparator read 12 % off at ratio code 34, at typical only. The bench's 63 MHz tone
        started each window at another phase, and the StrongARM's own offset (sigma 5 % of ratio

@@ -37,59 +37,58 @@ Verilator (`doc/model.rst`).
 
 ## Results
 
-Every transistor figure comes from the schematics with estimated wire loads (no layout exists).
-Figures marked model come from the link model, fed by block simulations at the same corner. The
-figures are those of one `signoff run signoff/lepsa.toml` of commit 05979be in a clean clone
-through `.ci/run` on 2026-12-20; its table is `build/signoff/lepsa/spec/table.md` after a run.
+Every transistor figure comes from the schematics with estimated wire loads doubled (`wire = 2`),
+since no layout exists. Figures marked model come from the link model, fed by block simulations at
+the same corner. The figures are those of one `signoff run signoff/lepsa.toml` of commit 6ae35f3
+in a clean clone through `.ci/run` on 2026-12-20; its table is `build/signoff/lepsa/spec/table.md`
+after a run, and doc/runs/wire_loads.rst gives every row at `wire = 1` too.
 
 | figure | specification | typical | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through the 16 dB channel, adapted codes | 0, at least 127 bits | 0 of 136 | 0 of 128 | 0 of 128 | transistors | lane |
-| codes found by the logic on the model (boost, PI) | adapted = 1 | 9, 53 | 8, 50 | 11, 55 | model | lane |
-| eye height at xp/xn | at least 90 mV at slow | 186 mV | 162 mV | 201 mV | transistors | lane |
-| eye width at xp/xn | at least 0.4 UI at slow | 0.79 UI | 0.78 UI | 0.82 UI | transistors | lane |
-| model against transistors, eye height | within 20 % | 0.5 % | 2.4 % | 1.5 % | both | lane |
-| energy of the analog lane | at most 1.1 pJ/bit at typical | 0.47 pJ/bit | 0.36 pJ/bit | 0.62 pJ/bit | transistors | lane |
+| PRBS7 errors through the 16 dB channel, adapted codes | 0, at least 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | transistors | lane |
+| codes found by the logic on the model (boost, PI) | adapted = 1 | 9, 49 | 8, 7 | 11, 54 | model | lane |
+| eye height at xp/xn | at least 90 mV at slow | 185 mV | 161 mV | 201 mV | transistors | lane |
+| eye width at xp/xn | at least 0.4 UI at slow | 0.79 UI | 0.78 UI | 0.81 UI | transistors | lane |
+| model against transistors, eye height | within 20 % | 0.5 % | 2.9 % | 1.0 % | both | lane |
+| energy of the analog lane | at most 1.1 pJ/bit at typical | 0.49 pJ/bit | 0.38 pJ/bit | 0.64 pJ/bit | transistors | lane |
 | boost and CDR settled, worst of both channels | at most 20 us | 4.49 us | 5.07 us | 5.07 us | model | model |
 | jitter tolerated at 10 MHz with +-200 ppm | at least 0.3 UIpp (stretch 0.5) | 0.5 UIpp | 0.5 UIpp | 0.5 UIpp | model | model |
 | differential return loss, 100 MHz to 8 GHz, worst code rcal may pick | at least 10 dB | 11.1 dB | 10.3 dB | 12.0 dB | transistors | rl |
-| CTLE peaking at 8 GHz, lowest code | at most 4 dB | -0.7 dB | -0.7 dB | -0.6 dB | transistors | ctle |
-| CTLE peaking at 8 GHz, highest code | at least 12 dB | 25.4 dB | 24.4 dB | 23.5 dB | transistors | ctle |
-| slicer offset, \|mean\| + 3 sigma, 40 seeds | at most 35 mV | 14.0 mV | 15.1 mV | 13.4 mV | transistors | slicer |
-| PI step, 64 codes with the wrap | at most 4 ps, no reversal | 3.00 ps, 0 | 2.78 ps, 0 | 3.45 ps, 0 | transistors | pi |
-| PI code step through clkbuf, ck0 edge | at most 4 ps | | 2.15 ps, no divider fault | 1.83 ps, no divider fault | transistors | pi_steps |
+| CTLE peaking at 8 GHz, lowest code | at most 4 dB | -0.9 dB | -1.0 dB | -0.7 dB | transistors | ctle |
+| CTLE peaking at 8 GHz, highest code | at least 12 dB | 25.0 dB | 23.9 dB | 23.2 dB | transistors | ctle |
+| slicer offset, \|mean\| + 3 sigma, 40 seeds | at most 35 mV | 13.6 mV | 14.4 mV | 13.1 mV | transistors | slicer |
+| PI step, 64 codes with the wrap | at most 4 ps, no reversal | 3.08 ps, 0 | 2.75 ps, 0 | 3.51 ps, 0 | transistors | pi |
+| PI code step through clkbuf, ck0 edge | at most 4 ps | | 3.21 ps, no divider fault | 1.49 ps, no divider fault | transistors | pi_steps |
 | channel loss at 8 GHz, long and short | 16.0 to 16.4 dB, 8.0 to 8.4 dB | 16.16 dB, 8.18 dB | | | channel model | channel |
 | termination after rcal, 6 seeds | within 2 % | -0.02 % | -1.06 % | -0.14 % | transistors | rcal |
-| replica time constant after taucal, 6 seeds | within 3 % | -1.44 % | +1.29 % | -0.51 % | transistors | taucal |
-| balancing filters, worst corner error at taucal's code | at most 3 % | 1.78 % | 1.82 % | 0.54 % | transistors | lpf |
+| replica time constant after taucal, 6 seeds | within 3 % | -1.12 % | +1.85 % | -0.28 % | transistors | taucal |
+| balancing filters, worst corner error at taucal's code | at most 3 % | 1.11 % | 0.83 % | 2.49 % | transistors | lpf |
 | balancing filters, gain ratio (2.3 : 1.3) | 1.752 to 1.788 | 1.777 | 1.768 | 1.773 | transistors | lpf |
-| power comparator, whole flip ratio error, codes 34 to 100, 3 seeds | at most 5 % | 1.06 % | 4.32 % | 0.92 % | transistors | powcmp |
+| power comparator, whole flip ratio error, codes 34 to 100, 3 seeds | at most 5 % | 2.71 % | 4.64 % | 2.21 % | transistors | powcmp |
 | comparator votes for more boost at code 0 / at code 15, 16 dB channel | at least 0.6 / at most 0.4 | 1 / 0 | 1 / 0 | 1 / 0 | transistors | balance |
-| quadrature error and duty error of the slicer clocks, seeded | at most 3 ps, 3 % | | 1.43 ps, 1.91 % | 0.56 ps, 0.91 % | transistors | deser |
+| deserialiser retiming, smallest setup and hold, 1 mV input | at least 40 ps each | | 41.4 ps, 44.1 ps | | transistors | deser |
+| quadrature error and duty error of the slicer clocks, seeded | at most 3 ps, 3 % | | 1.62 ps, 2.32 % | 0.60 ps, 1.26 % | transistors | deser |
 | logic: cases failed of cases run, unknown outputs after reset | 0 of at least 5, 0 | 0 of 11, 0 | | | RTL | logic, reset |
 
 The lane bench first measures every block at its corner, runs the RTL on the link model on both
 channels, and then runs the whole slice on transistors with the boost and PI codes that the logic
 found there and the trims that the calibrations settle at. It counts the bits of the words read after
-2.75 ns of a 10.8 ns run (136 at typical, 128 at slow and fast), with the comparator running one auto-zero and one window, and
+2.75 ns of a 10.8 ns run (128 at every corner), with the comparator running one auto-zero and one window, and
 checks every edge bit that lies between two equal data bits. A run this short shows no low error
 rate, and ngspice's devices make no noise in a transient. The model's error-rate estimate counts
-no error in 1e6 bits at every corner with the slicer's noise (1.4 to 2.1 mV rms) and the clock
+no error in 1e6 bits at every corner with the slicer's noise (1.3 to 1.9 mV rms) and the clock
 jitter (0.035 to 0.085 ps rms) that the benches measure, so it says no more than a rate below
 about 1e-6. Energy is the slice's supply current over the counted words, block by block, times
 vdd, over 16 Gb/s.
 
 With the logic out of the loop the model runs 1.9e5 bits a CPU second through the words and a
 reference CDR, and 9.1e6 in bulk, so a bathtub to 1e-6 takes about 2 CPU seconds (`make
-model-speed`, synthetic block figures, 2026-12-20). In that CI run the transistor lane cost 3.7, 3.7 and 5.2 CPU seconds a
-counted bit at typical, slow and fast (510, 478 and 667 CPU seconds, with about 130 more each for
-the block figures, the logic's runs and the model), the model bench 148 to 157 CPU seconds a
-corner, and the whole CI run 15.2 minutes of wall time and 94.7 CPU-minutes (user and system) on
-8 cores, so a 2-core machine would need about 50 minutes. A second clean-clone run of commit
-e1bdbd8, which changed only documents, row descriptions and comments, printed the same figures in
-14.8 minutes and 93.2 CPU-minutes, and a third of commit a774aa4, after the lane bench stopped
-repeating the model bench's jitter search, printed them again in 14.2 minutes and 89.2
-CPU-minutes.
+model-speed`, synthetic block figures, 2026-12-20). In that CI run the transistor lane cost 4.0, 3.5 and 5.2 CPU
+seconds a counted bit at typical, slow and fast (516, 448 and 671 CPU seconds, with about 130 more
+each for the block figures, the logic's runs and the model), the model bench 160 to 167 CPU seconds
+a corner, and the whole CI run 15.3 minutes of wall time and 97.3 CPU-minutes (user and system) on
+8 cores, so a 2-core machine would need about 50 minutes. The three earlier clean-clone runs, at
+`wire = 1` before the route estimates, took 14.2 to 15.2 minutes and 89.2 to 94.7 CPU-minutes.
 
 ## Wire loads
 
@@ -118,18 +117,20 @@ the balance point, with the trimmed transistor filters, at these codes:
 
 | channel | typical | slow | fast |
 |---|---|---|---|
-| 16 dB | 9.46 | 7.97 | 11.79 |
-| 8 dB | 5.99 | 4.73 | 7.91 |
+| 16 dB | 9.58 | 8.08 | 11.93 |
+| 8 dB | 6.08 | 4.84 | 8.04 |
 
 On transistors, bench `balance` runs the 16 dB channel into term, both CTLE stages, both filters
 and the comparator, and votes for more boost at code 0 and for less at code 15 at every corner. The
 logic adapts to codes 9, 8 and 11 on the 16 dB channel and 6, 5 and 8 on the 8 dB channel at
-typical, slow and fast on the model (bench model in the clean-clone run of 05979be). The best eye lies at codes 8, 7 and 10 on the 16 dB
-channel and 6, 3 and 5 on the 8 dB channel, so on the short channel at slow and fast the balance
-point sits 2 and 3 codes above the best eye, where the plan asks for one (open in
-`signoff/pending`); the link still runs without error there on the model. The eye plots `doc/plots/eye_tt.png`, `eye_slow.png` and
-`eye_fast.png`, the training trace `doc/plots/training.png` and the bathtub
-`doc/plots/bathtub.png` come from the lane and model benches on the same tree.
+typical, slow and fast on the model (bench model in the clean-clone run of 6ae35f3). The best eye
+lies at codes 8, 7 and 10 on the 16 dB channel and 5, 3 and 5 on the 8 dB channel, so on the short
+channel the balance point sits 1, 2 and 3 codes above the best eye, where the plan asks for one
+(open in `signoff/pending`); the link still runs without error there on the model. The eye plots
+`doc/plots/eye_tt.png`, `eye_slow.png` and `eye_fast.png` are drawn from the lane runs of `make
+wire-loads` at `wire = 2` (`make eye-plots`), and the training trace `doc/plots/training.png` and
+the bathtub `doc/plots/bathtub.png` come from the model bench at typical (`make model-plots`), both
+on the tree of 6ae35f3.
 
 The figures not met and the parts not built are listed, with their reasons, in `signoff/pending`,
 which CI prints. The crossed corners (slow devices at -40 C, fast devices at 125 C and 0.665 V,
