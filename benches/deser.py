@@ -63,8 +63,8 @@ SEEDS = (1, 2)
 INPUT_CM = 0.45
 INPUT_EDGE = 20e-12
 INPUT_OHMS = 300
-# ip to ck0 at PI code 8, by corner, halfway between its values at wire = 1 and wire = 2 (93.9 and
-# 109.4 ps at slow, 66.1 and 71.1 ps at fast); checked against the run by input_margin(). Inputs
+# ip to ck0 at PI code 8, by corner, about halfway between its values at wire = 1 and wire = 2 (93.1
+# and 106.6 ps at slow, 65.9 and 70.6 ps at fast); checked against the run by input_margin(). Inputs
 # once timed for 64 ps at fast stopped the words deck with "timestep too small" at 3.8 ns, before
 # the route estimates; at 69 ps it runs through.
 CLOCK_DELAYS = {"slow": 102e-12, "fast": 69e-12}

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lepsa import bench, codes, eye, prbs  # noqa: E402
+from lepsa import bench, codes, corners, eye, prbs, raw  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -328,7 +328,6 @@ def run_lane(env, boost, pi_code, term_trim, lpf_trim, ratio=RATIO, stand_ins=()
 
 def replot(raw_file, corner, path):
     """Draws the eye of a finished lane run from its raw file."""
-    from lepsa import corners, raw
     try:
         result = raw.read(raw_file)
     except raw.RawError as problem:

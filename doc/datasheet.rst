@@ -21,7 +21,8 @@ own 200 fF sit in the pad ring and are not counted.
 Blocks are placed by hand with the signal flowing from the pads on the left to the logic on the
 right, the clocks coming down from the top and the balancing loop below the data path. A route's
 length is the half perimeter of its pins' box times the Steiner correction for its pin count
-(Cheng, "RISA: accurate and efficient placement routability modeling", section 3). A pin sits
+(Cheng, "RISA: accurate and efficient placement routability modeling", ICCAD 1994, with the values
+of the crossing-count table in VPR's placer). A pin sits
 halfway between its block's centre and the edge facing the net's other ends, except where a short
 route matters and the pin is placed by hand. The termination legs sit at the pads, and ctle1's
 input pair faces them, so the pads' route reaches only ctle1's gates. ctle2's outputs face the

@@ -15,8 +15,9 @@ CIRCUITS = ROOT / "circuits"
 # dummies, diffusion breaks, guard rings, well ties and the cell's own routing.
 FIN_AREA_UM2 = 10 * 0.027 * 0.108
 # The kit has no capacitor or resistor device, so both are assumed: MOM combs at 4 fF/um2
-# (a minimum-pitch comb on M2 to M5 gives about twice that by the layer table below), and a
-# high-resistance layer at 1 kohm/square, 0.1 um wide on a 0.2 um pitch.
+# (if about half of a line's capacitance in the layer table below is to its neighbours, a
+# minimum-pitch comb on M2 to M5 gives about twice that), and a high-resistance layer at
+# 1 kohm/square, 0.1 um wide on a 0.2 um pitch.
 CAP_DENSITY_F_UM2 = 4e-15
 # the pads' own capacitance sits in the pad ring
 PADS_EXCLUDED = ("cpadp", "cpadn")
@@ -246,9 +247,9 @@ MATCHED = (("padp", "padn"), ("ck0", "ck90", "ck180", "ck270"))
 # and two filters on xp come to about 7 fF).
 PIN_ALLOWANCE_F = 10e-15
 
-# Rectilinear Steiner length over half-perimeter length by pin count, from the net-size
-# correction table of Cheng, "RISA: accurate and efficient placement routability modeling"
-# (ICCAD 1994), section 3.
+# Rectilinear Steiner length over half-perimeter length by pin count: the net-size correction of
+# Cheng, "RISA: accurate and efficient placement routability modeling" (ICCAD 1994), with the
+# values of the crossing-count table in VPR's placer.
 STEINER_FACTOR = {2: 1.0, 3: 1.0, 4: 1.0828, 5: 1.1536, 6: 1.2206, 7: 1.2823, 8: 1.3385, 9: 1.3991, 10: 1.4493}
 
 

@@ -23,4 +23,5 @@ were and the gain ratio reads the same 1.768 to 1.777. The same wire loads are t
 share of the node, and lpf2 moves by 2.8 % between the loads at slow. Its cload was centred between
 slow with ``wire = 1`` and fast with ``wire = 2``, and the filters now read 2.35, 2.57 and 1.41 %
 with ``wire = 1`` and 1.11, 0.83 and 2.49 % with ``wire = 2`` at typical, slow and fast
-(doc/runs/wire_loads.rst). lpf2 draws about 95 uA more.
+(doc/runs/wire_loads.rst). Both filters together draw 471 uW at typical instead of 338 uW
+(bench lpf).

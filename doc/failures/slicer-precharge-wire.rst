@@ -10,5 +10,5 @@ at +0.56 mV, over the bench's 0.5 mV for a symmetric slicer. Both show a trace o
 The input pair's drains were precharged by one fin each, and with their wire loads doubled at slow
 they no longer reached vdd within the half period. Two fins each bring the unmismatched slicer back
 under 0.5 mV, and the 40 seeds read 14.4 mV at 3 sigma at slow with ``wire = 2`` (15.1 mV with
-``wire = 1``). The delay at a 1 mV input grows from 24.8 ps to 29.3 ps at slow, still well inside
-the 45 ps that the deserialiser's retiming allows.
+``wire = 1``). The delay at a 1 mV input reads 24.8 ps with ``wire = 1`` and 29.3 ps with
+``wire = 2`` at slow, still well inside the 45 ps that the deserialiser's retiming allows.
