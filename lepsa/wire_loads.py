@@ -19,11 +19,12 @@ WIRES = (1.0, 2.0)
 WIRELESS = {"channel": "board channel", "logic": "logic on the model's own figures", "reset": "logic in Icarus",
             "flow": "logic's OpenROAD flow"}
 
-# figures that are no row but show how the slice moves: the CTLE's poles, the codes that the
-# logic adapts to on the model, the lane's sampling point and the energy of each block
+# figures that are no row but show how the slice moves: the CTLE's poles, the lane's eye at every
+# corner, the codes that the logic adapts to on the model, the sampling point and the energy of
+# each block
 FIGURES = {
     "ctle": ("pole1_ghz", "pole2_ghz"),
-    "lane": ("model_adapted_boost_long", "model_adapted_boost_short", "model_best_eye_boost_long",
+    "lane": ("eye_height_mv", "eye_width_ui", "model_adapted_boost_long", "model_adapted_boost_short", "model_best_eye_boost_long",
              "model_pi_code_long", "model_lpf_trim", "model_term_trim", "sample_offset_ps",
              "energy_ctle_pj_bit", "energy_pi_pj_bit", "energy_clkbuf_pj_bit", "energy_lpf_pj_bit",
              "energy_deser_pj_bit", "energy_slicer_pj_bit", "energy_term_pj_bit", "energy_bias_pj_bit",
@@ -197,8 +198,8 @@ def report(folder, config=CONFIG, command=""):
              "Rows of the logic and the board channel see no wire load.", ""]
     lines += list_table(("row", "limit", "wire = 1", "wire = 2", "move", "margin at 1", "margin at 2", "unit"), body)
     lines += ["", "Other figures", "~~~~~~~~~~~~~", "",
-              "The CTLE's output poles, the codes that the logic adapts to on the model, the lane's sampling "
-              "point and the energy of each block, from the same run. A figure that a run did not print is "
+              "The CTLE's output poles, the lane's eye at every corner, the codes that the logic adapts to on "
+              "the model, the lane's sampling point and the energy of each block, from the same run. A figure that a run did not print is "
               "marked as failed.", ""]
     other = []
     for bench, names in FIGURES.items():
