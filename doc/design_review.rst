@@ -320,7 +320,7 @@ slow with ``wire = 2`` (return loss with the pad route, lpf2's node, the clock f
 resistance at the layer table's values, the CTLE's output pole, the benches' loads against the
 lane's). W1 to W7 come from that review. The rerun of every bench at both loads
 (``make wire-loads``) then found W8 to W12, and each of them is mended in the circuit or the
-bench. doc/runs/wire_loads.rst gives every row at both loads.
+bench. W13 came from the crossed corners run again at ``wire = 2`` and is not mended yet. doc/runs/wire_loads.rst gives every row at both loads.
 
 .. list-table::
    :header-rows: 1
@@ -426,3 +426,13 @@ bench. doc/runs/wire_loads.rst gives every row at both loads.
      - major
      - 9 pmos fins against 8 nmos fins in the drivers. doc/failures/clkbuf-duty-wire.rst.
      - Bench ``deser``'s duty row at both loads.
+   * - W13
+     - At fast devices, 125 C and 0.665 V and at slow devices with R and C at -15 %, bench
+       ``balance`` votes for more boost at code 15 at ``wire = 2`` (P2/P1 7.08 and 6.92 at code 15
+       against 6.8); at the second crossing the filters read 4.47 % and the comparator 6.86 %.
+     - major
+     - None yet. The locked corners meet every row; these crossings stand in signoff/pending
+       (crossed-balance-top-code, crossed-powcmp-ratio, crossed-lpf-taucal-tracking).
+       doc/failures/crossed-balance-top-code.rst.
+     - ``make crossed-corners``, run outside CI (doc/runs/crossed_corners.rst); no CI run covers
+       the crossings.

@@ -142,3 +142,58 @@ changes with temperature.
 The balance bench votes correctly at every crossing. At fast, 125 C, 0.665 V the latch's
 input at the highest boost code reads only -0.001 mV (latch_highest_mv), so that vote rests on
 the latch alone. At slow with R and C at -15 % it reads -3.2 mV.
+
+
+Rerun at wire = 2
+-----------------
+
+The whole set ran again once the route estimates were in and every wire load was doubled
+(``wire = 2``, the configuration's default), on the circuits of commit 6ae35f3, from the tree of
+89c88d7 between 17:54 and 18:03 UTC: the ten blocks' benches with ``-j 2`` at each crossing, the
+four crossings at once, then the balance bench at each crossing (folders build/crossed/*, the
+same commands as ``make crossed-corners``). Since the first runs, lpf2 runs at half its
+impedance, the slicer's precharge, the deserialiser and clkbuf's drivers have changed, and the
+deser bench times its inputs for 102 ps at slow and 69 ps at fast.
+
+======================  ================  ================  ======================  ================  ================
+row                     limit             slow, -40 C       fast, 125 C, 0.665 V    fast, R C +15 %   slow, R C -15 %
+======================  ================  ================  ======================  ================  ================
+return_loss             >= 10             10.3 met          11.99 met               10.07 met         12.17 met
+peaking_low             <= 4              -1.148 met        -0.448 met              -1.342 met        -0.4987 met
+peaking_high            >= 12             27.27 met         20.56 met               29.05 met         19.46 met
+ctle_headroom           >= 50             72.35 met         56.71 met               130.9 met         54.49 met
+ctle_output_cm          0.42-0.48         0.4437 met        0.4166 missed           0.4624 met        0.442 met
+lpf_gain_ratio          1.752-1.788       1.793 missed      1.79 missed             1.77 met          1.749 missed
+lpf_corners             <= 3              2.769 met         4.955 missed            2.837 met         4.47 missed
+slicer_offset           <= 35             13.21 met         14.75 met               13.03 met         14.7 met
+slicer_samples          >= 40             40 met            40 met                  40 met            40 met
+pi_step                 <= 4              2.773 met         3.224 met               2.859 met         3.268 met
+pi_monotonic            <= 0              0 met             0 met                   0 met             0 met
+deser_errors_large      <= 0              0 met             stopped                 0 met             0 met
+deser_errors_1mv        <= 0              0 met             stopped                 0 met             0 met
+deser_setup             >= 40             43.29 met         stopped                 40.15 met         44.29 met
+deser_hold              >= 40             46.57 met         stopped                 40.01 met         44.22 met
+clkbuf_quadrature       <= 3              0.8395 met        stopped                 0.8032 met        1.002 met
+clkbuf_duty             <= 3              1.538 met         stopped                 1.56 met          1.291 met
+powcmp_ratio            <= 5              stopped           stopped                 2.166 met         6.859 missed
+rcal_residual           >= -2, <= 2       0.04781 met       0.06294 met             0.8692 met        0.4556 met
+taucal_residual         >= -3, <= 3       0.7054 met        0.5022 met              0.3216 met        1.738 met
+balance_votes_lowest    >= 0.6            1 met             1 met                   1 met             1 met
+balance_votes_highest   <= 0.4            0 met             1 missed                0 met             1 missed
+======================  ================  ================  ======================  ================  ================
+
+Most rows read as before. The deserialiser now meets its margins at three crossings, the hold at
+slow with R and C at -15 % included (44.2 ps), and at fast, 125 C, 0.665 V its bench stops
+because ck90's skew still moved 0.29 ps over the last 0.5 ns of the clock deck. The powcmp bench
+stops at the same two crossings as before. Three misses are new, all at the top of the boost
+range at the two crossings where the filters' corners move most against taucal's code:
+
+- bench ``balance`` votes for more boost at code 15 at fast, 125 C, 0.665 V and at slow with R
+  and C at -15 %. P2/P1 at code 15 reads 7.08 and 6.92 there, only 4 % and 2 % above the target
+  of 6.8, and the latch's input reads +1.65 mV and +0.06 mV;
+- bench ``lpf`` reads 4.47 % at slow with R and C at -15 % (lpf2 at 3668 MHz, 4.5 % low, at code
+  14), where it read 2.85 % before lpf2 was rescaled;
+- bench ``powcmp`` reads 6.86 % at slow with R and C at -15 %, where it read 1.89 % with lpf2's
+  earlier source impedance.
+
+doc/failures/crossed-balance-top-code.rst keeps these, and signoff/pending lists every miss.

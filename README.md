@@ -134,9 +134,10 @@ on the tree of 6ae35f3.
 
 The figures not met and the parts not built are listed, with their reasons, in `signoff/pending`,
 which CI prints. The crossed corners (slow devices at -40 C, fast devices at 125 C and 0.665 V,
-and the passives at +-15 % against the devices) were run once outside CI
-(`make crossed-corners`, doc/runs/crossed_corners.rst), and the rows they miss stand in
-`signoff/pending` too. Design failures met on the way are kept in `doc/failures/`, and the reviews
+and the passives at +-15 % against the devices) were run outside CI, first at `wire = 1` and
+again at `wire = 2` after the route estimates (`make crossed-corners`,
+doc/runs/crossed_corners.rst), and the rows they miss stand in `signoff/pending` too. At `wire = 2`
+two crossings vote for more boost at code 15, which the first runs did not. Design failures met on the way are kept in `doc/failures/`, and the reviews
 of the plan, the first lane, the logic and the route estimates in `doc/design_review.rst`.
 
 ## Running it
