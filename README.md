@@ -87,7 +87,9 @@ model-speed`, synthetic block figures, 2026-12-20). In that CI run the transisto
 seconds a counted bit at typical, slow and fast (516, 448 and 671 CPU seconds, with about 130 more
 each for the block figures, the logic's runs and the model), the model bench 160 to 167 CPU seconds
 a corner, and the whole CI run 15.3 minutes of wall time and 97.3 CPU-minutes (user and system) on
-8 cores, so a 2-core machine would need about 50 minutes. The three earlier clean-clone runs, at
+8 cores, so a 2-core machine would need about 50 minutes. A last clean-clone run of commit 31c0f1d,
+which changed documents, the pending list, comments, the wire-load report's figure list and the
+lane bench's replot entry, printed the same figures in 15.1 minutes and 94.6 CPU-minutes. The three earlier clean-clone runs, at
 `wire = 1` before the route estimates, took 14.2 to 15.2 minutes and 89.2 to 94.7 CPU-minutes.
 
 ## Wire loads
