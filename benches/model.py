@@ -27,10 +27,15 @@ FRONTEND_STEP = 125e6
 STATIC_SWINGS = (-0.02, 0.02, -0.8, 0.8)   # open-circuit differential steps of the transmitter
 STATIC_CODES = (0, 15)
 CHANNELS = ("short", "long")
+CHANNEL_LOSS_DB = {"short": 8, "long": 16}
 PPM = 200.0
-JTOL_START = 0.3
+JTOL_FREQUENCY = 10e6
 JTOL_STEP = 0.1
-JTOL_TOP = 0.5               # the stretch row; every step above costs four more runs of the logic
+JTOL_TOP = 2.0               # the search must reach 1.5 UIpp at least
+JTOL_HOLD_US = 2.0           # the logic's runs, after ready
+REFERENCE_SEEDS = (1, 2, 3)  # the Python CDR's runs, each REFERENCE_COUNT_US after REFERENCE_LOCK_US
+REFERENCE_LOCK_US = 2.0
+REFERENCE_COUNT_US = 6.0
 RUN_US = 21.0                # a channel that has not settled by then fails the 20 us row anyway
 HOLD_US = 2.0                # after ready: 20 periods of 10 MHz
 SEED = 1
@@ -235,14 +240,15 @@ def settle_cases():
             for channel in CHANNELS]
 
 
-def jitter_cases(amplitude):
-    return [{"channel": channel, "ppm": ppm, "sj_uipp": amplitude, "duration_us": RUN_US, "seed": SEED,
-             "hold_us": HOLD_US, "stop_if_failing": True} for ppm in (PPM, -PPM) for channel in CHANNELS]
+def jitter_cases(amplitude, length=1):
+    hold = JTOL_HOLD_US * length
+    return [{"channel": channel, "ppm": ppm, "sj_uipp": amplitude, "duration_us": RUN_US + hold, "seed": SEED,
+             "hold_us": hold, "stop_if_failing": True} for ppm in (PPM, -PPM) for channel in CHANNELS]
 
 
 def jitter_amplitudes():
-    steps = int(round((JTOL_TOP - JTOL_START) / JTOL_STEP))
-    return [round(JTOL_START + step * JTOL_STEP, 6) for step in range(steps + 1)]
+    steps = int(round(JTOL_TOP / JTOL_STEP))
+    return [round(step * JTOL_STEP, 6) for step in range(1, steps + 1)]
 
 
 def checked_results(results, cases):
@@ -260,7 +266,7 @@ def checked_results(results, cases):
 
 
 def settle_time(result):
-    """Settling time in us, inf when the logic never reached ready."""
+    """Settling time in us, inf when the run did not end with the boost settled and the CDR locked."""
     return math.inf if result["settle_us"] is None else float(result["settle_us"])
 
 
@@ -276,49 +282,155 @@ def first_failure(cases, results):
     return None
 
 
-def closed_loops(run_cases, params, jitter_search=True):
-    """Settling on both channels and, with jitter_search, the jitter tolerance, in one simulator process where
-    the search allows.
+def largest_holding(judge, amplitudes):
+    """Index of the largest amplitude that judge(amplitude) holds (None for a hold), -1 when none does, by
+    bisection, since the tolerance falls with the amplitude."""
+    low, high = -1, len(amplitudes)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if judge(amplitudes[middle]) is None:
+            low = middle
+        else:
+            high = middle
+    return low
 
-    Every run starts from reset and ends HOLD_US after ready. The tolerance is the largest amplitude of
-    JTOL_START, JTOL_START + JTOL_STEP, ... JTOL_TOP that holds at +PPM and -PPM on both channels, 0 when
-    JTOL_START fails. JTOL_START and JTOL_TOP run right after the settling runs, and the steps between only
-    when JTOL_TOP fails, which gives the figure of a plain upward search for a tolerance that falls with the
-    amplitude in fewer runs. Returns ({channel: result}, tolerance, first failure or None, runs made).
+
+def reference_judge(params, settled, length=1):
+    """judge(amplitude, seeds) on the Python copy of the CDR filter from each channel's codes of its settling run:
+    every channel and offset on every seed, None when all hold, else the first failure. The bits and seeds
+    behind each amplitude add up in judge.bits and judge.seeds."""
+    def judge(amplitude, seeds):
+        for seed in seeds:
+            judge.seeds.setdefault(amplitude, set()).add(seed)
+            for ppm in (PPM, -PPM):
+                for channel in CHANNELS:
+                    result = settled[channel]
+                    errors, bits = analysis.reference_jitter_run(
+                        params, channel, int(result["boost_code"]), int(result["pi_code"]), ppm, amplitude,
+                        JTOL_FREQUENCY, seed, lock_us=REFERENCE_LOCK_US, count_us=REFERENCE_COUNT_US * length)
+                    judge.bits[amplitude] = judge.bits.get(amplitude, 0) + bits
+                    if errors:
+                        return amplitude, channel, ppm
+        return None
+
+    judge.bits, judge.seeds = {}, {}
+    return judge
+
+
+def reference_limit(judge, amplitudes):
+    """(index of the reference CDR's limit or -1, its failure one step above or None).
+
+    Bisection on the first seed finds the candidate, and every seed must then hold there; where one fails, the
+    candidate steps down.
     """
-    amplitudes = jitter_amplitudes()
-    ends = amplitudes[:1] + amplitudes[-1:] if len(amplitudes) > 1 else amplitudes
-    jitter = [case for amplitude in ends for case in jitter_cases(amplitude)] if jitter_search else []
-    cases = settle_cases() + jitter
+    failures, screened = {}, set()
+
+    def screen(amplitude):
+        screened.add(amplitude)
+        failures[amplitude] = judge(amplitude, REFERENCE_SEEDS[:1])
+        return failures[amplitude]
+
+    index = largest_holding(screen, amplitudes)
+    while index >= 0:
+        amplitude = amplitudes[index]
+        failed = judge(amplitude, REFERENCE_SEEDS[1:] if amplitude in screened else REFERENCE_SEEDS)
+        if failed is None:
+            break
+        failures[amplitude] = failed
+        index -= 1
+    above = amplitudes[index + 1] if index + 1 < len(amplitudes) else None
+    return index, failures.get(above)
+
+
+def logic_limit(run_cases, params, amplitudes, index, length=1):
+    """The logic's own runs at amplitudes[index] and the step above, moving down while the lower fails. Returns
+    (index held or -1, the logic's failure one step above or None, {amplitude: bits}, runs)."""
+    failures, bits, runs = {}, {}, 0
+    while True:
+        wanted = [step for step in (index, index + 1) if 0 <= step < len(amplitudes) and step not in failures]
+        if wanted:
+            cases = [case for step in wanted for case in jitter_cases(amplitudes[step], length)]
+            results = checked_results(run_cases(params, cases), cases)
+            runs += len(results)
+            for position, step in enumerate(wanted):
+                part = results[4 * position:4 * position + 4]
+                if part:
+                    failures[step] = first_failure(cases[4 * position:], part)
+                    bits[amplitudes[step]] = sum(int(result["prbs_bits"]) for result in part)
+        if index >= 0 and failures[index] is not None:
+            index -= 1
+            continue
+        return index, failures.get(index + 1), bits, runs
+
+
+def closed_loops(run_cases, params, jitter_search=True, judge=None, length=1, meter=None):
+    """Settling on both channels and, with jitter_search, the jitter tolerance at JTOL_FREQUENCY with +PPM and
+    -PPM on both channels.
+
+    Every run starts from reset and ends a while after ready. The Python copy of the CDR filter (judge, by
+    default reference_judge on the settling runs' codes) finds the candidate limit on JTOL_STEP, 2 JTOL_STEP, ...
+    JTOL_TOP, and the logic runs at the candidate and the step above. The tolerance is the largest amplitude
+    that both hold, since the logic's runs are shorter and see fewer seeds. Returns ({channel: result}, jitter
+    search or None, runs made).
+    """
+    cases = settle_cases()
     results = checked_results(run_cases(params, cases), cases)
     if len(results) < len(CHANNELS):
         raise bench.BenchError("the logic harness returned no settling run for every channel")
     settled = dict(zip(CHANNELS, results))
     runs = len(results)
     if not jitter_search:
-        return settled, None, None, runs
+        return settled, None, runs
 
-    failed = first_failure(jitter, results[len(CHANNELS):])
+    lap = meter.lap if meter else (lambda name: None)
+    lap("logic")
+    amplitudes = jitter_amplitudes()
+    judge = judge or reference_judge(params, settled, length)
+    candidate, reference_failure = reference_limit(judge, amplitudes)
+    lap("reference_cdr")
+    index, logic_failure, bits, made = logic_limit(run_cases, params, amplitudes, candidate, length)
+    held = amplitudes[index] if index >= 0 else 0.0
+    above = amplitudes[index + 1] if index + 1 < len(amplitudes) else None
+    if logic_failure is not None:
+        failed, source = logic_failure, "logic"
+    elif above is not None and index == candidate:
+        failed, source = reference_failure, "reference"
+    else:
+        failed, source = None, None
+    reference = amplitudes[candidate] if candidate >= 0 else 0.0
+    jitter = {"held": held, "failed": failed, "source": source, "bits": bits.get(held, 0), "seeds": 1,
+              "reference": reference, "reference_bits": judge.bits.get(reference, 0),
+              "reference_seeds": len(judge.seeds.get(reference, ())), "hold_us": JTOL_HOLD_US * length,
+              "reference_us": REFERENCE_COUNT_US * length}
+    return settled, jitter, runs + made
+
+
+def jitter_figures(jitter):
+    """Figures of the jitter search; the first failure also goes to stderr."""
+    figures = {"jtol_uipp": float(jitter["held"]), "jtol_bits": int(jitter["bits"]), "jtol_seeds": jitter["seeds"],
+               "jtol_hold_us": float(jitter["hold_us"]), "jtol_reference_uipp": float(jitter["reference"]),
+               "jtol_reference_bits": int(jitter["reference_bits"]),
+               "jtol_reference_seeds": int(jitter["reference_seeds"]), "jtol_reference_us": float(jitter["reference_us"])}
+    failed = jitter["failed"]
     if failed is None:
-        return settled, ends[-1], None, runs
-    if failed[0] == amplitudes[0]:
-        return settled, 0.0, failed, runs
-    tolerated = amplitudes[0]
-    between = [case for amplitude in amplitudes[1:-1] for case in jitter_cases(amplitude)]
-    if between:
-        results = checked_results(run_cases(params, between), between)
-        runs += len(results)
-        inner = first_failure(between, results)
-        if inner is not None:
-            return settled, round(inner[0] - JTOL_STEP, 6), inner, runs
-        tolerated = amplitudes[-2]
-    return settled, tolerated, failed, runs
+        print(f"jitter tolerance: {jitter['held']} UIpp holds, no failure up to {JTOL_TOP} UIpp, the top of the "
+              "search", file=sys.stderr)
+        return figures
+    amplitude, channel, ppm = failed
+    figures.update(jtol_fail_uipp=float(amplitude), jtol_fail_channel_db=CHANNEL_LOSS_DB[channel],
+                   jtol_fail_ppm=float(ppm), jtol_fail_logic=int(jitter["source"] == "logic"))
+    where = "the logic" if jitter["source"] == "logic" else "the reference CDR (the logic held it on its shorter runs)"
+    print(f"jitter tolerance: {jitter['held']} UIpp holds, {amplitude} UIpp fails in {where} on the {channel} "
+          f"channel at {ppm:+.0f} ppm (reference CDR's limit {jitter['reference']} UIpp)", file=sys.stderr)
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lane", action="store_true", help="go on to the transistor lane at the codes found")
     parser.add_argument("--params", help="block figures (JSON) instead of measuring them, while developing")
+    parser.add_argument("--jtol-length", type=int, default=1,
+                        help="runs of the jitter search this many times longer, to check that its figure holds")
     arguments = parser.parse_args()
     env = bench.environment()
     meter = Meter()
@@ -335,26 +447,36 @@ def main():
     # loops closed around the model; the Verilator build lands in this part too
     run_cases = function("tb", "loop", "run_cases_on_model")
     # The lane bench needs only the codes; the model bench holds the jitter tolerance.
-    settled, tolerated, failed, runs = closed_loops(run_cases, params, jitter_search=not arguments.lane)
+    if arguments.jtol_length < 1:
+        raise bench.BenchError(f"--jtol-length {arguments.jtol_length} is not a whole number from 1")
+    settled, jitter, runs = closed_loops(run_cases, params, jitter_search=not arguments.lane,
+                                         length=arguments.jtol_length, meter=meter)
     meter.lap("logic")
+    for channel, result in settled.items():
+        if result["settle_us"] is None:
+            print(f"the {channel} channel did not settle within {RUN_US} us (ready at {result.get('ready_us')} us, "
+                  f"flags {result['flags']})", file=sys.stderr)
     settle = max(settle_time(result) for result in settled.values())
     if not math.isfinite(settle):
         # printed as the run's length, which fails the 20 us row as it must
-        print(f"the logic did not reach ready within {RUN_US} us on every channel", file=sys.stderr)
         settle = RUN_US
 
     # the model on its own at the codes that the logic found
     figures = {"settle_us": float(settle), "logic_runs": runs}
-    if tolerated is not None:
-        figures["jtol_uipp"] = float(tolerated)
+    if jitter is not None:
+        figures.update(jitter_figures(jitter))
     models = {channel: Link(params, channel, seed=SEED) for channel in CHANNELS}
     margins, distances = [], []
     for channel, link in models.items():
         best, _ = analysis.best_eye_code(link)
-        nominal, low, high = analysis.balance_codes(link, RESET_RATIO_CODE)
+        try:
+            nominal, low, high = analysis.balance_codes(link, RESET_RATIO_CODE, int(settled[channel]["lpf_trim"]))
+        except ParameterError as problem:
+            raise bench.BenchError(str(problem))
         figures[f"adapted_boost_{channel}"] = int(settled[channel]["boost_code"])
         figures[f"best_eye_boost_{channel}"] = int(best)
         figures[f"pi_code_{channel}"] = int(settled[channel]["pi_code"])
+        figures[f"balance_nominal_{channel}"] = float(nominal)
         figures[f"balance_low_{channel}"] = float(low)
         figures[f"balance_high_{channel}"] = float(high)
         margins.append(min(low - BALANCE_LOW, BALANCE_HIGH - high))
@@ -393,9 +515,6 @@ def main():
         meter.lap("plots")
 
     print(estimate["text"], file=sys.stderr)
-    if failed is not None:
-        print(f"jitter tolerance: {failed[0]} UIpp fails on the {failed[1]} channel at {failed[2]:+.0f} ppm",
-              file=sys.stderr)
     # The lane prints its own eye under the same names, so the model's figures take a prefix there.
     bench.report({f"model_{name}": value for name, value in figures.items()} if arguments.lane else figures)
 

@@ -103,50 +103,106 @@ def test_harness_may_stop_only_on_a_failing_case():
         model.checked_results([result(holds=False)], model.settle_cases())
 
 
-@pytest.mark.parametrize("limit, expected, runs, calls", [(0.55, 0.5, 8, 1), (0.45, 0.4, 10, 2), (0.35, 0.3, 8, 2),
-                                                          (0.25, 0.0, 2, 1), (9.0, 0.5, 8, 1)])
-def test_jitter_tolerance_search(limit, expected, runs, calls):
-    log, batches = [], []
-    # the short channel at +200 ppm always holds, so a failure is found on another of the four runs
-    run_cases = harness(lambda case: case["sj_uipp"] < limit or (case["channel"] == "short" and case["ppm"] > 0),
+def limit_judge(limit, log=None, seed_limits=None):
+    """A stand-in for the Python CDR's judgement: it holds below limit, or below seed_limits[seed] for the seeds
+    named there, and fails on the long channel at -200 ppm."""
+    def judge(amplitude, seeds):
+        for seed in seeds:
+            if log is not None:
+                log.append((amplitude, seed))
+            judge.bits[amplitude] = judge.bits.get(amplitude, 0) + 1000
+            judge.seeds.setdefault(amplitude, set()).add(seed)
+            if amplitude >= (seed_limits or {}).get(seed, limit):
+                return amplitude, "long", -200.0
+        return None
+    judge.bits, judge.seeds = {}, {}
+    return judge
+
+
+@pytest.mark.parametrize("reference, logic, expected, failing, source",
+                         [(0.85, 0.85, 0.8, 0.9, "logic"), (0.85, 0.65, 0.6, 0.7, "logic"),
+                          (0.65, 0.95, 0.6, 0.7, "reference"), (1.55, 1.55, 1.5, 1.6, "logic"),
+                          (0.05, 0.05, 0.0, 0.1, "logic"), (0.05, 0.35, 0.0, 0.1, "reference"),
+                          (9.0, 9.0, 2.0, None, None), (9.0, 1.25, 1.2, 1.3, "logic")])
+def test_jitter_tolerance_search(reference, logic, expected, failing, source):
+    log, judged = [], []
+    # the short channel at +200 ppm always holds, so the logic's failure is found on another of the four runs
+    run_cases = harness(lambda case: case["sj_uipp"] < logic or (case["channel"] == "short" and case["ppm"] > 0),
                         log=log)
+    settled, jitter, made = model.closed_loops(run_cases, None, judge=limit_judge(reference, judged))
+    assert jitter["held"] == pytest.approx(expected, abs=1e-9)
+    assert jitter["reference"] == pytest.approx(min(2.0, max(0.0, round(reference - 0.05, 6))), abs=1e-9)
+    assert jitter["source"] == source
+    if failing is None:
+        assert jitter["failed"] is None
+    else:
+        amplitude, channel, ppm = jitter["failed"]
+        assert amplitude == pytest.approx(failing, abs=1e-9) and (channel, ppm) != ("short", 200.0)
+    # bisection over 20 steps on one seed, the other seeds at the candidate only
+    assert len({amplitude for amplitude, _ in judged}) <= 6
+    amplitudes = {case["sj_uipp"] for case in log if case["sj_uipp"] > 0}
+    low, high = sorted((jitter["reference"], expected))
+    assert all(low - 1e-9 <= amplitude <= high + 0.1 + 1e-9 for amplitude in amplitudes)
+    assert made == len(log) and set(settled) == {"short", "long"}
+    if expected > 0:
+        assert jitter["bits"] == 4 * 4096
+    if jitter["reference"] > 0:
+        assert jitter["reference_seeds"] == len(model.REFERENCE_SEEDS)
+    assert all(case["hold_us"] == model.HOLD_US for case in log if case["sj_uipp"] == 0)
 
-    def counted(params, cases):
-        batches.append(len(cases))
-        return run_cases(params, cases)
 
-    settled, tolerated, failed, made = model.closed_loops(counted, None)
-    jitter = [case for case in log if case["sj_uipp"] > 0]
-    assert tolerated == pytest.approx(expected, abs=1e-9)
-    assert len(jitter) == runs and made == runs + 2 and len(batches) == calls
-    assert set(settled) == {"short", "long"} and all(case["hold_us"] == model.HOLD_US for case in log)
-    if tolerated > 0:
-        assert {(case["channel"], case["ppm"]) for case in jitter[:4]} == {("short", 200.0), ("long", 200.0),
-                                                                           ("short", -200.0), ("long", -200.0)}
-    if failed is not None:
-        amplitude, channel, ppm = failed
-        assert (channel, ppm) != ("short", 200.0)
-        assert amplitude > expected
+def test_reference_limit_needs_every_seed():
+    # the first seed holds to 1.2 UIpp, the third only to 0.9
+    log = []
+    judge = limit_judge(1.25, log, seed_limits={model.REFERENCE_SEEDS[-1]: 0.95})
+    index, failed = model.reference_limit(judge, model.jitter_amplitudes())
+    assert model.jitter_amplitudes()[index] == pytest.approx(0.9, abs=1e-9)
+    assert failed == (pytest.approx(1.0), "long", -200.0)
+    assert judge.seeds[model.jitter_amplitudes()[index]] == set(model.REFERENCE_SEEDS)
 
 
-def test_jitter_tolerance_of_a_failing_middle_step():
-    # 0.3 holds, 0.5 fails, and 0.4 fails on the long channel only at -200 ppm
-    def holding(case):
-        long_negative = case["channel"] == "long" and case["ppm"] < 0
-        return case["sj_uipp"] < 0.35 or (case["sj_uipp"] < 0.45 and not long_negative)
+def test_jitter_search_reaches_the_review_top():
+    assert model.jitter_amplitudes()[-1] >= 1.5
+    assert np.all(np.diff(model.jitter_amplitudes()) <= 0.1 + 1e-9)
 
-    _, tolerated, failed, made = model.closed_loops(harness(holding), None)
-    assert tolerated == pytest.approx(0.3, abs=1e-9)
-    assert failed == (0.4, "long", -200.0)
-    assert made == 2 + 4 + 1 + 4
+
+def test_largest_holding_in_both_orders():
+    amplitudes = model.jitter_amplitudes()
+    for limit, index in ((0.05, -1), (0.15, 0), (1.05, 9), (5.0, len(amplitudes) - 1)):
+        judge = limit_judge(limit)
+        assert model.largest_holding(lambda amplitude: judge(amplitude, (1,)), amplitudes) == index
+
+
+def test_longer_jitter_runs():
+    cases = model.jitter_cases(0.7, length=5)
+    assert all(case["hold_us"] == 5 * model.JTOL_HOLD_US for case in cases)
+    assert all(case["duration_us"] >= model.RUN_US + case["hold_us"] for case in cases)
+    assert {(case["channel"], case["ppm"]) for case in cases} == {("short", 200.0), ("long", 200.0),
+                                                                  ("short", -200.0), ("long", -200.0)}
+
+
+def test_jitter_figures_name_the_failure(capsys):
+    jitter = {"held": 0.8, "failed": (0.9, "long", -200.0), "source": "logic", "bits": 130000, "seeds": 1,
+              "reference": 0.8, "reference_bits": 2_000_000, "reference_seeds": 3, "hold_us": 2.0,
+              "reference_us": 6.0}
+    figures = model.jitter_figures(jitter)
+    assert figures["jtol_uipp"] == 0.8 and figures["jtol_fail_uipp"] == 0.9
+    assert figures["jtol_fail_channel_db"] == 16 and figures["jtol_fail_ppm"] == -200.0
+    assert figures["jtol_bits"] == 130000 and figures["jtol_reference_seeds"] == 3 and figures["jtol_fail_logic"] == 1
+    assert "0.9 UIpp fails in the logic on the long channel at -200 ppm" in capsys.readouterr().err
+    figures = model.jitter_figures({**jitter, "failed": (0.9, "short", 200.0), "source": "reference"})
+    assert figures["jtol_fail_logic"] == 0 and figures["jtol_fail_channel_db"] == 8 and figures["jtol_fail_ppm"] == 200
+    assert "fails in the reference CDR" in capsys.readouterr().err
+    figures = model.jitter_figures({**jitter, "failed": None, "held": 2.0})
+    assert "jtol_fail_uipp" not in figures
+    assert "no failure up to" in capsys.readouterr().err
 
 
 def test_lane_runs_only_the_settling_cases():
     log = []
-    settled, tolerated, failed, made = model.closed_loops(harness(lambda case: True, log=log), None,
-                                                          jitter_search=False)
+    settled, jitter, made = model.closed_loops(harness(lambda case: True, log=log), None, jitter_search=False)
     assert set(settled) == {"short", "long"} and made == 2 and len(log) == 2
-    assert tolerated is None and failed is None
+    assert jitter is None
     assert all(case["sj_uipp"] == 0 for case in log)
 
 
@@ -158,6 +214,7 @@ def test_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
     run = harness(lambda case: case["sj_uipp"] < 0.45, settle={"long": 7.5, "short": 4.0},
                   boost={"long": 11, "short": 7})
     monkeypatch.setattr(model, "function", lambda folder, name, function_name: run)
+    monkeypatch.setattr(model, "reference_judge", lambda params, settled, length: limit_judge(0.45))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
@@ -169,15 +226,69 @@ def test_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(figures["settle_us"]) == 7.5
     assert float(figures["jtol_uipp"]) == pytest.approx(0.4, abs=1e-9)
+    assert float(figures["jtol_fail_uipp"]) == pytest.approx(0.5, abs=1e-9)
+    assert figures["jtol_bits"] == "16384" and figures["jtol_seeds"] == "1"
     assert figures["adapted_boost_long"] == "11" and figures["adapted_boost_short"] == "7"
-    assert figures["pi_code_long"] == "20" and figures["logic_runs"] == "11"
+    # two settling runs, four at 0.4 UIpp and the first at 0.5 UIpp, which fails
+    assert figures["pi_code_long"] == "20" and figures["logic_runs"] == "7"
     assert float(figures["eye_width_ui"]) >= 0
     for name in ("best_eye_boost_long", "balance_margin_codes", "balance_best_eye_distance", "eye_height_mv",
-                 "estimate_bits", "estimate_rj_ps", "estimate_noise_mv", "cpu_total_s"):
+                 "balance_nominal_long", "balance_low_short", "balance_high_short", "estimate_bits",
+                 "estimate_rj_ps", "estimate_noise_mv", "cpu_total_s"):
         assert name in figures
+    assert float(figures["balance_low_long"]) < float(figures["balance_nominal_long"]) < float(
+        figures["balance_high_long"])
     assert (tmp_path / "training.png").stat().st_size < 200_000
     assert (tmp_path / "bathtub.png").is_file()
     assert json.loads((tmp_path / "block_parameters.json").read_text())["corner"] == "tt"
+
+
+def bench_environment(monkeypatch, tmp_path, *arguments):
+    params = BlockParameters.from_dict(synthetic.figures("tt"))
+    path = tmp_path / "params.json"
+    params.to_json(path)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("MODEL_PLOTS", raising=False)
+    monkeypatch.setattr(model, "reference_judge", lambda params, settled, length: limit_judge(0.45))
+    monkeypatch.setattr(sys, "argv", ["model.py", "--params", str(path), *arguments])
+
+
+def test_unsettled_channel_fails_the_settling_row(tmp_path, monkeypatch, capsys):
+    # The harness gives settle_us None for a run that ends without the boost settled and the CDR locked, or
+    # with a time-out or pin flag, and keeps the raw time of ready in ready_us.
+    flags = {"state": "ready", "boost_settled": False, "boost_pinned_high": True, "cdr_locked": True,
+             "timeout_adapt": True}
+    plain = harness(lambda case: True, settle={"long": 4.0, "short": 4.0})
+
+    def run_cases(params, cases):
+        results = plain(params, cases)
+        for case, result in zip(cases, results):
+            if case["channel"] == "long" and case["sj_uipp"] == 0:
+                result.update(settle_us=None, ready_us=9.6, flags=flags)
+        return results
+
+    monkeypatch.setattr(model, "function", lambda folder, name, function_name: run_cases)
+    bench_environment(monkeypatch, tmp_path)
+    model.main()
+    printed = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in printed.out.strip().splitlines())
+    assert float(figures["settle_us"]) == model.RUN_US > 20
+    assert "long channel did not settle" in printed.err and "ready at 9.6 us" in printed.err
+    assert "boost_pinned_high': True" in printed.err and "short channel" not in printed.err
+    # the model's own figures follow as before
+    assert figures["adapted_boost_long"] == "9" and "eye_height_mv" in figures and "jtol_uipp" in figures
+
+
+def test_settled_channels_give_the_worst_time(tmp_path, monkeypatch, capsys):
+    for settle in ({"long": 7.5, "short": 4.0}, {"long": 4.0, "short": 7.5}):
+        run = harness(lambda case: True, settle=settle)
+        monkeypatch.setattr(model, "function", lambda folder, name, function_name: run)
+        bench_environment(monkeypatch, tmp_path)
+        model.main()
+        printed = capsys.readouterr()
+        assert "settle_us = 7.5\n" in printed.out and "did not settle" not in printed.err
 
 
 def test_lane_figures_and_model_error(tmp_path, monkeypatch, capsys):

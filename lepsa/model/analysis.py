@@ -1,14 +1,15 @@
 """What the model is run for: bathtubs, error-rate estimates, the best-eye code and the balance point's margin."""
 
 import itertools
+import math
+import numbers
 
 import numpy as np
 
 from lepsa.model import equations as eq
-from lepsa.model.link import CLOCK_START, UI
-from lepsa.model.parameters import BOOST_CODES
+from lepsa.model.link import CLOCK_START, UI, WORD, Link
+from lepsa.model.parameters import BOOST_CODES, PI_CODES, RESET_RATIO_CODE, ParameterError
 
-NOMINAL_FILTERS = {"gain1": 2.3, "gain2": 1.3, "corner1_hz": 192e6, "corner2_hz": 3.84e9}
 JITTER_POINTS = 2401
 CHUNK = 1 << 17
 
@@ -82,19 +83,126 @@ def best_eye_code(link, codes=range(BOOST_CODES)):
     return max(heights, key=heights.get), heights
 
 
-def balance_codes(link, ratio_code=68, filter_error=0.03, comparator_error=0.05):
-    """Fractional balance code with nominal filters, and its lowest and highest with the filters' corners and the
-    comparator's ratio off by their budgets at every sign."""
+def balance_codes(link, ratio_code=RESET_RATIO_CODE, lpf_trim=None, filter_error=0.03, comparator_error=0.05):
+    """Fractional balance code with the filters and comparator as measured at the corner, and its lowest and
+    highest with each filter corner off by filter_error and the comparator's ratio off by comparator_error, at
+    every sign.
+
+    The filters' gains and corners are the ones measured at the trim that taucal settles at (lpf_trim, when it
+    differs, scales both corners by the replica's time constant, as the logic's votes do). The comparator flips
+    at (ratio_code / 10) (1 + e), with e its measured error at ratio_code, and the spread is added to e.
+    """
+    params = link.params
+    measured = {}
+    for name in ("filter_gain1", "filter_gain2", "filter_corner1_hz", "filter_corner2_hz"):
+        value = getattr(params, name, None)
+        if not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise ParameterError(f"the balance point needs {name}, got {value!r}")
+        measured[name] = float(value)
+    error = (getattr(params, "ratio_errors", None) or {}).get(ratio_code)
+    if not isinstance(error, numbers.Real) or not math.isfinite(error):
+        raise ParameterError(f"the balance point needs the comparator's ratio error at code {ratio_code}")
+
+    gains = (measured["filter_gain1"], measured["filter_gain2"])
     ratios = {}
-    for signs in itertools.product((-1, 0, 1), repeat=3):
-        if 0 in signs and any(signs):
-            continue
-        corners = (NOMINAL_FILTERS["corner1_hz"] * (1 + signs[0] * filter_error),
-                   NOMINAL_FILTERS["corner2_hz"] * (1 + signs[1] * filter_error))
-        gains = (NOMINAL_FILTERS["gain1"], NOMINAL_FILTERS["gain2"])
-        ratios[signs] = [link.power_ratio(code, corners=corners, gains=gains) for code in range(BOOST_CODES)]
+    for signs in [(0, 0)] + list(itertools.product((-1, 1), repeat=2)):
+        corners = (measured["filter_corner1_hz"] * (1 + signs[0] * filter_error),
+                   measured["filter_corner2_hz"] * (1 + signs[1] * filter_error))
+        ratios[signs] = [link.power_ratio(code, lpf_trim, corners=corners, gains=gains) for code in range(BOOST_CODES)]
+
     target = ratio_code / 10
-    nominal = eq.balance_code(ratios[(0, 0, 0)], target)
-    spread = [eq.balance_code(values, target * (1 + signs[2] * comparator_error))
-              for signs, values in ratios.items() if any(signs)]
+    nominal = eq.balance_code(ratios[(0, 0)], target * (1 + error))
+    spread = [eq.balance_code(values, target * (1 + error + sign * comparator_error))
+              for signs, values in ratios.items() if any(signs) for sign in (-1, 1)]
     return nominal, min(spread), max(spread)
+
+
+class LogicCdr:
+    """cdr_filter.sv in Python at the logic's reset gains (Kp = 10/16 code, Ki = 4/1024 code a tick), one clk2g
+    cycle a call, for jitter searches that would cost too much in the RTL.
+
+    Two 8-bit words make one 16-bit tick, whose Alexander vote is registered and moves the phase accumulator on
+    the next tick. The code steps at most once a tick towards the accumulator, and latency cycles pass before a
+    code reaches the interpolator, as between the harness's words and pi_i_cell.
+    """
+
+    def __init__(self, code, kp=10, ki=4, latency=4):
+        self.kp, self.ki = kp, ki
+        self.code = code % PI_CODES
+        self.phase = self.code << 10
+        self.frequency = 0
+        self.vote = 0
+        self.first = None
+        self.last_data = self.last_edge = 0
+        self.pending = [self.code] * latency
+
+    def update(self, word_d, word_e):
+        """Code at the interpolator after this cycle's words."""
+        if self.first is None:
+            self.first = (word_d, word_e)
+        else:
+            data, edges = self.first[0] | word_d << 8, self.first[1] | word_e << 8
+            self.first = None
+            self.step()
+            self.vote = self.detect(data, edges)
+        self.pending.append(self.code)
+        return self.pending.pop(0)
+
+    def detect(self, data, edges):
+        # an edge bit equal to the data bit before it means an early clock
+        extended_data = data << 1 | self.last_data
+        extended_edges = (edges & 0x7FFF) << 1 | self.last_edge
+        self.last_data, self.last_edge = data >> 15 & 1, edges >> 15 & 1
+        changes = (extended_data ^ extended_data >> 1) & 0xFFFF
+        early = bin(changes & ~(extended_edges ^ extended_data)).count("1")
+        late = bin(changes).count("1") - early
+        return (early > late) - (late > early)
+
+    def step(self):
+        frequency = max(-511, min(511, self.frequency + self.vote * self.ki))
+        phase = (self.phase + self.frequency + self.vote * self.kp * 64) % 65536
+        difference = ((phase >> 10) - self.code) % PI_CODES
+        if difference:
+            self.code = (self.code + (1 if difference < PI_CODES // 2 else -1)) % PI_CODES
+        self.frequency = frequency
+        # the accumulator never runs more than one code ahead of the code
+        ahead = ((phase >> 10) - self.code) % PI_CODES
+        self.phase = phase if ahead in (0, 1, PI_CODES - 1) else self.code << 10
+
+
+def prbs7_violations(bits):
+    """Bits that break the PRBS7 recurrence x^7 + x^6 + 1; one wrong bit breaks up to three."""
+    bits = np.asarray(bits, dtype=np.uint8)
+    return int(np.count_nonzero(bits[7:] != (bits[:-7] ^ bits[1:-6])))
+
+
+def reference_jitter_run(params, channel, boost_code, pi_code, ppm, sj_uipp, sj_hz=10e6, seed=1, lock_us=2.0,
+                         count_us=10.0, check_us=1.0):
+    """(violations, bits) of the PRBS7 data through the link with LogicCdr closed around it, counted for count_us
+    after lock_us from pi_code; the run stops at the first check_us block that breaks the recurrence."""
+    link = Link(params, channel, seed, ppm=ppm, sj_uipp=sj_uipp, sj_hz=sj_hz)
+    cdr = LogicCdr(pi_code)
+    cycles_per_us = round(1e-6 / (WORD * UI))
+    code = pi_code
+    for _ in range(round(lock_us * cycles_per_us)):
+        code = cdr.update(*link.words(code, boost_code))
+
+    words = link.words
+    update = cdr.update
+    block = round(check_us * cycles_per_us)
+    blocks = max(1, round(count_us / check_us))
+    kept = np.zeros(0, dtype=np.uint8)
+    bits = 0
+    for _ in range(blocks):
+        data = np.empty(block, dtype=np.uint8)
+        for cycle in range(block):
+            word, edges = words(code, boost_code)
+            code = update(word, edges)
+            data[cycle] = word
+        received = np.concatenate([kept, np.unpackbits(data, bitorder="little")])
+        violations = prbs7_violations(received)
+        bits += len(received) - 7
+        kept = received[-7:]
+        if violations:
+            return violations, bits
+    return 0, bits
