@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches run as python3 under signoff, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending lane plots channel-plot balance-study lint model-speed model-plots crossed-corners floorplan wire-loads eye-plots
+.PHONY: test pytest signoff pending lane plots channel-plot balance-study lint model-speed model-plots crossed-corners floorplan wire-loads eye-plots model-table jtol-long jtol-curve
 
 # Tests: measurement scripts, then signoff on every configuration, then what stays open
 test: pytest signoff pending
@@ -71,6 +71,28 @@ lint:
 # Link model speed, RTL out of the loop, on the synthetic block figures of the tests
 model-speed: $(ENVIRONMENT)
 	$(PYTHON) benches/model_speed.py
+
+# Results table of doc/model.rst from one model bench run at every corner (about 10 CPU-minutes)
+MODEL_RUN := build/model_corners
+MODEL_COMMAND := signoff sim signoff/lepsa.toml model --corner tt,slow,fast -j 3 --out $(MODEL_RUN)
+model-table: $(ENVIRONMENT)
+	$(MODEL_COMMAND)
+	$(PYTHON) -m lepsa.model_table $(MODEL_RUN) --command "$(MODEL_COMMAND)" --date $$(date -u +%F)
+
+# Jitter search of the model bench with every run five times longer, on the block figures of the
+# typical run of model-table, outside CI (about 2 CPU-minutes); the figures land in build/jtol_long
+JTOL_LONG := build/jtol_long
+jtol-long: $(ENVIRONMENT)
+	mkdir -p $(JTOL_LONG)
+	SIGNOFF_DIR=$(CURDIR)/$(JTOL_LONG) SIGNOFF_HEADER=none SIGNOFF_NETLIST=none SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt \
+	  $(PYTHON) benches/model.py --params $(MODEL_RUN)/spec/model/tt/block_parameters.json --jtol-length 5 \
+	  > $(JTOL_LONG)/figures.txt
+	cat $(JTOL_LONG)/figures.txt
+
+# Jitter tolerance from 1 to 80 MHz at typical, on the typical run of model-table, outside CI
+JTOL_CURVE := $(PYTHON) benches/jtol_curve.py $(MODEL_RUN)/spec/model/tt --folder build/jtol_curve
+jtol-curve: $(ENVIRONMENT)
+	$(JTOL_CURVE) --command "make jtol-curve" --date $$(date -u +%F)
 
 # Training trace and bathtub from the model bench's own run at typical
 model-plots: $(ENVIRONMENT)

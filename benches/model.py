@@ -240,14 +240,14 @@ def settle_cases():
             for channel in CHANNELS]
 
 
-def jitter_cases(amplitude, length=1):
-    hold = JTOL_HOLD_US * length
+def jitter_cases(amplitude, length=1, hold_us=JTOL_HOLD_US):
+    hold = hold_us * length
     return [{"channel": channel, "ppm": ppm, "sj_uipp": amplitude, "duration_us": RUN_US + hold, "seed": SEED,
              "hold_us": hold, "stop_if_failing": True} for ppm in (PPM, -PPM) for channel in CHANNELS]
 
 
-def jitter_amplitudes():
-    steps = int(round(JTOL_TOP / JTOL_STEP))
+def jitter_amplitudes(top=JTOL_TOP):
+    steps = int(round(top / JTOL_STEP))
     return [round(step * JTOL_STEP, 6) for step in range(1, steps + 1)]
 
 
@@ -295,7 +295,8 @@ def largest_holding(judge, amplitudes):
     return low
 
 
-def reference_judge(params, settled, length=1):
+def reference_judge(params, settled, length=1, frequency=JTOL_FREQUENCY, lock_us=REFERENCE_LOCK_US,
+                    count_us=REFERENCE_COUNT_US):
     """judge(amplitude, seeds) on the Python copy of the CDR filter from each channel's codes of its settling run:
     every channel and offset on every seed, None when all hold, else the first failure. The bits and seeds
     behind each amplitude add up in judge.bits and judge.seeds."""
@@ -307,13 +308,14 @@ def reference_judge(params, settled, length=1):
                     result = settled[channel]
                     errors, bits = analysis.reference_jitter_run(
                         params, channel, int(result["boost_code"]), int(result["pi_code"]), ppm, amplitude,
-                        JTOL_FREQUENCY, seed, lock_us=REFERENCE_LOCK_US, count_us=REFERENCE_COUNT_US * length)
+                        frequency, seed, lock_us=lock_us, count_us=count_us * length,
+                        responses=judge.responses.setdefault(channel, {}))
                     judge.bits[amplitude] = judge.bits.get(amplitude, 0) + bits
                     if errors:
                         return amplitude, channel, ppm
         return None
 
-    judge.bits, judge.seeds = {}, {}
+    judge.bits, judge.seeds, judge.responses = {}, {}, {}
     return judge
 
 
@@ -342,14 +344,15 @@ def reference_limit(judge, amplitudes):
     return index, failures.get(above)
 
 
-def logic_limit(run_cases, params, amplitudes, index, length=1):
+def logic_limit(run_cases, params, amplitudes, index, length=1, case_changes=None):
     """The logic's own runs at amplitudes[index] and the step above, moving down while the lower fails. Returns
     (index held or -1, the logic's failure one step above or None, {amplitude: bits}, runs)."""
     failures, bits, runs = {}, {}, 0
     while True:
         wanted = [step for step in (index, index + 1) if 0 <= step < len(amplitudes) and step not in failures]
         if wanted:
-            cases = [case for step in wanted for case in jitter_cases(amplitudes[step], length)]
+            cases = [{**case, **(case_changes or {})} for step in wanted
+                     for case in jitter_cases(amplitudes[step], length)]
             results = checked_results(run_cases(params, cases), cases)
             runs += len(results)
             for position, step in enumerate(wanted):

@@ -44,6 +44,12 @@ def main():
         code = cdr.update(*link.words(code, BOOST))
     loop = time.process_time() - start
 
+    # the copy of the logic's CDR filter that the jitter search runs, with its PRBS7 check
+    start = time.process_time()
+    _, reference_bits = analysis.reference_jitter_run(params, "long", BOOST, code, 200.0, 0.3, lock_us=1.0,
+                                                      count_us=CYCLES / 2000 - 1.0)
+    reference = time.process_time() - start
+
     # fixed phase, in bulk, as the bathtub runs
     centre = link.eye(link.best_pi_code(BOOST), BOOST)["centre_delay_ps"] * 1e-12
     start = time.process_time()
@@ -57,6 +63,7 @@ def main():
 
     print(f"parameters = {source}")
     print(f"model_bits_per_cpu_s = {CYCLES * WORD / loop:.4g}")
+    print(f"reference_cdr_bits_per_cpu_s = {(reference_bits + 16000) / reference:.4g}")
     print(f"bulk_bits_per_cpu_s = {BULK_BITS / bulk:.4g}")
     print(f"bathtub_cpu_s = {bathtub:.3g}")
     print(f"bathtub_bits = {int(table['bits'].sum())}")

@@ -124,19 +124,32 @@ After the block figures, the bench runs the logic on the model through ``tb/loop
    * - figure
      - meaning
    * - settle_us
-     - time from reset release to ready, worst of the 8 dB and 16 dB channels
+     - time from reset release to ready, worst of the 8 dB and 16 dB channels, for a run that ends with the
+       boost settled, the CDR locked and no time-out or pin flag; otherwise the run's length (21 us), which
+       fails the 20 us row, and the channel's flags go to stderr
    * - jtol_uipp
-     - largest 10 MHz sinusoidal jitter of 0.3, 0.4 and 0.5 UIpp that holds with no PRBS error at +200 and
-       at -200 ppm on both channels; 0 when 0.3 fails
+     - largest 10 MHz sinusoidal jitter, in steps of 0.1 UIpp, that holds with no PRBS error at +200 and
+       -200 ppm on both channels, both in the logic's runs and in the reference CDR's longer runs
+   * - jtol_fail_uipp, jtol_fail_channel_db, jtol_fail_ppm, jtol_fail_logic
+     - the first amplitude above jtol_uipp that failed, on which channel (8 or 16 dB) and offset, and 1 when
+       the logic failed it, 0 when only the reference CDR did; not printed when nothing failed up to 2 UIpp
+   * - jtol_bits, jtol_seeds, jtol_hold_us
+     - PRBS bits that the logic counted at jtol_uipp over its four runs, the seeds and the time counted after
+       ready in each run
+   * - jtol_reference_uipp, jtol_reference_bits, jtol_reference_seeds, jtol_reference_us
+     - the reference CDR's own limit, and the bits, seeds and counted time of each of its runs behind it
    * - logic_runs
      - runs of the logic that the figures above took
    * - adapted_boost_CHANNEL, pi_code_CHANNEL
      - the logic's boost code at the end of the settling run and the rounded mean PI code of the 2 us after ready
    * - best_eye_boost_CHANNEL
      - boost code with the highest eye at its best phase
+   * - balance_nominal_CHANNEL
+     - fractional boost code where P2/P1 of the measured filters crosses the comparator's flip ratio at code
+       68, (6.8 (1 + e)) with e its measured error
    * - balance_low_CHANNEL, balance_high_CHANNEL
-     - fractional balance code with the filters' corners off by 3 % and the comparator's ratio off by 5 %,
-       at their worst signs, around the nominal filters
+     - the lowest and highest of that code with each filter corner off by 3 % and the flip ratio off by a
+       further 5 %, at every sign
    * - balance_margin_codes
      - distance of the worst of those codes from the range 1 to 14 (negative outside)
    * - balance_best_eye_distance
@@ -148,19 +161,47 @@ After the block figures, the bench runs the logic on the model through ``tb/loop
    * - cpu_PART_s, cpu_total_s
      - CPU seconds of each part of the bench, ngspice, Verilator and its compiler included
 
-Every run starts from reset, reads the registers 2 us after ready (20 periods of the jitter) and stops.
-A run that has not reached ready by 21 us stops there, since it fails the 20 us row anyway. The settling
-runs come first and give the codes. The jitter runs follow in the order 0.3 then 0.5 UIpp, each at
-+200 ppm and -200 ppm on the short and then the long channel, and the list ends at the first run that
-does not reach ready or counts an error. Only when 0.5 fails do the 0.4 UIpp runs follow, in a second
-list. For a tolerance that falls with the amplitude this gives the same figure as a plain upward
-search, and when everything holds it takes 10 runs in one simulator process.
+Every run starts from reset and stops a while after ready: the settling runs 2 us after it, the jitter
+runs ``jtol_hold_us`` after it. A run that has not reached ready by 21 us (plus the hold for a jitter run)
+stops there. ``settle_us`` is taken from the harness's result, which is None for a run that did not end
+with ``boost_settled`` and ``cdr_locked`` and without a time-out or pin flag, so a run whose boost pinned
+and whose sequencer timed out into ready is no longer counted as settled. The raw time of ready stays in
+the result as ``ready_us``.
 
-All runs of a list share one Verilator process, so the simulator starts once or twice a corner. Between
-runs the harness stops its clocks and coroutines and holds ``rst_n`` low for 8 cycles. We also set
-``COCOTB_REWRITE_ASSERTION_FILES`` to the test modules only. By default cocotb rewrites the asserts of
-every module that a test imports, numpy and scipy included, and that cost about 4 CPU seconds per
-start, more than a 6 us run of the loops itself.
+The balance figures use the filters exactly as the lpf bench measured them at the trim that taucal settles
+at, and the comparator's own error at ratio code 68. When the logic's lpf_trim differs from the model's
+successive approximation, both corners are scaled by the replica's time constant, as for the votes. The
+3 % and 5 % are the lpf_corners and powcmp_ratio budgets, added to the measured figures, so the low and high
+codes bracket a part whose filters and comparator drift within their rows.
+
+Jitter tolerance
+~~~~~~~~~~~~~~~~
+
+The tolerance near its limit is decided by rare bit errors, so a short run can pass an amplitude that a
+longer one fails. Judging every amplitude on several seeds of long runs of the logic would cost minutes of
+CPU a corner, so the search is made in two steps:
+
+#. ``LogicCdr`` in ``lepsa/model/analysis.py``, a Python copy of ``rtl/cdr_filter.sv`` at its reset gains
+   (Kp = 10/16, Ki = 4/1024 code a tick, one code step a tick, 2 clk2g cycles from word pair to interpolator),
+   runs on the link from each channel's adapted boost and PI code. A bisection over 0.1 to 2.0 UIpp on seed 1
+   finds the candidate, and seeds 2 and 3 must hold there too, else the candidate steps down. Every one of
+   its runs locks for 2 us and then counts 6 us (96,000 bits), and stops at the first microsecond that breaks
+   the PRBS7 recurrence.
+#. The logic runs at the candidate and 0.1 UIpp above it, at +200 and -200 ppm on both channels, and counts
+   for ``jtol_hold_us`` after ready. Where it fails the candidate, it steps down.
+
+``jtol_uipp`` is the largest amplitude that both held. When the logic holds the step above on its shorter
+runs, the first failure is the reference CDR's, and ``jtol_fail_logic`` is 0. ``make jtol-long`` reruns the
+search from a tt run's block figures with every run five times longer (``--jtol-length 5``), which checks
+that the figure does not rest on short runs (``doc/runs/jtol_long.rst``). ``make jtol-curve`` draws the
+tolerance from 1 to 80 MHz in the same way (``doc/runs/jtol.rst``, ``doc/plots/jtol.png``). Because
+``tb/run_on_model.py`` always runs at 10 MHz, the curve's logic runs go through ``benches/jtol_on_model.py``,
+which passes each case's frequency to the same ``run_loops``.
+
+All runs of a list share one Verilator process. Between runs the harness stops its clocks and coroutines
+and holds ``rst_n`` low for 8 cycles. We also set ``COCOTB_REWRITE_ASSERTION_FILES`` to the test modules
+only. By default cocotb rewrites the asserts of every module that a test imports, numpy and scipy
+included, and that cost about 4 CPU seconds per start, more than a 6 us run of the loops itself.
 
 With ``--lane`` it goes on to ``benches/lane.py`` ``run_lane`` with the long channel's adapted codes and
 the calibration codes, and prints the lane's figures, ``adapted = 1`` and ``eye_error_pct``, the model's
@@ -168,7 +209,7 @@ best-phase eye height against the lane's, in percent of the lane's. The lane pri
 same names as the model, so in this mode the model's own figures carry the prefix ``model_`` (for
 example ``model_settle_us``). The lane bench of the signoff configuration is this script with
 ``--lane``, so its ``adapted`` flag is 1 only when the codes came from the logic's run at the same
-corner.
+corner. The lane runs only the settling cases.
 
 Error rates
 -----------

@@ -126,7 +126,9 @@ class LogicCdr:
     code reaches the interpolator, as between the harness's words and pi_i_cell.
     """
 
-    def __init__(self, code, kp=10, ki=4, latency=4):
+    # Two cycles: the gearbox pairs a word one edge after it arrives, and in Verilator the harness reads
+    # pi_i_cell after the edge that sets it. With 3 or 4 the copy failed 0.8 UIpp at tt, which the logic held.
+    def __init__(self, code, kp=10, ki=4, latency=2):
         self.kp, self.ki = kp, ki
         self.code = code % PI_CODES
         self.phase = self.code << 10
@@ -177,10 +179,16 @@ def prbs7_violations(bits):
 
 
 def reference_jitter_run(params, channel, boost_code, pi_code, ppm, sj_uipp, sj_hz=10e6, seed=1, lock_us=2.0,
-                         count_us=10.0, check_us=1.0):
+                         count_us=10.0, check_us=1.0, responses=None):
     """(violations, bits) of the PRBS7 data through the link with LogicCdr closed around it, counted for count_us
-    after lock_us from pi_code; the run stops at the first check_us block that breaks the recurrence."""
+    after lock_us from pi_code; the run stops at the first check_us block that breaks the recurrence.
+
+    responses, a dict kept by the caller for one channel and one set of figures, saves building the same
+    waveforms for every run.
+    """
     link = Link(params, channel, seed, ppm=ppm, sj_uipp=sj_uipp, sj_hz=sj_hz)
+    if responses is not None:
+        link.responses = responses
     cdr = LogicCdr(pi_code)
     cycles_per_us = round(1e-6 / (WORD * UI))
     code = pi_code
