@@ -228,6 +228,11 @@ Python one cycle at a time on the long channel with +200 ppm and 0.3 UIpp of jit
 fixed phase in bulk. Run on 2026-12-20 with the synthetic figures of the tests
 (``build/venv/bin/python benches/model_speed.py``), it printed 2.3e5 data bits per CPU second for the
 cycle loop and 1.3e7 in bulk, and a counted bathtub of 33 phases down to 1e-6 took 1.8 CPU seconds.
+It now also runs the jitter search's copy of the CDR filter with its PRBS7 check
+(``reference_cdr_bits_per_cpu_s``). Run again on 2026-12-20 beside other benches, it printed 1.2e5 bits per
+CPU second for that and 1.1e5 for the plain cycle loop, half the figures above, which the machine's load
+explains. One run of the search (2 us locking, 6 us counted) took 0.6 to 1.0 CPU seconds on the tt block
+figures, and the whole search of the copy about 20 CPU seconds a corner (``cpu_reference_cdr_s``).
 
 Checks
 ------
@@ -235,7 +240,10 @@ Checks
 The model's equations have known-answer tests in ``tests/test_model_equations.py``, the link as a whole
 in ``tests/test_model_link.py`` (a single-pole channel, an eye of known ISI, the spectral balance of ideal
 filters, an ideal CDR on a slow phase ramp, a bathtub of pure Gaussian jitter, missing figures) and the
-bench's own measurements in ``tests/test_model_bench.py``.
+bench's own measurements in ``tests/test_model_bench.py``. The balance codes have known-answer cases in
+``tests/test_model_balance.py`` (filters off their nominal values and a comparator error of either sign, with
+the codes in closed form), the copy of the CDR filter and its PRBS7 check in
+``tests/test_model_reference_cdr.py``, and the results table in ``tests/test_model_table.py``.
 
 The front end's AC deck was run at tt on 2026-12-20 outside signoff (``frontend_figures`` with the
 corner header of ``lepsa.corners``), with the other blocks' figures synthetic. Its P2/P1 per boost code
@@ -262,71 +270,38 @@ all 11 of its cases in 37 CPU seconds.
 Results
 -------
 
-The model bench was run under signoff on 2026-12-20 at the three corners, with ``signoff sim`` on a copy
-of ``signoff/lepsa.toml`` that also includes ``signoff/parts/calib.toml`` and
-``signoff/parts/model.toml`` (``signoff sim ... model --corner tt,slow,fast -j 2``). Every block figure
-came from the transistor benches at the corner. The rows settle, jtol and jtol_stretch were met at every
-corner.
+``make model-table`` runs the model bench at the three corners and writes the table below with
+``lepsa/model_table.py`` from the figures that the bench printed in that run
+(``spec/model/CORNER/command.log`` under the ``--out`` folder). Every block figure came from the
+transistor benches at the corner. The rows settle, jtol and jtol_stretch were met at every corner.
 
-.. list-table::
-   :header-rows: 1
+.. include:: runs/model_results.rst
 
-   * - figure
-     - tt
-     - slow
-     - fast
-   * - settle_us
-     - 4.488
-     - 5.068
-     - 5.068
-   * - jtol_uipp (10 runs each)
-     - 0.5
-     - 0.5
-     - 0.5
-   * - term_trim, lpf_trim
-     - 8, 8
-     - 15, 3
-     - 2, 15
-   * - adapted boost, short and long channel
-     - 6, 9
-     - 5, 8
-     - 8, 11
-   * - best-eye boost, short and long channel
-     - 6, 8
-     - 3, 7
-     - 5, 10
-   * - PI code, long channel
-     - 53
-     - 50
-     - 55
-   * - eye at the PI code, mV and UI
-     - 174.8, 0.779
-     - 139.8, 0.752
-     - 188.7, 0.813
-   * - eye at the best phase, mV
-     - 186.4
-     - 165.3
-     - 203.7
-   * - slicer noise (mV rms), clock jitter (ps rms)
-     - 1.74, 0.051
-     - 2.10, 0.085
-     - 1.44, 0.035
-   * - balance_margin_codes
-     - 3.88
-     - 2.67
-     - 1.78
-   * - cpu_total_s
-     - 146.9
-     - 144.8
-     - 172.4
-
-The fast corner ran beside the lane bench below, which explains most of its higher CPU time. The
-error-rate estimate counted no error in 1e6 bits at any corner, with the noise and jitter of the
-table and nothing else, so it says no more than a rate below about 1e-6. At slow the logic raised
-``term_range`` (term_trim 15) and at fast ``lpf_range`` (lpf_trim 15), and the model's own successive
-approximation settled at the same codes. After ready the boost loop keeps stepping between two
-neighbouring codes (9 and 10 on the long channel at tt), so the code handed to the lane is the one in
+Both channels ended every settling run in READY with ``boost_settled`` and ``cdr_locked`` and with no
+time-out or boost pin flag (read from the harness's results in the run folder). The tolerance at
+10 MHz is 0.8 UIpp at every corner, and 0.9 UIpp failed in the logic on the 16 dB channel at +200 ppm.
+``make jtol-long`` found the same limit with every run five times longer (``doc/runs/jtol_long.rst``).
+At slow the logic raised ``term_range`` (term_trim 15), and the model's own successive approximation
+settled at the same codes as the logic at every corner. After ready the boost loop keeps stepping between
+two neighbouring codes (9 and 10 on the long channel at tt), so the code handed to the lane is the one in
 place 2 us after ready.
+
+The balance codes come from the measured filters and comparator. With the 3 % and 5 % on top they stay
+inside codes 1 to 14 at every corner (1.52 codes to spare at fast), but they lie up to 3.45 codes from the
+best-eye code, on the 8 dB channel at fast, against the one code that the plan asks for. Every adapted
+code lies within one code of the nominal balance code, as a loop that steps between the two codes around
+the balance point must. On the 8 dB channel the eye peaks below the nominal balance code by 0.8, 1.5 and
+2.8 codes at tt, slow and fast.
+
+The model bench cost 196.8, 194.2 and 209.4 CPU seconds at tt, slow and fast in this run, with the three
+corners side by side. Of that, the settling runs and the jitter search took 70.9, 73.1 and 79.0 seconds
+(``cpu_logic_s`` with the Verilator build, and ``cpu_reference_cdr_s``). The tree before this search,
+with its steps 0.3, 0.4 and 0.5 UIpp in the logic, took 56.7, 59.7 and 60.2 seconds for the same part
+and 230.5, 231.2 and 239.4 in all, run side by side the same day on a busier machine, so only the
+part of the logic and the search compares.
+
+The lane results below come from an earlier tree, whose own model run had lpf_trim 8, PI code 53 and a
+174.8 mV eye at tt. They have not been rerun with the table's tree.
 
 The lane bench (``benches/model.py --lane`` with the same cells, ``signoff sim ... lane --corner tt``)
 was run at tt on the same day and took the codes of its own model run: boost 9, PI code 53, term_trim 8

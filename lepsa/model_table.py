@@ -10,14 +10,14 @@ from lepsa.wire_loads import printed
 CORNERS = ("tt", "slow", "fast")
 OUTPUT = Path(__file__).resolve().parents[1] / "doc" / "runs" / "model_results.rst"
 
-# label, figures joined by commas, format
+# label, figures joined by commas, format of each or of all
 ROWS = (
     ("settle_us", ("settle_us",), "{:.3f}"),
     ("jtol_uipp, first failure (UIpp)", ("jtol_uipp", "jtol_fail_uipp"), "{:.2g}"),
-    ("first failure: channel (dB), offset (ppm)", ("jtol_fail_channel_db", "jtol_fail_ppm"), "{:+.0f}"),
+    ("first failure: channel (dB), offset (ppm)", ("jtol_fail_channel_db", "jtol_fail_ppm"), ("{:.0f}", "{:+.0f}")),
     ("logic's bits at jtol_uipp, seeds", ("jtol_bits", "jtol_seeds"), "{:.0f}"),
     ("reference CDR's limit (UIpp), bits there, seeds", ("jtol_reference_uipp", "jtol_reference_bits",
-                                                         "jtol_reference_seeds"), "{:.6g}"),
+                                                         "jtol_reference_seeds"), ("{:.2g}", "{:.0f}", "{:.0f}")),
     ("logic runs", ("logic_runs",), "{:.0f}"),
     ("term_trim, lpf_trim", ("term_trim", "lpf_trim"), "{:.0f}"),
     ("adapted boost, short and long channel", ("adapted_boost_short", "adapted_boost_long"), "{:.0f}"),
@@ -58,7 +58,8 @@ def corner_figures(folder, corners=CORNERS):
 
 def cell(figures, names, form, corner):
     values = []
-    for name in names:
+    forms = form if isinstance(form, tuple) else (form,) * len(names)
+    for name, form in zip(names, forms):
         if name not in figures:
             if name in OPTIONAL:
                 values.append("none")

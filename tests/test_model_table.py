@@ -30,7 +30,7 @@ def test_table_of_known_figures(tmp_path):
     row = lines.index("   * - settle_us")
     assert lines[row + 1:row + 4] == ["     - 4.488", "     - 5.100", "     - 6.250"]
     assert "     - 0.8, 0.9" in lines
-    assert "     - +16, -200" in lines
+    assert "     - 16, -200" in lines
     assert "     - 1.00, 8.64, 1.00" in lines
 
 
