@@ -240,8 +240,8 @@ def settle_cases():
             for channel in CHANNELS]
 
 
-def jitter_cases(amplitude, length=1, hold_us=JTOL_HOLD_US):
-    hold = hold_us * length
+def jitter_cases(amplitude, length=1):
+    hold = JTOL_HOLD_US * length
     return [{"channel": channel, "ppm": ppm, "sj_uipp": amplitude, "duration_us": RUN_US + hold, "seed": SEED,
              "hold_us": hold, "stop_if_failing": True} for ppm in (PPM, -PPM) for channel in CHANNELS]
 
@@ -355,10 +355,11 @@ def logic_limit(run_cases, params, amplitudes, index, length=1, case_changes=Non
                      for case in jitter_cases(amplitudes[step], length)]
             results = checked_results(run_cases(params, cases), cases)
             runs += len(results)
+            per = len(cases) // len(wanted)
             for position, step in enumerate(wanted):
-                part = results[4 * position:4 * position + 4]
+                part = results[per * position:per * (position + 1)]
                 if part:
-                    failures[step] = first_failure(cases[4 * position:], part)
+                    failures[step] = first_failure(cases[per * position:], part)
                     bits[amplitudes[step]] = sum(int(result["prbs_bits"]) for result in part)
         if index >= 0 and failures[index] is not None:
             index -= 1
