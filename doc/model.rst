@@ -182,7 +182,7 @@ longer one fails. Judging every amplitude on several seeds of long runs of the l
 CPU a corner, so the search is made in two steps:
 
 #. ``LogicCdr`` in ``lepsa/model/analysis.py``, a Python copy of ``rtl/cdr_filter.sv`` at its reset gains
-   (Kp = 10/16, Ki = 4/1024 code a tick, one code step a tick, 2 clk2g cycles from word pair to interpolator),
+   (Kp = 10/16, Ki = 4/1024 code a tick, one code step a tick, and 2 clk2g cycles from a code step to the interpolator),
    runs on the link from each channel's adapted boost and PI code. A bisection over 0.1 to 2.0 UIpp on seed 1
    finds the candidate, and seeds 2 and 3 must hold there too, else the candidate steps down. Every one of
    its runs locks for 2 us and then counts 6 us (96,000 bits), and stops at the first microsecond that breaks
@@ -194,7 +194,9 @@ CPU a corner, so the search is made in two steps:
 runs, the first failure is the reference CDR's, and ``jtol_fail_logic`` is 0. ``make jtol-long`` reruns the
 search from a tt run's block figures with every run five times longer (``--jtol-length 5``), which checks
 that the figure does not rest on short runs (``doc/runs/jtol_long.rst``). ``make jtol-curve`` draws the
-tolerance from 1 to 80 MHz in the same way (``doc/runs/jtol.rst``, ``doc/plots/jtol.png``). Because
+tolerance from 1 to 80 MHz in the same way (``doc/runs/jtol.rst``, ``doc/plots/jtol.png``), except that
+below 5 MHz every run locks for three periods of the jitter and counts ten, and the search goes up to
+2 UIpp times 10 MHz over the frequency. Because
 ``tb/run_on_model.py`` always runs at 10 MHz, the curve's logic runs go through ``benches/jtol_on_model.py``,
 which passes each case's frequency to the same ``run_loops``.
 
