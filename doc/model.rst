@@ -195,8 +195,9 @@ runs, the first failure is the reference CDR's, and ``jtol_fail_logic`` is 0. ``
 search from a tt run's block figures with every run five times longer (``--jtol-length 5``), which checks
 that the figure does not rest on short runs (``doc/runs/jtol_long.rst``). ``make jtol-curve`` draws the
 tolerance from 1 to 80 MHz in the same way (``doc/runs/jtol.rst``, ``doc/plots/jtol.png``), except that
-below 5 MHz every run locks for three periods of the jitter and counts ten, and the search goes up to
-2 UIpp times 10 MHz over the frequency. Because
+every run counts at least ten periods of the jitter (which lengthens the logic's runs below 5 MHz and the
+reference's below 1.7 MHz), the reference locks for at least three, and the search goes up to 2 UIpp
+times 10 MHz over the frequency. Because
 ``tb/run_on_model.py`` always runs at 10 MHz, the curve's logic runs go through ``benches/jtol_on_model.py``,
 which passes each case's frequency to the same ``run_loops``.
 
