@@ -284,6 +284,9 @@ Both channels ended every settling run in READY with ``boost_settled`` and ``cdr
 time-out or boost pin flag (read from the harness's results in the run folder). The tolerance at
 10 MHz is 0.8 UIpp at every corner, and 0.9 UIpp failed in the logic on the 16 dB channel at +200 ppm.
 ``make jtol-long`` found the same limit with every run five times longer (``doc/runs/jtol_long.rst``).
+From 1 to 80 MHz at typical the tolerance falls from 9.1 to 0.3 UIpp (``make jtol-curve``,
+``doc/runs/jtol.rst`` and ``doc/plots/jtol.png``), and from 2 MHz up the logic itself failed the step
+above each limit.
 At slow the logic raised ``term_range`` (term_trim 15), and the model's own successive approximation
 settled at the same codes as the logic at every corner. After ready the boost loop keeps stepping between
 two neighbouring codes (9 and 10 on the long channel at tt), so the code handed to the lane is the one in
