@@ -90,6 +90,7 @@ jtol-long: $(ENVIRONMENT)
 	cat $(JTOL_LONG)/figures.txt
 
 # Jitter tolerance from 1 to 80 MHz at typical, on the typical run of model-table, outside CI
+# (about 6 CPU-minutes)
 JTOL_CURVE := $(PYTHON) benches/jtol_curve.py $(MODEL_RUN)/spec/model/tt --folder build/jtol_curve
 jtol-curve: $(ENVIRONMENT)
 	$(JTOL_CURVE) --command "make jtol-curve" --date $$(date -u +%F)
