@@ -436,3 +436,121 @@ bench. W13 came from the crossed corners run again at ``wire = 2`` and is not me
        doc/failures/crossed-balance-top-code.rst.
      - ``make crossed-corners``, run outside CI (doc/runs/crossed_corners.rst); no CI run covers
        the crossings.
+
+Review of the trained lane
+--------------------------
+
+The lane trained on the model and signed off at ``wire = 2`` was read as netlists and as waveforms
+(the clean-clone run after the doubled wire loads, at typical, slow and fast), the logic and the model
+were read for faults, and the logic was timed before placement (Yosys with read_slang, the flow's ABC
+script at 500 ps, OpenSTA on the kit's slow, typical and fast Liberty with a 5 % derate, ideal clocks,
+no wires). T13 was found when the model was run on data that is not PRBS7. T6 to T10 are circuit
+findings and wait for the circuits' repairs; each still names the run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Every path was timed at the clk2g period, and the CDR filter's path from the accumulator's
+       three-operand add through the target, the difference, the next code and the wire decode
+       crossed 27 cells and arrived at 1332 ps at slow. Worst slack before placement: cdr_filter
+       -843 ps, prbs7_check -488 ps, sequencer -195 ps, boost_adapt -15 ps.
+     - blocker
+     - @T1_FIX@
+     - @T1_COVER@
+   * - T2
+     - ``settle_us`` was the time at which ready rose, and ready followed the ADAPT and LOCK
+       time-outs, so a run whose boost pinned or whose CDR never locked still read 9.6 to 13 us,
+       inside the 20 us row.
+     - major
+     - The harness counts a settling time only for a run that ends with the boost settled, the
+       CDR locked and no time-out or pin flag, and gives the raw time of ready apart. Otherwise
+       bench ``model`` prints the run's length, which fails the row, and the channel's flags.
+       doc/failures/model-bench-figures.rst.
+     - Bench ``logic``, case ``@T2_CASE@``; tests/test_model_bench.py
+       ``test_unsettled_channel_fails_the_settling_row``; bench ``model`` at every corner.
+   * - T3
+     - The balance figures came from the nominal filters (gains 2.3 and 1.3, corners 192 MHz and
+       3.84 GHz) and a flip ratio of exactly 6.8 with the spreads around them, not from the
+       corner's measured filters and comparator error.
+     - major
+     - ``balance_codes`` takes the filters that bench ``lpf`` measures at taucal's trim and the
+       comparator's measured ratio error, with the 3 % and 5 % spreads on top at their worst signs.
+     - tests/test_model_balance.py (a closed form that a swapped sign moves by a quarter code);
+       bench ``model`` at every corner (@T3_FIGURES@).
+   * - T4
+     - ``jtol_uipp = 0.5`` was the top of the search, not a measured limit, and each amplitude was
+       judged on one seed of about 32,000 bits.
+     - minor
+     - The search runs to the first failure (up to 2.0 UIpp): a Python copy of the CDR filter
+       bisects on three seeds and the logic itself runs at the candidate and one step above.
+       ``make jtol-long`` reruns it five times longer and ``make jtol-curve`` draws the tolerance
+       from 1 to 80 MHz (doc/runs/jtol_long.rst, doc/runs/jtol.rst, doc/plots/jtol.png).
+       doc/failures/model-jitter-search.rst.
+     - Bench ``model`` at every corner (@T4_FIGURES@); tests/test_model_reference_cdr.py and
+       tests/test_model_bench.py.
+   * - T5
+     - The lane's eye covered 104 bits of the PRBS7 period and the model's all 127, so
+       ``model_agreement`` compared different bits.
+     - minor
+     - @T5_FIX@
+     - @T5_COVER@
+   * - T6
+     - The comparator is never biased in the lane: vq settles in 54 to 72 ns against a 10.8 ns
+       run, so the comparator draws 59 to 87 uA against 345 to 509 uA, its vote never moves and
+       about 0.015 pJ/bit is missing from the energy.
+     - major
+     - None yet; waits for the circuits' repairs.
+     - Lane: comparator current within 10 % of bench ``powcmp``'s and its vote against bench
+       ``balance``'s at that code (not built yet).
+   * - T7
+     - The balance rows hold the termination and filter trims at code 8 at every corner, while
+       the calibrations settle the filters at 7, 3 and 14 and the termination at 8, 15 and 2, so
+       at slow the votes win by only +9.3 and -21.6 mV.
+     - major
+     - None yet; waits for the circuits' repairs.
+     - Bench ``balance`` on the calibrations' trims with a vote on each side of the balance point
+       (not built yet).
+   * - T8
+     - ``powcmp_ratio`` at slow reads 4.64 % against 5 % from three seeds whose latch offsets
+       drew 0, 0 and 1.1 sigma, with a ladder that resolves +-1.0 %.
+     - major
+     - None yet; waits for the circuits' repairs.
+     - Bench ``powcmp`` with at least 20 seeds or the stored latch offsets (not built yet).
+   * - T9
+     - The retiming stages have 39.2 ps setup and 38.2 ps hold at fast, while the rows hold only
+       at slow, and clkbuf's seeded mismatch is left out of both.
+     - minor
+     - None yet; waits for the circuits' repairs.
+     - Bench ``deser`` rows at slow and fast with clkbuf and PI seeds (not built yet).
+   * - T10
+     - CTLE headroom is measured with no signal, while the lane drives 0.49 to 0.61 Vppd at the
+       pads and ctle1's low-side tail leaves saturation above about 0.2 Vppd.
+     - major
+     - None yet; waits for the circuits' repairs.
+     - Bench ``op`` at the lane's largest pad swing, or the compression carried into the model
+       and the balance study (not built yet).
+   * - T11
+     - At the PI code found on the model, the lane's edge samples fell after the crossing in 89 %
+       (typical) and 98 % (fast) of the transitions, and ck0 crossed 16 to 17 ps after the eye's
+       centre.
+     - major
+     - @T11_FIX@
+     - @T11_COVER@
+   * - T12
+     - rst_n reached the clk2g flip-flops with no synchroniser.
+     - minor
+     - @T12_FIX@
+     - @T12_COVER@
+   * - T13
+     - The sequencer raised ready only after the PRBS7 checker locked, so a slice carrying
+       scrambled traffic never left CHECK and ended in FAIL although its loops ran.
+     - major
+     - @T13_FIX@
+     - @T13_COVER@
