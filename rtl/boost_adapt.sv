@@ -3,7 +3,7 @@
 // which its StrongARM decides, and we read the latched decision early in the next auto-zero.
 // Every 8 decisions the majority steps the boost code by one on the next tick, and a push past
 // code 0 or 15 raises a pin flag instead. Two reversals of the step direction, or a tie once the
-// loop has stepped, mark it as settled.
+// loop has stepped, mark it as settled. The thermometer wires follow the code one clk2g cycle later.
 module boost_adapt (
     input  logic        clk2g,
     input  logic        rst_n,
@@ -33,20 +33,24 @@ module boost_adapt (
     // 2 clk2g cycles after the strobe falls. Its set-reset latch holds the decision through the
     // next auto-zero, where we read it one cycle after az rises.
     localparam logic [7:0] DECIDE_CYCLES = 8'd2;
-    localparam logic [7:0] DECISION_DELAY = 8'd3;
+    localparam int DECISION_DELAY = 3;
 
     typedef enum logic [1:0] {IDLE, AUTOZERO, STROBE, DECIDE} phase_t;
 
     phase_t      phase;
     logic [7:0]  count, window_length;
-    logic [7:0]  since_strobe;
-    logic        decision_pending;
+    logic        count_done;
+    logic [7:0]  autozero_count;
+    logic [DECISION_DELAY-1:0] since_strobe;
+    logic        decide;
     logic [2:0]  votes;
     logic [3:0]  ups;
     logic        step_pending, step_up;
     logic        last_up, stepped, tied;
     logic [1:0]  reversals;
-    logic [3:0]  majority;
+    logic        more, fewer;
+    logic        last_vote, ups_above, ups_at_half, ups_below, ups_just_below;
+    logic        forced_higher, forced_lower;
 
     function automatic logic [14:0] thermometer(input logic [3:0] value);
         logic [14:0] wires;
@@ -55,17 +59,19 @@ module boost_adapt (
         return wires;
     endfunction
 
-    // Comparator protocol
+    // Comparator protocol. count_done is count == 0, kept in a flip-flop of its own.
+    assign autozero_count = autozero < AUTOZERO_MIN ? AUTOZERO_MIN - 8'd1 : autozero - 8'd1;
+
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
             phase <= IDLE;
             count <= 8'd0;
+            count_done <= 1'b1;
             window_length <= 8'd0;
             pcmp_az <= 1'b0;
             pcmp_strobe <= 1'b0;
             pcmp_ratio <= 7'd68;
-            since_strobe <= 8'd0;
-            decision_pending <= 1'b0;
+            since_strobe <= '0;
         end else begin
             case (phase)
                 IDLE: begin
@@ -73,62 +79,83 @@ module boost_adapt (
                     if (run) begin
                         phase <= AUTOZERO;
                         pcmp_az <= 1'b1;
-                        count <= autozero < AUTOZERO_MIN ? AUTOZERO_MIN - 8'd1 : autozero - 8'd1;
+                        count <= autozero_count;
+                        count_done <= 1'b0;
                         window_length <= window;
                         pcmp_ratio <= ratio;
                     end
                 end
                 AUTOZERO: begin
-                    if (count == 8'd0) begin
+                    if (count_done) begin
                         phase <= STROBE;
                         pcmp_az <= 1'b0;
                         pcmp_strobe <= 1'b1;
                         count <= window_length == 8'd0 ? 8'd0 : window_length - 8'd1;
+                        count_done <= window_length <= 8'd1;
                     end else begin
                         count <= count - 8'd1;
+                        count_done <= count == 8'd1;
                     end
                 end
                 STROBE: begin
-                    if (count == 8'd0) begin
+                    if (count_done) begin
                         phase <= DECIDE;
                         pcmp_strobe <= 1'b0;
                         count <= DECIDE_CYCLES - 8'd1;
+                        count_done <= DECIDE_CYCLES == 8'd1;
                     end else begin
                         count <= count - 8'd1;
+                        count_done <= count == 8'd1;
                     end
                 end
                 default: begin
-                    if (count == 8'd0) begin
+                    if (count_done) begin
                         if (run) begin
                             phase <= AUTOZERO;
                             pcmp_az <= 1'b1;
-                            count <= autozero < AUTOZERO_MIN ? AUTOZERO_MIN - 8'd1 : autozero - 8'd1;
+                            count <= autozero_count;
+                            count_done <= 1'b0;
                             window_length <= window;
                         end else begin
                             phase <= IDLE;
                         end
                     end else begin
                         count <= count - 8'd1;
+                        count_done <= count == 8'd1;
                     end
                 end
             endcase
 
-            // Decision and the next ratio, once the comparator's output is valid
-            if (phase == STROBE && count == 8'd0) begin
-                decision_pending <= 1'b1;
-                since_strobe <= 8'd1;
-            end else if (decision_pending) begin
-                if (since_strobe == DECISION_DELAY) begin
-                    decision_pending <= 1'b0;
-                    pcmp_ratio <= ratio;
-                end
-                since_strobe <= since_strobe + 8'd1;
-            end
+            // Decision and the next ratio, once the comparator's output is valid. since_strobe
+            // is a shift register, so the decision cycle comes straight from a flip-flop.
+            since_strobe <= {since_strobe[DECISION_DELAY-2:0], phase == STROBE && count_done};
+            if (decide)
+                pcmp_ratio <= ratio;
         end
     end
 
     // Votes and code steps
-    assign majority = ups + {3'd0, pcmp_up};
+    assign decide = since_strobe[DECISION_DELAY-1];
+    // The vote count's comparisons are registered, since they change only with a decision, and
+    // the decision itself then only picks among them.
+    assign more = ups_above || (ups_at_half && pcmp_up);
+    assign fewer = ups_just_below ? !pcmp_up : ups_below;
+
+    always_ff @(posedge clk2g or negedge rst_n) begin
+        if (!rst_n) begin
+            last_vote <= 1'b0;
+            ups_above <= 1'b0;
+            ups_at_half <= 1'b0;
+            ups_below <= 1'b1;
+            ups_just_below <= 1'b0;
+        end else begin
+            last_vote <= votes == 3'(VOTES - 1);
+            ups_above <= ups > 4'(VOTES / 2);
+            ups_at_half <= ups == 4'(VOTES / 2);
+            ups_below <= ups < 4'(VOTES / 2 - 1);
+            ups_just_below <= ups == 4'(VOTES / 2 - 1);
+        end
+    end
 
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
@@ -137,7 +164,6 @@ module boost_adapt (
             step_pending <= 1'b0;
             step_up <= 1'b0;
             code <= START_CODE;
-            boost_therm <= thermometer(START_CODE);
             pinned_low <= 1'b0;
             pinned_high <= 1'b0;
             last_up <= 1'b0;
@@ -145,16 +171,16 @@ module boost_adapt (
             tied <= 1'b0;
             reversals <= 2'd0;
         end else begin
-            if (decision_pending && since_strobe == DECISION_DELAY) begin
-                if (votes == 3'(VOTES - 1)) begin
+            if (decide) begin
+                if (last_vote) begin
                     votes <= 3'd0;
                     ups <= 4'd0;
                     if (adapt && !force_code) begin
-                        if (majority > 4'(VOTES / 2)) begin
+                        if (more) begin
                             step_pending <= code != 4'd15;
                             step_up <= 1'b1;
                             pinned_high <= code == 4'd15;
-                        end else if (majority < 4'(VOTES / 2)) begin
+                        end else if (fewer) begin
                             step_pending <= code != 4'd0;
                             step_up <= 1'b0;
                             pinned_low <= code == 4'd0;
@@ -172,17 +198,13 @@ module boost_adapt (
             if (tick) begin
                 if (force_code) begin
                     step_pending <= 1'b0;
-                    if (forced_code > code) begin
+                    if (forced_higher)
                         code <= code + 4'd1;
-                        boost_therm <= thermometer(code + 4'd1);
-                    end else if (forced_code < code) begin
+                    else if (forced_lower)
                         code <= code - 4'd1;
-                        boost_therm <= thermometer(code - 4'd1);
-                    end
                 end else if (step_pending) begin
                     step_pending <= 1'b0;
                     code <= step_up ? code + 4'd1 : code - 4'd1;
-                    boost_therm <= thermometer(step_up ? code + 4'd1 : code - 4'd1);
                     pinned_low <= 1'b0;
                     pinned_high <= 1'b0;
                     if (stepped && step_up != last_up && reversals != 2'd3)
@@ -201,5 +223,24 @@ module boost_adapt (
     end
 
     assign settled = reversals >= 2'd2 || tied;
+
+    // The comparison with a forced code is registered; the code steps only on ticks, so it is
+    // a cycle old at most when the next step uses it.
+    always_ff @(posedge clk2g or negedge rst_n) begin
+        if (!rst_n) begin
+            forced_higher <= 1'b0;
+            forced_lower <= 1'b0;
+        end else begin
+            forced_higher <= forced_code > code;
+            forced_lower <= forced_code < code;
+        end
+    end
+
+    always_ff @(posedge clk2g or negedge rst_n) begin
+        if (!rst_n)
+            boost_therm <= thermometer(START_CODE);
+        else
+            boost_therm <= thermometer(code);
+    end
 
 endmodule

@@ -30,9 +30,21 @@ module calib (
     step_t      step;
     logic       taucal;
     logic [1:0] bit_index;
-    logic [7:0] count;
+    logic [7:0] count, count_less_one, settle_count;
     logic       up;
     logic [3:0] trial, decided;
+
+    // A synthesis that merges the tick into this subtraction makes a long one-cycle path.
+    adder #(.WIDTH(8)) u_count_less_one (.a(count), .b(8'hFF), .sum(count_less_one));
+
+    // The settle time loads between ticks, like the settings it comes from, so a trial takes it
+    // from a register.
+    always_ff @(posedge clk2g or negedge rst_n) begin
+        if (!rst_n)
+            settle_count <= 8'd0;
+        else if (!tick)
+            settle_count <= settle == 8'd0 ? 8'd0 : settle - 8'd1;
+    end
 
     assign up = taucal ? taucal_up : rcal_up;
     assign trial = taucal ? lpf_code : term_code;
@@ -65,7 +77,7 @@ module calib (
                 step <= AUTOZERO;
                 taucal <= start_lpf;
                 bit_index <= 2'd3;
-                count <= settle == 8'd0 ? 8'd0 : settle - 8'd1;
+                count <= settle_count;
                 cal_az <= 1'b1;
                 cal_strobe <= 1'b0;
                 tau_charge <= 1'b0;
@@ -89,7 +101,7 @@ module calib (
                             cal_az <= 1'b0;
                             tau_charge <= taucal;
                         end else begin
-                            count <= count - 8'd1;
+                            count <= count_less_one;
                         end
                     end
                     CHARGE: begin
@@ -115,11 +127,11 @@ module calib (
                             end else begin
                                 step <= AUTOZERO;
                                 bit_index <= bit_index - 2'd1;
-                                count <= settle == 8'd0 ? 8'd0 : settle - 8'd1;
+                                count <= settle_count;
                                 cal_az <= 1'b1;
                             end
                         end else begin
-                            count <= count - 8'd1;
+                            count <= count_less_one;
                         end
                     end
                 endcase

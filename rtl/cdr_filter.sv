@@ -1,14 +1,17 @@
 // Second-order bang-bang CDR filter for the I and Q interpolator codes.
-// An Alexander detector on the 16 bit pairs of a word gives one early, late or no vote a tick.
+// An Alexander detector on the 16 bit pairs of a word, marked by the gearbox and counted by
+// cdr_detector, gives one early, late or no vote a tick.
 // The vote moves a phase accumulator by Kp/16 code and an integrator by Ki/1024 code a tick, and
 // the integrator is added to the accumulator every tick to follow a frequency offset. The code
 // steps at most once a tick towards the accumulator, so one select wire changes per step.
+// The vote is registered on the tick, the code and the accumulator half a tick later, on the clk2g
+// edge between ticks, and the wires are decoded from the registered code on the next clk2g edge.
 module cdr_filter (
     input  logic        clk2g,
     input  logic        rst_n,
     input  logic        tick,
-    input  logic [15:0] data,
-    input  logic [15:0] edges,
+    input  logic [15:0] early_pairs,
+    input  logic [15:0] late_pairs,
     input  logic        enable,
     input  logic        force_code,
     input  logic [5:0]  forced_code,
@@ -21,118 +24,114 @@ module cdr_filter (
     output logic        locked
 );
 
-    import pi_wires::pi_cells;
-
     localparam int LOCK_WINDOW = 256;
     localparam int LOCK_IMBALANCE = 64;
     localparam int LOCK_ACTIVITY = 128;
     localparam int LOCK_WINDOWS = 2;
 
-    logic        last_data, last_edge;
-    logic [16:0] data_ext;
-    logic [15:0] edge_ext;
-    logic [4:0]  early_count, late_count;
+    logic        early, late;
     logic signed [1:0] vote;
 
-    logic [15:0] phase;
-    logic signed [10:0] frequency_sum;
-    logic signed [9:0]  frequency_next;
-    logic [15:0] phase_next;
-    logic [5:0]  target, code_next;
-    logic [5:0]  difference;
+    logic        running, forcing;
+    logic [5:0]  forced;
+    logic [3:0]  kp_step, ki_step;
+    logic        vote_up, vote_down, vote_none;
 
-    logic [7:0]  window_count;
-    logic signed [9:0] vote_sum;
-    logic [8:0]  activity;
+    // The accumulator is kept relative to the code, 4 integer and 10 fraction bits.
+    logic signed [13:0] offset;
+    logic [15:0] settled_up, settled_hold, settled_down, settled;
+    logic [5:0]  code_up, code_down, code_up_next, code_down_next;
+    logic        step_up, step_down, step_none;
+    logic signed [9:0] frequency_up, frequency_down;
+
+    logic [7:0]  window_count, window_count_next;
+    logic signed [9:0] vote_sum, vote_sum_next;
+    logic [8:0]  activity, activity_next;
     logic [1:0]  balanced_windows;
 
-    // Phase detector. An edge bit equal to the data bit before it means an early clock, which
-    // asks for a later phase (a higher code).
-    always_comb begin
-        data_ext = {data, last_data};
-        edge_ext = {edges[14:0], last_edge};
-        early_count = 5'd0;
-        late_count = 5'd0;
-        for (int k = 0; k < 16; k++) begin
-            if (data_ext[k] != data_ext[k + 1]) begin
-                if (edge_ext[k] == data_ext[k])
-                    early_count = early_count + 5'd1;
-                else
-                    late_count = late_count + 5'd1;
-            end
-        end
-    end
+    cdr_detector u_detector (.early_pairs(early_pairs), .late_pairs(late_pairs), .early(early), .late(late));
 
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
-            last_data <= 1'b0;
-            last_edge <= 1'b0;
             vote <= 2'sd0;
+            vote_up <= 1'b0;
+            vote_down <= 1'b0;
+            vote_none <= 1'b1;
         end else if (tick) begin
-            last_data <= data[15];
-            last_edge <= edges[15];
-            if (early_count > late_count)
-                vote <= 2'sd1;
-            else if (late_count > early_count)
-                vote <= -2'sd1;
-            else
-                vote <= 2'sd0;
+            vote <= early ? 2'sd1 : late ? -2'sd1 : 2'sd0;
+            vote_up <= early;
+            vote_down <= late;
+            vote_none <= !early && !late;
         end
     end
 
-    // Loop filter
-    always_comb begin
-        frequency_sum = 11'(frequency) + 11'(vote) * $signed({7'd0, ki});
-        if (frequency_sum > 11'sd511)
-            frequency_next = 10'sd511;
-        else if (frequency_sum < -11'sd511)
-            frequency_next = -10'sd511;
-        else
-            frequency_next = frequency_sum[9:0];
+    // Loop filter. cdr_sums works out every outcome of the next vote from the registers, so the
+    // vote only picks one of them, half a tick after it is registered. Synthesis must keep cdr_sums
+    // as a module, because flattened it merges the vote into the adders behind it.
+    cdr_sums u_sums (
+        .running(running), .forcing(forcing), .offset(offset), .frequency(frequency), .code(code),
+.forced(forced), .kp(kp_step), .ki(ki_step), .settled_up(settled_up),
+        .settled_hold(settled_hold), .settled_down(settled_down), .frequency_up(frequency_up),
+        .frequency_down(frequency_down));
 
-        phase_next = phase + {{6{frequency[9]}}, frequency}
-                   + (vote == 2'sd1 ? {6'd0, kp, 6'd0} : 16'd0)
-                   - (vote == -2'sd1 ? {6'd0, kp, 6'd0} : 16'd0);
+    assign settled = ({16{vote_up}} & settled_up) | ({16{vote_down}} & settled_down)
+                   | ({16{vote_none}} & settled_hold);
+    assign step_up = settled[15];
+    assign step_down = settled[14];
+    assign step_none = !settled[15] && !settled[14];
+    assign code_up_next = code_up + 6'd1;
+    assign code_down_next = code_down - 6'd1;
 
-        target = force_code ? forced_code : phase_next[15:10];
-        difference = target - code;
-        if (difference == 6'd0)
-            code_next = code;
-        else if (difference[5])
-            code_next = code - 6'd1;
-        else
-            code_next = code + 6'd1;
-    end
-
+    // Between ticks. Settings are taken here too, so that the sums see only these registers.
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
-            phase <= 16'd0;
-            frequency <= 10'sd0;
+            running <= 1'b0;
+            forcing <= 1'b0;
+            forced <= 6'd0;
+            kp_step <= 4'd0;
+            ki_step <= 4'd0;
             code <= 6'd0;
-            pi_i_cell <= pi_cells(6'd0);
-            pi_q_cell <= pi_cells(6'd16);
-        end else if (tick) begin
-            if (force_code || enable) begin
-                code <= code_next;
-                pi_i_cell <= pi_cells(code_next);
-                pi_q_cell <= pi_cells(code_next + 6'd16);
-            end
+            code_up <= 6'd1;
+            code_down <= 6'd63;
+            offset <= 14'sd0;
+            frequency <= 10'sd0;
+        end else if (!tick) begin
+            running <= enable;
+            forcing <= force_code;
+            forced <= forced_code;
+            kp_step <= kp;
+            ki_step <= ki;
 
-            // The accumulator never runs more than one code ahead of the code that follows it.
-            if (enable && !force_code) begin
-                frequency <= frequency_next;
-                if (phase_next[15:10] == code_next || phase_next[15:10] == code_next + 6'd1
-                        || phase_next[15:10] == code_next - 6'd1)
-                    phase <= phase_next;
-                else
-                    phase <= {code_next, 10'd0};
-            end else begin
-                phase <= {code_next, 10'd0};
-            end
+            // The neighbouring codes are registers of their own, so that the step only picks a
+            // register and never becomes the carry into an incrementer.
+            offset <= settled[13:0];
+            code <= ({6{step_up}} & code_up) | ({6{step_down}} & code_down) | ({6{step_none}} & code);
+            code_up <= ({6{step_up}} & code_up_next) | ({6{step_down}} & code)
+                     | ({6{step_none}} & code_up);
+            code_down <= ({6{step_up}} & code) | ({6{step_down}} & code_down_next)
+                       | ({6{step_none}} & code_down);
+            if (running && !forcing)
+                frequency <= vote_up ? frequency_up : vote_down ? frequency_down : frequency;
         end
     end
 
-    // Lock: votes balanced and transitions present in two windows in a row
+    // Interpolator wires, one clk2g cycle after the code
+    always_ff @(posedge clk2g or negedge rst_n) begin
+        if (!rst_n) begin
+            pi_i_cell <= pi_wires::pi_cells(6'd0);
+            pi_q_cell <= pi_wires::pi_cells(6'd16);
+        end else begin
+            pi_i_cell <= pi_wires::pi_cells(code);
+            pi_q_cell <= pi_wires::pi_cells(code + 6'd16);
+        end
+    end
+
+    // Lock: votes balanced and transitions present in two windows in a row. The counters add in
+    // modules of their own, so that synthesis cannot turn the tick into their carry.
+    adder #(.WIDTH(8)) u_window_count (.a(window_count), .b(8'd1), .sum(window_count_next));
+    adder #(.WIDTH(10)) u_vote_sum (.a(vote_sum), .b(10'(vote)), .sum(vote_sum_next));
+    adder #(.WIDTH(9)) u_activity (.a(activity), .b({8'd0, vote != 2'sd0}), .sum(activity_next));
+
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
             window_count <= 8'd0;
@@ -141,7 +140,7 @@ module cdr_filter (
             balanced_windows <= 2'd0;
             locked <= 1'b0;
         end else if (tick) begin
-            if (!enable || force_code) begin
+            if (!running || forcing) begin
                 window_count <= 8'd0;
                 vote_sum <= 10'sd0;
                 activity <= 9'd0;
@@ -160,9 +159,9 @@ module cdr_filter (
                     locked <= 1'b0;
                 end
             end else begin
-                window_count <= window_count + 8'd1;
-                vote_sum <= vote_sum + 10'(vote);
-                activity <= activity + {8'd0, vote != 2'sd0};
+                window_count <= window_count_next;
+                vote_sum <= vote_sum_next;
+                activity <= activity_next;
             end
         end
     end

@@ -1,7 +1,12 @@
 pi_wires.sv
 sync_bit.sv
+adder.sv
 gearbox.sv
+counter_sums.sv
+saturating_counter.sv
 prbs7_check.sv
+cdr_detector.sv
+cdr_sums.sv
 cdr_filter.sv
 boost_adapt.sv
 calib.sv

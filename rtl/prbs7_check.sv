@@ -3,6 +3,8 @@
 // in a row seed the local generator from the last 7 received bits. The generator then runs on its
 // own, so one wrong bit counts as one error. A word with more than 4 errors drops the lock, but the
 // counters keep comparing with the generator until the next seed, so a dead link reads as errors.
+// A word's error count is registered before it is added, so the error counter runs one tick behind
+// the word counter.
 module prbs7_check (
     input  logic        clk2g,
     input  logic        rst_n,
@@ -25,8 +27,7 @@ module prbs7_check (
     logic [22:0] received;
     logic [15:0] expected;
     logic [15:0] self_errors, lock_errors;
-    logic [4:0]  lock_error_count;
-    logic [32:0] error_sum;
+    logic [4:0]  lock_error_count, word_error_count;
 
     function automatic logic [15:0] generated(input logic [6:0] tail);
         logic [22:0] bits;
@@ -36,12 +37,18 @@ module prbs7_check (
         return bits[22:7];
     endfunction
 
+    // Ones in a word, summed in a tree
     function automatic logic [4:0] popcount16(input logic [15:0] bits);
-        logic [4:0] total;
-        total = 5'd0;
-        for (int i = 0; i < 16; i++)
-            total = total + {4'd0, bits[i]};
-        return total;
+        logic [1:0] pairs [8];
+        logic [2:0] quads [4];
+        logic [3:0] octets [2];
+        for (int i = 0; i < 8; i++)
+            pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+        for (int i = 0; i < 4; i++)
+            quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+        for (int i = 0; i < 2; i++)
+            octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+        return {1'b0, octets[0]} + {1'b0, octets[1]};
     endfunction
 
     // Prediction from received and generated bits
@@ -52,7 +59,6 @@ module prbs7_check (
             self_errors[i] = data[i] ^ received[i + 1] ^ received[i];
         lock_errors = data ^ expected;
         lock_error_count = popcount16(lock_errors);
-        error_sum = {1'b0, error_count} + {28'd0, lock_error_count};
     end
 
     always_ff @(posedge clk2g or negedge rst_n) begin
@@ -62,8 +68,7 @@ module prbs7_check (
             clean_words <= 3'd0;
             locked <= 1'b0;
             word_errors <= 1'b0;
-            error_count <= 32'd0;
-            word_count <= 32'd0;
+            word_error_count <= 5'd0;
         end else if (tick) begin
             received_tail <= data[15:9];
             expected_tail <= expected[15:9];
@@ -88,16 +93,17 @@ module prbs7_check (
                     locked <= 1'b0;
             end
 
-            // Counters, saturating
-            if (clear) begin
-                error_count <= 32'd0;
-                word_count <= 32'd0;
-            end else begin
-                error_count <= error_sum[32] ? 32'hFFFF_FFFF : error_sum[31:0];
-                if (word_count != 32'hFFFF_FFFF)
-                    word_count <= word_count + 32'd1;
-            end
+            word_error_count <= clear ? 5'd0 : lock_error_count;
         end
     end
+
+    // Counters, saturating
+    saturating_counter u_errors (
+        .clk2g(clk2g), .rst_n(rst_n), .tick(tick), .clear(clear), .increment(word_error_count),
+        .count(error_count));
+
+    saturating_counter u_words (
+        .clk2g(clk2g), .rst_n(rst_n), .tick(tick), .clear(clear), .increment(5'd1),
+        .count(word_count));
 
 endmodule

@@ -18,7 +18,7 @@ module regs (
     input  logic        tick,
 
     // Applied settings
-    output logic [3:0]  control,
+    output logic [4:0]  control,
     output logic [6:0]  ratio,
     output logic [7:0]  window,
     output logic [7:0]  autozero,
@@ -73,9 +73,9 @@ module regs (
     localparam logic [4:0] A_FREQUENCY = 5'h18;
 
     // Settings are kept in one vector so that a load copies them together.
-    localparam int SETTINGS = 4 + 7 + 8 + 8 + 8 + 4 + 6 + 4 + 4 + 4 + 4 + 5 * 16;
+    localparam int SETTINGS = 5 + 7 + 8 + 8 + 8 + 4 + 6 + 4 + 4 + 4 + 4 + 5 * 16;
     localparam logic [SETTINGS-1:0] DEFAULTS = {
-        4'd0, 7'd68, 8'd127, 8'd16, 8'd32, 4'd8, 6'd0, 4'd8, 4'd8, 4'd10, 4'd4,
+        5'd0, 7'd68, 8'd127, 8'd16, 8'd32, 4'd8, 6'd0, 4'd8, 4'd8, 4'd10, 4'd4,
         16'd16, 16'd32, 16'd500, 16'd250, 16'd250};
 
     logic [SETTINGS-1:0] shadow, applied;
@@ -98,7 +98,8 @@ module regs (
 
     // Field of a settings vector by address
     function automatic logic [15:0] field(input logic [SETTINGS-1:0] settings, input logic [4:0] addr);
-        logic [3:0] f_control, f_forced_boost, f_forced_term, f_forced_lpf, f_kp, f_ki;
+        logic [4:0] f_control;
+        logic [3:0] f_forced_boost, f_forced_term, f_forced_lpf, f_kp, f_ki;
         logic [6:0] f_ratio;
         logic [7:0] f_window, f_autozero, f_cal_settle;
         logic [5:0] f_forced_pi;
@@ -107,7 +108,7 @@ module regs (
          f_forced_term, f_forced_lpf, f_kp, f_ki, f_bias_wait, f_timeout_cal, f_timeout_adapt,
          f_timeout_lock, f_timeout_check} = settings;
         case (addr)
-            A_CONTROL: return {12'd0, f_control};
+            A_CONTROL: return {11'd0, f_control};
             A_RATIO: return {9'd0, f_ratio};
             A_WINDOW: return {8'd0, f_window};
             A_AUTOZERO: return {8'd0, f_autozero};
@@ -128,7 +129,8 @@ module regs (
     // Settings vector with one field replaced
     function automatic logic [SETTINGS-1:0] written(input logic [SETTINGS-1:0] settings,
                                                     input logic [4:0] addr, input logic [15:0] value);
-        logic [3:0] f_control, f_forced_boost, f_forced_term, f_forced_lpf, f_kp, f_ki;
+        logic [4:0] f_control;
+        logic [3:0] f_forced_boost, f_forced_term, f_forced_lpf, f_kp, f_ki;
         logic [6:0] f_ratio;
         logic [7:0] f_window, f_autozero, f_cal_settle;
         logic [5:0] f_forced_pi;
@@ -137,7 +139,7 @@ module regs (
          f_forced_term, f_forced_lpf, f_kp, f_ki, f_bias_wait, f_timeout_cal, f_timeout_adapt,
          f_timeout_lock, f_timeout_check} = settings;
         case (addr)
-            A_CONTROL: f_control = value[3:0];
+            A_CONTROL: f_control = value[4:0];
             A_RATIO: f_ratio = value[6:0];
             A_WINDOW: f_window = value[7:0];
             A_AUTOZERO: f_autozero = value[7:0];

@@ -1,12 +1,15 @@
 // Bring-up sequencer, stepped on ticks.
 // After the bias wait we calibrate the termination and the filters, adapt the boost with the
-// interpolator code held, let the CDR lock with the boost loop still running, and check PRBS7
-// before raising ready. A state that times out raises its flag and moves on, except the PRBS
-// check, which ends in FAIL with the loops still running. The error counters run in READY and FAIL.
+// interpolator code held, and let the CDR lock with the boost loop still running. In mission mode
+// ready rises once the boost has settled and the CDR has locked. In the PRBS7 test mode the lane
+// must also pass a check of 512 clean PRBS7 words first. A state that times out raises its flag
+// and moves on, except the last one, which ends in FAIL with the loops still running. The error
+// counters run in READY and FAIL.
 module sequencer (
     input  logic        clk2g,
     input  logic        rst_n,
     input  logic        tick,
+    input  logic        test_mode,
     input  logic [15:0] bias_wait,
     input  logic [15:0] timeout_cal,
     input  logic [15:0] timeout_adapt,
@@ -25,6 +28,7 @@ module sequencer (
     output logic        boost_adapt,
     output logic        cdr_enable,
     output logic        prbs_clear,
+    output logic        prbs_pass,
     output logic        ready,
     output logic [4:0]  timeouts
 );
@@ -49,23 +53,21 @@ module sequencer (
     localparam logic [9:0] CHECK_WORDS = 10'd512;
 
     logic [3:0]  prescale;
-    logic [15:0] elapsed;
+    logic [15:0] elapsed, elapsed_plus_one;
     logic        started;
-    logic [9:0]  clean_words;
+    logic [9:0]  clean_words, clean_words_next;
     logic [15:0] limit;
+    logic        past_limit;
+    logic [1:0]  holdoff;
     logic        expired;
+    logic        testing, settled, locked, checked, word_errors;
 
-    always_comb begin
-        case (state)
-            S_BIAS: limit = bias_wait;
-            S_CAL_TERM, S_CAL_LPF: limit = timeout_cal;
-            S_ADAPT: limit = timeout_adapt;
-            S_LOCK: limit = timeout_lock;
-            S_CHECK: limit = timeout_check;
-            default: limit = 16'hFFFF;
-        endcase
-        expired = elapsed >= limit;
-    end
+    // The limit and the comparison are registered, so the comparison seen by the state machine is
+    // two ticks old. It is ignored for the first two ticks of a state, which would still see the
+    // state before.
+    assign expired = past_limit && holdoff == 2'd0;
+
+    adder #(.WIDTH(10)) u_clean_words (.a(clean_words), .b(10'd1), .sum(clean_words_next));
 
     assign boost_run = state >= S_ADAPT;
     assign boost_adapt = state >= S_ADAPT;
@@ -76,33 +78,66 @@ module sequencer (
             state <= S_RESET;
             prescale <= 4'd0;
             elapsed <= 16'd0;
+            elapsed_plus_one <= 16'd1;
+            limit <= 16'd0;
+            past_limit <= 1'b0;
+            holdoff <= 2'd2;
             started <= 1'b0;
             clean_words <= 10'd0;
+            testing <= 1'b0;
+            settled <= 1'b0;
+            locked <= 1'b0;
+            checked <= 1'b0;
+            word_errors <= 1'b0;
             start_term <= 1'b0;
             start_lpf <= 1'b0;
             cal_abort <= 1'b0;
             prbs_clear <= 1'b1;
+            prbs_pass <= 1'b0;
             ready <= 1'b0;
             timeouts <= 5'd0;
         end else if (tick) begin
+            // Inputs from other modules and from the registers, one tick late
+            testing <= test_mode;
+            settled <= boost_settled;
+            locked <= cdr_locked;
+            checked <= prbs_locked;
+            word_errors <= prbs_word_errors;
+
+            case (state)
+                S_BIAS: limit <= bias_wait;
+                S_CAL_TERM, S_CAL_LPF: limit <= timeout_cal;
+                S_ADAPT: limit <= timeout_adapt;
+                S_LOCK: limit <= timeout_lock;
+                S_CHECK: limit <= timeout_check;
+                default: limit <= 16'hFFFF;
+            endcase
+            past_limit <= elapsed >= limit;
+            if (holdoff != 2'd0)
+                holdoff <= holdoff - 2'd1;
+
             start_term <= 1'b0;
             start_lpf <= 1'b0;
             cal_abort <= 1'b0;
+            // elapsed steps once in 16 ticks, so its successor is ready a tick after every change.
             prescale <= prescale + 4'd1;
+            elapsed_plus_one <= elapsed + 16'd1;
             if (prescale == 4'd15 && elapsed != 16'hFFFF)
-                elapsed <= elapsed + 16'd1;
+                elapsed <= elapsed_plus_one;
 
             case (state)
                 S_RESET: begin
                     state <= S_BIAS;
                     elapsed <= 16'd0;
                     prescale <= 4'd0;
+                    holdoff <= 2'd2;
                 end
                 S_BIAS: begin
                     if (expired) begin
                         state <= S_CAL_TERM;
                         elapsed <= 16'd0;
                         prescale <= 4'd0;
+                        holdoff <= 2'd2;
                         start_term <= 1'b1;
                         started <= 1'b0;
                     end
@@ -122,34 +157,46 @@ module sequencer (
                         started <= 1'b0;
                         elapsed <= 16'd0;
                         prescale <= 4'd0;
+                        holdoff <= 2'd2;
                     end
                 end
                 S_ADAPT: begin
-                    if (boost_settled || expired) begin
-                        timeouts[T_ADAPT] <= !boost_settled;
+                    if (settled || expired) begin
+                        timeouts[T_ADAPT] <= !settled;
                         state <= S_LOCK;
                         elapsed <= 16'd0;
                         prescale <= 4'd0;
+                        holdoff <= 2'd2;
                     end
                 end
                 S_LOCK: begin
-                    if (cdr_locked || expired) begin
-                        timeouts[T_LOCK] <= !cdr_locked;
-                        state <= S_CHECK;
-                        clean_words <= 10'd0;
-                        elapsed <= 16'd0;
-                        prescale <= 4'd0;
+                    if (testing) begin
+                        if (locked || expired) begin
+                            timeouts[T_LOCK] <= !locked;
+                            state <= S_CHECK;
+                            clean_words <= 10'd0;
+                            elapsed <= 16'd0;
+                            prescale <= 4'd0;
+                            holdoff <= 2'd2;
+                        end
+                    end else if (locked && settled) begin
+                        state <= S_READY;
+                        ready <= 1'b1;
+                    end else if (expired) begin
+                        timeouts[T_LOCK] <= 1'b1;
+                        state <= S_FAIL;
                     end
                 end
                 S_CHECK: begin
-                    if (!prbs_locked || prbs_word_errors)
+                    if (!checked || word_errors)
                         clean_words <= 10'd0;
                     else if (clean_words != CHECK_WORDS)
-                        clean_words <= clean_words + 10'd1;
+                        clean_words <= clean_words_next;
 
                     if (clean_words == CHECK_WORDS) begin
                         state <= S_READY;
                         ready <= 1'b1;
+                        prbs_pass <= 1'b1;
                         prbs_clear <= 1'b1;
                     end else if (expired) begin
                         timeouts[T_CHECK] <= 1'b1;

@@ -1,0 +1,67 @@
+# lepsa_logic, times in ps
+set clk2g_period 500
+set cfg_clk_period 10000
+
+create_clock -name clk2g -period $clk2g_period [get_ports clk2g]
+create_clock -name cfg_clk -period $cfg_clk_period [get_ports cfg_clk]
+
+# The register port crosses by handshakes only: a settings vector held while its load strobe
+# crosses, and a snapshot held while the acknowledge crosses back. Nothing is timed between them.
+set_clock_groups -asynchronous -group clk2g -group cfg_clk
+
+# Deserialiser words, against the rising edge of clk2g; the gearbox takes them on the falling edge.
+# Latest change at slow and earliest at fast (doc/runs/word_timing.rst).
+set words [get_ports {word_d[*] word_e[*]}]
+set_input_delay -clock clk2g -max 84.4 $words
+set_input_delay -clock clk2g -min 34.1 $words
+
+# Comparator decisions change in their decision gap and are read by the protocol at least a cycle
+# later (boost_adapt 1.5 ns after the strobe falls, calib on the last of 4 strobe ticks), so they
+# are two-cycle paths from a change up to half a cycle after a clk2g edge.
+set decisions [get_ports {pcmp_up rcal_up taucal_up}]
+set_input_delay -clock clk2g -max 250 $decisions
+set_input_delay -clock clk2g -min 0 $decisions
+set_multicycle_path -setup 2 -from $decisions
+set_multicycle_path -hold 1 -from $decisions
+
+# Reset: asserted asynchronously, released through the synchronisers of each clock
+set_false_path -from [get_ports rst_n]
+
+# Register port, driven on the falling edge of cfg_clk
+set_input_delay -clock cfg_clk -clock_fall 0 [get_ports {cfg_addr[*] cfg_wdata[*] cfg_write cfg_read}]
+set_output_delay -clock cfg_clk 0 [get_ports {cfg_rdata[*] cfg_busy}]
+
+# Slice controls and the parallel port, every one straight from a flip-flop
+set_output_delay -clock clk2g 0 [get_ports {boost_therm[*] term_trim[*] lpf_trim[*] pi_i_cell[*]
+    pi_q_cell[*] pcmp_az pcmp_strobe pcmp_ratio[*] cal_az cal_strobe tau_charge clk1g rx_word[*]
+    ready}]
+
+# Two-cycle paths. Registers that load only on the tick change only on a tick edge and are read
+# by the others only on the next one, 1 ns later: the checker, the sequencer, the calibration,
+# the gearbox's paired words and marks, and the CDR's vote and lock. The CDR's filter registers,
+# the applied settings and the calibration's settle time load only on the edges between ticks,
+# and are two-cycle paths among themselves in the same way. Between
+# the two sets, and everywhere else (the tick itself, the applied settings), paths are timed at
+# one cycle.
+proc registers_matching {pattern} {
+    set cells {}
+    foreach cell [all_registers -cells] {
+        if {[regexp $pattern [get_full_name $cell]]} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+set between_pattern {^(u_cdr[./](running|forcing|forced|kp_step|ki_step|offset|frequency|code)|u_calib[./]settle_count|u_regs[./]applied)}
+set tick_cells {}
+foreach cell [registers_matching {^(u_(prbs|sequencer|calib|cdr)[./]|u_gearbox[./](data\[|early_pairs|late_pairs|last_edge))}] {
+    set name [get_full_name $cell]
+    if {![regexp $between_pattern $name] && ![regexp {^u_cdr[./]pi_} $name]} {
+        lappend tick_cells $cell
+    }
+}
+set between_cells [registers_matching $between_pattern]
+set_multicycle_path -setup 2 -from $tick_cells -to $tick_cells
+set_multicycle_path -hold 1 -from $tick_cells -to $tick_cells
+set_multicycle_path -setup 2 -from $between_cells -to $between_cells
+set_multicycle_path -hold 1 -from $between_cells -to $between_cells
