@@ -57,10 +57,13 @@ async def test_therm_matches_boost_bits_one_wire_per_step(dut):
     trace += await watch(dut, 40)
     codes = [entry[3] for entry in trace]
     assert set(codes) == set(range(16))
+    # the wires follow the code one clk2g cycle later
     for before, after in zip(trace, trace[1:]):
-        assert after[4] == word_of_bits(boost_bits(after[3]))
+        assert after[4] == word_of_bits(boost_bits(before[3]))
         if before[3] != after[3]:
-            assert abs(before[3] - after[3]) == 1 and changed_wires(before[4], after[4]) == 1
+            assert abs(before[3] - after[3]) == 1
+        if before[4] != after[4]:
+            assert changed_wires(before[4], after[4]) == 1
 
 
 @cocotb.test()

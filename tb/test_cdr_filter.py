@@ -1,19 +1,18 @@
-"""cdr_filter: phase detector, loop filter, code steps and interpolator wires."""
+"""cdr_filter: vote, loop filter, code steps and interpolator wires."""
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 from common import changed_wires, next_tick, start, word_of_bits
 from lepsa.codes import pi_bits
 
-ALTERNATE = 0x5555          # 1, 0, 1, 0, ... from bit 0
-EARLY = (ALTERNATE, ALTERNATE)              # each edge bit equals the data bit before it
-LATE = (ALTERNATE, ALTERNATE ^ 0xFFFF)      # each edge bit equals the data bit after it
+EARLY = (0xFFFF, 0x0000)    # every bit pair marked early by the gearbox
+LATE = (0x0000, 0xFFFF)     # every bit pair marked late
 
 
 async def begin(dut, enable=1, kp=10, ki=0, pattern=EARLY):
-    await start(dut, data=pattern[0], edges=pattern[1], enable=enable, force_code=0, forced_code=0,
-                kp=kp, ki=ki)
+    await start(dut, early_pairs=pattern[0], late_pairs=pattern[1], enable=enable, force_code=0,
+                forced_code=0, kp=kp, ki=ki)
 
 
 async def codes_after_ticks(dut, ticks):
@@ -110,6 +109,33 @@ async def test_lock_on_balanced_votes_only(dut):
 
     for tick in range(800):
         pattern = EARLY if tick % 2 else LATE
-        dut.data.value, dut.edges.value = pattern
+        dut.early_pairs.value, dut.late_pairs.value = pattern
         await next_tick(dut)
     assert int(dut.locked.value) == 1
+
+
+@cocotb.test()
+async def test_code_steps_half_a_tick_after_the_vote_and_wires_a_cycle_later(dut):
+    # The vote is registered on the tick that takes the marks, and the code steps on the clk2g edge
+    # after a vote, the wires one edge later. With Kp = 15/16 from a zero accumulator the second
+    # early vote steps the code: 1.5 ns after the tick that takes the first marks.
+    await begin(dut, kp=15, ki=0, pattern=(0, 0))
+    for _ in range(8):
+        await next_tick(dut)
+    await Timer(50, unit="ps")
+    dut.early_pairs.value = 0xFFFF
+    marks_taken = None
+    code_change = wires_change = None
+    code, wires = int(dut.code.value), int(dut.pi_i_cell.value)
+    for edge in range(12):
+        await RisingEdge(dut.clk2g)
+        if marks_taken is None and int(dut.tick.value) == 1:
+            marks_taken = edge
+        await Timer(1, unit="ps")
+        if code_change is None and int(dut.code.value) != code:
+            code_change = edge
+        if wires_change is None and int(dut.pi_i_cell.value) != wires:
+            wires_change = edge
+    assert marks_taken is not None and code_change is not None and wires_change is not None
+    assert code_change - marks_taken == 3, f"code {code_change - marks_taken} clk2g cycles after the marks"
+    assert wires_change - code_change == 1

@@ -71,14 +71,14 @@ async def test_outage_after_lock_counts_every_wrong_bit(dut):
     await start(dut, data=0, clear=1)
     offset = await lock(dut)
 
-    # every bit of 100 words inverted
+    # every bit of 100 words inverted; a word's errors are added a tick after it
     words = [word ^ 0xFFFF for word in prbs_words(100, offset=offset)]
-    await feed(dut, words + prbs_words(1, offset=offset + 1600))
+    await feed(dut, words + prbs_words(2, offset=offset + 1600))
     assert int(dut.error_count.value) == 1600
     assert int(dut.locked.value) == 0
 
     # the clean stream comes back in step with the generator, so the count stops and the lock returns
-    seen = await feed(dut, prbs_words(10, offset=offset + 1616))
+    seen = await feed(dut, prbs_words(10, offset=offset + 1632))
     assert int(dut.error_count.value) == 1600 and seen[-1][0] == 1
 
     # a link stuck at zero reads about half its bits as errors
@@ -95,7 +95,9 @@ async def test_error_count_saturates_at_all_ones(dut):
     words = prbs_words(40, offset=offset)
     await feed(dut, words[:2])
     await FallingEdge(dut.clk2g)
-    dut.error_count.value = 0xFFFF_FFEF
+    dut.u_errors.low.value = 0xFFEF
+    dut.u_errors.high.value = 0xFFFF
+    dut.u_errors.high_plus_one.value = 0
 
     # one wrong bit a word keeps the lock
     await feed(dut, [word ^ 1 for word in words[2:]])
@@ -131,3 +133,24 @@ async def test_drops_lock_on_random_data(dut):
     seen = await feed(dut, prbs_words(20) + [generator.getrandbits(16) for _ in range(10)])
     assert seen[19][0] == 1
     assert int(dut.locked.value) == 0
+
+
+@cocotb.test()
+async def test_error_count_carries_into_its_high_half_on_the_same_tick(dut):
+    # The counter's halves step together, so it never reads less than before across a carry.
+    await start(dut, data=0, clear=1)
+    offset = await lock(dut)
+    words = prbs_words(60, offset=offset)
+    await feed(dut, words[:2])
+    await FallingEdge(dut.clk2g)
+    dut.u_errors.low.value = 0xFFF0
+    dut.u_errors.high.value = 0x0001
+    dut.u_errors.high_plus_one.value = 0x0002
+    counts = []
+    for word in words[2:40]:
+        await feed(dut, [word ^ 0x0101])
+        counts.append(int(dut.error_count.value))
+    assert counts[-1] > 0x0002_0000, f"count {counts[-1]:#x} never carried"
+    assert all(later >= earlier for earlier, later in zip(counts, counts[1:])), "the count went down"
+    # a word is counted two ticks after it is put on data
+    assert counts[-1] == 0x0001_FFF0 + 2 * (len(counts) - 2)

@@ -9,8 +9,9 @@ RESET, BIAS, CAL_TERM, CAL_LPF, ADAPT, LOCK, CHECK, READY, FAIL = range(9)
 
 
 async def begin(dut, **overrides):
-    inputs = dict(bias_wait=2, timeout_cal=8, timeout_adapt=10, timeout_lock=10, timeout_check=50,
-                  cal_busy=0, boost_settled=0, cdr_locked=0, prbs_locked=0, prbs_word_errors=0)
+    inputs = dict(test_mode=1, bias_wait=2, timeout_cal=8, timeout_adapt=10, timeout_lock=10,
+                  timeout_check=50, cal_busy=0, boost_settled=0, cdr_locked=0, prbs_locked=0,
+                  prbs_word_errors=0)
     inputs.update(overrides)
     await start(dut, **inputs)
 
@@ -19,10 +20,12 @@ async def blocks(dut, settle_after=20, lock_after=30, prbs=True, check_errors=()
                  started=None):
     """Stand-ins for calib, boost_adapt, cdr_filter and prbs7_check, stepped on ticks.
 
-    Like calib, the stand-in ignores a start while busy unless an abort comes with it.
+    Like calib, the stand-in ignores a start while busy unless an abort comes with it, and like
+    boost_adapt, a boost loop that has settled stays settled while it runs.
     """
     busy_left, in_state = 0, 0
     last_state = None
+    settled = False
     while True:
         await next_tick(dut)
         await Timer(1, unit="ps")
@@ -38,7 +41,9 @@ async def blocks(dut, settle_after=20, lock_after=30, prbs=True, check_errors=()
                     started.append(name)
         busy_left = max(busy_left - 1, 0)
         dut.cal_busy.value = int(busy_left > 0)
-        dut.boost_settled.value = int(settle_after is not None and state == ADAPT and in_state >= settle_after)
+        settled = state >= ADAPT and (settled or (settle_after is not None and state == ADAPT
+                                                  and in_state >= settle_after))
+        dut.boost_settled.value = int(settled)
         dut.cdr_locked.value = int(lock_after is not None and state >= LOCK and in_state >= lock_after)
         dut.prbs_locked.value = int(prbs and state >= CHECK)
         dut.prbs_word_errors.value = int(state == CHECK and in_state in check_errors)
@@ -77,7 +82,8 @@ async def test_bias_wait_counts_units_of_16_ticks(dut):
     await begin(dut, bias_wait=3)
     cocotb.start_soon(blocks(dut))
     visits, _ = await states(dut, 200)
-    assert dict((state, ticks) for state, ticks in visits)[BIAS] in (48, 49)
+    # 48 ticks, and 2 more because the comparison with the limit is registered
+    assert dict((state, ticks) for state, ticks in visits)[BIAS] in (50, 51)
 
 
 @cocotb.test()
@@ -86,7 +92,7 @@ async def test_adapt_timeout_sets_flag_and_moves_on(dut):
     cocotb.start_soon(blocks(dut, settle_after=None))
     visits, _ = await states(dut, 1200)
     spent = dict((state, ticks) for state, ticks in visits)
-    assert 160 <= spent[ADAPT] <= 161
+    assert 162 <= spent[ADAPT] <= 163
     assert int(dut.timeouts.value) == 0b00100
     assert int(dut.state.value) == READY
 
@@ -155,3 +161,42 @@ async def test_check_restarts_after_an_error(dut):
     spent = dict((state, ticks) for state, ticks in visits)
     assert visits[-1][0] == READY
     assert 100 + 512 <= spent[CHECK] <= 100 + 512 + 4, f"{spent[CHECK]} ticks in the check"
+
+
+@cocotb.test()
+async def test_mission_mode_ready_on_settled_boost_and_cdr_lock(dut):
+    await begin(dut, test_mode=0)
+    cocotb.start_soon(blocks(dut, prbs=False))
+    visits, outputs = await states(dut, 1000)
+    assert [state for state, _ in visits] == [BIAS, CAL_TERM, CAL_LPF, ADAPT, LOCK, READY]
+    assert int(dut.timeouts.value) == 0 and int(dut.prbs_pass.value) == 0
+    assert outputs[READY] == {(1, 1, 1, 1)}
+
+
+@cocotb.test()
+async def test_mission_mode_waits_for_the_boost_to_settle(dut):
+    # The boost never settles, so ADAPT times out; the CDR locks, but ready needs both.
+    await begin(dut, test_mode=0, timeout_adapt=4, timeout_lock=10)
+    cocotb.start_soon(blocks(dut, settle_after=None, prbs=False))
+    visits, _ = await states(dut, 800)
+    assert [state for state, _ in visits] == [BIAS, CAL_TERM, CAL_LPF, ADAPT, LOCK, FAIL]
+    assert int(dut.timeouts.value) == 0b01100 and int(dut.ready.value) == 0
+
+
+@cocotb.test()
+async def test_mission_mode_lock_timeout_ends_in_fail(dut):
+    await begin(dut, test_mode=0)
+    cocotb.start_soon(blocks(dut, lock_after=None, prbs=False))
+    visits, outputs = await states(dut, 1000)
+    assert visits[-1][0] == FAIL and CHECK not in [state for state, _ in visits]
+    assert int(dut.timeouts.value) == 0b01000 and int(dut.ready.value) == 0
+    assert outputs[FAIL] == {(1, 1, 1, 0)}, "loops keep running after a failed lock"
+
+
+@cocotb.test()
+async def test_test_mode_pass_raises_its_flag(dut):
+    await begin(dut, test_mode=1)
+    cocotb.start_soon(blocks(dut))
+    visits, _ = await states(dut, 1000)
+    assert visits[-1][0] == READY and CHECK in [state for state, _ in visits]
+    assert int(dut.prbs_pass.value) == 1

@@ -214,3 +214,22 @@ def test_compression_at_the_pad_lowers_the_levels(params):
     compressed = Link(BlockParameters.from_dict(figures), "short", seed=1).response(6).waveform
     linear = Link(params, "short", seed=1).response(6).waveform
     assert 0.75 * np.max(linear) < np.max(compressed) < 0.97 * np.max(linear)
+
+
+def test_prbs9_pattern_is_not_prbs7_and_keeps_its_own_period(params):
+    from lepsa import prbs
+    from lepsa.model.link import pattern_bits
+
+    assert np.array_equal(pattern_bits("prbs7"), prbs.prbs7(eq.PRBS_PERIOD))
+    bits = pattern_bits("prbs9")
+    assert len(bits) == 511 and int(bits.sum()) == 256
+    assert np.array_equal(bits[9:], bits[:-9] ^ bits[4:-5])
+    link = Link(params, "short", seed=2, pattern="prbs9")
+    assert link.response(4).period == 511
+    code = link.best_pi_code(4)
+    words = [link.words(code, 4) for _ in range(200)]
+    assert prbs_violations([word for word, _ in words]) > 100
+    data = np.array([[(word >> bit) & 1 for bit in range(8)] for word, _ in words]).reshape(-1)
+    assert np.count_nonzero(data[9:] != (data[:-9] ^ data[4:-5])) == 0
+    with pytest.raises(ValueError):
+        Link(params, "short", seed=2, pattern="prbs8")

@@ -5,7 +5,6 @@ from functools import lru_cache
 import numpy as np
 
 from lepsa import channel as board
-from lepsa import prbs
 from lepsa.model import equations as eq
 from lepsa.model.parameters import BOOST_CODES, PI_CODES, ParameterError
 
@@ -25,6 +24,22 @@ CLOCK_START = 20e-12         # first rising crossing of the bench's I clock at t
 CHANNELS = ("short", "long", "beyond")
 NOISE_POOL = 1 << 14
 
+# data patterns: x^n + x^m + 1 as (n, m); PRBS7 is the test pattern, PRBS9 stands for scrambled traffic
+PATTERNS = {"prbs7": (7, 6), "prbs9": (9, 5)}
+
+
+def pattern_bits(pattern):
+    """One period of a data pattern from the all-ones state, first bit first."""
+    if pattern not in PATTERNS:
+        raise ValueError(f"pattern '{pattern}' is not one of {', '.join(PATTERNS)}")
+    length, tap = PATTERNS[pattern]
+    state, bits = (1 << length) - 1, np.empty((1 << length) - 1, dtype=np.uint8)
+    for index in range(len(bits)):
+        new = ((state >> (length - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | new) & ((1 << length) - 1)
+        bits[index] = new
+    return bits
+
 
 @lru_cache(maxsize=None)
 def channel_response(name):
@@ -41,9 +56,9 @@ def channel_response(name):
 
 
 class Response:
-    """One boost code through one channel: pulse response, its periodic PRBS7 waveform and line powers."""
+    """One boost code through one channel: pulse response, the pattern's periodic waveform and line powers."""
 
-    def __init__(self, params, channel, boost_code):
+    def __init__(self, params, channel, boost_code, pattern="prbs7"):
         if not 0 <= boost_code < BOOST_CODES:
             raise ValueError(f"boost code {boost_code} is outside 0 to {BOOST_CODES - 1}")
         frequency, s21, s22 = channel_response(channel)
@@ -54,7 +69,7 @@ class Response:
                                                       LEAD_UI)
         self.pulse = TX_LEVEL * pulse
         self.cursor = eq.main_cursor_time(self.time, self.pulse)
-        bits = 2.0 * prbs.prbs7(eq.PRBS_PERIOD) - 1
+        bits = 2.0 * pattern_bits(pattern) - 1
         self.bits = bits
 
         # The front end compresses at its input pair, where the pad's low-frequency swing is largest, so the
@@ -71,6 +86,11 @@ class Response:
         self.sliced = np.append(sliced, sliced[0])
         self.line_frequency, self.line_power = eq.line_spectrum_power(self.waveform, UI, SAMPLES_PER_UI)
 
+    @property
+    def period(self):
+        """Bits in one period of the pattern."""
+        return len(self.bits)
+
     def level(self, position, sliced=True):
         """Waveform at transmitter times position (s), linear between samples."""
         wave = self.sliced if sliced else np.append(self.waveform, self.waveform[0])
@@ -84,17 +104,20 @@ class Response:
     def expected(self, position):
         """Bit (0 or 1) that a sample at transmitter time position belongs to."""
         index = np.round((np.asarray(position) - self.cursor) / UI).astype(np.int64)
-        return (self.bits[index % eq.PRBS_PERIOD] > 0).astype(np.uint8)
+        return (self.bits[index % self.period] > 0).astype(np.uint8)
 
 
 class Link:
     """The slice's analog side and the transmitter, driven one clk2g cycle at a time by the logic's codes."""
 
-    def __init__(self, params, channel, seed, ppm=0.0, sj_uipp=0.0, sj_hz=10e6):
+    def __init__(self, params, channel, seed, ppm=0.0, sj_uipp=0.0, sj_hz=10e6, pattern="prbs7"):
         if channel not in CHANNELS:
             raise ValueError(f"channel '{channel}' is not one of {', '.join(CHANNELS)}")
+        if pattern not in PATTERNS:
+            raise ValueError(f"pattern '{pattern}' is not one of {', '.join(PATTERNS)}")
         self.params = params
         self.channel = channel
+        self.pattern = pattern
         self.ppm = float(ppm)
         self.sj_uipp = float(sj_uipp)
         self.sj_hz = float(sj_hz)
@@ -120,7 +143,7 @@ class Link:
 
     def response(self, boost_code):
         if boost_code not in self.responses:
-            self.responses[boost_code] = Response(self.params, self.channel, boost_code)
+            self.responses[boost_code] = Response(self.params, self.channel, boost_code, self.pattern)
         return self.responses[boost_code]
 
     # sampling
@@ -198,9 +221,9 @@ class Link:
     # eye at the data-slicer input, no noise, no jitter
 
     def margins(self, boost_code, delays):
-        """Eye opening (V) of the PRBS7 pattern at each delay (s) after the I clock's crossing."""
+        """Eye opening (V) of the data pattern at each delay (s) after the I clock's crossing."""
         response = self.response(boost_code)
-        instants = CLOCK_START + np.asarray(delays)[:, None] + np.arange(eq.PRBS_PERIOD)[None, :] * UI
+        instants = CLOCK_START + np.asarray(delays)[:, None] + np.arange(response.period)[None, :] * UI
         levels = response.level(instants, sliced=False)
         ones = response.expected(instants).astype(bool)
         return np.where(ones, levels, np.inf).min(axis=1) - np.where(ones, -np.inf, levels).max(axis=1)

@@ -6,6 +6,10 @@ module reset_tb;
     localparam int CYCLES = 12000;
     localparam int RESET_CYCLES = 20;
     localparam int OUTPUTS = 16;
+    // Reset releases, in ps after a rising edge of clk2g (500 ps period), each followed by an
+    // equal share of the run. The synchroniser must hide the phase.
+    localparam int RELEASES = 7;
+    int release_ps [RELEASES] = '{20, 90, 180, 249, 251, 330, 480};
 
     logic        clk2g = 1'b0;
     logic        cfg_clk = 1'b0;
@@ -122,21 +126,29 @@ module reset_tb;
     initial begin
         #1 rst_n = 1'b0;
         checking = 1'b1;
-        repeat (RESET_CYCLES) @(posedge clk2g);
-        #20 rst_n = 1'b1;
-        repeat (200) @(posedge clk2g);
-        cfg_access(1'b0, 5'h01, 16'd0);
-        ratio_code = cfg_rdata;
-        ratio_pin = pcmp_ratio;
-        cfg_access(1'b1, 5'h08, 16'h004A);
-        fork
-            repeat (CYCLES) @(posedge clk2g);
-            forever begin
-                for (int addr = 0; addr < 32; addr++)
-                    cfg_access(1'b0, 5'(addr), 16'd0);
+        for (int release_index = 0; release_index < RELEASES; release_index++) begin
+            // Asserted away from any clock edge, released at the chosen phase
+            rst_n = 1'b0;
+            repeat (RESET_CYCLES) @(posedge clk2g);
+            #(release_ps[release_index]) rst_n = 1'b1;
+            repeat (200) @(posedge clk2g);
+            if (release_index == 0) begin
+                cfg_access(1'b0, 5'h01, 16'd0);
+                ratio_code = cfg_rdata;
+                ratio_pin = pcmp_ratio;
+                cfg_access(1'b1, 5'h08, 16'h004A);
             end
-        join_any
-        disable fork;
+            fork
+                repeat (CYCLES / RELEASES) @(posedge clk2g);
+                forever begin
+                    for (int addr = 0; addr < 32; addr++)
+                        cfg_access(1'b0, 5'(addr), 16'd0);
+                end
+            join_any
+            disable fork;
+            #137;
+        end
+        $display("reset_releases = %0d", RELEASES);
         $display("ratio_code = %0d", ratio_code);
         $display("ratio_pin = %0d", ratio_pin);
         $display("sequencer_state = %0d", dut.state);
