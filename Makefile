@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches run as python3 under signoff, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending lane plots channel-plot balance-study lint model-speed model-plots crossed-corners floorplan wire-loads eye-plots
+.PHONY: test pytest signoff pending lane plots channel-plot balance-study lint model-speed model-plots crossed-corners floorplan wire-loads eye-plots timing-estimate
 
 # Tests: measurement scripts, then signoff on every configuration, then what stays open
 test: pytest signoff pending
@@ -67,6 +67,22 @@ balance-study: $(ENVIRONMENT)
 # Lint of the logic
 lint:
 	verilator --lint-only -Wall --top-module lepsa_logic $(addprefix rtl/,$(shell cat rtl/files.f))
+
+# Pre-layout timing of the logic at slow and fast, outside CI (about a minute): Yosys and ABC on the
+# kit's RVT slow Liberty, then OpenSTA at each corner with flow/constraints.sdc. The flow signs off.
+TIMING := build/timing
+timing-estimate:
+	mkdir -p $(TIMING)
+	OUT=$(TIMING) yosys -q -l $(TIMING)/yosys.log -c flow/synth.tcl
+	@grep -E "cells$$" $(TIMING)/synth_stat.txt | tail -n 1
+	@grep "Chip area for top" $(TIMING)/synth_stat.txt
+	@for corner in slow fast; do \
+	  OUT=$(TIMING) CORNER=$$corner sta -no_init -exit flow/sta.tcl > $(TIMING)/sta_$$corner.log 2>&1 \
+	    || { cat $(TIMING)/sta_$$corner.log; exit 1; }; \
+	  grep -q "^worst slack max" $(TIMING)/sta_$$corner.log || { echo "no slack at $$corner"; exit 1; }; \
+	  sed -n '/^corner/,/^regs/p' $(TIMING)/sta_$$corner.log; \
+	done
+	@echo "paths: $(TIMING)/sta_slow.log, $(TIMING)/sta_fast.log"
 
 # Link model speed, RTL out of the loop, on the synthetic block figures of the tests
 model-speed: $(ENVIRONMENT)

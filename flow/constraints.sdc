@@ -13,7 +13,7 @@ set_clock_groups -asynchronous -group clk2g -group cfg_clk
 # Latest change at slow and earliest at fast (doc/runs/word_timing.rst).
 set words [get_ports {word_d[*] word_e[*]}]
 set_input_delay -clock clk2g -max 84.4 $words
-set_input_delay -clock clk2g -min 34.1 $words
+set_input_delay -clock clk2g -min 35.9 $words
 
 # Comparator decisions change in their decision gap and are read by the protocol at least a cycle
 # later (boost_adapt 1.5 ns after the strobe falls, calib on the last of 4 strobe ticks), so they

@@ -1,5 +1,6 @@
 # Pre-layout timing of lepsa_logic at one corner: sta -exit flow/sta.tcl (OUT and CORNER from make)
 set out $::env(OUT)
+suppress_msg 1212
 set corner $::env(CORNER)
 set lib_dir $::env(FLOW_HOME)/platforms/asap7/lib/NLDM
 set tag [dict get {slow SS fast FF} $corner]

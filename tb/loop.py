@@ -7,12 +7,12 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from cfg_port import ERRORS_LOW, LOOP_CODES, STATUS, TIMEOUTS, TRIM_CODES, WORDS_LOW, CfgPort  # noqa: E402
+from cfg_port import CONTROL, CONTROL_PRBS_TEST, ERRORS_LOW, LOOP_CODES, STATUS, TIMEOUTS, TRIM_CODES, WORDS_LOW, CfgPort  # noqa: E402
 from common import comparator_decides  # noqa: E402
 from lepsa.codes import boost_bits, pi_bits  # noqa: E402
 
@@ -23,6 +23,7 @@ RESET_CYCLES = 8
 MEAN_WINDOW_US = 2.0
 TRACE_EVERY = 16                 # cycles between the points of the returned code traces
 CFG_HALF_PERIOD_PS = (4600, 5100)
+COMPARATOR_STOP_NS = 300         # longer than a comparator window at the largest WINDOW and AUTOZERO
 
 STATES = ("reset", "bias", "cal_term", "cal_lpf", "adapt", "lock", "check", "ready", "fail")
 TIMEOUT_FLAGS = ("timeout_cal_term", "timeout_cal_lpf", "timeout_adapt", "timeout_lock", "timeout_check")
@@ -57,7 +58,7 @@ def status_flags(status, timeouts):
     flags = {"ready": bool(status >> 4 & 1), "cdr_locked": bool(status >> 5 & 1), "prbs_locked": bool(status >> 6 & 1),
              "boost_pinned_low": bool(status >> 7 & 1), "boost_pinned_high": bool(status >> 8 & 1),
              "term_range": bool(status >> 9 & 1), "lpf_range": bool(status >> 10 & 1),
-             "boost_settled": bool(status >> 11 & 1)}
+             "boost_settled": bool(status >> 11 & 1), "prbs_pass": bool(status >> 12 & 1)}
     state = status & 0xF
     if state >= len(STATES):
         raise LoopError(f"sequencer state {state} is not a state")
@@ -96,7 +97,7 @@ class Loops:
         # Like powcmp, the comparator decides only if strobe and az both stay low after the window,
         # and its latch holds the last decision otherwise.
         dut = self.dut
-        while True:
+        while self.running:
             await FallingEdge(dut.pcmp_strobe)
             self.windows += 1
             decision = self.link.vote(BOOST_CODE[int(dut.boost_therm.value)], int(dut.pcmp_ratio.value))
@@ -164,15 +165,27 @@ async def start_logic(dut, seed):
     return await release_reset(dut)
 
 
-async def run_loops(dut, link, duration_us, seed=1, inject=None, during=None, hold_us=None):
+def settled(flags):
+    """True when the flags at the end of a run show the boost settled, the CDR locked and no time-out or pin."""
+    return (flags["boost_settled"] and flags["cdr_locked"] and not flags["boost_pinned_low"]
+            and not flags["boost_pinned_high"] and not any(flags[name] for name in TIMEOUT_FLAGS))
+
+
+async def run_loops(dut, link, duration_us, seed=1, inject=None, during=None, hold_us=None, test_mode=False):
     """Runs the logic on the link from reset release for duration_us and returns its figures.
 
-    during, if given, is a coroutine function called with (dut, port, loops) that runs alongside.
-    With hold_us the run ends that long after ready, or at duration_us without ready. Everything
-    the run starts is stopped at its end, so that another run can follow in the same test.
+    ready_us is the time from reset release to ready, and settle_us the same time only when the
+    flags at the end show a settled boost, a locked CDR and no time-out or pin flag (None
+    otherwise). test_mode selects the PRBS7 check before ready. during, if given, is a coroutine
+    function called with (dut, port, loops) that runs alongside. With hold_us the run ends that
+    long after ready, or at duration_us without ready. Everything the run starts is stopped at its
+    end, so that another run can follow in the same test.
     """
     clock, cfg = start_clocks(dut, seed)
     port = await release_reset(dut)
+    if test_mode:
+        # The sequencer reads the mode as it leaves LOCK, microseconds after this write.
+        await port.write(CONTROL, CONTROL_PRBS_TEST)
     loops = Loops(dut, link, inject)
     tasks = [cfg, cocotb.start_soon(loops.comparator()), cocotb.start_soon(loops.calibration())]
     feeder = cocotb.start_soon(loops.feed())
@@ -197,14 +210,21 @@ async def run_loops(dut, link, duration_us, seed=1, inject=None, during=None, ho
     words = await port.read_counter(WORDS_LOW)
     loops.running = False
     await feeder
+    # A comparator cancelled in its decision gap, inside First, does not end cleanly, so it is
+    # given a window period to finish on its own.
+    comparator = tasks[1]
+    await First(comparator.complete, Timer(COMPARATOR_STOP_NS, unit="ns"))
     for task in tasks:
-        task.cancel()
+        if not task.done():
+            task.cancel()
     clock.stop()
 
     flags = status_flags(status, timeouts)
     window = int(MEAN_WINDOW_US * CYCLES_PER_US)
+    ready_us = None if loops.ready_cycle is None else loops.ready_cycle / CYCLES_PER_US
     return {
-        "settle_us": None if loops.ready_cycle is None else loops.ready_cycle / CYCLES_PER_US,
+        "settle_us": ready_us if settled(flags) else None,
+        "ready_us": ready_us,
         "boost_code": loop_codes & 0xF,
         "pi_code": mean_code(loops.unwrapped[max(0, end - window):end]),
         "pi_code_last": loop_codes >> 8 & 0x3F,
@@ -221,10 +241,15 @@ async def run_loops(dut, link, duration_us, seed=1, inject=None, during=None, ho
     }
 
 
-def make_link(channel, seed, ppm=0.0, sj_uipp=0.0, sj_hz=10e6):
-    """The link model with the figures in $LEPSA_LINK_PARAMS, or the ideal stand-in when $LEPSA_LINK is 'ideal'."""
+def make_link(channel, seed, ppm=0.0, sj_uipp=0.0, sj_hz=10e6, pattern="prbs7"):
+    """The link model with the figures in $LEPSA_LINK_PARAMS, or the ideal stand-in when $LEPSA_LINK is 'ideal'.
+
+    pattern is the transmitted data, PRBS7 (the test pattern) or PRBS9 (standing for scrambled traffic).
+    """
     kind = os.environ.get("LEPSA_LINK", "model")
     if kind == "ideal":
+        if pattern != "prbs7":
+            raise LoopError(f"the ideal link sends PRBS7 only, not {pattern}")
         from ideal_link import IdealLink
         return IdealLink(None, channel, seed, ppm=ppm, sj_uipp=sj_uipp, sj_hz=sj_hz)
     if kind != "model":
@@ -234,7 +259,7 @@ def make_link(channel, seed, ppm=0.0, sj_uipp=0.0, sj_hz=10e6):
     path = os.environ.get("LEPSA_LINK_PARAMS")
     if not path:
         raise LoopError("LEPSA_LINK_PARAMS names no block figures for the link model")
-    return Link(BlockParameters.from_json(path), channel, seed, ppm=ppm, sj_uipp=sj_uipp, sj_hz=sj_hz)
+    return Link(BlockParameters.from_json(path), channel, seed, ppm=ppm, sj_uipp=sj_uipp, sj_hz=sj_hz, pattern=pattern)
 
 
 def run_logic_on_model(params, channel, ppm=0.0, sj_uipp=0.0, duration_us=14.0, seed=1, folder=None):

@@ -18,8 +18,10 @@ async def run_on_model(dut):
         config = json.load(stream)
     results = []
     for case in config["cases"]:
-        link = make_link(case["channel"], case["seed"], ppm=case["ppm"], sj_uipp=case["sj_uipp"])
-        result = await run_loops(dut, link, case["duration_us"], seed=case["seed"], hold_us=case.get("hold_us"))
+        link = make_link(case["channel"], case["seed"], ppm=case["ppm"], sj_uipp=case["sj_uipp"],
+                         pattern=case.get("pattern", "prbs7"))
+        result = await run_loops(dut, link, case["duration_us"], seed=case["seed"], hold_us=case.get("hold_us"),
+                                 test_mode=case.get("test_mode", False))
         del result["loops"]
         results.append(result)
         if case.get("stop_if_failing") and not holds(result):

@@ -72,9 +72,10 @@ def run(folder, test_module, testcase=None, environment=None, name="results"):
 def run_logic_on_model(params, channel, ppm=0.0, sj_uipp=0.0, duration_us=14.0, seed=1, folder=None):
     """The logic's loops closed around lepsa.model.link.Link with params (BlockParameters).
 
-    Returns settle_us (reset release to ready, None without ready), boost_code, pi_code (rounded
-    mean of the last 2 us), prbs_errors and prbs_bits after ready, flags, and the trace of both
-    codes against time. The build is made once per folder: $LEPSA_LOGIC_BUILD, else logic_build in
+    Returns ready_us (reset release to ready, None without ready), settle_us (the same, but None
+    unless the flags at the end show the boost settled, the CDR locked and no time-out or pin
+    flag), boost_code, pi_code (rounded mean of the last 2 us), prbs_errors and prbs_bits after
+    ready, flags, and the trace of both codes against time. The build is made once per folder: $LEPSA_LOGIC_BUILD, else logic_build in
     $SIGNOFF_DIR, else a temporary folder for this process.
     """
     case = {"channel": channel, "ppm": ppm, "sj_uipp": sj_uipp, "duration_us": duration_us, "seed": seed}
@@ -85,8 +86,9 @@ def run_cases_on_model(params, cases, folder=None):
     """Several runs of the logic on the model, one after another in one simulator process.
 
     Every case is a dict of run_logic_on_model's arguments (channel, ppm, sj_uipp, duration_us,
-    seed), with two optional keys: hold_us ends the run that long after ready, and stop_if_failing
-    ends the list after that case when it does not reach ready or counts a PRBS error. Returns the
+    seed), with optional keys: hold_us ends the run that long after ready, stop_if_failing ends
+    the list after that case when it has no settle time or counts a PRBS error, pattern names the
+    data ("prbs7", the default, or "prbs9"), and test_mode selects the PRBS7 check before ready. Returns the
     results of the cases that ran, in order.
     """
     if folder is None:

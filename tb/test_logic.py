@@ -6,7 +6,7 @@ import math
 import cocotb
 from cocotb.triggers import ClockCycles, RisingEdge
 
-from cfg_port import CAL_SETTLE, ERRORS_LOW, FREQUENCY, LOOP_CODES, RATIO
+from cfg_port import CAL_SETTLE, CONTROL, CONTROL_PRBS_TEST, ERRORS_LOW, FREQUENCY, LOOP_CODES, RATIO
 from loop import CYCLES_PER_US, MEAN_WINDOW_US, make_link, run_loops, start_logic
 
 SEED = 11
@@ -23,7 +23,7 @@ def summary(result):
 
 
 async def locked_run(dut, name, channel, ppm=0.0, sj_uipp=0.0):
-    """Runs one case and checks what every locking case must show."""
+    """Runs one case in mission mode on PRBS7 and checks what every locking case must show."""
     link = make_link(channel, SEED, ppm=ppm, sj_uipp=sj_uipp)
 
     async def frequency_at_end(dut, port, loops):
@@ -39,6 +39,7 @@ async def locked_run(dut, name, channel, ppm=0.0, sj_uipp=0.0):
     flags = result["flags"]
     assert flags["state"] == "ready", f"sequencer ended in {flags['state']}"
     assert result["settle_us"] is not None and result["settle_us"] < SETTLE_LIMIT_US
+    assert result["settle_us"] == result["ready_us"]
     assert not any(value for key, value in flags.items() if key.startswith("timeout"))
     assert not flags["boost_pinned_low"] and not flags["boost_pinned_high"]
     assert result["prbs_errors"] == 0 and result["prbs_bits"] >= 50000
@@ -71,7 +72,8 @@ async def test_beyond_reach_pins_boost_and_times_out(dut):
     assert result["boost_code"] == 15 and flags["boost_pinned_high"]
     assert flags["timeout_adapt"] and not flags["boost_settled"]
     assert_every_window_decided(result["loops"])
-    assert flags["state"] in ("lock", "check", "ready", "fail")
+    # mission mode: ready needs a settled boost, so the sequencer ends in FAIL with no settle time
+    assert flags["state"] == "fail" and result["settle_us"] is None
 
 
 @cocotb.test()
@@ -141,6 +143,7 @@ async def test_register_reads_equal_held_values(dut):
 
     async def reader(dut, port, loops):
         loops_ref.append(loops)
+        await port.write(CONTROL, CONTROL_PRBS_TEST)
         while loops.ready_cycle is None:
             await RisingEdge(dut.clk2g)
         counter = dut.u_prbs.error_count
@@ -201,3 +204,45 @@ async def test_ratio_reads_6p8_after_reset(dut):
     code = await port.read(RATIO)
     assert code == 68 and code / 10 == 6.8
     assert int(dut.pcmp_ratio.value) == 68
+
+
+@cocotb.test()
+async def test_mission_mode_on_prbs9_data_reaches_ready_with_no_flag(dut):
+    # The module's traffic is scrambled, not PRBS7; ready must follow the boost and the CDR alone.
+    link = make_link("long", SEED, pattern="prbs9")
+    result = await run_loops(dut, link, RUN_US, seed=SEED)
+    dut._log.info("PRBS9 in mission mode: %s", summary(result))
+    flags = result["flags"]
+    assert flags["state"] == "ready", f"sequencer ended in {flags['state']}"
+    assert flags["boost_settled"] and flags["cdr_locked"] and not flags["prbs_pass"]
+    assert not any(value for key, value in flags.items() if key.startswith("timeout"))
+    assert not flags["boost_pinned_low"] and not flags["boost_pinned_high"]
+    assert result["settle_us"] is not None and result["settle_us"] < SETTLE_LIMIT_US
+    assert link.eye(result["pi_code"], result["boost_code"])["height_mv"] > 0
+    assert_every_window_decided(result["loops"])
+
+
+@cocotb.test()
+async def test_prbs7_test_mode_passes_with_its_flag(dut):
+    link = make_link("short", SEED)
+    result = await run_loops(dut, link, RUN_US, seed=SEED, test_mode=True)
+    dut._log.info("PRBS7 test mode: %s", summary(result))
+    flags = result["flags"]
+    assert flags["state"] == "ready" and flags["prbs_pass"]
+    assert not any(value for key, value in flags.items() if key.startswith("timeout"))
+    assert result["settle_us"] is not None and result["settle_us"] < SETTLE_LIMIT_US
+    assert result["prbs_errors"] == 0 and result["prbs_bits"] >= 50000
+
+
+@cocotb.test()
+async def test_ratio_error_pins_the_boost_and_gives_no_settling_time(dut):
+    # A comparator that sees the ratio 0.45 times its true value asks for less boost at every
+    # code on the 8 dB channel, so the boost pins at 0.
+    link = make_link("short", SEED)
+    link.params.ratio_errors[68] = -0.55
+    result = await run_loops(dut, link, RUN_US, seed=SEED)
+    dut._log.info("ratio error -0.55: %s", summary(result))
+    flags = result["flags"]
+    assert result["boost_code"] == 0 and flags["boost_pinned_low"] and not flags["boost_settled"]
+    assert flags["timeout_adapt"]
+    assert result["settle_us"] is None

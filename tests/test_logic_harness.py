@@ -47,6 +47,33 @@ def test_status_flags_by_bit():
     assert flags["state"] == "fail" and flags["boost_pinned_low"] and flags["timeout_check"] and not flags["timeout_adapt"]
 
 
+def test_status_flags_pass_bit():
+    assert loop.status_flags(0x1017, 0)["prbs_pass"] and not loop.status_flags(0x0017, 0)["prbs_pass"]
+
+
+def clean_flags(**changes):
+    flags = loop.status_flags(0x0837, 0)
+    flags.update(changes)
+    return flags
+
+
+def test_settled_needs_boost_settled_cdr_locked_and_no_flag():
+    assert loop.settled(clean_flags())
+    assert not loop.settled(clean_flags(boost_settled=False))
+    assert not loop.settled(clean_flags(cdr_locked=False))
+    assert not loop.settled(clean_flags(boost_pinned_high=True))
+    assert not loop.settled(clean_flags(boost_pinned_low=True))
+    for name in loop.TIMEOUT_FLAGS:
+        assert not loop.settled(clean_flags(**{name: True})), name
+
+
+def test_settled_with_a_missing_flag_raises():
+    flags = clean_flags()
+    del flags["cdr_locked"]
+    with pytest.raises(KeyError):
+        loop.settled(flags)
+
+
 def test_status_with_no_such_state_raises():
     with pytest.raises(loop.LoopError):
         loop.status_flags(0x000C, 0)
