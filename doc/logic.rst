@@ -11,27 +11,118 @@ Clocks and data path
 
 Every flip-flop runs on clk2g. The 1 GHz part of the logic is enabled on every second cycle by
 ``tick``, which is high on the cycles where the divided clock ``clk1g`` rises, so the flow sees one
-clock. Every path is timed at the clk2g period (500 ps). A blanket multicycle constraint on the
-tick-enabled registers would be wrong, because many of them feed logic that runs on every cycle.
-For example, the calibrated trim codes are registered again on every cycle, and the sequencer's
-state starts and stops the comparator protocol, which counts clk2g cycles. ``clk1g`` is also an
-output, and ``rx_word`` changes while it falls.
+clock. Each module takes its own copy of ``tick`` from a flip-flop of its own, which keeps the
+fanout of each copy small. ``clk1g`` is also an output, and ``rx_word`` changes while it falls.
+``rst_n`` clears every flip-flop at once and is released through two flip-flops on clk2g, and
+through two more on cfg_clk for the register port.
 
 The deserialisers change ``word_d`` and ``word_e`` a short time after clk2g rises, so the gearbox
-takes them on the falling edge. It pairs two words on the tick, the older one in bits 0 to 7. The
-PRBS7 checker and the CDR filter work on these 16-bit words.
+takes them on the falling edge and again on the next rising edge, which leaves nothing but a
+flip-flop on the half-cycle path. It pairs two words on the tick, the older one in bits 0 to 7,
+and with each pair it marks the bit pairs that the CDR's phase detector counts. The PRBS7 checker
+and the CDR filter work on these 16-bit words.
 
-From a word change to a change of the interpolator wires the logic takes 2.5 ns or 3 ns (the
-falling-edge capture, the gearbox, one tick for the vote and one for the code), depending on which
-half of a pair the bit is in. The deserialiser's own delay adds to this in the 4 ns CDR budget.
+Timing
+~~~~~~
+
+Paths are timed at the clk2g period (500 ps), with two exceptions. A register that loads only on
+the tick changes only on a tick edge, and another such register reads it only on the next tick
+edge, 1 ns later. The checker, the sequencer, the calibration, the gearbox's pairs and marks, and
+the CDR's vote and lock count are such registers. The CDR filter's code, accumulator and settings,
+calib's settle time and the applied register settings load only on the clk2g edges between
+ticks, and are two-cycle paths among themselves in the same way. flow/constraints.sdc names both
+sets. A blanket multicycle constraint on every tick-enabled register would be wrong, because
+paths from one set to the other, from ``tick`` itself, and into the logic that runs on every
+cycle (the comparator protocol, the wire and thermometer decoders, the register port) have only
+one cycle. For example, the calibrated trim codes are registered again on every cycle, and the
+sequencer's state starts and stops the comparator protocol, which counts clk2g cycles.
+
+The pre-layout estimate (``make timing-estimate``, flow/synth.tcl and flow/sta.tcl) synthesises
+the logic with Yosys (read_slang, the flow's Kogge-Stone carries, ABC with the flow's speed script
+on the kit's RVT slow Liberty) and times it in OpenSTA at slow and fast with a 5 % derate, ideal
+clocks and no wires. The word inputs change 73.0 to 84.4 ps after clk2g rises at slow and 35.9 to
+43.1 ps at fast with the doubled wire loads (``signoff sim signoff/lepsa.toml deser --corner slow
+--at wire=2`` and the same at fast, run on 2026-12-20), and the constraints take the latest and
+the earliest. The comparators' decisions are two-cycle paths, because the protocols read them at
+least a cycle after their decision gaps. The estimate leaves the synchronised resets' recovery and
+removal to the flow, which builds their trees as it builds the clock's.
+
+ABC maps a design in one run and slows every path to the length of the longest one, and where a
+register loads on the tick it folds the tick into the carry of the register's adder. So the
+adders of tick registers (adder, counter_sums, cdr_sums), the detector's count (cdr_detector) and
+boost_adapt stay modules of their own in synthesis (``keep_hierarchy`` in flow/synth.tcl, to be
+listed in the flow's ``SYNTH_KEEP_MODULES``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - logic
+     - setup, slow
+     - hold, slow
+     - setup, fast
+     - hold, fast
+     - cells (area)
+   * - first logic, every path one cycle
+     - -861.9 ps
+     - +24.3 ps
+     - -154.4 ps
+     - +9.7 ps
+     - 5471 (775 um2)
+   * - this logic
+     - +40.6 ps
+     - +23.9 ps
+     - +151.5 ps
+     - +9.6 ps
+     - 6318 (900 um2)
+
+Both rows come from ``make timing-estimate`` of this tree on 2026-12-20, the first on the RTL of
+commit 636768e with the two-cycle constraints left out. The review's run of the first logic read
+-843 ps at slow with the plain carries of ``synth``. The worst path at slow is now the filter's
+from the integrator through cdr_sums to the code, 59 ps short of the 100 ps to spare that the
+estimate aims for, and the figure moves by about 40 ps between syntheses of slightly different
+RTL. Every module other than the CDR filter has at least 92 ps at slow.
+
+CDR latency
+~~~~~~~~~~~
+
+The CDR's loop delay runs from a slicer's clock edge to the change of the interpolator wires. The
+deserialiser launches a word 480 ps after the sampling edge of its newest bit and 919 ps after its
+oldest (the data words of the deser run at slow above, against the bench's sampling edges), and
+the word changes 84 ps later. From the clk2g edge that launches the newer word of a pair:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - step
+     - time
+   * - capture on the falling edge, again on the rising edge
+     - 0.5 ns
+   * - pair and marks on the next tick
+     - 0.5 ns
+   * - vote on the next tick (detector)
+     - 1.0 ns
+   * - code, accumulator and integrator between ticks (filter)
+     - 0.5 ns
+   * - wires on the next clk2g edge (decode)
+     - 0.5 ns
+
+So the wires change 3.0 ns after the launch of the pair's newer word: 3.5 ns after the sampling
+edge of the pair's newest bit, 3.95 ns after its middle and 4.4 ns after its oldest bit, which is
+sampled 15 UI before the newest. The 4 ns budget of the LEPSA architecture holds for the newest 9
+of the 16 bits of a pair and misses by up to 0.4 ns for the older ones. The first logic took
+2.5 ns from the same launch (3.9 ns for the oldest bit), without the gearbox's rising-edge stage
+and with the wires decoded together with the step.
 
 CDR
 ---
 
 An Alexander detector compares each edge bit with the data bits on either side of it (edge bit k
 lies between data bits k and k+1, and the last edge bit of a word pairs with the first data bit of
-the next). An edge bit equal to the bit before it means the clock is early. The word's early and
-late counts give one vote a tick, and a tie gives none.
+the next). An edge bit equal to the bit before it means the clock is early. The gearbox marks each
+transition early or late with the pair, cdr_detector counts the marks, and the word's early and
+late counts give one vote a tick, registered on the tick. A tie gives none.
 
 The vote moves a phase accumulator by Kp (default 10/16 = 5/8 code a tick) and an integrator by Ki
 (default 4/1024 code a tick). The integrator saturates at 511/1024 code a tick, about 980 ppm, and
@@ -41,10 +132,18 @@ each interpolator changes per step, and the Q code is the I code plus 16, modulo
 puts cells 0 to m-1 on phase q+1 and the others on phase q, with I, Q, Ib and Qb in Gray code 00,
 01, 11 and 10 (lepsa/codes.py, ``pi_bits``).
 
-The accumulator and the integrator carry 10 fraction bits (1/1024 code), where the Logic section
-of the LEPSA architecture gives the accumulator 4. With 4 bits the smallest frequency step would
-be 1/16 code a tick, about 120 ppm, which is too coarse for the integral path and for a Ki of a
-few 1/1024. Kp still moves the accumulator in steps of 1/16 code.
+The accumulator is kept relative to the code, with 4 integer and 10 fraction bits (1/1024 code),
+where the Logic section of the LEPSA architecture gives the accumulator 4 fraction bits. With 4
+bits the smallest frequency step would be 1/16 code a tick, about 120 ppm, which is too coarse for
+the integral path and for a Ki of a few 1/1024. Kp still moves the accumulator in steps of 1/16
+code. A sum within 2 codes of the code steps the code by one towards it and keeps the rest, which
+is then within one code of the new code, and a sum further off steps the code and restarts the
+accumulator at it, as the absolute accumulator of the first logic did. cdr_sums works out the
+code step, the accumulator and the integrator for each of the three votes from registers, and the
+vote picks one of them on the clk2g edge after the tick that registered it. The codes either side
+of the code are registers of their own. The wires are decoded from the registered code on the
+next clk2g edge. The filter takes Kp, Ki, the forced code and the enable on the same edges as the
+code, so a new setting acts on the step after next.
 
 The CDR reports lock after two windows of 256 ticks in a row in which the votes sum to within
 +-64 and at least 128 ticks carry a vote.
@@ -94,11 +193,21 @@ after 4 clean words in a row. The generator then runs on its own, so one wrong b
 error. A word with more than 4 errors drops the lock, and the next 4 clean words seed the generator
 again. The counters compare every word with the generator whether the checker is locked or not, so
 an outage or a dead link reads as errors (about half the bits for a stuck input, every bit for an
-inverted one) and a slipped stream counts until it is seeded again. Both counters are held at zero
-by the sequencer until READY or FAIL and saturate at all ones.
+inverted one) and a slipped stream counts until it is seeded again. A word's error count is
+registered before it is added, so the error counter runs a tick behind the word counter. Both
+counters step in two 16-bit halves, the high half to a copy of itself plus one that is kept ready,
+so a read never sees the halves apart. They are held at zero by the sequencer until READY or FAIL
+and saturate at all ones. The checker runs in both modes, but its counts mean bit errors only on
+PRBS7 data. On scrambled traffic it never seeds, and about half the bits read as errors.
 
 Sequencer
 ---------
+
+The sequencer brings the slice up in mission mode, the default after reset, in which ready means
+that the boost has settled and the CDR has locked. The module's traffic is scrambled data, not
+PRBS7, so a check of PRBS7 cannot be part of it. Bit 4 of ``CONTROL`` selects the PRBS7 test mode
+instead, in which the lane must also pass 512 error-free PRBS7 words in a row before ready, and the
+pass raises its own flag in ``STATUS``. The sequencer reads the mode as it leaves LOCK.
 
 .. list-table::
    :header-rows: 1
@@ -130,11 +239,13 @@ Sequencer
      - flag 2, moves on (``TIMEOUT_ADAPT``, 500 = 8 us)
    * - 5
      - LOCK
-     - the CDR reports lock (boost loop running)
-     - flag 3, moves on (``TIMEOUT_LOCK``, 250 = 4 us)
+     - mission mode: the CDR reports lock and the boost has settled, to READY; test mode: the
+       CDR reports lock, to CHECK (boost loop running)
+     - flag 3; mission mode goes to FAIL, test mode moves on to CHECK (``TIMEOUT_LOCK``,
+       250 = 4 us)
    * - 6
      - CHECK
-     - 512 error-free PRBS7 words in a row
+     - test mode only: 512 error-free PRBS7 words in a row, with the pass flag
      - flag 4, goes to FAIL (``TIMEOUT_CHECK``, 250 = 4 us)
    * - 7
      - READY
@@ -145,9 +256,10 @@ Sequencer
      - never, the loops and the error counters keep running
      -
 
-Time-outs count in units of 16 ticks (16 ns). A channel beyond the equaliser's reach pins the boost
-at 15, so the boost loop never settles and ADAPT times out with flag 2. Whether the PRBS check
-then passes depends on how far the eye is closed.
+Time-outs count in units of 16 ticks (16 ns). The sequencer registers its limit and the
+comparison with it, so a state lasts two ticks longer than its time-out. A channel beyond the
+equaliser's reach pins the boost at 15, so the boost loop never settles, ADAPT times out with
+flag 2, and in mission mode LOCK then times out with flag 3 and the sequencer ends in FAIL.
 
 Ports
 -----
@@ -222,7 +334,8 @@ reset and while a write or read is in flight, and an access while it is high is 
      - CONTROL
      - rw
      - 0
-     - bit 0 force boost, 1 force PI code, 2 force term_trim, 3 force lpf_trim
+     - bit 0 force boost, 1 force PI code, 2 force term_trim, 3 force lpf_trim, 4 PRBS7 test
+       mode (0 is mission mode)
    * - 0x01
      - RATIO
      - rw
@@ -278,7 +391,7 @@ reset and while a write or read is in flight, and an access while it is high is 
      - r
      -
      - [3:0] state, 4 ready, 5 CDR lock, 6 PRBS lock, 7 boost pinned low, 8 pinned high,
-       9 term_range, 10 lpf_range, 11 boost settled
+       9 term_range, 10 lpf_range, 11 boost settled, 12 PRBS7 check passed (test mode)
    * - 0x11
      - TIMEOUTS
      - r
@@ -298,7 +411,8 @@ reset and while a write or read is in flight, and an access while it is high is 
      - ERRORS
      - r
      -
-     - PRBS7 bit errors since READY or FAIL, low and high half, saturating
+     - PRBS7 bit errors since READY or FAIL, low and high half, saturating (bit errors on
+       PRBS7 data only)
    * - 0x16, 0x17
      - WORDS
      - r
@@ -321,10 +435,12 @@ directions, with one wire changing per step. The comparator in the boost_adapt t
 only when strobe and az stay low for 0.9 ns after a window, and its output is wrong until then, so
 a missing gap or an early read fails the tests.
 
-The reset test (bench ``reset``, tb/reset/) runs lepsa_logic in Icarus for 12000 clk2g cycles after
-reset with known inputs, checks every output on both edges of both clocks, and prints the number of
-outputs ever unknown, and the ratio code read back over the register port. A copy of the RTL with
-the comparator's ratio register left out of reset (tests/faults/) must read at least one.
+The reset test (bench ``reset``, tb/reset/) runs lepsa_logic in Icarus with known inputs, checks
+every output on both edges of both clocks from the first assertion of reset, and prints the number
+of outputs ever unknown, and the ratio code read back over the register port. It asserts rst_n
+seven times away from any clock edge and releases it 20, 90, 180, 249, 251, 330 and 480 ps after a
+rising edge of clk2g, each release followed by 1714 clk2g cycles of the run. A copy of the RTL
+with the comparator's ratio register left out of reset (tests/faults/) must read at least one.
 
 The logic bench (bench ``logic``) builds lepsa_logic once in Verilator and runs the cases of
 tb/test_logic.py, in which tb/loop.py closes every loop around ``lepsa.model.link.Link``. Each
@@ -334,8 +450,11 @@ strobe and az then both stay low for 0.9 ns, as the StrongARM needs, and otherwi
 keeps its last decision. Each calibration strobe is answered with the link's decisions. cfg_clk
 runs with random half periods, and the synchronisers resolve a cycle late at random
 (``LEPSA_SYNC_MODEL``). The link's block figures come from ``$LEPSA_LINK_PARAMS`` and otherwise
-from the model's synthetic set (tests/cases/model/synthetic.py). The same harness serves the model
-bench through ``tb.simulate.run_logic_on_model``.
+from the model's synthetic set (tests/cases/model/synthetic.py). The link sends PRBS7 unless a case
+asks for PRBS9, which stands for the module's scrambled traffic. A run reports ``ready_us``, the
+time from reset release to ready, and ``settle_us``, the same time only if the flags at the end
+show the boost settled, the CDR locked and no time-out or pin flag. The same harness serves the
+model bench through ``tb.simulate.run_logic_on_model``.
 
 .. list-table::
    :header-rows: 1
@@ -343,11 +462,18 @@ bench through ``tb.simulate.run_logic_on_model``.
 
    * - case
      - passes when
-   * - short and long channel
-     - READY within 20 us, no time-out or pin flag, no PRBS7 error after ready, and a decision
-       for every comparator window
+   * - short and long channel (mission mode, PRBS7 data)
+     - READY within 20 us with a settle time, no time-out or pin flag, no PRBS7 error after
+       ready, and a decision for every comparator window
    * - beyond reach
-     - boost code 15 with its pin flag, not settled, ADAPT time-out flag
+     - boost code 15 with its pin flag, not settled, ADAPT time-out flag, FAIL with no settle time
+   * - PRBS9 data in mission mode (long channel)
+     - READY within 20 us with a settle time, boost settled, CDR locked, no time-out, pin or
+       pass flag, and the eye open at the code
+   * - PRBS7 test mode (short channel)
+     - READY with the pass flag, no time-out flag, no PRBS7 error after ready
+   * - comparator ratio error of -0.55 (short channel, 8 dB)
+     - boost code 0 with its pin flag, not settled, ADAPT time-out flag, and no settle time
    * - termination out of reach (the rcal comparator always asks for more)
      - term_trim 15 with ``term_range``, and the sequencer goes on to adaptation
    * - calibration time-outs (``CAL_SETTLE`` 200)
@@ -356,7 +482,7 @@ bench through ``tb.simulate.run_logic_on_model``.
      - as above, and the integrator within a factor 1.5 of 105/1024 with the right sign
    * - 0.3 UIpp at 10 MHz (long channel)
      - as for the long channel
-   * - register reads (R7)
+   * - register reads (R7, test mode)
      - every read of the I code and of the error counter, driven across carries by flipped
        bits, equals a value held while the read was in flight
    * - PI code (R9)

@@ -49,7 +49,8 @@ module cdr_filter (
     logic [8:0]  activity, activity_next;
     logic [1:0]  balanced_windows;
 
-    cdr_detector u_detector (.early_pairs(early_pairs), .late_pairs(late_pairs), .early(early), .late(late));
+    cdr_detector u_detector (
+        .early_pairs(early_pairs), .late_pairs(late_pairs), .early(early), .late(late));
 
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,7 +71,7 @@ module cdr_filter (
     // as a module, because flattened it merges the vote into the adders behind it.
     cdr_sums u_sums (
         .running(running), .forcing(forcing), .offset(offset), .frequency(frequency), .code(code),
-.forced(forced), .kp(kp_step), .ki(ki_step), .settled_up(settled_up),
+        .forced(forced), .kp(kp_step), .ki(ki_step), .settled_up(settled_up),
         .settled_hold(settled_hold), .settled_down(settled_down), .frequency_up(frequency_up),
         .frequency_down(frequency_down));
 

@@ -113,8 +113,8 @@ module lepsa_logic (
         .word_count(word_count));
 
     cdr_filter u_cdr (
-        .clk2g(clk2g), .rst_n(lane_rst_n), .tick(ticks[3]), .early_pairs(early_pairs), .late_pairs(late_pairs),
-        .enable(cdr_enable), .force_code(control[1]), .forced_code(forced_pi), .kp(kp), .ki(ki),
+        .clk2g(clk2g), .rst_n(lane_rst_n), .tick(ticks[3]), .early_pairs(early_pairs),
+        .late_pairs(late_pairs), .enable(cdr_enable), .force_code(control[1]), .forced_code(forced_pi), .kp(kp), .ki(ki),
         .code(pi_code), .pi_i_cell(pi_i_cell), .pi_q_cell(pi_q_cell), .frequency(frequency),
         .locked(cdr_locked));
 

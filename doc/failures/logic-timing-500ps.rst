@@ -1,0 +1,34 @@
+Logic: the filter, the checker and the sequencer missed the 500 ps clock
+=======================================================================
+
+Every flip-flop of the first logic ran on clk2g and every path was timed at 500 ps. Before
+placement, Yosys with the flow's ABC script and OpenSTA on the kit's RVT Liberty with a 5 %
+derate read a worst setup slack of -862 ps at slow and -154 ps at fast (``make timing-estimate``
+on the RTL of commit 636768e with the two-cycle constraints left out). The CDR filter's path from
+the phase accumulator's three-operand add through the step and the wire decode was the worst, and
+the error count's popcount into its 32-bit add, the sequencer's time-out compare and boost_adapt
+failed as well. Most of those registers load only on the tick, so they had 1 ns, but the filter's
+path was longer than that too.
+
+Timing them as two-cycle paths was not enough on its own. ABC maps the whole design in one run
+and slows every path down to the longest one, and where a register loads on the tick it merges
+the tick into the carry of the register's adder, which makes a one-cycle path from the tick as
+long as the adder. The fix has four parts:
+
+- The gearbox marks the detector's early and late bit pairs with each pair, the vote is
+  registered on the next tick, and the filter's code, accumulator and integrator load half a tick
+  later. cdr_sums works out the filter's outcome for each of the three votes from registers, so
+  the vote only picks one, and the wires are decoded from the registered code a cycle later.
+- The PRBS7 error count is registered before it is added, and both 32-bit counters step in two
+  halves, the high half to a copy of itself plus one that is kept ready.
+- The sequencer registers its limit and the comparison with it, boost_adapt registers its vote
+  counts and its comparison with a forced code, and calib takes its settle time from a register
+  that loads between ticks, like the settings.
+- The arithmetic of the tick registers (adder, counter_sums, cdr_sums), the detector's popcount
+  (cdr_detector) and boost_adapt stay modules of their own in synthesis, and each module gets its
+  own copy of the tick. The registers that load only on the tick, and the ones that load only
+  between ticks, are two-cycle paths among themselves (flow/constraints.sdc).
+
+The same estimate now reads +40.6 ps at slow and +151.5 ps at fast, hold +23.9 and +9.6 ps. The
+slow figure is under the 100 ps aimed for, on the filter's path from the integrator through
+cdr_sums to the code, and moves by about 40 ps from one synthesis to the next.
