@@ -492,6 +492,9 @@ model bench through ``tb.simulate.run_logic_on_model``.
      - RATIO reads 68 (6.8) and pcmp_ratio is 68
 
 Run on 2026-12-20 with ``signoff sim`` (benches ``logic`` and ``reset``, corner tt, synthetic
-block figures): 11 cases, 0 failures, 40 CPU-s for both benches (41 s wall, one core), of which the
-Verilator build is about 20 CPU-s. The reset bench read 0 unknown outputs and ratio code 68 in
-2.4 CPU-s, and 1 unknown output with tests/faults/reset_ratio_unreset.patch applied to a copy.
+block figures) on commit fce8202: 14 cases, 0 failures, 91 CPU-s for the logic bench (82 s wall,
+the Verilator build on two jobs). Ready came 2.82 us after reset release on the short channel,
+5.14 us on the long one (also at +-200 ppm and with the jitter), 5.72 us on PRBS9 and 3.24 us in
+the test mode on the short channel. The reset bench read 0 unknown outputs and ratio code 68 in
+8.7 CPU-s, and 1 unknown output on a copy of the project with tests/faults/reset_ratio_unreset.patch
+applied.
