@@ -52,7 +52,7 @@ proc registers_matching {pattern} {
     }
     return $cells
 }
-set between_pattern {^(u_cdr[./](running|forcing|forced|kp_step|ki_step|offset|frequency|code)|u_calib[./]settle_count|u_regs[./]applied)}
+set between_pattern {^(u_cdr[./](running|forcing|forced|kp_step|ki_step|accumulator|frequency|code)|u_calib[./]settle_count|u_regs[./]applied)}
 set tick_cells {}
 foreach cell [registers_matching {^(u_(prbs|sequencer|calib|cdr)[./]|u_gearbox[./](data\[|early_pairs|late_pairs|last_edge))}] {
     set name [get_full_name $cell]

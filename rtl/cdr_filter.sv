@@ -37,11 +37,13 @@ module cdr_filter (
     logic [3:0]  kp_step, ki_step;
     logic        vote_up, vote_down, vote_none;
 
-    // The accumulator is kept relative to the code, 4 integer and 10 fraction bits.
-    logic signed [13:0] offset;
-    logic [15:0] settled_up, settled_hold, settled_down, settled;
-    logic [5:0]  code_up, code_down, code_up_next, code_down_next;
-    logic        step_up, step_down, step_none;
+    // The accumulator is kept relative to the code, 4 integer and 10 fraction bits, with the
+    // integrator added for the next tick.
+    logic signed [13:0] accumulator;
+    logic [15:0] settled_up, settled_hold, settled_down;
+    logic [13:0] settled;
+    logic [5:0]  code_up, code_down;
+    logic [17:0] codes_up, codes_hold, codes_down, codes;
     logic signed [9:0] frequency_up, frequency_down;
 
     logic [7:0]  window_count, window_count_next;
@@ -70,18 +72,33 @@ module cdr_filter (
     // vote only picks one of them, half a tick after it is registered. Synthesis must keep cdr_sums
     // as a module, because flattened it merges the vote into the adders behind it.
     cdr_sums u_sums (
-        .running(running), .forcing(forcing), .offset(offset), .frequency(frequency), .code(code),
+        .running(running), .forcing(forcing), .accumulator(accumulator), .frequency(frequency),
+        .code(code),
         .forced(forced), .kp(kp_step), .ki(ki_step), .settled_up(settled_up),
         .settled_hold(settled_hold), .settled_down(settled_down), .frequency_up(frequency_up),
         .frequency_down(frequency_down));
 
-    assign settled = ({16{vote_up}} & settled_up) | ({16{vote_down}} & settled_down)
-                   | ({16{vote_none}} & settled_hold);
-    assign step_up = settled[15];
-    assign step_down = settled[14];
-    assign step_none = !settled[15] && !settled[14];
-    assign code_up_next = code_up + 6'd1;
-    assign code_down_next = code_down - 6'd1;
+    assign settled = ({14{vote_up}} & settled_up[13:0]) | ({14{vote_down}} & settled_down[13:0])
+                   | ({14{vote_none}} & settled_hold[13:0]);
+
+    // The code and its neighbours after the step of each vote, {code, code up, code down}. The
+    // neighbours are registers of their own, so that a step only picks a register and never
+    // becomes the carry into an incrementer.
+    function automatic logic [17:0] stepped(input logic [1:0] outcome, input logic [5:0] now,
+                                            input logic [5:0] above, input logic [5:0] below);
+        if (outcome[1])
+            return {above, above + 6'd1, now};
+        else if (outcome[0])
+            return {below, now, below - 6'd1};
+        else
+            return {now, above, below};
+    endfunction
+
+    assign codes_up = stepped(settled_up[15:14], code, code_up, code_down);
+    assign codes_hold = stepped(settled_hold[15:14], code, code_up, code_down);
+    assign codes_down = stepped(settled_down[15:14], code, code_up, code_down);
+    assign codes = ({18{vote_up}} & codes_up) | ({18{vote_down}} & codes_down)
+                 | ({18{vote_none}} & codes_hold);
 
     // Between ticks. Settings are taken here too, so that the sums see only these registers.
     always_ff @(posedge clk2g or negedge rst_n) begin
@@ -94,7 +111,7 @@ module cdr_filter (
             code <= 6'd0;
             code_up <= 6'd1;
             code_down <= 6'd63;
-            offset <= 14'sd0;
+            accumulator <= 14'sd0;
             frequency <= 10'sd0;
         end else if (!tick) begin
             running <= enable;
@@ -103,14 +120,8 @@ module cdr_filter (
             kp_step <= kp;
             ki_step <= ki;
 
-            // The neighbouring codes are registers of their own, so that the step only picks a
-            // register and never becomes the carry into an incrementer.
-            offset <= settled[13:0];
-            code <= ({6{step_up}} & code_up) | ({6{step_down}} & code_down) | ({6{step_none}} & code);
-            code_up <= ({6{step_up}} & code_up_next) | ({6{step_down}} & code)
-                     | ({6{step_none}} & code_up);
-            code_down <= ({6{step_up}} & code) | ({6{step_down}} & code_down_next)
-                       | ({6{step_none}} & code_down);
+            accumulator <= settled;
+            {code, code_up, code_down} <= codes;
             if (running && !forcing)
                 frequency <= vote_up ? frequency_up : vote_down ? frequency_down : frequency;
         end

@@ -1,13 +1,14 @@
 // Next step, accumulator and integrator of the CDR filter for an early, a late and no vote.
-// The accumulator is kept relative to the code. A sum at most 2 codes from the code steps the code
-// by one towards it and keeps the rest, which is then at most one code from the new code; a sum
-// further off steps the code and restarts the accumulator at the new code. A forced code is
-// reached one step a tick, and a filter that is not running holds its code. The sums' integer
-// parts are worked out for every carry out of the fraction bits, which then picks one.
+// The accumulator is kept relative to the code, with the integrator already added. A sum at most
+// 2 codes from the code steps the code by one towards it and keeps the rest, which is then at most
+// one code from the new code; a sum further off steps the code and restarts the accumulator at the
+// new code. A forced code is reached one step a tick, and a filter that is not running holds its
+// code. The step needs only the accumulator's upper bits and the proportional term, and the
+// integrator is added for the next tick alongside, so the step is known early.
 module cdr_sums (
     input  logic        running,
     input  logic        forcing,
-    input  logic signed [13:0] offset,
+    input  logic signed [13:0] accumulator,
     input  logic signed [9:0]  frequency,
     input  logic [5:0]  code,
     input  logic [5:0]  forced,
@@ -20,11 +21,11 @@ module cdr_sums (
     output logic signed [9:0] frequency_down
 );
 
-    logic [13:0] frequency_wide;
+    logic [13:0] frequency_wide, drifted;
     logic [13:6] kp_up, kp_down;
-    logic [10:0] common;
     logic [5:0]  forced_ahead;
     logic signed [1:0] forced_step;
+    logic        filtering;
 
     function automatic logic signed [9:0] saturated(input logic signed [10:0] sum);
         if (sum > 11'sd511)
@@ -35,45 +36,39 @@ module cdr_sums (
             return sum[9:0];
     endfunction
 
-    // Step up in bit 15, step down in bit 14 and the accumulator after the step in bits 13:0, for the
-    // sum of the offset, the integrator and one proportional term, which has no bits below bit 6
+    // Step up in bit 15, step down in bit 14 and the next accumulator in bits 13:0, for one
+    // proportional term, which has no bits below bit 6
     function automatic logic [15:0] settled(input logic [13:6] term);
-        logic [5:0]  upper;
-        logic [9:0]  fraction;
-        logic [3:0]  base;
-        logic signed [3:0] whole [3];
-        logic signed [1:0] steps [3];
-        logic [3:0]  rests [3];
-        logic [2:0]  near;
-        logic [1:0]  carry;
+        logic [13:10] sum;
+        logic [13:0] next;
+        logic signed [3:0] whole;
         logic signed [1:0] step;
-        upper = {1'b0, common[10:6]} + {2'd0, term[9:6]};
-        fraction = {upper[3:0], common[5:0]};
-        base = offset[13:10] + frequency_wide[13:10] + term[13:10];
-        carry = upper[5:4];
-        for (int c = 0; c < 3; c++) begin
-            whole[c] = base + 4'(c);
-            steps[c] = whole[c] == 4'sd0 ? 2'sd0 : whole[c] < 4'sd0 ? -2'sd1 : 2'sd1;
-            near[c] = whole[c] >= -4'sd2 && whole[c] <= 4'sd2;
-            rests[c] = whole[c] - 4'(steps[c]);
-        end
-        if (forcing)
+        logic near;
+        sum = 4'((accumulator[13:6] + term) >> 4);
+        whole = sum;
+        if (!filtering)
             step = forced_step;
-        else if (running)
-            step = steps[carry];
         else
-            step = 2'sd0;
+            step = whole == 4'sd0 ? 2'sd0 : whole < 4'sd0 ? -2'sd1 : 2'sd1;
+        near = filtering && whole >= -4'sd2 && whole <= 4'sd2;
+        next = drifted + {term, 6'd0};
         return {step == 2'sd1, step == -2'sd1,
-                running && !forcing && near[carry] ? {rests[carry], fraction} : 14'd0};
+                near ? {next[13:10] - 4'(step), next[9:0]} : frequency_wide};
     endfunction
 
+    // Every input is read here, and not only inside settled, so that every simulator re-evaluates
+    // the block when one changes.
     always_comb begin
+        filtering = running && !forcing;
         frequency_wide = 14'(frequency);
-        common = {1'b0, offset[9:0]} + {1'b0, frequency_wide[9:0]};
+        drifted = accumulator + frequency_wide;
         kp_up = {4'd0, kp};
         kp_down = -kp_up;
         forced_ahead = forced - code;
-        forced_step = forced_ahead == 6'd0 ? 2'sd0 : forced_ahead[5] ? -2'sd1 : 2'sd1;
+        if (!forcing)
+            forced_step = 2'sd0;
+        else
+            forced_step = forced_ahead == 6'd0 ? 2'sd0 : forced_ahead[5] ? -2'sd1 : 2'sd1;
 
         settled_up = settled(kp_up);
         settled_hold = settled(8'd0);
