@@ -70,18 +70,19 @@ listed in the flow's ``SYNTH_KEEP_MODULES``).
      - +9.7 ps
      - 5471 (775 um2)
    * - this logic
-     - +40.6 ps
+     - +49.8 ps
      - +23.9 ps
      - +151.5 ps
      - +9.6 ps
-     - 6318 (900 um2)
+     - 6461 (916 um2)
 
-Both rows come from ``make timing-estimate`` of this tree on 2026-12-20, the first on the RTL of
-commit 636768e with the two-cycle constraints left out. The review's run of the first logic read
--843 ps at slow with the plain carries of ``synth``. The worst path at slow is now the filter's
-from the integrator through cdr_sums to the code, 59 ps short of the 100 ps to spare that the
-estimate aims for, and the figure moves by about 40 ps between syntheses of slightly different
-RTL. Every module other than the CDR filter has at least 92 ps at slow.
+Both rows come from ``make timing-estimate`` on 2026-12-20, the first on the RTL of commit 636768e
+with the two-cycle constraints left out. The review's run of the first logic read -843 ps at slow
+with the plain carries of ``synth``. The worst path at slow is now the CDR filter's accumulator
+through cdr_sums and back, 50 ps short of the 100 ps to spare that the estimate aims for, and the
+sequencer's limit, calib's count and boost_adapt follow with 86 to 96 ps. These figures move by
+about 50 ps between syntheses of RTL that differs only in how a function reads its inputs, so the
+flow's own runs, with placement and repair, are what count.
 
 CDR latency
 ~~~~~~~~~~~
@@ -133,17 +134,22 @@ puts cells 0 to m-1 on phase q+1 and the others on phase q, with I, Q, Ib and Qb
 01, 11 and 10 (lepsa/codes.py, ``pi_bits``).
 
 The accumulator is kept relative to the code, with 4 integer and 10 fraction bits (1/1024 code),
-where the Logic section of the LEPSA architecture gives the accumulator 4 fraction bits. With 4
-bits the smallest frequency step would be 1/16 code a tick, about 120 ppm, which is too coarse for
-the integral path and for a Ki of a few 1/1024. Kp still moves the accumulator in steps of 1/16
-code. A sum within 2 codes of the code steps the code by one towards it and keeps the rest, which
-is then within one code of the new code, and a sum further off steps the code and restarts the
-accumulator at it, as the absolute accumulator of the first logic did. cdr_sums works out the
-code step, the accumulator and the integrator for each of the three votes from registers, and the
-vote picks one of them on the clk2g edge after the tick that registered it. The codes either side
-of the code are registers of their own. The wires are decoded from the registered code on the
-next clk2g edge. The filter takes Kp, Ki, the forced code and the enable on the same edges as the
-code, so a new setting acts on the step after next.
+where the Logic section of the LEPSA architecture gives it 4 fraction bits. With 4 bits the
+smallest frequency step would be 1/16 code a tick, about 120 ppm, which is too coarse for the
+integral path and for a Ki of a few 1/1024. Kp still moves the accumulator in steps of 1/16 code.
+A sum within 2 codes of the code steps the code by one towards it and keeps the rest, which is
+then within one code of the new code, and a sum further off steps the code and restarts the
+accumulator at it, as the absolute accumulator of the first logic did. The integrator is added to
+the accumulator as the first logic added it, but the step and the 2-code window read the
+accumulator before that addition, so they see each tick's integrator term a tick late (under half
+a code, and the same every tick once the loop has settled).
+
+cdr_sums works out the step, the accumulator and the integrator for each of the three votes from
+registers, and the vote picks one outcome on the clk2g edge after the tick that registered it.
+The codes either side of the code are registers of their own, so the vote picks among registers.
+The wires are decoded from the registered code on the next clk2g edge. The filter takes Kp, Ki,
+the forced code and the enable on the same edges as the code, so a new setting acts on the step
+after next.
 
 The CDR reports lock after two windows of 256 ticks in a row in which the votes sum to within
 +-64 and at least 128 ticks carry a vote.
@@ -492,9 +498,9 @@ model bench through ``tb.simulate.run_logic_on_model``.
      - RATIO reads 68 (6.8) and pcmp_ratio is 68
 
 Run on 2026-12-20 with ``signoff sim`` (benches ``logic`` and ``reset``, corner tt, synthetic
-block figures) on commit fce8202: 14 cases, 0 failures, 91 CPU-s for the logic bench (82 s wall,
+block figures) on commit 9073a8a: 14 cases, 0 failures, 93 CPU-s for the logic bench (83 s wall,
 the Verilator build on two jobs). Ready came 2.82 us after reset release on the short channel,
 5.14 us on the long one (also at +-200 ppm and with the jitter), 5.72 us on PRBS9 and 3.24 us in
 the test mode on the short channel. The reset bench read 0 unknown outputs and ratio code 68 in
-8.7 CPU-s, and 1 unknown output on a copy of the project with tests/faults/reset_ratio_unreset.patch
+11 CPU-s, and 1 unknown output on a copy of the project with tests/faults/reset_ratio_unreset.patch
 applied.

@@ -18,7 +18,8 @@ long as the adder. The fix has four parts:
 - The gearbox marks the detector's early and late bit pairs with each pair, the vote is
   registered on the next tick, and the filter's code, accumulator and integrator load half a tick
   later. cdr_sums works out the filter's outcome for each of the three votes from registers, so
-  the vote only picks one, and the wires are decoded from the registered code a cycle later.
+  the vote only picks one, the step reads only the accumulator's upper bits, and the wires are
+  decoded from the registered code a cycle later.
 - The PRBS7 error count is registered before it is added, and both 32-bit counters step in two
   halves, the high half to a copy of itself plus one that is kept ready.
 - The sequencer registers its limit and the comparison with it, boost_adapt registers its vote
@@ -29,6 +30,11 @@ long as the adder. The fix has four parts:
   own copy of the tick. The registers that load only on the tick, and the ones that load only
   between ticks, are two-cycle paths among themselves (flow/constraints.sdc).
 
-The same estimate now reads +40.6 ps at slow and +151.5 ps at fast, hold +23.9 and +9.6 ps. The
-slow figure is under the 100 ps aimed for, on the filter's path from the integrator through
-cdr_sums to the code, and moves by about 40 ps from one synthesis to the next.
+The same estimate now reads +49.8 ps at slow and +151.5 ps at fast, hold +23.9 and +9.6 ps. The
+slow figure is under the 100 ps aimed for, on the filter's accumulator through cdr_sums, and moves
+by about 50 ps from one synthesis to the next. A first version of the filter called functions that
+read the code registers and two settings from the module rather than from their arguments. Icarus
+does not follow such reads in a continuous assignment or an ``always_comb``, so the module tests
+saw a stale code (unknown wires after reset, 24 code steps in 63 ticks where 37 were due) while
+Verilator ran it correctly. Every input now reaches those functions through their arguments or the
+block's own reads.
