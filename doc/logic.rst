@@ -47,11 +47,12 @@ the earliest. The comparators' decisions are two-cycle paths, because the protoc
 least a cycle after their decision gaps. The estimate leaves the synchronised resets' recovery and
 removal to the flow, which builds their trees as it builds the clock's.
 
-ABC maps a design in one run and slows every path to the length of the longest one, and where a
-register loads on the tick it folds the tick into the carry of the register's adder. So the
-adders of tick registers (adder, counter_sums, cdr_sums), the detector's count (cdr_detector) and
-boost_adapt stay modules of their own in synthesis (``keep_hierarchy`` in flow/synth.tcl, to be
-listed in the flow's ``SYNTH_KEEP_MODULES``).
+ABC maps a flat design in one run and recovers area on every path shorter than the longest, and in
+the estimate it made one-cycle paths as long as the two-cycle ones. Where a register loads on the
+tick it folded the tick into the carry of the register's adder, and it merged the CDR's vote into
+an adder behind the detector. So the adders of tick registers (adder, counter_sums, cdr_sums), the
+detector's count (cdr_detector) and boost_adapt stay modules of their own in synthesis
+(``keep_hierarchy`` in flow/synth.tcl, to be listed in the flow's ``SYNTH_KEEP_MODULES``).
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +142,8 @@ A sum within 2 codes of the code steps the code by one towards it and keeps the 
 then within one code of the new code, and a sum further off steps the code and restarts the
 accumulator at it, as the absolute accumulator of the first logic did. The integrator is added to
 the accumulator as the first logic added it, but the step and the 2-code window read the
-accumulator before that addition, so they see each tick's integrator term a tick late (under half
-a code, and the same every tick once the loop has settled).
+accumulator before that addition, so they see each tick's integrator term, under half a code, a
+tick late.
 
 cdr_sums works out the step, the accumulator and the integrator for each of the three votes from
 registers, and the vote picks one outcome on the clk2g edge after the tick that registered it.
@@ -167,7 +168,7 @@ window never sees it change. With the defaults a vote takes 16 + 127 + 2 = 145 c
 
 Every 8 decisions the majority steps the code by one, starting from code 8: 5 or more asking for
 more boost step up, 3 or fewer step down, and 4 hold. A step lands on the next tick, and the
-thermometer ``boost_therm`` changes one wire. A majority that pushes past code 15 or 0 leaves the
+thermometer ``boost_therm`` changes one wire a clk2g cycle later. A majority that pushes past code 15 or 0 leaves the
 code there and raises ``boost_pinned_high`` or ``boost_pinned_low``. The loop counts as settled
 after two reversals of its step direction, or after a tie once it has taken at least one step,
 since a loop can hold at its balance code on 4-of-8 ties and never reverse. A tie before the first
