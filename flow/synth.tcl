@@ -34,7 +34,7 @@ hierarchy -check -top lepsa_logic
 # Some modules stay apart. ABC must not merge a tick or a vote into the adders of adder,
 # cdr_sums and counter_sums, it must map cdr_detector for its own delay, and it must not slow
 # boost_adapt's one-cycle paths to the length of the two-cycle paths elsewhere.
-setattr -mod -set keep_hierarchy 1 adder* cdr_detector* cdr_sums* counter_sums* boost_adapt*
+setattr -mod -set keep_hierarchy 1 adder* cdr_detector* cdr_sums* counter_sums* boost_adapt* cdr_filter*
 
 # Generic synthesis with the flow's Kogge-Stone carries, flip-flops, then ABC with the flow's speed
 # script

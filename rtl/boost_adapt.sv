@@ -59,8 +59,14 @@ module boost_adapt (
         return wires;
     endfunction
 
-    // Comparator protocol. count_done is count == 0, kept in a flip-flop of its own.
-    assign autozero_count = autozero < AUTOZERO_MIN ? AUTOZERO_MIN - 8'd1 : autozero - 8'd1;
+    // Comparator protocol. count_done is count == 0, kept in a flip-flop of its own, and the
+    // auto-zero length is registered from its setting.
+    always_ff @(posedge clk2g or negedge rst_n) begin
+        if (!rst_n)
+            autozero_count <= AUTOZERO_MIN - 8'd1;
+        else
+            autozero_count <= autozero < AUTOZERO_MIN ? AUTOZERO_MIN - 8'd1 : autozero - 8'd1;
+    end
 
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin

@@ -21,7 +21,8 @@ module cdr_sums (
     output logic signed [9:0] frequency_down
 );
 
-    logic [13:0] frequency_wide, drifted;
+    logic [13:0] frequency_wide;
+    logic [10:0] common;
     logic [13:6] kp_up, kp_down;
     logic [5:0]  forced_ahead;
     logic signed [1:0] forced_step;
@@ -40,7 +41,9 @@ module cdr_sums (
     // proportional term, which has no bits below bit 6
     function automatic logic [15:0] settled(input logic [13:6] term);
         logic [13:10] sum;
-        logic [13:0] next;
+        logic [5:0]  upper;
+        logic [3:0]  base;
+        logic [3:0]  wholes [3];
         logic signed [3:0] whole;
         logic signed [1:0] step;
         logic near;
@@ -51,9 +54,14 @@ module cdr_sums (
         else
             step = whole == 4'sd0 ? 2'sd0 : whole < 4'sd0 ? -2'sd1 : 2'sd1;
         near = filtering && whole >= -4'sd2 && whole <= 4'sd2;
-        next = drifted + {term, 6'd0};
+
+        // The next accumulator's integer part for each carry out of its fraction bits
+        upper = {1'b0, common[10:6]} + {2'd0, term[9:6]};
+        base = accumulator[13:10] + frequency_wide[13:10] + term[13:10] - 4'(step);
+        for (int c = 0; c < 3; c++)
+            wholes[c] = base + 4'(c);
         return {step == 2'sd1, step == -2'sd1,
-                near ? {next[13:10] - 4'(step), next[9:0]} : frequency_wide};
+                near ? {wholes[upper[5:4]], upper[3:0], common[5:0]} : frequency_wide};
     endfunction
 
     // Every input is read here, and not only inside settled, so that every simulator re-evaluates
@@ -61,7 +69,7 @@ module cdr_sums (
     always_comb begin
         filtering = running && !forcing;
         frequency_wide = 14'(frequency);
-        drifted = accumulator + frequency_wide;
+        common = {1'b0, accumulator[9:0]} + {1'b0, frequency_wide[9:0]};
         kp_up = {4'd0, kp};
         kp_down = -kp_up;
         forced_ahead = forced - code;

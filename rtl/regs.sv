@@ -80,7 +80,7 @@ module regs (
 
     logic [SETTINGS-1:0] shadow, applied;
     logic [4:0]  read_addr;
-    logic        load_request, load_ack, load_request_lane, load_ack_cfg;
+    logic        load_request, load_ack, load_request_lane, load_ack_cfg, load_now;
     logic        read_request, read_ack, read_request_lane, read_ack_cfg;
     logic        read_pending, write_pending;
     logic        read_seen;
@@ -229,6 +229,7 @@ module regs (
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
             applied <= DEFAULTS;
+            load_now <= 1'b0;
             load_ack <= 1'b0;
             read_ack <= 1'b0;
             read_seen <= 1'b0;
@@ -242,8 +243,10 @@ module regs (
             snap_words <= 32'd0;
             snap_frequency <= 10'd0;
         end else begin
-            // Codes step only on ticks, so a load between ticks never meets a step.
-            if (load_request_lane && !load_ack && !tick) begin
+            // Codes step only on ticks, so a load between ticks never meets a step. The load is
+            // decided on the tick before, so that the enable of the whole vector is a flip-flop.
+            load_now <= load_request_lane && !load_ack && !load_now && tick;
+            if (load_now) begin
                 applied <= shadow;
                 load_ack <= 1'b1;
             end else if (!load_request_lane && load_ack) begin

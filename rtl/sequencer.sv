@@ -57,14 +57,26 @@ module sequencer (
     logic        started;
     logic [9:0]  clean_words, clean_words_next;
     logic [15:0] limit;
+    logic [15:0] bias_limit, cal_limit, adapt_limit, lock_limit, check_limit;
     logic        past_limit;
     logic [1:0]  holdoff;
     logic        expired;
     logic        testing, settled, locked, checked, word_errors;
 
-    // The limit and the comparison are registered, so the comparison seen by the state machine is
-    // two ticks old. It is ignored for the first two ticks of a state, which would still see the
-    // state before.
+    // The limits are copied on the tick and the comparison is registered, so the comparison seen
+    // by the state machine is a tick old. It is ignored for the first tick of a state, which would
+    // still see the state before.
+    always_comb begin
+        case (state)
+            S_BIAS: limit = bias_limit;
+            S_CAL_TERM, S_CAL_LPF: limit = cal_limit;
+            S_ADAPT: limit = adapt_limit;
+            S_LOCK: limit = lock_limit;
+            S_CHECK: limit = check_limit;
+            default: limit = 16'hFFFF;
+        endcase
+    end
+
     assign expired = past_limit && holdoff == 2'd0;
 
     adder #(.WIDTH(10)) u_clean_words (.a(clean_words), .b(10'd1), .sum(clean_words_next));
@@ -79,9 +91,13 @@ module sequencer (
             prescale <= 4'd0;
             elapsed <= 16'd0;
             elapsed_plus_one <= 16'd1;
-            limit <= 16'd0;
+            bias_limit <= 16'd0;
+            cal_limit <= 16'd0;
+            adapt_limit <= 16'd0;
+            lock_limit <= 16'd0;
+            check_limit <= 16'd0;
             past_limit <= 1'b0;
-            holdoff <= 2'd2;
+            holdoff <= 2'd1;
             started <= 1'b0;
             clean_words <= 10'd0;
             testing <= 1'b0;
@@ -104,14 +120,11 @@ module sequencer (
             checked <= prbs_locked;
             word_errors <= prbs_word_errors;
 
-            case (state)
-                S_BIAS: limit <= bias_wait;
-                S_CAL_TERM, S_CAL_LPF: limit <= timeout_cal;
-                S_ADAPT: limit <= timeout_adapt;
-                S_LOCK: limit <= timeout_lock;
-                S_CHECK: limit <= timeout_check;
-                default: limit <= 16'hFFFF;
-            endcase
+            bias_limit <= bias_wait;
+            cal_limit <= timeout_cal;
+            adapt_limit <= timeout_adapt;
+            lock_limit <= timeout_lock;
+            check_limit <= timeout_check;
             past_limit <= elapsed >= limit;
             if (holdoff != 2'd0)
                 holdoff <= holdoff - 2'd1;
@@ -130,14 +143,14 @@ module sequencer (
                     state <= S_BIAS;
                     elapsed <= 16'd0;
                     prescale <= 4'd0;
-                    holdoff <= 2'd2;
+                    holdoff <= 2'd1;
                 end
                 S_BIAS: begin
                     if (expired) begin
                         state <= S_CAL_TERM;
                         elapsed <= 16'd0;
                         prescale <= 4'd0;
-                        holdoff <= 2'd2;
+                        holdoff <= 2'd1;
                         start_term <= 1'b1;
                         started <= 1'b0;
                     end
@@ -157,7 +170,7 @@ module sequencer (
                         started <= 1'b0;
                         elapsed <= 16'd0;
                         prescale <= 4'd0;
-                        holdoff <= 2'd2;
+                        holdoff <= 2'd1;
                     end
                 end
                 S_ADAPT: begin
@@ -166,7 +179,7 @@ module sequencer (
                         state <= S_LOCK;
                         elapsed <= 16'd0;
                         prescale <= 4'd0;
-                        holdoff <= 2'd2;
+                        holdoff <= 2'd1;
                     end
                 end
                 S_LOCK: begin
@@ -177,7 +190,7 @@ module sequencer (
                             clean_words <= 10'd0;
                             elapsed <= 16'd0;
                             prescale <= 4'd0;
-                            holdoff <= 2'd2;
+                            holdoff <= 2'd1;
                         end
                     end else if (locked && settled) begin
                         state <= S_READY;

@@ -82,8 +82,8 @@ async def test_bias_wait_counts_units_of_16_ticks(dut):
     await begin(dut, bias_wait=3)
     cocotb.start_soon(blocks(dut))
     visits, _ = await states(dut, 200)
-    # 48 ticks, and 2 more because the comparison with the limit is registered
-    assert dict((state, ticks) for state, ticks in visits)[BIAS] in (50, 51)
+    # 48 ticks, and 1 more because the comparison with the limit is registered
+    assert dict((state, ticks) for state, ticks in visits)[BIAS] in (49, 50)
 
 
 @cocotb.test()
@@ -92,7 +92,7 @@ async def test_adapt_timeout_sets_flag_and_moves_on(dut):
     cocotb.start_soon(blocks(dut, settle_after=None))
     visits, _ = await states(dut, 1200)
     spent = dict((state, ticks) for state, ticks in visits)
-    assert 162 <= spent[ADAPT] <= 163
+    assert 161 <= spent[ADAPT] <= 162
     assert int(dut.timeouts.value) == 0b00100
     assert int(dut.state.value) == READY
 
