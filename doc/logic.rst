@@ -51,8 +51,9 @@ ABC maps a flat design in one run and recovers area on every path shorter than t
 the estimate it made one-cycle paths as long as the two-cycle ones. Where a register loads on the
 tick it folded the tick into the carry of the register's adder, and it merged the CDR's vote into
 an adder behind the detector. So the adders of tick registers (adder, counter_sums, cdr_sums), the
-detector's count (cdr_detector) and boost_adapt stay modules of their own in synthesis
-(``keep_hierarchy`` in flow/synth.tcl, to be listed in the flow's ``SYNTH_KEEP_MODULES``).
+detector's count (cdr_detector), the CDR filter and boost_adapt stay modules of their own in
+synthesis (``keep_hierarchy`` in flow/synth.tcl, to be listed in the flow's
+``SYNTH_KEEP_MODULES``).
 
 .. list-table::
    :header-rows: 1
@@ -71,19 +72,19 @@ detector's count (cdr_detector) and boost_adapt stay modules of their own in syn
      - +9.7 ps
      - 5471 (775 um2)
    * - this logic
-     - +49.8 ps
+     - +96.7 ps
      - +23.9 ps
      - +151.5 ps
      - +9.6 ps
-     - 6461 (916 um2)
+     - 7028 (984 um2)
 
 Both rows come from ``make timing-estimate`` on 2026-12-20, the first on the RTL of commit 636768e
-with the two-cycle constraints left out. The review's run of the first logic read -843 ps at slow
-with the plain carries of ``synth``. The worst path at slow is now the CDR filter's accumulator
-through cdr_sums and back, 50 ps short of the 100 ps to spare that the estimate aims for, and the
-sequencer's limit, calib's count and boost_adapt follow with 86 to 96 ps. These figures move by
-about 50 ps between syntheses of RTL that differs only in how a function reads its inputs, so the
-flow's own runs, with placement and repair, are what count.
+with the two-cycle constraints left out, the second on commit bc929b0. The review's run of the
+first logic read -843 ps at slow with the plain carries of ``synth``. The worst path at slow is
+now boost_adapt's, from the applied auto-zero setting to its registered length, 3 ps short of the
+100 ps to spare that the estimate aims for. The other modules have 114 to 157 ps. These figures
+moved by up to 50 ps between syntheses of RTL that differed only in how a function read its
+inputs, so the flow's own runs, with placement and repair, are what count.
 
 CDR latency
 ~~~~~~~~~~~
@@ -168,12 +169,12 @@ window never sees it change. With the defaults a vote takes 16 + 127 + 2 = 145 c
 
 Every 8 decisions the majority steps the code by one, starting from code 8: 5 or more asking for
 more boost step up, 3 or fewer step down, and 4 hold. A step lands on the next tick, and the
-thermometer ``boost_therm`` changes one wire a clk2g cycle later. A majority that pushes past code 15 or 0 leaves the
-code there and raises ``boost_pinned_high`` or ``boost_pinned_low``. The loop counts as settled
-after two reversals of its step direction, or after a tie once it has taken at least one step,
-since a loop can hold at its balance code on 4-of-8 ties and never reverse. A tie before the first
-step does not count. With the defaults a step takes 8 x 145 clk2g cycles (580 ns), so the 15 steps
-from one end of the range to the other take 8.7 us.
+thermometer ``boost_therm`` changes one wire a clk2g cycle later. A majority that pushes past code
+15 or 0 leaves the code there and raises ``boost_pinned_high`` or ``boost_pinned_low``. The loop
+counts as settled after two reversals of its step direction, or after a tie once it has taken at
+least one step, since a loop can hold at its balance code on 4-of-8 ties and never reverse. A tie
+before the first step does not count. With the defaults a step takes 8 x 145 clk2g cycles (580 ns),
+so the 15 steps from one end of the range to the other take 8.7 us.
 
 Calibration
 -----------
@@ -263,10 +264,10 @@ pass raises its own flag in ``STATUS``. The sequencer reads the mode as it leave
      - never, the loops and the error counters keep running
      -
 
-Time-outs count in units of 16 ticks (16 ns). The sequencer registers its limit and the
-comparison with it, so a state lasts two ticks longer than its time-out. A channel beyond the
-equaliser's reach pins the boost at 15, so the boost loop never settles, ADAPT times out with
-flag 2, and in mission mode LOCK then times out with flag 3 and the sequencer ends in FAIL.
+Time-outs count in units of 16 ticks (16 ns). The sequencer copies its limits on the tick and
+registers the comparison with them, so a state lasts a tick longer than its time-out. A channel
+beyond the equaliser's reach pins the boost at 15, so the boost loop never settles, ADAPT times out
+with flag 2, and in mission mode LOCK then times out with flag 3 and the sequencer ends in FAIL.
 
 Ports
 -----
@@ -499,9 +500,9 @@ model bench through ``tb.simulate.run_logic_on_model``.
      - RATIO reads 68 (6.8) and pcmp_ratio is 68
 
 Run on 2026-12-20 with ``signoff sim`` (benches ``logic`` and ``reset``, corner tt, synthetic
-block figures) on commit 9073a8a: 14 cases, 0 failures, 93 CPU-s for the logic bench (83 s wall,
+block figures) on commit bc929b0: 14 cases, 0 failures, 75 CPU-s for the logic bench (66 s wall,
 the Verilator build on two jobs). Ready came 2.82 us after reset release on the short channel,
 5.14 us on the long one (also at +-200 ppm and with the jitter), 5.72 us on PRBS9 and 3.24 us in
 the test mode on the short channel. The reset bench read 0 unknown outputs and ratio code 68 in
-11 CPU-s, and 1 unknown output on a copy of the project with tests/faults/reset_ratio_unreset.patch
+9.5 CPU-s, and 1 unknown output on a copy of the project with tests/faults/reset_ratio_unreset.patch
 applied.
