@@ -1,5 +1,6 @@
 # lepsa_logic, times in ps
 set clk2g_period 500
+# about 100 MHz, as the testbenches run the register port
 set cfg_clk_period 10000
 
 create_clock -name clk2g -period $clk2g_period [get_ports clk2g]
@@ -10,7 +11,7 @@ create_clock -name cfg_clk -period $cfg_clk_period [get_ports cfg_clk]
 set_clock_groups -asynchronous -group clk2g -group cfg_clk
 
 # Deserialiser words, against the rising edge of clk2g; the gearbox takes them on the falling edge.
-# Latest change at slow and earliest at fast (doc/runs/word_timing.rst).
+# Latest change at slow and earliest at fast, with the doubled wire loads (doc/logic.rst, Timing).
 set words [get_ports {word_d[*] word_e[*]}]
 set_input_delay -clock clk2g -max 84.4 $words
 set_input_delay -clock clk2g -min 35.9 $words
@@ -28,7 +29,8 @@ set_multicycle_path -hold 1 -from $decisions
 set_false_path -from [get_ports rst_n]
 
 # Register port, driven on the falling edge of cfg_clk
-set_input_delay -clock cfg_clk -clock_fall 0 [get_ports {cfg_addr[*] cfg_wdata[*] cfg_write cfg_read}]
+set_input_delay -clock cfg_clk -clock_fall 0 \
+    [get_ports {cfg_addr[*] cfg_wdata[*] cfg_write cfg_read}]
 set_output_delay -clock cfg_clk 0 [get_ports {cfg_rdata[*] cfg_busy}]
 
 # Slice controls and the parallel port, every one straight from a flip-flop
@@ -40,9 +42,9 @@ set_output_delay -clock clk2g 0 [get_ports {boost_therm[*] term_trim[*] lpf_trim
 # by the others only on the next one, 1 ns later: the checker, the sequencer, the calibration,
 # the gearbox's paired words and marks, and the CDR's vote and lock. The CDR's filter registers,
 # the applied settings and the calibration's settle time load only on the edges between ticks,
-# and are two-cycle paths among themselves in the same way. Between
-# the two sets, and everywhere else (the tick itself, the applied settings), paths are timed at
-# one cycle.
+# and are two-cycle paths among themselves in the same way. Paths between the two sets, from the
+# tick itself and into every register that loads on every cycle (the CDR's wires among them) are
+# timed at one cycle.
 proc registers_matching {pattern} {
     set cells {}
     foreach cell [all_registers -cells] {
@@ -52,9 +54,11 @@ proc registers_matching {pattern} {
     }
     return $cells
 }
-set between_pattern {^(u_cdr[./](running|forcing|forced|kp_step|ki_step|accumulator|frequency|code)|u_calib[./]settle_count|u_regs[./]applied)}
+set filter_registers {running|forcing|forced|kp_step|ki_step|accumulator|frequency|code}
+set between_pattern "^(u_cdr\[./\]($filter_registers)|u_calib\[./\]settle_count|u_regs\[./\]applied)"
+set tick_pattern {^(u_(prbs|sequencer|calib|cdr)[./]|u_gearbox[./](data\[|early_pairs|late_pairs|last_edge))}
 set tick_cells {}
-foreach cell [registers_matching {^(u_(prbs|sequencer|calib|cdr)[./]|u_gearbox[./](data\[|early_pairs|late_pairs|last_edge))}] {
+foreach cell [registers_matching $tick_pattern] {
     set name [get_full_name $cell]
     if {![regexp $between_pattern $name] && ![regexp {^u_cdr[./]pi_} $name]} {
         lappend tick_cells $cell

@@ -50,8 +50,9 @@ proc module_slack {name prefix} {
     }
     set setup [worst_slack $pins max]
     set hold [worst_slack $pins min]
-    set failing [llength [find_timing_paths -path_delay max -to $pins -slack_max 0 -group_path_count 10000]]
-    puts [format "%-12s setup %8s ps  hold %8s ps  %4d endpoints failing" $name $setup $hold $failing]
+    set failing [find_timing_paths -path_delay max -to $pins -slack_max 0 -group_path_count 10000]
+    puts [format "%-12s setup %8s ps  hold %8s ps  %4d endpoints failing" $name $setup $hold \
+              [llength $failing]]
 }
 foreach {name prefix} {gearbox u_gearbox prbs7_check u_prbs cdr_filter u_cdr boost_adapt u_boost
                        calib u_calib sequencer u_sequencer regs u_regs} {
