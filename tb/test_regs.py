@@ -4,7 +4,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
-from cfg_port import DEFAULTS, ERRORS_LOW, FORCE_TRIM, GAINS, LOOP_CODES, RATIO, STATUS, TIMEOUT_ADAPT, CfgPort
+from cfg_port import (CONTROL, CONTROL_FORCE_BOOST, CONTROL_PRBS_TEST, DEFAULTS, ERRORS_LOW, FORCE_TRIM, GAINS,
+                      LOOP_CODES, RATIO, STATUS, TIMEOUT_ADAPT, CfgPort)
 from common import start
 
 LANE = dict(status=0, timeouts=0, boost_code=0, pi_code=0, term_code=0, lpf_code=0, error_count=0,
@@ -109,3 +110,15 @@ async def test_codes_and_status_snapshots(dut):
     await Timer(2, unit="ns")
     assert await port.read(STATUS) == 0x0123
     assert await port.read(LOOP_CODES) == 11 | 45 << 8
+
+
+@cocotb.test()
+async def test_control_holds_the_prbs7_test_mode_bit(dut):
+    port = await begin(dut)
+    assert int(dut.control.value) & CONTROL_PRBS_TEST == 0, "mission mode after reset"
+    await port.write(CONTROL, CONTROL_PRBS_TEST | CONTROL_FORCE_BOOST)
+    assert await port.read(CONTROL) == CONTROL_PRBS_TEST | CONTROL_FORCE_BOOST
+    assert int(dut.control.value) == CONTROL_PRBS_TEST | CONTROL_FORCE_BOOST
+    # bits above the five of the register read as zero
+    await port.write(CONTROL, 0xFFE0)
+    assert await port.read(CONTROL) == 0 and int(dut.control.value) == 0

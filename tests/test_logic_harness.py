@@ -103,3 +103,10 @@ def test_run_on_model_fails_without_verilator(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(simulate.SimulationError):
         simulate.build(tmp_path / "build")
+
+
+def test_ideal_link_refuses_a_pattern_other_than_prbs7(monkeypatch):
+    monkeypatch.setenv("LEPSA_LINK", "ideal")
+    assert isinstance(loop.make_link("short", 1), IdealLink)
+    with pytest.raises(loop.LoopError):
+        loop.make_link("short", 1, pattern="prbs9")
