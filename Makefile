@@ -68,7 +68,7 @@ balance-study: $(ENVIRONMENT)
 lint:
 	verilator --lint-only -Wall --top-module lepsa_logic $(addprefix rtl/,$(shell cat rtl/files.f))
 
-# Pre-layout timing of the logic at slow and fast, outside CI (about a minute): Yosys and ABC on the
+# Pre-layout timing of the logic at slow and fast, outside CI (about 40 s): Yosys and ABC on the
 # kit's RVT slow Liberty, then OpenSTA at each corner with flow/constraints.sdc. The flow signs off.
 TIMING := build/timing
 timing-estimate:
