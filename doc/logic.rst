@@ -82,7 +82,7 @@ Both rows come from ``make timing-estimate`` on 2026-12-20, the first on the RTL
 with the two-cycle constraints left out, the second on commit bc929b0. The review's run of the
 first logic read -843 ps at slow with the plain carries of ``synth``. The worst path at slow is
 now boost_adapt's, from the applied auto-zero setting to its registered length, 3 ps short of the
-100 ps to spare that the estimate aims for. The other modules have 114 to 157 ps. These figures
+100 ps to spare that the estimate aims for. The other lane modules have 114 to 157 ps. These figures
 moved by up to 50 ps between syntheses of RTL that differed only in how a function read its
 inputs, so the flow's own runs, with placement and repair, are what count.
 
@@ -91,8 +91,9 @@ CDR latency
 
 The CDR's loop delay runs from a slicer's clock edge to the change of the interpolator wires. The
 deserialiser launches a word 480 ps after the sampling edge of its newest bit and 919 ps after its
-oldest (the data words of the deser run at slow above, against the bench's sampling edges), and
-the word changes 84 ps later. From the clk2g edge that launches the newer word of a pair:
+oldest, and the word changes 84 ps later. The two launch figures were read once from the data
+words of the deser run at slow above, aligned to the bench's sampling edges with the bench's own
+``compare_words`` and ``sample_time``; that reading is not a bench of its own. From the clk2g edge that launches the newer word of a pair:
 
 .. list-table::
    :header-rows: 1
