@@ -40,11 +40,10 @@ set_output_delay -clock clk2g 0 [get_ports {boost_therm[*] term_trim[*] lpf_trim
 
 # Two-cycle paths. Registers that load only on the tick change only on a tick edge and are read
 # by the others only on the next one, 1 ns later: the checker, the sequencer, the calibration,
-# the gearbox's paired words and marks, and the CDR's vote and lock. The CDR's filter registers,
-# the applied settings and the calibration's settle time load only on the edges between ticks,
-# and are two-cycle paths among themselves in the same way. Paths between the two sets, from the
-# tick itself and into every register that loads on every cycle (the CDR's wires among them) are
-# timed at one cycle.
+# the gearbox's paired words and marks, and the CDR's vote and lock. The CDR's filter registers
+# and wires, the applied settings and the calibration's settle time load only on the edges between
+# ticks, and are two-cycle paths among themselves in the same way. Paths between the two sets,
+# from the tick itself and into every register that loads on every cycle are timed at one cycle.
 proc registers_matching {pattern} {
     set cells {}
     foreach cell [all_registers -cells] {
@@ -54,13 +53,13 @@ proc registers_matching {pattern} {
     }
     return $cells
 }
-set filter_registers {running|forcing|forced|kp_step|ki_step|accumulator|frequency|code}
+set filter_registers {running|forcing|forced_step|kp_step|ki_step|accumulator|frequency|code|pi_}
 set between_pattern "^(u_cdr\[./\]($filter_registers)|u_calib\[./\]settle_count|u_regs\[./\]applied)"
 set tick_pattern {^(u_(prbs|sequencer|calib|cdr)[./]|u_gearbox[./](data\[|early_pairs|late_pairs|last_edge))}
 set tick_cells {}
 foreach cell [registers_matching $tick_pattern] {
     set name [get_full_name $cell]
-    if {![regexp $between_pattern $name] && ![regexp {^u_cdr[./]pi_} $name]} {
+    if {![regexp $between_pattern $name]} {
         lappend tick_cells $cell
     }
 }

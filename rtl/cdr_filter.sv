@@ -4,8 +4,9 @@
 // The vote moves a phase accumulator by Kp/16 code and an integrator by Ki/1024 code a tick, and
 // the integrator is added to the accumulator every tick to follow a frequency offset. The code
 // steps at most once a tick towards the accumulator, so one select wire changes per step.
-// The vote is registered on the tick, the code and the accumulator half a tick later, on the clk2g
-// edge between ticks, and the wires are decoded from the registered code on the next clk2g edge.
+// The vote is registered on the tick, and the code, the accumulator and the wires half a tick
+// later, on the clk2g edge between ticks. The wires of the code and of its two neighbours are
+// decoded from registers, so the vote and the step only pick one of them.
 module cdr_filter (
     input  logic        clk2g,
     input  logic        rst_n,
@@ -33,7 +34,7 @@ module cdr_filter (
     logic signed [1:0] vote;
 
     logic        running, forcing;
-    logic [5:0]  forced;
+    logic signed [1:0] forced_step, forced_step_next;
     logic [3:0]  kp_step, ki_step;
     logic        vote_up, vote_down, vote_none;
 
@@ -44,6 +45,8 @@ module cdr_filter (
     logic [13:0] settled;
     logic [5:0]  code_up, code_down;
     logic [17:0] codes_up, codes_hold, codes_down, codes;
+    logic [63:0] wires_up, wires_hold, wires_down, wires;
+    logic        step_up, step_down;
     logic signed [9:0] frequency_up, frequency_down;
 
     logic [7:0]  window_count, window_count_next;
@@ -68,44 +71,50 @@ module cdr_filter (
         end
     end
 
-    // Loop filter. cdr_sums works out every outcome of the next vote from the registers, so the
-    // vote only picks one of them, half a tick after it is registered. Synthesis must keep cdr_sums
-    // as a module, because flattened it merges the vote into the adders behind it.
+    // Loop filter. cdr_sums works out every outcome of the next vote from the registers, wires
+    // included, so the vote only picks one of them, half a tick after it is registered. Synthesis
+    // must keep cdr_sums as a module, because flattened it merges the vote into the adders and the
+    // wire multiplexers behind it.
     cdr_sums u_sums (
         .running(running), .forcing(forcing), .accumulator(accumulator), .frequency(frequency),
-        .code(code),
-        .forced(forced), .kp(kp_step), .ki(ki_step), .settled_up(settled_up),
+        .forced_step(forced_step), .kp(kp_step), .ki(ki_step), .settled_up(settled_up),
         .settled_hold(settled_hold), .settled_down(settled_down), .frequency_up(frequency_up),
-        .frequency_down(frequency_down));
+        .frequency_down(frequency_down), .code(code), .code_up(code_up), .code_down(code_down),
+        .codes_up(codes_up), .codes_hold(codes_hold), .codes_down(codes_down),
+        .wires_up(wires_up), .wires_hold(wires_hold), .wires_down(wires_down));
 
     assign settled = ({14{vote_up}} & settled_up[13:0]) | ({14{vote_down}} & settled_down[13:0])
                    | ({14{vote_none}} & settled_hold[13:0]);
 
-    // The code and its neighbours after the step of each vote, {code, code up, code down}. The
-    // neighbours are registers of their own, so that a step only picks a register and never
-    // becomes the carry into an incrementer.
-    function automatic logic [17:0] stepped(input logic [1:0] outcome, input logic [5:0] now,
-                                            input logic [5:0] above, input logic [5:0] below);
-        if (outcome[1])
-            return {above, above + 6'd1, now};
-        else if (outcome[0])
-            return {below, now, below - 6'd1};
-        else
-            return {now, above, below};
-    endfunction
-
-    assign codes_up = stepped(settled_up[15:14], code, code_up, code_down);
-    assign codes_hold = stepped(settled_hold[15:14], code, code_up, code_down);
-    assign codes_down = stepped(settled_down[15:14], code, code_up, code_down);
+    // The code and its neighbours are registers of their own, so that a step only picks a register
+    // and never becomes the carry into an incrementer.
     assign codes = ({18{vote_up}} & codes_up) | ({18{vote_down}} & codes_down)
                  | ({18{vote_none}} & codes_hold);
+
+    assign wires = ({64{vote_up}} & wires_up) | ({64{vote_down}} & wires_down)
+                 | ({64{vote_none}} & wires_hold);
+
+    // Step towards a forced code from the code after this step, for the next one. It is worked out
+    // for each of the three codes the step can leave, so that it never waits for the step.
+    function automatic logic signed [1:0] toward(input logic [5:0] target, input logic [5:0] from);
+        logic [5:0] ahead;
+        ahead = target - from;
+        return ahead == 6'd0 ? 2'sd0 : ahead[5] ? -2'sd1 : 2'sd1;
+    endfunction
+
+    assign step_up = (vote_up && settled_up[15]) || (vote_down && settled_down[15])
+                  || (vote_none && settled_hold[15]);
+    assign step_down = (vote_up && settled_up[14]) || (vote_down && settled_down[14])
+                    || (vote_none && settled_hold[14]);
+    assign forced_step_next = step_up ? toward(forced_code, code_up)
+                            : step_down ? toward(forced_code, code_down) : toward(forced_code, code);
 
     // Between ticks. Settings are taken here too, so that the sums see only these registers.
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
             running <= 1'b0;
             forcing <= 1'b0;
-            forced <= 6'd0;
+            forced_step <= 2'sd0;
             kp_step <= 4'd0;
             ki_step <= 4'd0;
             code <= 6'd0;
@@ -113,28 +122,20 @@ module cdr_filter (
             code_down <= 6'd63;
             accumulator <= 14'sd0;
             frequency <= 10'sd0;
+            pi_i_cell <= pi_wires::pi_cells(6'd0);
+            pi_q_cell <= pi_wires::pi_cells(6'd16);
         end else if (!tick) begin
             running <= enable;
             forcing <= force_code;
-            forced <= forced_code;
+            forced_step <= forced_step_next;
             kp_step <= kp;
             ki_step <= ki;
 
             accumulator <= settled;
             {code, code_up, code_down} <= codes;
+            {pi_i_cell, pi_q_cell} <= wires;
             if (running && !forcing)
                 frequency <= vote_up ? frequency_up : vote_down ? frequency_down : frequency;
-        end
-    end
-
-    // Interpolator wires, one clk2g cycle after the code
-    always_ff @(posedge clk2g or negedge rst_n) begin
-        if (!rst_n) begin
-            pi_i_cell <= pi_wires::pi_cells(6'd0);
-            pi_q_cell <= pi_wires::pi_cells(6'd16);
-        end else begin
-            pi_i_cell <= pi_wires::pi_cells(code);
-            pi_q_cell <= pi_wires::pi_cells(code + 6'd16);
         end
     end
 

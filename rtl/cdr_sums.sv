@@ -1,32 +1,58 @@
-// Next step, accumulator and integrator of the CDR filter for an early, a late and no vote.
+// Next step, accumulator, integrator, codes and interpolator wires of the CDR filter for an early,
+// a late and no vote.
 // The accumulator is kept relative to the code, with the integrator already added. A sum at most
 // 2 codes from the code steps the code by one towards it and keeps the rest, which is then at most
 // one code from the new code; a sum further off steps the code and restarts the accumulator at the
-// new code. A forced code is reached one step a tick, and a filter that is not running holds its
-// code. The step needs only the accumulator's upper bits and the proportional term, and the
+// new code. A forced code is reached one step a tick by the forced step worked out with the code
+// before, and a filter that is not running holds its code. The step needs only the accumulator's upper bits and the proportional term, and the
 // integrator is added for the next tick alongside, so the step is known early.
 module cdr_sums (
     input  logic        running,
     input  logic        forcing,
     input  logic signed [13:0] accumulator,
     input  logic signed [9:0]  frequency,
+    input  logic signed [1:0]  forced_step,
     input  logic [5:0]  code,
-    input  logic [5:0]  forced,
+    input  logic [5:0]  code_up,
+    input  logic [5:0]  code_down,
     input  logic [3:0]  kp,
     input  logic [3:0]  ki,
     output logic [15:0] settled_up,
     output logic [15:0] settled_hold,
     output logic [15:0] settled_down,
     output logic signed [9:0] frequency_up,
-    output logic signed [9:0] frequency_down
+    output logic signed [9:0] frequency_down,
+    output logic [17:0] codes_up,
+    output logic [17:0] codes_hold,
+    output logic [17:0] codes_down,
+    output logic [63:0] wires_up,
+    output logic [63:0] wires_hold,
+    output logic [63:0] wires_down
 );
 
     logic [13:0] frequency_wide;
     logic [10:0] common;
     logic [13:6] kp_up, kp_down;
-    logic [5:0]  forced_ahead;
-    logic signed [1:0] forced_step;
     logic        filtering;
+    logic signed [1:0] held_step;
+    logic [63:0] wires_now, wires_above, wires_below;
+
+    // The code and its neighbours after a step, {code, code up, code down}
+    function automatic logic [17:0] stepped(input logic [1:0] outcome, input logic [5:0] now,
+                                            input logic [5:0] above, input logic [5:0] below);
+        if (outcome[1])
+            return {above, above + 6'd1, now};
+        else if (outcome[0])
+            return {below, now, below - 6'd1};
+        else
+            return {now, above, below};
+    endfunction
+
+    // Wires, I then Q, after a step
+    function automatic logic [63:0] wired(input logic [1:0] outcome, input logic [63:0] now,
+                                          input logic [63:0] above, input logic [63:0] below);
+        return outcome[1] ? above : outcome[0] ? below : now;
+    endfunction
 
     function automatic logic signed [9:0] saturated(input logic signed [10:0] sum);
         if (sum > 11'sd511)
@@ -50,7 +76,7 @@ module cdr_sums (
         sum = 4'((accumulator[13:6] + term) >> 4);
         whole = sum;
         if (!filtering)
-            step = forced_step;
+            step = held_step;
         else
             step = whole == 4'sd0 ? 2'sd0 : whole < 4'sd0 ? -2'sd1 : 2'sd1;
         near = filtering && whole >= -4'sd2 && whole <= 4'sd2;
@@ -72,17 +98,23 @@ module cdr_sums (
         common = {1'b0, accumulator[9:0]} + {1'b0, frequency_wide[9:0]};
         kp_up = {4'd0, kp};
         kp_down = -kp_up;
-        forced_ahead = forced - code;
-        if (!forcing)
-            forced_step = 2'sd0;
-        else
-            forced_step = forced_ahead == 6'd0 ? 2'sd0 : forced_ahead[5] ? -2'sd1 : 2'sd1;
+        held_step = forcing ? forced_step : 2'sd0;
 
         settled_up = settled(kp_up);
         settled_hold = settled(8'd0);
         settled_down = settled(kp_down);
         frequency_up = saturated(11'(frequency) + $signed({7'd0, ki}));
         frequency_down = saturated(11'(frequency) - $signed({7'd0, ki}));
+
+        codes_up = stepped(settled_up[15:14], code, code_up, code_down);
+        codes_hold = stepped(settled_hold[15:14], code, code_up, code_down);
+        codes_down = stepped(settled_down[15:14], code, code_up, code_down);
+        wires_now = {pi_wires::pi_cells(code), pi_wires::pi_cells(code + 6'd16)};
+        wires_above = {pi_wires::pi_cells(code_up), pi_wires::pi_cells(code_up + 6'd16)};
+        wires_below = {pi_wires::pi_cells(code_down), pi_wires::pi_cells(code_down + 6'd16)};
+        wires_up = wired(settled_up[15:14], wires_now, wires_above, wires_below);
+        wires_hold = wired(settled_hold[15:14], wires_now, wires_above, wires_below);
+        wires_down = wired(settled_down[15:14], wires_now, wires_above, wires_below);
     end
 
 endmodule

@@ -115,9 +115,9 @@ async def test_lock_on_balanced_votes_only(dut):
 
 
 @cocotb.test()
-async def test_code_steps_half_a_tick_after_the_vote_and_wires_a_cycle_later(dut):
-    # The vote is registered on the tick that takes the marks, and the code steps on the clk2g edge
-    # after a vote, the wires one edge later. With Kp = 15/16 from a zero accumulator the second
+async def test_code_and_wires_step_half_a_tick_after_the_vote(dut):
+    # The vote is registered on the tick that takes the marks, and the code and the wires step
+    # together on the clk2g edge after a vote. With Kp = 15/16 from a zero accumulator the second
     # early vote steps the code: 1.5 ns after the tick that takes the first marks.
     await begin(dut, kp=15, ki=0, pattern=(0, 0))
     for _ in range(8):
@@ -138,4 +138,4 @@ async def test_code_steps_half_a_tick_after_the_vote_and_wires_a_cycle_later(dut
             wires_change = edge
     assert marks_taken is not None and code_change is not None and wires_change is not None
     assert code_change - marks_taken == 3, f"code {code_change - marks_taken} clk2g cycles after the marks"
-    assert wires_change - code_change == 1
+    assert wires_change == code_change
