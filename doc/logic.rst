@@ -25,17 +25,17 @@ and the CDR filter work on these 16-bit words.
 Timing
 ~~~~~~
 
-Paths are timed at the clk2g period (500 ps), with two exceptions. A register that loads only on
-the tick changes only on a tick edge, and another such register reads it only on the next tick
-edge, 1 ns later. The checker, the sequencer, the calibration, the gearbox's pairs and marks, and
-the CDR's vote and lock count are such registers. The CDR filter's code, accumulator and settings,
-calib's settle time and the applied register settings load only on the clk2g edges between
-ticks, and are two-cycle paths among themselves in the same way. flow/constraints.sdc names both
-sets. A blanket multicycle constraint on every tick-enabled register would be wrong, because
-paths from one set to the other, from ``tick`` itself, and into the logic that runs on every
-cycle (the comparator protocol, the wire and thermometer decoders, the register port) have only
-one cycle. For example, the calibrated trim codes are registered again on every cycle, and the
-sequencer's state starts and stops the comparator protocol, which counts clk2g cycles.
+Paths are timed at the clk2g period (500 ps), with two exceptions. A register that loads only on the
+tick changes only on a tick edge, and another such register reads it only on the next tick edge, 1
+ns later. The checker, the sequencer, the calibration, the gearbox's pairs and marks, and the CDR's
+vote and lock count are such registers. The CDR filter's code, accumulator, wires and settings,
+calib's settle time and the applied register settings load only on the clk2g edges between ticks,
+and are two-cycle paths among themselves in the same way. flow/constraints.sdc names both sets. A
+blanket multicycle constraint on every tick-enabled register would be wrong, because paths from one
+set to the other, from ``tick`` itself, and into the logic that runs on every cycle (the comparator
+protocol, the thermometer decoder, the register port) have only one cycle. For example, the
+calibrated trim codes are registered again on every cycle, and the sequencer's state starts and
+stops the comparator protocol, which counts clk2g cycles.
 
 The pre-layout estimate (``make timing-estimate``, flow/synth.tcl and flow/sta.tcl) synthesises
 the logic with Yosys (read_slang, the flow's Kogge-Stone carries, ABC with the flow's speed script
@@ -72,19 +72,19 @@ synthesis (``keep_hierarchy`` in flow/synth.tcl, to be listed in the flow's
      - +9.7 ps
      - 5471 (775 um2)
    * - this logic
-     - +96.7 ps
+     - +98.2 ps
      - +23.9 ps
      - +151.5 ps
      - +9.6 ps
-     - 7028 (984 um2)
+     - 7810 (1067 um2)
 
 Both rows come from ``make timing-estimate`` on 2026-12-20, the first on the RTL of commit 636768e
-with the two-cycle constraints left out, the second on commit bc929b0. The review's run of the
-first logic read -843 ps at slow with the plain carries of ``synth``. The worst path at slow is
-now boost_adapt's, from the applied auto-zero setting to its registered length, 3 ps short of the
-100 ps to spare that the estimate aims for. The other lane modules have 114 to 157 ps. These figures
-moved by up to 50 ps between syntheses of RTL that differed only in how a function read its
-inputs, so the flow's own runs, with placement and repair, are what count.
+with the two-cycle constraints left out, the second on commit b939455. The review's run of the first
+logic read -843 ps at slow with the plain carries of ``synth``. The worst path at slow is now
+boost_adapt's, 2 ps short of the 100 ps to spare that the estimate aims for. The other lane modules
+have 101 to 163 ps. These figures moved by up to 50 ps between syntheses of RTL that differed only
+in how a function read its inputs, so the flow's own runs, with placement and repair, are what
+count.
 
 CDR latency
 ~~~~~~~~~~~
@@ -93,7 +93,8 @@ The CDR's loop delay runs from a slicer's clock edge to the change of the interp
 deserialiser launches a word 480 ps after the sampling edge of its newest bit and 919 ps after its
 oldest, and the word changes 84 ps later. The two launch figures were read once from the data
 words of the deser run at slow above, aligned to the bench's sampling edges with the bench's own
-``compare_words`` and ``sample_time``; that reading is not a bench of its own. From the clk2g edge that launches the newer word of a pair:
+``compare_words`` and ``sample_time``; that reading is not a bench of its own. From the clk2g edge
+that launches the newer word of a pair:
 
 .. list-table::
    :header-rows: 1
@@ -107,17 +108,14 @@ words of the deser run at slow above, aligned to the bench's sampling edges with
      - 0.5 ns
    * - vote on the next tick (detector)
      - 1.0 ns
-   * - code, accumulator and integrator between ticks (filter)
-     - 0.5 ns
-   * - wires on the next clk2g edge (decode)
+   * - code, accumulator, integrator and wires between ticks (filter and decode)
      - 0.5 ns
 
-So the wires change 3.0 ns after the launch of the pair's newer word: 3.5 ns after the sampling
-edge of the pair's newest bit, 3.95 ns after its middle and 4.4 ns after its oldest bit, which is
-sampled 15 UI before the newest. The 4 ns budget of the LEPSA architecture holds for the newest 9
-of the 16 bits of a pair and misses by up to 0.4 ns for the older ones. The first logic took
-2.5 ns from the same launch (3.9 ns for the oldest bit), without the gearbox's rising-edge stage
-and with the wires decoded together with the step.
+So the wires change 2.5 ns after the launch of the pair's newer word: 3.0 ns after the sampling
+edge of the pair's newest bit, 3.45 ns after its middle and 3.9 ns after its oldest bit, which is
+sampled 15 UI before the newest. Every bit of a pair is inside the 4 ns budget of the LEPSA
+architecture. The first logic took the same 2.5 ns from the launch, without the gearbox's
+rising-edge stage but with a whole tick between the vote and the code.
 
 CDR
 ---
@@ -147,12 +145,14 @@ the accumulator as the first logic added it, but the step and the 2-code window 
 accumulator before that addition, so they see each tick's integrator term, under half a code, a
 tick late.
 
-cdr_sums works out the step, the accumulator and the integrator for each of the three votes from
-registers, and the vote picks one outcome on the clk2g edge after the tick that registered it.
-The codes either side of the code are registers of their own, so the vote picks among registers.
-The wires are decoded from the registered code on the next clk2g edge. The filter takes Kp, Ki,
-the forced code and the enable on the same edges as the code, so a new setting acts on the step
-after next.
+cdr_sums works out the step, the accumulator, the integrator and the wires for each of the three
+votes from registers, and the vote picks one outcome on the clk2g edge after the tick that
+registered it. The codes either side of the code are registers of their own, and cdr_sums decodes
+the wires of all three, so a step only picks a register and a set of wires that are already
+decoded, and the wires change with the code. A forced code is reached one step a tick, by a step
+towards it that is worked out on the edge before for each code the step can leave. The filter
+takes Kp, Ki and the enable on the same edges as the code, so a new setting acts on the step after
+next.
 
 The CDR reports lock after two windows of 256 ticks in a row in which the votes sum to within
 +-64 and at least 128 ticks carry a vote.
@@ -501,9 +501,9 @@ model bench through ``tb.simulate.run_logic_on_model``.
      - RATIO reads 68 (6.8) and pcmp_ratio is 68
 
 Run on 2026-12-20 with ``signoff sim`` (benches ``logic`` and ``reset``, corner tt, synthetic
-block figures) on commit bc929b0: 14 cases, 0 failures, 75 CPU-s for the logic bench (66 s wall,
+block figures) on commit b939455: 14 cases, 0 failures, 98 CPU-s for the logic bench (79 s wall,
 the Verilator build on two jobs). Ready came 2.82 us after reset release on the short channel,
 5.14 us on the long one (also at +-200 ppm and with the jitter), 5.72 us on PRBS9 and 3.24 us in
 the test mode on the short channel. The reset bench read 0 unknown outputs and ratio code 68 in
-9.5 CPU-s, and 1 unknown output on a copy of the project with tests/faults/reset_ratio_unreset.patch
+9.1 CPU-s, and 1 unknown output on a copy of the project with tests/faults/reset_ratio_unreset.patch
 applied.

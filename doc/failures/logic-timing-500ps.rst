@@ -16,10 +16,11 @@ the tick into the carry of the register's adder, which makes a one-cycle path fr
 long as the adder. The fix has four parts:
 
 - The gearbox marks the detector's early and late bit pairs with each pair, the vote is
-  registered on the next tick, and the filter's code, accumulator and integrator load half a tick
-  later. cdr_sums works out the filter's outcome for each of the three votes from registers, so
-  the vote only picks one, the step reads only the accumulator's upper bits, and the wires are
-  decoded from the registered code a cycle later.
+  registered on the next tick, and the filter's code, accumulator, integrator and wires load half
+  a tick later. cdr_sums works out the filter's outcome for each of the three votes from
+  registers, wires included, so the vote only picks one, and the step reads only the
+  accumulator's upper bits. The codes either side of the code are registers, and the wires of all
+  three are decoded from them.
 - The PRBS7 error count is registered before it is added, and both 32-bit counters step in two
   halves, the high half to a copy of itself plus one that is kept ready.
 - The sequencer copies its limits on the tick and registers the comparison with them,
@@ -31,10 +32,10 @@ long as the adder. The fix has four parts:
   module gets its own copy of the tick. The registers that load only on the tick, and the ones
   that load only between ticks, are two-cycle paths among themselves (flow/constraints.sdc).
 
-The same estimate now reads +96.7 ps at slow and +151.5 ps at fast, hold +23.9 and +9.6 ps
-(commit bc929b0). The slow figure is 3 ps under the 100 ps aimed for, on boost_adapt's auto-zero
-length, and moved by up to 50 ps between syntheses of RTL that differed only in how a function
-read its inputs.
+The same estimate now reads +98.2 ps at slow and +151.5 ps at fast, hold +23.9 and +9.6 ps
+(commit b939455). The slow figure is 2 ps under the 100 ps aimed for, in boost_adapt, and moved by
+up to 50 ps between syntheses of RTL that differed only in how a function read its inputs. The
+CDR's loop delay is the first logic's, 2.5 ns from the launch of a pair's newer word to the wires.
 
 A first version of the new filter called functions that read the code registers and two settings
 from the module rather than from their arguments. Icarus does not follow such reads in a
