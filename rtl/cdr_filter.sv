@@ -1,14 +1,18 @@
 // Second-order bang-bang CDR filter for the I and Q interpolator codes.
-// An Alexander detector on the 16 bit pairs of a word gives one early, late or no vote a tick.
+// An Alexander detector on the 16 bit pairs of a word, marked by the gearbox and counted by
+// cdr_detector, gives one early, late or no vote a tick.
 // The vote moves a phase accumulator by Kp/16 code and an integrator by Ki/1024 code a tick, and
 // the integrator is added to the accumulator every tick to follow a frequency offset. The code
 // steps at most once a tick towards the accumulator, so one select wire changes per step.
+// The vote is registered on the tick, and the code, the accumulator and the wires half a tick
+// later, on the clk2g edge between ticks. The wires of the code and of its two neighbours are
+// decoded from registers, so the vote and the step only pick one of them.
 module cdr_filter (
     input  logic        clk2g,
     input  logic        rst_n,
     input  logic        tick,
-    input  logic [15:0] data,
-    input  logic [15:0] edges,
+    input  logic [15:0] early_pairs,
+    input  logic [15:0] late_pairs,
     input  logic        enable,
     input  logic        force_code,
     input  logic [5:0]  forced_code,
@@ -21,118 +25,126 @@ module cdr_filter (
     output logic        locked
 );
 
-    import pi_wires::pi_cells;
-
     localparam int LOCK_WINDOW = 256;
     localparam int LOCK_IMBALANCE = 64;
     localparam int LOCK_ACTIVITY = 128;
     localparam int LOCK_WINDOWS = 2;
 
-    logic        last_data, last_edge;
-    logic [16:0] data_ext;
-    logic [15:0] edge_ext;
-    logic [4:0]  early_count, late_count;
+    logic        early, late;
     logic signed [1:0] vote;
 
-    logic [15:0] phase;
-    logic signed [10:0] frequency_sum;
-    logic signed [9:0]  frequency_next;
-    logic [15:0] phase_next;
-    logic [5:0]  target, code_next;
-    logic [5:0]  difference;
+    logic        running, forcing;
+    logic signed [1:0] forced_step, forced_step_next;
+    logic [3:0]  kp_step, ki_step;
+    logic        vote_up, vote_down, vote_none;
 
-    logic [7:0]  window_count;
-    logic signed [9:0] vote_sum;
-    logic [8:0]  activity;
+    // The accumulator is kept relative to the code, 4 integer and 10 fraction bits, with the
+    // integrator added for the next tick.
+    logic signed [13:0] accumulator;
+    logic [15:0] settled_up, settled_hold, settled_down;
+    logic [13:0] settled;
+    logic [5:0]  code_up, code_down;
+    logic [17:0] codes_up, codes_hold, codes_down, codes;
+    logic [63:0] wires_up, wires_hold, wires_down, wires;
+    logic        step_up, step_down;
+    logic signed [9:0] frequency_up, frequency_down;
+
+    logic [7:0]  window_count, window_count_next;
+    logic signed [9:0] vote_sum, vote_sum_next;
+    logic [8:0]  activity, activity_next;
     logic [1:0]  balanced_windows;
 
-    // Phase detector. An edge bit equal to the data bit before it means an early clock, which
-    // asks for a later phase (a higher code).
-    always_comb begin
-        data_ext = {data, last_data};
-        edge_ext = {edges[14:0], last_edge};
-        early_count = 5'd0;
-        late_count = 5'd0;
-        for (int k = 0; k < 16; k++) begin
-            if (data_ext[k] != data_ext[k + 1]) begin
-                if (edge_ext[k] == data_ext[k])
-                    early_count = early_count + 5'd1;
-                else
-                    late_count = late_count + 5'd1;
-            end
-        end
-    end
+    cdr_detector u_detector (
+        .early_pairs(early_pairs), .late_pairs(late_pairs), .early(early), .late(late));
 
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
-            last_data <= 1'b0;
-            last_edge <= 1'b0;
             vote <= 2'sd0;
+            vote_up <= 1'b0;
+            vote_down <= 1'b0;
+            vote_none <= 1'b1;
         end else if (tick) begin
-            last_data <= data[15];
-            last_edge <= edges[15];
-            if (early_count > late_count)
-                vote <= 2'sd1;
-            else if (late_count > early_count)
-                vote <= -2'sd1;
-            else
-                vote <= 2'sd0;
+            vote <= early ? 2'sd1 : late ? -2'sd1 : 2'sd0;
+            vote_up <= early;
+            vote_down <= late;
+            vote_none <= !early && !late;
         end
     end
 
-    // Loop filter
-    always_comb begin
-        frequency_sum = 11'(frequency) + 11'(vote) * $signed({7'd0, ki});
-        if (frequency_sum > 11'sd511)
-            frequency_next = 10'sd511;
-        else if (frequency_sum < -11'sd511)
-            frequency_next = -10'sd511;
-        else
-            frequency_next = frequency_sum[9:0];
+    // Loop filter. cdr_sums works out every outcome of the next vote from the registers, wires
+    // included, so the vote only picks one of them, half a tick after it is registered. Synthesis
+    // must keep cdr_sums as a module, because flattened it merges the vote into the adders and the
+    // wire multiplexers behind it.
+    cdr_sums u_sums (
+        .running(running), .forcing(forcing), .accumulator(accumulator), .frequency(frequency),
+        .forced_step(forced_step), .kp(kp_step), .ki(ki_step), .settled_up(settled_up),
+        .settled_hold(settled_hold), .settled_down(settled_down), .frequency_up(frequency_up),
+        .frequency_down(frequency_down), .code(code), .code_up(code_up), .code_down(code_down),
+        .codes_up(codes_up), .codes_hold(codes_hold), .codes_down(codes_down),
+        .wires_up(wires_up), .wires_hold(wires_hold), .wires_down(wires_down));
 
-        phase_next = phase + {{6{frequency[9]}}, frequency}
-                   + (vote == 2'sd1 ? {6'd0, kp, 6'd0} : 16'd0)
-                   - (vote == -2'sd1 ? {6'd0, kp, 6'd0} : 16'd0);
+    assign settled = ({14{vote_up}} & settled_up[13:0]) | ({14{vote_down}} & settled_down[13:0])
+                   | ({14{vote_none}} & settled_hold[13:0]);
 
-        target = force_code ? forced_code : phase_next[15:10];
-        difference = target - code;
-        if (difference == 6'd0)
-            code_next = code;
-        else if (difference[5])
-            code_next = code - 6'd1;
-        else
-            code_next = code + 6'd1;
-    end
+    // The code and its neighbours are registers of their own, so that a step only picks a register
+    // and never becomes the carry into an incrementer.
+    assign codes = ({18{vote_up}} & codes_up) | ({18{vote_down}} & codes_down)
+                 | ({18{vote_none}} & codes_hold);
 
+    assign wires = ({64{vote_up}} & wires_up) | ({64{vote_down}} & wires_down)
+                 | ({64{vote_none}} & wires_hold);
+
+    // Step towards a forced code from the code after this step, for the next one. It is worked out
+    // for each of the three codes the step can leave, so that it never waits for the step.
+    function automatic logic signed [1:0] toward(input logic [5:0] target, input logic [5:0] from);
+        logic [5:0] ahead;
+        ahead = target - from;
+        return ahead == 6'd0 ? 2'sd0 : ahead[5] ? -2'sd1 : 2'sd1;
+    endfunction
+
+    assign step_up = (vote_up && settled_up[15]) || (vote_down && settled_down[15])
+                  || (vote_none && settled_hold[15]);
+    assign step_down = (vote_up && settled_up[14]) || (vote_down && settled_down[14])
+                    || (vote_none && settled_hold[14]);
+    assign forced_step_next = step_up ? toward(forced_code, code_up)
+                            : step_down ? toward(forced_code, code_down) : toward(forced_code, code);
+
+    // Between ticks. Settings are taken here too, so that the sums see only these registers.
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
-            phase <= 16'd0;
-            frequency <= 10'sd0;
+            running <= 1'b0;
+            forcing <= 1'b0;
+            forced_step <= 2'sd0;
+            kp_step <= 4'd0;
+            ki_step <= 4'd0;
             code <= 6'd0;
-            pi_i_cell <= pi_cells(6'd0);
-            pi_q_cell <= pi_cells(6'd16);
-        end else if (tick) begin
-            if (force_code || enable) begin
-                code <= code_next;
-                pi_i_cell <= pi_cells(code_next);
-                pi_q_cell <= pi_cells(code_next + 6'd16);
-            end
+            code_up <= 6'd1;
+            code_down <= 6'd63;
+            accumulator <= 14'sd0;
+            frequency <= 10'sd0;
+            pi_i_cell <= pi_wires::pi_cells(6'd0);
+            pi_q_cell <= pi_wires::pi_cells(6'd16);
+        end else if (!tick) begin
+            running <= enable;
+            forcing <= force_code;
+            forced_step <= forced_step_next;
+            kp_step <= kp;
+            ki_step <= ki;
 
-            // The accumulator never runs more than one code ahead of the code that follows it.
-            if (enable && !force_code) begin
-                frequency <= frequency_next;
-                if (phase_next[15:10] == code_next || phase_next[15:10] == code_next + 6'd1
-                        || phase_next[15:10] == code_next - 6'd1)
-                    phase <= phase_next;
-                else
-                    phase <= {code_next, 10'd0};
-            end else begin
-                phase <= {code_next, 10'd0};
-            end
+            accumulator <= settled;
+            {code, code_up, code_down} <= codes;
+            {pi_i_cell, pi_q_cell} <= wires;
+            if (running && !forcing)
+                frequency <= vote_up ? frequency_up : vote_down ? frequency_down : frequency;
         end
     end
 
-    // Lock: votes balanced and transitions present in two windows in a row
+    // Lock: votes balanced and transitions present in two windows in a row. The counters add in
+    // modules of their own, so that synthesis cannot turn the tick into their carry.
+    adder #(.WIDTH(8)) u_window_count (.a(window_count), .b(8'd1), .sum(window_count_next));
+    adder #(.WIDTH(10)) u_vote_sum (.a(vote_sum), .b(10'(vote)), .sum(vote_sum_next));
+    adder #(.WIDTH(9)) u_activity (.a(activity), .b({8'd0, vote != 2'sd0}), .sum(activity_next));
+
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
             window_count <= 8'd0;
@@ -141,7 +153,7 @@ module cdr_filter (
             balanced_windows <= 2'd0;
             locked <= 1'b0;
         end else if (tick) begin
-            if (!enable || force_code) begin
+            if (!running || forcing) begin
                 window_count <= 8'd0;
                 vote_sum <= 10'sd0;
                 activity <= 9'd0;
@@ -160,9 +172,9 @@ module cdr_filter (
                     locked <= 1'b0;
                 end
             end else begin
-                window_count <= window_count + 8'd1;
-                vote_sum <= vote_sum + 10'(vote);
-                activity <= activity + {8'd0, vote != 2'sd0};
+                window_count <= window_count_next;
+                vote_sum <= vote_sum_next;
+                activity <= activity_next;
             end
         end
     end

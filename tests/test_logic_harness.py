@@ -47,6 +47,33 @@ def test_status_flags_by_bit():
     assert flags["state"] == "fail" and flags["boost_pinned_low"] and flags["timeout_check"] and not flags["timeout_adapt"]
 
 
+def test_status_flags_pass_bit():
+    assert loop.status_flags(0x1017, 0)["prbs_pass"] and not loop.status_flags(0x0017, 0)["prbs_pass"]
+
+
+def clean_flags(**changes):
+    flags = loop.status_flags(0x0837, 0)
+    flags.update(changes)
+    return flags
+
+
+def test_settled_needs_boost_settled_cdr_locked_and_no_flag():
+    assert loop.settled(clean_flags())
+    assert not loop.settled(clean_flags(boost_settled=False))
+    assert not loop.settled(clean_flags(cdr_locked=False))
+    assert not loop.settled(clean_flags(boost_pinned_high=True))
+    assert not loop.settled(clean_flags(boost_pinned_low=True))
+    for name in loop.TIMEOUT_FLAGS:
+        assert not loop.settled(clean_flags(**{name: True})), name
+
+
+def test_settled_with_a_missing_flag_raises():
+    flags = clean_flags()
+    del flags["cdr_locked"]
+    with pytest.raises(KeyError):
+        loop.settled(flags)
+
+
 def test_status_with_no_such_state_raises():
     with pytest.raises(loop.LoopError):
         loop.status_flags(0x000C, 0)
@@ -76,3 +103,10 @@ def test_run_on_model_fails_without_verilator(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(simulate.SimulationError):
         simulate.build(tmp_path / "build")
+
+
+def test_ideal_link_refuses_a_pattern_other_than_prbs7(monkeypatch):
+    monkeypatch.setenv("LEPSA_LINK", "ideal")
+    assert isinstance(loop.make_link("short", 1), IdealLink)
+    with pytest.raises(loop.LoopError):
+        loop.make_link("short", 1, pattern="prbs9")
