@@ -3,7 +3,6 @@
 model bench run: the Python copy of the CDR filter finds each limit and the logic checks it."""
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -22,7 +21,6 @@ import model  # noqa: E402
 FREQUENCIES = (1e6, 2e6, 4e6, 10e6, 20e6, 40e6, 80e6)
 PERIODS_LOCKING = 3
 PERIODS_COUNTED = 10
-MODULE = "jtol_on_model"
 
 
 class CurveError(Exception):
@@ -47,36 +45,14 @@ def run_figures(folder):
 
 
 def run_cases_at(folder):
-    """run_cases(params, cases) on the Verilator build in folder, through this directory's cocotb module, which
-    takes each case's sj_hz."""
+    """run_cases(params, cases) on the Verilator build in folder."""
     from tb import simulate
-    folder = Path(folder).resolve()
 
     def run_cases(params, cases):
-        tag = f"{cases[0]['sj_hz'] / 1e6:g}MHz_{cases[0]['sj_uipp']:g}ui_{len(cases)}"
-        params_path, config_path = folder / f"params_{tag}.json", folder / f"config_{tag}.json"
-        result_path = folder / f"result_{tag}.json"
-        params.to_json(params_path)
-        config_path.write_text(json.dumps({"cases": list(cases), "result": str(result_path)}))
-        result_path.unlink(missing_ok=True)
-        runner = simulate.build(folder)
-        results_xml = folder / f"run_{tag}.xml"
-        results_xml.unlink(missing_ok=True)
         try:
-            runner.test(test_module=MODULE, hdl_toplevel=simulate.TOP, hdl_toplevel_lang="verilog",
-                        build_dir=folder, test_dir=folder, results_xml=str(results_xml), seed=1,
-                        extra_env={**simulate.REWRITE, "LEPSA_LINK": "model", "LEPSA_LINK_PARAMS": str(params_path),
-                                   "LEPSA_LOOP_CONFIG": str(config_path)},
-                        log_file=folder / f"run_{tag}.log")
-        except SystemExit:
-            raise CurveError(f"the logic's runs {tag} stopped, see {folder / f'run_{tag}.log'}")
-        try:
-            tests, failures = simulate.cocotb_runner.get_results(results_xml)
-        except RuntimeError as problem:
-            raise CurveError(f"the logic's runs {tag}: {problem}")
-        if tests != 1 or failures or not result_path.is_file():
-            raise CurveError(f"the logic's runs {tag} failed, see {folder / f'run_{tag}.log'}")
-        return json.loads(result_path.read_text())
+            return simulate.run_cases_on_model(params, cases, folder=folder)
+        except simulate.SimulationError as problem:
+            raise CurveError(str(problem))
 
     return run_cases
 

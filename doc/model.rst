@@ -197,9 +197,8 @@ that the figure does not rest on short runs (``doc/runs/jtol_long.rst``). ``make
 tolerance from 1 to 80 MHz in the same way (``doc/runs/jtol.rst``, ``doc/plots/jtol.png``), except that
 every run counts at least ten periods of the jitter (which lengthens the logic's runs below 5 MHz and the
 reference's below 1.7 MHz), the reference locks for at least three, and the search goes up to 2 UIpp
-times 10 MHz over the frequency. Because
-``tb/run_on_model.py`` always runs at 10 MHz, the curve's logic runs go through ``benches/jtol_on_model.py``,
-which passes each case's frequency to the same ``run_loops``.
+times 10 MHz over the frequency. Each of the curve's cases carries its jitter frequency (``sj_hz``) to
+``tb/run_on_model.py``.
 
 All runs of a list share one Verilator process. Between runs the harness stops its clocks and coroutines
 and holds ``rst_n`` low for 8 cycles. We also set ``COCOTB_REWRITE_ASSERTION_FILES`` to the test modules

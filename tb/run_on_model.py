@@ -19,7 +19,7 @@ async def run_on_model(dut):
     results = []
     for case in config["cases"]:
         link = make_link(case["channel"], case["seed"], ppm=case["ppm"], sj_uipp=case["sj_uipp"],
-                         pattern=case.get("pattern", "prbs7"))
+                         sj_hz=case.get("sj_hz", 10e6), pattern=case.get("pattern", "prbs7"))
         result = await run_loops(dut, link, case["duration_us"], seed=case["seed"], hold_us=case.get("hold_us"),
                                  test_mode=case.get("test_mode", False))
         del result["loops"]

@@ -16,7 +16,7 @@ CHUNK = 1 << 17
 
 def statistical_error_rate(link, boost_code, delay, slicers=(0, 1)):
     """Expected error rate of the data slicers at a delay after the I clock, from the noiseless pattern with the
-    link's Gaussian clock jitter and slicer noise, averaged over the PRBS7 period and the given slicers."""
+    link's Gaussian clock jitter and slicer noise, averaged over the pattern's period and the given slicers."""
     response = link.response(boost_code)
     if link.jitter > 0:
         z = np.linspace(-8, 8, JITTER_POINTS)
@@ -25,7 +25,7 @@ def statistical_error_rate(link, boost_code, delay, slicers=(0, 1)):
         shifts = z * link.jitter
     else:
         weight, shifts = np.ones(1), np.zeros(1)
-    instants = CLOCK_START + delay + np.arange(eq.PRBS_PERIOD) * UI
+    instants = CLOCK_START + delay + np.arange(response.period) * UI
     expected = response.expected(instants).astype(float) * 2 - 1
     levels = response.level(link.transmitter_time(instants[:, None] + shifts[None, :]))
     rates = []
@@ -118,8 +118,10 @@ def balance_codes(link, ratio_code=RESET_RATIO_CODE, lpf_trim=None, filter_error
 
 
 class LogicCdr:
-    """cdr_filter.sv in Python at the logic's reset gains (Kp = 10/16 code, Ki = 4/1024 code a tick), one clk2g
-    cycle a call, for jitter searches that would cost too much in the RTL.
+    """The CDR filter's loop in Python at the logic's reset gains (Kp = 10/16 code, Ki = 4/1024 code a tick), one
+    clk2g cycle a call, for jitter searches that would cost too much in the RTL. It follows the loop's equations
+    and its delay to the interpolator, not the RTL's pipeline register by register, so every limit that it finds
+    is checked by the logic itself.
 
     Two 8-bit words make one 16-bit tick, whose Alexander vote is registered and moves the phase accumulator on
     the next tick. The code steps at most once a tick towards the accumulator, and latency cycles pass before a
