@@ -33,6 +33,12 @@ COUNT_FROM = 2.75e-9
 WORDS = 16
 STOP = COUNT_FROM + WORDS * WORD + 50e-12
 
+# Eye window
+# The eye at xp/xn takes exactly one PRBS7 period, the bits of the model's eye, from the first bit
+# slot after EYE_FROM. Its two-UI scan then ends about 0.15 ns before the run does.
+EYE_FROM = 2.6e-9
+EYE_BITS = prbs.PERIOD
+
 # Comparator control, as the logic drives it, with the window cut to fit the run
 CONTROL_EDGE = 20e-12
 CONTROL_RESISTANCE = 200
@@ -290,12 +296,13 @@ def measure(result, bits, vdd, plot=None, title="Lane eye at xp/xn"):
     figures = {"errors": errors, "bits": int(stream.size), "latency_ui": offset,
                "edge_errors": edge_errors, "edge_bits": edge_bits, "edge_early_pct": early}
 
-    # eye at the data-slicer input
+    # eye at the data-slicer input, one whole PRBS7 period
     diff = result["v(xlane.xp)"] - result["v(xlane.xn)"]
-    first = int(np.ceil(COUNT_FROM / UI))
-    opening = eye.measure(time, diff, bits, UI, start=first * UI, count=int((STOP - COUNT_FROM) / UI) - 24)
+    first = int(np.ceil(EYE_FROM / UI))
+    opening = eye.measure(time, diff, bits, UI, start=first * UI, count=EYE_BITS)
     figures["eye_height_mv"] = opening.height * 1e3
     figures["eye_width_ui"] = opening.width
+    figures["eye_bits"] = EYE_BITS
 
     # data slicers sample on rising ck0 and ck180; where that falls against the eye centre
     clocks = crossings(time, result["v(xlane.ck0)"], vdd / 2)

@@ -344,9 +344,9 @@ RAMP = 200e-12
 RAMPED_SUPPLIES = [f"{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for name in ("vddpi", "vddclk", "vddl", "vddb")]
 
 # The latches of clkbuf, the slicers and the port loads have no operating point at a clock crossing,
-# so the clock path powers up from zero (uic). ck0 is within about 0.6 ps of its final phase after
-# 1.4 ns at tt, an offset of the whole phase table that the CDR does not see.
-POWER_UP = 1.375e-9
+# so the clock path powers up from zero (uic). ck0 still moves by about 0.6 ps between 1.4 and 2.7 ns
+# at tt, as it does in the lane, and the model samples at this phase, so the run goes on to 2.75 ns.
+POWER_UP = 2.75e-9
 
 
 def power_up_transient(stop):
@@ -357,7 +357,7 @@ def power_up_transient(stop):
 
 def phase_table(env):
     """Phase of the ck0 rising edge at the slicer pin against the rising crossing of the bench I clock
-    at the PI input, in ps, for I codes 0 to 63 with the Q interpolator 16 codes ahead.
+    at its source, in ps, for I codes 0 to 63 with the Q interpolator 16 codes ahead.
 
     ck0's phase at code 0 comes from the whole clock path after its power-up, and each code adds the
     static move of the interpolator output, so one deck serves all 64 codes. This was chosen while
@@ -376,21 +376,29 @@ def phase_table(env):
 
 
 def code_zero_phase(env):
-    """ck0's phase at code 0 through both interpolators on the slice's bias, clkbuf and the lane's loads."""
+    """ck0's phase at code 0 through both interpolators on the slice's bias, clkbuf and the lane's loads.
+
+    The phase is taken from the I clock's crossing at its source, as the lane bench and the model place
+    it. The clock reaches the PI input through 50 ohm and the route about 1.2 ps later at tt.
+    """
     stop = POWER_UP + PERIOD
     lines = bench.deck_head("LEPSA slice clocks, phase of ck0 at code 0", env) + [
         "", *clock_path([0], [(0.0, stop)], RAMPED_SUPPLIES), "", *power_up_transient(stop),
-        ".save v(ip) v(in) v(ck0)",
+        ".save v(ck0)",
     ]
     result = simulate(env, "phase_code0", lines, stop)
-    return last_phase(result.scale, result["v(ip)"] - result["v(in)"], result["v(ck0)"], env.vdd / 2,
-                      POWER_UP - PERIOD)
+    return last_phase(result.scale, source_crossings(stop), result["v(ck0)"], env.vdd / 2, POWER_UP - PERIOD)
 
 
-def last_phase(time, clock, wave, level, after):
-    """Delay of the last rising crossing of wave through level after a time, from the clock's rising
-    zero crossing before it, folded into one period."""
-    references = rising_crossings(time, clock)
+def source_crossings(stop):
+    """Rising crossings of the bench I clock at its source, up to stop."""
+    return CLOCK_CROSSING + PERIOD * np.arange(int(np.floor((stop - CLOCK_CROSSING) / PERIOD)) + 1)
+
+
+def last_phase(time, references, wave, level, after):
+    """Delay of the last rising crossing of wave through level after a time, from the reference
+    crossing before it, folded into one period."""
+    references = np.asarray(references, dtype=float)
     edges = rising_crossings(time, wave, level)
     edges = edges[edges >= after]
     if len(edges) == 0:

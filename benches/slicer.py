@@ -39,6 +39,9 @@ MODEL_SEEDS = 8
 APERTURE_STEP = 5e-3             # input step, -a to +a
 APERTURE_BIAS = 0.8              # held offset as a fraction of the step: 10 % and 90 % of the window
 APERTURE_TIMES = np.arange(-6e-12, 12.1e-12, 0.5e-12)
+# The window's place after the clock's midpoint depends on the clock's edge, so the window is taken on
+# an edge like clkbuf's in the lane (about 15 ps from 20 to 80 %).
+APERTURE_CLOCK_EDGE = 25e-12
 NOISE_BAND = (1e9, 1e12)
 PAIR_LOAD = "1k"                 # holds dn and dp near 0.55 V with the tail fully on
 
@@ -67,14 +70,13 @@ def seeded_instances(env, seeds):
 
 # offset search
 
-def clock_source():
-    width = PERIOD / 2 - CLOCK_EDGE
-    return (f"Vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
-            f"{width:.4g} {PERIOD:.4g})")
+def clock_source(edge=CLOCK_EDGE):
+    width = PERIOD / 2 - edge
+    return f"Vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4g} {edge:.4g} {edge:.4g} {width:.4g} {PERIOD:.4g})"
 
 
-def edge_time(cycle):
-    return CLOCK_DELAY + CLOCK_EDGE / 2 + cycle * PERIOD
+def edge_time(cycle, edge=CLOCK_EDGE):
+    return CLOCK_DELAY + edge / 2 + cycle * PERIOD
 
 
 def staircase(levels, sign):
@@ -278,7 +280,7 @@ def aperture_levels(bias):
     the step amplitude, back to bias - 1 after the decision."""
     times, values = [0.0], [bias - 1]
     for cycle, offset in enumerate(APERTURE_TIMES, start=1):
-        edge = edge_time(cycle)
+        edge = edge_time(cycle, APERTURE_CLOCK_EDGE)
         times += [edge + offset - 1e-12, edge + offset + 1e-12, edge + 55e-12, edge + 57e-12]
         values += [bias - 1, bias + 1, bias + 1, bias - 1]
     return np.array(times), np.array(values)
@@ -292,7 +294,7 @@ def aperture(env):
     lies before the step, and on +0.8 a where 90 % does.
     """
     lines = bench.deck_head("slicer sampling window", env)
-    lines += ["Vsupply vdd 0 {vdd}", clock_source()]
+    lines += ["Vsupply vdd 0 {vdd}", clock_source(APERTURE_CLOCK_EDGE)]
     probes = []
     for name, bias in (("early", -APERTURE_BIAS), ("late", APERTURE_BIAS)):
         times, values = aperture_levels(bias)
@@ -301,12 +303,12 @@ def aperture(env):
         minus = " ".join(f"{t:.5e} {COMMON_MODE - v:.6f}" for t, v in zip(times, volts))
         lines += slicer_under_test(name, plus, minus)
         probes.append(f"v(outp_{name},outn_{name})")
-    stop = edge_time(len(APERTURE_TIMES)) + PERIOD
+    stop = edge_time(len(APERTURE_TIMES), APERTURE_CLOCK_EDGE) + PERIOD
     lines += transient("aperture", stop, probes)
     data = run_deck(env, "aperture", lines, "aperture.dat", stop)
     if data.shape[1] != 2 * len(probes):
         raise BenchError(f"aperture: {data.shape[1]} data columns for {len(probes)} instances")
-    reads = np.array([edge_time(cycle) + READ for cycle in range(1, len(APERTURE_TIMES) + 1)])
+    reads = np.array([edge_time(cycle, APERTURE_CLOCK_EDGE) + READ for cycle in range(1, len(APERTURE_TIMES) + 1)])
     flips = []
     for index, name in enumerate(("early", "late")):
         difference = np.interp(reads, data[:, 0], data[:, 2 * index + 1])
@@ -371,17 +373,19 @@ def input_noise(env, window):
 
 
 def slicer_figures(env):
-    """Offset, noise, sampling window and delay of the slicer for the link model, at env's corner.
+    """Offset, noise, sampling window and its centre after the clock's midpoint, and delay of the slicer
+    for the link model, at env's corner.
 
     The offset comes from MODEL_SEEDS seeds (not the 40 of the offset row), and the noise from a .noise
     run of the input pair weighted by the measured window (10 to 90 % width over 0.8).
     """
     offsets = seeded_offsets(env, range(1, MODEL_SEEDS + 1)) * 1e3
-    width, _ = aperture(env)
+    width, centre = aperture(env)
     delay, _ = delay_and_power(env, common_modes=(COMMON_MODE,))
     noise = input_noise(env, width / 0.8)
     return dict(offset_mean_mv=float(offsets.mean()), offset_sigma_mv=float(offsets.std(ddof=1)),
-                noise_rms_mv=float(noise * 1e3), aperture_ps=float(width * 1e12), delay_ps=float(delay * 1e12))
+                noise_rms_mv=float(noise * 1e3), aperture_ps=float(width * 1e12), sampling_ps=float(centre * 1e12),
+                delay_ps=float(delay * 1e12))
 
 
 def main():

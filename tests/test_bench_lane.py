@@ -320,12 +320,17 @@ def test_sample_offset_fails_without_edges():
 
 # whole measurement on a made-up lane
 
-def made_up_lane(flip=None):
-    """A clean lane: 200 mVpp NRZ at xp/xn 1.2 ns late, ck0 on the eye centre, words of the bits sent."""
+def made_up_lane(flip=None, weak=None):
+    """A clean lane: 200 mVpp NRZ at xp/xn 1.2 ns late, ck0 on the eye centre, words of the bits sent.
+
+    weak is a PRBS7 position whose bits reach xp/xn at half their level, in every period.
+    """
     time = np.arange(0, lane.STOP, 1e-12)
     bits = prbs.prbs7(int(lane.STOP / UI) + 8)
     latency = 1.2e-9
     level = np.where(bits > 0, 0.1, -0.1)
+    if weak is not None:
+        level[weak::prbs.PERIOD] *= 0.5
     corners = np.arange(len(bits)) * UI + latency
     diff = np.interp(time, np.repeat(corners, 2) + np.tile([-10e-12, 10e-12], len(bits)), np.repeat(np.roll(level, 1), 2)
                      * np.tile([1, 0], len(bits)) + np.repeat(level, 2) * np.tile([0, 1], len(bits)))
@@ -355,6 +360,23 @@ def test_measure_reads_a_clean_lane():
     assert figures["comparator_up"] == 1
     # 1 mA from 0.7 V in each of nine supplies
     assert figures["energy_pj_bit"] == pytest.approx(9 * 0.04375, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("weak", [0, 17, 63, 100, 126])
+def test_eye_takes_every_bit_of_the_period(weak):
+    # a bit at half level in one position of the period sets the eye: 0.05 + 0.1 V whichever it is
+    result, bits = made_up_lane(weak=weak)
+    figures = lane.measure(result, bits, VDD)
+    assert figures["eye_height_mv"] == pytest.approx(150.0, abs=1.0)
+    assert figures["eye_bits"] == prbs.PERIOD
+
+
+def test_eye_window_is_one_period_inside_the_run():
+    assert lane.EYE_BITS == prbs.PERIOD == 127
+    first = np.ceil(lane.EYE_FROM / UI) * UI
+    # the scan runs up to 1.5 UI past the last bit, and the latency may add one more
+    assert first + (lane.EYE_BITS + 3) * UI < lane.STOP
+    assert lane.EYE_FROM > 2e-9
 
 
 def test_measure_counts_a_flipped_bit_once():

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from benchlib import assert_import_is_quiet, load
-from lepsa.bench import BenchError
+from lepsa.bench import BenchError, Environment
 from lepsa.codes import pi_bits
 
 pi = load("pi")
@@ -316,10 +316,10 @@ def test_unfold_quadrant_fails_when_code_sixteen_disagrees(error):
 @pytest.mark.parametrize("delay", [20e-12, 90e-12, 130e-12])
 def test_last_phase_of_a_delayed_clock(delay):
     time = np.arange(0, 6 * PERIOD, STEP)
-    clock = np.sin(2 * math.pi * (time - CLOCK_RISE) / PERIOD)
+    references = CLOCK_RISE + PERIOD * np.arange(6)
     wave = 0.35 + 0.35 * np.sin(2 * math.pi * (time - CLOCK_RISE - delay) / PERIOD)
-    assert pi.last_phase(time, clock, wave, 0.35, 3 * PERIOD) == pytest.approx(delay % PERIOD, abs=0.02e-12)
-    assert pi.last_phase(time, clock, 0.7 - wave, 0.35, 3 * PERIOD) == pytest.approx(
+    assert pi.last_phase(time, references, wave, 0.35, 3 * PERIOD) == pytest.approx(delay % PERIOD, abs=0.02e-12)
+    assert pi.last_phase(time, references, 0.7 - wave, 0.35, 3 * PERIOD) == pytest.approx(
         (delay + PERIOD / 2) % PERIOD, abs=0.02e-12)
 
 
@@ -327,9 +327,34 @@ def test_last_phase_fails_without_edges():
     time = np.arange(0, 6 * PERIOD, STEP)
     clock = np.sin(2 * math.pi * (time - CLOCK_RISE) / PERIOD)
     with pytest.raises(BenchError, match="no rising edge"):
-        pi.last_phase(time, clock, np.zeros_like(time), 0.35, 3 * PERIOD)
+        pi.last_phase(time, [CLOCK_RISE], np.zeros_like(time), 0.35, 3 * PERIOD)
     with pytest.raises(BenchError, match="no clock edge"):
-        pi.last_phase(time, -np.ones_like(time), 0.35 + clock, 0.35, 3 * PERIOD)
+        pi.last_phase(time, [], 0.35 + clock, 0.35, 3 * PERIOD)
+
+
+def test_source_crossings_are_the_bench_clock_midpoints():
+    crossings = pi.source_crossings(pi.CLOCK_CROSSING + 3.5 * PERIOD)
+    assert crossings == pytest.approx(pi.CLOCK_START + pi.CLOCK_EDGE / 2 + PERIOD * np.arange(4), abs=1e-18)
+    assert pi.CLOCK_CROSSING == pytest.approx(32.5e-12, abs=1e-18)
+
+
+class Result(dict):
+    def __init__(self, scale, vectors):
+        super().__init__(vectors)
+        self.scale = scale
+
+
+def test_code_zero_phase_is_taken_from_the_source(monkeypatch, tmp_path):
+    # ck0 3 ps after the PI input's crossing, which lags the source by 1.2 ps: 4.2 ps from the source
+    delay = 4.2e-12
+    stop = pi.POWER_UP + PERIOD
+    time = np.arange(0, stop, 0.25e-12)
+    ck0 = 0.35 + 0.35 * np.sin(2 * math.pi * (time - pi.CLOCK_CROSSING - delay) / PERIOD)
+    ip = np.sin(2 * math.pi * (time - pi.CLOCK_CROSSING - 1.2e-12) / PERIOD)
+    result = Result(time, {"v(ck0)": ck0, "v(ip)": ip, "v(in)": -ip})
+    monkeypatch.setattr(pi, "simulate", lambda env, name, lines, stop: result)
+    env = Environment(tmp_path, "header.sp", "cells.sp", 0.7, "tt")
+    assert pi.code_zero_phase(env) == pytest.approx(delay, abs=0.02e-12)
 
 
 # noise

@@ -319,7 +319,7 @@ def test_seeded_instances_name_and_shift_each_seed(env):
 def test_aperture_levels_step_at_each_offset():
     times, values = slicer.aperture_levels(-0.8)
     for cycle, offset in enumerate(slicer.APERTURE_TIMES, start=1):
-        edge = slicer.edge_time(cycle)
+        edge = slicer.edge_time(cycle, slicer.APERTURE_CLOCK_EDGE)
         assert np.interp(edge + offset - 2e-12, times, values) == pytest.approx(-1.8, abs=1e-9)
         assert np.interp(edge + offset + 2e-12, times, values) == pytest.approx(0.2, abs=1e-9)
         assert np.interp(edge - PERIOD / 2, times, values) == pytest.approx(-1.8, abs=1e-9)
@@ -361,8 +361,8 @@ class WindowSlicer:
         for _, (times_p, values_p), (times_n, values_n) in probed_inputs(lines):
             output = np.zeros_like(time)
             cycle = 0
-            while slicer.edge_time(cycle) < stop:
-                edge = slicer.edge_time(cycle)
+            while slicer.edge_time(cycle, slicer.APERTURE_CLOCK_EDGE) < stop:
+                edge = slicer.edge_time(cycle, slicer.APERTURE_CLOCK_EDGE)
                 window = np.linspace(edge + self.start, edge + self.start + self.width, 200)
                 difference = np.interp(window, times_p, values_p) - np.interp(window, times_n, values_n)
                 output[time >= edge + 30e-12] = 0.9 * VDD if difference.mean() > 0 else -0.9 * VDD
@@ -373,8 +373,15 @@ class WindowSlicer:
 
 @pytest.mark.parametrize("start, width", [(-6e-12, 12e-12), (2e-12, 7e-12)])
 def test_aperture_of_a_uniform_window(monkeypatch, env, start, width):
-    monkeypatch.setattr(slicer, "run_deck", WindowSlicer(start, width).run_deck)
+    seen = {}
+
+    def run_deck(env, name, lines, data_file, stop):
+        seen["lines"] = lines
+        return WindowSlicer(start, width).run_deck(env, name, lines, data_file, stop)
+
+    monkeypatch.setattr(slicer, "run_deck", run_deck)
     measured, centre = slicer.aperture(env)
+    assert slicer.clock_source(25e-12) in seen["lines"]
     step = slicer.APERTURE_TIMES[1] - slicer.APERTURE_TIMES[0]
     assert measured == pytest.approx(0.8 * width, abs=step)
     assert centre == pytest.approx(start + width / 2, abs=step / 2 + 0.1e-12)
@@ -467,6 +474,7 @@ def test_slicer_figures_units_and_window(monkeypatch, env):
     assert figures["offset_sigma_mv"] == pytest.approx(np.std([1, -3, 4, 2], ddof=1), abs=1e-9)
     assert figures["noise_rms_mv"] == pytest.approx(0.4, abs=1e-12)
     assert figures["aperture_ps"] == pytest.approx(8.0, abs=1e-9)
+    assert figures["sampling_ps"] == pytest.approx(3.0, abs=1e-9)
     assert figures["delay_ps"] == pytest.approx(21.0, abs=1e-9)
     assert seen["window"] == pytest.approx(10e-12, abs=1e-18)
 

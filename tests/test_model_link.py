@@ -73,6 +73,30 @@ def test_edge_samples_turn_from_early_to_late(params):
     assert stable[1] - stable[0] == 16
 
 
+@pytest.mark.parametrize("sampling_ps", [4.0, -3.0])
+def test_slicer_sampling_delay_moves_every_decision(sampling_ps):
+    # a slicer that decides 4 ps after its clock sees what a prompt one clocked 4 ps later sees
+    figures = synthetic.figures()
+    prompt = Link(BlockParameters.from_dict(figures), "long", seed=5)
+    late = Link(BlockParameters.from_dict(figures | {"slicer_sampling_ps": sampling_ps}), "long", seed=5)
+    delays = np.array([10e-12, 25e-12, 40e-12])
+    assert late.margins(6, delays) == pytest.approx(prompt.margins(6, delays + sampling_ps * 1e-12), abs=1e-9)
+    assert late.origin - prompt.origin == pytest.approx(sampling_ps * 1e-12, abs=1e-18)
+
+    # the words of the late slicer equal those of a prompt one on a phase table later by the same delay
+    shifted = Link(BlockParameters.from_dict(figures | {"pi_phase_ps": (np.asarray(figures["pi_phase_ps"])
+                                                                          + sampling_ps).tolist()}), "long", seed=5)
+    code = late.best_pi_code(6) + 12
+    assert [late.words(code, 6) for _ in range(50)] == [shifted.words(code, 6) for _ in range(50)]
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "4"])
+def test_slicer_sampling_delay_is_required(bad):
+    figures = synthetic.figures() | {"slicer_sampling_ps": bad}
+    with pytest.raises(ParameterError, match="slicer_sampling_ps"):
+        BlockParameters.from_dict(figures)
+
+
 def test_alexander_votes_sign():
     # data 0 then 1 from bit 0 to 1: edge 0 still 0 means the clock is early
     assert alexander_votes(0b11111110, 0b11111110, 0, 0) == (1, 0)

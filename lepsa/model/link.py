@@ -105,6 +105,8 @@ class Link:
         self.noise = params.slicer_noise_mv * 1e-3
         self.jitter = params.clock_jitter_ps * 1e-12
         self.phases = params.pi_phase_ps
+        # a slicer decides on its window's centre, which lies this long after its clock's midpoint
+        self.origin = CLOCK_START + params.slicer_sampling_ps * 1e-12
         self._word_offsets = np.concatenate([self.offsets[[0, 1] * 4], self.offsets[[2, 3] * 4]])
         self._slots = np.concatenate([np.arange(WORD), np.arange(WORD)]) * UI
         self._edge = np.concatenate([np.zeros(WORD), np.ones(WORD)])
@@ -152,7 +154,7 @@ class Link:
         shift = self.follow(pi_i_code)
         response = self.responses.get(boost_code) or self.response(boost_code)
         timing, voltage = self._draw(2 * WORD)
-        instants = (self.cycle * WORD * UI + CLOCK_START + shift) + self._instants[pi_i_code] + timing
+        instants = (self.cycle * WORD * UI + self.origin + shift) + self._instants[pi_i_code] + timing
         self.cycle += 1
         if self.sj_uipp:
             instants = instants - eq.sinusoidal_jitter(instants, self.sj_uipp, self.sj_hz, UI)
@@ -161,9 +163,10 @@ class Link:
         return int(data), int(edges)
 
     def sample_errors(self, boost_code, phase, count, slicer=0, first=0):
-        """Errors of count data decisions of one slicer at a fixed delay `phase` (s) after the I clock, bit-clock free."""
+        """Errors of count data decisions of one slicer clocked at a fixed delay `phase` (s) after the I clock,
+        bit-clock free."""
         response = self.response(boost_code)
-        instants = CLOCK_START + phase + (first + np.arange(count)) * UI
+        instants = self.origin + phase + (first + np.arange(count)) * UI
         expected = response.expected(self.transmitter_time(instants)).astype(bool)
         position = self.transmitter_time(instants + self.rng.standard_normal(count) * self.jitter)
         levels = response.level(position) + self.offsets[slicer] + self.rng.standard_normal(count) * self.noise
@@ -198,9 +201,9 @@ class Link:
     # eye at the data-slicer input, no noise, no jitter
 
     def margins(self, boost_code, delays):
-        """Eye opening (V) of the PRBS7 pattern at each delay (s) after the I clock's crossing."""
+        """Eye opening (V) of the PRBS7 pattern for a slicer clock at each delay (s) after the I clock's crossing."""
         response = self.response(boost_code)
-        instants = CLOCK_START + np.asarray(delays)[:, None] + np.arange(eq.PRBS_PERIOD)[None, :] * UI
+        instants = self.origin + np.asarray(delays)[:, None] + np.arange(eq.PRBS_PERIOD)[None, :] * UI
         levels = response.level(instants, sliced=False)
         ones = response.expected(instants).astype(bool)
         return np.where(ones, levels, np.inf).min(axis=1) - np.where(ones, -np.inf, levels).max(axis=1)

@@ -80,6 +80,7 @@ class BlockParameters:
     slicer_offset_sigma_mv: float
     slicer_noise_mv: float
     slicer_aperture_ps: float
+    slicer_sampling_ps: float        # centre of the sampling window after the clock's midpoint
     slicer_delay_ps: float
 
     # interpolator and clock
@@ -99,8 +100,9 @@ class BlockParameters:
             value = getattr(self, name)
             if not _finite(value) or value < 0:
                 raise ParameterError(f"block figure {name} is {value!r}")
-        if not _finite(self.slicer_offset_mean_mv):
-            raise ParameterError(f"block figure slicer_offset_mean_mv is {self.slicer_offset_mean_mv!r}")
+        for name in ("slicer_offset_mean_mv", "slicer_sampling_ps"):
+            if not _finite(getattr(self, name)):
+                raise ParameterError(f"block figure {name} is {getattr(self, name)!r}")
         for name in ("filter_gain1", "filter_gain2", "filter_corner1_hz", "filter_corner2_hz"):
             if getattr(self, name) <= 0:
                 raise ParameterError(f"block figure {name} must be positive")

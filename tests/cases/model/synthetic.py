@@ -38,6 +38,7 @@ def figures(corner="synthetic"):
         "slicer_offset_sigma_mv": 5.0,
         "slicer_noise_mv": 1.0,
         "slicer_aperture_ps": 10.0,
+        "slicer_sampling_ps": 0.0,
         "slicer_delay_ps": 40.0,
         "pi_phase_ps": ((30 + np.arange(64) * 125 / 64) % 125).tolist(),
         "clock_jitter_ps": 0.5,
