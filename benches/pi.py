@@ -63,8 +63,8 @@ def quadrant_sequence():
     return list(range(PI_CELLS + 1))
 
 
-def code_windows(holds, delay, start_periods=START_PERIODS):
-    """Start and end time of each code's window for a sequence that rises by one code a window.
+def code_windows(holds, delay, start_periods=START_PERIODS, step=1):
+    """Start and end time of each code's window for a sequence that rises by step codes a window.
 
     holds gives the periods of each code. Each code changes LEAD ahead of its first expected edge,
     a quarter period after the last edge of the code before.
@@ -76,8 +76,8 @@ def code_windows(holds, delay, start_periods=START_PERIODS):
     ends = []
     for index, hold in enumerate(holds):
         if index:
-            last += hold * PERIOD + CODE_STEP
-        ends.append(last + PERIOD - LEAD + CODE_STEP)
+            last += hold * PERIOD + step * CODE_STEP
+        ends.append(last + PERIOD - LEAD + step * CODE_STEP)
     return list(zip([0.0] + ends[:-1], ends))
 
 
@@ -344,9 +344,18 @@ RAMP = 200e-12
 RAMPED_SUPPLIES = [f"{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for name in ("vddpi", "vddclk", "vddl", "vddb")]
 
 # The latches of clkbuf, the slicers and the port loads have no operating point at a clock crossing,
-# so the clock path powers up from zero (uic). ck0 still moves by about 0.6 ps between 1.4 and 2.7 ns
-# at tt, as it does in the lane, and the model samples at this phase, so the run goes on to 2.75 ns.
+# so the clock path powers up from zero (uic). In the lane ck0 still moves by 0.6 ps between 1.4 and
+# 2.7 ns at tt and by 0.8 ps between 2.6 and 5 ns at slow, and the model samples at the settled phase.
 POWER_UP = 2.75e-9
+POWER_UP_AT = {"slow": 4e-9}
+
+# ck0 is read in the select windows moved by about clkbuf's delay (41 ps at tt). An edge outside its
+# window is read with the code before, and the quadrant check fails.
+CLKBUF_DELAY = 50e-12
+PATH_STEP = 2
+PATH_HOLD = 3
+SETTLED_MOVE = 0.1e-12
+SETTLE_RATIO = 0.8
 
 
 def power_up_transient(stop):
@@ -359,11 +368,20 @@ def phase_table(env):
     """Phase of the ck0 rising edge at the slicer pin against the rising crossing of the bench I clock
     at its source, in ps, for I codes 0 to 63 with the Q interpolator 16 codes ahead.
 
-    ck0's phase at code 0 comes from the whole clock path after its power-up, and each code adds the
-    static move of the interpolator output, so one deck serves all 64 codes. This was chosen while
-    clkbuf's inputs were AC-coupled and held a code step's pulse for about 300 ps
-    (doc/failures/pi-code-step-clkbuf.rst); the clock path after clkbuf is common to every code.
+    The even codes 0 to 16 are read at ck0 through both interpolators, clkbuf and the lane's loads,
+    and the odd codes between them add the interpolator's own move to the clock path's correction
+    interpolated from its even neighbours. The other quadrants are unfolded from these.
     """
+    moves = interpolator_moves(env)
+    path = clock_path_phases(env)
+    even = np.arange(0, PI_CELLS + 1, PATH_STEP)
+    correction = wrap(path - path[0] - moves[even])
+    quadrant = path[0] + moves + np.interp(np.arange(PI_CELLS + 1), even, correction)
+    return unfold_quadrant(quadrant) * 1e12
+
+
+def interpolator_moves(env):
+    """The I interpolator's static moves from code 0 for codes 0 to 16, in s."""
     codes = quadrant_sequence()
     holds = [1] * len(codes)
     windows = code_windows(holds, PI_DELAY)
@@ -371,42 +389,77 @@ def phase_table(env):
     result = simulate(env, "phase_table_pi", lines, stop)
     run = measure(result.scale, result["v(ip)"] - result["v(in)"], result["v(outp)"] - result["v(outn)"],
                   -result["i(vdd)"], windows, holds)
-    moves = unfold_quadrant(run["phase"]) - run["phase"][0]
-    return (code_zero_phase(env) + moves) % PERIOD * 1e12
+    return (run["phase"] - run["phase"][0]) % PERIOD
 
 
-def code_zero_phase(env):
-    """ck0's phase at code 0 through both interpolators on the slice's bias, clkbuf and the lane's loads.
+def clock_path_phases(env):
+    """ck0's settled phase from the I clock's source for the even codes 0 to 16 through the whole clock
+    path, in s.
 
     The phase is taken from the I clock's crossing at its source, as the lane bench and the model place
-    it. The clock reaches the PI input through 50 ohm and the route about 1.2 ps later at tt.
+    it; the clock reaches the PI input through 50 ohm and the route about 1.2 ps later at tt. Each code
+    step recharges the tail gates from vbn, which dips by 5 mV at fast and recovers in about two
+    periods, and ck0 follows it (0.96, 0.54 and 0.32 ps short on the first three edges after the step
+    from 4 to 6). Each code is therefore held for three periods, and its settled phase is extrapolated
+    from the three edges (``settled_phase``).
     """
-    stop = POWER_UP + PERIOD
-    lines = bench.deck_head("LEPSA slice clocks, phase of ck0 at code 0", env) + [
-        "", *clock_path([0], [(0.0, stop)], RAMPED_SUPPLIES), "", *power_up_transient(stop),
-        ".save v(ck0)",
+    codes = list(range(0, PI_CELLS + 1, PATH_STEP))
+    holds = [PATH_HOLD] * len(codes)
+    power_up = POWER_UP_AT.get(env.corner, POWER_UP)
+    windows = code_windows(holds, PI_DELAY, int(round(power_up / PERIOD)) - PATH_HOLD + 1, PATH_STEP)
+    reads = [(start + CLKBUF_DELAY, end + CLKBUF_DELAY) for start, end in windows]
+    stop = reads[-1][1]
+    lines = bench.deck_head("LEPSA slice clocks, phase of ck0 for the even I codes 0 to 16", env) + [
+        "", *clock_path(codes, windows, RAMPED_SUPPLIES), "", *power_up_transient(stop), ".save v(ck0)",
     ]
-    result = simulate(env, "phase_code0", lines, stop)
-    return last_phase(result.scale, source_crossings(stop), result["v(ck0)"], env.vdd / 2, POWER_UP - PERIOD)
+    result = simulate(env, "phase_table", lines, stop)
+    edges = rising_crossings(result.scale, result["v(ck0)"], env.vdd / 2)
+    references = source_crossings(stop)
+    phase = []
+    for index, (start, end) in enumerate(reads):
+        inside = edges[(edges >= start) & (edges < end)]
+        if len(inside) < PATH_HOLD:
+            raise bench.BenchError(f"{len(inside)} ck0 edges at code {codes[index]}, not {PATH_HOLD}")
+        if index and len(inside) != PATH_HOLD:
+            raise bench.BenchError(f"{len(inside)} ck0 edges at code {codes[index]}, not {PATH_HOLD}")
+        delays = []
+        for edge in inside[-PATH_HOLD:]:
+            earlier = references[references <= edge]
+            if len(earlier) == 0:
+                raise bench.BenchError(f"no clock edge before the ck0 edge at {edge:.4e} s")
+            delays.append(edge - earlier[-1])
+        delays = delays[0] + np.concatenate([[0.0], np.cumsum(wrap(np.diff(delays)))])
+        if index == 0:
+            if abs(delays[-1] - delays[-2]) > SETTLE_LIMIT:
+                raise bench.BenchError(f"ck0 still moves {abs(delays[-1] - delays[-2]) * 1e12:.3f} ps a period at "
+                                       "the end of the power-up")
+            phase.append(delays[-1] % PERIOD)
+        else:
+            phase.append(settled_phase(delays, codes[index]) % PERIOD)
+    return np.array(phase)
+
+
+def settled_phase(delays, code):
+    """Where three successive edges that approach their phase geometrically end up (Aitken's extrapolation).
+
+    A last move under SETTLED_MOVE is taken as settled, since the power-up's own creep (about 0.05 ps a
+    period at tt and slow) is then as large as the step's. A code window that straddles the next code,
+    or an edge that moves away, has no such limit and fails.
+    """
+    first, second, third = delays[-3:]
+    previous, last = second - first, third - second
+    if abs(last) <= SETTLED_MOVE:
+        return third
+    ratio = last / previous if previous else np.inf
+    if not 0 < ratio < SETTLE_RATIO:
+        raise bench.BenchError(f"ck0 at code {code} moves {previous * 1e12:.3f} then {last * 1e12:.3f} ps over two "
+                               "periods and does not settle")
+    return third + last * ratio / (1 - ratio)
 
 
 def source_crossings(stop):
     """Rising crossings of the bench I clock at its source, up to stop."""
     return CLOCK_CROSSING + PERIOD * np.arange(int(np.floor((stop - CLOCK_CROSSING) / PERIOD)) + 1)
-
-
-def last_phase(time, references, wave, level, after):
-    """Delay of the last rising crossing of wave through level after a time, from the reference
-    crossing before it, folded into one period."""
-    references = np.asarray(references, dtype=float)
-    edges = rising_crossings(time, wave, level)
-    edges = edges[edges >= after]
-    if len(edges) == 0:
-        raise bench.BenchError(f"no rising edge after {after:.4e} s")
-    earlier = references[references <= edges[-1]]
-    if len(earlier) == 0:
-        raise bench.BenchError("no clock edge before the last edge")
-    return (edges[-1] - earlier[-1]) % PERIOD
 
 
 # jitter

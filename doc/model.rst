@@ -32,19 +32,31 @@ gain at the transmitter's full DC swing matches the deck's operating points (``c
 A limit at the front end's output was tried first. It flattened the overshoot to 170 mV where the
 transistor lane shows 240 mV, and it moved the short channel's balance code up by two codes.
 
-Each slicer sees the waveform averaged over its aperture, centred on its clock edge
-(``aperture_average``), plus its own offset, drawn once per run from the measured mean and sigma, and
-Gaussian noise on every decision. Data bits are taken on ck0 and ck180, edge bits on ck90 and ck270.
-The slicer's clock-to-output delay is kept with the figures but does not move the sampling instant, and
-the words reach the logic at the harness's own fixed point in the clk2g cycle.
+Each slicer sees the waveform averaged over its aperture (``aperture_average``), plus its own offset,
+drawn once per run from the measured mean and sigma, and Gaussian noise on every decision. The window is
+centred ``slicer_sampling_ps`` after the midpoint of the slicer's clock edge (0.75 ps at tt, 1.75 ps at
+slow and 0 at fast), as the slicer bench measures it on a clock edge like clkbuf's. Data bits are taken
+on ck0 and ck180, edge bits on ck90 and ck270. The slicer's clock-to-output delay is kept with the
+figures but does not move the sampling instant, and the words reach the logic at the harness's own
+fixed point in the clk2g cycle.
 
 Clocks
 ------
 
-Every delay is referred to the rising zero crossing of the bench's I clock at the PI input, which the
-lane bench places 20 ps after the start of the first bit. The data sample of bit k of a cycle falls at
-20 ps + the PI's measured ck0 phase for the I code + k UI (``sampling_phase``). The edge sample falls
-later by the Q code's phase less the I code's, taken within one UI (``edge_offset``). When the code
+Every delay is referred to the rising crossing of the bench's I clock at its source, which the lane
+bench places 20 ps after the start of the first bit. The clock reaches the PI input through 50 ohm and
+its route about 1.2 ps later, and that delay is part of the phase table. The data slicer of bit k of a
+cycle is clocked at 20 ps + the measured ck0 phase for the I code + k UI (``sampling_phase``) and
+decides ``slicer_sampling_ps`` later. The edge sample falls later by the Q code's phase less the I
+code's, taken within one UI (``edge_offset``). ``Link.margins`` and ``Link.eye`` take clock delays
+in the same way, so their best and centre delays are where ck0 should cross.
+
+The phase table is read at ck0 through both interpolators, clkbuf and the lane's loads
+(``benches/pi.py`` ``phase_table``), for the even codes 0 to 16 after a power-up of 2.75 ns (4 ns at
+slow), each held for two periods. The odd codes add the interpolator's own static move to the
+correction interpolated from their even neighbours, and the other three quadrants repeat the first a
+quarter period later. clkbuf's delay follows the interpolator's swing and edge, which change with the
+code, so the interpolator's moves alone put ck0 1.2 ps early at code 54 at fast. When the code
 changes, the clocks move the short way round the 125 ps period (``phase_step``), as the real clocks do,
 so a wrap from code 63 to 0 is one step and not a jump of two UI.
 
@@ -96,9 +108,10 @@ its run folder.
      - benches/lpf.py ``filter_figures(env, trim)``
    * - ratio_errors (code 68)
      - benches/powcmp.py ``code_run(env, 68)``, the first of the three runs of ``ratio_errors(env)``
-   * - slicer_offset_mean_mv, slicer_offset_sigma_mv, slicer_noise_mv, slicer_aperture_ps, slicer_delay_ps
+   * - slicer_offset_mean_mv, slicer_offset_sigma_mv, slicer_noise_mv, slicer_aperture_ps,
+       slicer_sampling_ps, slicer_delay_ps
      - benches/slicer.py ``slicer_figures(env)``
-   * - pi_phase_ps (64 codes), clock_jitter_ps
+   * - pi_phase_ps (64 codes, ck0 at the slicer pin from the I clock's source), clock_jitter_ps
      - benches/pi.py ``phase_table(env)``, ``clock_jitter_ps(env)``
    * - rcal, taucal (margin_mv, offset_mv, quantity, target)
      - benches/rcal.py ``rcal_figures(env)``, benches/taucal.py ``taucal_figures(env)``
@@ -164,7 +177,9 @@ start, more than a 6 us run of the loops itself.
 
 With ``--lane`` it goes on to ``benches/lane.py`` ``run_lane`` with the long channel's adapted codes and
 the calibration codes, and prints the lane's figures, ``adapted = 1`` and ``eye_error_pct``, the model's
-best-phase eye height against the lane's, in percent of the lane's. The lane prints its eye under the
+best-phase eye height against the lane's, in percent of the lane's. Both eyes hold the same bits: the
+lane's eye at xp/xn takes exactly one PRBS7 period (127 bits from 2.625 ns, ``eye_bits``), and the
+model's takes the 127 positions of its periodic waveform. The lane prints its eye under the
 same names as the model, so in this mode the model's own figures carry the prefix ``model_`` (for
 example ``model_settle_us``). The lane bench of the signoff configuration is this script with
 ``--lane``, so its ``adapted`` flag is 1 only when the codes came from the logic's run at the same

@@ -311,26 +311,7 @@ def test_unfold_quadrant_fails_when_code_sixteen_disagrees(error):
         pi.unfold_quadrant(phase[:16])
 
 
-# last_phase
-
-@pytest.mark.parametrize("delay", [20e-12, 90e-12, 130e-12])
-def test_last_phase_of_a_delayed_clock(delay):
-    time = np.arange(0, 6 * PERIOD, STEP)
-    references = CLOCK_RISE + PERIOD * np.arange(6)
-    wave = 0.35 + 0.35 * np.sin(2 * math.pi * (time - CLOCK_RISE - delay) / PERIOD)
-    assert pi.last_phase(time, references, wave, 0.35, 3 * PERIOD) == pytest.approx(delay % PERIOD, abs=0.02e-12)
-    assert pi.last_phase(time, references, 0.7 - wave, 0.35, 3 * PERIOD) == pytest.approx(
-        (delay + PERIOD / 2) % PERIOD, abs=0.02e-12)
-
-
-def test_last_phase_fails_without_edges():
-    time = np.arange(0, 6 * PERIOD, STEP)
-    clock = np.sin(2 * math.pi * (time - CLOCK_RISE) / PERIOD)
-    with pytest.raises(BenchError, match="no rising edge"):
-        pi.last_phase(time, [CLOCK_RISE], np.zeros_like(time), 0.35, 3 * PERIOD)
-    with pytest.raises(BenchError, match="no clock edge"):
-        pi.last_phase(time, [], 0.35 + clock, 0.35, 3 * PERIOD)
-
+# the slice clock's phase table
 
 def test_source_crossings_are_the_bench_clock_midpoints():
     crossings = pi.source_crossings(pi.CLOCK_CROSSING + 3.5 * PERIOD)
@@ -344,17 +325,102 @@ class Result(dict):
         self.scale = scale
 
 
-def test_code_zero_phase_is_taken_from_the_source(monkeypatch, tmp_path):
-    # ck0 3 ps after the PI input's crossing, which lags the source by 1.2 ps: 4.2 ps from the source
-    delay = 4.2e-12
-    stop = pi.POWER_UP + PERIOD
-    time = np.arange(0, stop, 0.25e-12)
-    ck0 = 0.35 + 0.35 * np.sin(2 * math.pi * (time - pi.CLOCK_CROSSING - delay) / PERIOD)
-    ip = np.sin(2 * math.pi * (time - pi.CLOCK_CROSSING - 1.2e-12) / PERIOD)
-    result = Result(time, {"v(ck0)": ck0, "v(ip)": ip, "v(in)": -ip})
-    monkeypatch.setattr(pi, "simulate", lambda env, name, lines, stop: result)
-    env = Environment(tmp_path, "header.sp", "cells.sp", 0.7, "tt")
-    assert pi.code_zero_phase(env) == pytest.approx(delay, abs=0.02e-12)
+def clock_path_run(code_phase, interpolator_move, corner="tt", settling=0.0, ratio=0.55):
+    """Both decks of the phase table: the interpolator alone moves by interpolator_move(code) from code 0,
+    and ck0 settles to code_phase(code) after the source crossing for the code in place LEAD before the
+    interpolator's edge, keeping ratio of the step's error from one edge to the next. settling adds a
+    move of ck0 that decays over the power-up."""
+    seen = {}
+
+    def simulate(env, name, lines, stop):
+        seen[name] = lines
+        if name == "phase_table_pi":
+            extras = [interpolator_move(code) - code * pi.CODE_STEP for code in range(17)]
+            time, clock, output, _, _ = interpolator_run(extras)
+            return Result(time, {"v(ip)": clock / 2, "v(in)": -clock / 2, "v(outp)": output / 2,
+                                 "v(outn)": -output / 2, "i(vdd)": np.full_like(time, -1e-4)})
+        power_up = pi.POWER_UP_AT.get(corner, pi.POWER_UP)
+        windows = pi.code_windows([pi.PATH_HOLD] * 9, pi.PI_DELAY, int(round(power_up / PERIOD)) - pi.PATH_HOLD + 1,
+                                  pi.PATH_STEP)
+        changes = [start for start, _ in windows[1:]]
+        time = np.arange(0, stop, 0.25e-12)
+        wave = np.zeros_like(time)
+        code, error = 0, 0.0
+        for crossing in pi.source_crossings(stop):
+            new = pi.PATH_STEP * int(np.searchsorted(changes, crossing + pi.PI_DELAY, side="right"))
+            error = ratio * (error + code_phase(code) - code_phase(new))
+            code = new
+            edge = crossing + code_phase(code) + error + settling * np.exp(-crossing / 0.3e-9)
+            # linear 10 ps edges through the middle at the edge's time
+            wave += 0.7 * (np.clip((time - edge) / 10e-12 + 0.5, 0, 1)
+                           - np.clip((time - edge - PERIOD / 2) / 10e-12 + 0.5, 0, 1))
+        return Result(time, {"v(ck0)": wave})
+
+    return simulate, seen
+
+
+def bent(code):
+    return code * PERIOD / 64 + 1.5e-12 * math.sin(math.pi * code / 16)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow"])
+def test_phase_table_reads_ck0_from_the_source(monkeypatch, tmp_path, corner):
+    # ck0 70 ps after the source at code 0; the interpolator alone moves on a bent staircase, and
+    # clkbuf adds a smooth bump of up to 1 ps across the quadrant
+    def code_phase(code):
+        return 70e-12 + bent(code) + 1e-12 * math.sin(math.pi * code / 16) ** 2
+
+    simulate, seen = clock_path_run(code_phase, bent, corner)
+    monkeypatch.setattr(pi, "simulate", simulate)
+    table = pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, corner))
+    expected = np.array([code_phase(code % 16) + (code // 16) * PERIOD / 4 for code in range(64)]) % PERIOD
+    # the odd codes take the bump from their even neighbours
+    assert table == pytest.approx(expected * 1e12, abs=0.06)
+    assert table[::2] == pytest.approx(expected[::2] * 1e12, abs=0.02)
+    assert any(line.startswith("xclk pip pin pqp pqn ck0") for line in seen["phase_table"])
+
+
+@pytest.mark.parametrize("ratio", [0.2, 0.6])
+def test_settled_phase_of_a_geometric_approach(ratio):
+    delays = 60e-12 - 10e-12 * ratio ** np.arange(1, 4)
+    assert pi.settled_phase(delays, 6) == pytest.approx(60e-12, abs=1e-17)
+    assert pi.settled_phase(120e-12 + 10e-12 * ratio ** np.arange(1, 4), 6) == pytest.approx(120e-12, abs=1e-17)
+
+
+def test_settled_phase_of_settled_edges():
+    assert pi.settled_phase([60e-12, 60.01e-12, 60.01e-12], 6) == 60.01e-12
+    # a creep of 0.05 ps a period is taken as it stands
+    assert pi.settled_phase([60e-12, 60.04e-12, 60.09e-12], 6) == 60.09e-12
+
+
+@pytest.mark.parametrize("delays", [[60e-12, 60.5e-12, 63e-12], [60e-12, 61e-12, 60.5e-12], [60e-12, 60e-12, 61e-12]])
+def test_settled_phase_fails_on_a_jump_or_a_swing(delays):
+    with pytest.raises(BenchError, match="code 6 .*does not settle"):
+        pi.settled_phase(delays, 6)
+
+
+@pytest.mark.parametrize("late", [20e-12, 100e-12, 150e-12])
+def test_phase_table_holds_for_any_clkbuf_delay_that_keeps_three_edges(monkeypatch, tmp_path, late):
+    simulate, _ = clock_path_run(lambda code: late + bent(code), bent)
+    monkeypatch.setattr(pi, "simulate", simulate)
+    table = pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "fast"))
+    expected = np.array([late + bent(code % 16) + (code // 16) * PERIOD / 4 for code in range(64)]) % PERIOD
+    assert pi.wrap(table * 1e-12 - expected) == pytest.approx(np.zeros(64), abs=0.01e-12)
+
+
+def test_phase_table_fails_when_ck0_has_not_settled(monkeypatch, tmp_path):
+    simulate, _ = clock_path_run(lambda code: 70e-12 + bent(code), bent, settling=30e-9)
+    monkeypatch.setattr(pi, "simulate", simulate)
+    with pytest.raises(BenchError, match="still moves"):
+        pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "tt"))
+
+
+def test_phase_table_fails_when_ck0_leaves_its_window(monkeypatch, tmp_path):
+    # ck0 almost two periods behind the reads: each window ends on the first edge of the next code
+    simulate, _ = clock_path_run(lambda code: 240e-12 + bent(code), bent)
+    monkeypatch.setattr(pi, "simulate", simulate)
+    with pytest.raises(BenchError, match="does not settle"):
+        pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "tt"))
 
 
 # noise

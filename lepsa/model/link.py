@@ -20,7 +20,7 @@ TOP_FREQUENCY = 40e9         # the channel and the front end are 0 above this
 # transmitter and bench clocks, as the lane bench drives them
 TX_LEVEL = 0.8               # open-circuit differential volts of one bit: 0.8 Vppd into a matched load
 TX_EDGE = 25e-12             # 0 to 100 %, 15 ps from 20 to 80 %
-CLOCK_START = 20e-12         # first rising crossing of the bench's I clock at the PI input
+CLOCK_START = 20e-12         # first rising crossing of the bench's I clock at its source
 
 CHANNELS = ("short", "long", "beyond")
 NOISE_POOL = 1 << 14
