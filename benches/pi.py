@@ -352,6 +352,7 @@ POWER_UP_AT = {"slow": 4e-9}
 # ck0 is read in the select windows moved by about clkbuf's delay (41 ps at tt). An edge outside its
 # window is read with the code before, and the quadrant check fails.
 CLKBUF_DELAY = 50e-12
+HOLD_CAPACITANCE = "100p"
 PATH_STEP = 2
 PATH_HOLD = 3
 SETTLED_MOVE = 0.1e-12
@@ -398,10 +399,11 @@ def clock_path_phases(env):
 
     The phase is taken from the I clock's crossing at its source, as the lane bench and the model place
     it; the clock reaches the PI input through 50 ohm and the route about 1.2 ps later at tt. Each code
-    step recharges the tail gates from vbn, which dips by 5 mV at fast and recovers in about two
-    periods, and ck0 follows it (0.96, 0.54 and 0.32 ps short on the first three edges after the step
-    from 4 to 6). Each code is therefore held for three periods, and its settled phase is extrapolated
-    from the three edges (``settled_phase``).
+    step recharges the tail gates from vbn, which dipped by 5 mV at fast and took about two periods to
+    recover, and ck0 followed it (0.96, 0.54 and 0.32 ps short on the first three edges after the step
+    from 4 to 6). vbn is therefore held after the power-up (``vbn_hold``), each code is held for three
+    periods, and what is left of the step's settling is extrapolated from the three edges
+    (``settled_phase``).
     """
     codes = list(range(0, PI_CELLS + 1, PATH_STEP))
     holds = [PATH_HOLD] * len(codes)
@@ -410,7 +412,8 @@ def clock_path_phases(env):
     reads = [(start + CLKBUF_DELAY, end + CLKBUF_DELAY) for start, end in windows]
     stop = reads[-1][1]
     lines = bench.deck_head("LEPSA slice clocks, phase of ck0 for the even I codes 0 to 16", env) + [
-        "", *clock_path(codes, windows, RAMPED_SUPPLIES), "", *power_up_transient(stop), ".save v(ck0)",
+        "", *clock_path(codes, windows, RAMPED_SUPPLIES), "", *vbn_hold(windows[0][1]), "",
+        *power_up_transient(stop), ".save v(ck0) v(vbn)",
     ]
     result = simulate(env, "phase_table", lines, stop)
     edges = rising_crossings(result.scale, result["v(ck0)"], env.vdd / 2)
@@ -437,6 +440,25 @@ def clock_path_phases(env):
         else:
             phase.append(settled_phase(delays, codes[index]) % PERIOD)
     return np.array(phase)
+
+
+def vbn_hold(time):
+    """A bench capacitor that follows vbn through an ideal buffer until time and then holds vbn there.
+
+    A code step recharges two tail gates from vbn. In the lane the code stays put and vbn is settled,
+    but here it dips at every step, and at slow it had not recovered three periods later (ck0 still
+    crept by 0.1 ps a period), so vbn is held at its value at the end of the power-up.
+    """
+    return [
+        "* vbn held from the end of the power-up",
+        "ehold_buf vbn_buf 0 vbn 0 1",
+        f"vhold_ctl hold_ctl 0 pwl(0 0 {time:.6e} 0 {time + 1e-12:.6e} 1)",
+        "shold_track vbn_buf vbn_held 0 hold_ctl hold_track",
+        "shold_clamp vbn_held vbn hold_ctl 0 hold_clamp",
+        f"chold vbn_held 0 {HOLD_CAPACITANCE}",
+        ".model hold_track sw vt=-0.5 ron=1 roff=1e12",
+        ".model hold_clamp sw vt=0.5 ron=1 roff=1e12",
+    ]
 
 
 def settled_phase(delays, code):

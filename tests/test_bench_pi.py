@@ -378,6 +378,11 @@ def test_phase_table_reads_ck0_from_the_source(monkeypatch, tmp_path, corner):
     assert table == pytest.approx(expected * 1e12, abs=0.06)
     assert table[::2] == pytest.approx(expected[::2] * 1e12, abs=0.02)
     assert any(line.startswith("xclk pip pin pqp pqn ck0") for line in seen["phase_table"])
+    # vbn follows its buffer until the first code step and is held from then on
+    change = pi.code_windows([pi.PATH_HOLD] * 9, pi.PI_DELAY, int(round(pi.POWER_UP_AT.get(corner, pi.POWER_UP)
+                                                                      / PERIOD)) - pi.PATH_HOLD + 1, pi.PATH_STEP)[0][1]
+    assert f"vhold_ctl hold_ctl 0 pwl(0 0 {change:.6e} 0 {change + 1e-12:.6e} 1)" in seen["phase_table"]
+    assert "shold_clamp vbn_held vbn hold_ctl 0 hold_clamp" in seen["phase_table"]
 
 
 @pytest.mark.parametrize("ratio", [0.2, 0.6])

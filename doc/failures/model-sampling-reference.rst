@@ -33,5 +33,7 @@ codes of a quadrant after a longer power-up (benches/pi.py ``phase_table``), and
 the window's centre after the clock's midpoint on an edge like clkbuf's (``slicer_sampling_ps``), which
 the model adds to every decision. Reading the clock path by stepping the code needed a second fix: each
 step recharges a tail gate from vbn, vbn dips by 5 mV at fast and recovers in about two periods, and ck0
-was still 1 ps short two periods after the step from 4 to 6. Each code is held for three periods and its
-settled phase extrapolated from the three edges.
+was still 1 ps short two periods after the step from 4 to 6. At slow ck0 was still creeping by 0.1 ps a
+period three periods after each step, and code 16 read 0.32 ps off code 0 plus a quarter. The table's
+deck now holds vbn on a bench capacitor from the end of the power-up, as the lane's vbn is held by a
+code that does not move, and extrapolates what is left of each step from three edges.
