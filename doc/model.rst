@@ -56,7 +56,7 @@ The phase table is read at ck0 through both interpolators, clkbuf and the lane's
 slow), each held for two periods. The odd codes add the interpolator's own static move to the
 correction interpolated from their even neighbours, and the other three quadrants repeat the first a
 quarter period later. clkbuf's delay follows the interpolator's swing and edge, which change with the
-code, so the interpolator's moves alone put ck0 1.2 ps early at code 54 at fast. When the code
+code, so the interpolator's moves alone put ck0 1.5 ps early at code 54 at fast. When the code
 changes, the clocks move the short way round the 125 ps period (``phase_step``), as the real clocks do,
 so a wrap from code 63 to 0 is one step and not a jump of two UI.
 

@@ -19,7 +19,7 @@ lane's edge decision later than the model's, each by 0.4 to 1.6 ps:
 - The phase table took ck0 at code 0 after 1.4 ns of power-up, while ck0 still moves by 0.6 ps at tt
   and 1 ps at slow for another 1.5 to 3 ns.
 - The table added the interpolator's own moves to that phase. clkbuf's delay depends on the
-  interpolator's swing and edge, which change with the code, so at code 54 at fast ck0 came 1.2 ps
+  interpolator's swing and edge, which change with the code, so at code 54 at fast ck0 came 1.5 ps
   later than the moves said.
 - The slicer decides 0.75 ps after its clock's midpoint at tt and 1.75 ps at slow, and the model
   decided on the midpoint.
