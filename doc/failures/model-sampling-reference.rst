@@ -37,3 +37,10 @@ was still 1 ps short two periods after the step from 4 to 6. At slow ck0 was sti
 period three periods after each step, and code 16 read 0.32 ps off code 0 plus a quarter. The table's
 deck now holds vbn on a bench capacitor from the end of the power-up, as the lane's vbn is held by a
 code that does not move, and extrapolates what is left of each step from three edges.
+
+With these fixes the lane bench read 62.5 % early at tt (PI 47) and 59.4 % at slow (PI 6), inside the
+30 to 70 % of ``lane_edge_balance``, and 12.5 % at fast (PI 53), still outside it. Sorting the fast
+lane's transitions by their crossing shows that its edge slicers decide 0.96 ps after ck90's midpoint,
+where the slicer bench gives 0 ps on a linear clock ramp at 0.45 V of input common mode (the lane's
+xp/xn sit at 0.472 V at fast). With the model's balance point between codes 52 and 53, 3.3 ps apart,
+that and the compression's 0.5 ps are enough to miss. Not fixed yet (doc/runs/sampling_phase.rst).

@@ -141,10 +141,11 @@ same corner.
      - vbn held in the table's deck after the power-up
      - 62.5 % (PI 47)
      - 59.4 % (PI 6)
-     - FAST3
+     - 12.5 % (PI 53)
 
-Attempts 2 and 3 gave the same codes at tt (and at fast), and the lane at fixed codes is the same
-deck, so it read the same figures.
+Attempts 2 and 3 gave the same codes at tt and at fast, and the lane at fixed codes is the same deck,
+so it read the same figures. The row is met at tt and slow and missed at fast, where the best figure
+is 12.5 %.
 
 Lane at every corner
 --------------------
@@ -168,31 +169,31 @@ the two. CPU is user and system time of the whole bench, the model's part includ
    * - edges early (% of transitions)
      - 62.5
      - 59.4
-     - FAST_EARLY
+     - 12.5
    * - ck0 after the eye centre (ps)
      - +15.0
      - +13.6
-     - FAST_OFFSET
+     - +15.0
    * - eye height (mV), width (UI)
      - 185.7, 0.771
      - 160.6, 0.762
-     - FAST_EYE
+     - 200.6, 0.788
    * - errors / bits
      - 0 / 128
      - 0 / 128
-     - FAST_ERRORS
+     - 0 / 128
    * - model's best eye (mV), eye_error_pct
      - 186.3, 0.31
      - 166.1, 3.43
-     - FAST_MODEL
+     - 203.2, 1.30
    * - phase table (s CPU, ``cpu_interpolator_s``)
      - 229
      - 309
-     - FAST_PI
+     - 235
    * - lane bench (s CPU, ``cpu_total_s``)
      - 996
      - 1017
-     - FAST_TOTAL
+     - 1236
 
 The phase table now costs 230 to 310 CPU seconds a corner where it cost about 60, since the clock path
 runs for 6 to 7.5 ns instead of 1.5 ns. The model bench pays the same.
