@@ -221,7 +221,8 @@ def block_parameters(env, meter):
             filter_corner2_hz=filters["corner2_hz"], ratio_errors=ratio_errors,
             slicer_offset_mean_mv=slicer["offset_mean_mv"], slicer_offset_sigma_mv=slicer["offset_sigma_mv"],
             slicer_noise_mv=slicer["noise_rms_mv"], slicer_aperture_ps=slicer["aperture_ps"],
-            slicer_sampling_ps=slicer["sampling_ps"], slicer_delay_ps=slicer["delay_ps"], pi_phase_ps=phases, clock_jitter_ps=jitter, rcal=rcal, taucal=taucal)
+            slicer_sampling_ps=slicer["sampling_ps"], slicer_delay_ps=slicer["delay_ps"], pi_phase_ps=phases,
+            clock_jitter_ps=jitter, rcal=rcal, taucal=taucal)
     except KeyError as missing:
         raise bench.BenchError(f"block figure {missing} was not returned by its bench")
     except ParameterError as problem:

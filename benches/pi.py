@@ -349,8 +349,8 @@ RAMPED_SUPPLIES = [f"{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for name in ("
 POWER_UP = 2.75e-9
 POWER_UP_AT = {"slow": 4e-9}
 
-# ck0 is read in the select windows moved by about clkbuf's delay (41 ps at tt). An edge outside its
-# window is read with the code before, and the quadrant check fails.
+# ck0 is read in the select windows moved by about clkbuf's delay (41 ps at tt). A window that takes
+# an edge of the next code fails the settling read.
 CLKBUF_DELAY = 50e-12
 HOLD_CAPACITANCE = "100p"
 PATH_STEP = 2
@@ -413,7 +413,7 @@ def clock_path_phases(env):
     stop = reads[-1][1]
     lines = bench.deck_head("LEPSA slice clocks, phase of ck0 for the even I codes 0 to 16", env) + [
         "", *clock_path(codes, windows, RAMPED_SUPPLIES), "", *vbn_hold(windows[0][1]), "",
-        *power_up_transient(stop), ".save v(ck0) v(vbn)",
+        *power_up_transient(stop), ".save v(ck0)",
     ]
     result = simulate(env, "phase_table", lines, stop)
     edges = rising_crossings(result.scale, result["v(ck0)"], env.vdd / 2)
@@ -421,9 +421,7 @@ def clock_path_phases(env):
     phase = []
     for index, (start, end) in enumerate(reads):
         inside = edges[(edges >= start) & (edges < end)]
-        if len(inside) < PATH_HOLD:
-            raise bench.BenchError(f"{len(inside)} ck0 edges at code {codes[index]}, not {PATH_HOLD}")
-        if index and len(inside) != PATH_HOLD:
+        if len(inside) < PATH_HOLD or (index and len(inside) != PATH_HOLD):
             raise bench.BenchError(f"{len(inside)} ck0 edges at code {codes[index]}, not {PATH_HOLD}")
         delays = []
         for edge in inside[-PATH_HOLD:]:
