@@ -214,3 +214,8 @@ the model with the fast corner's figures the early share at code 53 would fall f
 which puts its own crossings 0.5 ps later than its linear front end does, and the step from code 53 to
 54, 3.3 ps at fast. Measuring the slicer's sampling instant at the lane's common mode and clock edge,
 and keeping the crossings of the linear front end, are the next changes; neither was run on the lane.
+
+One code earlier the transistors balance. The lane's deck at fast with boost 11, PI 52 and trims 2 and
+14 (``benches/lane.py`` ``deck`` and ``measure`` called from a script in build/, not kept, on
+97ef50b) read 68.75 % early, ck0 10.0 ps after the eye centre, 200.3 mV and 0.788 UI, and no error in
+128 bits. The model reads 70 % at code 52 and 56 % at code 53, so its CDR's rounded mean lands on 53.
