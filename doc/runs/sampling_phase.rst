@@ -101,7 +101,7 @@ Clock path's phase after a code step
 ------------------------------------
 
 Stepping the code in the clock-path deck does not give the static phase within a period or two. At
-fast, one run held code 4 for 2.3 ns and stepped to 6 (build/probe/step_fast): vbn dipped from 356.6
+fast, one run held code 4 for 2.3 ns and stepped to 6 (a script in build/, not kept): vbn dipped from 356.6
 to 351.6 mV and recovered in about two periods, and ck0 came 0.96, 0.54, 0.32 and 0.19 ps short of its
 settled 66.56 ps on the first four edges. At slow ck0 was still creeping 0.05 to 0.1 ps a period three
 periods after each step. With vbn held on a bench capacitor from the end of the power-up the table at
@@ -112,7 +112,7 @@ Attempts
 
 Each lane bench run is ``PATH=build/venv/bin:$PATH signoff sim signoff/lepsa.toml lane --corner CORNER
 --out build/lane_CORNER`` on the commit named, so the codes come from the logic on the model at the
-same corner.
+same corner. Attempt 0 is the lane's deck at CI's codes from the first table.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +195,9 @@ the two. CPU is user and system time of the whole bench, the model's part includ
      - 1017
      - 1236
 
-The phase table now costs 230 to 310 CPU seconds a corner where it cost about 60, since the clock path
-runs for 6 to 7.5 ns instead of 1.5 ns. The model bench pays the same.
+The phase table (``cpu_interpolator_s``, which also holds the clock's noise run) now costs 230 to 310
+CPU seconds a corner, against 102 at tt in attempt 1, where only code 0 ran through the clock path
+for 2.9 ns. The clock path now runs for 6.2 ns (7.4 ns at slow). The model bench pays the same.
 
 What is left at fast
 --------------------
