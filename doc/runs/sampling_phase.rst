@@ -197,7 +197,7 @@ the two. CPU is user and system time of the whole bench, the model's part includ
 
 The phase table (``cpu_interpolator_s``, which also holds the clock's noise run) now costs 230 to 310
 CPU seconds a corner, against 102 at tt in attempt 1, where only code 0 ran through the clock path
-for 2.9 ns. The clock path now runs for 6.2 ns (7.4 ns at slow). The model bench pays the same.
+for 2.9 ns. The clock path now runs for 5.9 ns (7.2 ns at slow). The model bench pays the same.
 
 What is left at fast
 --------------------
