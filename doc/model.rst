@@ -53,11 +53,14 @@ in the same way, so their best and centre delays are where ck0 should cross.
 
 The phase table is read at ck0 through both interpolators, clkbuf and the lane's loads
 (``benches/pi.py`` ``phase_table``), for the even codes 0 to 16 after a power-up of 2.75 ns (4 ns at
-slow), each held for two periods. The odd codes add the interpolator's own static move to the
-correction interpolated from their even neighbours, and the other three quadrants repeat the first a
-quarter period later. clkbuf's delay follows the interpolator's swing and edge, which change with the
-code, so the interpolator's moves alone put ck0 1.5 ps early at code 54 at fast. When the code
-changes, the clocks move the short way round the 125 ps period (``phase_step``), as the real clocks do,
+slow). vbn is held by a bench capacitor from then on, because each code step recharges two tail gates
+from it and ck0 then takes nanoseconds to settle at slow. Each code is held for three periods, and
+what is left of its settling is extrapolated from the three edges. The odd codes add the
+interpolator's own static move to the correction interpolated from their even neighbours, and the
+other three quadrants repeat the first a quarter period later. clkbuf's delay follows the
+interpolator's swing and edge, which change with the code, so the interpolator's moves alone put ck0
+1.5 ps early at code 54 at fast. The lane's ck0 lay within 0.15 ps of the table at codes 49 (tt), 7
+(slow) and 54 (fast). When the code changes, the clocks move the short way round the 125 ps period (``phase_step``), as the real clocks do,
 so a wrap from code 63 to 0 is one step and not a jump of two UI.
 
 The transmitter carries the frequency offset and the sinusoidal jitter. A receiver instant t maps to the
