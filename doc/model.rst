@@ -59,7 +59,7 @@ what is left of its settling is extrapolated from the three edges. The odd codes
 interpolator's own static move to the correction interpolated from their even neighbours, and the
 other three quadrants repeat the first a quarter period later. clkbuf's delay follows the
 interpolator's swing and edge, which change with the code, so the interpolator's moves alone put ck0
-1.5 ps early at code 54 at fast. The lane's ck0 lay within 0.15 ps of the table at codes 49 (tt), 7
+1.5 ps early at code 54 at fast. The lane's ck0 lay within 0.05 ps of the table at codes 49 (tt), 7
 (slow) and 54 (fast). When the code changes, the clocks move the short way round the 125 ps period (``phase_step``), as the real clocks do,
 so a wrap from code 63 to 0 is one step and not a jump of two UI.
 
