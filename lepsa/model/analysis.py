@@ -7,7 +7,7 @@ import numbers
 import numpy as np
 
 from lepsa.model import equations as eq
-from lepsa.model.link import CLOCK_START, UI, WORD, Link
+from lepsa.model.link import UI, WORD, Link
 from lepsa.model.parameters import BOOST_CODES, PI_CODES, RESET_RATIO_CODE, ParameterError
 
 JITTER_POINTS = 2401
@@ -25,7 +25,7 @@ def statistical_error_rate(link, boost_code, delay, slicers=(0, 1)):
         shifts = z * link.jitter
     else:
         weight, shifts = np.ones(1), np.zeros(1)
-    instants = CLOCK_START + delay + np.arange(response.period) * UI
+    instants = link.origin + delay + np.arange(response.period) * UI
     expected = response.expected(instants).astype(float) * 2 - 1
     levels = response.level(link.transmitter_time(instants[:, None] + shifts[None, :]))
     rates = []

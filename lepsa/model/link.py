@@ -19,7 +19,7 @@ TOP_FREQUENCY = 40e9         # the channel and the front end are 0 above this
 # transmitter and bench clocks, as the lane bench drives them
 TX_LEVEL = 0.8               # open-circuit differential volts of one bit: 0.8 Vppd into a matched load
 TX_EDGE = 25e-12             # 0 to 100 %, 15 ps from 20 to 80 %
-CLOCK_START = 20e-12         # first rising crossing of the bench's I clock at the PI input
+CLOCK_START = 20e-12         # first rising crossing of the bench's I clock at its source
 
 CHANNELS = ("short", "long", "beyond")
 NOISE_POOL = 1 << 14
@@ -128,6 +128,8 @@ class Link:
         self.noise = params.slicer_noise_mv * 1e-3
         self.jitter = params.clock_jitter_ps * 1e-12
         self.phases = params.pi_phase_ps
+        # a slicer decides on its window's centre, which lies this long after its clock's midpoint
+        self.origin = CLOCK_START + params.slicer_sampling_ps * 1e-12
         self._word_offsets = np.concatenate([self.offsets[[0, 1] * 4], self.offsets[[2, 3] * 4]])
         self._slots = np.concatenate([np.arange(WORD), np.arange(WORD)]) * UI
         self._edge = np.concatenate([np.zeros(WORD), np.ones(WORD)])
@@ -175,7 +177,7 @@ class Link:
         shift = self.follow(pi_i_code)
         response = self.responses.get(boost_code) or self.response(boost_code)
         timing, voltage = self._draw(2 * WORD)
-        instants = (self.cycle * WORD * UI + CLOCK_START + shift) + self._instants[pi_i_code] + timing
+        instants = (self.cycle * WORD * UI + self.origin + shift) + self._instants[pi_i_code] + timing
         self.cycle += 1
         if self.sj_uipp:
             instants = instants - eq.sinusoidal_jitter(instants, self.sj_uipp, self.sj_hz, UI)
@@ -184,9 +186,10 @@ class Link:
         return int(data), int(edges)
 
     def sample_errors(self, boost_code, phase, count, slicer=0, first=0):
-        """Errors of count data decisions of one slicer at a fixed delay `phase` (s) after the I clock, bit-clock free."""
+        """Errors of count data decisions of one slicer clocked at a fixed delay `phase` (s) after the I clock,
+        bit-clock free."""
         response = self.response(boost_code)
-        instants = CLOCK_START + phase + (first + np.arange(count)) * UI
+        instants = self.origin + phase + (first + np.arange(count)) * UI
         expected = response.expected(self.transmitter_time(instants)).astype(bool)
         position = self.transmitter_time(instants + self.rng.standard_normal(count) * self.jitter)
         levels = response.level(position) + self.offsets[slicer] + self.rng.standard_normal(count) * self.noise
@@ -221,9 +224,9 @@ class Link:
     # eye at the data-slicer input, no noise, no jitter
 
     def margins(self, boost_code, delays):
-        """Eye opening (V) of the data pattern at each delay (s) after the I clock's crossing."""
+        """Eye opening (V) of the data pattern for a slicer clock at each delay (s) after the I clock's crossing."""
         response = self.response(boost_code)
-        instants = CLOCK_START + np.asarray(delays)[:, None] + np.arange(response.period)[None, :] * UI
+        instants = self.origin + np.asarray(delays)[:, None] + np.arange(response.period)[None, :] * UI
         levels = response.level(instants, sliced=False)
         ones = response.expected(instants).astype(bool)
         return np.where(ones, levels, np.inf).min(axis=1) - np.where(ones, -np.inf, levels).max(axis=1)
