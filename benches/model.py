@@ -430,6 +430,11 @@ def jitter_figures(jitter):
     return figures
 
 
+def stage(text):
+    """A line in the bench's log as each stage starts, where a long run can be followed."""
+    print(f"stage: {text}", file=sys.stderr, flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lane", action="store_true", help="go on to the transistor lane at the codes found")
@@ -446,10 +451,12 @@ def main():
         except ParameterError as problem:
             raise bench.BenchError(str(problem))
     else:
+        stage(f"block figures at {env.corner}")
         params = block_parameters(env, meter)
     params.to_json(env.folder / "block_parameters.json")
 
     # loops closed around the model; the Verilator build lands in this part too
+    stage("the logic's loops on the link model")
     run_cases = function("tb", "loop", "run_cases_on_model")
     # The lane bench needs only the codes; the model bench holds the jitter tolerance.
     if arguments.jtol_length < 1:
@@ -524,6 +531,7 @@ def main():
     bench.report({f"model_{name}": value for name, value in figures.items()} if arguments.lane else figures)
 
     if arguments.lane:
+        stage(f"transistor lane at boost {boost}, PI {pi_code}")
         run_lane = function("benches", "lane", "run_lane")
         plot = {"plot": os.environ["LANE_PLOT"]} if os.environ.get("LANE_PLOT") else {}
         lane = run_lane(block_env(env, "lane"), boost, pi_code, term_trim, lpf_trim, **plot)
