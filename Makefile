@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches run as python3 under signoff, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending lane plots channel-plot balance-study lint model-speed model-plots crossed-corners floorplan wire-loads eye-plots model-table jtol-long jtol-curve timing-estimate
+.PHONY: test pytest signoff pending lane plots channel-plot balance-study lint model-speed model-plots crossed-corners floorplan wire-loads eye-plots model-table jtol-long jtol-curve timing-estimate multicycle-check
 
 # Tests: measurement scripts, then signoff on every configuration, then what stays open
 test: pytest signoff pending
@@ -83,6 +83,15 @@ timing-estimate:
 	  sed -n '/^corner/,/^regs/p' $(TIMING)/sta_$$corner.log; \
 	done
 	@echo "paths: $(TIMING)/sta_slow.log, $(TIMING)/sta_fast.log"
+
+$(TIMING)/lepsa_logic.v: rtl/files.f $(addprefix rtl/,$(shell cat rtl/files.f)) flow/synth.tcl flow/sta.tcl \
+    flow/constraints.sdc
+	$(MAKE) timing-estimate
+
+# Two-cycle sets of flow/constraints.sdc against a bring-up of the synthesised netlist in Icarus,
+# outside CI (about 75 CPU-seconds): every register of a set must change only on its own edges
+multicycle-check: $(ENVIRONMENT) $(TIMING)/lepsa_logic.v
+	$(PYTHON) -m lepsa.multicycle $(TIMING)/lepsa_logic.v build/multicycle
 
 # Link model speed, RTL out of the loop, on the synthetic block figures of the tests
 model-speed: $(ENVIRONMENT)
