@@ -1,5 +1,5 @@
 # Registers of the two-cycle sets, as flow/constraints.sdc builds them from the netlist
-# Run from the project's root: NETLIST=<netlist> sta -no_init -exit flow/multicycle_sets.tcl
+# Run from the project's root: NETLIST=<netlist> SDC=<constraints> sta -no_init -exit flow/multicycle_sets.tcl
 suppress_msg 1212
 set lib_dir $::env(FLOW_HOME)/platforms/asap7/lib/NLDM
 
@@ -11,7 +11,7 @@ read_liberty $lib_dir/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib
 
 read_verilog $::env(NETLIST)
 link_design lepsa_logic
-source flow/constraints.sdc
+source $::env(SDC)
 
 foreach set_name {tick between} {
     set cells [set ${set_name}_cells]

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "tb" / "multicycle" / "multicycle_tb.sv"
 SETS_SCRIPT = ROOT / "flow" / "multicycle_sets.tcl"
+SDC = ROOT / "flow" / "constraints.sdc"
 SETS = ("tick", "between")
 CELL_FILES = ("asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v",
               "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_SEQ_RVT_TT_220101.v",
@@ -179,9 +180,10 @@ def run(command, log, cwd=None, environment=None):
     return done.stdout
 
 
-def check(netlist, folder):
+def check(netlist, folder, sdc=SDC):
     """Lists the sets, simulates the bring-up and returns the report lines and the verdict."""
     netlist = Path(netlist).resolve()
+    sdc = Path(sdc).resolve()
     folder = Path(folder).resolve()
     for tool in ("sta", "iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -190,14 +192,14 @@ def check(netlist, folder):
         raise CheckError("FLOW_HOME is not set")
     cells = [Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "verilog" / "stdcell" / name
              for name in CELL_FILES]
-    for path in (netlist, TESTBENCH, SETS_SCRIPT, ROOT / "flow" / "constraints.sdc", *cells):
+    for path in (netlist, sdc, TESTBENCH, SETS_SCRIPT, *cells):
         if not path.is_file():
             raise CheckError(f"{path} is missing")
     folder.mkdir(parents=True, exist_ok=True)
 
     # Sets, from the SDC sourced on the netlist
     listing = run(["sta", "-no_init", "-exit", str(SETS_SCRIPT)], folder / "sets.log", cwd=ROOT,
-                  environment=dict(os.environ, NETLIST=str(netlist)))
+                  environment=dict(os.environ, NETLIST=str(netlist), SDC=str(sdc)))
     sets = parse_sets(listing)
     names = sets["tick"] + sets["between"]
     (folder / "watch.svh").write_text(watch_source(names))
@@ -216,7 +218,7 @@ def check(netlist, folder):
         raise CheckError("the testbench wrote no change log")
     changes = parse_changes(changes_log.read_text(), len(names))
 
-    lines = [f"netlist {netlist}", *figures["runs"],
+    lines = [f"netlist {netlist}", f"constraints {sdc}", *figures["runs"],
              f"clk2g edges {figures['edges']}, {figures['logged_edges']} out of reset"]
     verdict, passed = report(judge(sets, changes))
     return lines + verdict, passed
@@ -226,9 +228,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="synthesised netlist, build/timing/lepsa_logic.v")
     parser.add_argument("folder", help="run folder under build/")
+    parser.add_argument("--sdc", default=SDC, help="constraints that build the sets, flow/constraints.sdc")
     arguments = parser.parse_args(argv)
     try:
-        lines, passed = check(arguments.netlist, arguments.folder)
+        lines, passed = check(arguments.netlist, arguments.folder, arguments.sdc)
     except CheckError as problem:
         print(f"multicycle check FAILED: {problem}")
         return 1
