@@ -89,7 +89,7 @@ $(TIMING)/lepsa_logic.v: rtl/files.f $(addprefix rtl/,$(shell cat rtl/files.f)) 
 	$(MAKE) timing-estimate
 
 # Two-cycle sets of flow/constraints.sdc against a bring-up of the synthesised netlist in Icarus,
-# outside CI (about 75 CPU-seconds): every register of a set must change only on its own edges
+# outside CI (about a minute of CPU): every register of a set must change only on its own edges
 multicycle-check: $(ENVIRONMENT) $(TIMING)/lepsa_logic.v
 	$(PYTHON) -m lepsa.multicycle $(TIMING)/lepsa_logic.v build/multicycle
 

@@ -37,6 +37,47 @@ protocol, the thermometer decoder, the register port) have only one cycle. For e
 calibrated trim codes are registered again on every cycle, and the sequencer's state starts and
 stops the comparator protocol, which counts clk2g cycles.
 
+A wrong name in either set would hide a real one-cycle path, so ``make multicycle-check``
+(lepsa/multicycle.py) tests the sets by simulation. OpenSTA sources flow/constraints.sdc on the
+netlist of ``make timing-estimate`` and lists the registers of ``$tick_cells`` and
+``$between_cells`` (flow/multicycle_sets.tcl). Icarus then runs that netlist with the kit's RVT
+cell models through three bring-ups (tb/multicycle/multicycle_tb.sv). The first is in mission mode,
+with both calibrations, the boost loop hunting around its code, a CDR lock, a full turn of the
+interpolator code each way, bit errors, an inverted stream and every setting flipped over the
+register port. The second is in PRBS7 test mode and ends both calibrations at the ends of their
+ranges, and in the third every state times out. The register port runs at about 390 MHz here to
+keep the run short. The testbench logs the clk2g rising edges at which each listed flip-flop
+changes, and the check fails if a tick register changes on an edge without the tick, if a register
+of the other set changes on a tick edge, or if a register never changes. The registers that this
+run cannot move are listed with their reasons in lepsa/multicycle.py. Three never leave their
+reset value (``u_cdr/activity[8]``, ``u_prbs.clean_words[2]``, ``u_sequencer.holdoff[1]``), and
+the others are the high halves of the 32-bit counters and the upper bits of the word and error
+counters and of the state timer, which need 4096 ticks or more. A copy of the constraints with
+``data_first`` added to the gearbox's tick registers failed on those 8 flip-flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - set
+     - registers
+     - changed
+     - on wrong edges
+     - cannot change
+   * - tick
+     - 383
+     - 294
+     - 0
+     - 89
+   * - between
+     - 268
+     - 268
+     - 0
+     - 0
+
+The table is what ``make multicycle-check`` printed on 2026-12-20 for the RTL of commit 5f50d2a,
+after 11,051 clk2g cycles and 67 s of CPU.
+
 The pre-layout estimate (``make timing-estimate``, flow/synth.tcl and flow/sta.tcl) synthesises
 the logic with Yosys (read_slang, the flow's Kogge-Stone carries, ABC with the flow's speed script
 on the kit's RVT slow Liberty) and times it in OpenSTA at slow and fast with a 5 % derate, ideal
