@@ -48,12 +48,14 @@ register port. The second is in PRBS7 test mode and ends both calibrations at th
 ranges, and in the third every state times out. The register port runs at about 390 MHz here to
 keep the run short. The testbench logs the clk2g rising edges at which each listed flip-flop
 changes, and the check fails if a tick register changes on an edge without the tick, if a register
-of the other set changes on a tick edge, or if a register never changes. The registers that this
+of the other set changes on a tick edge, if a register changes after a falling edge, or if a
+register never changes. The registers that this
 run cannot move are listed with their reasons in lepsa/multicycle.py. Three never leave their
 reset value (``u_cdr/activity[8]``, ``u_prbs.clean_words[2]``, ``u_sequencer.holdoff[1]``), and
 the others are the high halves of the 32-bit counters and the upper bits of the word and error
 counters and of the state timer, which need 4096 ticks or more. A copy of the constraints with
-``data_first`` added to the gearbox's tick registers failed on those 8 flip-flops.
+``data_first`` added to the gearbox's tick registers failed on those 8 flip-flops, and one with
+``data_fall`` added failed on those 8 for their changes after the falling edges.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +78,7 @@ counters and of the state timer, which need 4096 ticks or more. A copy of the co
      - 0
 
 The table is what ``make multicycle-check`` printed on 2026-12-20 for the RTL of commit 5f50d2a,
-after 11,051 clk2g cycles and 67 s of CPU.
+after 11,051 clk2g cycles and 61 s of CPU.
 
 The pre-layout estimate (``make timing-estimate``, flow/synth.tcl and flow/sta.tcl) synthesises
 the logic with Yosys (read_slang, the flow's Kogge-Stone carries, ABC with the flow's speed script

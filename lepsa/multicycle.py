@@ -79,22 +79,32 @@ def watch_source(names):
 
 
 def parse_changes(text, count):
-    """Edges at which each watched bit changed, split by tick: {bit: {"tick": [...], "between": [...]}}."""
-    changes = {index: {"tick": [], "between": []} for index in range(count)}
-    last_edge = 0
+    """Edges at which each watched bit changed: {bit: {"tick": [...], "between": [...], "falling": [...]}}.
+
+    A falling change is one seen after the falling edge that follows the rising edge given."""
+    changes = {index: {"tick": [], "between": [], "falling": []} for index in range(count)}
+    last_place = 0
     for number, line in enumerate(text.splitlines(), 1):
-        match = re.fullmatch(r"edge (\d+) tick ([01]) ([0-9a-f]+)", line.strip())
-        if not match:
+        rising = re.fullmatch(r"edge (\d+) tick ([01]) ([0-9a-f]+)", line.strip())
+        falling = re.fullmatch(r"fall (\d+) ([0-9a-f]+)", line.strip())
+        if rising:
+            edge, bits = int(rising[1]), int(rising[3], 16)
+            kind = "tick" if rising[2] == "1" else "between"
+            place = 2 * edge
+        elif falling:
+            edge, bits = int(falling[1]), int(falling[2], 16)
+            kind = "falling"
+            place = 2 * edge + 1
+        else:
             raise CheckError(f"line {number} of the change log is not a change: {line!r}")
-        edge, tick, bits = int(match[1]), match[2] == "1", int(match[3], 16)
-        if edge <= last_edge:
+        if place <= last_place:
             raise CheckError(f"line {number} of the change log goes back to edge {edge}")
         if bits == 0 or bits >> count:
             raise CheckError(f"line {number} of the change log has no change or more than {count} bits")
-        last_edge = edge
+        last_place = place
         while bits:
             low = bits & -bits
-            changes[low.bit_length() - 1]["tick" if tick else "between"].append(edge)
+            changes[low.bit_length() - 1][kind].append(edge)
             bits ^= low
     return changes
 
@@ -126,12 +136,14 @@ def judge(sets, changes):
     offset = 0
     for set_name in SETS:
         wrong_side = "between" if set_name == "tick" else "tick"
-        result = {"checked": 0, "wrong": [], "never": [], "still": []}
+        result = {"checked": 0, "wrong": [], "falling": [], "never": [], "still": []}
         for index, name in enumerate(sets[set_name]):
             record = changes[offset + index]
             if record[wrong_side]:
                 result["wrong"].append((name, record[wrong_side]))
-            if record["tick"] or record["between"]:
+            if record["falling"]:
+                result["falling"].append((name, record["falling"]))
+            if record["tick"] or record["between"] or record["falling"]:
                 result["checked"] += 1
             elif still_reason(name):
                 result["still"].append((name, still_reason(name)))
@@ -150,11 +162,15 @@ def report(findings):
         result = findings[set_name]
         total = result["checked"] + len(result["never"]) + len(result["still"])
         lines.append(f"set {set_name}: {total} registers, {result['checked']} moved, "
-                     f"{len(result['wrong'])} on wrong edges, {len(result['never'])} never moved, "
+                     f"{len(result['wrong'])} on wrong edges, {len(result['falling'])} on falling edges, "
+                     f"{len(result['never'])} never moved, "
                      f"{len(result['still'])} still by design")
         for name, edges in result["wrong"]:
             shown = " ".join(str(edge) for edge in edges[:8])
             lines.append(f"  wrong edges {name}: {len(edges)} changes, at edges {shown}")
+        for name, edges in result["falling"]:
+            shown = " ".join(str(edge) for edge in edges[:8])
+            lines.append(f"  falling edges {name}: {len(edges)} changes, after edges {shown}")
         for name in result["never"]:
             lines.append(f"  never moved {name}")
         reasons = {}
@@ -162,7 +178,7 @@ def report(findings):
             reasons.setdefault(reason, []).append(name)
         for reason, names in reasons.items():
             lines.append(f"  still by design, {len(names)} registers ({reason}): {' '.join(names)}")
-        if result["wrong"] or result["never"] or total == 0:
+        if result["wrong"] or result["falling"] or result["never"] or total == 0:
             passed = False
     lines.append("multicycle check " + ("passed" if passed else "FAILED"))
     return lines, passed

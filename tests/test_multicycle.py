@@ -42,13 +42,15 @@ def test_references_escape_flat_names():
 
 
 def test_changes_are_split_by_tick():
-    changes = multicycle.parse_changes("edge 5 tick 1 3\nedge 6 tick 0 4\nedge 9 tick 1 1\n", 3)
-    assert changes == {0: {"tick": [5, 9], "between": []}, 1: {"tick": [5], "between": []},
-                       2: {"tick": [], "between": [6]}}
+    changes = multicycle.parse_changes("edge 5 tick 1 3\nedge 6 tick 0 4\nfall 6 2\nedge 9 tick 1 1\n", 3)
+    assert changes == {0: {"tick": [5, 9], "between": [], "falling": []},
+                       1: {"tick": [5], "between": [], "falling": [6]},
+                       2: {"tick": [], "between": [6], "falling": []}}
 
 
 @pytest.mark.parametrize("text", ["edge 5 tick 1 3\nedge 5 tick 0 1\n", "edge 5 tick 2 1\n", "edge 5 tick 1 10\n",
-                                  "edge 5 tick 1 0\n", "edge 5 tick 1 x\n", "edge 5 tick 1 1\nrun stopped\n"])
+                                  "edge 5 tick 1 0\n", "edge 5 tick 1 x\n", "edge 5 tick 1 1\nrun stopped\n",
+                                  "fall 5 1\nedge 5 tick 1 1\n", "fall 5 1\nfall 5 2\n"])
 def test_garbled_change_log_fails(text):
     with pytest.raises(CheckError):
         multicycle.parse_changes(text, 3)
@@ -57,12 +59,12 @@ def test_garbled_change_log_fails(text):
 def test_verdict_names_wrong_and_still_registers():
     sets = {"tick": ["u_prbs.locked_reg", "u_sequencer.holdoff[1]_reg"],
             "between": ["u_regs.applied[3]_reg", "u_regs.applied[4]_reg"]}
-    changes = {0: {"tick": [5], "between": []}, 1: {"tick": [], "between": []},
-               2: {"tick": [7, 9], "between": [8]}, 3: {"tick": [], "between": []}}
+    changes = {0: {"tick": [5], "between": [], "falling": []}, 1: {"tick": [], "between": [], "falling": []},
+               2: {"tick": [7, 9], "between": [8], "falling": []}, 3: {"tick": [], "between": [], "falling": []}}
     findings = multicycle.judge(sets, changes)
-    assert findings["tick"] == {"checked": 1, "wrong": [], "never": [],
+    assert findings["tick"] == {"checked": 1, "wrong": [], "falling": [], "never": [],
                                 "still": [("u_sequencer.holdoff[1]_reg", "the hold-off is only ever loaded with 1")]}
-    assert findings["between"] == {"checked": 1, "wrong": [("u_regs.applied[3]_reg", [7, 9])],
+    assert findings["between"] == {"checked": 1, "wrong": [("u_regs.applied[3]_reg", [7, 9])], "falling": [],
                                    "never": ["u_regs.applied[4]_reg"], "still": []}
     lines, passed = multicycle.report(findings)
     assert not passed
@@ -72,10 +74,18 @@ def test_verdict_names_wrong_and_still_registers():
 
 def test_clean_verdict_passes():
     sets = {"tick": ["u_prbs.locked_reg"], "between": ["u_regs.applied[3]_reg"]}
-    changes = {0: {"tick": [5], "between": []}, 1: {"tick": [], "between": [6]}}
+    changes = {0: {"tick": [5], "between": [], "falling": []}, 1: {"tick": [], "between": [6], "falling": []}}
     lines, passed = multicycle.report(multicycle.judge(sets, changes))
     assert passed
     assert lines[-1] == "multicycle check passed"
+
+
+def test_falling_edge_change_fails():
+    sets = {"tick": ["u_prbs.locked_reg"], "between": ["u_regs.applied[3]_reg"]}
+    changes = {0: {"tick": [5], "between": [], "falling": [5]}, 1: {"tick": [], "between": [6], "falling": []}}
+    lines, passed = multicycle.report(multicycle.judge(sets, changes))
+    assert not passed
+    assert "  falling edges u_prbs.locked_reg: 1 changes, after edges 5" in lines
 
 
 @pytest.mark.parametrize("text", ["edges = 10\nlogged_edges = 8\nunknown_samples = 0\n",

@@ -134,6 +134,15 @@ module multicycle_tb;
         tick_before = !clk1g;
     end
 
+    // A watched flip-flop must never change between a rising edge and the falling one after it
+    always @(negedge clk2g) begin
+        #100;
+        if (rst_n && !reset_seen && !$isunknown(watched) && watched != previous) begin
+            $fwrite(log_file, "fall %0d %h\n", edge_count, watched ^ previous);
+            previous = watched;
+        end
+    end
+
     // Register port
     task automatic cfg_access(input logic write, input logic [4:0] addr, input logic [15:0] value);
         @(negedge cfg_clk);
