@@ -78,7 +78,7 @@ counters and of the state timer, which need 4096 ticks or more. A copy of the co
      - 0
 
 The table is what ``make multicycle-check`` printed on 2026-12-20 for the RTL of commit 5f50d2a,
-after 11,051 clk2g cycles and 61 s of CPU.
+after 11,051 clk2g cycles and 58 s of CPU.
 
 The pre-layout estimate (``make timing-estimate``, flow/synth.tcl and flow/sta.tcl) synthesises
 the logic with Yosys (read_slang, the flow's Kogge-Stone carries, ABC with the flow's speed script

@@ -209,7 +209,7 @@ module multicycle_tb;
         wait_state(S_READY, S_FAIL, 40000, state);
         report_run("mission");
 
-        // CDR swung a full turn each way, then locked again
+        // CDR swung a full turn each way, and its integrator to both limits
         edge_mode = EDGES_EARLY;
         repeat (600) @(posedge clk2g);
         edge_mode = EDGES_LATE;
@@ -235,8 +235,8 @@ module multicycle_tb;
             read_register(5'(addr), value);
         report_run("mission settings");
 
-        // PRBS7 test mode: the ends of both calibration ranges, boost pinned and the CDR unlocked until
-    // their time-outs
+        // PRBS7 test mode: the ends of both calibration ranges, and the boost and CDR held up
+        // until their time-outs
         term_target = 4'd15;
         lpf_target = 4'd0;
         boost_stuck_up = 1'b1;
