@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand.
 A second reading of the plan and the specification added the cases S1 to S3, and the review
-of the first transistor lane added L1 to L12. The logic and the route estimates got their own
-reviews, with their own lists below. Each row gives the
+of the first transistor lane added L1 to L12. The logic, the route estimates and the trained lane
+got their own reviews, with their own lists below (G1 to G5, W1 to W13, T1 to T13). Each row gives the
 failing case, how bad it is, the fix now in the design, and the bench or run that covers it. A row
 whose part is not built yet says what it waits for, and the part stands in signoff/pending.
 
@@ -462,8 +462,15 @@ findings and wait for the circuits' repairs; each still names the run that will 
        crossed 27 cells and arrived at 1332 ps at slow. Worst slack before placement: cdr_filter
        -843 ps, prbs7_check -488 ps, sequencer -195 ps, boost_adapt -15 ps.
      - blocker
-     - @T1_FIX@
-     - @T1_COVER@
+     - The filter's vote is registered on the tick and its code, accumulator and wires half a tick
+       later, picked among outcomes worked out for each vote from registers (cdr_sums); the error
+       count is registered before its add and the counters step in 16-bit halves; the sequencer
+       registers its limits and comparison. Registers that load only on the tick, and those that
+       load only between ticks, are two-cycle paths among themselves (flow/constraints.sdc).
+       doc/failures/logic-timing-500ps.rst.
+     - ``make timing-estimate``: +98.2 ps setup at slow and +151.5 ps at fast, hold +23.9 and
+       +9.6 ps (doc/logic.rst); ``make multicycle-check`` simulates the mapped netlist and checks
+       that the two-cycle registers move only on their own edges. The flow's rows wait for the flow.
    * - T2
      - ``settle_us`` was the time at which ready rose, and ready followed the ADAPT and LOCK
        time-outs, so a run whose boost pinned or whose CDR never locked still read 9.6 to 13 us,
@@ -473,7 +480,7 @@ findings and wait for the circuits' repairs; each still names the run that will 
        CDR locked and no time-out or pin flag, and gives the raw time of ready apart. Otherwise
        bench ``model`` prints the run's length, which fails the row, and the channel's flags.
        doc/failures/model-bench-figures.rst.
-     - Bench ``logic``, case ``@T2_CASE@``; tests/test_model_bench.py
+     - Bench ``logic``, case ``test_ratio_error_pins_the_boost_and_gives_no_settling_time``; tests/test_model_bench.py
        ``test_unsettled_channel_fails_the_settling_row``; bench ``model`` at every corner.
    * - T3
      - The balance figures came from the nominal filters (gains 2.3 and 1.3, corners 192 MHz and
@@ -499,8 +506,11 @@ findings and wait for the circuits' repairs; each still names the run that will 
      - The lane's eye covered 104 bits of the PRBS7 period and the model's all 127, so
        ``model_agreement`` compared different bits.
      - minor
-     - @T5_FIX@
-     - @T5_COVER@
+     - The lane's eye is taken over exactly one PRBS7 period (127 bits from 2.625 ns), the bits
+       of the model's eye.
+     - tests/test_bench_lane.py ``test_eye_takes_every_bit_of_the_period`` (one weak bit at five
+       places of the period, which the old window
+       missed); ``model_agreement`` at every corner.
    * - T6
      - The comparator is never biased in the lane: vq settles in 54 to 72 ns against a 10.8 ns
        run, so the comparator draws 59 to 87 uA against 345 to 509 uA, its vote never moves and
@@ -541,16 +551,23 @@ findings and wait for the circuits' repairs; each still names the run that will 
        (typical) and 98 % (fast) of the transitions, and ck0 crossed 16 to 17 ps after the eye's
        centre.
      - major
-     - @T11_FIX@
-     - @T11_COVER@
+     - The model's phase table is read from the bench clock's source through both interpolators,
+       clkbuf and the lane's loads, after a longer power-up with vbn held, and the model decides at
+       the slicer's sampling instant after its clock's midpoint. doc/runs/sampling_phase.rst,
+       doc/failures/model-sampling-reference.rst.
+     - Row ``lane_edge_balance`` (early share 30 to 70 %) at every corner; missed at fast and open in
+       signoff/pending (doc/runs/sampling_phase.rst has the three recorded attempts).
    * - T12
      - rst_n reached the clk2g flip-flops with no synchroniser.
      - minor
-     - @T12_FIX@
-     - @T12_COVER@
+     - Asserted asynchronously and released through two clk2g flip-flops.
+     - Bench ``reset`` releases the reset at seven phases of clk2g; the planted fault
+       tests/faults/reset_ratio_unreset.patch is still caught.
    * - T13
      - The sequencer raised ready only after the PRBS7 checker locked, so a slice carrying
        scrambled traffic never left CHECK and ended in FAIL although its loops ran.
      - major
-     - @T13_FIX@
-     - @T13_COVER@
+     - Mission mode, the default, raises ready once the boost has settled and the CDR has locked;
+       CONTROL bit 4 selects the PRBS7 test mode, which adds the check and its own pass flag.
+     - Bench ``logic``, cases ``test_mission_mode_on_prbs9_data_reaches_ready_with_no_flag`` and
+       ``test_prbs7_test_mode_passes_with_its_flag``; tb/test_sequencer.py.
