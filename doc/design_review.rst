@@ -490,7 +490,7 @@ findings and wait for the circuits' repairs; each still names the run that will 
      - ``balance_codes`` takes the filters that bench ``lpf`` measures at taucal's trim and the
        comparator's measured ratio error, with the 3 % and 5 % spreads on top at their worst signs.
      - tests/test_model_balance.py (a closed form that a swapped sign moves by a quarter code);
-       bench ``model`` at every corner (@T3_FIGURES@).
+       bench ``model`` at every corner (clean-clone run of 47ff041: margin to codes 1 and 14 of 3.92, 2.96 and 1.52 codes, up to 2.08, 2.00 and 3.45 codes from the best-eye code at typical, slow and fast, open in signoff/pending as balance-best-eye).
    * - T4
      - ``jtol_uipp = 0.5`` was the top of the search, not a measured limit, and each amplitude was
        judged on one seed of about 32,000 bits.
@@ -500,7 +500,7 @@ findings and wait for the circuits' repairs; each still names the run that will 
        ``make jtol-long`` reruns it five times longer and ``make jtol-curve`` draws the tolerance
        from 1 to 80 MHz (doc/runs/jtol_long.rst, doc/runs/jtol.rst, doc/plots/jtol.png).
        doc/failures/model-jitter-search.rst.
-     - Bench ``model`` at every corner (@T4_FIGURES@); tests/test_model_reference_cdr.py and
+     - Bench ``model`` at every corner (clean-clone run of 47ff041: 0.7, 0.8 and 0.8 UIpp at typical, slow and fast, first failures 0.8, 0.9 and 0.9 UIpp, about 151,000 bits of the logic on one seed and 1.15 million of the reference on three at each limit); tests/test_model_reference_cdr.py and
        tests/test_model_bench.py.
    * - T5
      - The lane's eye covered 104 bits of the PRBS7 period and the model's all 127, so

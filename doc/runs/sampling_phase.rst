@@ -199,6 +199,47 @@ The phase table (``cpu_interpolator_s``, which also holds the clock's noise run)
 CPU seconds a corner, against 102 at tt in attempt 1, where only code 0 ran through the clock path
 for 2.9 ns. The clock path now runs for 5.9 ns (7.2 ns at slow). The model bench pays the same.
 
+With the retimed logic
+----------------------
+
+The logic's timing repair changed the CDR filter's pipeline and the boost loop's, so the codes that
+the logic finds moved. A clean-clone CI run of 47ff041 (``.ci/run``, 2026-12-20), with this phase
+table, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - boost, PI code (term_trim, lpf_trim)
+     - 10, 16 (8, 7)
+     - 7, 6 (15, 3)
+     - 12, 53 (2, 14)
+   * - edges early (% of transitions)
+     - 53.1
+     - 68.8
+     - 14.1
+   * - ck0 after the eye centre (ps)
+     - +17.2
+     - +12.6
+     - +15.0
+   * - eye height (mV), width (UI), errors / bits
+     - 184.5, 0.752, 0 / 128
+     - 158.3, 0.778, 0 / 128
+     - 199.8, 0.777, 0 / 128
+   * - eye_error_pct
+     - 1.57
+     - 5.91
+     - 0.39
+
+With the edge votes balanced at tt, ck0 still samples 17 ps after the eye's centre. A bang-bang
+detector rests where the crossings' median meets the edge clock, half a UI before the data clock, and
+this channel's crossings lie late against the middle of the eye's open region, so the offset belongs
+to the CDR and not to the model. The row stays missed at fast after the three attempts above, with
+14.1 % as this run's figure.
+
 What is left at fast
 --------------------
 
