@@ -197,7 +197,11 @@ the two. CPU is user and system time of the whole bench, the model's part includ
 
 The phase table (``cpu_interpolator_s``, which also holds the clock's noise run) now costs 230 to 310
 CPU seconds a corner, against 102 at tt in attempt 1, where only code 0 ran through the clock path
-for 2.9 ns. The clock path now runs for 5.9 ns (7.2 ns at slow). The model bench pays the same.
+for 2.9 ns. The clock path now runs for 5.9 ns (7.2 ns at slow). The model bench pays the same. The clock
+path read at every fourth code instead of every second ran 20 % cheaper (165, 187 and 175 against
+207, 226 and 222 CPU seconds at tt, slow and fast, ``phase_table`` called side by side on 2026-12-20
+on the tree of 47ff041), but its table lay up to 0.25, 0.27 and 0.45 ps off, the largest at code 54
+at fast, next to the code the logic picks there, so every even code is kept.
 
 With the retimed logic
 ----------------------
