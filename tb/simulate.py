@@ -29,7 +29,7 @@ class SimulationError(Exception):
 
 def build(folder):
     """Builds lepsa_logic once per folder and returns the runner."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     if folder in _built:
         return _built[folder]
     if shutil.which("verilator") is None:
@@ -95,7 +95,7 @@ def run_cases_on_model(params, cases, folder=None):
         signoff_dir = os.environ.get("SIGNOFF_DIR")
         folder = (os.environ.get("LEPSA_LOGIC_BUILD") or (signoff_dir and str(Path(signoff_dir) / "logic_build"))
                   or _scratch())
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if not cases:
         raise SimulationError("no case to run on the model")

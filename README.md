@@ -31,7 +31,9 @@ into the slice. `bias` holds every tail current at a constant I x R, so the load
 +-15 % resistor spread. The two calibrations (`rcal`, `taucal`) share one auto-zeroed comparator
 (`calcmp`) of well under 1 mV after auto-zero and switch themselves off once the logic stops
 clocking them. The logic is synthesisable SystemVerilog in `rtl/`, described with its ports and
-registers in `doc/logic.rst`. The link model in `lepsa/model/` runs the slice bit by bit from the
+registers in `doc/logic.rst`. It raises ready once the boost has settled and the CDR has locked,
+since the module's traffic is scrambled data, and the PRBS7 check is a test mode chosen by a
+register. The link model in `lepsa/model/` runs the slice bit by bit from the
 figures that each block's bench measures at the corner, and the logic's loops close around it in
 Verilator (`doc/model.rst`).
 
@@ -39,20 +41,23 @@ Verilator (`doc/model.rst`).
 
 Every transistor figure comes from the schematics with estimated wire loads doubled (`wire = 2`),
 since no layout exists. Figures marked model come from the link model, fed by block simulations at
-the same corner. The figures are those of one `signoff run signoff/lepsa.toml` of commit 6ae35f3
+the same corner. The figures are those of one `signoff run signoff/lepsa.toml` of commit @COMMIT@
 in a clean clone through `.ci/run` on 2026-12-20; its table is `build/signoff/lepsa/spec/table.md`
-after a run, and doc/runs/wire_loads.rst gives every row at `wire = 1` too.
+after a run. doc/runs/wire_loads.rst gives every row at `wire = 1` too, on the logic before its
+timing repair.
 
 | figure | specification | typical | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through the 16 dB channel, adapted codes | 0, at least 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | transistors | lane |
-| codes found by the logic on the model (boost, PI) | adapted = 1 | 9, 49 | 8, 7 | 11, 54 | model | lane |
-| eye height at xp/xn | at least 90 mV at slow | 185 mV | 161 mV | 201 mV | transistors | lane |
-| eye width at xp/xn | at least 0.4 UI at slow | 0.79 UI | 0.78 UI | 0.81 UI | transistors | lane |
-| model against transistors, eye height | within 20 % | 0.5 % | 2.9 % | 1.0 % | both | lane |
+| codes found by the logic on the model (boost, PI) | adapted = 1 | 10, 16 | 7, 6 | 12, 53 | model | lane |
+| eye height at xp/xn | at least 90 mV at slow | 184 mV | 158 mV | 200 mV | transistors | lane |
+| eye width at xp/xn | at least 0.4 UI at slow | 0.75 UI | 0.78 UI | 0.78 UI | transistors | lane |
+| edge samples early at the model's PI code (own row) | 30 to 70 % | 53.1 % | 68.8 % | 14.1 %, open | transistors | lane |
+| ck0's rising edge after the eye's centre | | +17.2 ps | +12.6 ps | +15.0 ps | transistors | lane |
+| model against transistors, eye height over one PRBS7 period | within 20 % | 1.6 % | 5.9 % | 0.4 % | both | lane |
 | energy of the analog lane | at most 1.1 pJ/bit at typical | 0.49 pJ/bit | 0.38 pJ/bit | 0.64 pJ/bit | transistors | lane |
-| boost and CDR settled, worst of both channels | at most 20 us | 4.49 us | 5.07 us | 5.07 us | model | model |
-| jitter tolerated at 10 MHz with +-200 ppm | at least 0.3 UIpp (stretch 0.5) | 0.5 UIpp | 0.5 UIpp | 0.5 UIpp | model | model |
+| boost settled and CDR locked with no flag, worst of both channels | at most 20 us | 3.98 us | 4.56 us | 4.56 us | model | model |
+| jitter tolerated at 10 MHz with +-200 ppm, first failure | at least 0.3 UIpp (stretch 0.5) | 0.7 UIpp, 0.8 | 0.8 UIpp, 0.9 | 0.8 UIpp, 0.9 | model | model |
 | differential return loss, 100 MHz to 8 GHz, worst code rcal may pick | at least 10 dB | 11.1 dB | 10.3 dB | 12.0 dB | transistors | rl |
 | CTLE peaking at 8 GHz, lowest code | at most 4 dB | -0.9 dB | -1.0 dB | -0.7 dB | transistors | ctle |
 | CTLE peaking at 8 GHz, highest code | at least 12 dB | 25.0 dB | 23.9 dB | 23.2 dB | transistors | ctle |
@@ -68,7 +73,8 @@ after a run, and doc/runs/wire_loads.rst gives every row at `wire = 1` too.
 | comparator votes for more boost at code 0 / at code 15, 16 dB channel | at least 0.6 / at most 0.4 | 1 / 0 | 1 / 0 | 1 / 0 | transistors | balance |
 | deserialiser retiming, smallest setup and hold, 1 mV input | at least 40 ps each | | 41.4 ps, 44.1 ps | | transistors | deser |
 | quadrature error and duty error of the slicer clocks, seeded | at most 3 ps, 3 % | | 1.62 ps, 2.32 % | 0.60 ps, 1.26 % | transistors | deser |
-| logic: cases failed of cases run, unknown outputs after reset | 0 of at least 5, 0 | 0 of 11, 0 | | | RTL | logic, reset |
+| logic: cases failed of cases run, unknown outputs after reset | 0 of at least 5, 0 | 0 of 14, 0 | | | RTL | logic, reset |
+| logic before placement: worst setup and hold slack at 500 ps, 5 % derate | | | +98.2 ps, +23.9 ps | +151.5 ps, +9.6 ps | synthesised logic | `make timing-estimate` |
 
 The lane bench first measures every block at its corner, runs the RTL on the link model on both
 channels, and then runs the whole slice on transistors with the boost and PI codes that the logic
@@ -80,6 +86,25 @@ no error in 1e6 bits at every corner with the slicer's noise (1.3 to 1.9 mV rms)
 jitter (0.035 to 0.085 ps rms) that the benches measure, so it says no more than a rate below
 about 1e-6. Energy is the slice's supply current over the counted words, block by block, times
 vdd, over 16 Gb/s.
+
+The lane's eye and the model's are taken over the same 127 bits, one PRBS7 period. The model times
+its decisions from the bench clock's source, through a phase table that bench `lane` and bench
+`model` read from ck0 through both interpolators, clkbuf and the lane's loads, and adds the slicer's
+sampling instant after its clock's midpoint (doc/runs/sampling_phase.rst). At the PI code that the
+logic finds there, the lane's edge samples fall before the crossing in 53 % and 69 % of the
+transitions at typical and slow, where a bang-bang CDR on the transistors would rest too. At fast
+the model still lands one code (3.3 ps) late, and the lane reads 14 %; this row of the project's
+own stays open in `signoff/pending` after three recorded attempts. With the votes balanced, ck0
+rises 13 to 17 ps after the centre of the eye's open region, because an Alexander detector centres
+the edge clock on the crossings' median, which this channel puts late in the eye.
+
+The jitter tolerance is searched to the first failure: a Python copy of the CDR loop bisects on
+three seeds, and the logic itself runs at the limit found and one step above, at +200 and -200 ppm
+on both channels (about 151,000 bits of the logic and 1.15 million of the reference at each limit).
+`make jtol-long` repeats the search with every run five times longer (doc/runs/jtol_long.rst), and
+`make jtol-curve` draws the tolerance from 1 to 80 MHz at typical (doc/plots/jtol.png). The
+settling time counts only a run that ends with the boost settled, the CDR locked and no time-out or
+pin flag; any other run prints its length, which fails the row.
 
 With the logic out of the loop the model runs 1.9e5 bits a CPU second through the words and a
 reference CDR, and 9.1e6 in bulk, so a bathtub to 1e-6 takes about 2 CPU seconds (`make
@@ -124,15 +149,18 @@ the balance point, with the trimmed transistor filters, at these codes:
 
 On transistors, bench `balance` runs the 16 dB channel into term, both CTLE stages, both filters
 and the comparator, and votes for more boost at code 0 and for less at code 15 at every corner. The
-logic adapts to codes 9, 8 and 11 on the 16 dB channel and 6, 5 and 8 on the 8 dB channel at
-typical, slow and fast on the model (bench model in the clean-clone run of 6ae35f3). The best eye
-lies at codes 8, 7 and 10 on the 16 dB channel and 5, 3 and 5 on the 8 dB channel, so on the short
-channel the balance point sits 1, 2 and 3 codes above the best eye, where the plan asks for one
-(open in `signoff/pending`); the link still runs without error there on the model. The eye plots
+logic adapts to codes 10, 7 and 12 on the 16 dB channel and 5, 4 and 7 on the 8 dB channel at
+typical, slow and fast on the model (bench model in the clean-clone run of @COMMIT@). The loop
+dithers across the balance point and settles on either code beside it. The best eye lies at codes
+8, 7 and 10 on the 16 dB channel and 5, 3 and 5 on the 8 dB channel, so the adapted code sits up to
+2 codes above the best eye, and with the corner's measured filters and comparator error and their
+spreads at the worst signs the balance point lies up to 2.08, 2.00 and 3.45 codes from it, where
+the plan asks for one (open in `signoff/pending`); the link still runs without error there on the
+model. The eye plots
 `doc/plots/eye_tt.png`, `eye_slow.png` and `eye_fast.png` are drawn from the lane runs of `make
-wire-loads` at `wire = 2` (`make eye-plots`), and the training trace `doc/plots/training.png` and
-the bathtub `doc/plots/bathtub.png` come from the model bench at typical (`make model-plots`), both
-on the tree of 6ae35f3.
+wire-loads` at `wire = 2` (`make eye-plots`) on the tree of 6ae35f3, before the logic's timing
+repair. The training trace `doc/plots/training.png` and the bathtub `doc/plots/bathtub.png` come
+from the model bench at typical (`make model-plots`) on the tree of @COMMIT@.
 
 The figures not met and the parts not built are listed, with their reasons, in `signoff/pending`,
 which CI prints. The crossed corners (slow devices at -40 C, fast devices at 125 C and 0.665 V,
@@ -146,9 +174,13 @@ of the plan, the first lane, the logic and the route estimates in `doc/design_re
 
 The main job measures the blocks at typical, trains the logic on the link model, then runs the
 transistor lane at the codes it found through the 16 dB channel, prints its errors, eye, energy and
-the model's agreement, and draws `doc/plots/eye_tt.png` (about 12 minutes on one core):
+the model's agreement, and draws `doc/plots/eye_tt.png` (about 15 minutes on one core):
 
     make lane
+
+signoff keeps the bench's own output in `build/lane/spec/lane/tt/command.log`, where a line marks
+each stage as it starts (block figures, the logic on the model, the transistor lane), and the
+target ends with the table of the lane's rows.
 
 The tests run the measurement scripts' pytest cases, then `signoff run` on every configuration in
 `signoff/`, then print `signoff/pending`:
@@ -158,8 +190,12 @@ The tests run the measurement scripts' pytest cases, then `signoff run` on every
 Both build the Python environment in `build/venv` from `requirements.txt` when it is missing. CI
 runs `.ci/run`, which installs the system packages that the project uses and then calls `make test`.
 `make lint` lints the logic with Verilator, `make model-speed` measures the model, and `make plots`,
-`make balance-study`, `make wire-loads` and `make crossed-corners` are the longer runs whose results
-are committed.
+`make balance-study`, `make wire-loads`, `make crossed-corners`, `make model-table`, `make jtol-long`
+and `make jtol-curve` are the longer runs whose results are committed. `make timing-estimate`
+synthesises the logic with Yosys and times it in OpenSTA at slow and fast before placement, and
+`make multicycle-check` simulates that netlist to show that the registers of its two-cycle paths
+change only on their own clk2g edges (doc/logic.rst); both are design aids outside CI, since the
+logic's flow is its sign-off.
 
 ## Tools
 
