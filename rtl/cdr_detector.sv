@@ -8,7 +8,8 @@ module cdr_detector (
 
     logic [4:0] early_count, late_count;
 
-    // Ones in a word, summed in a tree
+    // Ones in a word, summed in a tree. prbs7_check keeps its own copy, because the same function
+    // taken from a package hung the Icarus reset test.
     function automatic logic [4:0] popcount16(input logic [15:0] bits);
         logic [1:0] pairs [8];
         logic [2:0] quads [4];
