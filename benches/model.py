@@ -42,7 +42,7 @@ SEED = 1
 BALANCE_LOW, BALANCE_HIGH = 1, 14
 
 # what the logic harness returns for every case
-RESULT_KEYS = ("settle_us", "boost_code", "pi_code", "term_trim", "lpf_trim", "prbs_errors", "prbs_bits", "flags",
+RESULT_KEYS = ("settle_us", "ready_us", "boost_code", "pi_code", "term_trim", "lpf_trim", "prbs_errors", "prbs_bits", "flags",
                "trace")
 
 
@@ -272,7 +272,10 @@ def settle_time(result):
 
 
 def holds(result):
-    return result["prbs_bits"] > 0 and result["prbs_errors"] == 0 and math.isfinite(settle_time(result))
+    """A jitter run holds when the logic reached ready and counted bits with no error. The lock flag at the
+    run's end is not asked for: under large jitter below 5 MHz the lock detector's window sees unbalanced
+    votes and drops it while every bit is still right."""
+    return result["prbs_bits"] > 0 and result["prbs_errors"] == 0 and result["ready_us"] is not None
 
 
 def first_failure(cases, results):

@@ -197,14 +197,17 @@ The tolerance near its limit is decided by rare bit errors, so a short run can p
 longer one fails. Judging every amplitude on several seeds of long runs of the logic would cost minutes of
 CPU a corner, so the search is made in two steps:
 
-#. ``LogicCdr`` in ``lepsa/model/analysis.py``, a Python copy of ``rtl/cdr_filter.sv`` at its reset gains
+#. ``LogicCdr`` in ``lepsa/model/analysis.py``, a Python copy of the CDR filter's loop at its reset gains
    (Kp = 10/16, Ki = 4/1024 code a tick, one code step a tick, and 2 clk2g cycles from a code step to the interpolator),
    runs on the link from each channel's adapted boost and PI code. A bisection over 0.1 to 2.0 UIpp on seed 1
    finds the candidate, and seeds 2 and 3 must hold there too, else the candidate steps down. Every one of
    its runs locks for 2 us and then counts 6 us (96,000 bits), and stops at the first microsecond that breaks
    the PRBS7 recurrence.
 #. The logic runs at the candidate and 0.1 UIpp above it, at +200 and -200 ppm on both channels, and counts
-   for ``jtol_hold_us`` after ready. Where it fails the candidate, it steps down.
+   for ``jtol_hold_us`` after ready. A run holds when it reached ready and counted no wrong bit. The CDR's
+   lock flag at the run's end is not asked for, because under large jitter below 5 MHz its window of 256
+   ticks sees unbalanced votes and drops it while every bit is still right. Where the logic fails the
+   candidate, it steps down.
 
 ``jtol_uipp`` is the largest amplitude that both held. When the logic holds the step above on its shorter
 runs, the first failure is the reference CDR's, and ``jtol_fail_logic`` is 0. ``make jtol-long`` reruns the

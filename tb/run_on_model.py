@@ -9,7 +9,7 @@ from loop import make_link, run_loops
 
 
 def holds(result):
-    return result["settle_us"] is not None and result["prbs_bits"] > 0 and result["prbs_errors"] == 0
+    return result["ready_us"] is not None and result["prbs_bits"] > 0 and result["prbs_errors"] == 0
 
 
 @cocotb.test()

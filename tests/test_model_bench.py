@@ -64,7 +64,7 @@ def test_missing_bench_function_fails(tmp_path):
 
 def result(holds=True, settle=6.0, boost=9, pi_code=20):
     trace = {"time_us": [0.0, 1.0, 2.0], "boost": [0, 4, boost], "pi": [0, 10, pi_code]}
-    return {"settle_us": settle, "boost_code": boost, "pi_code": pi_code, "prbs_errors": 0 if holds else 3,
+    return {"settle_us": settle, "ready_us": settle, "boost_code": boost, "pi_code": pi_code, "prbs_errors": 0 if holds else 3,
             "prbs_bits": 4096, "flags": {"state": "ready"}, "trace": trace, "term_trim": 8, "lpf_trim": 8}
 
 
@@ -394,3 +394,12 @@ def test_block_figures_need_the_reset_ratio_code_only():
     for errors in ({"67": 0.004}, {"68": 0.004, "20": 0.0}, {"68": float("nan")}):
         with pytest.raises(ParameterError):
             BlockParameters.from_dict({**figures, "ratio_errors": errors})
+
+
+def test_jitter_run_holds_on_its_bits_not_on_the_lock_flag():
+    # A run whose lock detector dropped under slow jitter has no settling time but right bits.
+    unlocked = result(settle=None) | {"ready_us": 3.4}
+    assert model.holds(unlocked)
+    assert not model.holds(unlocked | {"prbs_errors": 1})
+    assert not model.holds(unlocked | {"ready_us": None})
+    assert not model.holds(unlocked | {"prbs_bits": 0})
