@@ -56,7 +56,7 @@ def stand_ins(monkeypatch, reference_limit, logic_limit):
         for case in cases:
             cases_seen.append(case)
             holds = case["sj_uipp"] < logic_limit
-            results.append({"settle_us": 5.0, "boost_code": 9, "pi_code": 49, "term_trim": 8, "lpf_trim": 7,
+            results.append({"settle_us": 5.0, "ready_us": 5.0, "boost_code": 9, "pi_code": 49, "term_trim": 8, "lpf_trim": 7,
                             "prbs_errors": 0 if holds else 2, "prbs_bits": 1000, "flags": {}, "trace": {}})
             if not holds:
                 break
