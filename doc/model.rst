@@ -302,11 +302,19 @@ transistor benches at the corner. The rows settle, jtol and jtol_stretch were me
 
 Both channels ended every settling run in READY with ``boost_settled`` and ``cdr_locked`` and with no
 time-out or boost pin flag (read from the harness's results in the run folder). The tolerance at
-10 MHz is 0.8 UIpp at every corner, and 0.9 UIpp failed in the logic on the 16 dB channel at +200 ppm.
-``make jtol-long`` found the same limit with every run five times longer (``doc/runs/jtol_long.rst``).
-From 1 to 80 MHz at typical the tolerance falls from 9.1 to 0.3 UIpp (``make jtol-curve``,
-``doc/runs/jtol.rst`` and ``doc/plots/jtol.png``), and from 2 MHz up the logic itself failed the step
-above each limit.
+10 MHz is 0.7 UIpp at tt, where the reference CDR failed 0.8 UIpp on the 16 dB channel at -200 ppm,
+and 0.8 UIpp at slow and fast, where the logic failed 0.9 UIpp on the 16 dB channel at +200 ppm with
+3 and 8 bit errors. ``make jtol-long`` found the same limit at tt with every run five times longer
+(``doc/runs/jtol_long.rst``).
+
+``make jtol-curve`` was run on the tt folder of that CI run (``/tmp/ci1`` in doc/runs/jtol.rst was its
+clean clone). From 2 to 80 MHz the tolerance falls from 3.6 to 0.3 UIpp (``doc/runs/jtol.rst`` and
+``doc/plots/jtol.png``). At 1 MHz the logic holds only 2.7 UIpp, where the reference holds 9.1, and no
+bit is wrong at 2.8 UIpp either. The jitter runs from reset, and with 2.8 UIpp at 1 MHz the CDR's lock
+detector never sees two balanced windows of 256 ticks within LOCK's time-out of 4 us, so in mission
+mode the sequencer ends in FAIL and ready never rises. This is the limit of acquiring lock under the
+jitter, not of tracking it; a measurement with the jitter switched on after ready would need a link
+whose jitter starts late, which the harness does not have.
 At slow the logic raised ``term_range`` (term_trim 15), and the model's own successive approximation
 settled at the same codes as the logic at every corner. After ready the boost loop keeps stepping between
 two neighbouring codes (9 and 10 on the long channel at tt), so the code handed to the lane is the one in
