@@ -41,7 +41,7 @@ Verilator (`doc/model.rst`).
 
 Every transistor figure comes from the schematics with estimated wire loads doubled (`wire = 2`),
 since no layout exists. Figures marked model come from the link model, fed by block simulations at
-the same corner. The figures are those of one `signoff run signoff/lepsa.toml` of commit @COMMIT@
+the same corner. The figures are those of one `signoff run signoff/lepsa.toml` of commit 42577a0
 in a clean clone through `.ci/run` on 2026-12-20; its table is `build/signoff/lepsa/spec/table.md`
 after a run. doc/runs/wire_loads.rst gives every row at `wire = 1` too, on the logic before its
 timing repair.
@@ -108,14 +108,19 @@ pin flag; any other run prints its length, which fails the row.
 
 With the logic out of the loop the model runs 1.9e5 bits a CPU second through the words and a
 reference CDR, and 9.1e6 in bulk, so a bathtub to 1e-6 takes about 2 CPU seconds (`make
-model-speed`, synthetic block figures, 2026-12-20). In that CI run the transistor lane cost 4.0, 3.5 and 5.2 CPU
-seconds a counted bit at typical, slow and fast (516, 448 and 671 CPU seconds, with about 130 more
-each for the block figures, the logic's runs and the model), the model bench 160 to 167 CPU seconds
-a corner, and the whole CI run 15.3 minutes of wall time and 97.3 CPU-minutes (user and system) on
-8 cores, so a 2-core machine would need about 50 minutes. A last clean-clone run of commit 31c0f1d,
-which changed documents, the pending list, comments, the wire-load report's figure list and the
-lane bench's replot entry, printed the same figures in 15.1 minutes and 94.6 CPU-minutes. The three earlier clean-clone runs, at
-`wire = 1` before the route estimates, took 14.2 to 15.2 minutes and 89.2 to 94.7 CPU-minutes.
+model-speed`, synthetic block figures, 2026-12-20). In that CI run the transistor lane cost 4.7, 4.7 and 6.4 CPU
+seconds a counted bit at typical, slow and fast (595, 597 and 813 CPU seconds), and bench `lane`
+1008 to 1245 CPU seconds a corner with its block figures, the logic's runs and the model. Bench
+`model` took 455 to 487 CPU seconds a corner. In both, the phase table read through the whole clock
+path takes 256 to 287 CPU seconds a corner (with the clock's jitter run), about 200 more than the interpolator-only table that it
+replaced (doc/runs/sampling_phase.rst). The whole CI run took 24.3 minutes of wall time and 155.4
+CPU-minutes (user and system) on 8 cores, with a jitter-curve run of one process beside it for its
+first 7 minutes; the clean-clone run of 47ff041, which printed the same figures to the last digit,
+took 22.5 minutes and 143.2 CPU-minutes on its own. That is over the 100 CPU-minutes that CI aims
+at, so a 2-core machine would need about 75 minutes, inside CI's two hours but without the margin
+that the aim keeps. The earlier runs before the logic's timing repair and the new phase table took
+15.1 minutes and 94.6 CPU-minutes on a quiet machine and 21.2 minutes and 131 CPU-minutes on a
+loaded one.
 
 ## Wire loads
 
@@ -150,7 +155,7 @@ the balance point, with the trimmed transistor filters, at these codes:
 On transistors, bench `balance` runs the 16 dB channel into term, both CTLE stages, both filters
 and the comparator, and votes for more boost at code 0 and for less at code 15 at every corner. The
 logic adapts to codes 10, 7 and 12 on the 16 dB channel and 5, 4 and 7 on the 8 dB channel at
-typical, slow and fast on the model (bench model in the clean-clone run of @COMMIT@). The loop
+typical, slow and fast on the model (bench model in the clean-clone run of 42577a0). The loop
 dithers across the balance point and settles on either code beside it. The best eye lies at codes
 8, 7 and 10 on the 16 dB channel and 5, 3 and 5 on the 8 dB channel, so the adapted code sits up to
 2 codes above the best eye, and with the corner's measured filters and comparator error and their
@@ -160,7 +165,7 @@ model. The eye plots
 `doc/plots/eye_tt.png`, `eye_slow.png` and `eye_fast.png` are drawn from the lane runs of `make
 wire-loads` at `wire = 2` (`make eye-plots`) on the tree of 6ae35f3, before the logic's timing
 repair. The training trace `doc/plots/training.png` and the bathtub `doc/plots/bathtub.png` come
-from the model bench at typical (`make model-plots`) on the tree of @COMMIT@.
+from the model bench at typical (`make model-plots`) on the tree of 42577a0.
 
 The figures not met and the parts not built are listed, with their reasons, in `signoff/pending`,
 which CI prints. The crossed corners (slow devices at -40 C, fast devices at 125 C and 0.665 V,
