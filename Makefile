@@ -34,7 +34,7 @@ pending:
 # signoff sim keeps the bench's own lines in its log, so the stages are followed there.
 LANE := build/lane
 lane: $(ENVIRONMENT)
-	@echo "lane at tt: block figures, training on the model, then the transistor lane (about 12 CPU-minutes)"
+	@echo "lane at tt: block figures, training on the model, then the transistor lane (about 17 CPU-minutes)"
 	@echo "stages are written to $(LANE)/spec/lane/tt/command.log as they start"
 	LANE_PLOT=$(CURDIR)/doc/plots/eye_tt.png signoff sim signoff/lepsa.toml lane --corner tt --out $(LANE)
 	@cat $(LANE)/spec/table.md

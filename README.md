@@ -179,7 +179,7 @@ of the plan, the first lane, the logic and the route estimates in `doc/design_re
 
 The main job measures the blocks at typical, trains the logic on the link model, then runs the
 transistor lane at the codes it found through the 16 dB channel, prints its errors, eye, energy and
-the model's agreement, and draws `doc/plots/eye_tt.png` (about 15 minutes on one core):
+the model's agreement, and draws `doc/plots/eye_tt.png` (about 17 CPU-minutes on one core):
 
     make lane
 
