@@ -344,15 +344,19 @@ RAMP = 200e-12
 RAMPED_SUPPLIES = [f"{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for name in ("vddpi", "vddclk", "vddl", "vddb")]
 
 # The latches of clkbuf, the slicers and the port loads have no operating point at a clock crossing,
-# so the clock path powers up from zero (uic). In the lane ck0 still moves by 0.6 ps between 1.4 and
-# 2.7 ns at tt and by 0.8 ps between 2.6 and 5 ns at slow, and the model samples at the settled phase.
-POWER_UP = 2.75e-9
-POWER_UP_AT = {"slow": 4e-9}
+# so the clock path powers up from zero (uic). The slow node of that power-up is the bias: vbn
+# carries the tail gates of both interpolators, and with the bias running from zero ck0 still
+# crept by 0.6 ps between 1.4 and 2.7 ns at tt and by 0.8 ps between 2.6 and 5 ns at slow. With
+# vbn held at the bias's operating point from the start, ck0 moved by less than 0.001 ps a period
+# from 0.6 ns on at tt (the phase-table deck of the CI run of 70918a7), so the table reads ck0
+# after a power-up of 1 ns at every corner.
+POWER_UP = 1e-9
 
 # ck0 is read in the select windows moved by about clkbuf's delay (41 ps at tt). A window that takes
 # an edge of the next code fails the settling read.
 CLKBUF_DELAY = 50e-12
-HOLD_CAPACITANCE = "100p"
+# vbn is held at its operating point through this resistance, against the bias's own output
+FORCE_OHMS = 1
 PATH_STEP = 2
 PATH_HOLD = 3
 SETTLED_MOVE = 0.1e-12
@@ -401,18 +405,18 @@ def clock_path_phases(env):
     it; the clock reaches the PI input through 50 ohm and the route about 1.2 ps later at tt. Each code
     step recharges the tail gates from vbn, which dipped by 5 mV at fast and took about two periods to
     recover, and ck0 followed it (0.96, 0.54 and 0.32 ps short on the first three edges after the step
-    from 4 to 6). vbn is therefore held after the power-up (``vbn_hold``), each code is held for three
-    periods, and what is left of the step's settling is extrapolated from the three edges
-    (``settled_phase``).
+    from 4 to 6). vbn is therefore held at the bias's operating point for the whole run (``vbn_force``),
+    each code is held for three periods, and what is left of the step's settling is extrapolated from
+    the three edges (``settled_phase``).
     """
     codes = list(range(0, PI_CELLS + 1, PATH_STEP))
     holds = [PATH_HOLD] * len(codes)
-    power_up = POWER_UP_AT.get(env.corner, POWER_UP)
-    windows = code_windows(holds, PI_DELAY, int(round(power_up / PERIOD)) - PATH_HOLD + 1, PATH_STEP)
+    windows = code_windows(holds, PI_DELAY, int(round(POWER_UP / PERIOD)) - PATH_HOLD + 1, PATH_STEP)
     reads = [(start + CLKBUF_DELAY, end + CLKBUF_DELAY) for start, end in windows]
     stop = reads[-1][1]
+    vbn = bias_point(env)
     lines = bench.deck_head("LEPSA slice clocks, phase of ck0 for the even I codes 0 to 16", env) + [
-        "", *clock_path(codes, windows, RAMPED_SUPPLIES), "", *vbn_hold(windows[0][1]), "",
+        "", *clock_path(codes, windows, RAMPED_SUPPLIES), "", *vbn_force(vbn), "",
         *power_up_transient(stop), ".save v(ck0)",
     ]
     result = simulate(env, "phase_table", lines, stop)
@@ -440,22 +444,40 @@ def clock_path_phases(env):
     return np.array(phase)
 
 
-def vbn_hold(time):
-    """A bench capacitor that follows vbn through an ideal buffer until time and then holds vbn there.
+def bias_point(env):
+    """vbn at the operating point of the bias with both interpolators on it at codes 0 and 16, the
+    clocks standing at their first level; the clock buffer and its loads hang on the interpolators'
+    outputs only, so they are left out."""
+    lines = bench.deck_head("LEPSA slice clocks, operating point of the interpolators' bias", env) + [
+        "", *STEADY_SUPPLIES,
+        "xbias vbn vddb 0 bias",
+        *clock_sources(),
+        *[f"vsi{wire} si{wire} 0 {{{level}*vdd}}" for wire, level in enumerate(pi_bits(0))],
+        *[f"vsq{wire} sq{wire} 0 {{{level}*vdd}}" for wire, level in enumerate(pi_bits(Q_AHEAD))],
+        "xpii ip in qp qn pip pin " + " ".join(f"si{i}" for i in range(32)) + " vbn vddpi 0 pi",
+        "xpiq ip in qp qn pqp pqn " + " ".join(f"sq{i}" for i in range(32)) + " vbn vddpi 0 pi",
+        *[bench.route_load(net) for net in ("ip", "in", "qp", "qn", "vbn", "pip", "pin", "pqp", "pqn")],
+        "", ".options klu", ".op",
+    ]
+    result = operating_point(env, "phase_table_bias", lines)
+    vbn = float(np.asarray(result["v(vbn)"]).ravel()[0])
+    if not 0 < vbn < env.vdd:
+        raise bench.BenchError(f"the bias's operating point puts vbn at {vbn:.4g} V")
+    return vbn
 
-    A code step recharges two tail gates from vbn. In the lane the code stays put and vbn is settled,
-    but here it dips at every step, and at slow it had not recovered three periods later (ck0 still
-    crept by 0.1 ps a period), so vbn is held at its value at the end of the power-up.
-    """
+
+def operating_point(env, name, lines):
+    return bench.run(env.folder, name, lines, plot="Operating Point")[1]
+
+
+def vbn_force(level):
+    """vbn held at level from the start through FORCE_OHMS, a bench element between the bias and the
+    interpolators. In the lane the code stays put and vbn settles; here every code step dips it, and
+    from zero it takes the bias nanoseconds to settle, so it is held at its operating point."""
     return [
-        "* vbn held from the end of the power-up",
-        "ehold_buf vbn_buf 0 vbn 0 1",
-        f"vhold_ctl hold_ctl 0 pwl(0 0 {time:.6e} 0 {time + 1e-12:.6e} 1)",
-        "shold_track vbn_buf vbn_held 0 hold_ctl hold_track",
-        "shold_clamp vbn_held vbn hold_ctl 0 hold_clamp",
-        f"chold vbn_held 0 {HOLD_CAPACITANCE}",
-        ".model hold_track sw vt=-0.5 ron=1 roff=1e12",
-        ".model hold_clamp sw vt=0.5 ron=1 roff=1e12",
+        "* vbn held at the bias's operating point",
+        f"vforce vbn_set 0 {level:.6f}",
+        f"rforce vbn_set vbn {FORCE_OHMS}",
     ]
 
 

@@ -339,8 +339,7 @@ def clock_path_run(code_phase, interpolator_move, corner="tt", settling=0.0, rat
             time, clock, output, _, _ = interpolator_run(extras)
             return Result(time, {"v(ip)": clock / 2, "v(in)": -clock / 2, "v(outp)": output / 2,
                                  "v(outn)": -output / 2, "i(vdd)": np.full_like(time, -1e-4)})
-        power_up = pi.POWER_UP_AT.get(corner, pi.POWER_UP)
-        windows = pi.code_windows([pi.PATH_HOLD] * 9, pi.PI_DELAY, int(round(power_up / PERIOD)) - pi.PATH_HOLD + 1,
+        windows = pi.code_windows([pi.PATH_HOLD] * 9, pi.PI_DELAY, int(round(pi.POWER_UP / PERIOD)) - pi.PATH_HOLD + 1,
                                   pi.PATH_STEP)
         changes = [start for start, _ in windows[1:]]
         time = np.arange(0, stop, 0.25e-12)
@@ -356,6 +355,11 @@ def clock_path_run(code_phase, interpolator_move, corner="tt", settling=0.0, rat
                            - np.clip((time - edge - PERIOD / 2) / 10e-12 + 0.5, 0, 1))
         return Result(time, {"v(ck0)": wave})
 
+    def operating_point(env, name, lines):
+        seen[name] = lines
+        return {"v(vbn)": np.array([0.352])}
+
+    simulate.operating_point = operating_point
     return simulate, seen
 
 
@@ -372,17 +376,18 @@ def test_phase_table_reads_ck0_from_the_source(monkeypatch, tmp_path, corner):
 
     simulate, seen = clock_path_run(code_phase, bent, corner)
     monkeypatch.setattr(pi, "simulate", simulate)
+    monkeypatch.setattr(pi, "operating_point", simulate.operating_point)
     table = pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, corner))
     expected = np.array([code_phase(code % 16) + (code // 16) * PERIOD / 4 for code in range(64)]) % PERIOD
     # the odd codes take the bump from their even neighbours
     assert table == pytest.approx(expected * 1e12, abs=0.06)
     assert table[::2] == pytest.approx(expected[::2] * 1e12, abs=0.02)
     assert any(line.startswith("xclk pip pin pqp pqn ck0") for line in seen["phase_table"])
-    # vbn follows its buffer until the first code step and is held from then on
-    change = pi.code_windows([pi.PATH_HOLD] * 9, pi.PI_DELAY, int(round(pi.POWER_UP_AT.get(corner, pi.POWER_UP)
-                                                                      / PERIOD)) - pi.PATH_HOLD + 1, pi.PATH_STEP)[0][1]
-    assert f"vhold_ctl hold_ctl 0 pwl(0 0 {change:.6e} 0 {change + 1e-12:.6e} 1)" in seen["phase_table"]
-    assert "shold_clamp vbn_held vbn hold_ctl 0 hold_clamp" in seen["phase_table"]
+    # vbn is held at the bias's operating point from the start
+    assert "vforce vbn_set 0 0.352000" in seen["phase_table"]
+    assert "rforce vbn_set vbn 1" in seen["phase_table"]
+    assert ".op" in seen["phase_table_bias"]
+    assert not any(line.startswith("xclk") for line in seen["phase_table_bias"])
 
 
 @pytest.mark.parametrize("ratio", [0.2, 0.6])
@@ -408,14 +413,16 @@ def test_settled_phase_fails_on_a_jump_or_a_swing(delays):
 def test_phase_table_holds_for_any_clkbuf_delay_that_keeps_three_edges(monkeypatch, tmp_path, late):
     simulate, _ = clock_path_run(lambda code: late + bent(code), bent)
     monkeypatch.setattr(pi, "simulate", simulate)
+    monkeypatch.setattr(pi, "operating_point", simulate.operating_point)
     table = pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "fast"))
     expected = np.array([late + bent(code % 16) + (code // 16) * PERIOD / 4 for code in range(64)]) % PERIOD
     assert pi.wrap(table * 1e-12 - expected) == pytest.approx(np.zeros(64), abs=0.01e-12)
 
 
 def test_phase_table_fails_when_ck0_has_not_settled(monkeypatch, tmp_path):
-    simulate, _ = clock_path_run(lambda code: 70e-12 + bent(code), bent, settling=30e-9)
+    simulate, _ = clock_path_run(lambda code: 70e-12 + bent(code), bent, settling=50e-12)
     monkeypatch.setattr(pi, "simulate", simulate)
+    monkeypatch.setattr(pi, "operating_point", simulate.operating_point)
     with pytest.raises(BenchError, match="still moves"):
         pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "tt"))
 
@@ -424,6 +431,7 @@ def test_phase_table_fails_when_ck0_leaves_its_window(monkeypatch, tmp_path):
     # ck0 almost two periods behind the reads: each window ends on the first edge of the next code
     simulate, _ = clock_path_run(lambda code: 240e-12 + bent(code), bent)
     monkeypatch.setattr(pi, "simulate", simulate)
+    monkeypatch.setattr(pi, "operating_point", simulate.operating_point)
     with pytest.raises(BenchError, match="does not settle"):
         pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "tt"))
 
