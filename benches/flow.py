@@ -116,14 +116,18 @@ def flow_command(work, targets, cores):
 
 
 def make_environment(variables=None):
-    """The environment without the settings of a make that runs this bench (make test, make flow).
+    """The environment without the settings of a make that runs this bench (make test, make flow),
+    and with OpenMP's idle threads asleep.
 
     The stock flow's makefile is not safe in parallel: under make -j 2 it stopped at once with no
-    rule for 2_1_floorplan.sdc.
+    rule for 2_1_floorplan.sdc. OpenROAD's threads are OpenMP's, which spin while they wait: on
+    8 cores with 8 other busy processes, global placement took 299 CPU-s with spinning threads and
+    62 CPU-s with OMP_WAIT_POLICY=PASSIVE, on the same placement (doc/failures/flow-spinning-threads.rst).
     """
     variables = dict(os.environ if variables is None else variables)
     for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
         variables.pop(name, None)
+    variables["OMP_WAIT_POLICY"] = "PASSIVE"
     return variables
 
 

@@ -203,5 +203,5 @@ def test_unreadable_stamp_counts_as_none(tmp_path):
 def test_the_stock_flow_runs_without_the_settings_of_an_outer_make():
     outer = {"MAKEFLAGS": "-j2 --jobserver-auth=fifo:/tmp/x", "MFLAGS": "-j2", "MAKELEVEL": "1",
              "MAKEOVERRIDES": "", "FLOW_HOME": "/flow", "PATH": "/bin"}
-    assert flow.make_environment(outer) == {"FLOW_HOME": "/flow", "PATH": "/bin"}
+    assert flow.make_environment(outer) == {"FLOW_HOME": "/flow", "PATH": "/bin", "OMP_WAIT_POLICY": "PASSIVE"}
     assert "MAKEFLAGS" in outer
