@@ -9,6 +9,7 @@ import math
 import numbers
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -196,26 +197,22 @@ def ratio_error(code_run, env):
 
 
 def block_parameters(env, meter):
-    """Every block figure measured at this corner, in order: calibrations, front end, filters, comparator,
-    slicer, interpolator."""
-    rcal = calibration(function("benches", "rcal", "rcal_figures")(block_env(env, "rcal")), "rcal")
-    taucal = calibration(function("benches", "taucal", "taucal_figures")(block_env(env, "taucal")), "taucal")
-    meter.lap("calibrations")
-    term_trim, lpf_trim = rcal.settled_code(), taucal.settled_code()
-
-    frequency, gains, impedances, full_swing, compression = frontend_figures(block_env(env, "frontend"), term_trim)
-    meter.lap("front_end")
-
-    filters = function("benches", "lpf", "filter_figures")(block_env(env, "lpf"), lpf_trim)
-    meter.lap("filters")
-    ratio_errors = ratio_error(function("benches", "powcmp", "code_run"), block_env(env, "powcmp"))
-    meter.lap("comparator")
-    slicer = function("benches", "slicer", "slicer_figures")(block_env(env, "slicer"))
-    meter.lap("slicer")
-    pi_env = block_env(env, "pi")
-    phases = function("benches", "pi", "phase_table")(pi_env)
-    jitter = function("benches", "pi", "clock_jitter_ps")(pi_env)
-    meter.lap("interpolator")
+    """Every block figure measured at this corner: calibrations, front end, filters, comparator and
+    slicer one after another, and beside them the interpolator, whose phase table is the longest part
+    and needs none of the others. Two ngspice runs at most are under way, each on one thread, each in
+    its block's folder. Their CPU seconds are counted together, as block_figures."""
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        interpolator = beside.submit(interpolator_figures, block_env(env, "pi"))
+        rcal = calibration(function("benches", "rcal", "rcal_figures")(block_env(env, "rcal")), "rcal")
+        taucal = calibration(function("benches", "taucal", "taucal_figures")(block_env(env, "taucal")), "taucal")
+        term_trim, lpf_trim = rcal.settled_code(), taucal.settled_code()
+        frequency, gains, impedances, full_swing, compression = frontend_figures(block_env(env, "frontend"),
+                                                                                 term_trim)
+        filters = function("benches", "lpf", "filter_figures")(block_env(env, "lpf"), lpf_trim)
+        ratio_errors = ratio_error(function("benches", "powcmp", "code_run"), block_env(env, "powcmp"))
+        slicer = function("benches", "slicer", "slicer_figures")(block_env(env, "slicer"))
+        phases, jitter = interpolator.result()
+    meter.lap("block_figures")
 
     try:
         return BlockParameters(
@@ -232,6 +229,11 @@ def block_parameters(env, meter):
         raise bench.BenchError(f"block figure {missing} was not returned by its bench")
     except ParameterError as problem:
         raise bench.BenchError(str(problem))
+
+
+def interpolator_figures(pi_env):
+    """The slice clock's phase table and the clock's jitter."""
+    return (function("benches", "pi", "phase_table")(pi_env), function("benches", "pi", "clock_jitter_ps")(pi_env))
 
 
 # the logic on the model
