@@ -6,16 +6,12 @@ import json
 import math
 import re
 import sys
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
+from lepsa.limits import CONFIG, CORNERS, ROOT, LimitsError, printed, rows
 from lepsa.rst import list_table
 
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "lepsa.toml"
 OUTPUT = ROOT / "doc" / "runs"
-CORNERS = ("tt", "slow", "fast")
 CHANNELS = (("short", "8 dB"), ("long", "16 dB"))
 CTLE_CODES = range(16)
 
@@ -33,97 +29,34 @@ class DatasheetError(Exception):
     """A run folder, configuration or log that the datasheet cannot be made from."""
 
 
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    minimum: float = None
-    maximum: float = None
-    unit: str = ""
-    corners: tuple = CORNERS
-    stretch: bool = False
-    about: str = ""
-    specification: bool = True
+def shown_unit(row):
+    return f" {row.unit}" if row.unit and row.unit not in COUNTS else ""
 
-    @property
-    def bench(self):
-        return self.figure.split(".", 1)[0]
 
-    @property
-    def printed_name(self):
-        return self.figure.split(".", 1)[1]
+def limit_text(row):
+    unit = shown_unit(row)
+    if row.minimum is not None and row.maximum is not None:
+        text = f"{row.minimum:g} to {row.maximum:g}{unit}"
+    elif row.minimum is not None:
+        text = f"at least {row.minimum:g}{unit}"
+    elif row.maximum is not None:
+        text = f"at most {row.maximum:g}{unit}"
+    else:
+        raise DatasheetError(f"row {row.name} has no limit")
+    return text + (", stretch" if row.stretch else "")
 
-    def margin(self, value):
-        """Distance to the nearer limit, negative where the row is missed."""
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        if not margins:
-            raise DatasheetError(f"row {self.name} has no limit")
-        return min(margins)
 
-    @property
-    def shown_unit(self):
-        return f" {self.unit}" if self.unit and self.unit not in COUNTS else ""
+def source_of(row):
+    return row.about.split(":", 1)[0] if ":" in row.about else "not stated"
 
-    def limit(self):
-        unit = self.shown_unit
-        if self.minimum is not None and self.maximum is not None:
-            text = f"{self.minimum:g} to {self.maximum:g}{unit}"
-        elif self.minimum is not None:
-            text = f"at least {self.minimum:g}{unit}"
-        elif self.maximum is not None:
-            text = f"at most {self.maximum:g}{unit}"
-        else:
-            raise DatasheetError(f"row {self.name} has no limit")
-        return text + (", stretch" if self.stretch else "")
 
-    def source(self):
-        return self.about.split(":", 1)[0] if ":" in self.about else "not stated"
-
-    def description(self):
-        return escape(self.about.split(":", 1)[1].strip() if ":" in self.about else self.about)
+def description_of(row):
+    return escape(row.about.split(":", 1)[1].strip() if ":" in row.about else row.about)
 
 
 def escape(text):
     """Text safe in a reStructuredText table cell."""
     return re.sub(r"([|*`_\\])", r"\\\1", text)
-
-
-def rows(config=CONFIG):
-    """The [[spec]] rows of a configuration and its includes, in order."""
-    config = Path(config)
-    root = config.resolve().parents[1]
-    try:
-        top = tomllib.loads(config.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as problem:
-        raise DatasheetError(f"{config}: {problem}")
-    includes = top.get("include", [])
-    includes = [includes] if isinstance(includes, str) else includes
-    sources = [(config.name, top.get("spec", []))]
-    for path in includes:
-        try:
-            sources.append((path, tomllib.loads((root / path).read_text()).get("spec", [])))
-        except (OSError, tomllib.TOMLDecodeError) as problem:
-            raise DatasheetError(f"{path}: {problem}")
-    found = []
-    for path, entries in sources:
-        for entry in entries:
-            try:
-                row = Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                          tuple(entry.get("corners", CORNERS)), bool(entry.get("stretch", False)),
-                          entry.get("about", ""), path.endswith(".limits.toml"))
-            except KeyError as problem:
-                raise DatasheetError(f"{path}: a [[spec]] entry has no {problem}")
-            if "." not in row.figure:
-                raise DatasheetError(f"{path}: row {row.name} has no bench in its figure {row.figure!r}")
-            row.limit()
-            found.append(row)
-    if not found:
-        raise DatasheetError(f"{config} holds no [[spec]] row")
-    return found
 
 
 def values(path):
@@ -157,28 +90,6 @@ def values(path):
     return found
 
 
-def printed(path):
-    """Every 'name = number' line of a bench's command.log; any other such line is an error."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as problem:
-        raise DatasheetError(str(problem))
-    figures = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = re.fullmatch(r"(\w+) = (.*?)\s*", line)
-        if not match:
-            continue
-        name, text_value = match.groups()
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise DatasheetError(f"{path}, line {number}: unreadable value {text_value!r} of {name}")
-        if name in figures and figures[name] != value:
-            raise DatasheetError(f"{path}, line {number}: {name} printed twice with different values")
-        figures[name] = value
-    return figures
-
-
 class Run:
     """A signoff run folder: its values and its benches' logs."""
 
@@ -201,7 +112,10 @@ class Run:
             path = self.spec / bench / corner / "command.log"
             if not path.is_file():
                 raise DatasheetError(f"{path} is not there")
-            self.logs[(bench, corner)] = printed(path)
+            try:
+                self.logs[(bench, corner)] = printed(path)
+            except LimitsError as problem:
+                raise DatasheetError(str(problem))
         return self.logs[(bench, corner)]
 
     def figure(self, bench, corner, name):
@@ -223,7 +137,7 @@ def signed(value):
 def row_cells(row, run):
     """Cells of one row: limit, the three corners, worst margin, source."""
     if row.bench == FLOW and not run.has_bench(FLOW):
-        return [row.limit()] + ["no flow bench in this run"] * 3 + ["not measured", row.source()]
+        return [limit_text(row)] + ["no flow bench in this run"] * 3 + ["not measured", source_of(row)]
     cells, margins, netlists = [], [], set()
     for corner in CORNERS:
         if corner in row.corners:
@@ -246,15 +160,15 @@ def row_cells(row, run):
         else:
             cells.append("not run")
     margin = min(value for value, _ in margins)
-    worst = f"{signed(margin)}{row.shown_unit}"
+    worst = f"{signed(margin)}{shown_unit(row)}"
     if len(margins) > 1:
         at = [corner for value, corner in margins if value == margin]
         worst += " (every corner)" if len(at) == len(margins) else f" ({', '.join(at)})"
     if margin < 0:
         worst += ", missed" + (" (stretch, gates nothing)" if row.stretch else "")
     where = ", ".join(NETLISTS[netlist] for netlist in sorted(netlists) if NETLISTS[netlist])
-    source = f"{row.source()} ({where})" if where else row.source()
-    return [row.limit()] + cells + [worst, source]
+    source = f"{source_of(row)} ({where})" if where else source_of(row)
+    return [limit_text(row)] + cells + [worst, source]
 
 
 def results(run, spec_rows, label):
@@ -267,7 +181,7 @@ def results(run, spec_rows, label):
         if not chosen:
             continue
         lines += [f".. rubric:: {title}", ""]
-        body = [[row.name, row.description()] + row_cells(row, run) for row in chosen]
+        body = [[row.name, description_of(row)] + row_cells(row, run) for row in chosen]
         lines += list_table(header, body) + [""]
     lines += flow_lines(run, spec_rows)
     return "\n".join(lines) + "\n"
@@ -472,7 +386,10 @@ def training(run, label):
 def pages(folder, label, config=CONFIG):
     """{file name: text} of every generated page."""
     run = Run(folder)
-    spec_rows = rows(config)
+    try:
+        spec_rows = rows(config)
+    except LimitsError as problem:
+        raise DatasheetError(str(problem))
     known = {row.name for row in spec_rows}
     strays = sorted({row for row, _ in run.values} - known)
     if strays:

@@ -2,17 +2,12 @@
 
 import argparse
 import csv
-import re
 import sys
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
+from lepsa.limits import CONFIG, CORNERS, LimitsError, printed, rows
 from lepsa.rst import list_table
 
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "lepsa.toml"
-CORNERS = ("tt", "slow", "fast")
 WIRES = (1.0, 2.0)
 
 # benches that no wire load reaches, with the reason the table gives
@@ -36,56 +31,13 @@ class ReportError(Exception):
     """A configuration, values file or log that the report cannot read."""
 
 
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    minimum: float = None
-    maximum: float = None
-    unit: str = ""
-    corners: tuple = CORNERS
-    stretch: bool = False
-
-    def margin(self, value):
-        """Distance to the limit, positive where the row is met."""
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        if not margins:
-            raise ReportError(f"row {self.name} has no limit")
-        return min(margins)
-
-    def limit(self):
-        parts = []
-        if self.minimum is not None:
-            parts.append(f">= {self.minimum:g}")
-        if self.maximum is not None:
-            parts.append(f"<= {self.maximum:g}")
-        return ", ".join(parts)
-
-
-def rows(config=CONFIG):
-    """The configuration's [[spec]] rows in the order of its includes."""
-    text = Path(config).read_text()
-    try:
-        top = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as problem:
-        raise ReportError(f"{config}: {problem}")
-    includes = top.get("include", [])
-    includes = [includes] if isinstance(includes, str) else includes
-    root = Path(config).resolve().parents[1]
-    found = []
-    for path in includes:
-        try:
-            entries = tomllib.loads((root / path).read_text()).get("spec", [])
-        except (OSError, tomllib.TOMLDecodeError) as problem:
-            raise ReportError(f"{path}: {problem}")
-        for entry in entries:
-            found.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                             tuple(entry.get("corners", CORNERS)), bool(entry.get("stretch", False))))
-    return found
+def limit_text(row):
+    parts = []
+    if row.minimum is not None:
+        parts.append(f">= {row.minimum:g}")
+    if row.maximum is not None:
+        parts.append(f"<= {row.maximum:g}")
+    return ", ".join(parts)
 
 
 def place(where):
@@ -123,17 +75,6 @@ def values(path):
     return found
 
 
-def printed(log):
-    """Every 'name = number' line of a bench's output."""
-    figures = {}
-    for name, number in re.findall(r"^(\w+) = (\S+)\s*$", log, re.MULTILINE):
-        try:
-            figures[name] = float(number)
-        except ValueError:
-            pass
-    return figures
-
-
 def bench_figures(folder, figures=FIGURES):
     """(bench, figure, corner, wire) -> value from the benches' own logs in a signoff sim folder."""
     found = {}
@@ -142,7 +83,10 @@ def bench_figures(folder, figures=FIGURES):
             for wire in WIRES:
                 log = Path(folder) / "spec" / bench / f"{corner}_wire_{wire:.1f}" / "command.log"
                 if log.is_file():
-                    printed_figures = printed(log.read_text(errors="replace"))
+                    try:
+                        printed_figures = printed(log)
+                    except LimitsError as problem:
+                        raise ReportError(str(problem))
                     for name in names:
                         if name in printed_figures:
                             found[(bench, name, corner, wire)] = printed_figures[name]
@@ -165,9 +109,10 @@ def row_lines(spec_rows, measured):
     """Table body and the rows that are missing or unmet at either load."""
     body, missing, unmet = [], [], []
     for row in spec_rows:
-        bench = row.figure.split(".")[0]
+        bench = row.bench
         if bench in WIRELESS:
-            body.append((row.name, row.limit(), f"not wire-dependent ({WIRELESS[bench]})", "", "", "", "", row.unit))
+            body.append((row.name, limit_text(row), f"not wire-dependent ({WIRELESS[bench]})", "", "", "", "",
+                         row.unit))
             continue
         corners = [None] if (row.name, None, WIRES[0]) in measured or (row.name, None, WIRES[1]) in measured \
             else list(row.corners)
@@ -176,12 +121,12 @@ def row_lines(spec_rows, measured):
             where = f"{row.name} ({corner})" if corner else row.name
             if None in at:
                 missing.append(where)
-                body.append((where, row.limit(), number(at[0]), number(at[1]), "", "", "", row.unit))
+                body.append((where, limit_text(row), number(at[0]), number(at[1]), "", "", "", row.unit))
                 continue
             margins = [row.margin(value) for value in at]
             unmet += [f"{where} at wire = {wire:g}" for wire, margin in zip(WIRES, margins)
                       if margin < 0 and not row.stretch]
-            body.append((where + (" (stretch)" if row.stretch else ""), row.limit(), number(at[0]), number(at[1]),
+            body.append((where + (" (stretch)" if row.stretch else ""), limit_text(row), number(at[0]), number(at[1]),
                          f"{at[1] - at[0]:+.3g}", number(margins[0]), number(margins[1]), row.unit))
     return body, missing, unmet
 
@@ -189,7 +134,11 @@ def row_lines(spec_rows, measured):
 def report(folder, config=CONFIG, command=""):
     """The page's text and the lists of missing and unmet rows."""
     measured = values(Path(folder) / "spec" / "values.csv")
-    body, missing, unmet = row_lines(rows(config), measured)
+    try:
+        spec_rows = rows(config)
+    except LimitsError as problem:
+        raise ReportError(str(problem))
+    body, missing, unmet = row_lines(spec_rows, measured)
     extra = bench_figures(folder)
     lines = [".. Generated by lepsa/wire_loads.py (make wire-loads); do not edit.", "",
              "Every row at wire = 1 and wire = 2, from one run of "

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from lepsa import datasheet
-from lepsa.datasheet import DatasheetError, Row
+from lepsa.datasheet import DatasheetError
+from lepsa.limits import Row
 
 CASE = Path(__file__).parent / "cases" / "datasheet"
 

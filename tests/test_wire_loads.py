@@ -3,7 +3,8 @@
 import pytest
 
 from lepsa import wire_loads
-from lepsa.wire_loads import ReportError, Row
+from lepsa.limits import Row
+from lepsa.wire_loads import ReportError
 
 LIMITS = """
 [[spec]]
@@ -107,6 +108,15 @@ def test_other_figures_come_from_the_benches_logs(tmp_path):
     found = wire_loads.bench_figures(tmp_path, {"lane": ("model_adapted_boost_long", "energy_ctle_pj_bit", "absent")})
     assert found == {("lane", "model_adapted_boost_long", "slow", 2.0): 8.0,
                      ("lane", "energy_ctle_pj_bit", "slow", 2.0): 0.2}
+
+
+
+def test_garbled_figure_in_a_benchs_log_raises(tmp_path):
+    folder = tmp_path / "spec" / "lane" / "tt_wire_1.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("eye_height_mv = 15x.2\n")
+    with pytest.raises(ReportError, match="unreadable value '15x.2' of eye_height_mv"):
+        wire_loads.bench_figures(tmp_path, {"lane": ("eye_height_mv",)})
 
 
 def test_list_table_lines():
