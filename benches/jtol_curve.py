@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from lepsa.limits import LimitsError, printed  # noqa: E402
 from lepsa.model.parameters import BlockParameters  # noqa: E402
 from lepsa.rst import list_table  # noqa: E402
-from lepsa.wire_loads import printed  # noqa: E402
 
 import model  # noqa: E402
 
@@ -33,7 +33,10 @@ def run_figures(folder):
     log = folder / "command.log"
     if not log.is_file() or not (folder / "block_parameters.json").is_file():
         raise CurveError(f"{folder} holds no command.log and block_parameters.json of a model bench run")
-    figures = printed(log.read_text(errors="replace"))
+    try:
+        figures = printed(log)
+    except LimitsError as problem:
+        raise CurveError(str(problem))
     settled = {}
     for channel in model.CHANNELS:
         try:

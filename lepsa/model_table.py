@@ -4,8 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from lepsa.limits import LimitsError, printed
 from lepsa.rst import list_table
-from lepsa.wire_loads import printed
 
 CORNERS = ("tt", "slow", "fast")
 OUTPUT = Path(__file__).resolve().parents[1] / "doc" / "runs" / "model_results.rst"
@@ -52,7 +52,10 @@ def corner_figures(folder, corners=CORNERS):
         log = Path(folder) / "spec" / "model" / corner / "command.log"
         if not log.is_file():
             raise TableError(f"{log} is not there")
-        found[corner] = printed(log.read_text(errors="replace"))
+        try:
+            found[corner] = printed(log)
+        except LimitsError as problem:
+            raise TableError(str(problem))
     return found
 
 
