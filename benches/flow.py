@@ -3,6 +3,7 @@
 
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -279,6 +280,8 @@ def parse_timing(text):
             figures[name] = kind(found[0])
         except ValueError:
             raise BenchError(f"{name} is not a number: {found[0]!r}")
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"{name} is {found[0]}")
     for name in ("setup_slack", "hold_slack"):
         # OpenSTA gives seconds, and a huge value where nothing is constrained
         if abs(figures[name]) > 1e-6:

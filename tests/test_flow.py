@@ -93,6 +93,9 @@ def test_timing_log_gives_slack_in_ns():
                                   timing_log() + "setup_slack 1e-11\n",
                                   timing_log(setup="nan?"),
                                   timing_log(setup="1e+30"),
+                                  timing_log(setup="nan"),
+                                  timing_log().replace("core_area 2500.0", "core_area inf"),
+                                  timing_log().replace("cell_area 1000.0", "cell_area -inf"),
                                   timing_log().replace("applied set_timing_derate -late 1.0500\n", "")])
 def test_unfinished_or_garbled_timing_log_fails(text):
     with pytest.raises(flow.BenchError):
