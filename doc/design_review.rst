@@ -577,7 +577,7 @@ findings and wait for the circuits' repairs; each still names the run that will 
        centre.
      - major
      - The model's phase table is read from the bench clock's source through both interpolators,
-       clkbuf and the lane's loads, after a longer power-up with vbn held, and the model decides at
+       clkbuf and the lane's loads, with vbn held at the bias's operating point, and the model decides at
        the slicer's sampling instant after its clock's midpoint. doc/runs/sampling_phase.rst,
        doc/failures/model-sampling-reference.rst.
      - Row ``lane_edge_balance`` (early share 30 to 70 %) at every corner; missed at fast and open in

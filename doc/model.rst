@@ -52,9 +52,12 @@ code's, taken within one UI (``edge_offset``). ``Link.margins`` and ``Link.eye``
 in the same way, so their best and centre delays are where ck0 should cross.
 
 The phase table is read at ck0 through both interpolators, clkbuf and the lane's loads
-(``benches/pi.py`` ``phase_table``), for the even codes 0 to 16 after a power-up of 2.75 ns (4 ns at
-slow). vbn is held by a bench capacitor from then on, because each code step recharges two tail gates
-from it and ck0 then takes nanoseconds to settle at slow. Each code is held for three periods, and
+(``benches/pi.py`` ``phase_table``), for the even codes 0 to 16 after a power-up of 1 ns. vbn is held
+at the bias's operating point from the start by a bench source through 1 ohm. From zero the bias took
+nanoseconds to settle vbn, and each code step recharges two tail gates from it, so ck0 crept by up
+to 0.8 ps while vbn followed the bias. Held, ck0 moves by less than 0.001 ps a period from 0.6 ns on,
+and the tables agree within 0.09 ps with those read after a power-up of 2.75 ns (4 ns at slow) with
+vbn held from its end (the CI run of 70918a7 against ``signoff sim model`` at 590d353). Each code is held for three periods, and
 what is left of its settling is extrapolated from the three edges. The odd codes add the
 interpolator's own static move to the correction interpolated from their even neighbours, and the
 other three quadrants repeat the first a quarter period later. clkbuf's delay follows the
