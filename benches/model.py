@@ -231,6 +231,15 @@ def block_parameters(env, meter):
         raise bench.BenchError(str(problem))
 
 
+def logic_build():
+    """The logic built where the runs on the model look for it."""
+    from tb import simulate
+    try:
+        simulate.build(simulate.model_build_folder())
+    except simulate.SimulationError as problem:
+        raise bench.BenchError(str(problem))
+
+
 def interpolator_figures(pi_env):
     """The slice clock's phase table and the clock's jitter."""
     return (function("benches", "pi", "phase_table")(pi_env), function("benches", "pi", "clock_jitter_ps")(pi_env))
@@ -450,6 +459,10 @@ def main():
     env = bench.environment()
     meter = Meter()
 
+    # The logic's build needs no block figure, so it is made beside them (its CPU lands in block_figures)
+    builder = ThreadPoolExecutor(max_workers=1)
+    build = builder.submit(logic_build)
+
     if arguments.params:
         try:
             params = BlockParameters.from_json(arguments.params)
@@ -460,8 +473,10 @@ def main():
         params = block_parameters(env, meter)
     params.to_json(env.folder / "block_parameters.json")
 
-    # loops closed around the model; the Verilator build lands in this part too
+    # loops closed around the model
     stage("the logic's loops on the link model")
+    build.result()
+    builder.shutdown()
     run_cases = function("tb", "loop", "run_cases_on_model")
     # The lane bench needs only the codes; the model bench holds the jitter tolerance.
     if arguments.jtol_length < 1:

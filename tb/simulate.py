@@ -82,6 +82,18 @@ def run_logic_on_model(params, channel, ppm=0.0, sj_uipp=0.0, duration_us=14.0, 
     return run_cases_on_model(params, [case], folder)[0]
 
 
+def model_build_folder(folder=None):
+    """Where the runs on the model build the logic: folder, else $LEPSA_LOGIC_BUILD, else logic_build in
+    $SIGNOFF_DIR, else a temporary folder for this process."""
+    if folder is None:
+        signoff_dir = os.environ.get("SIGNOFF_DIR")
+        folder = (os.environ.get("LEPSA_LOGIC_BUILD") or (signoff_dir and str(Path(signoff_dir) / "logic_build"))
+                  or _scratch())
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def run_cases_on_model(params, cases, folder=None):
     """Several runs of the logic on the model, one after another in one simulator process.
 
@@ -91,12 +103,7 @@ def run_cases_on_model(params, cases, folder=None):
     data ("prbs7", the default, or "prbs9"), and test_mode selects the PRBS7 check before ready. Returns the
     results of the cases that ran, in order.
     """
-    if folder is None:
-        signoff_dir = os.environ.get("SIGNOFF_DIR")
-        folder = (os.environ.get("LEPSA_LOGIC_BUILD") or (signoff_dir and str(Path(signoff_dir) / "logic_build"))
-                  or _scratch())
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = model_build_folder(folder)
     if not cases:
         raise SimulationError("no case to run on the model")
     first = cases[0]
