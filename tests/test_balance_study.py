@@ -75,6 +75,34 @@ def test_balance_code_refuses_garbled_ratios():
         study.balance_code([7.0])
 
 
+def test_bracket_takes_the_codes_around_the_crossing():
+    assert study.bracket([2.0, 4.0, 6.0, 8.0, 10.0]) == (2, 3)
+    assert study.bracket([1.0, 2.0, 6.8]) == (1, 2)
+    assert study.bracket([6.8, 7.0, 9.0]) == (0, 1)
+
+
+def test_bracket_refuses_ratios_that_never_cross():
+    with pytest.raises(ValueError):
+        study.bracket([2.0, 3.0, 4.0])
+
+
+def test_compressed_balance_interpolates_between_its_codes():
+    assert study.compressed_balance((8, 9), [6.0, 7.6]) == pytest.approx(8.5)
+    assert study.compressed_balance((11, 12), [6.4, 7.2]) == pytest.approx(11.5)
+
+
+def test_compressed_balance_is_none_outside_its_codes():
+    assert study.compressed_balance((8, 9), [7.0, 8.0]) is None
+    assert study.compressed_balance((8, 9), [5.0, 6.0]) is None
+
+
+@pytest.mark.parametrize("codes, ratios", [((8, 10), [6.0, 7.6]), ((9, 8), [6.0, 7.6]), ((8, 9), [7.6, 6.0]),
+                                           ((8, 9), [6.0, np.nan]), ((8, 9), [6.0]), ((8, 9), [6.0, 7.0, 8.0])])
+def test_compressed_balance_refuses_garbled_input(codes, ratios):
+    with pytest.raises(ValueError):
+        study.compressed_balance(codes, ratios)
+
+
 # the AC deck
 
 def test_study_deck_drives_the_channel_and_reads_xp_xn():
