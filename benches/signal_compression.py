@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Front-end compression under the lane's pad table: transistors against the model's tanh at the pad."""
+
+import argparse
+import concurrent.futures
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import op  # noqa: E402
+from lepsa import bench, corners, raw  # noqa: E402
+from lepsa.model import equations  # noqa: E402
+
+CELLS = ("term", "ctle_stage", "bias")
+SMALL = 0.1
+SMALL_PAD = 0.02
+# pad level of the model bench's static points: the transmitter's full swing into a matched pad
+FULL_PAD = 0.4
+
+
+def crossings(time, wave):
+    index = np.flatnonzero(np.sign(wave[:-1]) != np.sign(wave[1:]))
+    return time[index] - wave[index] * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def head(env, time, wave, boost):
+    lines = op.signal_deck(env, time, wave, boost)
+    return lines[:lines.index(".control")]
+
+
+def compare(corner, folder, boost):
+    """Static and transient figures of one corner, every transient resampled on the large run's time points."""
+    folder = Path(folder) / corner
+    header, vdd = corners.write_header(corner, folder)
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    env = bench.Environment(folder, str(header), str(netlist), vdd, corner)
+    time, wave = op.pad_wave()
+    peak = float(np.max(np.abs(wave)))
+
+    # pad over open-circuit drive at DC
+    text, _ = bench.run(folder, "ratio", head(env, time, wave, boost) + [
+        ".control", "alterparam vdm=1", "reset", "op", "let pad_ratio = v(padp)-v(padn)", "echo ratio $&pad_ratio",
+        ".endc"], raw_file=False)
+    drive = 1 / float(re.search(r"^ratio (\S+)", text, re.MULTILINE).group(1))
+
+    # static points, then the table at full and small scale
+    control = [".control", "set filetype=binary"]
+    levels = (-SMALL_PAD, SMALL_PAD, -peak, peak, -FULL_PAD, FULL_PAD)
+    for index, level in enumerate(levels):
+        control += [f"alterparam vdm={drive * level:.6g}", "reset", "op", "let pad = v(padp)-v(padn)",
+                    "let out = v(xp)-v(xn)", f"echo static {index} $&pad $&out"]
+    control += ["alterparam vdm=0"]
+    for tag, factor in (("large", 1), ("small", SMALL)):
+        control += [f"alterparam padscale={drive * factor:.6g}", "reset", "save v(padp) v(padn) v(xp) v(xn)",
+                    f"tran 1p {time[-1]:.4e} 0 {op.SIGNAL_STEP:.4e}", f"write {tag}.raw v(padp) v(padn) v(xp) v(xn)"]
+    text, _ = bench.run(folder, "compare", head(env, time, wave, boost) + control + [".endc"], raw_file=False)
+    static = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "static":
+            static[int(words[1])] = (float(words[2]), float(words[3]))
+    if len(static) != len(levels):
+        raise bench.BenchError(f"{corner}: {len(static)} of {len(levels)} static points")
+
+    def secant(low, high):
+        return (static[high][1] - static[low][1]) / (static[high][0] - static[low][0])
+
+    small_gain = secant(0, 1)
+    limit = equations.compression_limit((static[5][0] - static[4][0]) / 2, secant(4, 5) / small_gain)
+    pad_peak = (static[3][0] - static[2][0]) / 2
+
+    # the model's treatment: tanh at the pad, then the front end's small-signal response
+    model_wave = limit * np.tanh(wave / limit)
+    bench.run(folder, "model", head(env, time, model_wave, boost) + [
+        ".control", "set filetype=binary", f"alterparam padscale={drive * SMALL:.6g}", "reset",
+        "save v(padp) v(padn) v(xp) v(xn)", f"tran 1p {time[-1]:.4e} 0 {op.SIGNAL_STEP:.4e}",
+        "write model.raw v(padp) v(padn) v(xp) v(xn)", ".endc"], raw_file=False)
+
+    large = raw.read(folder / "large.raw")
+    grid = large.scale
+    outputs = {"transistor": large["v(xp)"] - large["v(xn)"]}
+    for tag in ("small", "model"):
+        run = raw.read(folder / f"{tag}.raw")
+        outputs["linear" if tag == "small" else tag] = np.interp(grid, run.scale, run["v(xp)"] - run["v(xn)"]) / SMALL
+    linear_span = np.ptp(outputs["linear"])
+    late = {name: 1e12 * np.max(np.abs(crossings(grid, wave) - crossings(grid, outputs["linear"])))
+            for name, wave in outputs.items() if len(crossings(grid, wave)) == len(crossings(grid, outputs["linear"]))}
+    return {
+        "static_at_peak": secant(2, 3) / small_gain,
+        "model_at_peak": limit * np.tanh(pad_peak / limit) / pad_peak,
+        "pad_peak": pad_peak,
+        "spans": {name: np.ptp(wave) / linear_span for name, wave in outputs.items()},
+        "peaks": {name: float(np.max(np.abs(wave))) for name, wave in outputs.items()},
+        "late_ps": late,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", default="slow,fast")
+    parser.add_argument("--boost", type=int, default=9)
+    parser.add_argument("--out", default=str(ROOT / "build" / "signal_compression"))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    names = args.corners.split(",")
+    with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+        results = dict(zip(names, pool.map(compare, names, [args.out] * len(names), [args.boost] * len(names))))
+    print(f"boost {args.boost}; static secant gain over small-signal gain at the table's peak pad level, "
+          "then the transient's xp/xn against 10 times the run at a tenth of the table")
+    for name, result in results.items():
+        print(f"{name}: pad {result['pad_peak']:.4f} V, static {result['static_at_peak']:.4f}, "
+              f"model's tanh {result['model_at_peak']:.4f}")
+        for tag in ("linear", "model", "transistor"):
+            late = result["late_ps"].get(tag)
+            print(f"  {tag:10s} peak {1e3 * result['peaks'][tag]:6.1f} mV, span {result['spans'][tag]:.4f} of linear, "
+                  f"largest crossing shift {'-' if late is None else f'{late:.1f}'} ps")
+
+
+if __name__ == "__main__":
+    main()
