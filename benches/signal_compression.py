@@ -102,14 +102,39 @@ def compare(corner, folder, boost):
     }
 
 
+def degeneration_headroom(corner, folder, ohms):
+    """Headroom of every device in bench op's signal run with ctle_stage's Rdeg set to ohms."""
+    folder = Path(folder) / f"{corner}_rdeg_{ohms:g}"
+    header, vdd = corners.write_header(corner, folder)
+    text = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS)
+    changed, count = re.subn(r"^(Rdeg sp sn) \{\S+\*rscale\}$", rf"\1 {{{ohms:g}*rscale}}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise bench.BenchError("Rdeg was not found in ctle_stage")
+    (folder / "cells.spice").write_text(changed)
+    env = bench.Environment(folder, str(header), str(folder / "cells.spice"), vdd, corner)
+    headroom, _ = op.signal_headrooms(env)
+    return headroom
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default="slow,fast")
     parser.add_argument("--boost", type=int, default=9)
     parser.add_argument("--out", default=str(ROOT / "build" / "signal_compression"))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--degeneration", help="Rdeg values in ohm, as 350,1400: bench op's signal run at each")
     args = parser.parse_args()
     names = args.corners.split(",")
+    if args.degeneration:
+        cases = [(name, float(ohms)) for name in names for ohms in args.degeneration.split(",")]
+        with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+            runs = pool.map(degeneration_headroom, *zip(*[(name, args.out, ohms) for name, ohms in cases]))
+            for (name, ohms), headroom in zip(cases, runs):
+                worst = min(headroom, key=headroom.get)
+                pair = min(headroom["ctle1_nip"], headroom["ctle1_nin"])
+                print(f"{name}: Rdeg {ohms:g} ohm, worst {worst} {1e3 * headroom[worst]:.1f} mV, "
+                      f"ctle1's input pair {1e3 * pair:.1f} mV")
+        return
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         results = dict(zip(names, pool.map(compare, names, [args.out] * len(names), [args.boost] * len(names))))
     print(f"boost {args.boost}; static secant gain over small-signal gain at the table's peak pad level, "

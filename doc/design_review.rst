@@ -568,9 +568,19 @@ findings and wait for the circuits' repairs; each still names the run that will 
      - CTLE headroom is measured with no signal, while the lane drives 0.49 to 0.61 Vppd at the
        pads and ctle1's low-side tail leaves saturation above about 0.2 Vppd.
      - major
-     - None yet; waits for the circuits' repairs.
-     - Bench ``op`` at the lane's largest pad swing, or the compression carried into the model
-       and the balance study (not built yet).
+     - Bench ``op`` replays the lane's largest pad swing (0.334 V peak, 0.655 Vppd at slow,
+       ``benches/pad_wave.csv`` from ``benches/pad_swing.py``, doc/runs/pad_swing.rst) at the pads
+       at boost 9 and takes the smallest Vds - Vdsat of every CTLE pair and tail over the run, as
+       the new row ``ctle_signal_headroom`` (50 mV at slow and fast). It reads -105.0 mV at slow and
+       -71.0 mV at fast, and no degeneration from 350 ohm to 100 kohm lifts it above -101 mV at
+       slow, so the CTLE was not resized and the row is open in signoff/pending. The balance study
+       now carries the front end's compression at every corner's balance point (the balance code
+       rises by 0.19, 0.19 and 0.12 codes at typical, slow and fast). The model's tanh at the pad
+       holds the static compression at that swing within 1 % but not the boosted peaks or the
+       crossing delay, and was not changed. doc/failures/frontend-ctle-signal-headroom.rst.
+     - ``signoff sim signoff/lepsa.toml op`` at slow and fast on branch headroom, commit 277fd36;
+       ``make balance-study`` of 2026-12-21 (doc/runs/balance_study.rst);
+       ``benches/signal_compression.py``; tests/test_op_signal.py and tests/test_balance_study.py.
    * - T11
      - At the PI code found on the model, the lane's edge samples fell after the crossing in 89 %
        (typical) and 98 % (fast) of the transitions, and ck0 crossed 16 to 17 ps after the eye's

@@ -31,6 +31,11 @@ front end's measured gain from pad to xp/xn shapes it (``filter_periodic``). A i
 gain at the transmitter's full DC swing matches the deck's operating points (``compression_limit``).
 A limit at the front end's output was tried first. It flattened the overshoot to 170 mV where the
 transistor lane shows 240 mV, and it moved the short channel's balance code up by two codes.
+On the lane's largest pad swing (0.334 V peak at slow) this limit gives the static gain of the
+transistors within 1 %, but the transistors' boosted peaks at xp/xn drop three to six times as much
+as the model's and their crossing after a long run comes twice as late, because ctle2 and the
+cross-coupled pairs compress as well. So the model's P2/P1 misses the 1 to 6 % that the front end's
+compression takes off near the balance point (doc/failures/frontend-ctle-signal-headroom.rst).
 
 Each slicer sees the waveform averaged over its aperture (``aperture_average``), plus its own offset,
 drawn once per run from the measured mean and sigma, and Gaussian noise on every decision. The window is
