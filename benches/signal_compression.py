@@ -6,6 +6,7 @@ import concurrent.futures
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -13,9 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import model  # noqa: E402
 import op  # noqa: E402
 from lepsa import bench, corners, raw  # noqa: E402
 from lepsa.model import equations  # noqa: E402
+from lepsa.model.link import Response  # noqa: E402
 
 CELLS = ("term", "ctle_stage", "bias")
 SMALL = 0.1
@@ -116,6 +119,28 @@ def degeneration_headroom(corner, folder, ohms):
     return headroom
 
 
+def model_ratios(corner, folder, codes, term_trim=8):
+    """{code: (P2/P1 with the model's front-end limit, without it)} on the long channel, nominal filters."""
+    folder = Path(folder) / f"{corner}_model"
+    header, vdd = corners.write_header(corner, folder)
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    env = bench.Environment(folder, str(header), str(netlist), vdd, corner)
+    frequency, gains, impedances, full_swing, compression = model.frontend_figures(env, term_trim)
+    ratios = {}
+    for code in codes:
+        pair = []
+        for limited in (compression, [1.0] * len(compression)):
+            params = SimpleNamespace(frontend_frequency_hz=frequency, frontend_gain=gains,
+                                     frontend_impedance_ohm=impedances, frontend_full_swing_v=full_swing,
+                                     frontend_compression=limited, slicer_aperture_ps=0.0)
+            response = Response(params, "long", code)
+            pair.append(equations.squared_power_ratio(response.line_power, response.line_frequency,
+                                                      2.3, 192e6, 1.3, 3.84e9))
+        ratios[code] = tuple(pair)
+    return ratios
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default="slow,fast")
@@ -123,8 +148,18 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "signal_compression"))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--degeneration", help="Rdeg values in ohm, as 350,1400: bench op's signal run at each")
+    parser.add_argument("--model-codes", help="boost codes, as 8,9: the model's P2/P1 with and without its limit")
     args = parser.parse_args()
     names = args.corners.split(",")
+    if args.model_codes:
+        codes = [int(code) for code in args.model_codes.split(",")]
+        with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+            runs = pool.map(model_ratios, names, [args.out] * len(names), [codes] * len(names))
+            for name, ratios in zip(names, runs):
+                for code, (limited, linear) in ratios.items():
+                    print(f"{name}: boost {code}, model P2/P1 {limited:.3f} with its limit, {linear:.3f} without, "
+                          f"{100 * (limited / linear - 1):+.1f} %")
+        return
     if args.degeneration:
         cases = [(name, float(ohms)) for name in names for ohms in args.degeneration.split(",")]
         with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:

@@ -577,7 +577,9 @@ findings and wait for the circuits' repairs; each still names the run that will 
        now carries the front end's compression at every corner's balance point (the balance code
        rises by 0.19, 0.19 and 0.12 codes at typical, slow and fast). The model's tanh at the pad
        holds the static compression at that swing within 1 % but not the boosted peaks or the
-       crossing delay, and was not changed. doc/failures/frontend-ctle-signal-headroom.rst.
+       crossing delay, and it raises P2/P1 by 3 to 5 % near the balance point where the
+       transistors lose 1 to 6 %. The model was not changed, so the finding stays open in that
+       part. doc/failures/frontend-ctle-signal-headroom.rst.
      - ``signoff sim signoff/lepsa.toml op`` at slow and fast on branch headroom, commit 277fd36;
        ``make balance-study`` of 2026-12-21 (doc/runs/balance_study.rst);
        ``benches/signal_compression.py``; tests/test_op_signal.py and tests/test_balance_study.py.

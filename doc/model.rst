@@ -35,8 +35,8 @@ On the lane's largest pad swing (0.334 V peak at slow) this limit gives the stat
 transistors within 1 %, but the transistors' boosted peaks at xp/xn drop three to six times as much
 as the model's and their crossing after a long run comes twice as late, because ctle2 and the
 cross-coupled pairs compress as well. On transistors that compression takes 1 to 6 % off P2/P1 near
-the balance point (doc/runs/balance_study.rst). How much the model's limit moves its own P2/P1 was not
-measured (doc/failures/frontend-ctle-signal-headroom.rst).
+the balance point (doc/runs/balance_study.rst), while the model's limit adds 3 to 5 %, because it
+flattens the long runs instead of the boosted edges (doc/failures/frontend-ctle-signal-headroom.rst).
 
 Each slicer sees the waveform averaged over its aperture (``aperture_average``), plus its own offset,
 drawn once per run from the measured mean and sigma, and Gaussian noise on every decision. The window is

@@ -96,5 +96,37 @@ The balance study now runs the lane's signal through the transistor front end at
 around each corner's balance point (doc/runs/balance_study.rst). Against the AC run of the same
 code, P2/P1 falls by 2.1 and 4.1 % at tt (codes 9 and 10), 3.1 and 5.7 % at slow (8 and 9) and
 0.9 and 2.1 % at fast (11 and 12), so the balance code rises from 9.42 to 9.61, from 8.02 to 8.21
-and from 11.81 to 11.93. The model was not changed: a second limit after its front-end gain, fitted
-to these transients, was not built or checked against the lane in this change.
+and from 11.81 to 11.93.
+
+The model's limit moves P2/P1 the other way. ``python3 benches/signal_compression.py --corners
+tt,slow --model-codes 8,9,10`` (and ``--corners fast --model-codes 11,12``) builds the model's
+front end from the model bench's own AC and static deck and compares the model's P2/P1 with and
+without its limit, through the nominal filters on the long channel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - boost code
+     - transistors, transient against AC (%)
+     - model, with its limit against without (%)
+   * - tt
+     - 9, 10
+     - -2.1, -4.1
+     - +3.6, +3.9
+   * - slow
+     - 8, 9
+     - -3.1, -5.7
+     - +4.7, +4.9
+   * - fast
+     - 11, 12
+     - -0.9, -2.1
+     - +3.2, +3.5
+
+Without its limit the model reads 6.259 at tt and code 9, against 6.254 from the balance study's AC
+run, so the difference is the limit alone. A tanh at the pad flattens the long runs, which carry
+most of P1, while the transistors flatten the boosted edges, which carry P2. Near the balance point
+the model's P2/P1 is therefore 5 to 10 % above the transistors'. We did not change the model: a limit
+that follows the boosted waveform needs a transistor transient at every corner in the model bench
+and a new comparison with the lane, and neither fitted in this change. The figures above are what
+the fix must meet.
