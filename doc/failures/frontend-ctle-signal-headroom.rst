@@ -126,7 +126,7 @@ without its limit, through the nominal filters on the long channel:
 Without its limit the model reads 6.259 at tt and code 9, against 6.254 from the balance study's AC
 run, so the difference is the limit alone. A tanh at the pad flattens the long runs, which carry
 most of P1, while the transistors flatten the boosted edges, which carry P2. Near the balance point
-the model's P2/P1 is therefore 5 to 10 % above the transistors'. We did not change the model: a limit
+the model's P2/P1 is therefore 4 to 11 % above the transistors'. We did not change the model: a limit
 that follows the boosted waveform needs a transistor transient at every corner in the model bench
 and a new comparison with the lane, and neither fitted in this change. The figures above are what
 the fix must meet.
