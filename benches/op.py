@@ -13,10 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ctle import front_end  # noqa: E402
-from lepsa.bench import BenchError, deck_head, environment, main_guard, report, run  # noqa: E402
 from lepsa import raw  # noqa: E402
 from lepsa.raw import RawError  # noqa: E402
+from ctle import front_end  # noqa: E402
+from lepsa.bench import BenchError, deck_head, environment, main_guard, report, run  # noqa: E402
 
 TAIL_SHIFTS = (-0.1, 0.0, 0.1)
 STAGES = {"ctle1": ("midp", "midn"), "ctle2": ("xp", "xn")}
@@ -219,10 +219,6 @@ def main():
         text, _ = run(env.folder, f"start_{tag}", ramp_lines, raw_file=False)
         start[ramp] = op_values(text, ["vbn_end", "cm_end"])
 
-    # the lane's largest pad swing, nominal tails
-    signal, signal_pad = signal_headrooms(env)
-    signal_worst = min(signal, key=signal.get)
-
     nominal = TAIL_SHIFTS.index(0.0)
     cms = [values[f"cm_{node}_{i}"] for node in ("mid", "x") for i in range(len(TAIL_SHIFTS))]
     headrooms = {name: value for name, value in values.items()
@@ -234,6 +230,11 @@ def main():
         errors.append(abs(result["vbn_end"] - values[f"vbn_{nominal}"]))
         errors.append(abs(result["cm_end"] - values[f"cm_x_{nominal}"]))
     last = len(TAIL_SHIFTS) - 1
+
+    # the lane's largest pad swing, nominal tails
+    signal, signal_pad = signal_headrooms(env)
+    signal_worst = min(signal, key=signal.get)
+
     report({
         "cm_min_v": min(cms),
         "cm_max_v": max(cms),
