@@ -580,7 +580,7 @@ findings and wait for the circuits' repairs; each still names the run that will 
        crossing delay, and it raises P2/P1 by 3 to 5 % near the balance point where the
        transistors lose 1 to 6 %. The model was not changed, so the finding stays open in that
        part. doc/failures/frontend-ctle-signal-headroom.rst.
-     - ``signoff sim signoff/lepsa.toml op`` at slow and fast on branch headroom, commit 277fd36;
+     - ``signoff sim signoff/lepsa.toml op`` at slow and fast on branch headroom, commit 7f139cb;
        ``make balance-study`` of 2026-12-21 (doc/runs/balance_study.rst);
        ``benches/signal_compression.py``; tests/test_op_signal.py and tests/test_balance_study.py.
    * - T11

@@ -6,7 +6,7 @@ device kept more than 50 mV. The lane drives up to 0.655 Vppd onto the pads at s
 (doc/runs/pad_swing.rst), so we added a run to bench ``op`` in which the pads replay the lane's
 largest pad swing (0.334 V peak, ``benches/pad_wave.csv``) at boost code 9 and the smallest
 Vds - Vdsat of every device is taken over the whole 1.5 ns. Most devices leave saturation
-(``signoff sim signoff/lepsa.toml op --corner slow`` and ``--corner fast`` on branch headroom):
+(``signoff sim signoff/lepsa.toml op --corner slow`` and ``--corner fast`` on branch headroom, commit 7f139cb):
 
 .. list-table::
    :header-rows: 1
