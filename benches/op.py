@@ -24,7 +24,7 @@ START_RAMPS = (1e-9, 200e-9)
 START_TOLERANCE = 2e-3
 MAX_START_STEP = 0.2e-9
 
-# signal run: the lane's pad voltage around its largest swing, at the lane's boost code
+# signal run at the lane's largest pad swing and boost code
 PAD_WAVE = ROOT / "benches" / "pad_wave.csv"
 LANE_CODES = ROOT / "benches" / "lane_codes.toml"
 SIGNAL_STEP = 2e-12
@@ -118,7 +118,7 @@ def signal_deck(env, time, wave, boost):
         raise BenchError("the front end's transmitter lines were not found")
     vectors = signal_vectors(STAGES)
     saved = sorted({name for names in vectors.values() for name in names if name} | {"v(padp)", "v(padn)"})
-    # v(@...) is how the raw file names a device quantity; save and write take it bare
+    # The raw file names a device quantity v(@...), and save and write take it bare.
     saved = [re.sub(r"^v\((@.*)\)$", r"\1", name) for name in saved]
     stop = float(time[-1])
     lines += [".control", "set filetype=binary",

@@ -20,7 +20,7 @@ CELLS = ("term", "ctle_stage", "bias")
 BENCH_TRANSMITTER = ("Vtxp ", "Vtxn ", "Rtxp ", "Rtxn ")
 TABLE = ROOT / "benches" / "pad_wave.csv"
 
-# table window: the run up to the largest pad voltage and the run of the other sign after it
+# table window, from the run before the largest pad voltage to the run of the other sign after it
 WINDOW_BEFORE = 0.6e-9
 WINDOW_AFTER = 0.9e-9
 TABLE_STEP = 5e-12

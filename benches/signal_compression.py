@@ -23,7 +23,7 @@ from lepsa.model.link import Response  # noqa: E402
 CELLS = ("term", "ctle_stage", "bias")
 SMALL = 0.1
 SMALL_PAD = 0.02
-# pad level of the model bench's static points: the transmitter's full swing into a matched pad
+# pad level of the model bench's static points, the transmitter's full swing into a matched pad
 FULL_PAD = 0.4
 
 
@@ -79,7 +79,7 @@ def compare(corner, folder, boost):
     limit = equations.compression_limit((static[5][0] - static[4][0]) / 2, secant(4, 5) / small_gain)
     pad_peak = (static[3][0] - static[2][0]) / 2
 
-    # the model's treatment: tanh at the pad, then the front end's small-signal response
+    # the model's tanh at the pad, then the front end's small-signal response
     model_wave = limit * np.tanh(wave / limit)
     bench.run(folder, "model", head(env, time, model_wave, boost) + [
         ".control", "set filetype=binary", f"alterparam padscale={drive * SMALL:.6g}", "reset",
