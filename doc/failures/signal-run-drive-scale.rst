@@ -11,5 +11,4 @@ was no longer visible.
 
 Bench ``op`` reads the scale once, right after its own operating point, so it was not hit. The
 study now gets the ratio from its own short deck and writes every drive level into the next deck
-as a number. We also avoid naming a vector ``scale``, which is the name ngspice gives a plot's
-independent variable.
+as a number.
