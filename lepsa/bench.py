@@ -82,7 +82,8 @@ def run(folder, name, lines, raw_file=True, plot=None, stop=None):
 
     With stop given, the transient must reach it: ngspice can stop early and still exit with 0.
     """
-    folder = Path(folder)
+    # ngspice runs in folder, so every path it is given must be absolute
+    folder = Path(folder).resolve()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     data = folder / f"{name}.raw"

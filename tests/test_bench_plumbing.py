@@ -1,6 +1,7 @@
 """Shared bench plumbing: environment, log checks, one ngspice run."""
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -76,6 +77,14 @@ def test_run_reads_transient(tmp_path):
     # 10 ps time constant: 1 - exp(-29/10) at the end, within the step's error
     assert out[-1] == pytest.approx(1 - 2.718281828 ** -2.9, rel=0.03, abs=0)
     assert (tmp_path / "rc.log").exists()
+
+
+def test_run_takes_a_folder_relative_to_the_caller(tmp_path, monkeypatch):
+    (tmp_path / "runs").mkdir()
+    monkeypatch.chdir(tmp_path)
+    _, result = bench.run(Path("runs"), "rc", RC_DECK, stop=40e-12)
+    assert result["v(out)"][-1] > 0.9
+    assert (tmp_path / "runs" / "rc.raw").exists()
 
 
 def test_run_short_of_stop_raises(tmp_path):
