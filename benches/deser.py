@@ -20,21 +20,16 @@ WORD = 4 * PERIOD
 RAMP = 200e-12
 MAX_STEP = "2p"
 MIN_WORDS = 5
+FORCE_OHMS = 1
 
-# Power-up and at least five words. Bits and margins count from one period after ck0 settles,
-# 0.8 ns at fast and 1.6 ns at slow; at slow with wire = 2 the clocks settle 0.14 ns later, so the
-# run there is one word longer to count 16 bits at each level.
-STOPS = {"slow": 4.55e-9}
-STOP = 4.05e-9
+# Power-up and at least five words. Bits and margins count from one period after ck0 settles, at
+# 0.34 to 0.5 ns with vbn held; the 2.8 to 3 ns counted after that give each level 16 bits or more.
+STOP = 3.3e-9
 SETTLED = 0.02               # largest error of a ck0 period once settled, as a fraction
-CLOCK_STOPS = {"slow": 3.0e-9}  # clock deck, by corner
-CLOCK_STOP = 2.0e-9
-CLOCK_MAX_STEP = "1p"        # at fast a 2 ps limit stops the bias's power-up at 0.42 ns
-CLOCK_PERIODS = 4            # periods timed at the end of the clock deck
 
-# vbn settles for about 4 ns at slow and the clocks follow it, so the clock deck's figures are only
-# taken if ck90's skew moved less than CLOCK_DRIFT_MAX over the last CLOCK_SETTLE_SPAN. At fast the
-# skew settles within 0.01 ps by 2 ns, and the longer deck would cost two more CPU-minutes.
+# The clock figures come from the last CLOCK_PERIODS of each words deck, and only if ck90's skew
+# moved less than CLOCK_DRIFT_MAX over the last CLOCK_SETTLE_SPAN.
+CLOCK_PERIODS = 4
 CLOCK_SETTLE_SPAN = 0.5e-9
 CLOCK_DRIFT_MAX = 0.25e-12
 MIN_BITS = 16
@@ -55,8 +50,7 @@ CLOCK_START = 20e-12         # first rising crossing of ip
 PI_CODE = 8
 Q_AHEAD = 16
 
-# Mismatch seeds: the words deck takes the first on both interpolators, the clock deck each of them
-# on both interpolators and clkbuf. With clkbuf's mismatch in it, the words deck stopped at fast.
+# one words deck for each mismatch seed, on both interpolators and clkbuf
 SEEDS = (1, 2)
 
 # slicer inputs, one source per slicer so that each bit sits 62.5 ps either side of its own sample
@@ -101,7 +95,7 @@ WORD_NETS = tuple(f"wd{bit}" for bit in range(8)) + tuple(f"we{bit}" for bit in 
 
 
 def pwl(times, values):
-    return "pwl(" + " ".join(f"{t:.5e} {v:.6f}" for t, v in zip(times, values)) + ")"
+    return "pwl(time, " + ", ".join(f"{t:.5e}, {v:.6f}" for t, v in zip(times, values)) + ")"
 
 
 def clock_delay_guess(env):
@@ -120,7 +114,11 @@ def amplitudes(count):
 
 
 def slicer_input(symbols, levels, phase, cm, delay=CLOCK_DELAY):
-    """Differential PWL pair of one slicer: its bit j is held from 62.5 ps before to 62.5 ps after sample j."""
+    """Differential PWL pair of one slicer: its bit j is held from 62.5 ps before to 62.5 ps after sample j.
+
+    They go into B sources, which set no breakpoints: as V sources every corner of the pair cut the
+    time step, and the deck took a third more time points.
+    """
     values = np.where(symbols > 0, 0.5, -0.5) * levels
     times, points = [0.0], [values[0]]
     for index in range(1, len(values)):
@@ -155,15 +153,18 @@ def saved_vectors():
     return [f"v({net})" for net in nets] + [f"i({source})" for source in SUPPLIES]
 
 
-def deck(env, name, symbols, seed, stop=STOP):
+def deck(env, name, symbols, seed, stop, vbn):
     cm = INPUT_CM * env.vdd / 0.7
-    lines = bench.deck_head(f"LEPSA deserialiser bench, interpolators at code {PI_CODE}, their mismatch seed {seed}", env)
+    lines = bench.deck_head(f"LEPSA deserialiser bench, interpolators at code {PI_CODE}, mismatch seed {seed} on "
+                            "both interpolators and clkbuf", env)
     lines += [
         ".options klu",
         "",
         "* supplies ramp up from zero, so start-up is simulated from a real power-up state",
         *[f"{source} {source} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for source in SUPPLIES],
         "xbias vbn vddb 0 bias",
+        "* vbn held at the bias's operating point, where the lane has it once the words flow",
+        *vbn_force(vbn),
         "",
         "* bench quadrature clocks",
         *clock_source("ip", CLOCK_START, False),
@@ -182,8 +183,8 @@ def deck(env, name, symbols, seed, stop=STOP):
     for phase, (slicer, clock) in enumerate(SLICERS):
         plus, minus = slicer_input(symbols[phase::4], levels[phase::4], phase, cm, clock_delay_guess(env))
         lines += [
-            f"v{slicer}ip {slicer}ips 0 {plus}",
-            f"v{slicer}in {slicer}ins 0 {minus}",
+            f"b{slicer}ip {slicer}ips 0 v={plus}",
+            f"b{slicer}in {slicer}ins 0 v={minus}",
             f"r{slicer}ip {slicer}ips {slicer}ip {INPUT_OHMS}",
             f"r{slicer}in {slicer}ins {slicer}in {INPUT_OHMS}",
             f"x{slicer} {slicer}ip {slicer}in {clock} {slicer}p {slicer}n vddsl 0 slicer",
@@ -207,7 +208,7 @@ def deck(env, name, symbols, seed, stop=STOP):
         f".save {' '.join(saved_vectors())}",
         ".control",
         "set noaskquit",
-        *mismatch_lines(clock_devices(env, buffer=False), seed),
+        *mismatch_lines(clock_devices(env), seed),
         f"tran 0.5p {stop:.4e} 0 {MAX_STEP} uic",
         f"write {name}.raw",
         ".endc",
@@ -215,11 +216,48 @@ def deck(env, name, symbols, seed, stop=STOP):
     return lines
 
 
-def clock_devices(env, tag="", buffer=True):
-    """Transistors of both interpolators and, with buffer, of clkbuf."""
+def bias_point(env):
+    """vbn at the operating point of the bias with both interpolators on it at the bench's codes."""
+    lines = bench.deck_head("LEPSA deserialiser bench, operating point of the interpolators' bias", env) + [
+        *[f"{source} {source} 0 {{vdd}}" for source in ("vddb", "vddpi")],
+        "xbias vbn vddb 0 bias",
+        *clock_source("ip", CLOCK_START, False),
+        *clock_source("in", CLOCK_START, True),
+        *clock_source("qp", CLOCK_START + QUARTER, False),
+        *clock_source("qn", CLOCK_START + QUARTER, True),
+        f"xpii ip in qp qn pip pin {select_wires(PI_CODE)} vbn vddpi 0 pi",
+        f"xpiq ip in qp qn pqp pqn {select_wires((PI_CODE + Q_AHEAD) % codes.PI_CODES)} vbn vddpi 0 pi",
+        *[bench.route_load(net) for net in ("ip", "in", "qp", "qn", "vbn", "pip", "pin", "pqp", "pqn")],
+        ".options klu",
+        ".op",
+    ]
+    result = operating_point(env, "bias", lines)
+    try:
+        vbn = float(np.asarray(result["v(vbn)"]).ravel()[0])
+    except (KeyError, IndexError):
+        raise BenchError("the bias's operating point has no v(vbn)")
+    if not 0 < vbn < env.vdd:
+        raise BenchError(f"the bias's operating point puts vbn at {vbn:.4g} V")
+    return vbn
+
+
+def operating_point(env, name, lines):
+    return bench.run(env.folder, name, lines, plot="Operating Point")[1]
+
+
+def vbn_force(level):
+    """vbn held at level from the start through FORCE_OHMS, against the bias's own output.
+
+    In the lane the PI code stays put and vbn has long settled when the words flow, but from zero
+    the bias takes nanoseconds to charge vbn, and the bench would pay for all of them.
+    """
+    return [f"vforce vbn_set 0 {level:.6f}", f"rforce vbn_set vbn {FORCE_OHMS}"]
+
+
+def clock_devices(env):
+    """Transistors of both interpolators and clkbuf."""
     text = Path(env.netlist).read_text()
-    devices = transistors(text, "pi", f"xpii{tag}") + transistors(text, "pi", f"xpiq{tag}")
-    return devices + (transistors(text, "clkbuf", f"xclk{tag}") if buffer else [])
+    return transistors(text, "pi", "xpii") + transistors(text, "pi", "xpiq") + transistors(text, "clkbuf", "xclk")
 
 
 def simulate(env, name, lines, stop):
@@ -439,7 +477,7 @@ def skew_drift(result, vdd, skew, stop):
     drift = skew - clock_figures(result, vdd, start, earlier)[2]
     if abs(drift) > CLOCK_DRIFT_MAX:
         raise BenchError(f"ck90's skew moved {drift * 1e12:+.2f} ps over the last {CLOCK_SETTLE_SPAN * 1e9:.1f} ns "
-                         "of the clock deck, so the clocks have not settled")
+                         "of the run, so the clocks have not settled")
     return drift
 
 
@@ -475,71 +513,6 @@ def word_timing(result, vdd, start):
     return float(after.min()), float(after.max()), setup, hold
 
 
-def port_loads(tag):
-    """Clock ports of both deserialisers and the slicers' clock pins, as next stages of one clkbuf."""
-    lines = [f"vsin{tag} sin{tag} 0 {{{INPUT_CM}*vdd/0.7}}"]
-    for slicer, clock in SLICERS:
-        lines.append(f"xs{slicer}{tag} sin{tag} sin{tag} {clock}{tag} s{slicer}p{tag} s{slicer}n{tag} vddl{tag} 0 slicer")
-    for instance, (cka, ckb, ckc) in {"d": ("ck270", "ck90", "ck0"), "e": ("ck0", "ck180", "ck0")}.items():
-        name = f"{instance}{tag}"
-        lines += [
-            f"xl{name}a {cka}{tag} l{name}ca l{name}cab vddl{tag} 0 deser_clk",
-            f"xl{name}ra 0 vddl{tag} {cka}{tag} l{name}cab l{name}a1 vddl{tag} 0 deser_ffd",
-            f"xl{name}b {ckb}{tag} l{name}cbb vddl{tag} 0 deser_unit",
-            f"xl{name}rb 0 vddl{tag} {ckb}{tag} l{name}cbb l{name}b1 vddl{tag} 0 deser_ffd",
-            f"xl{name}c {ckc}{tag} l{name}cc l{name}ccb vddl{tag} 0 deser_clk",
-            f"xl{name}4 ck4g{tag} l{name}c4 l{name}c4b vddl{tag} 0 deser_clk",
-            f"xl{name}2 clk2g{tag} l{name}c2 l{name}c2b vddl{tag} 0 deser_clk",
-        ]
-    return lines
-
-
-def clock_deck(env, name, seeds, stop):
-    """Clock path alone for more mismatch seeds: bench clocks, bias, both interpolators and clkbuf per
-    seed, each with the slicers' clock pins and the deserialisers' clock ports as load."""
-    lines = bench.deck_head(f"LEPSA clock path, interpolators at code {PI_CODE}, mismatch seeds "
-                            f"{', '.join(map(str, seeds))}", env)
-    lines.append(".options klu")
-    alters = []
-    for seed in seeds:
-        tag = f"_{seed}"
-        lines += [
-            "",
-            f"* seed {seed}",
-            *[f"{source}{tag} {source}{tag} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for source in ("vddb", "vddpi", "vddclk", "vddl")],
-            f"xbias{tag} vbn{tag} vddb{tag} 0 bias",
-            *clock_source(f"ip{tag}", CLOCK_START, False),
-            *clock_source(f"in{tag}", CLOCK_START, True),
-            *clock_source(f"qp{tag}", CLOCK_START + QUARTER, False),
-            *clock_source(f"qn{tag}", CLOCK_START + QUARTER, True),
-            f"xpii{tag} ip{tag} in{tag} qp{tag} qn{tag} pip{tag} pin{tag} {select_wires(PI_CODE, f'vddpi{tag}')} "
-            f"vbn{tag} vddpi{tag} 0 pi",
-            f"xpiq{tag} ip{tag} in{tag} qp{tag} qn{tag} pqp{tag} pqn{tag} "
-            f"{select_wires((PI_CODE + Q_AHEAD) % codes.PI_CODES, f'vddpi{tag}')} vbn{tag} vddpi{tag} 0 pi",
-            f"xclk{tag} pip{tag} pin{tag} pqp{tag} pqn{tag} ck0{tag} ck90{tag} ck180{tag} ck270{tag} ck4g{tag} "
-            f"clk2g{tag} vddclk{tag} 0 clkbuf",
-            f"cl_clk2g{tag} clk2g{tag} 0 {bench.LOGIC_PIN}",
-            *port_loads(tag),
-            *[bench.route_load(net, tag) for net in
-              ("ip", "in", "qp", "qn", "vbn", "pip", "pin", "pqp", "pqn", *PHASES, "ck4g", "clk2g")],
-        ]
-        alters += mismatch_lines(clock_devices(env, tag), seed)
-    saved = [f"v({net}_{seed})" for seed in seeds for net in PHASES]
-    lines += ["", f".save {' '.join(saved)}", ".control", "set noaskquit", *alters,
-              f"tran 0.5p {stop:.4e} 0 {CLOCK_MAX_STEP} uic", f"write {name}.raw", ".endc"]
-    return lines
-
-
-class Renamed:
-    """One seed's vectors of the clock deck under the names of the words deck."""
-
-    def __init__(self, result, tag):
-        self.result, self.tag, self.scale = result, tag, result.scale
-
-    def __getitem__(self, name):
-        return self.result[f"{name[:-1]}{self.tag})"]
-
-
 def slicer_delay(result, vdd, start):
     """Largest delay from a slicer clock edge to its output crossing."""
     time = result.scale
@@ -569,27 +542,24 @@ def power(result, vdd, source, start):
     return vdd * float(np.trapezoid(current, time[window]) / (time[window][-1] - time[window][0]))
 
 
-def main():
-    env = bench.environment()
-    stop = STOPS.get(env.corner, STOP)
-    symbols = prbs.prbs7(int(stop / QUARTER) + 16)
-    levels = amplitudes(len(symbols))
-    delay = clock_delay_guess(env)
-    result = simulate(env, "words", deck(env, "words", symbols, SEEDS[0], stop), stop)
+def seed_figures(env, symbols, seed, vbn, stop):
+    """Every figure of one mismatch seed's words deck, in the units of the report."""
+    name = f"words_{seed}"
+    result = simulate(env, name, deck(env, name, symbols, seed, stop, vbn), stop)
     start = settled_from(result, env.vdd)
 
     margin = input_margin(result, env.vdd, start)
     if margin < INPUT_MARGIN_MIN:
-        raise BenchError(f"a slicer input changes {margin * 1e12:.1f} ps from its sampling edge")
+        raise BenchError(f"seed {seed}: a slicer input changes {margin * 1e12:.1f} ps from its sampling edge")
     index, errors = compare_words(symbols, read_words(result, env.vdd, "wd", start),
                                   read_words(result, env.vdd, "we", start))
-    counted = sample_time(index, delay) >= start
+    counted = sample_time(index, clock_delay_guess(env)) >= start
     figures = {}
-    for name, (wrong, checked) in errors_by_level(index[counted], errors[counted], levels).items():
+    for level, (wrong, checked) in errors_by_level(index[counted], errors[counted], amplitudes(len(symbols))).items():
         if checked < MIN_BITS:
-            raise BenchError(f"only {checked} bits were sent at the {name} level")
-        figures[f"errors_{name}"] = wrong
-        figures[f"bits_{name}"] = checked
+            raise BenchError(f"seed {seed}: only {checked} bits were sent at the {level} level")
+        figures[f"errors_{level}"] = wrong
+        figures[f"bits_{level}"] = checked
 
     setup, hold = stage_margins(result, env.vdd, start)
     figures["setup_min_ps"] = setup * 1e12
@@ -602,26 +572,48 @@ def main():
     figures["word_setup_ps"] = word_setup * 1e12
     figures["word_hold_ps"] = word_hold * 1e12
 
-    clock_stop = CLOCK_STOPS.get(env.corner, CLOCK_STOP)
-    clocks = simulate(env, "clocks", clock_deck(env, "clocks", SEEDS, clock_stop), clock_stop)
-    quadrature, duty, skews, drifts = 0.0, 0.0, {}, {}
-    for seed in SEEDS:
-        seed_result = Renamed(clocks, f"_{seed}")
-        window = clock_window(seed_result, env.vdd, clock_stop, CLOCK_PERIODS)
-        seed_quadrature, seed_duty, skews[seed] = clock_figures(seed_result, env.vdd, window)
-        quadrature, duty = max(quadrature, seed_quadrature), max(duty, seed_duty)
-        drifts[seed] = skew_drift(seed_result, env.vdd, skews[seed], clock_stop)
-    print("ck90 skew by seed: " + ", ".join(f"{seed}: {value * 1e12:+.2f} ps (moved {drifts[seed] * 1e12:+.2f} ps "
-                                            f"over the last {CLOCK_SETTLE_SPAN * 1e9:.1f} ns)"
-                                            for seed, value in skews.items()))
-    figures["skew_ck90_max_ps"] = max(abs(value) for value in skews.values()) * 1e12
-    figures["skew_drift_ps"] = max(abs(value) for value in drifts.values()) * 1e12
+    window = clock_window(result, env.vdd, stop, CLOCK_PERIODS)
+    quadrature, duty, skew = clock_figures(result, env.vdd, window)
+    drift = skew_drift(result, env.vdd, skew, stop)
+    figures["skew_ck90_max_ps"] = abs(skew) * 1e12
+    figures["skew_drift_ps"] = abs(drift) * 1e12
     figures["quadrature_error_ps"] = quadrature * 1e12
     figures["duty_error_pct"] = duty * 100
     figures["clock_delay_ps"] = clock_delay(result, env.vdd, start) * 1e12
     figures["clkbuf_power_mw"] = power(result, env.vdd, "vddclk", start) * 1e3
     figures["deser_power_mw"] = power(result, env.vdd, "vdddes", start) * 1e3
-    bench.report(figures)
+    print(f"seed {seed}: setup {figures['setup_min_ps']:.2f} ps, hold {figures['hold_min_ps']:.2f} ps, "
+          f"ck90 skew {skew * 1e12:+.2f} ps (moved {drift * 1e12:+.2f} ps over the last "
+          f"{CLOCK_SETTLE_SPAN * 1e9:.1f} ns)")
+    return figures
+
+
+# how the seeds' figures make the bench's: counts add up, every other figure takes its worst seed
+COMBINE = {
+    "errors_large": sum, "bits_large": sum, "errors_1mv": sum, "bits_1mv": sum,
+    "setup_min_ps": min, "hold_min_ps": min, "slicer_delay_ps": max,
+    "word_change_min_ps": min, "word_change_max_ps": max, "word_setup_ps": min, "word_hold_ps": min,
+    "skew_ck90_max_ps": max, "skew_drift_ps": max, "quadrature_error_ps": max, "duty_error_pct": max,
+    "clock_delay_ps": max, "clkbuf_power_mw": max, "deser_power_mw": max,
+}
+
+
+def combine(seeds):
+    """One report from the figures of every seed; each seed must carry exactly the figures of COMBINE."""
+    if not seeds:
+        raise BenchError("no seed was run")
+    for figures in seeds:
+        if set(figures) != set(COMBINE):
+            raise BenchError(f"a seed's figures differ from the report's: {sorted(set(figures) ^ set(COMBINE))}")
+    return {name: pick([figures[name] for figures in seeds]) for name, pick in COMBINE.items()}
+
+
+def main():
+    env = bench.environment()
+    stop = STOP
+    symbols = prbs.prbs7(int(stop / QUARTER) + 16)
+    vbn = bias_point(env)
+    bench.report(combine([seed_figures(env, symbols, seed, vbn, stop) for seed in SEEDS]))
 
 
 if __name__ == "__main__":

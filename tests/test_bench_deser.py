@@ -389,7 +389,7 @@ def test_clock_figures_end_of_window():
 
 
 def settled_clocks(ck90_shift=0.0):
-    time = np.arange(0, deser.CLOCK_STOPS["slow"], STEP)
+    time = np.arange(0, 3e-9, STEP)
     vectors = {f"v({name})": clock(time, index * QUARTER + (ck90_shift if name == "ck90" else 0.0))
                for index, name in enumerate(deser.PHASES)}
     return FakeResult(time, vectors)
@@ -405,17 +405,7 @@ def test_skew_drift_against_the_earlier_window(shift):
 
 def test_skew_drift_fails_on_clocks_still_moving():
     with pytest.raises(deser.BenchError, match="have not settled"):
-        deser.skew_drift(settled_clocks(), VDD, 2 * deser.CLOCK_DRIFT_MAX, deser.CLOCK_STOPS["slow"])
-
-
-def test_renamed_reads_one_seed():
-    time = np.arange(0, 40 * PERIOD, STEP)
-    vectors = {f"v({name}_2)": clock(time, index * QUARTER + (1e-12 if name == "ck90" else 0.0))
-               for index, name in enumerate(deser.PHASES)}
-    vectors.update({f"v({name}_3)": clock(time, index * QUARTER) for index, name in enumerate(deser.PHASES)})
-    result = FakeResult(time, vectors)
-    assert deser.clock_figures(deser.Renamed(result, "_2"), VDD, 0.0)[2] == pytest.approx(1e-12, abs=0.05e-12)
-    assert deser.clock_figures(deser.Renamed(result, "_3"), VDD, 0.0)[2] == pytest.approx(0.0, abs=0.05e-12)
+        deser.skew_drift(settled_clocks(), VDD, 2 * deser.CLOCK_DRIFT_MAX, 3e-9)
 
 
 # word_timing
@@ -525,7 +515,7 @@ def test_power_fails_on_an_empty_window():
 # slicer_input: each bit holds around its own sample
 
 def pwl_points(text):
-    values = np.array(re.fullmatch(r"pwl\((.*)\)", text).group(1).split(), dtype=float)
+    values = np.array(re.fullmatch(r"pwl\(time, (.*)\)", text).group(1).split(", "), dtype=float)
     return values[0::2], values[1::2]
 
 
@@ -607,15 +597,7 @@ def test_stage_margins_time_a_stage_held_in_one_instance():
     assert hold == pytest.approx(40e-12, abs=0.05e-12)
 
 
-# clock deck
-
-def test_port_loads_keep_off_the_clock_nets():
-    nets = {word for line in deser.port_loads("_7") for word in line.split()[1:-1]}
-    assert {"ck0_7", "ck90_7", "ck180_7", "ck270_7", "ck4g_7", "clk2g_7"} <= nets
-    assert not nets & {"ip_7", "in_7", "qp_7", "qn_7", "vbn_7", "vddpi_7", "vddclk_7"}
-    slicers = [line for line in deser.port_loads("_7") if line.startswith("xs")]
-    assert [line.split()[3] for line in slicers] == [f"{clock}_7" for _, clock in deser.SLICERS]
-
+# clock window and mismatch devices
 
 def test_clock_window_is_the_end_of_a_settled_run():
     time = np.arange(0, 30 * PERIOD, STEP)
@@ -626,11 +608,83 @@ def test_clock_window_is_the_end_of_a_settled_run():
         deser.clock_window(result, VDD, 6 * PERIOD, 2)
 
 
-def test_clock_devices_with_and_without_the_buffer(tmp_path):
+def test_clock_devices_take_both_interpolators_and_clkbuf(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt pi a b\nNa a b 0 0 nmos_lvt l=20n nfin=4\n.ends pi\n"
                        ".subckt clkbuf a b\nXu a b clkbuf_unit\n.ends clkbuf\n"
                        ".subckt clkbuf_unit a y\nNn y a 0 0 nmos_lvt l=20n nfin=2\n.ends clkbuf_unit\n")
     env = deser.bench.Environment(folder=tmp_path, header="h", netlist=str(netlist), vdd=VDD, corner="slow")
-    assert deser.clock_devices(env, "_2") == [("n.xpii_2.na", 4), ("n.xpiq_2.na", 4), ("n.xclk_2.xu.nn", 2)]
-    assert deser.clock_devices(env, buffer=False) == [("n.xpii.na", 4), ("n.xpiq.na", 4)]
+    assert deser.clock_devices(env) == [("n.xpii.na", 4), ("n.xpiq.na", 4), ("n.xclk.xu.nn", 2)]
+# vbn held at the bias's operating point
+
+def bias_env(tmp_path):
+    return deser.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="fast")
+
+
+def test_bias_point_reads_vbn_of_the_bench_codes(monkeypatch, tmp_path):
+    seen = {}
+
+    def operating_point(env, name, lines):
+        seen[name] = lines
+        return FakeResult([0.0], {"v(vbn)": [0.343]})
+
+    monkeypatch.setattr(deser, "operating_point", operating_point)
+    assert deser.bias_point(bias_env(tmp_path)) == pytest.approx(0.343, abs=1e-9)
+    lines = seen["bias"]
+    assert ".op" in lines and "xbias vbn vddb 0 bias" in lines
+    assert any(line.startswith(f"xpii ip in qp qn pip pin {deser.select_wires(deser.PI_CODE)} vbn") for line in lines)
+    assert not any(line.startswith(("xclk", "xdes", "vforce")) for line in lines)
+
+
+@pytest.mark.parametrize("vbn", [[0.0], [-0.1], [VDD], [float("nan")], []])
+def test_bias_point_fails_on_a_vbn_off_the_rails(monkeypatch, tmp_path, vbn):
+    monkeypatch.setattr(deser, "operating_point", lambda env, name, lines: FakeResult([0.0], {"v(vbn)": vbn}))
+    with pytest.raises(deser.BenchError, match="vbn"):
+        deser.bias_point(bias_env(tmp_path))
+
+
+def test_bias_point_fails_without_vbn(monkeypatch, tmp_path):
+    monkeypatch.setattr(deser, "operating_point", lambda env, name, lines: FakeResult([0.0], {"v(vref)": [0.3]}))
+    with pytest.raises(deser.BenchError, match="no v\\(vbn\\)"):
+        deser.bias_point(bias_env(tmp_path))
+
+
+def test_vbn_force_holds_the_tagged_net():
+    assert deser.vbn_force(0.3425) == ["vforce vbn_set 0 0.342500", "rforce vbn_set vbn 1"]
+
+
+# seeds into one report
+
+def seed_run(**changes):
+    figures = {name: 50.0 for name in deser.COMBINE}
+    figures.update(errors_large=0, bits_large=20, errors_1mv=0, bits_1mv=40)
+    figures.update(changes)
+    return figures
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combine_takes_the_worst_seed_each_way(order):
+    first = seed_run(setup_min_ps=41.0, hold_min_ps=47.0, quadrature_error_ps=1.6, word_change_min_ps=30.0,
+                     word_change_max_ps=40.0, errors_1mv=1, bits_large=19)
+    second = seed_run(setup_min_ps=44.0, hold_min_ps=42.5, quadrature_error_ps=0.4, word_change_min_ps=33.0,
+                      word_change_max_ps=45.0, errors_1mv=2, bits_large=21)
+    report = deser.combine([first, second][::order])
+    assert report["setup_min_ps"] == 41.0
+    assert report["hold_min_ps"] == 42.5
+    assert report["quadrature_error_ps"] == 1.6
+    assert report["word_change_min_ps"] == 30.0
+    assert report["word_change_max_ps"] == 45.0
+    assert report["errors_1mv"] == 3
+    assert report["bits_large"] == 40
+    assert list(report) == list(deser.COMBINE)
+
+
+def test_combine_fails_on_a_missing_or_stray_figure():
+    short = seed_run()
+    del short["hold_min_ps"]
+    with pytest.raises(deser.BenchError, match="hold_min_ps"):
+        deser.combine([seed_run(), short])
+    with pytest.raises(deser.BenchError, match="garbled"):
+        deser.combine([seed_run(garbled=1.0)])
+    with pytest.raises(deser.BenchError, match="no seed"):
+        deser.combine([])
