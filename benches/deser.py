@@ -195,7 +195,7 @@ def deck(env, name, symbols, seed, stop, vbn):
         "",
         "* deserialisers, both on ck0 for the common phase",
         f"xdesd d0p d0n d1p d1n ck270 ck90 ck0 ck4g clk2g {words_d} vdddes 0 deser",
-        f"xdese e0p e0n e1p e1n ck0 ck180 ck0 ck4g clk2g {words_e} vdddes 0 deser bfins=4",
+        f"xdese e0p e0n e1p e1n ck0 ck180 ck0 ck4g clk2g {words_e} vdddes 0 deser bfins=4 atrim=0 btrim=0",
         "",
         "* logic input pins",
         *[f"cl_{net} {net} 0 {bench.LOGIC_PIN}" for net in ("clk2g", *WORD_NETS)],

@@ -102,7 +102,7 @@ Cw_skn skn vss {cwire}
 Cw_skp skp vss {cwire}
 .ends deser_ffd
 
-.subckt deser ap an bp bn cka ckb ckc ck4g ck2g w0 w1 w2 w3 w4 w5 w6 w7 vdd vss bfins=1
+.subckt deser ap an bp bn cka ckb ckc ck4g ck2g w0 w1 w2 w3 w4 w5 w6 w7 vdd vss bfins=1 atrim=2.5f btrim=1f
 
 * local clock buffers
 * The retiming flip-flops take c straight from cka and ckb, so a fast slicer decision still leaves hold time.
@@ -120,20 +120,21 @@ Xrb bp bn ckb cbb b1 vdd vss deser_ffd
 Xa2 a1 cab ca a2 vdd vss deser_ff
 
 * both streams onto ckc
-* The same step is 93.75 ps in the data instance and 62.5 ps in the edge instance. Stream b gets a
-* delay cell for the data instance's hold, because its retiming flip-flop is clocked straight from the
-* port; the edge instance runs that cell at bfins = 4, since one delay for both left the edge setup at
-* 31 ps at slow with wire = 2. Stream a gets a trim capacitor.
-Cda a2 vss {0.5f*cscale}
+* The same step is 93.75 ps in the data instance and 62.5 ps in the edge instance, and the launch
+* delays are gates, which take about twice as long at slow as at fast. So the data instance is sized
+* for its hold at fast and the edge instance (bfins = 4, atrim = btrim = 0 in the lane) for its setup
+* at slow; one delay for both left the edge setup at 31 ps at slow with wire = 2.
+Cda a2 vss {atrim*cscale} $ 2.5 fF in the data instance: 0.5 fF left 40.4 ps of hold at fast
 Xdb b1 b1d vdd vss deser_delay fins={bfins}
+Cdb b1d vss {btrim*cscale} $ 1 fF in the data instance: without it the hold at fast was 38.8 ps
 Xa3 a2 cc ccb a3 vdd vss deser_ff
 Xb3 b1d cc ccb b3 vdd vss deser_ff
 
 * 1:2 at 4 GHz; the falling-edge half is taken again on the rising edge
 * ck4g comes from clkbuf's divider, which lags ck0 by more as its load grows, so a3 and b3 reach the
 * 4 GHz stage through delay cells; without them the hold there was 36.5 ps at slow with wire = 2.
-Xda a3 a3d vdd vss deser_delay
-Xdb3 b3 b3d vdd vss deser_delay
+Xda a3 a3d vdd vss deser_delay fins=2 $ 2 fins: with 1 the setup at c4b was 39.9 ps at fast
+Xdb3 b3 b3d vdd vss deser_delay fins=2
 Xea a3d c4 c4b ea vdd vss deser_ff
 Xeb b3d c4 c4b eb vdd vss deser_ff
 Xoa a3d c4b c4 oa vdd vss deser_ff

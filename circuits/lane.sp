@@ -36,7 +36,7 @@ xe1 xp xn ck270 e1p e1n vdd_slicer vss slicer
 
 * Deserialisers
 xdesd d0p d0n d1p d1n ck270 ck90 ck0 ck4g clk2g wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 vdd_deser vss deser
-xdese e0p e0n e1p e1n ck0 ck180 ck0 ck4g clk2g we0 we1 we2 we3 we4 we5 we6 we7 vdd_deser vss deser bfins=4
+xdese e0p e0n e1p e1n ck0 ck180 ck0 ck4g clk2g we0 we1 we2 we3 we4 we5 we6 we7 vdd_deser vss deser bfins=4 atrim=0 btrim=0
 
 * Routes between blocks
 * Each net carries the local estimate and its route from the floorplan (benches/routes.inc).

@@ -1,5 +1,5 @@
 * Behavioural deserialiser: retime, align, shift and load
-.subckt deser ap an bp bn cka ckb ckc ck4g ck2g w0 w1 w2 w3 w4 w5 w6 w7 vdd vss bfins=1
+.subckt deser ap an bp bn cka ckb ckc ck4g ck2g w0 w1 w2 w3 w4 w5 w6 w7 vdd vss bfins=1 atrim=2.5f btrim=1f
 Ain [ap bp cka ckb ckc ck2g] [da db dka dkb dkc dk2] bdeser_adc
 Ara da dka NULL NULL ra nra bdeser_ff
 Arb db dkb NULL NULL rb nrb bdeser_ff
