@@ -349,8 +349,8 @@ One row is missed. At fast the lane's edge samples come before the crossing in 1
 transitions at the PI code that the logic found on the model, against 30 to 70 %, because the model
 places the fast corner's edge decision about one code (3.3 ps) early. It stands in signoff/pending
 after three recorded attempts (doc/runs/sampling_phase.rst). The deserialiser's retiming rows are
-held at slow, where their budget is set. At fast the same bench reads 39.2 ps of setup and 38.2 ps
-of hold with every bit right (doc/failures/deser-fast-hold.rst). The logic's layout rows are met
+held at slow and at fast, with mismatch seeds on both interpolators and clkbuf
+(doc/failures/deser-fast-hold.rst). The logic's layout rows are met
 with 14.3 ps of setup slack to spare at slow, see Logic layout below.
 
 The transistor lane counts 128 bits of words read after 2.75 ns of a 10.8 ns run at each corner,

@@ -470,7 +470,8 @@ The lane trained on the model and signed off at ``wire = 2`` was read as netlist
 were read for faults, and the logic was timed before placement (Yosys with read_slang, the flow's ABC
 script at 500 ps, OpenSTA on the kit's slow, typical and fast Liberty with a 5 % derate, ideal clocks,
 no wires). T13 was found when the model was run on data that is not PRBS7. T6 to T10 are circuit
-findings and wait for the circuits' repairs; each still names the run that will cover it.
+findings. T9 is fixed; the others wait for the circuits' repairs, and each still names the run
+that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -562,8 +563,14 @@ findings and wait for the circuits' repairs; each still names the run that will 
      - The retiming stages have 39.2 ps setup and 38.2 ps hold at fast, while the rows hold only
        at slow, and clkbuf's seeded mismatch is left out of both.
      - minor
-     - None yet; waits for the circuits' repairs.
-     - Bench ``deser`` rows at slow and fast with clkbuf and PI seeds (not built yet).
+     - Bench ``deser`` runs a words deck for each mismatch seed (1 and 2) on both interpolators and
+       clkbuf, and ``deser_setup`` and ``deser_hold`` are judged at slow and fast. The data
+       instance takes 2.5 and 1 fF of trim on its streams into ckc, the edge instance none, and
+       the delay cells into the 4 GHz stage have 2 fins (doc/failures/deser-fast-hold.rst).
+     - ``deser_setup`` and ``deser_hold`` at slow and fast: 43.16 and 44.08 ps at slow, 43.45 and
+       40.74 ps at fast, every bit right (``signoff sim signoff/lepsa.toml deser pi_steps -j 2``
+       on branch deser, commit bdf2932). The fast hold is the edge instance's retiming flip-flop,
+       set by the slicer's decision time and the clocks, not by the delay cells.
    * - T10
      - CTLE headroom is measured with no signal, while the lane drives 0.49 to 0.61 Vppd at the
        pads and ctle1's low-side tail leaves saturation above about 0.2 Vppd.
