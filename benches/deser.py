@@ -140,8 +140,8 @@ def clock_source(name, delay, invert):
     return [f"b{name} {name}s 0 v={CLOCK_CM}+{swing}", f"r{name} {name}s {name} {CLOCK_OHMS}"]
 
 
-def select_wires(code, high="vddpi"):
-    return " ".join(high if bit else "0" for bit in codes.pi_bits(code))
+def select_wires(code):
+    return " ".join("vddpi" if bit else "0" for bit in codes.pi_bits(code))
 
 
 def saved_vectors():
@@ -610,10 +610,9 @@ def combine(seeds):
 
 def main():
     env = bench.environment()
-    stop = STOP
-    symbols = prbs.prbs7(int(stop / QUARTER) + 16)
+    symbols = prbs.prbs7(int(STOP / QUARTER) + 16)
     vbn = bias_point(env)
-    bench.report(combine([seed_figures(env, symbols, seed, vbn, stop) for seed in SEEDS]))
+    bench.report(combine([seed_figures(env, symbols, seed, vbn, STOP) for seed in SEEDS]))
 
 
 if __name__ == "__main__":
