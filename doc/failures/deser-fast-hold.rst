@@ -36,3 +36,9 @@ Xda, Xdb3               2 fins            2 fins         setup at c4b at fast (3
 ======================  ================  =============  =========================================
 
 The lane (circuits/lane.sp) and the bench pass ``bfins=4 atrim=0 btrim=0`` to the edge instance.
+
+With these sizes bench ``deser`` reads 43.16 ps of setup and 44.08 ps of hold at slow and 43.45 and
+40.74 ps at fast over seeds 1 and 2, with every bit right (``signoff sim signoff/lepsa.toml deser
+pi_steps -j 2`` on branch deser, commit bdf2932). The tightest stage at fast is now the edge
+instance's retiming flip-flop on ckb. Its hold is the quarter period between ck180 and the slicer's
+clock ck270 plus the slicer's fastest decision, which no delay cell inside the deserialiser moves.
