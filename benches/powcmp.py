@@ -58,12 +58,21 @@ STORES = {"csp": ("kp", "yp"), "csn": ("kn", "yn"), "cwp": ("lip", "wp"), "cwn":
 
 # latch threshold
 # The StrongARM's own offset does not show at lip - lin, so the bench finds it from decisions.
-# A source in series with the gate of Nli2 shifts the latch's input by a known amount in short
-# windows without signal, over four sigma of the input pair either way.
-LADDER_WINDOW = 2e-9
-LADDER_STEPS = 8
-LADDER_SIGMAS = 4
+# The latch part of the comparator (control, lip and lin with their stores, StrongARM, buffers,
+# set-reset latch) is cut out of each seed's netlist and decides on its own, with a source in
+# series with the gate of Nli2 that shifts its input by a known amount. Each deck makes one
+# decision in the middle of the bracket left by the decks before, from three sigma of the input
+# pair either way. A copy has a fifth of the comparator's devices and decides 2.5 ns after its
+# operating point, so twenty seeds cost about three ladders on the whole comparator.
 LATCH_GATE = "Nli2"
+LATCH_SEEDS = tuple(range(1, 21))
+LATCH_SIGMAS = 3
+LATCH_DECKS = 5
+LATCH_POINTS = 1
+LATCH_AUTOZERO = 2e-9
+LATCH_WINDOW = 0.5e-9
+LATCH_DEVICES = re.compile(r"(naz|nep|nen|nl|nbo|nbp\d|nsq|nsb|nup|cbo|cbp|cw[pnab]|rw[ab]|rr|cr|xrw)", re.IGNORECASE)
+LATCH_PORTS = ("strobe", "az", "up", "vdd", "vss")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -95,7 +104,7 @@ def strobe_falls(count, window=WINDOW, autozero=AUTOZERO):
     return [index * period(window, autozero) + autozero + window for index in range(count)]
 
 
-def protocol_lines(instance, vdd, count, window=WINDOW, autozero=AUTOZERO):
+def protocol_lines(instance, vdd, count, window=WINDOW, autozero=AUTOZERO, train=DECISION_TRAIN):
     """az and strobe for count windows through the control resistance, the set-reset latch's
     starting state and the breakpoints that the decisions need."""
     cycle = period(window, autozero)
@@ -108,7 +117,7 @@ def protocol_lines(instance, vdd, count, window=WINDOW, autozero=AUTOZERO):
     # The StrongARM stalls the solver after a long step, so each decision gets a train of
     # breakpoints from just before the fall of strobe until up has settled. A fine step over
     # the whole run would cost ten times the time.
-    first, last, spacing = DECISION_TRAIN
+    first, last, spacing = train
     points = ["0 0"]
     for fall in strobe_falls(count, window, autozero):
         for index, step in enumerate(range(first, last, spacing)):
@@ -438,7 +447,8 @@ def hold_figures(measured, per_unit):
 
 def latch_sigma(text):
     """Sigma of the StrongARM's offset at lip - lin from its input pair's fins in the netlist.
-    Nothing stores this offset, so it reaches the decision whole."""
+    Nothing stores this offset, so it reaches the decision whole. The latch's other devices
+    add to it, which the seeds measure."""
     blocks = split_subckts(text)
     fins = [re.search(r"nfin=(\d+)", line) for line in blocks.get("powcmp", []) if line.split()[:1] in (["Nli1"], ["Nli2"])]
     if len(fins) != 2 or not all(fins):
@@ -446,7 +456,7 @@ def latch_sigma(text):
     return math.sqrt(sum(SIGMA_UNIT ** 2 / int(match.group(1)) for match in fins))
 
 
-def offset_netlist(text, offsets, cycle):
+def offset_netlist(text, offsets, cycle, subckt="powcmp"):
     """The netlist with a source in series with the gate of the StrongARM's lin device, one
     offset a period."""
     lines = text.splitlines()
@@ -454,7 +464,7 @@ def offset_netlist(text, offsets, cycle):
     for index, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "powcmp"
+            inside = len(words) > 1 and words[1] == subckt
         elif inside and words and words[0] == LATCH_GATE:
             if len(words) < 5:
                 raise BenchError(f"cannot read the gate of '{line}'")
@@ -463,7 +473,7 @@ def offset_netlist(text, offsets, cycle):
             lines[index] = " ".join(words)
             lines.insert(index + 1, f"Vlatch_offset {gate}_offset {gate} {staircase(offsets, cycle)}")
             return "\n".join(lines) + "\n"
-    raise BenchError(f"{LATCH_GATE} is not in the powcmp netlist")
+    raise BenchError(f"{LATCH_GATE} is not in the {subckt} netlist")
 
 
 def threshold(differences, offsets, decisions):
@@ -484,18 +494,108 @@ def threshold(differences, offsets, decisions):
     return float((lower + upper) / 2), float(lower), float(upper)
 
 
-def latch_threshold(env, text, name):
-    """Threshold of the StrongARM at lip - lin and the half width of the bracket around it.
-    A finer second ladder would cost as much again, which the seeds at typical cannot afford."""
-    span = LADDER_SIGMAS * latch_sigma(text)
-    offsets = list(np.linspace(span, -span, LADDER_STEPS))
-    netlist = env.folder / f"{name}.spice"
-    netlist.write_text(offset_netlist(text, offsets, period(LADDER_WINDOW, AUTOZERO)))
-    windows = [(CHECK_CODE, None, 0)] * LADDER_STEPS
-    measured = simulate(dataclasses.replace(env, netlist=str(netlist)), name, windows, window=LADDER_WINDOW,
-                        autozero=AUTOZERO)
-    value, lower, upper = threshold(measured.differences, offsets, measured.decisions)
+def latch_netlist(text, seed):
+    """The latch part of powcmp with seed's mismatch, as subckt powcmp_latch_SEED with ports
+    strobe, az, up, vdd and vss. Its transmission gates come along as copies of their own."""
+    blocks = split_subckts(mismatched_netlist(text, seed))
+    name = f"powcmp_latch_{seed}"
+    kept, models = [], []
+    for line in blocks["powcmp"][1:-1]:
+        words = line.split()
+        if not words or words[0].startswith("*") or not LATCH_DEVICES.match(words[0]):
+            continue
+        if words[0][0] in "Xx":
+            models.append(words[-1])
+            words[-1] = f"{words[-1]}_{seed}"
+        kept.append(" ".join(words))
+    nodes = {word for line in kept for word in line.split()[1:] if "=" not in word}
+    for line in blocks["powcmp"]:
+        words = line.split()
+        if words and words[0].startswith("Cw_") and words[1] in nodes and words[1] not in LATCH_PORTS:
+            kept.append(line)
+    if LATCH_GATE not in {line.split()[0] for line in kept} or not models:
+        raise BenchError(f"the latch of powcmp (its {LATCH_GATE} and reset gates) is not in the netlist")
+    copies = []
+    for model in models:
+        body = blocks[model]
+        copies += [body[0].replace(model, f"{model}_{seed}", 1)] + body[1:-1] + [f".ends {model}_{seed}"]
+    return "\n".join([f".subckt {name} " + " ".join(LATCH_PORTS)] + kept + [f".ends {name}"] + copies) + "\n"
+
+
+def latch_deck(env, netlist, seed, offsets, name):
+    """One seed's latch copy deciding once a period with the given offsets at the gate of Nli2;
+    returns lip - lin before each decision and the decisions."""
+    cycle = period(LATCH_WINDOW, LATCH_AUTOZERO)
+    library = env.folder / f"{name}.spice"
+    library.write_text(offset_netlist(netlist, offsets, cycle, f"powcmp_latch_{seed}"))
+    lines = bench.deck_head("power comparator, latch threshold of one seed", env, [library])
+    lines += ["Vdd vdd 0 {vdd}", f"xl strobe az up vdd 0 powcmp_latch_{seed}", "Cup up 0 2f"]
+    lines += protocol_lines("xl", env.vdd, len(offsets), LATCH_WINDOW, LATCH_AUTOZERO)
+    stop = len(offsets) * cycle + READ_DELAY
+    lines += [".options klu", ".save v(up) v(xl.lip) v(xl.lin)", f".tran {MAX_STEP} {stop:.6e}"]
+    _, result = bench.run(env.folder, name, lines, stop=stop)
+    falls = np.array(strobe_falls(len(offsets), LATCH_WINDOW, LATCH_AUTOZERO))
+    differences = np.interp(falls - 0.05e-9, result.scale, result["v(xl.lip)"] - result["v(xl.lin)"])
+    if not np.all(np.isfinite(differences)):
+        raise BenchError(f"{name}: lip - lin holds NaN or infinite values")
+    return list(differences), votes(result, env.vdd, len(offsets), LATCH_WINDOW, LATCH_AUTOZERO)
+
+
+def latch_search(env, text, seed, span, decks=LATCH_DECKS, points=LATCH_POINTS):
+    """Threshold of one seed's StrongARM at lip - lin and the half width of the bracket left
+    around it. Each deck splits the bracket, +-span at first, into points + 1 equal parts with
+    one decision at each inner mark, aimed with the residual lip - lin of the deck before."""
+    netlist = latch_netlist(text, seed)
+    lower, upper = -span, span
+    differences, offsets, decisions = [], [], []
+    residual = 0.0
+    for deck_index in range(decks):
+        marks = lower + (upper - lower) * np.arange(1, points + 1) / (points + 1)
+        aimed = list(residual - marks)
+        measured, chosen = latch_deck(env, netlist, seed, aimed, f"latch{seed}_{deck_index}")
+        for difference, offset, decision in zip(measured, aimed, chosen):
+            if decision:
+                upper = min(upper, difference - offset)
+            else:
+                lower = max(lower, difference - offset)
+        differences += measured
+        offsets += aimed
+        decisions += chosen
+        residual = float(np.mean(measured))
+    value, lower, upper = threshold(differences, offsets, decisions)
     return value, (upper - lower) / 2
+
+
+def latch_thresholds(env, seeds=LATCH_SEEDS):
+    """{seed: StrongARM threshold at lip - lin} over the latch seeds, and the widest half bracket."""
+    text = Path(env.netlist).read_text()
+    span = LATCH_SIGMAS * latch_sigma(text)
+    values, resolution = {}, 0.0
+    for seed in seeds:
+        values[seed], half_width = latch_search(env, text, seed, span)
+        resolution = max(resolution, half_width)
+    return values, resolution
+
+
+def spread(fronts, latches, per_unit, front_seeds, latch_seeds=LATCH_SEEDS):
+    """Mean and sigma of the flip ratio's error at the seed code, and |mean| + 3 sigma.
+
+    fronts holds each front seed's flip read at lip - lin, latches each latch seed's threshold
+    at lip - lin, and per_unit the change of lip - lin per unit of ratio. The two parts come from
+    different devices, so their means and variances add."""
+    for label, values, seeds in (("front", fronts, front_seeds), ("latch", latches, latch_seeds)):
+        if sorted(values) != sorted(seeds) or len(seeds) < 2:
+            raise BenchError(f"{label} seeds {sorted(values)} against {sorted(seeds)}")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values.values()):
+            raise BenchError(f"{label} seeds hold a value that is not a finite number: {values}")
+    if not (isinstance(per_unit, (int, float)) and per_unit < 0):
+        raise BenchError(f"the slope {per_unit} does not fall as the h power rises")
+    front = np.array([fronts[seed] - 1 for seed in front_seeds])
+    latch = np.array([latches[seed] / per_unit for seed in latch_seeds])
+    mean = float(front.mean() + latch.mean())
+    sigma = float(math.sqrt(front.var(ddof=1) + latch.var(ddof=1)))
+    return {"mean": mean, "sigma": sigma, "front_sigma": float(front.std(ddof=1)),
+            "latch_sigma": float(latch.std(ddof=1)), "bound": abs(mean) + 3 * sigma}
 
 
 def main():
@@ -516,24 +616,36 @@ def main():
 
     # mismatch on every device of the comparator
     # The seeds run at every corner, because slow, where the squarers' gain is lowest, is where
-    # they cost the most ratio. Nominal devices get no ladder: their threshold came out within
-    # 1 uV of zero at every corner, and the ladder's CPU is better spent on the seeds.
-    worst, resolution = 0.0, 0.0
+    # they cost the most ratio. The front seeds are read at lip - lin and the latch seeds give
+    # the threshold there; the two come from different devices, so they are added as
+    # distributions. Nominal devices get no threshold: it came out within 1 uV of zero at every
+    # corner.
+    latches, resolution = latch_thresholds(env)
+    missing = [seed for seed in SEEDS if seed not in latches]
+    if missing:
+        raise BenchError(f"front seeds {missing} have no latch threshold")
+    fronts = {}
     for seed in SEEDS:
-        varied = mismatched_netlist(text, seed)
         netlist = env.folder / f"mismatch{seed}.spice"
-        netlist.write_text(varied)
-        offset, half_width = latch_threshold(env, varied, f"mismatch{seed}_ladder")
-        resolution = max(resolution, half_width)
+        netlist.write_text(mismatched_netlist(text, seed))
         run = code_run(dataclasses.replace(env, netlist=str(netlist)), SEED_CODE, reference["phase_shift"],
-                       reference["slope"], name=f"mismatch{seed}", latch=offset)
-        figures[f"flip_seed{seed}"] = run["flip"] + offset / run["slope"]
-        figures[f"latch_threshold_seed{seed}_mv"] = offset * 1e3
-        worst = max(worst, abs(figures[f"flip_seed{seed}"] - 1) * 100)
-    figures["ratio_error_mismatch_pct"] = worst
-    figures["ratio_error_whole_pct"] = max(worst, figures["ratio_error_pct"])
+                       reference["slope"], name=f"mismatch{seed}", latch=latches[seed])
+        fronts[seed] = run["flip"]
+        figures[f"flip_front_seed{seed}"] = run["flip"]
+        figures[f"flip_seed{seed}"] = run["flip"] + latches[seed] / run["slope"]
+    for seed in LATCH_SEEDS:
+        figures[f"latch_threshold_seed{seed}_mv"] = latches[seed] * 1e3
+    statistics = spread(fronts, latches, reference["slope"] * SEED_CODE / CHECK_CODE, SEEDS)
+    figures["ratio_error_mean_pct"] = statistics["mean"] * 100
+    figures["ratio_error_sigma_pct"] = statistics["sigma"] * 100
+    figures["front_sigma_pct"] = statistics["front_sigma"] * 100
+    figures["latch_seed_sigma_pct"] = statistics["latch_sigma"] * 100
+    figures["ratio_error_mismatch_pct"] = statistics["bound"] * 100
+    figures["ratio_error_whole_pct"] = max(statistics["bound"] * 100, figures["ratio_error_pct"])
     figures["latch_resolution_mv"] = resolution * 1e3
+    figures["latch_resolution_pct"] = resolution / abs(reference["slope"]) * 100
     figures["mismatch_seeds"] = len(SEEDS)
+    figures["latch_seeds"] = len(LATCH_SEEDS)
     bench.report(figures)
 
 

@@ -273,47 +273,167 @@ def test_threshold_fails_on_garbled_ladders(differences, offsets, decisions, mes
         powcmp.threshold(differences, offsets, decisions)
 
 
-def ladder_simulate(latch, residual=0.3e-3, calls=None):
-    """A fake latch with the given threshold at lip - lin: each window's offset is read back
-    from the netlist that the ladder wrote."""
+def fake_deck(latch, residual=0.3e-3, calls=None):
+    """A latch copy with the given threshold at lip - lin and a fixed residual there."""
 
-    def simulate(env, name, windows, **timing):
-        assert timing == {"window": powcmp.LADDER_WINDOW, "autozero": powcmp.AUTOZERO}
-        line = next(line for line in Path(env.netlist).read_text().splitlines() if line.startswith("Vlatch_offset"))
-        values = [float(value) for value in re.fullmatch(r".*pwl\((.*)\)", line).group(1).split()[1::2]]
-        offsets = values[0::2][:1] + values[2::2]
-        assert len(offsets) == len(windows) == powcmp.LADDER_STEPS
+    def latch_deck(env, netlist, seed, offsets, name):
         if calls is not None:
-            calls.append((name, offsets))
-        differences = [residual] * len(offsets)
-        decisions = [residual - offset > latch for offset in offsets]
-        return powcmp.Windows(decisions, differences, [None] * len(offsets), {}, 0.0)
+            calls.append((name, list(offsets)))
+        return [residual] * len(offsets), [residual - offset > latch for offset in offsets]
 
-    return simulate
+    return latch_deck
 
 
-@pytest.mark.parametrize("latch, expected", [(2.2e-3, 3.8714e-3), (-0.7e-3, 0.3e-3), (0.0, 0.3e-3)])
-def test_latch_threshold_brackets_the_flip(monkeypatch, tmp_path, latch, expected):
+@pytest.mark.parametrize("latch", [2.2e-3, -0.7e-3, 0.0, 3.7e-3])
+def test_latch_search_halves_the_bracket_each_deck(monkeypatch, tmp_path, latch):
     env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="tt")
     calls = []
-    monkeypatch.setattr(powcmp, "simulate", ladder_simulate(latch, calls=calls))
-    value, resolution = powcmp.latch_threshold(env, NETLIST, "ladder")
-    assert [name for name, _ in calls] == ["ladder"]
-    # 3.125 mV of sigma: offsets from +12.5 to -12.5 mV in steps of 3.571 mV, so the latch
-    # sees 0.3 mV of residual less each of them
-    span = powcmp.LADDER_SIGMAS * 3.125e-3
-    assert calls[0][1] == pytest.approx(list(np.linspace(span, -span, powcmp.LADDER_STEPS)), abs=1e-8)
-    assert resolution == pytest.approx(span / (powcmp.LADDER_STEPS - 1), rel=1e-4, abs=0)
-    assert value == pytest.approx(expected, abs=1e-7)
+    monkeypatch.setattr(powcmp, "latch_netlist", lambda text, seed: f"latch of seed {seed}")
+    monkeypatch.setattr(powcmp, "latch_deck", fake_deck(latch, residual=0.0, calls=calls))
+    value, resolution = powcmp.latch_search(env, "text", 7, 4e-3, decks=5)
+    assert [name for name, _ in calls] == [f"latch7_{index}" for index in range(5)]
+    # the first decision is at zero, the second half the span to the side of the latch
+    assert calls[0][1] == pytest.approx([0.0], abs=1e-12)
+    assert calls[1][1] == pytest.approx([-2e-3 if latch >= 0 else 2e-3], abs=1e-12)
+    # 8 mV in 32 parts
+    assert resolution == pytest.approx(0.125e-3, rel=1e-9, abs=0)
     assert abs(value - latch) <= resolution
-    assert (tmp_path / "ladder.spice").exists()
 
 
-def test_latch_threshold_fails_beyond_the_ladder(monkeypatch, tmp_path):
+@pytest.mark.parametrize("latch", [1.3e-3, -2.6e-3])
+def test_latch_search_aims_with_the_residual(monkeypatch, tmp_path, latch):
     env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="tt")
-    monkeypatch.setattr(powcmp, "simulate", ladder_simulate(0.1))
+    calls = []
+    monkeypatch.setattr(powcmp, "latch_netlist", lambda text, seed: "n")
+    monkeypatch.setattr(powcmp, "latch_deck", fake_deck(latch, residual=0.5e-3, calls=calls))
+    value, resolution = powcmp.latch_search(env, "text", 1, 4e-3, decks=6)
+    # the first input is the residual of 0.5 mV, which bounds the bracket; after it each offset
+    # carries the residual, so the input falls in the middle of what is left
+    assert calls[1][1][0] == pytest.approx(0.5e-3 - (2.25e-3 if latch > 0 else -1.75e-3), abs=1e-12)
+    assert resolution <= 4e-3 / 16
+    assert abs(value - latch) <= resolution
+
+
+# past the last mark (3.75 mV after five decks) the bracket is never closed
+@pytest.mark.parametrize("latch", [4.5e-3, -4.5e-3, 3.9e-3])
+def test_latch_search_fails_beyond_the_span(monkeypatch, tmp_path, latch):
+    env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="tt")
+    monkeypatch.setattr(powcmp, "latch_netlist", lambda text, seed: "n")
+    monkeypatch.setattr(powcmp, "latch_deck", fake_deck(latch, residual=0.0))
     with pytest.raises(powcmp.BenchError, match="every decision"):
-        powcmp.latch_threshold(env, NETLIST, "ladder")
+        powcmp.latch_search(env, "text", 1, 4e-3, decks=5)
+
+
+def test_latch_thresholds_cover_every_seed_and_keep_the_widest_bracket(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist=str(netlist), vdd=VDD, corner="tt")
+    spans = []
+
+    def search(env, text, seed, span):
+        spans.append(span)
+        return seed * 1e-4, (0.2e-3 if seed == 3 else 0.1e-3)
+
+    monkeypatch.setattr(powcmp, "latch_search", search)
+    values, resolution = powcmp.latch_thresholds(env, (1, 2, 3, 4))
+    assert values == pytest.approx({1: 1e-4, 2: 2e-4, 3: 3e-4, 4: 4e-4}, abs=1e-12)
+    assert resolution == pytest.approx(0.2e-3, abs=1e-12)
+    assert spans == pytest.approx([powcmp.LATCH_SIGMAS * 3.125e-3] * 4, rel=1e-9, abs=0)
+
+
+LATCH_NETLIST = """* cells
+.subckt powcmp_tg x y on onb vdd vss nn=1 np=1
+Nn x on y vss nmos_lvt l=20n nfin={nn}
+Np x onb y vdd pmos_lvt l=20n nfin={np}
+.ends powcmp_tg
+.subckt powcmp lp ln strobe az up vdd vss
+Nazbp azb az vdd vdd pmos_lvt l=20n nfin=2
+Npa yn a sy vss nmos_slvt l=20n nfin=8
+Rr1 vdd vr {100k*rscale}
+Cwp wp lip {50f*cscale}
+xrwp lip vr az azb vdd vss powcmp_tg nn=1 np=1
+* StrongARM
+Nli1 dp lip lt vss nmos_slvt l=20n nfin=64
+Nli2 dn lin lt vss nmos_slvt l=20n nfin=64
+Nup1 up qb vdd vdd pmos_lvt l=20n nfin=4
+Cw_lip lip vss {cwire}
+Cw_sy sy vss {cwire}
+Cw_up up vss {cwire}
+.ends powcmp
+"""
+
+
+def test_latch_netlist_keeps_the_latch_and_its_own_gates():
+    text = powcmp.latch_netlist(LATCH_NETLIST, 5)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt powcmp_latch_5 strobe az up vdd vss"
+    names = [line.split()[0] for line in lines if line and not line.startswith(".")]
+    assert names[:6] == ["Nazbp", "Rr1", "Cwp", "xrwp", "Nli1", "Nli2"]
+    # the first preamplifier and its wire stay out, and so does the port's wire
+    assert "Npa" not in names and "Cw_sy" not in names and "Cw_up" not in names
+    assert "Cw_lip lip vss {cwire}" in lines
+    assert "xrwp lip vr az azb vdd vss powcmp_tg_xrwp_5" in lines
+    assert ".subckt powcmp_tg_xrwp_5 x y on onb vdd vss" in lines and ".ends powcmp_tg_xrwp_5" in lines
+    # the same draws as the seed's whole comparator
+    whole = shifts_of(powcmp.mismatched_netlist(LATCH_NETLIST, 5))
+    assert shifts_of(text)["Nli2"] == whole["Nli2"]
+    assert shifts_of(text)["Nazbp"] == whole["Nazbp"]
+    assert powcmp.latch_netlist(LATCH_NETLIST, 6) != text
+
+
+def test_latch_netlist_fails_without_the_latch():
+    with pytest.raises(powcmp.BenchError, match="latch of powcmp"):
+        powcmp.latch_netlist(LATCH_NETLIST.replace("Nli2 dn", "Nlx2 dn"), 1)
+    with pytest.raises(powcmp.BenchError, match="latch of powcmp"):
+        powcmp.latch_netlist(LATCH_NETLIST.replace("xrwp lip", "xqwp lip"), 1)
+
+
+# spread of the seeds
+
+FRONTS = {1: 1.01, 2: 1.03, 3: 1.02}
+LATCHES = {1: 2e-3, 2: -2e-3, 3: 0.0, 4: 4e-3}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_known_answer(order):
+    fronts = dict(list(FRONTS.items())[::order])
+    latches = dict(list(LATCHES.items())[::order])
+    result = powcmp.spread(fronts, latches, -0.1, (1, 2, 3), (1, 2, 3, 4))
+    # fronts: errors 1, 3 and 2 %, mean 2 %, sigma 1 %; latches at -0.1 V a unit: -2, 2, 0 and
+    # -4 %, mean -1 %, sigma sqrt(20/3) %; together mean 1 %, sigma sqrt(23/3) = 2.769 %
+    assert result["front_sigma"] == pytest.approx(0.01, rel=1e-9, abs=0)
+    assert result["latch_sigma"] == pytest.approx(math.sqrt(20 / 3) / 100, rel=1e-9, abs=0)
+    assert result["mean"] == pytest.approx(0.01, rel=1e-9, abs=0)
+    assert result["sigma"] == pytest.approx(math.sqrt(23 / 3) / 100, rel=1e-9, abs=0)
+    assert result["bound"] == pytest.approx(0.01 + 3 * math.sqrt(23 / 3) / 100, rel=1e-9, abs=0)
+
+
+def test_spread_follows_the_sign_of_the_thresholds():
+    # a positive threshold needs more lip - lin, so it lowers the flip: opposite signs move the mean by 2 %
+    flipped = {seed: -value for seed, value in LATCHES.items()}
+    result = powcmp.spread(FRONTS, flipped, -0.1, (1, 2, 3), (1, 2, 3, 4))
+    assert result["mean"] == pytest.approx(0.03, rel=1e-9, abs=0)
+    assert result["bound"] == pytest.approx(0.03 + 3 * math.sqrt(23 / 3) / 100, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("fronts, latches, per_unit, message", [
+    (FRONTS, {1: 2e-3, 2: -2e-3, 3: 0.0}, -0.1, "latch seeds"),
+    (FRONTS, {**LATCHES, 5: 0.0}, -0.1, "latch seeds"),
+    ({1: 1.01, 2: 1.03}, LATCHES, -0.1, "front seeds"),
+    (FRONTS, {**LATCHES, 2: math.nan}, -0.1, "not a finite number"),
+    (FRONTS, {**LATCHES, 2: "-2e-3"}, -0.1, "not a finite number"),
+    ({**FRONTS, 3: math.inf}, LATCHES, -0.1, "not a finite number"),
+    (FRONTS, LATCHES, 0.1, "slope"),
+    (FRONTS, LATCHES, math.nan, "slope"),
+])
+def test_spread_fails_on_a_missing_seed_or_a_garbled_value(fronts, latches, per_unit, message):
+    with pytest.raises(powcmp.BenchError, match=message):
+        powcmp.spread(fronts, latches, per_unit, (1, 2, 3), (1, 2, 3, 4))
+
+
+def test_spread_needs_two_seeds_of_each():
+    with pytest.raises(powcmp.BenchError, match="front seeds"):
+        powcmp.spread({1: 1.0}, LATCHES, -0.1, (1,), (1, 2, 3, 4))
 
 
 # mismatched_netlist
@@ -430,15 +550,13 @@ def test_main_reports_the_worst_code_and_seed(monkeypatch, capsys, tmp_path, ord
     # flips at 0 degrees; the reported flip adds half the shift
     code_flips = dict(zip(powcmp.CODES, [1.02, 0.93, 1.01][::order]))
     seed_flips = dict(zip(powcmp.SEEDS, [0.96, 1.0, 1.03][::order]))
-    # seed thresholds of -1, 0 and +1 mV move the flips by +0.4, 0 and -0.4 %
-    seed_latches = dict(zip(powcmp.SEEDS, [-1e-3, 0.0, 1e-3][::order]))
-    calls, ladders = [], []
+    # latch thresholds of +1 mV at odd seeds and -1 mV at even ones: -0.4 and +0.4 %
+    latches = {seed: (1e-3 if seed % 2 else -1e-3) * (order if seed <= 3 else 1) for seed in powcmp.LATCH_SEEDS}
+    calls, searched = [], []
 
-    def latch_threshold(env, text, name):
-        ladders.append(name)
-        seed = int(name[8:9])
-        assert name == f"mismatch{seed}_ladder" and text == powcmp.mismatched_netlist(NETLIST, seed)
-        return seed_latches[seed], 0.1e-3 * seed
+    def latch_thresholds(env):
+        searched.append(env.netlist)
+        return latches, 0.3e-3
 
     def simulate(env, name, windows):
         calls.append(name)
@@ -453,7 +571,7 @@ def test_main_reports_the_worst_code_and_seed(monkeypatch, capsys, tmp_path, ord
         return fake_windows(code, code_flips[code], SHIFT if check else None)
 
     monkeypatch.setattr(powcmp, "simulate", simulate)
-    monkeypatch.setattr(powcmp, "latch_threshold", latch_threshold)
+    monkeypatch.setattr(powcmp, "latch_thresholds", latch_thresholds)
     powcmp.main()
     out = capsys.readouterr().out
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
@@ -463,8 +581,9 @@ def test_main_reports_the_worst_code_and_seed(monkeypatch, capsys, tmp_path, ord
     worst = max(abs(flip + SHIFT / 2 - 1) for flip in code_flips.values()) * 100
     assert worst == pytest.approx(5.0, abs=1e-6)
     assert figures["ratio_error_pct"] == pytest.approx(worst, abs=1e-4)
-    # the widest of the seeds' brackets
+    # the widest of the seeds' brackets, 0.3 mV against 0.25 V a unit of ratio
     assert figures["latch_resolution_mv"] == pytest.approx(0.3, rel=1e-6, abs=0)
+    assert figures["latch_resolution_pct"] == pytest.approx(0.12, rel=1e-6, abs=0)
     assert figures["slope_mv_per_pct"] == pytest.approx(PER_UNIT * 10, rel=1e-6, abs=0)
     assert figures["phase_shift_pct"] == pytest.approx(SHIFT * 100, rel=1e-6, abs=0)
     assert figures["hold_droop_mv"] == pytest.approx(1.2, rel=1e-6, abs=0)
@@ -474,19 +593,59 @@ def test_main_reports_the_worst_code_and_seed(monkeypatch, capsys, tmp_path, ord
     assert figures["latch_sigma_pct"] == pytest.approx(3.125e-3 / 0.25 * 100, rel=1e-6, abs=0)
     # the seeds run at every corner
     assert calls[3:] == [f"mismatch{seed}" for seed in powcmp.SEEDS]
-    assert ladders == [f"mismatch{seed}_ladder" for seed in powcmp.SEEDS]
-    seed_whole = {seed: flip + SHIFT / 2 + seed_latches[seed] / PER_UNIT for seed, flip in seed_flips.items()}
-    for seed, flip in seed_whole.items():
-        assert figures[f"flip_seed{seed}"] == pytest.approx(flip, abs=1e-6)
-        assert figures[f"latch_threshold_seed{seed}_mv"] == pytest.approx(seed_latches[seed] * 1e3, abs=1e-9)
-    # seed 3's flip of 1.03 ends at 1.046 with its threshold, below the codes' 5 %
-    assert figures["ratio_error_mismatch_pct"] == pytest.approx(4.6, abs=1e-4)
-    assert figures["ratio_error_whole_pct"] == pytest.approx(5.0, abs=1e-4)
+    assert searched == [str(netlist)]
+    for seed, flip in seed_flips.items():
+        assert figures[f"flip_front_seed{seed}"] == pytest.approx(flip + SHIFT / 2, abs=1e-6)
+        assert figures[f"flip_seed{seed}"] == pytest.approx(flip + SHIFT / 2 + latches[seed] / PER_UNIT, abs=1e-6)
+    for seed in powcmp.LATCH_SEEDS:
+        assert figures[f"latch_threshold_seed{seed}_mv"] == pytest.approx(latches[seed] * 1e3, abs=1e-9)
+    # fronts at -2, +2 and +5 %: mean 1.667 %, variance 12.333 %^2; latches at +-0.4 %, ten of
+    # each sign, or nine and eleven with the order reversed
+    fronts = np.array([-0.02, 0.02, 0.05])
+    latch = np.array([latches[seed] / PER_UNIT for seed in powcmp.LATCH_SEEDS])
+    mean = fronts.mean() + latch.mean()
+    sigma = math.sqrt(12.333333e-4 + latch.var(ddof=1))
+    assert figures["ratio_error_mean_pct"] == pytest.approx(mean * 100, abs=1e-4)
+    assert figures["ratio_error_sigma_pct"] == pytest.approx(sigma * 100, abs=1e-4)
+    assert figures["front_sigma_pct"] == pytest.approx(math.sqrt(12.333333), abs=1e-4)
+    assert figures["ratio_error_mismatch_pct"] == pytest.approx((abs(mean) + 3 * sigma) * 100, abs=1e-4)
+    assert figures["ratio_error_whole_pct"] == pytest.approx((abs(mean) + 3 * sigma) * 100, abs=1e-4)
+    assert figures["ratio_error_whole_pct"] > 12
     assert figures["mismatch_seeds"] == 3
+    assert figures["latch_seeds"] == len(powcmp.LATCH_SEEDS) >= 20
     assert (tmp_path / "mismatch1.spice").read_text() == powcmp.mismatched_netlist(NETLIST, 1)
 
 
-def test_main_whole_error_takes_a_worse_seed(monkeypatch, capsys, tmp_path):
+@pytest.mark.parametrize("latch, whole", [(2e-3, 0.57666), (0.0, 5.0)])
+def test_main_whole_error_takes_the_worse_of_codes_and_seeds(monkeypatch, capsys, tmp_path, latch, whole):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_CORNER", "fast")):
+        monkeypatch.setenv(name, value)
+    nominal = 1.0 if latch else 1.05
+
+    def simulate(env, name, windows):
+        code = windows[0][0]
+        if name.startswith("mismatch"):
+            return fake_windows(code, 1.0 - SHIFT / 2)
+        check = code == powcmp.CHECK_CODE
+        return fake_windows(code, nominal - SHIFT / 2, SHIFT if check else None)
+
+    # seed 2's threshold of 2 mV puts it at 0.992 and the others at 1.0: mean -0.04 %, sigma
+    # 0.1789 %, so |mean| + 3 sigma is 0.577 %; without it the codes' 5 % is the worse
+    thresholds = {seed: latch if seed == 2 else 0.0 for seed in powcmp.LATCH_SEEDS}
+    monkeypatch.setattr(powcmp, "simulate", simulate)
+    monkeypatch.setattr(powcmp, "latch_thresholds", lambda env: (thresholds, 0.1e-3))
+    powcmp.main()
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE)}
+    assert figures["ratio_error_pct"] == pytest.approx(abs(nominal - 1) * 100, abs=1e-6)
+    assert figures["flip_seed2"] == pytest.approx(1.0 + latch / PER_UNIT, abs=1e-6)
+    assert figures["ratio_error_whole_pct"] == pytest.approx(whole, abs=1e-4)
+
+
+def test_main_fails_when_a_front_seed_has_no_threshold(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
@@ -495,19 +654,13 @@ def test_main_whole_error_takes_a_worse_seed(monkeypatch, capsys, tmp_path):
 
     def simulate(env, name, windows):
         code = windows[0][0]
-        check = code == powcmp.CHECK_CODE and not name.startswith("mismatch")
-        return fake_windows(code, 1.0 - SHIFT / 2, SHIFT if check else None)
+        return fake_windows(code, 1.0, SHIFT if code == powcmp.CHECK_CODE else None)
 
-    # nominal flips at 1.0; seed 2's 2 mV threshold puts it at 0.992
+    thresholds = {seed: 0.0 for seed in powcmp.LATCH_SEEDS if seed != powcmp.SEEDS[1]}
     monkeypatch.setattr(powcmp, "simulate", simulate)
-    monkeypatch.setattr(powcmp, "latch_threshold",
-                        lambda env, text, name: (2e-3 if name == "mismatch2_ladder" else 0.0, 0.1e-3))
-    powcmp.main()
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE)}
-    assert figures["ratio_error_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["flip_seed2"] == pytest.approx(0.992, abs=1e-6)
-    assert figures["ratio_error_whole_pct"] == pytest.approx(0.8, abs=1e-4)
+    monkeypatch.setattr(powcmp, "latch_thresholds", lambda env: (thresholds, 0.1e-3))
+    with pytest.raises(powcmp.BenchError, match="no latch threshold"):
+        powcmp.main()
 
 
 def test_ratio_errors_runs_no_extra_window(monkeypatch, tmp_path):
