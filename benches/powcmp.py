@@ -71,6 +71,9 @@ LATCH_DECKS = 5
 LATCH_POINTS = 1
 LATCH_AUTOZERO = 2e-9
 LATCH_WINDOW = 0.5e-9
+# The deck ends before az rises again, where the solver stalled at fast; up has reached its
+# rail 0.5 ns after strobe at every corner.
+LATCH_READ = 0.6e-9
 LATCH_DEVICES = re.compile(r"(naz|nep|nen|nl|nbo|nbp\d|nsq|nsb|nup|cbo|cbp|cw[pnab]|rw[ab]|rr|cr|xrw)", re.IGNORECASE)
 LATCH_PORTS = ("strobe", "az", "up", "vdd", "vss")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -130,9 +133,9 @@ def protocol_lines(instance, vdd, count, window=WINDOW, autozero=AUTOZERO, train
     return lines
 
 
-def votes(result, vdd, count, window=WINDOW, autozero=AUTOZERO, node="v(up)"):
-    """Decision of each window, read READ_DELAY after the fall of strobe."""
-    times = np.array(strobe_falls(count, window, autozero)) + READ_DELAY
+def votes(result, vdd, count, window=WINDOW, autozero=AUTOZERO, node="v(up)", delay=READ_DELAY):
+    """Decision of each window, read delay after the fall of strobe."""
+    times = np.array(strobe_falls(count, window, autozero)) + delay
     if result.scale[-1] < times[-1]:
         raise BenchError(f"the transient ends at {result.scale[-1]:.4g} s, before the last decision is read")
     levels = np.interp(times, result.scale, result[node])
@@ -531,14 +534,17 @@ def latch_deck(env, netlist, seed, offsets, name):
     lines = bench.deck_head("power comparator, latch threshold of one seed", env, [library])
     lines += ["Vdd vdd 0 {vdd}", f"xl strobe az up vdd 0 powcmp_latch_{seed}", "Cup up 0 2f"]
     lines += protocol_lines("xl", env.vdd, len(offsets), LATCH_WINDOW, LATCH_AUTOZERO)
-    stop = len(offsets) * cycle + READ_DELAY
+    falls = np.array(strobe_falls(len(offsets), LATCH_WINDOW, LATCH_AUTOZERO))
+    stop = falls[-1] + LATCH_READ + 0.1e-9
     lines += [".options klu", ".save v(up) v(xl.lip) v(xl.lin)", f".tran {MAX_STEP} {stop:.6e}"]
     _, result = bench.run(env.folder, name, lines, stop=stop)
-    falls = np.array(strobe_falls(len(offsets), LATCH_WINDOW, LATCH_AUTOZERO))
     differences = np.interp(falls - 0.05e-9, result.scale, result["v(xl.lip)"] - result["v(xl.lin)"])
     if not np.all(np.isfinite(differences)):
         raise BenchError(f"{name}: lip - lin holds NaN or infinite values")
-    return list(differences), votes(result, env.vdd, len(offsets), LATCH_WINDOW, LATCH_AUTOZERO)
+    levels = np.interp(falls + LATCH_READ, result.scale, result["v(up)"])
+    if np.any(np.abs(levels - env.vdd / 2) < 0.4 * env.vdd):
+        raise BenchError(f"{name}: up has not settled {LATCH_READ * 1e9:.3g} ns after strobe: {levels} V")
+    return list(differences), votes(result, env.vdd, len(offsets), LATCH_WINDOW, LATCH_AUTOZERO, delay=LATCH_READ)
 
 
 def latch_search(env, text, seed, span, decks=LATCH_DECKS, points=LATCH_POINTS):
