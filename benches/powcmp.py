@@ -52,29 +52,30 @@ SEED_CODE = 68
 SIGMA_UNIT = 7.5e-3
 # Decisions must follow lip - lin once it is clear of the latch threshold found below.
 VOTE_FLOOR = 2e-3
-HELD = ("ga", "gb", "kp", "kn", "lip", "lin")
-TRACED = HELD + ("yp", "yn", "wp", "wn", "a", "b")
-STORES = {"csp": ("kp", "yp"), "csn": ("kn", "yn"), "cwp": ("lip", "wp"), "cwn": ("lin", "wn")}
+HELD = ("ga", "gb", "kp", "kn", "jp", "jn", "lip", "lin")
+TRACED = HELD + ("yp", "yn", "wp", "wn", "zp", "zn", "a", "b")
+STORES = {"csp": ("kp", "yp"), "csn": ("kn", "yn"), "cwp": ("jp", "wp"), "cwn": ("jn", "wn"),
+          "czp": ("lip", "zp"), "czn": ("lin", "zn")}
 
 # latch threshold
 # The StrongARM's own offset does not show at lip - lin, so the bench finds it from decisions.
 # The latch part of the comparator (control, lip and lin with their stores, StrongARM, buffers,
 # set-reset latch) is cut out of each seed's netlist and decides on its own, with a source in
 # series with the gate of Nli2 that shifts its input by a known amount. Each deck makes one
-# decision in the middle of the bracket left by the decks before, from three sigma of the input
-# pair either way. A copy has a fifth of the comparator's devices and decides 2.5 ns after its
-# operating point, so twenty seeds cost about three ladders on the whole comparator.
+# decision in the middle of the bracket left by the decks before, from four sigma of the input
+# pair either way, so three decks leave half a sigma, 0.2 % of ratio at slow. A copy has a fifth
+# of the comparator's devices and decides 2.5 ns after its operating point, so twenty seeds cost
+# about one and a half ladders of eight windows on the whole comparator.
 LATCH_GATE = "Nli2"
 LATCH_SEEDS = tuple(range(1, 21))
-LATCH_SIGMAS = 3
-LATCH_DECKS = 5
-LATCH_POINTS = 1
+LATCH_SIGMAS = 4
+LATCH_DECKS = 3
 LATCH_AUTOZERO = 2e-9
 LATCH_WINDOW = 0.5e-9
 # The deck ends before az rises again, where the solver stalled at fast; up has reached its
 # rail 0.5 ns after strobe at every corner.
 LATCH_READ = 0.6e-9
-LATCH_DEVICES = re.compile(r"(naz|nep|nen|nl|nbo|nbp\d|nsq|nsb|nup|cbo|cbp|cw[pnab]|rw[ab]|rr|cr|xrw)", re.IGNORECASE)
+LATCH_DEVICES = re.compile(r"(naz|nep|nen|nl|nbo|nbp\d|nsq|nsb|nup|cbo|cbp|cz[pnab]|rz[ab]|rr|cr|xrz)", re.IGNORECASE)
 LATCH_PORTS = ("strobe", "az", "up", "vdd", "vss")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -383,7 +384,7 @@ def check_votes(decisions, differences, floor=VOTE_FLOOR, latch=0.0):
                              f"and a threshold of {latch * 1e3:.3g} mV")
 
 
-def windows_for(code, sloped=False, check=False):
+def windows_for(code, sloped=False, check=False, opposite=False):
     """(code, ratio over nominal, lpf1 phase in degrees) of each window; a ratio of None is a
     window without signal. The code is a static register, so it never changes inside a run.
 
@@ -393,6 +394,8 @@ def windows_for(code, sloped=False, check=False):
     pins carried when az rose and the next window's tone would otherwise meet that charge in
     step."""
     windows = [(code, 1.0, 0), (code, 1.0, 0)]
+    if opposite:
+        windows.append((code, 1.0, 180))
     if sloped:
         windows += [(code, SLOPE_RATIO, 0), (code, 1.0, 90)]
     if check:
@@ -400,12 +403,20 @@ def windows_for(code, sloped=False, check=False):
     return windows
 
 
-def code_run(env, code, phase_shift=None, per_unit=None, check=False, name=None, latch=0.0):
+def code_run(env, code, phase_shift=None, per_unit=None, check=False, name=None, latch=0.0, opposite=False):
     """Flip ratio over nominal at one code with the lpf1 tone's phases averaged, and the
     measured windows. Without a slope the deck measures its own and the shift of the flip
     between the phases; otherwise both come from the check code, the slope scaled to the code
-    since the h power at the flip grows with it."""
-    measured = simulate(env, name or f"code{code}", windows_for(code, per_unit is None, check))
+    since the h power at the flip grows with it.
+
+    With opposite, a window at 180 degrees follows and the flip at 0 degrees is the mean of
+    the two. A term linear in the lpf1 signal, such as a squarer's offset times lpf1's recovery
+    from the auto-zero, then cancels, as it does over data at random phase; the quadratic loss
+    that the 90 degree shift measures is the same at 0 and 180 degrees."""
+    if opposite and per_unit is None:
+        raise BenchError("a run at 180 degrees needs the check code's slope and shift")
+    windows = windows_for(code, per_unit is None, check, opposite)
+    measured = simulate(env, name or f"code{code}", windows)
     check_votes(measured.decisions, measured.differences, latch=latch)
     nominal = code / 10
     ratios = [None if ratio is None else ratio / nominal for ratio in measured.ratios]
@@ -415,7 +426,9 @@ def code_run(env, code, phase_shift=None, per_unit=None, check=False, name=None,
         phase_shift = flip([ratios[3]], [differences[3]], per_unit) - flip([ratios[1]], [differences[1]], per_unit)
     else:
         per_unit = per_unit * code / CHECK_CODE
-    value = flip([ratios[1]], [differences[1]], per_unit) + phase_shift / 2
+    measured_at_zero = [1, 2] if opposite else [1]
+    value = flip([ratios[index] for index in measured_at_zero], [differences[index] for index in measured_at_zero],
+                 per_unit) + phase_shift / 2
     return {"flip": value, "slope": per_unit, "phase_shift": phase_shift, "windows": measured}
 
 
@@ -440,7 +453,7 @@ def hold_figures(measured, per_unit):
     moves = {node: move[-1] for node, move in measured.moves.items()}
     droop = {"ga": moves["ga"], "gb": moves["gb"]}
     droop.update({store: moves[plate] - moves[other] for store, (plate, other) in STORES.items()})
-    pairs = (("ga", "gb"), ("csp", "csn"), ("cwp", "cwn"))
+    pairs = (("ga", "gb"), ("csp", "csn"), ("cwp", "cwn"), ("czp", "czn"))
     return {
         "hold_droop_mv": max(abs(value) for value in droop.values()) * 1e3,
         "hold_droop_differential_mv": max(abs(droop[first] - droop[second]) for first, second in pairs) * 1e3,
@@ -547,27 +560,25 @@ def latch_deck(env, netlist, seed, offsets, name):
     return list(differences), votes(result, env.vdd, len(offsets), LATCH_WINDOW, LATCH_AUTOZERO, delay=LATCH_READ)
 
 
-def latch_search(env, text, seed, span, decks=LATCH_DECKS, points=LATCH_POINTS):
+def latch_search(env, text, seed, span, decks=LATCH_DECKS):
     """Threshold of one seed's StrongARM at lip - lin and the half width of the bracket left
-    around it. Each deck splits the bracket, +-span at first, into points + 1 equal parts with
-    one decision at each inner mark, aimed with the residual lip - lin of the deck before."""
+    around it. Each deck aims one decision at the middle of the bracket, +-span at first, with
+    the residual lip - lin of the deck before."""
     netlist = latch_netlist(text, seed)
     lower, upper = -span, span
     differences, offsets, decisions = [], [], []
     residual = 0.0
-    for deck_index in range(decks):
-        marks = lower + (upper - lower) * np.arange(1, points + 1) / (points + 1)
-        aimed = list(residual - marks)
-        measured, chosen = latch_deck(env, netlist, seed, aimed, f"latch{seed}_{deck_index}")
-        for difference, offset, decision in zip(measured, aimed, chosen):
-            if decision:
-                upper = min(upper, difference - offset)
-            else:
-                lower = max(lower, difference - offset)
-        differences += measured
-        offsets += aimed
-        decisions += chosen
-        residual = float(np.mean(measured))
+    for index in range(decks):
+        offset = residual - (lower + upper) / 2
+        (difference,), (decision,) = latch_deck(env, netlist, seed, [offset], f"latch{seed}_{index}")
+        if decision:
+            upper = min(upper, difference - offset)
+        else:
+            lower = max(lower, difference - offset)
+        differences.append(difference)
+        offsets.append(offset)
+        decisions.append(decision)
+        residual = difference
     value, lower, upper = threshold(differences, offsets, decisions)
     return value, (upper - lower) / 2
 
@@ -635,7 +646,7 @@ def main():
         netlist = env.folder / f"mismatch{seed}.spice"
         netlist.write_text(mismatched_netlist(text, seed))
         run = code_run(dataclasses.replace(env, netlist=str(netlist)), SEED_CODE, reference["phase_shift"],
-                       reference["slope"], name=f"mismatch{seed}", latch=latches[seed])
+                       reference["slope"], name=f"mismatch{seed}", latch=latches[seed], opposite=True)
         fronts[seed] = run["flip"]
         figures[f"flip_front_seed{seed}"] = run["flip"]
         figures[f"flip_seed{seed}"] = run["flip"] + latches[seed] / run["slope"]

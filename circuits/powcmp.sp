@@ -19,9 +19,13 @@ Rr2 vr vss {180k*rscale}
 Cr vr vss {200f*cscale}
 
 * squarer tail bias, 0.21 uA per fin of a four-device stack
-Nbr pb vbn vss vss nmos_lvt l=20n nfin=1
-Nbd pb pb vdd vdd pmos_lvt l=20n nfin=2
-Nbm vbt pb vdd vdd pmos_lvt l=20n nfin=2
+* Every squarer's current follows this mirror, and a lower current leaves the memories' and
+* preamplifiers' offsets more ratio to cover, so its mismatch multiplied the rest (1.8 times
+* at slow on one seed). Four times the reference fins and a 4:1 mirror keep the current and
+* halve the sigma.
+Nbr pb vbn vss vss nmos_lvt l=20n nfin=4
+Nbd pb pb vdd vdd pmos_lvt l=20n nfin=16
+Nbm vbt pb vdd vdd pmos_lvt l=20n nfin=4
 Nbt1 vbt vbt bt1 vss nmos_lvt l=20n nfin=30
 Nbt2 bt1 vbt bt2 vss nmos_lvt l=20n nfin=30
 Nbt3 bt2 vbt bt3 vss nmos_lvt l=20n nfin=30
@@ -117,10 +121,12 @@ Npb yp b sy vss nmos_slvt l=20n nfin=8
 Npt sy vbn vss vss nmos_lvt l=20n nfin=2
 Rya yn vdd {40k*rscale}
 Ryb yp vdd {40k*rscale}
-* The output capacitors keep the 1 GHz ripple of the squared signal away from the
-* latch. With 40 kohm the pole sits at 2 ns, short against the window.
-Cya yn vss {50f*cscale}
-Cyb yp vss {50f*cscale}
+* The output capacitors keep the ripple of the squared signal away from the latch. With
+* three stages the 190 MHz ripple of the lpf1 tone reached +-300 mV at lip - lin at fast
+* behind a 2 ns pole here, and lip - lin moved 10 mV in the last 70 ps before a decision.
+* 150 fF puts the pole at 6 ns, still short against the window.
+Cya yn vss {150f*cscale}
+Cyb yp vss {150f*cscale}
 
 * output offset storage
 Csp yp kp {50f*cscale}
@@ -141,10 +147,27 @@ Rwa wn vdd {40k*rscale}
 Rwb wp vdd {40k*rscale}
 Cwa wn vss {50f*cscale}
 Cwb wp vss {50f*cscale}
-Cwp wp lip {50f*cscale}
-Cwn wn lin {50f*cscale}
-xrwp lip vr az azb vdd vss powcmp_tg nn=1 np=1
-xrwn lin vr az azb vdd vss powcmp_tg nn=1 np=1
+Cwp wp jp {50f*cscale}
+Cwn wn jn {50f*cscale}
+xrwp jp vr az azb vdd vss powcmp_tg nn=1 np=1
+xrwn jn vr az azb vdd vss powcmp_tg nn=1 np=1
+
+* third preamplifier, a copy of the second
+* With two stages the StrongARM's threshold was still 1.5 % of ratio a sigma at slow over
+* 20 seeds, which alone took 4.6 % of the 5 % at three sigma. The preamplifiers' gain is
+* set by the drop across their loads, which the headroom at slow holds at 0.24 V, so a
+* third stage divides it instead.
+Nra zn jp sz vss nmos_slvt l=20n nfin=8
+Nrb zp jn sz vss nmos_slvt l=20n nfin=8
+Nrt sz vbn vss vss nmos_lvt l=20n nfin=2
+Rza zn vdd {40k*rscale}
+Rzb zp vdd {40k*rscale}
+Cza zn vss {50f*cscale}
+Czb zp vss {50f*cscale}
+Czp zp lip {50f*cscale}
+Czn zn lin {50f*cscale}
+xrzp lip vr az azb vdd vss powcmp_tg nn=1 np=1
+xrzn lin vr az azb vdd vss powcmp_tg nn=1 np=1
 
 * StrongARM decision, evaluated while e is high
 * Every device is four times its first size, which halves the offset (1.33 mV at one
@@ -222,6 +245,11 @@ Cw_kn kn vss {cwire}
 Cw_wp wp vss {cwire}
 Cw_wn wn vss {cwire}
 Cw_sw sw vss {cwire}
+Cw_jp jp vss {cwire}
+Cw_jn jn vss {cwire}
+Cw_zp zp vss {cwire}
+Cw_zn zn vss {cwire}
+Cw_sz sz vss {cwire}
 Cw_lip lip vss {cwire}
 Cw_lin lin vss {cwire}
 Cw_lt lt vss {cwire}

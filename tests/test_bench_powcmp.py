@@ -99,6 +99,18 @@ def test_windows_start_after_a_zero_crossing():
     assert powcmp.windows_for(68, sloped=True) == [(68, 1.0, 0), (68, 1.0, 0), (68, powcmp.SLOPE_RATIO, 0),
                                                    (68, 1.0, 90)]
     assert powcmp.windows_for(68, sloped=True, check=True)[4:] == [(68, None, 0)]
+    assert powcmp.windows_for(68, opposite=True) == [(68, 1.0, 0), (68, 1.0, 0), (68, 1.0, 180)]
+
+
+@pytest.mark.parametrize("low, high", [(1.03, 0.99), (0.99, 1.03)])
+def test_code_run_averages_the_opposite_phases(monkeypatch, tmp_path, low, high):
+    env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="tt")
+    monkeypatch.setattr(powcmp, "simulate", lambda env, name, windows: fake_windows(68, low, opposite=high))
+    run = powcmp.code_run(env, 68, 0.02, PER_UNIT, opposite=True)
+    # the mean of 1.03 and 0.99, and half the shift
+    assert run["flip"] == pytest.approx(1.02, abs=1e-9)
+    with pytest.raises(powcmp.BenchError, match="180 degrees"):
+        powcmp.code_run(env, 68, opposite=True)
 
 
 def test_bench_period_holds_whole_cycles():
@@ -350,8 +362,9 @@ Np x onb y vdd pmos_lvt l=20n nfin={np}
 Nazbp azb az vdd vdd pmos_lvt l=20n nfin=2
 Npa yn a sy vss nmos_slvt l=20n nfin=8
 Rr1 vdd vr {100k*rscale}
-Cwp wp lip {50f*cscale}
-xrwp lip vr az azb vdd vss powcmp_tg nn=1 np=1
+Czp zp lip {50f*cscale}
+xrzp lip vr az azb vdd vss powcmp_tg nn=1 np=1
+Cwp wp jp {50f*cscale}
 * StrongARM
 Nli1 dp lip lt vss nmos_slvt l=20n nfin=64
 Nli2 dn lin lt vss nmos_slvt l=20n nfin=64
@@ -368,12 +381,12 @@ def test_latch_netlist_keeps_the_latch_and_its_own_gates():
     lines = text.splitlines()
     assert lines[0] == ".subckt powcmp_latch_5 strobe az up vdd vss"
     names = [line.split()[0] for line in lines if line and not line.startswith(".")]
-    assert names[:6] == ["Nazbp", "Rr1", "Cwp", "xrwp", "Nli1", "Nli2"]
-    # the first preamplifier and its wire stay out, and so does the port's wire
-    assert "Npa" not in names and "Cw_sy" not in names and "Cw_up" not in names
+    assert names[:6] == ["Nazbp", "Rr1", "Czp", "xrzp", "Nli1", "Nli2"]
+    # the first preamplifier, the second stage's store and their wire stay out, and so does the port's wire
+    assert "Npa" not in names and "Cwp" not in names and "Cw_sy" not in names and "Cw_up" not in names
     assert "Cw_lip lip vss {cwire}" in lines
-    assert "xrwp lip vr az azb vdd vss powcmp_tg_xrwp_5" in lines
-    assert ".subckt powcmp_tg_xrwp_5 x y on onb vdd vss" in lines and ".ends powcmp_tg_xrwp_5" in lines
+    assert "xrzp lip vr az azb vdd vss powcmp_tg_xrzp_5" in lines
+    assert ".subckt powcmp_tg_xrzp_5 x y on onb vdd vss" in lines and ".ends powcmp_tg_xrzp_5" in lines
     # the same draws as the seed's whole comparator
     whole = shifts_of(powcmp.mismatched_netlist(LATCH_NETLIST, 5))
     assert shifts_of(text)["Nli2"] == whole["Nli2"]
@@ -385,7 +398,7 @@ def test_latch_netlist_fails_without_the_latch():
     with pytest.raises(powcmp.BenchError, match="latch of powcmp"):
         powcmp.latch_netlist(LATCH_NETLIST.replace("Nli2 dn", "Nlx2 dn"), 1)
     with pytest.raises(powcmp.BenchError, match="latch of powcmp"):
-        powcmp.latch_netlist(LATCH_NETLIST.replace("xrwp lip", "xqwp lip"), 1)
+        powcmp.latch_netlist(LATCH_NETLIST.replace("xrzp lip", "xqzp lip"), 1)
 
 
 # spread of the seeds
@@ -517,19 +530,24 @@ def test_latch_sigma_adds_both_devices():
 PER_UNIT = -0.25  # lip - lin per unit of ratio at the check code
 
 
-def fake_windows(code, flip, shift=None, pin=0.99):
+def fake_windows(code, flip, shift=None, pin=0.99, opposite=None):
     """Windows whose lip - lin crosses zero at flip (at 0 degrees) with the pins at pin times the
-    nominal ratio; with a shift, the check code's slope, 90-degree and quiet windows follow."""
+    nominal ratio; with opposite, a window at 180 degrees that flips there follows; with a shift,
+    the check code's slope, 90-degree and quiet windows follow."""
     nominal = code / 10
     per_unit = PER_UNIT * code / powcmp.CHECK_CODE
     ratios = [pin * nominal] * 2
     differences = [0.0, (pin - flip) * per_unit]
+    if opposite is not None:
+        ratios.append(pin * nominal)
+        differences.append((pin - opposite) * per_unit)
     if shift is not None:
         ratios += [pin * powcmp.SLOPE_RATIO * nominal, pin * nominal, None]
         differences += [(pin * powcmp.SLOPE_RATIO - flip) * per_unit, (pin - flip - shift) * per_unit, 1e-3]
     count = len(differences)
     moves = {node: [0.0] * count for node in powcmp.TRACED}
-    # the first stores lose 0.5 and -0.25 mV, the second 0.1 and -0.2 mV, the memory gates 0.2 and 1.2 mV
+    # the first stores lose 0.5 and -0.25 mV, the second -0.2 and -0.1 mV, the third 0.3 and -0.1 mV,
+    # the memory gates 0.2 and 1.2 mV
     moves["kp"][-1], moves["yp"][-1], moves["kn"][-1], moves["yn"][-1] = 2.5e-3, 2e-3, 0.75e-3, 1e-3
     moves["lip"][-1], moves["wp"][-1], moves["lin"][-1], moves["wn"][-1] = 0.3e-3, 0.2e-3, -0.1e-3, 0.1e-3
     moves["ga"][-1], moves["gb"][-1] = 0.2e-3, 1.2e-3
@@ -550,6 +568,8 @@ def test_main_reports_the_worst_code_and_seed(monkeypatch, capsys, tmp_path, ord
     # flips at 0 degrees; the reported flip adds half the shift
     code_flips = dict(zip(powcmp.CODES, [1.02, 0.93, 1.01][::order]))
     seed_flips = dict(zip(powcmp.SEEDS, [0.96, 1.0, 1.03][::order]))
+    # each seed's flip at 0 degrees lies 1 % below and at 180 degrees 1 % above its mean
+    opposite = 0.01
     # latch thresholds of +1 mV at odd seeds and -1 mV at even ones: -0.4 and +0.4 %
     latches = {seed: (1e-3 if seed % 2 else -1e-3) * (order if seed <= 3 else 1) for seed in powcmp.LATCH_SEEDS}
     calls, searched = [], []
@@ -564,8 +584,10 @@ def test_main_reports_the_worst_code_and_seed(monkeypatch, capsys, tmp_path, ord
         assert all(window[0] == code for window in windows)
         if name.startswith("mismatch"):
             assert env.netlist == str(tmp_path / f"{name}.spice")
-            assert windows == powcmp.windows_for(code)
-            return fake_windows(code, seed_flips[int(name[8:])])
+            assert windows == powcmp.windows_for(code, opposite=True)
+            assert windows[2] == (code, 1.0, 180)
+            flip = seed_flips[int(name[8:])]
+            return fake_windows(code, flip - opposite, opposite=flip + opposite)
         check = code == powcmp.CHECK_CODE
         assert windows == powcmp.windows_for(code, sloped=check, check=check)
         return fake_windows(code, code_flips[code], SHIFT if check else None)
@@ -628,7 +650,7 @@ def test_main_whole_error_takes_the_worse_of_codes_and_seeds(monkeypatch, capsys
     def simulate(env, name, windows):
         code = windows[0][0]
         if name.startswith("mismatch"):
-            return fake_windows(code, 1.0 - SHIFT / 2)
+            return fake_windows(code, 1.0 - SHIFT / 2, opposite=1.0 - SHIFT / 2)
         check = code == powcmp.CHECK_CODE
         return fake_windows(code, nominal - SHIFT / 2, SHIFT if check else None)
 
@@ -654,6 +676,8 @@ def test_main_fails_when_a_front_seed_has_no_threshold(monkeypatch, tmp_path):
 
     def simulate(env, name, windows):
         code = windows[0][0]
+        if name.startswith("mismatch"):
+            return fake_windows(code, 1.0, opposite=1.0)
         return fake_windows(code, 1.0, SHIFT if code == powcmp.CHECK_CODE else None)
 
     thresholds = {seed: 0.0 for seed in powcmp.LATCH_SEEDS if seed != powcmp.SEEDS[1]}
@@ -712,9 +736,11 @@ def test_main_fails_on_a_failed_run(monkeypatch, tmp_path):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_hold_figures_cover_both_stores(sign):
     windows = fake_windows(68, 1.0, SHIFT)
-    # the second stage's stores lose 1.5 and -0.5 mV across their plates, the worst of all
-    windows.moves["lip"][-1], windows.moves["wp"][-1] = sign * 1.7e-3, sign * 0.2e-3
-    windows.moves["lin"][-1], windows.moves["wn"][-1] = -sign * 0.4e-3, sign * 0.1e-3
+    # the third stage's stores lose 1.5 and -0.5 mV across their plates, the worst of all
+    windows.moves["lip"][-1], windows.moves["zp"][-1] = sign * 1.7e-3, sign * 0.2e-3
+    windows.moves["lin"][-1], windows.moves["zn"][-1] = -sign * 0.4e-3, sign * 0.1e-3
+    # the second stage's lose 0.3 and 0.2 mV; the plates of the other stores do not move
+    windows.moves["jp"][-1], windows.moves["jn"][-1] = sign * 0.3e-3, sign * 0.2e-3
     figures = powcmp.hold_figures(windows, PER_UNIT)
     assert figures["hold_droop_mv"] == pytest.approx(1.5, rel=1e-6, abs=0)
     assert figures["hold_droop_differential_mv"] == pytest.approx(2.0, rel=1e-6, abs=0)
