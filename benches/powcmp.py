@@ -50,7 +50,8 @@ CHECK_CODE = 68  # this deck goes on with a slope window and a window without si
 SEEDS = (1, 2, 3)
 SEED_CODE = 68
 SIGMA_UNIT = 7.5e-3
-# Decisions must follow lip - lin once it is clear of the latch threshold found below.
+# Decisions must follow lip - lin once it is clear of the latch threshold found below, by this
+# much and by the half width of the threshold's bracket.
 VOTE_FLOOR = 2e-3
 HELD = ("ga", "gb", "kp", "kn", "jp", "jn", "lip", "lin")
 TRACED = HELD + ("yp", "yn", "wp", "wn", "zp", "zn", "a", "b")
@@ -403,7 +404,8 @@ def windows_for(code, sloped=False, check=False, opposite=False):
     return windows
 
 
-def code_run(env, code, phase_shift=None, per_unit=None, check=False, name=None, latch=0.0, opposite=False):
+def code_run(env, code, phase_shift=None, per_unit=None, check=False, name=None, latch=0.0, opposite=False,
+             floor=VOTE_FLOOR):
     """Flip ratio over nominal at one code with the lpf1 tone's phases averaged, and the
     measured windows. Without a slope the deck measures its own and the shift of the flip
     between the phases; otherwise both come from the check code, the slope scaled to the code
@@ -417,7 +419,7 @@ def code_run(env, code, phase_shift=None, per_unit=None, check=False, name=None,
         raise BenchError("a run at 180 degrees needs the check code's slope and shift")
     windows = windows_for(code, per_unit is None, check, opposite)
     measured = simulate(env, name or f"code{code}", windows)
-    check_votes(measured.decisions, measured.differences, latch=latch)
+    check_votes(measured.decisions, measured.differences, floor, latch)
     nominal = code / 10
     ratios = [None if ratio is None else ratio / nominal for ratio in measured.ratios]
     differences = measured.differences
@@ -646,7 +648,8 @@ def main():
         netlist = env.folder / f"mismatch{seed}.spice"
         netlist.write_text(mismatched_netlist(text, seed))
         run = code_run(dataclasses.replace(env, netlist=str(netlist)), SEED_CODE, reference["phase_shift"],
-                       reference["slope"], name=f"mismatch{seed}", latch=latches[seed], opposite=True)
+                       reference["slope"], name=f"mismatch{seed}", latch=latches[seed], opposite=True,
+                       floor=VOTE_FLOOR + resolution)
         fronts[seed] = run["flip"]
         figures[f"flip_front_seed{seed}"] = run["flip"]
         figures[f"flip_seed{seed}"] = run["flip"] + latches[seed] / run["slope"]

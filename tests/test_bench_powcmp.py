@@ -102,6 +102,18 @@ def test_windows_start_after_a_zero_crossing():
     assert powcmp.windows_for(68, opposite=True) == [(68, 1.0, 0), (68, 1.0, 0), (68, 1.0, 180)]
 
 
+def test_code_run_checks_votes_against_its_floor(monkeypatch, tmp_path):
+    env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="tt")
+    windows = fake_windows(68, 1.0, opposite=1.0)
+    # up against 2.2 mV below a threshold of 0: wrong beyond a 2 mV floor, unclear within 2.5 mV
+    windows.decisions[:] = [True] * 3
+    windows.differences[1:] = [-2.2e-3, -2.2e-3]
+    monkeypatch.setattr(powcmp, "simulate", lambda env, name, windows_: windows)
+    with pytest.raises(powcmp.BenchError, match="up = 1"):
+        powcmp.code_run(env, 68, 0.0, PER_UNIT, opposite=True)
+    powcmp.code_run(env, 68, 0.0, PER_UNIT, opposite=True, floor=2.5e-3)
+
+
 @pytest.mark.parametrize("low, high", [(1.03, 0.99), (0.99, 1.03)])
 def test_code_run_averages_the_opposite_phases(monkeypatch, tmp_path, low, high):
     env = powcmp.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=VDD, corner="tt")
