@@ -470,7 +470,8 @@ The lane trained on the model and signed off at ``wire = 2`` was read as netlist
 were read for faults, and the logic was timed before placement (Yosys with read_slang, the flow's ABC
 script at 500 ps, OpenSTA on the kit's slow, typical and fast Liberty with a 5 % derate, ideal clocks,
 no wires). T13 was found when the model was run on data that is not PRBS7. T6 to T10 are circuit
-findings and wait for the circuits' repairs; each still names the run that will cover it.
+findings. T8 is repaired; the others wait for the circuits' repairs, and each still names the run
+that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -556,8 +557,16 @@ findings and wait for the circuits' repairs; each still names the run that will 
      - ``powcmp_ratio`` at slow reads 4.64 % against 5 % from three seeds whose latch offsets
        drew 0, 0 and 1.1 sigma, with a ladder that resolves +-1.0 %.
      - major
-     - None yet; waits for the circuits' repairs.
-     - Bench ``powcmp`` with at least 20 seeds or the stored latch offsets (not built yet).
+     - Bench ``powcmp`` finds the StrongARM's threshold on 20 seeds by a successive
+       approximation on the cut-out latch, reads seeds 1 to 3 at 0 and 180 degrees, and the row
+       is |mean| + 3 sigma. That read 10.8 % at slow, so the comparator got a third auto-zeroed
+       preamplifier, a 4:1 squarer bias mirror on a four-fin reference and 150 fF on the first
+       stage's outputs (powcmp-mismatch-spread.rst, powcmp-latch-deck-stall.rst).
+     - Bench ``powcmp`` at every corner: ``ratio_error_whole_pct`` 3.25, 3.78 and 3.10 % at
+       typical, slow and fast, where |mean| + 3 sigma is the larger (nominal codes 2.71, 3.46
+       and 2.36 %), with latch brackets of +-0.66 mV, 0.04, 0.21 and 0.02 % of ratio (signoff
+       sim powcmp on branch powcmp, typical and slow on the tree of 9c4e119, fast on that of
+       3c308ae).
    * - T9
      - The retiming stages have 39.2 ps setup and 38.2 ps hold at fast, while the rows hold only
        at slow, and clkbuf's seeded mismatch is left out of both.
