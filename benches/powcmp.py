@@ -109,7 +109,7 @@ def strobe_falls(count, window=WINDOW, autozero=AUTOZERO):
     return [index * period(window, autozero) + autozero + window for index in range(count)]
 
 
-def protocol_lines(instance, vdd, count, window=WINDOW, autozero=AUTOZERO, train=DECISION_TRAIN):
+def protocol_lines(instance, vdd, count, window=WINDOW, autozero=AUTOZERO):
     """az and strobe for count windows through the control resistance, the set-reset latch's
     starting state and the breakpoints that the decisions need."""
     cycle = period(window, autozero)
@@ -122,7 +122,7 @@ def protocol_lines(instance, vdd, count, window=WINDOW, autozero=AUTOZERO, train
     # The StrongARM stalls the solver after a long step, so each decision gets a train of
     # breakpoints from just before the fall of strobe until up has settled. A fine step over
     # the whole run would cost ten times the time.
-    first, last, spacing = train
+    first, last, spacing = DECISION_TRAIN
     points = ["0 0"]
     for fall in strobe_falls(count, window, autozero):
         for index, step in enumerate(range(first, last, spacing)):
