@@ -50,20 +50,34 @@ CHECK_CODE = 68  # this deck goes on with a slope window and a window without si
 SEEDS = (1, 2, 3)
 SEED_CODE = 68
 SIGMA_UNIT = 7.5e-3
-# Decisions must follow lip - lin once it is clear of the latch threshold found below.
+# Decisions must follow lip - lin once it is clear of the latch threshold found below, by this
+# much and by the half width of the threshold's bracket.
 VOTE_FLOOR = 2e-3
-HELD = ("ga", "gb", "kp", "kn", "lip", "lin")
-TRACED = HELD + ("yp", "yn", "wp", "wn", "a", "b")
-STORES = {"csp": ("kp", "yp"), "csn": ("kn", "yn"), "cwp": ("lip", "wp"), "cwn": ("lin", "wn")}
+HELD = ("ga", "gb", "kp", "kn", "jp", "jn", "lip", "lin")
+TRACED = HELD + ("yp", "yn", "wp", "wn", "zp", "zn", "a", "b")
+STORES = {"csp": ("kp", "yp"), "csn": ("kn", "yn"), "cwp": ("jp", "wp"), "cwn": ("jn", "wn"),
+          "czp": ("lip", "zp"), "czn": ("lin", "zn")}
 
 # latch threshold
 # The StrongARM's own offset does not show at lip - lin, so the bench finds it from decisions.
-# A source in series with the gate of Nli2 shifts the latch's input by a known amount in short
-# windows without signal, over four sigma of the input pair either way.
-LADDER_WINDOW = 2e-9
-LADDER_STEPS = 8
-LADDER_SIGMAS = 4
+# The latch part of the comparator (control, lip and lin with their stores, StrongARM, buffers,
+# set-reset latch) is cut out of each seed's netlist and decides on its own, with a source in
+# series with the gate of Nli2 that shifts its input by a known amount. Each deck makes one
+# decision in the middle of the bracket left by the decks before, from four sigma of the input
+# pair either way, so three decks leave half a sigma, 0.2 % of ratio at slow. A copy has a fifth
+# of the comparator's devices and decides 2.5 ns after its operating point, so twenty seeds cost
+# about one and a half ladders of eight windows on the whole comparator.
 LATCH_GATE = "Nli2"
+LATCH_SEEDS = tuple(range(1, 21))
+LATCH_SIGMAS = 4
+LATCH_DECKS = 3
+LATCH_AUTOZERO = 2e-9
+LATCH_WINDOW = 0.5e-9
+# The deck ends before az rises again, where the solver stalled at fast; up has reached its
+# rail 0.5 ns after strobe at every corner.
+LATCH_READ = 0.6e-9
+LATCH_DEVICES = re.compile(r"(naz|nep|nen|nl|nbo|nbp\d|nsq|nsb|nup|cbo|cbp|cz[pnab]|rz[ab]|rr|cr|xrz)", re.IGNORECASE)
+LATCH_PORTS = ("strobe", "az", "up", "vdd", "vss")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -121,9 +135,9 @@ def protocol_lines(instance, vdd, count, window=WINDOW, autozero=AUTOZERO):
     return lines
 
 
-def votes(result, vdd, count, window=WINDOW, autozero=AUTOZERO, node="v(up)"):
-    """Decision of each window, read READ_DELAY after the fall of strobe."""
-    times = np.array(strobe_falls(count, window, autozero)) + READ_DELAY
+def votes(result, vdd, count, window=WINDOW, autozero=AUTOZERO, node="v(up)", delay=READ_DELAY):
+    """Decision of each window, read delay after the fall of strobe."""
+    times = np.array(strobe_falls(count, window, autozero)) + delay
     if result.scale[-1] < times[-1]:
         raise BenchError(f"the transient ends at {result.scale[-1]:.4g} s, before the last decision is read")
     levels = np.interp(times, result.scale, result[node])
@@ -371,7 +385,7 @@ def check_votes(decisions, differences, floor=VOTE_FLOOR, latch=0.0):
                              f"and a threshold of {latch * 1e3:.3g} mV")
 
 
-def windows_for(code, sloped=False, check=False):
+def windows_for(code, sloped=False, check=False, opposite=False):
     """(code, ratio over nominal, lpf1 phase in degrees) of each window; a ratio of None is a
     window without signal. The code is a static register, so it never changes inside a run.
 
@@ -381,6 +395,8 @@ def windows_for(code, sloped=False, check=False):
     pins carried when az rose and the next window's tone would otherwise meet that charge in
     step."""
     windows = [(code, 1.0, 0), (code, 1.0, 0)]
+    if opposite:
+        windows.append((code, 1.0, 180))
     if sloped:
         windows += [(code, SLOPE_RATIO, 0), (code, 1.0, 90)]
     if check:
@@ -388,13 +404,22 @@ def windows_for(code, sloped=False, check=False):
     return windows
 
 
-def code_run(env, code, phase_shift=None, per_unit=None, check=False, name=None, latch=0.0):
+def code_run(env, code, phase_shift=None, per_unit=None, check=False, name=None, latch=0.0, opposite=False,
+             floor=VOTE_FLOOR):
     """Flip ratio over nominal at one code with the lpf1 tone's phases averaged, and the
     measured windows. Without a slope the deck measures its own and the shift of the flip
     between the phases; otherwise both come from the check code, the slope scaled to the code
-    since the h power at the flip grows with it."""
-    measured = simulate(env, name or f"code{code}", windows_for(code, per_unit is None, check))
-    check_votes(measured.decisions, measured.differences, latch=latch)
+    since the h power at the flip grows with it.
+
+    With opposite, a window at 180 degrees follows and the flip at 0 degrees is the mean of
+    the two. A term linear in the lpf1 signal, such as a squarer's offset times lpf1's recovery
+    from the auto-zero, then cancels, as it does over data at random phase; the quadratic loss
+    that the 90 degree shift measures is the same at 0 and 180 degrees."""
+    if opposite and per_unit is None:
+        raise BenchError("a run at 180 degrees needs the check code's slope and shift")
+    windows = windows_for(code, per_unit is None, check, opposite)
+    measured = simulate(env, name or f"code{code}", windows)
+    check_votes(measured.decisions, measured.differences, floor, latch)
     nominal = code / 10
     ratios = [None if ratio is None else ratio / nominal for ratio in measured.ratios]
     differences = measured.differences
@@ -403,7 +428,9 @@ def code_run(env, code, phase_shift=None, per_unit=None, check=False, name=None,
         phase_shift = flip([ratios[3]], [differences[3]], per_unit) - flip([ratios[1]], [differences[1]], per_unit)
     else:
         per_unit = per_unit * code / CHECK_CODE
-    value = flip([ratios[1]], [differences[1]], per_unit) + phase_shift / 2
+    measured_at_zero = [1, 2] if opposite else [1]
+    value = flip([ratios[index] for index in measured_at_zero], [differences[index] for index in measured_at_zero],
+                 per_unit) + phase_shift / 2
     return {"flip": value, "slope": per_unit, "phase_shift": phase_shift, "windows": measured}
 
 
@@ -428,7 +455,7 @@ def hold_figures(measured, per_unit):
     moves = {node: move[-1] for node, move in measured.moves.items()}
     droop = {"ga": moves["ga"], "gb": moves["gb"]}
     droop.update({store: moves[plate] - moves[other] for store, (plate, other) in STORES.items()})
-    pairs = (("ga", "gb"), ("csp", "csn"), ("cwp", "cwn"))
+    pairs = (("ga", "gb"), ("csp", "csn"), ("cwp", "cwn"), ("czp", "czn"))
     return {
         "hold_droop_mv": max(abs(value) for value in droop.values()) * 1e3,
         "hold_droop_differential_mv": max(abs(droop[first] - droop[second]) for first, second in pairs) * 1e3,
@@ -438,7 +465,8 @@ def hold_figures(measured, per_unit):
 
 def latch_sigma(text):
     """Sigma of the StrongARM's offset at lip - lin from its input pair's fins in the netlist.
-    Nothing stores this offset, so it reaches the decision whole."""
+    Nothing stores this offset, so it reaches the decision whole. The latch's other devices
+    add to it, which the seeds measure."""
     blocks = split_subckts(text)
     fins = [re.search(r"nfin=(\d+)", line) for line in blocks.get("powcmp", []) if line.split()[:1] in (["Nli1"], ["Nli2"])]
     if len(fins) != 2 or not all(fins):
@@ -446,7 +474,7 @@ def latch_sigma(text):
     return math.sqrt(sum(SIGMA_UNIT ** 2 / int(match.group(1)) for match in fins))
 
 
-def offset_netlist(text, offsets, cycle):
+def offset_netlist(text, offsets, cycle, subckt="powcmp"):
     """The netlist with a source in series with the gate of the StrongARM's lin device, one
     offset a period."""
     lines = text.splitlines()
@@ -454,7 +482,7 @@ def offset_netlist(text, offsets, cycle):
     for index, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "powcmp"
+            inside = len(words) > 1 and words[1] == subckt
         elif inside and words and words[0] == LATCH_GATE:
             if len(words) < 5:
                 raise BenchError(f"cannot read the gate of '{line}'")
@@ -463,7 +491,7 @@ def offset_netlist(text, offsets, cycle):
             lines[index] = " ".join(words)
             lines.insert(index + 1, f"Vlatch_offset {gate}_offset {gate} {staircase(offsets, cycle)}")
             return "\n".join(lines) + "\n"
-    raise BenchError(f"{LATCH_GATE} is not in the powcmp netlist")
+    raise BenchError(f"{LATCH_GATE} is not in the {subckt} netlist")
 
 
 def threshold(differences, offsets, decisions):
@@ -484,18 +512,109 @@ def threshold(differences, offsets, decisions):
     return float((lower + upper) / 2), float(lower), float(upper)
 
 
-def latch_threshold(env, text, name):
-    """Threshold of the StrongARM at lip - lin and the half width of the bracket around it.
-    A finer second ladder would cost as much again, which the seeds at typical cannot afford."""
-    span = LADDER_SIGMAS * latch_sigma(text)
-    offsets = list(np.linspace(span, -span, LADDER_STEPS))
-    netlist = env.folder / f"{name}.spice"
-    netlist.write_text(offset_netlist(text, offsets, period(LADDER_WINDOW, AUTOZERO)))
-    windows = [(CHECK_CODE, None, 0)] * LADDER_STEPS
-    measured = simulate(dataclasses.replace(env, netlist=str(netlist)), name, windows, window=LADDER_WINDOW,
-                        autozero=AUTOZERO)
-    value, lower, upper = threshold(measured.differences, offsets, measured.decisions)
+def latch_netlist(text, seed):
+    """The latch part of powcmp with seed's mismatch, as subckt powcmp_latch_SEED with ports
+    strobe, az, up, vdd and vss. Its transmission gates come along as copies of their own."""
+    blocks = split_subckts(mismatched_netlist(text, seed))
+    name = f"powcmp_latch_{seed}"
+    kept, models = [], []
+    for line in blocks["powcmp"][1:-1]:
+        words = line.split()
+        if not words or words[0].startswith("*") or not LATCH_DEVICES.match(words[0]):
+            continue
+        if words[0][0] in "Xx":
+            models.append(words[-1])
+            words[-1] = f"{words[-1]}_{seed}"
+        kept.append(" ".join(words))
+    nodes = {word for line in kept for word in line.split()[1:] if "=" not in word}
+    for line in blocks["powcmp"]:
+        words = line.split()
+        if words and words[0].startswith("Cw_") and words[1] in nodes and words[1] not in LATCH_PORTS:
+            kept.append(line)
+    if LATCH_GATE not in {line.split()[0] for line in kept} or not models:
+        raise BenchError(f"the latch of powcmp (its {LATCH_GATE} and reset gates) is not in the netlist")
+    copies = []
+    for model in models:
+        body = blocks[model]
+        copies += [body[0].replace(model, f"{model}_{seed}", 1)] + body[1:-1] + [f".ends {model}_{seed}"]
+    return "\n".join([f".subckt {name} " + " ".join(LATCH_PORTS)] + kept + [f".ends {name}"] + copies) + "\n"
+
+
+def latch_deck(env, netlist, seed, offsets, name):
+    """One seed's latch copy deciding once a period with the given offsets at the gate of Nli2;
+    returns lip - lin before each decision and the decisions."""
+    cycle = period(LATCH_WINDOW, LATCH_AUTOZERO)
+    library = env.folder / f"{name}.spice"
+    library.write_text(offset_netlist(netlist, offsets, cycle, f"powcmp_latch_{seed}"))
+    lines = bench.deck_head("power comparator, latch threshold of one seed", env, [library])
+    lines += ["Vdd vdd 0 {vdd}", f"xl strobe az up vdd 0 powcmp_latch_{seed}", "Cup up 0 2f"]
+    lines += protocol_lines("xl", env.vdd, len(offsets), LATCH_WINDOW, LATCH_AUTOZERO)
+    falls = np.array(strobe_falls(len(offsets), LATCH_WINDOW, LATCH_AUTOZERO))
+    stop = falls[-1] + LATCH_READ + 0.1e-9
+    lines += [".options klu", ".save v(up) v(xl.lip) v(xl.lin)", f".tran {MAX_STEP} {stop:.6e}"]
+    _, result = bench.run(env.folder, name, lines, stop=stop)
+    differences = np.interp(falls - 0.05e-9, result.scale, result["v(xl.lip)"] - result["v(xl.lin)"])
+    if not np.all(np.isfinite(differences)):
+        raise BenchError(f"{name}: lip - lin holds NaN or infinite values")
+    levels = np.interp(falls + LATCH_READ, result.scale, result["v(up)"])
+    if np.any(np.abs(levels - env.vdd / 2) < 0.4 * env.vdd):
+        raise BenchError(f"{name}: up has not settled {LATCH_READ * 1e9:.3g} ns after strobe: {levels} V")
+    return list(differences), votes(result, env.vdd, len(offsets), LATCH_WINDOW, LATCH_AUTOZERO, delay=LATCH_READ)
+
+
+def latch_search(env, text, seed, span, decks=LATCH_DECKS):
+    """Threshold of one seed's StrongARM at lip - lin and the half width of the bracket left
+    around it. Each deck aims one decision at the middle of the bracket, +-span at first, with
+    the residual lip - lin of the deck before."""
+    netlist = latch_netlist(text, seed)
+    lower, upper = -span, span
+    differences, offsets, decisions = [], [], []
+    residual = 0.0
+    for index in range(decks):
+        offset = residual - (lower + upper) / 2
+        (difference,), (decision,) = latch_deck(env, netlist, seed, [offset], f"latch{seed}_{index}")
+        if decision:
+            upper = min(upper, difference - offset)
+        else:
+            lower = max(lower, difference - offset)
+        differences.append(difference)
+        offsets.append(offset)
+        decisions.append(decision)
+        residual = difference
+    value, lower, upper = threshold(differences, offsets, decisions)
     return value, (upper - lower) / 2
+
+
+def latch_thresholds(env, seeds=LATCH_SEEDS):
+    """{seed: StrongARM threshold at lip - lin} over the latch seeds, and the widest half bracket."""
+    text = Path(env.netlist).read_text()
+    span = LATCH_SIGMAS * latch_sigma(text)
+    values, resolution = {}, 0.0
+    for seed in seeds:
+        values[seed], half_width = latch_search(env, text, seed, span)
+        resolution = max(resolution, half_width)
+    return values, resolution
+
+
+def spread(fronts, latches, per_unit, front_seeds, latch_seeds=LATCH_SEEDS):
+    """Mean and sigma of the flip ratio's error at the seed code, and |mean| + 3 sigma.
+
+    fronts holds each front seed's flip read at lip - lin, latches each latch seed's threshold
+    at lip - lin, and per_unit the change of lip - lin per unit of ratio. The two parts come from
+    different devices, so their means and variances add."""
+    for label, values, seeds in (("front", fronts, front_seeds), ("latch", latches, latch_seeds)):
+        if sorted(values) != sorted(seeds) or len(seeds) < 2:
+            raise BenchError(f"{label} seeds {sorted(values)} against {sorted(seeds)}")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values.values()):
+            raise BenchError(f"{label} seeds hold a value that is not a finite number: {values}")
+    if not (isinstance(per_unit, (int, float)) and per_unit < 0):
+        raise BenchError(f"the slope {per_unit} does not fall as the h power rises")
+    front = np.array([fronts[seed] - 1 for seed in front_seeds])
+    latch = np.array([latches[seed] / per_unit for seed in latch_seeds])
+    mean = float(front.mean() + latch.mean())
+    sigma = float(math.sqrt(front.var(ddof=1) + latch.var(ddof=1)))
+    return {"mean": mean, "sigma": sigma, "front_sigma": float(front.std(ddof=1)),
+            "latch_sigma": float(latch.std(ddof=1)), "bound": abs(mean) + 3 * sigma}
 
 
 def main():
@@ -516,24 +635,37 @@ def main():
 
     # mismatch on every device of the comparator
     # The seeds run at every corner, because slow, where the squarers' gain is lowest, is where
-    # they cost the most ratio. Nominal devices get no ladder: their threshold came out within
-    # 1 uV of zero at every corner, and the ladder's CPU is better spent on the seeds.
-    worst, resolution = 0.0, 0.0
+    # they cost the most ratio. The front seeds are read at lip - lin and the latch seeds give
+    # the threshold there; the two come from different devices, so they are added as
+    # distributions. Nominal devices get no threshold: it came out within 1 uV of zero at every
+    # corner.
+    latches, resolution = latch_thresholds(env)
+    missing = [seed for seed in SEEDS if seed not in latches]
+    if missing:
+        raise BenchError(f"front seeds {missing} have no latch threshold")
+    fronts = {}
     for seed in SEEDS:
-        varied = mismatched_netlist(text, seed)
         netlist = env.folder / f"mismatch{seed}.spice"
-        netlist.write_text(varied)
-        offset, half_width = latch_threshold(env, varied, f"mismatch{seed}_ladder")
-        resolution = max(resolution, half_width)
+        netlist.write_text(mismatched_netlist(text, seed))
         run = code_run(dataclasses.replace(env, netlist=str(netlist)), SEED_CODE, reference["phase_shift"],
-                       reference["slope"], name=f"mismatch{seed}", latch=offset)
-        figures[f"flip_seed{seed}"] = run["flip"] + offset / run["slope"]
-        figures[f"latch_threshold_seed{seed}_mv"] = offset * 1e3
-        worst = max(worst, abs(figures[f"flip_seed{seed}"] - 1) * 100)
-    figures["ratio_error_mismatch_pct"] = worst
-    figures["ratio_error_whole_pct"] = max(worst, figures["ratio_error_pct"])
+                       reference["slope"], name=f"mismatch{seed}", latch=latches[seed], opposite=True,
+                       floor=VOTE_FLOOR + resolution)
+        fronts[seed] = run["flip"]
+        figures[f"flip_front_seed{seed}"] = run["flip"]
+        figures[f"flip_seed{seed}"] = run["flip"] + latches[seed] / run["slope"]
+    for seed in LATCH_SEEDS:
+        figures[f"latch_threshold_seed{seed}_mv"] = latches[seed] * 1e3
+    statistics = spread(fronts, latches, reference["slope"] * SEED_CODE / CHECK_CODE, SEEDS)
+    figures["ratio_error_mean_pct"] = statistics["mean"] * 100
+    figures["ratio_error_sigma_pct"] = statistics["sigma"] * 100
+    figures["front_sigma_pct"] = statistics["front_sigma"] * 100
+    figures["latch_seed_sigma_pct"] = statistics["latch_sigma"] * 100
+    figures["ratio_error_mismatch_pct"] = statistics["bound"] * 100
+    figures["ratio_error_whole_pct"] = max(statistics["bound"] * 100, figures["ratio_error_pct"])
     figures["latch_resolution_mv"] = resolution * 1e3
+    figures["latch_resolution_pct"] = resolution / abs(reference["slope"]) * 100
     figures["mismatch_seeds"] = len(SEEDS)
+    figures["latch_seeds"] = len(LATCH_SEEDS)
     bench.report(figures)
 
 
