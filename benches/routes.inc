@@ -47,4 +47,4 @@
 .param route_we5='0.868f*wire*cscale' $ M4, 4.6 um
 .param route_we6='0.868f*wire*cscale' $ M4, 4.6 um
 .param route_we7='0.868f*wire*cscale' $ M4, 4.6 um
-.param route_vbn='16.350f*wire*cscale' $ M5, 95.3 um
+.param route_vbn='15.760f*wire*cscale' $ M5, 91.8 um
