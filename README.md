@@ -41,10 +41,9 @@ Verilator (`doc/model.rst`).
 
 Every transistor figure comes from the schematics with estimated wire loads doubled (`wire = 2`),
 since no layout exists. Figures marked model come from the link model, fed by block simulations at
-the same corner. The figures are those of one `signoff run signoff/lepsa.toml` of commit 70918a7
+the same corner. The figures are those of one `signoff run signoff/lepsa.toml` of commit 835281a
 in a clean clone through `.ci/run` on 2026-12-21; its table is `build/signoff/lepsa/spec/table.md`
-after a run. Its circuits, benches and model are those of the clean-clone run of 42577a0, and every
-figure that both runs printed is the same. doc/runs/wire_loads.rst gives every row at `wire = 1` too, on the logic before its
+after a run. doc/runs/wire_loads.rst gives every row at `wire = 1` too, on the logic before its
 timing repair. The datasheet (doc/datasheet.rst) gives every row with its limit and margin at each
 corner, in tables that `make datasheet` generates from the same run, together with the ports,
 registers, training sequence and energy of each block.
@@ -64,18 +63,19 @@ registers, training sequence and energy of each block.
 | differential return loss, 100 MHz to 8 GHz, worst code rcal may pick | at least 10 dB | 11.1 dB | 10.3 dB | 12.0 dB | transistors | rl |
 | CTLE peaking at 8 GHz, lowest code | at most 4 dB | -0.9 dB | -1.0 dB | -0.7 dB | transistors | ctle |
 | CTLE peaking at 8 GHz, highest code | at least 12 dB | 25.0 dB | 23.9 dB | 23.2 dB | transistors | ctle |
+| CTLE headroom (Vds - Vdsat) under the lane's largest pad swing (own row) | at least 50 mV at slow and fast | -81 mV | -105 mV, open | -71 mV, open | transistors | op |
 | slicer offset, \|mean\| + 3 sigma, 40 seeds | at most 35 mV | 13.6 mV | 14.4 mV | 13.1 mV | transistors | slicer |
 | PI step, 64 codes with the wrap | at most 4 ps, no reversal | 3.08 ps, 0 | 2.75 ps, 0 | 3.51 ps, 0 | transistors | pi |
-| PI code step through clkbuf, ck0 edge | at most 4 ps | | 3.21 ps, no divider fault | 1.49 ps, no divider fault | transistors | pi_steps |
+| PI code step through clkbuf, ck0 edge | at most 4 ps | | 3.19 ps, no divider fault | 1.49 ps, no divider fault | transistors | pi_steps |
 | channel loss at 8 GHz, long and short | 16.0 to 16.4 dB, 8.0 to 8.4 dB | 16.16 dB, 8.18 dB | | | channel model | channel |
 | termination after rcal, 6 seeds | within 2 % | -0.02 % | -1.06 % | -0.14 % | transistors | rcal |
 | replica time constant after taucal, 6 seeds | within 3 % | -1.12 % | +1.85 % | -0.28 % | transistors | taucal |
 | balancing filters, worst corner error at taucal's code | at most 3 % | 1.11 % | 0.83 % | 2.49 % | transistors | lpf |
 | balancing filters, gain ratio (2.3 : 1.3) | 1.752 to 1.788 | 1.777 | 1.768 | 1.773 | transistors | lpf |
-| power comparator, whole flip ratio error, codes 34 to 100, 3 seeds | at most 5 % | 2.71 % | 4.64 % | 2.21 % | transistors | powcmp |
+| power comparator, flip ratio error: worst nominal error over codes 34 to 100, or \|mean\| + 3 sigma under mismatch (20 latch seeds, 3 seeds before the latch) | at most 5 % | 3.25 % | 3.78 % | 3.10 % | transistors | powcmp |
 | comparator votes for more boost at code 0 / at code 15, 16 dB channel | at least 0.6 / at most 0.4 | 1 / 0 | 1 / 0 | 1 / 0 | transistors | balance |
-| deserialiser retiming, smallest setup and hold, 1 mV input | at least 40 ps each | | 41.4 ps, 44.1 ps | | transistors | deser |
-| quadrature error and duty error of the slicer clocks, seeded | at most 3 ps, 3 % | | 1.62 ps, 2.32 % | 0.60 ps, 1.26 % | transistors | deser |
+| deserialiser retiming, smallest setup and hold, 1 mV input, PI and clkbuf seeds | at least 40 ps each | | 43.2 ps, 44.1 ps | 43.4 ps, 40.7 ps | transistors | deser |
+| quadrature error and duty error of the slicer clocks, seeded | at most 3 ps, 3 % | | 1.95 ps, 2.54 % | 0.62 ps, 1.33 % | transistors | deser |
 | logic: cases failed of cases run, unknown outputs after reset | 0 of at least 5, 0 | 0 of 14, 0 | | | RTL | logic, reset |
 | logic before placement: worst setup and hold slack at 500 ps, 5 % derate | | | +98.2 ps, +23.9 ps | +151.5 ps, +9.6 ps | synthesised logic | `make timing-estimate` on b939455 |
 | logic after the stock flow: violations, worst setup and hold slack, 5 % derate | 0, at least 0, at least 0 | 0 | +14.3 ps, +52.7 ps | +151.6 ps, +20.2 ps | routed logic | flow |
@@ -112,24 +112,22 @@ pin flag; any other run prints its length, which fails the row.
 
 With the logic out of the loop the model runs 1.9e5 bits a CPU second through the words and a
 reference CDR, and 9.1e6 in bulk, so a bathtub to 1e-6 takes about 2 CPU seconds (`make
-model-speed`, synthetic block figures, 2026-12-20). In the clean-clone run of 42577a0 the
-transistor lane cost 4.7, 4.7 and 6.4 CPU seconds a counted bit at typical, slow and fast (595, 597
-and 813 CPU seconds), and bench `lane` 1008 to 1245 CPU seconds a corner with its block figures,
-the logic's runs and the model. Bench `model` took 455 to 487 CPU seconds a corner. In both, the
-phase table read through the whole clock path takes 256 to 287 CPU seconds a corner (with the
-clock's jitter run), about 200 more than the interpolator-only table that it replaced
-(doc/runs/sampling_phase.rst).
+model-speed`, synthetic block figures, 2026-12-20). In the clean-clone CI run of 835281a the
+transistor lane cost 5.4, 4.8 and 7.0 CPU seconds a counted bit at typical, slow and fast (695, 611
+and 899 CPU seconds), and bench `lane` 950 to 1254 CPU seconds a corner with its block figures, the
+logic's runs and the model. Bench `model` took 374 to 417 CPU seconds a corner. Both read the phase
+table through the whole clock path with vbn held at the bias's operating point, in 2878 time points
+a corner where the power-up from zero took 4060 (4900 at slow), and both run the interpolator's
+decks and the logic's build beside their other block figures (doc/model.rst).
 
-CI is over its time. The clean-clone run of 70918a7 took 48.3 minutes of wall time and 246.8
+CI is over its time. The clean-clone run of 835281a took 40.0 minutes of wall time and 248.4
 CPU-minutes (user and system) on 8 cores, against the 30 minutes and about 100 CPU-minutes that it
-aims at, so a 2-core machine would need more than its two hours. The specification's benches took
-27.9 minutes, the stock flow among them for 21 minutes of its stages and 53 CPU-minutes, and the
-planted faults 19.6 minutes after them, nearly all of it the lpf slip's three model runs, which
-signoff runs one after another. A `signoff run --release` of the same commit ran beside it on 7
-cores for its last 14 minutes. The run of 42577a0, before the flow and three of the faults, took
-24.3 minutes and 155.4 CPU-minutes. The open costs are the phase table, which bench `lane` and
-bench `model` each read at every corner, the detailed router (doc/failures/flow-route-cost.rst) and
-the model bench under the lpf slip; they stand as ci-time in `signoff/pending`.
+aims at, so a 2-core machine would need about its two hours. The specification's benches took 28.3
+minutes; the stock flow started 7.3 minutes in and took 21 minutes, 47 CPU-minutes of them in the
+detailed router. The planted faults took 10.7 minutes after them, most of it the lpf slip's three
+model runs. The run of 70918a7 had taken 48.3 minutes and 246.8 CPU-minutes. What was cut, what the
+machine's load added back, and the costs that remain are in doc/runs/ci_time.rst; CI time stands as
+ci-time in `signoff/pending`.
 
 ## Release
 
@@ -184,7 +182,7 @@ spreads at the worst signs the balance point lies up to 2.08, 2.00 and 3.45 code
 the plan asks for one (open in `signoff/pending`); the link still runs without error there on the
 model. The eye plots
 `doc/plots/eye_tt.png`, `eye_slow.png` and `eye_fast.png` are drawn (`make eye-plots`) from the
-lane's raw files of the clean-clone run of 42577a0, and the run of 70918a7 draws the same. The
+lane's raw files of the clean-clone CI run of 835281a. The
 training trace `doc/plots/training.png` and the bathtub `doc/plots/bathtub.png` come from the model
 bench at typical (`make model-plots`), as committed in f245d82 and dad262f, and
 `doc/plots/logic_layout.png` from the flow's final report in the run of 70918a7 (`make
@@ -203,9 +201,10 @@ of the plan, the first lane, the logic and the route estimates in `doc/design_re
 Each planted fault is a slip that a designer could make, kept as a patch in `tests/faults/`.
 `signoff run` applies it to a copy of the project, reruns the row that its `[[fault]]` entry in
 `signoff/lepsa.toml` names at every corner of that row, and counts it as caught only when the row
-fails while the bench still runs to its end. In the clean-clone CI run of 70918a7 all five were
-caught, with the figures below (the clean figures are that run's own). The faults group took 1177 s
-there, almost all of it the lpf slip's three model runs, which signoff ran one after the other.
+fails while the bench still runs to its end. In the clean-clone CI run of 835281a all five were
+caught, with the figures below (the clean figures are that run's own). The faults group took 643 s
+there, most of it the lpf slip's three model runs, which signoff runs one after the other (1177 s
+in the run of 70918a7, before the model bench ran its block figures side by side).
 Run alone (`signoff run signoff/lepsa.toml --only =faults`), the group also reruns the whole
 specification on a clean copy on one core, which took more than its 60-minute time-out here.
 
@@ -219,7 +218,7 @@ specification on a clean copy on one core, which took more than its 60-minute ti
 
 The layout fault reruns only detailed routing and the final stage, from the global route that the
 main run left in build/flow (the bench keeps a hash of the inputs of each part of the flow), and
-took 268 s of the faults group.
+took 313 s of the faults group (268 s in the run of 70918a7).
 
 The figures of the next two paragraphs come from `signoff sim` runs of the benches on a copy of
 fae1eba with each patch applied, whose product files are those of 70918a7. With the lpf slip both
