@@ -139,7 +139,8 @@ project's Python environment built by make) on 2026-12-21, in 50.2 minutes. Its 
 The spec check passed 44 of 45 items and failed lane_edge_balance at fast (14.06 % against 30 to
 70 %), which is open in `signoff/pending` after three recorded attempts (doc/runs/sampling_phase.rst)
 and carries no `out_of_reach` mark. Every planted fault was caught (5 of 5). The release is not
-signed off.
+signed off. It was not run again on 835281a, whose own CI run fails ctle_signal_headroom as well,
+the project's row of the CTLE's headroom under the lane's largest pad swing (doc/failures/frontend-ctle-signal-headroom.rst).
 
 ## Wire loads
 
