@@ -567,7 +567,7 @@ that will cover it.
        typical, slow and fast, where |mean| + 3 sigma is the larger (nominal codes 2.71, 3.46
        and 2.36 %), with latch brackets of +-0.66 mV, 0.04, 0.21 and 0.02 % of ratio (signoff
        sim powcmp on branch powcmp, typical and slow on the tree of 9c4e119, fast on that of
-       3c308ae).
+       3c308ae); the clean-clone CI run of 835281a reads the same.
    * - T9
      - The retiming stages have 39.2 ps setup and 38.2 ps hold at fast, while the rows hold only
        at slow, and clkbuf's seeded mismatch is left out of both.
@@ -578,7 +578,7 @@ that will cover it.
        the delay cells into the 4 GHz stage have 2 fins (doc/failures/deser-fast-hold.rst).
      - ``deser_setup`` and ``deser_hold`` at slow and fast: 43.16 and 44.08 ps at slow, 43.45 and
        40.74 ps at fast, every bit right (``signoff sim signoff/lepsa.toml deser pi_steps -j 2``
-       on branch deser, commit bdf2932). The fast hold is the edge instance's retiming flip-flop,
+       on branch deser, commit bdf2932, and the clean-clone CI run of 835281a). The fast hold is the edge instance's retiming flip-flop,
        set by the slicer's decision time and the clocks, not by the delay cells.
    * - T10
      - CTLE headroom is measured with no signal, while the lane drives 0.49 to 0.61 Vppd at the
@@ -596,7 +596,8 @@ that will cover it.
        crossing delay, and it raises P2/P1 by 3 to 5 % near the balance point where the
        transistors lose 1 to 6 %. The model was not changed, so the finding stays open in that
        part. doc/failures/frontend-ctle-signal-headroom.rst.
-     - ``signoff sim signoff/lepsa.toml op`` at slow and fast on branch headroom, commit 7f139cb;
+     - ``signoff sim signoff/lepsa.toml op`` at slow and fast on branch headroom, commit 7f139cb,
+       and the clean-clone CI run of 835281a (-105.04 and -71.00 mV);
        ``make balance-study`` of 2026-12-21 (doc/runs/balance_study.rst);
        ``benches/signal_compression.py``; tests/test_op_signal.py and tests/test_balance_study.py.
    * - T11
