@@ -117,8 +117,9 @@ What remains
 By the side-by-side figures above the cuts save about 20 CPU-minutes of work, but the run of
 835281a used as much CPU as that of 70918a7. The same work cost more CPU there: the transistor lane
 took 695, 611 and 899 CPU seconds against 603, 571 and 802, and the detailed router 2791 CPU seconds
-(user) against 2408, because the flow now reaches its router while the spice benches still run, and
-bench ``model`` and bench ``lane`` run two or three processes each. With more processes than cores
+(user) against 2408. We put that down to the load, not measured apart: the flow now reaches its
+router while the spice benches still run, and bench ``model`` and bench ``lane`` run two or three
+processes each. With more processes than cores
 the benches that did not change also took 15 to 35 % longer in wall time (bench ``pi`` 688 to 880 s,
 bench ``slicer`` 438 to 590 s). pytest took 368 s beside it instead of 145 s, with 956 cases instead
 of 859.
