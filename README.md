@@ -63,7 +63,7 @@ registers, training sequence and energy of each block.
 | differential return loss, 100 MHz to 8 GHz, worst code rcal may pick | at least 10 dB | 11.1 dB | 10.3 dB | 12.0 dB | transistors | rl |
 | CTLE peaking at 8 GHz, lowest code | at most 4 dB | -0.9 dB | -1.0 dB | -0.7 dB | transistors | ctle |
 | CTLE peaking at 8 GHz, highest code | at least 12 dB | 25.0 dB | 23.9 dB | 23.2 dB | transistors | ctle |
-| CTLE headroom (Vds - Vdsat) under the lane's largest pad swing (own row) | at least 50 mV at slow and fast | -81 mV | -105 mV, open | -71 mV, open | transistors | op |
+| CTLE headroom (Vds - Vdsat) under the lane's largest pad swing (own row) | at least 50 mV at slow and fast | -81 mV, not judged | -105 mV, open | -71 mV, open | transistors | op |
 | slicer offset, \|mean\| + 3 sigma, 40 seeds | at most 35 mV | 13.6 mV | 14.4 mV | 13.1 mV | transistors | slicer |
 | PI step, 64 codes with the wrap | at most 4 ps, no reversal | 3.08 ps, 0 | 2.75 ps, 0 | 3.51 ps, 0 | transistors | pi |
 | PI code step through clkbuf, ck0 edge | at most 4 ps | | 3.19 ps, no divider fault | 1.49 ps, no divider fault | transistors | pi_steps |
