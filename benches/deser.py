@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from lepsa import bench, codes, prbs, raw  # noqa: E402
 from lepsa.bench import BenchError  # noqa: E402
 from lepsa.mismatch import mismatch_lines, transistors  # noqa: E402
+import pi  # noqa: E402
 
 PERIOD = 125e-12
 QUARTER = PERIOD / 4
@@ -20,7 +21,6 @@ WORD = 4 * PERIOD
 RAMP = 200e-12
 MAX_STEP = "2p"
 MIN_WORDS = 5
-FORCE_OHMS = 1
 
 # Power-up and at least five words. Bits and margins count from one period after ck0 settles, at
 # 0.34 to 0.5 ns with vbn held; the 2.8 to 3 ns counted after that give each level 16 bits or more.
@@ -164,7 +164,7 @@ def deck(env, name, symbols, seed, stop, vbn):
         *[f"{source} {source} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for source in SUPPLIES],
         "xbias vbn vddb 0 bias",
         "* vbn held at the bias's operating point, where the lane has it once the words flow",
-        *vbn_force(vbn),
+        *pi.vbn_force(vbn),
         "",
         "* bench quadrature clocks",
         *clock_source("ip", CLOCK_START, False),
@@ -231,27 +231,7 @@ def bias_point(env):
         ".options klu",
         ".op",
     ]
-    result = operating_point(env, "bias", lines)
-    try:
-        vbn = float(np.asarray(result["v(vbn)"]).ravel()[0])
-    except (KeyError, IndexError):
-        raise BenchError("the bias's operating point has no v(vbn)")
-    if not 0 < vbn < env.vdd:
-        raise BenchError(f"the bias's operating point puts vbn at {vbn:.4g} V")
-    return vbn
-
-
-def operating_point(env, name, lines):
-    return bench.run(env.folder, name, lines, plot="Operating Point")[1]
-
-
-def vbn_force(level):
-    """vbn held at level from the start through FORCE_OHMS, against the bias's own output.
-
-    In the lane the PI code stays put and vbn has long settled when the words flow, but from zero
-    the bias takes nanoseconds to charge vbn, and the bench would pay for all of them.
-    """
-    return [f"vforce vbn_set 0 {level:.6f}", f"rforce vbn_set vbn {FORCE_OHMS}"]
+    return pi.bias_level(env, "bias", lines)
 
 
 def clock_devices(env):

@@ -459,8 +459,16 @@ def bias_point(env):
         *[bench.route_load(net) for net in ("ip", "in", "qp", "qn", "vbn", "pip", "pin", "pqp", "pqn")],
         "", ".options klu", ".op",
     ]
-    result = operating_point(env, "phase_table_bias", lines)
-    vbn = float(np.asarray(result["v(vbn)"]).ravel()[0])
+    return bias_level(env, "phase_table_bias", lines)
+
+
+def bias_level(env, name, lines):
+    """vbn of an operating-point deck of the bias and the interpolators; one outside the rails fails."""
+    result = operating_point(env, name, lines)
+    try:
+        vbn = float(np.asarray(result["v(vbn)"]).ravel()[0])
+    except (KeyError, IndexError):
+        raise bench.BenchError("the bias's operating point has no v(vbn)")
     if not 0 < vbn < env.vdd:
         raise bench.BenchError(f"the bias's operating point puts vbn at {vbn:.4g} V")
     return vbn
@@ -472,8 +480,9 @@ def operating_point(env, name, lines):
 
 def vbn_force(level):
     """vbn held at level from the start through FORCE_OHMS, a bench element between the bias and the
-    interpolators. In the lane the code stays put and vbn settles; here every code step dips it, and
-    from zero it takes the bias nanoseconds to settle, so it is held at its operating point."""
+    interpolators. In the lane the code stays put and vbn settles long before it matters, but from
+    zero it takes the bias nanoseconds to settle, and in the phase table every code step dips it, so
+    the clock benches hold it at its operating point."""
     return [
         "* vbn held at the bias's operating point",
         f"vforce vbn_set 0 {level:.6f}",

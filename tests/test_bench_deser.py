@@ -628,7 +628,7 @@ def test_bias_point_reads_vbn_of_the_bench_codes(monkeypatch, tmp_path):
         seen[name] = lines
         return FakeResult([0.0], {"v(vbn)": [0.343]})
 
-    monkeypatch.setattr(deser, "operating_point", operating_point)
+    monkeypatch.setattr(deser.pi, "operating_point", operating_point)
     assert deser.bias_point(bias_env(tmp_path)) == pytest.approx(0.343, abs=1e-9)
     lines = seen["bias"]
     assert ".op" in lines and "xbias vbn vddb 0 bias" in lines
@@ -638,19 +638,20 @@ def test_bias_point_reads_vbn_of_the_bench_codes(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("vbn", [[0.0], [-0.1], [VDD], [float("nan")], []])
 def test_bias_point_fails_on_a_vbn_off_the_rails(monkeypatch, tmp_path, vbn):
-    monkeypatch.setattr(deser, "operating_point", lambda env, name, lines: FakeResult([0.0], {"v(vbn)": vbn}))
+    monkeypatch.setattr(deser.pi, "operating_point", lambda env, name, lines: FakeResult([0.0], {"v(vbn)": vbn}))
     with pytest.raises(deser.BenchError, match="vbn"):
         deser.bias_point(bias_env(tmp_path))
 
 
 def test_bias_point_fails_without_vbn(monkeypatch, tmp_path):
-    monkeypatch.setattr(deser, "operating_point", lambda env, name, lines: FakeResult([0.0], {"v(vref)": [0.3]}))
+    monkeypatch.setattr(deser.pi, "operating_point", lambda env, name, lines: FakeResult([0.0], {"v(vref)": [0.3]}))
     with pytest.raises(deser.BenchError, match="no v\\(vbn\\)"):
         deser.bias_point(bias_env(tmp_path))
 
 
 def test_vbn_force_holds_the_tagged_net():
-    assert deser.vbn_force(0.3425) == ["vforce vbn_set 0 0.342500", "rforce vbn_set vbn 1"]
+    lines = deser.pi.vbn_force(0.3425)
+    assert "vforce vbn_set 0 0.342500" in lines and "rforce vbn_set vbn 1" in lines
 
 
 # seeds into one report
