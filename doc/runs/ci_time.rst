@@ -27,6 +27,12 @@ planted faults. It must finish within 30 minutes on 8 cores and use about 100 CP
      - 1696 s
      - 439 s, 1257 s
      - 643 s
+   * - c061d30
+     - 39.6 min
+     - 245.6 min
+     - 1659 s
+     -
+     - 662 s
 
 A run of 763b388 in between took 61.3 minutes while four other jobs shared the machine, and bench
 ``model`` timed out there (doc/failures/model-bench-timeout.rst), so its figures are left out.
