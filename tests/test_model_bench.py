@@ -17,6 +17,12 @@ import synthetic  # noqa: E402
 model = load("model")
 
 
+@pytest.fixture(autouse=True)
+def no_logic_build(monkeypatch):
+    # The harness is faked here, so the bench's Verilator build (about 40 CPU-s) would go unused.
+    monkeypatch.setattr(model, "logic_build", lambda: None)
+
+
 def test_static_compression_of_known_points():
     # small-signal gain 0.45, full-swing secant gain 0.36
     points = {0: (-0.01, -0.0045), 1: (0.01, 0.0045), 2: (-0.4, -0.144), 3: (0.4, 0.144)}
