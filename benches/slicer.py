@@ -17,7 +17,7 @@ from lepsa.bench import BenchError  # noqa: E402
 SAMPLES = 40
 PERIOD = 125e-12
 CLOCK_EDGE = 15e-12  # 0 to 100 %, 12 ps from 10 to 90 %
-CLOCK_DELAY = 100e-12
+CLOCK_DELAY = 25e-12  # the operating point already holds the reset state, so the first edge comes early
 CLOCK_RESISTANCE = 100
 SOURCE_RESISTANCE = 300
 COMMON_MODE = 0.45
@@ -39,6 +39,7 @@ MODEL_SEEDS = 8
 APERTURE_STEP = 5e-3             # input step, -a to +a
 APERTURE_BIAS = 0.8              # held offset as a fraction of the step: 10 % and 90 % of the window
 APERTURE_TIMES = np.arange(-6e-12, 12.1e-12, 0.5e-12)
+APERTURE_COARSE = 6              # every sixth step time first, then the steps between two of them
 # The window's place after the clock's midpoint depends on the clock's edge, so the window is taken on
 # an edge like clkbuf's in the lane (about 15 ps from 20 to 80 %).
 APERTURE_CLOCK_EDGE = 25e-12
@@ -71,8 +72,20 @@ def seeded_instances(env, seeds):
 # offset search
 
 def clock_source(edge=CLOCK_EDGE):
-    width = PERIOD / 2 - edge
-    return f"Vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4g} {edge:.4g} {edge:.4g} {width:.4g} {PERIOD:.4g})"
+    """The trapezoid of a pulse source from 0 to vdd, rising from CLOCK_DELAY on.
+
+    B sources set no breakpoints. As a pulse and V sources, every corner of the clock and the inputs
+    cut the step to a tenth, and a search deck at tt took 1097 time points instead of 981.
+    """
+    shifted = f"(time-{CLOCK_DELAY:.6e})"
+    phase = f"({shifted}-{PERIOD:.6e}*floor({shifted}/{PERIOD:.6e}))"
+    level = f"min(1,max(0,min({phase}/{edge:.6e},({PERIOD / 2 + edge:.6e}-{phase})/{edge:.6e})))"
+    return f"Bclk clksrc 0 v={{vdd}}*u{shifted}*{level}"
+
+
+def pwl_source(name, node, points):
+    """B source of a PWL given as "time value" pairs."""
+    return f"{name} {node} 0 v=pwl(time, {', '.join(points.split())})"
 
 
 def edge_time(cycle, edge=CLOCK_EDGE):
@@ -92,8 +105,8 @@ def staircase(levels, sign):
 
 def slicer_under_test(name, plus, minus):
     return [
-        f"Vp_{name} sp_{name} 0 pwl({plus})",
-        f"Vn_{name} sn_{name} 0 pwl({minus})",
+        pwl_source(f"Bp_{name}", f"sp_{name}", plus),
+        pwl_source(f"Bn_{name}", f"sn_{name}", minus),
         f"Rp_{name} sp_{name} inp_{name} {SOURCE_RESISTANCE}",
         f"Rn_{name} sn_{name} inn_{name} {SOURCE_RESISTANCE}",
         f"Rc_{name} clksrc clk_{name} {CLOCK_RESISTANCE}",
@@ -199,8 +212,8 @@ def delay_and_power(env, common_modes=(COMMON_MODE - 0.03, COMMON_MODE, COMMON_M
             stair[1::2] = [f"{float(v) + shift:.6f}" for v in stair[1::2]]
         lines += [
             f"Vsupply_{name} vdd_{name} 0 {{vdd}}",
-            f"Vp_{name} sp_{name} 0 pwl({' '.join(stair_p)})",
-            f"Vn_{name} sn_{name} 0 pwl({' '.join(stair_n)})",
+            pwl_source(f"Bp_{name}", f"sp_{name}", " ".join(stair_p)),
+            pwl_source(f"Bn_{name}", f"sn_{name}", " ".join(stair_n)),
             f"Rp_{name} sp_{name} inp_{name} {SOURCE_RESISTANCE}",
             f"Rn_{name} sn_{name} inn_{name} {SOURCE_RESISTANCE}",
             f"Rc_{name} clksrc clk_{name} {CLOCK_RESISTANCE}",
@@ -275,15 +288,38 @@ def input_capacitance(env):
 
 # sampling window and noise for the link model
 
-def aperture_levels(bias):
+def aperture_levels(bias, offsets=APERTURE_TIMES):
     """Input of one cycle per step time: bias - 1 before the step and bias + 1 after it, in units of
     the step amplitude, back to bias - 1 after the decision."""
     times, values = [0.0], [bias - 1]
-    for cycle, offset in enumerate(APERTURE_TIMES, start=1):
+    for cycle, offset in enumerate(offsets, start=1):
         edge = edge_time(cycle, APERTURE_CLOCK_EDGE)
         times += [edge + offset - 1e-12, edge + offset + 1e-12, edge + 55e-12, edge + 57e-12]
         values += [bias - 1, bias + 1, bias + 1, bias - 1]
     return np.array(times), np.array(values)
+
+
+def aperture_sweep(env, name, offsets):
+    """Decisions of the early and late instances, each swept over its own ascending step times."""
+    lines = bench.deck_head("slicer sampling window", env)
+    lines += ["Vsupply vdd 0 {vdd}", clock_source(APERTURE_CLOCK_EDGE)]
+    probes = []
+    for instance, bias in (("early", -APERTURE_BIAS), ("late", APERTURE_BIAS)):
+        times, values = aperture_levels(bias, offsets[instance])
+        volts = values * APERTURE_STEP / 2
+        plus = " ".join(f"{t:.5e} {COMMON_MODE + v:.6f}" for t, v in zip(times, volts))
+        minus = " ".join(f"{t:.5e} {COMMON_MODE - v:.6f}" for t, v in zip(times, volts))
+        lines += slicer_under_test(instance, plus, minus)
+        probes.append(f"v(outp_{instance},outn_{instance})")
+    cycles = len(offsets["early"])
+    stop = edge_time(cycles, APERTURE_CLOCK_EDGE) + PERIOD
+    lines += transient(name, stop, probes)
+    data = run_deck(env, name, lines, f"{name}.dat", stop)
+    if data.shape[1] != 2 * len(probes):
+        raise BenchError(f"{name}: {data.shape[1]} data columns for {len(probes)} instances")
+    reads = np.array([edge_time(cycle, APERTURE_CLOCK_EDGE) + READ for cycle in range(1, cycles + 1)])
+    return {instance: np.interp(reads, data[:, 0], data[:, 2 * index + 1])
+            for index, instance in enumerate(("early", "late"))}
 
 
 def aperture(env):
@@ -291,41 +327,36 @@ def aperture(env):
     the clock edge, both in seconds.
 
     A step from -a to +a on a held input of -0.8 a turns the decision over where 10 % of the window
-    lies before the step, and on +0.8 a where 90 % does.
+    lies before the step, and on +0.8 a where 90 % does. Every sixth step time is swept first, then
+    the steps from the last high to the first low of that sweep, so each turn is still read after a
+    run of high decisions.
     """
-    lines = bench.deck_head("slicer sampling window", env)
-    lines += ["Vsupply vdd 0 {vdd}", clock_source(APERTURE_CLOCK_EDGE)]
-    probes = []
-    for name, bias in (("early", -APERTURE_BIAS), ("late", APERTURE_BIAS)):
-        times, values = aperture_levels(bias)
-        volts = values * APERTURE_STEP / 2
-        plus = " ".join(f"{t:.5e} {COMMON_MODE + v:.6f}" for t, v in zip(times, volts))
-        minus = " ".join(f"{t:.5e} {COMMON_MODE - v:.6f}" for t, v in zip(times, volts))
-        lines += slicer_under_test(name, plus, minus)
-        probes.append(f"v(outp_{name},outn_{name})")
-    stop = edge_time(len(APERTURE_TIMES), APERTURE_CLOCK_EDGE) + PERIOD
-    lines += transient("aperture", stop, probes)
-    data = run_deck(env, "aperture", lines, "aperture.dat", stop)
-    if data.shape[1] != 2 * len(probes):
-        raise BenchError(f"aperture: {data.shape[1]} data columns for {len(probes)} instances")
-    reads = np.array([edge_time(cycle, APERTURE_CLOCK_EDGE) + READ for cycle in range(1, len(APERTURE_TIMES) + 1)])
-    flips = []
-    for index, name in enumerate(("early", "late")):
-        difference = np.interp(reads, data[:, 0], data[:, 2 * index + 1])
-        flips.append(window_flip(difference, env.vdd, name))
+    coarse = APERTURE_TIMES[::APERTURE_COARSE]
+    first = aperture_sweep(env, "aperture", {"early": coarse, "late": coarse})
+    spans = {}
+    for instance, difference in first.items():
+        low = APERTURE_COARSE * turn(difference, env.vdd, instance)
+        spans[instance] = APERTURE_TIMES[low - APERTURE_COARSE:low + 1]
+    second = aperture_sweep(env, "aperture_fine", spans)
+    flips = [window_flip(second[instance], env.vdd, instance, spans[instance]) for instance in ("early", "late")]
     return flips[1] - flips[0], 0.5 * (flips[0] + flips[1])
 
 
-def window_flip(difference, vdd, name):
-    """Step time between the last high and the first low decision of an ascending sweep."""
+def turn(difference, vdd, name):
+    """Index of the first low decision of an ascending sweep that turns over once from high to low."""
     if not np.all(np.isfinite(difference)) or np.any(np.abs(difference) < 0.8 * vdd):
         raise BenchError(f"aperture, {name}: an output is NaN or did not settle to a full level")
     high = difference > 0
     pattern = "".join("1" if bit else "0" for bit in high)
     if not re.fullmatch(r"1+0+", pattern):
         raise BenchError(f"aperture, {name}: decisions do not turn over once ({pattern})")
-    flip = int(np.argmin(high))
-    return 0.5 * (APERTURE_TIMES[flip - 1] + APERTURE_TIMES[flip])
+    return int(np.argmin(high))
+
+
+def window_flip(difference, vdd, name, offsets=APERTURE_TIMES):
+    """Step time between the last high and the first low decision of an ascending sweep."""
+    flip = turn(difference, vdd, name)
+    return 0.5 * (offsets[flip - 1] + offsets[flip])
 
 
 def pair_lines(netlist_text):

@@ -28,7 +28,7 @@ def env(tmp_path):
 
 def pwl_source(lines, name):
     line = next(line for line in lines if line.startswith(f"{name} "))
-    values = np.array(re.search(r"pwl\((.*)\)", line).group(1).split(), dtype=float)
+    values = np.array(re.search(r"pwl\(time, (.*)\)", line).group(1).split(", "), dtype=float)
     return values[0::2], values[1::2]
 
 
@@ -37,7 +37,7 @@ def probed_inputs(lines):
     probes = re.search(r"wrdata \S+ (.*)$", lines[-2]).group(1).split()
     for probe in probes:
         instance = re.fullmatch(r"v\(outp_(\w+),outn_\1\)", probe).group(1)
-        yield instance, pwl_source(lines, f"Vp_{instance}"), pwl_source(lines, f"Vn_{instance}")
+        yield instance, pwl_source(lines, f"Bp_{instance}"), pwl_source(lines, f"Bn_{instance}")
 
 
 # staircase
@@ -45,11 +45,22 @@ def probed_inputs(lines):
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_staircase_holds_each_level_over_its_edge(sign):
     levels = np.array([-4e-3, 1e-3, 2.5e-3, 7e-3])
-    times, values = pwl_source([f"V x 0 pwl({slicer.staircase(levels, sign)})"], "V")
+    times, values = pwl_source([slicer.pwl_source("Bx", "x", slicer.staircase(levels, sign))], "Bx")
     for cycle, level in enumerate(levels):
         edge = slicer.edge_time(cycle)
         for at in (edge - PERIOD / 3, edge, edge + PERIOD / 3):
             assert np.interp(at, times, values) == pytest.approx(slicer.COMMON_MODE + sign * level / 2, abs=1e-6)
+
+
+@pytest.mark.parametrize("edge", [slicer.CLOCK_EDGE, slicer.APERTURE_CLOCK_EDGE])
+def test_clock_source_is_the_pulse_trapezoid(edge):
+    expression = re.fullmatch(r"Bclk clksrc 0 v=(.*)", slicer.clock_source(edge)).group(1)
+    time = np.arange(0, 6 * PERIOD, 0.25e-12)
+    names = {"time": time, "min": np.minimum, "max": np.maximum, "floor": np.floor,
+             "u": lambda x: (x > 0).astype(float)}
+    wave = eval(expression.replace("{vdd}", str(VDD)), names)
+    expected = np.where(time < slicer.CLOCK_DELAY, 0.0, square(time, PERIOD, slicer.edge_time(0, edge), high=VDD, edge=edge))
+    assert np.max(np.abs(wave - expected)) < 1e-9
 
 
 # threshold search
@@ -325,6 +336,27 @@ def test_aperture_levels_step_at_each_offset():
         assert np.interp(edge - PERIOD / 2, times, values) == pytest.approx(-1.8, abs=1e-9)
 
 
+def test_aperture_fine_sweep_spans_the_coarse_turn(monkeypatch, env):
+    sweeps = []
+
+    def sweep(env, name, offsets):
+        sweeps.append(offsets)
+        decisions = {}
+        for instance, times in offsets.items():
+            flip = 2.2e-12 if instance == "early" else 7.7e-12
+            decisions[instance] = np.where(times < flip, 0.9 * VDD, -0.9 * VDD)
+        return decisions
+
+    monkeypatch.setattr(slicer, "aperture_sweep", sweep)
+    width, centre = slicer.aperture(env)
+    ps = 1e-12
+    assert sweeps[0]["early"] / ps == pytest.approx([-6, -3, 0, 3, 6, 9, 12])
+    assert sweeps[1]["early"] / ps == pytest.approx([0, 0.5, 1, 1.5, 2, 2.5, 3])
+    assert sweeps[1]["late"] / ps == pytest.approx([6, 6.5, 7, 7.5, 8, 8.5, 9])
+    assert width / ps == pytest.approx(7.75 - 2.25)
+    assert centre / ps == pytest.approx(0.5 * (7.75 + 2.25))
+
+
 @pytest.mark.parametrize("flip", [1, 10, len(slicer.APERTURE_TIMES) - 1])
 def test_window_flip_between_last_high_and_first_low(flip):
     difference = np.where(np.arange(len(slicer.APERTURE_TIMES)) < flip, 0.9 * VDD, -0.9 * VDD)
@@ -376,12 +408,16 @@ def test_aperture_of_a_uniform_window(monkeypatch, env, start, width):
     seen = {}
 
     def run_deck(env, name, lines, data_file, stop):
-        seen["lines"] = lines
+        seen[name] = lines
         return WindowSlicer(start, width).run_deck(env, name, lines, data_file, stop)
 
     monkeypatch.setattr(slicer, "run_deck", run_deck)
     measured, centre = slicer.aperture(env)
-    assert slicer.clock_source(25e-12) in seen["lines"]
+    assert list(seen) == ["aperture", "aperture_fine"]
+    for lines in seen.values():
+        assert slicer.clock_source(25e-12) in lines
+        for _, (times, _), _ in probed_inputs(lines):
+            assert len(times) == 1 + 4 * (slicer.APERTURE_COARSE + 1)
     step = slicer.APERTURE_TIMES[1] - slicer.APERTURE_TIMES[0]
     assert measured == pytest.approx(0.8 * width, abs=step)
     assert centre == pytest.approx(start + width / 2, abs=step / 2 + 0.1e-12)
