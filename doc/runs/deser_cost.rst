@@ -150,3 +150,44 @@ A first pair of runs of commit 93847ac at 05:51 took 499.1 and 480.5 CPU s, and 
 70918a7 took about 510 and 412. The after bench runs two words decks of 3.3 ns at each corner
 instead of one words deck of 4.55 or 4.05 ns and a clock deck of 3.0 or 2.0 ns at a 1 ps step.
 The decks of both corners take 1667 time points, so a fast deck costs more for each point.
+
+Where the cost lies now
+-----------------------
+
+The seed-1 words deck of the clean-clone CI run of 374668c at fast was rerun by hand with
+``rusage``. It took 1668 time points for 3.3 ns, which is the 2 ps step limit everywhere, since
+every source of the deck is a B source and sets no breakpoints. It took 7143 Newton iterations in
+118.7 CPU seconds, of which 110.1 s went to loading the matrix, so the cost is the evaluation of
+the deck's devices at every iteration. A second run of the same deck, stopped and resumed at fixed
+times (which added 18 time points), gave the iterations along the run:
+
+=============  ===========  ==========  ====================
+span (ns)      time points  iterations  iterations per point
+=============  ===========  ==========  ====================
+0 to 0.2       116          396         3.4
+0.2 to 0.6     206          886         4.3
+0.6 to 1.5     456          1978        4.3
+1.5 to 2.5     506          2196        4.3
+2.5 to 3.3     402          1744        4.3
+=============  ===========  ==========  ====================
+
+The power-up costs no more per point than the rest, and bits are counted from where ck0 settles
+(0.34 to 0.5 ns) to the end, so the deck has no span that could go without changing the bits
+counted. The step limit cannot be raised, since 2 ps is the largest step at which the clock
+chains run through at fast (doc/failures/lane-fast-timestep.rst), and no operating point can be
+found for the deck's latches (doc/failures/deser-operating-point.rst).
+
+Tried on copies of the same deck, and not kept:
+
+================================  ==========================  ==========================
+change                            iterations, base deck       iterations, changed deck
+================================  ==========================  ==========================
+``reltol=2e-3``, first 0.6 ns     1269                        1254
+``method=gear``, first 0.6 ns     1269                        1301
+``bypass=1``, whole deck          7143                        7143
+================================  ==========================  ==========================
+
+The bypass run took 114.2 CPU seconds beside 116.4 for the base deck, run at the same time, with
+the same iterations: the OSDI devices of this ngspice are evaluated at every iteration anyway. The
+bench is therefore unchanged. It still costs two words decks of about 115 CPU seconds at each of
+slow and fast.
