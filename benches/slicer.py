@@ -125,23 +125,30 @@ def transient(name, stop, probes, alters=()):
 
 
 def search_stage(env, stage, names, spans, alters=()):
-    """Applies the levels of each instance in ascending order; the outputs start low."""
+    """Applies the levels of each instance in ascending order; the outputs start low.
+
+    After the first stage the top level of a span lies MARGIN above a level that read high, so it is
+    not simulated again and reads high. Read low, it would either fail the search or leave the
+    bracket where it is. The lowest level stays, so every flip is still read after low decisions.
+    """
     lines = bench.deck_head(f"slicer offset search, stage {stage}", env)
     lines += [".option klu", "Vsupply vdd 0 {vdd}", clock_source()]
+    simulated = slice(0, LEVELS) if stage == 1 else slice(0, LEVELS - 1)
     levels = {}
     probes = []
     for index, name in enumerate(names):
         steps = np.linspace(*spans[index], LEVELS)
         levels[name] = steps
-        lines += slicer_under_test(name, staircase(steps, +1), staircase(steps, -1))
+        lines += slicer_under_test(name, staircase(steps[simulated], +1), staircase(steps[simulated], -1))
         probes.append(f"v(outp_{name},outn_{name})")
-    stop = edge_time(LEVELS - 1) + READ + 5e-12
+    trials = len(range(LEVELS)[simulated])
+    stop = edge_time(trials - 1) + READ + 5e-12
     lines += transient(f"search{stage}", stop, probes, alters)
     data = run_deck(env, f"search{stage}", lines, f"search{stage}.dat", stop)
     if data.shape[1] != 2 * len(names):
         raise BenchError(f"stage {stage}: {data.shape[1]} data columns for {len(names)} instances")
     time = data[:, 0]
-    reads = np.array([edge_time(cycle) + READ for cycle in range(LEVELS)])
+    reads = np.array([edge_time(cycle) + READ for cycle in range(trials)])
     decisions = {}
     for index, name in enumerate(names):
         difference = np.interp(reads, time, data[:, 2 * index + 1])
@@ -149,7 +156,9 @@ def search_stage(env, stage, names, spans, alters=()):
             raise BenchError(f"stage {stage}, {name}: an output reads NaN or infinite")
         if np.any(np.abs(difference) < 0.8 * env.vdd):
             raise BenchError(f"stage {stage}, {name}: an output did not settle to a full level")
-        decisions[name] = (difference > 0).astype(int)
+        bits = np.zeros(LEVELS, dtype=int) if stage == 1 else np.array([0] * (LEVELS - 1) + [1])
+        bits[simulated] = difference > 0
+        decisions[name] = bits
     return levels, decisions
 
 

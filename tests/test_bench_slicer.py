@@ -118,7 +118,7 @@ def test_find_offsets_known_thresholds(monkeypatch, env, order):
 
 
 def test_find_offsets_accepts_a_late_low_within_memory(monkeypatch, env):
-    monkeypatch.setattr(slicer, "run_deck", ModelSlicer({"slicer": 3.0e-3}, memory=0.6e-3).run_deck)
+    monkeypatch.setattr(slicer, "run_deck", ModelSlicer({"slicer": 2.3e-3}, memory=0.6e-3).run_deck)
     patterns = []
     search_stage = slicer.search_stage
 
@@ -130,7 +130,22 @@ def test_find_offsets_accepts_a_late_low_within_memory(monkeypatch, env):
     monkeypatch.setattr(slicer, "search_stage", recording)
     offsets, _ = slicer.find_offsets(env, ["slicer"])
     assert any("10" in pattern for pattern in patterns)
-    assert offsets["slicer"] == pytest.approx(3.0e-3, abs=0.5e-3)
+    assert offsets["slicer"] == pytest.approx(2.3e-3, abs=0.5e-3)
+
+
+def test_later_stages_skip_the_top_level(monkeypatch, env):
+    model = ModelSlicer(THRESHOLDS)
+    trials = []
+
+    def run_deck(env, name, lines, data_file, stop):
+        trials.append([len(times) // 2 for _, (times, _), _ in probed_inputs(lines)])
+        return model.run_deck(env, name, lines, data_file, stop)
+
+    monkeypatch.setattr(slicer, "run_deck", run_deck)
+    offsets, brackets = slicer.find_offsets(env, list(THRESHOLDS))
+    assert trials == [[slicer.LEVELS] * 4] + [[slicer.LEVELS - 1] * 4] * (slicer.STAGES - 1)
+    for index, name in enumerate(THRESHOLDS):
+        assert brackets[index][0] < THRESHOLDS[name] <= brackets[index][1]
 
 
 @pytest.mark.parametrize("threshold", [35e-3, -35e-3])
