@@ -133,8 +133,10 @@ def test_find_offsets_accepts_a_late_low_within_memory(monkeypatch, env):
     assert offsets["slicer"] == pytest.approx(2.3e-3, abs=0.5e-3)
 
 
-def test_later_stages_skip_the_top_level(monkeypatch, env):
-    model = ModelSlicer(THRESHOLDS)
+# 9.0 mV turns at the top level of the second stage's span, which is not simulated
+@pytest.mark.parametrize("thresholds", [THRESHOLDS, {"slicer": 9.0e-3, "slicer_seed1": -0.2e-3}])
+def test_later_stages_skip_the_top_level(monkeypatch, env, thresholds):
+    model = ModelSlicer(thresholds)
     trials = []
 
     def run_deck(env, name, lines, data_file, stop):
@@ -142,10 +144,12 @@ def test_later_stages_skip_the_top_level(monkeypatch, env):
         return model.run_deck(env, name, lines, data_file, stop)
 
     monkeypatch.setattr(slicer, "run_deck", run_deck)
-    offsets, brackets = slicer.find_offsets(env, list(THRESHOLDS))
-    assert trials == [[slicer.LEVELS] * 4] + [[slicer.LEVELS - 1] * 4] * (slicer.STAGES - 1)
-    for index, name in enumerate(THRESHOLDS):
-        assert brackets[index][0] < THRESHOLDS[name] <= brackets[index][1]
+    offsets, brackets = slicer.find_offsets(env, list(thresholds))
+    count = len(thresholds)
+    assert trials == [[slicer.LEVELS] * count] + [[slicer.LEVELS - 1] * count] * (slicer.STAGES - 1)
+    for index, name in enumerate(thresholds):
+        assert brackets[index][0] < thresholds[name] <= brackets[index][1]
+        assert brackets[index][1] - brackets[index][0] < slicer.RESOLUTION
 
 
 @pytest.mark.parametrize("threshold", [35e-3, -35e-3])
