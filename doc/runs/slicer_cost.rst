@@ -39,31 +39,47 @@ Changes
   the first, 0.5 ps apart, separately for the early and the late instance. Each turn is therefore
   still read after a run of high decisions, and the window's range and resolution stay as they
   were.
+- After the first stage the top level of each span is not simulated. It lies 0.3 mV above a level
+  that read high in the stage before, and had it read low it would either have failed the search
+  or left the bracket where it was. The lowest level still runs, so every flip is read after low
+  decisions as before. The second and third stage decks take six cycles instead of seven, and the
+  search 19 trials instead of 21.
 
 The levels, seeds, resolution and bracket of the offset search are unchanged. Three stages of
-seven levels are close to the fewest ascending trials that reach 0.5 mV from a 60 mV bracket (20
-with stages of 7, 7 and 6), and fewer levels would move every offset for one cycle in 21.
+seven levels are close to the fewest ascending trials that reach 0.5 mV from a 60 mV bracket (20,
+with stages of 7, 7 and 6), and fewer levels a stage would move every offset.
 
 Bench ``slicer`` before and after
 ---------------------------------
 
-Commit 374668c (before) and commit f3da581 (after) were run side by side with
-``signoff sim signoff/lepsa.toml slicer --corner CORNER`` under ``/usr/bin/time -v``, one corner
-at a time, on 21 December on a machine that other runs kept loaded. CPU is user plus system time
-of the whole bench.
+Commit 374668c (before) was run side by side with commit f3da581 (the first three changes) and
+again with commit 14525e1 (all four), with ``signoff sim signoff/lepsa.toml slicer --corner
+CORNER`` under ``/usr/bin/time -v``, one corner at a time, on 21 December on a machine that other
+runs kept loaded. CPU is user plus system time of the whole bench.
 
-======  ==============  =============  ======
-corner  before (CPU s)  after (CPU s)  change
-======  ==============  =============  ======
-tt      86.8            75.9           -13 %
-slow    112.8           98.4           -13 %
-fast    101.3           87.6           -14 %
-======  ==============  =============  ======
+======  ==============  ==============  ======  ==============  ===============  ======
+corner  before (CPU s)  f3da581         change  before (CPU s)  14525e1          change
+======  ==============  ==============  ======  ==============  ===============  ======
+tt      86.8            75.9            -13 %   82.7            71.1             -14 %
+slow    112.8           98.4            -13 %   87.0            68.7             -21 %
+fast    101.3           87.6            -14 %   73.8            62.0             -16 %
+======  ==============  ==============  ======  ==============  ===============  ======
 
-The search decks took 906 time points instead of 1097 and about 2490 iterations instead of about
-2960 (stage 1 to 3 of ``slicer_figures`` at tt, rerun with ``rusage``). Each point now takes
-slightly more iterations (2.74 against 2.68). We take it that the short steps after each breakpoint
-converged in fewer iterations than the rest.
+The same bench took 74 to 113 CPU seconds from one pair to the next, so we also counted the
+Newton iterations, rerunning every transient deck of the tt pair of 14525e1 with ``rusage``:
+
+=====================  ======================  ======================
+deck (instances)       before                  after
+=====================  ======================  ======================
+search stage 1 (41)    2973 (1097 points)      2496 (906 points)
+search stage 2 (41)    3000 (1097 points)      2181 (781 points)
+search stage 3 (41)    3017 (1097 points)      2192 (781 points)
+delay (3)              4956 (1819 points)      4211 (1541 points)
+=====================  ======================  ======================
+
+That is 294,262 instance-iterations against 383,458, 23 % fewer (counted at tt only). Each point
+of a search deck takes slightly more iterations than before (2.78 against 2.73). We take it that
+the short steps after each breakpoint converged in fewer iterations than the rest.
 
 .. list-table:: Figures of bench ``slicer``, before and after
    :header-rows: 1
@@ -125,7 +141,8 @@ converged in fewer iterations than the rest.
      - 0.933497
      - 0.933497
 
-All 40 offsets are the same at tt and slow. At fast seed 22 reads 0.386 mV instead of 0.781 mV,
+The figures of 14525e1 are those of f3da581 at every corner, and its offsets.csv is the same
+file. All 40 offsets are the same as before at tt and slow. At fast seed 22 reads 0.386 mV instead of 0.781 mV,
 one step of the last stage, which moves the mean by 0.010 mV and the 3-sigma offset by 0.008 mV.
 Its threshold lies within a few tenths of a millivolt of a level of the last stage, where the exact
 shape of the input ramp and the clock edge decide the trial. The largest other differences are
@@ -134,57 +151,41 @@ shape of the input ramp and the clock edge decide the trial. The largest other d
 Link-model figures before and after
 -----------------------------------
 
-``slicer_figures`` of both commits was run by hand on the cells and corner headers of the
-clean-clone CI run of 374668c (the model bench's block folders), two processes at a time, three
-times at tt and twice at slow and fast.
+``slicer_figures`` of commit 374668c and of commit 14525e1 was run by hand on the cells and
+corner headers of the clean-clone CI run of 374668c (the model bench's block folders), two
+processes at a time, twice at each corner.
 
 ======  ========================  ========================  ======
 corner  before (CPU s)            after (CPU s)             change
 ======  ========================  ========================  ======
-tt      17.4, 24.0, 23.0          12.4, 18.5, 15.3          -28 %
-slow    20.8, 21.3                20.1, 19.4                -6 %
-fast    20.9, 21.3                17.1, 14.3                -25 %
+tt      21.9, 19.7                12.9, 13.3                -37 %
+slow    18.6, 24.9                13.1, 15.5                -34 %
+fast    22.9, 18.8                12.7, 13.9                -36 %
 ======  ========================  ========================  ======
 
-On this loaded machine the same run varied by a factor of 1.4, so we also counted device
-evaluations, rerunning every transient deck of one run of each with ``rusage``:
+The iterations of every transient deck at tt, rerun with ``rusage``:
 
-.. list-table:: Newton iterations of ``slicer_figures``, before and after
+.. list-table:: Newton iterations of ``slicer_figures`` at tt, before and after
    :header-rows: 1
 
    * - deck (instances)
-     - tt before
-     - tt after
-     - slow before
-     - slow after
+     - before
+     - after
    * - search, 3 stages (9)
      - 8894
-     - 7482
-     - 9165
-     - 7757
+     - 6793
    * - sampling window (2)
      - 16013
      - 5860
-     - 16212
-     - 6015
    * - delay (1)
      - 4891
      - 4160
-     - 5035
-     - 4338
    * - instance-iterations
      - 116,963
-     - 83,218
-     - 119,944
-     - 86,181
-   * - change
-     -
-     - -29 %
-     -
-     - -28 %
+     - 77,017
 
-The transient decks of the slow pair, rerun one after the other, took 22.5 CPU seconds before and
-16.4 after, so the small change of the slow pair above is the load.
+That is 34 % fewer. Read 9 times in a CI run, at about 21 CPU seconds a reading before, the
+change saves about 65 CPU seconds.
 
 .. list-table:: ``slicer_figures`` before and after
    :header-rows: 1
@@ -248,5 +249,9 @@ Tried and not kept
 - ``.options bypass=1`` gave the same iterations and the same waveforms on the stage-1 deck. The
   OSDI devices of this ngspice have no bypass, and the lower CPU time of one such run was the
   machine's load.
-- PWL inputs as V sources with the B-source clock: 945 time points and 2636 iterations against
-  906 and 2496 with B-source inputs, on the same tt stage-1 deck of bench ``slicer``.
+- PWL inputs as V sources beside the B-source clock took 945 time points and 2636 iterations,
+  against 906 and 2496 with B-source inputs, on the same tt stage-1 deck of bench ``slicer``.
+- Leaving out the lowest level of the later stages as well took bench ``slicer`` at tt to 60.7 CPU
+  seconds (run beside the same bench at fast). The first trial then followed the operating point
+  instead of a reset after a low decision, and seeds 33 and 40 at tt and seed 1 at fast moved by
+  0.2 to 0.4 mV.
