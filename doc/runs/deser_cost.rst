@@ -171,7 +171,7 @@ span (ns)      time points  iterations  iterations per point
 2.5 to 3.3     402          1744        4.3
 =============  ===========  ==========  ====================
 
-The power-up costs no more per point than the rest, and bits are counted from where ck0 settles
+The power-up takes fewer iterations per point than the rest, and bits are counted from where ck0 settles
 (0.34 to 0.5 ns) to the end, so the deck has no span that could go without changing the bits
 counted. The step limit cannot be raised, since 2 ps is the largest step at which the clock
 chains run through at fast (doc/failures/lane-fast-timestep.rst), and no operating point can be
@@ -188,6 +188,6 @@ change                            iterations, base deck       iterations, change
 ================================  ==========================  ==========================
 
 The bypass run took 114.2 CPU seconds beside 116.4 for the base deck, run at the same time, with
-the same iterations: the OSDI devices of this ngspice are evaluated at every iteration anyway. The
-bench is therefore unchanged. It still costs two words decks of about 115 CPU seconds at each of
+the same iterations. We take it that this ngspice evaluates its OSDI devices at every iteration
+whatever the option. The bench is therefore unchanged. It still costs two words decks of about 115 CPU seconds at each of
 slow and fast.
