@@ -32,11 +32,19 @@ SLICER_LOAD = "3f"  # four slicer inputs on each of xp and xn
 WINDOW = 2 * 127 * UI
 WARMUP = 0
 VOTES = 1
-MAX_STEP = "10p"
+
+# The transmitter is a B source, so its edges set no breakpoints; as a V source every corner of
+# its PWL cut the time step to a tenth, which cost a third of the deck's time points. Those fine
+# steps also held the CTLE's edges at the highest boost, so the step limit comes down from 10 ps
+# to keep the figures where they were.
+MAX_STEP = "8p"
+
+# last read of up at the end of the window's period
+END_MARGIN = 0.1e-9
 
 
 def transmitter(bits, cm):
-    """Thevenin voltages of both sides, linear edges centred on the bit boundaries."""
+    """B-source expressions of both sides' Thevenin voltages, linear edges centred on the bit boundaries."""
     level = np.where(bits > 0, 1.0, -1.0)
     times, values = [0.0], [level[0]]
     for index in range(1, len(bits)):
@@ -48,7 +56,8 @@ def transmitter(bits, cm):
     values.append(level[-1])
 
     def pwl(sign):
-        return "pwl(" + " ".join(f"{t:.5e} {cm + sign * SWING / 2 * v:.5f}" for t, v in zip(times, values)) + ")"
+        pairs = ", ".join(f"{t:.5e}, {cm + sign * SWING / 2 * v:.5f}" for t, v in zip(times, values))
+        return f"v = pwl(time, {pairs})"
 
     return pwl(1), pwl(-1)
 
@@ -56,7 +65,7 @@ def transmitter(bits, cm):
 def deck(env, boost):
     vdd = env.vdd
     count = WARMUP + VOTES
-    stop = count * powcmp.period(WINDOW) + powcmp.READ_DELAY
+    stop = count * powcmp.period(WINDOW) + END_MARGIN
     bits = prbs.prbs7(int(stop / UI) + 2, seed=SEED)
     txp, txn = transmitter(bits, 0.45 * vdd / 0.7)
 
@@ -74,8 +83,8 @@ def deck(env, boost):
         *[f"Vdd_{name} vdd_{name} 0 {{vdd}}" for name in ("bias", "term", "ctle", "lpf", "pcmp")],
         "",
         "* transmitter and channel",
-        f"Vtxp txp 0 {txp}",
-        f"Vtxn txn 0 {txn}",
+        f"Btxp txp 0 {txp}",
+        f"Btxn txn 0 {txn}",
         "Rtxp txp chp 50",
         "Rtxn txn chn 50",
         "xch chp chn padp padn channel_long",

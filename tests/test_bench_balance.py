@@ -21,7 +21,7 @@ def test_import_runs_nothing(monkeypatch, capsys):
 
 
 def pwl_points(text):
-    values = np.array(re.fullmatch(r"pwl\((.*)\)", text).group(1).split(), dtype=float)
+    values = np.array(re.fullmatch(r"v = pwl\(time, (.*)\)", text).group(1).split(", "), dtype=float)
     return values[0::2], values[1::2]
 
 
@@ -126,7 +126,9 @@ def test_deck_drives_the_comparator_protocol(tmp_path):
     lines, stop = balance.deck(env, 15)
     assert lines[0] == "* spectral balancing through the 16 dB channel"
     assert ".ic v(xpcmp.q)=0 v(xpcmp.qb)=0.7" in lines
-    assert stop == pytest.approx(COUNT * balance.powcmp.period(balance.WINDOW) + 1e-9, rel=1e-12, abs=0)
+    assert stop == pytest.approx(COUNT * balance.powcmp.period(balance.WINDOW) + 0.1e-9, rel=1e-12, abs=0)
+    drivers = [line.split()[0] for line in lines if line.split()[1:3] in (['txp', '0'], ['txn', '0'])]
+    assert drivers == ['Btxp', 'Btxn']
     ctle = next(line for line in lines if line.startswith("xctle1"))
     assert ctle.split()[5:20] == ["hi"] * 15
     low = next(line for line in lines if line.startswith("xlpf1")).split()
