@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from lepsa import bench  # noqa: E402
 from lepsa.bench import BenchError  # noqa: E402
-from rcal import (CLOCK, CODES, MAX_STEP, STEP, code_sources, comparator_offsets, protocol_lines,  # noqa: E402
-                  run_search, search_figures, suffix, trial_times, variants, write_cells)
+from rcal import (CLOCK, CODES, MAX_STEP, STEP, code_sources, comparator_offsets, nodeset_lines,  # noqa: E402
+                  operating_point, protocol_lines, run_search, search_figures, suffix, trial_times, variants,
+                  write_cells)
 
 # The target is the replica's time constant where both filters sit on their corners: 1.765, 1.823
 # and 1.758 ns at tt, slow and fast (replica_figures against lpf.filter_figures per code,
@@ -41,7 +42,7 @@ def time_constant(first, second, supply):
     return (time2 - time1) / math.log((supply - level1) / (supply - level2))
 
 
-def trial_deck(env, cells, seed, code):
+def trial_deck(env, cells, seed, code, start=None):
     strobe_fall = trial_times()[2]
     tag = suffix(seed)
     lines = protocol_lines(env, cells, f"taucal: one trial of the search, copy {tag}", charge=True)
@@ -49,11 +50,12 @@ def trial_deck(env, cells, seed, code):
     lines += [f"Xtaucal_{tag} t0_{tag} t1_{tag} t2_{tag} t3_{tag} charge az strobe up vbn vdd 0 taucal_{tag}",
               "Cup up 0 2f"]
     stop = strobe_fall - CLOCK / 2
+    lines += nodeset_lines(start or {})
     lines += [".save v(up)", f".tran {STEP} {stop:.6e} 0 {MAX_STEP}"]
     return lines, stop
 
 
-def replica_deck(env, cells, code):
+def replica_deck(env, cells, code, start=None):
     strobe_rise = trial_times(REPLICA_AUTOZERO)[1]
     tag = f"c{code}"
     lines = protocol_lines(env, cells, f"taucal: replica charge at code {code}", charge=True,
@@ -61,6 +63,7 @@ def replica_deck(env, cells, code):
     lines += code_sources(tag, code)
     lines += [f"Xtaucal t0_{tag} t1_{tag} t2_{tag} t3_{tag} charge az strobe up vbn vdd 0 taucal_nom", "Cup up 0 2f"]
     stop = strobe_rise + SETTLE
+    lines += nodeset_lines(start or {})
     lines += [".save v(xtaucal.y) v(xtaucal.th)", f".tran {STEP} {stop:.6e} 0 {MAX_STEP}"]
     return lines, stop
 
@@ -69,9 +72,13 @@ def replica_figures(env, cells, codes=tuple(range(CODES))):
     """Time constant and comparator input (y - th at the latch's decision, V) for each code."""
     fall, strobe_rise, _, _ = trial_times(REPLICA_AUTOZERO)
     taus, margins = [], []
+
+    # operating point from the code before
+    start = None
     for code in codes:
-        lines, stop = replica_deck(env, cells, code)
-        _, result = bench.run(env.folder, f"taucal_replica_c{code}", lines, stop=stop)
+        lines, stop = replica_deck(env, cells, code, start)
+        text, result = bench.run(env.folder, f"taucal_replica_c{code}", lines, stop=stop)
+        start = operating_point(text)
         charged = result["v(xtaucal.y)"]
         points = [(fall + at, float(np.interp(fall + at, result.scale, charged))) for at in FIT]
         taus.append(time_constant(points[0], points[1], env.vdd))
@@ -98,7 +105,11 @@ def main():
     env = bench.environment()
     seeds = variants()
     cells = write_cells(env, seeds, ["calcmp", "taucal"])
-    codes = run_search(env, cells, seeds, deck=trial_deck, name="taucal")
+    # Each copy's trial starts its operating point from the copy's trial before, and each replica
+    # deck from the code before. From scratch the solver fell back to gmin stepping, about 600
+    # iterations against 5. rcal's trials do not carry it: their inverted code bits flip, and
+    # most of them fell back to gmin stepping after the nodeset.
+    codes = run_search(env, cells, seeds, deck=trial_deck, name="taucal", carry=True)
 
     # time constants of the codes picked and of the nominal pick's neighbours only, to save runs
     wanted = sorted(set(codes) | {code for code in (codes[0] - 1, codes[0] + 1) if 0 <= code < CODES})

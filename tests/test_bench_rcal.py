@@ -156,3 +156,72 @@ def test_bridge_copy_drops_the_comparator_and_holds_en():
 def test_bridge_copy_without_one_comparator_raises():
     with pytest.raises(rcal.BenchError):
         rcal.bridge_copy(".subckt rcal rext vdd vss\nRtop vdd s 25\n.ends rcal\n")
+
+
+# operating point carried between trials
+
+LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xbias.vref                            0.172843
+xrcal_s1.n.xm1#dint                    0.31
+up                                 8.0118e-08
+vdd#branch                        -8.28612e-05
+
+
+No. of Data Rows : 92
+"""
+
+
+def test_operating_point_reads_node_voltages_only():
+    assert rcal.operating_point(LOG) == {"vdd": 0.7, "xbias.vref": 0.172843, "up": 8.0118e-08}
+
+
+@pytest.mark.parametrize("text", ["No. of Data Rows : 1\n", "Initial Transient Solution\n\nNode Voltage\n",
+                                  "Initial Transient Solution\n\nvdd 0.7x\n"])
+def test_operating_point_fails_without_a_solution(text):
+    with pytest.raises(rcal.BenchError):
+        rcal.operating_point(text)
+
+
+def test_nodeset_lines_cover_the_instances_nodes():
+    voltages = {f"x.n{index}": index / 100 for index in range(10)}
+    voltages.update({"t0_s1": 0.7, "vbn": 0.3})
+    lines = rcal.nodeset_lines(voltages, per_line=4)
+    assert len(lines) == 3 and all(line.startswith(".nodeset ") for line in lines)
+    assert " ".join(lines).count("v(") == 10
+    assert "v(x.n9)=0.09" in lines[-1]
+    assert "t0_s1" not in " ".join(lines) and "vbn" not in " ".join(lines)
+    assert rcal.nodeset_lines({}) == []
+
+
+def test_search_carries_each_copys_operating_point(monkeypatch, tmp_path):
+    env = rcal.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=0.7, corner="tt")
+    seen = []
+
+    def deck(env, cells, seed, code, start=None):
+        seen.append((seed, code, start))
+        return [f"* {seed} {code}"], 1e-9
+
+    def run(folder, name, lines, stop=None):
+        seed = lines[0].split()[1]
+        result = FakeUp(0.7 if lines[0].split()[2] in ("8", "12") else 0.0)
+        return LOG.replace("0.172843", f"0.1{seed}"), result
+
+    monkeypatch.setattr(rcal.bench, "run", run)
+    codes = rcal.run_search(env, "cells.sp", [1, 2], deck=deck, carry=True)
+    assert codes == [12, 12]
+    assert [start for _, _, start in seen[:2]] == [None, None]
+    assert seen[2][2]["xbias.vref"] == pytest.approx(0.11) and seen[3][2]["xbias.vref"] == pytest.approx(0.12)
+
+
+class FakeUp:
+    def __init__(self, level):
+        self.scale = np.array([0.0, 10e-9])
+        self.level = level
+
+    def __getitem__(self, name):
+        return np.array([self.level, self.level])
