@@ -82,30 +82,48 @@ def code_windows(holds, delay, start_periods=START_PERIODS, step=1):
 
 
 def select_sources(prefix, codes, windows):
-    """PWL select wires of one interpolator, each change driven through a resistor at its window's start."""
+    """Select wires of one interpolator, each change driven through a resistor at its window's start.
+
+    A wire that changes is a B source, which sets no breakpoints. Its pwl() runs on past its last point
+    along the last segment, so every wire ends on a flat segment one period after the last window.
+    """
     levels = np.array([pi_bits(code) for code in codes])
     lines = []
     for wire in range(levels.shape[1]):
-        points = [f"0 {{{levels[0, wire]}*vdd}}"]
+        source = f"{prefix}{wire}_src"
+        points = [(0.0, levels[0, wire])]
         for index in range(1, len(codes)):
             if levels[index, wire] != levels[index - 1, wire]:
                 start = windows[index][0]
-                points.append(f"{start:.6e} {{{levels[index - 1, wire]}*vdd}}")
-                points.append(f"{start + SELECT_EDGE:.6e} {{{levels[index, wire]}*vdd}}")
-        lines.append(f"v{prefix}{wire} {prefix}{wire}_src 0 pwl({' '.join(points)})")
-        lines.append(f"r{prefix}{wire} {prefix}{wire}_src {prefix}{wire} {SELECT_OHMS}")
+                points += [(start, levels[index - 1, wire]), (start + SELECT_EDGE, levels[index, wire])]
+        if len(points) == 1:
+            lines.append(f"v{prefix}{wire} {source} 0 {{{levels[0, wire]}*vdd}}")
+        else:
+            points.append((windows[-1][1] + PERIOD, levels[-1, wire]))
+            pairs = ", ".join(f"{time:.6e}, {{{level}*vdd}}" for time, level in points)
+            lines.append(f"b{prefix}{wire} {source} 0 v = pwl(time, {pairs})")
+        lines.append(f"r{prefix}{wire} {source} {prefix}{wire} {SELECT_OHMS}")
     return lines
 
 
+def trapezoid(crossing, inverted=False):
+    """B-source expression of a bench clock that rises through its middle at crossing + k PERIOD."""
+    shifted = f"(time - {crossing - CLOCK_EDGE / 2:.6e})"
+    phase = f"({shifted} - {PERIOD:.6e}*floor({shifted}/{PERIOD:.6e}))"
+    level = f"min(1, max(0, min({phase}/{CLOCK_EDGE:.6e}, ({PERIOD / 2 + CLOCK_EDGE:.6e} - {phase})/{CLOCK_EDGE:.6e})))"
+    sign = -1 if inverted else 1
+    return f"v = {CLOCK_CM} + {sign * CLOCK_SWING / 2:.4f}*(2*{level} - 1)"
+
+
 def clock_sources():
-    """The four bench clocks, trapezoids through a 50 ohm source each, Q a quarter period after I."""
-    low, high = CLOCK_CM - CLOCK_SWING / 2, CLOCK_CM + CLOCK_SWING / 2
-    width = PERIOD / 2 - CLOCK_EDGE
+    """The four bench clocks, trapezoids through a 50 ohm source each, Q a quarter period after I.
+
+    They are B sources because a pulse source sets two breakpoints a period, and ngspice cuts the
+    step to a tenth after each.
+    """
     lines = []
     for name, delay, inverted in (("ip", 0, False), ("in", 0, True), ("qp", QUADRANT, False), ("qn", QUADRANT, True)):
-        first, second = (high, low) if inverted else (low, high)
-        lines += [f"v{name} {name}_src 0 pulse({first} {second} {CLOCK_START + delay:.6e} {CLOCK_EDGE:.6e} "
-                  f"{CLOCK_EDGE:.6e} {width:.6e} {PERIOD:.6e})",
+        lines += [f"b{name} {name}_src 0 {trapezoid(CLOCK_CROSSING + delay, inverted)}",
                   f"r{name} {name}_src {name} {CLOCK_OHMS}"]
     return lines
 
@@ -177,14 +195,30 @@ def simulate(env, name, lines, stop):
 # measurement
 
 def rising_crossings(time, wave, level=0.0):
-    """Times where wave crosses level going up, by linear interpolation."""
+    """Times where wave crosses level going up.
+
+    Each crossing is placed on the cubic through the two points around it and one more on either side.
+    With the step near 5 ps a straight line between two points misplaced output edges by up to 0.2 ps
+    against a run with a 1 ps step. The straight line is kept where the cubic has no single root
+    between the two points, and at either end of the run.
+    """
     time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
         raise bench.BenchError("a waveform holds NaN or infinite points")
     wave = wave - level
     index = np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0))[0]
     fraction = -wave[index] / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+    for n, k in enumerate(index):
+        if k < 1 or k + 2 >= len(time):
+            continue
+        span = time[k + 1] - time[k]
+        offsets = (time[k - 1:k + 3] - time[k]) / span
+        roots = np.roots(np.polyfit(offsets, wave[k - 1:k + 3], 3))
+        inside = [root.real for root in roots if abs(root.imag) < 1e-9 and 0 <= root.real <= 1]
+        if len(inside) == 1:
+            crossings[n] = time[k] + inside[0] * span
+    return crossings
 
 
 def wrap(delay, period=PERIOD):
@@ -347,26 +381,23 @@ RAMPED_SUPPLIES = [f"{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for name in ("
 # so the clock path powers up from zero (uic). The slow node of that power-up is the bias: vbn
 # carries the tail gates of both interpolators, and with the bias running from zero ck0 still
 # crept by 0.6 ps between 1.4 and 2.7 ns at tt and by 0.8 ps between 2.6 and 5 ns at slow. With
-# vbn held at the bias's operating point from the start, ck0 moved by less than 0.001 ps a period
-# from 0.6 ns on at tt (the phase-table deck of the CI run of 70918a7), so the table reads ck0
-# after a power-up of 1 ns at every corner.
-POWER_UP = 1e-9
+# vbn held at the bias's operating point from the start, ck0 moved by less than 0.005 ps a period
+# from its fourth edge on (0.4 ns) at every corner in the phase-table decks of the CI run of
+# 374668c, so the table reads ck0 after a power-up of five periods.
+POWER_UP = 0.625e-9
 
 # ck0 is read in the select windows moved by about clkbuf's delay (41 ps at tt). A window that takes
-# an edge of the next code fails the settling read.
+# an edge of the next code fails the edge count.
 CLKBUF_DELAY = 50e-12
 # vbn is held at its operating point through this resistance, against the bias's own output
 FORCE_OHMS = 1
 PATH_STEP = 2
-PATH_HOLD = 3
-SETTLED_MOVE = 0.1e-12
-SETTLE_RATIO = 0.8
 
 
-def power_up_transient(stop):
+def power_up_transient(stop, max_step=CHAIN_MAX_STEP):
     """The clock path keeps the 2 ps step limit: with 5 ps, ngspice stalls at fast in the power-up on
     the fast edges of the port loads' outputs."""
-    return [".options klu", f".tran {TIME_STEP:.3e} {stop:.6e} 0 {CHAIN_MAX_STEP:.3e} uic"]
+    return [".options klu", f".tran {TIME_STEP:.3e} {stop:.6e} 0 {max_step:.3e} uic"]
 
 
 def phase_table(env):
@@ -398,20 +429,19 @@ def interpolator_moves(env):
 
 
 def clock_path_phases(env):
-    """ck0's settled phase from the I clock's source for the even codes 0 to 16 through the whole clock
-    path, in s.
+    """ck0's phase from the I clock's source for the even codes 0 to 16 through the whole clock path, in s.
 
     The phase is taken from the I clock's crossing at its source, as the lane bench and the model place
     it; the clock reaches the PI input through 50 ohm and the route about 1.2 ps later at tt. Each code
     step recharges the tail gates from vbn, which dipped by 5 mV at fast and took about two periods to
-    recover, and ck0 followed it (0.96, 0.54 and 0.32 ps short on the first three edges after the step
-    from 4 to 6). vbn is therefore held at the bias's operating point for the whole run (``vbn_force``),
-    each code is held for three periods, and what is left of the step's settling is extrapolated from
-    the three edges (``settled_phase``).
+    recover while the bias drove it. vbn is therefore held at the bias's operating point for the whole
+    run (``vbn_force``), and each code is read on the one ck0 edge that follows its change by LEAD. In
+    the CI run of 374668c, which held each code for three periods, that edge lay within 0.05 ps of the
+    third at slow and fast and within 0.09 ps at tt. A ck0 late enough for a window to take the edge of
+    the code before puts code 16 two code steps off code 0 plus a quarter, and the unfolding fails.
     """
     codes = list(range(0, PI_CELLS + 1, PATH_STEP))
-    holds = [PATH_HOLD] * len(codes)
-    windows = code_windows(holds, PI_DELAY, int(round(POWER_UP / PERIOD)) - PATH_HOLD + 1, PATH_STEP)
+    windows = code_windows([1] * len(codes), PI_DELAY, int(round(POWER_UP / PERIOD)), PATH_STEP)
     reads = [(start + CLKBUF_DELAY, end + CLKBUF_DELAY) for start, end in windows]
     stop = reads[-1][1]
     vbn = bias_point(env)
@@ -425,30 +455,31 @@ def clock_path_phases(env):
     phase = []
     for index, (start, end) in enumerate(reads):
         inside = edges[(edges >= start) & (edges < end)]
-        if len(inside) < PATH_HOLD or (index and len(inside) != PATH_HOLD):
-            raise bench.BenchError(f"{len(inside)} ck0 edges at code {codes[index]}, not {PATH_HOLD}")
+        if (index == 0 and len(inside) < 2) or (index and len(inside) != 1):
+            raise bench.BenchError(f"{len(inside)} ck0 edges at code {codes[index]}, not " + ("two or more" if index == 0 else "one"))
         delays = []
-        for edge in inside[-PATH_HOLD:]:
+        for edge in inside[-2:]:
             earlier = references[references <= edge]
             if len(earlier) == 0:
                 raise bench.BenchError(f"no clock edge before the ck0 edge at {edge:.4e} s")
             delays.append(edge - earlier[-1])
-        delays = delays[0] + np.concatenate([[0.0], np.cumsum(wrap(np.diff(delays)))])
-        if index == 0:
-            if abs(delays[-1] - delays[-2]) > SETTLE_LIMIT:
-                raise bench.BenchError(f"ck0 still moves {abs(delays[-1] - delays[-2]) * 1e12:.3f} ps a period at "
-                                       "the end of the power-up")
-            phase.append(delays[-1] % PERIOD)
-        else:
-            phase.append(settled_phase(delays, codes[index]) % PERIOD)
+        if index == 0 and abs(wrap(delays[-1] - delays[-2])) > SETTLE_LIMIT:
+            raise bench.BenchError(f"ck0 still moves {abs(wrap(delays[-1] - delays[-2])) * 1e12:.3f} ps a period at "
+                                   "the end of the power-up")
+        phase.append(delays[-1] % PERIOD)
     return np.array(phase)
 
 
 def bias_point(env):
-    """vbn at the operating point of the bias with both interpolators on it at codes 0 and 16, the
-    clocks standing at their first level; the clock buffer and its loads hang on the interpolators'
-    outputs only, so they are left out."""
-    lines = bench.deck_head("LEPSA slice clocks, operating point of the interpolators' bias", env) + [
+    """vbn at the operating point of the bias with both interpolators on it at codes 0 and 16."""
+    return bias_level(env, "phase_table_bias", bias_deck(env))
+
+
+def bias_deck(env):
+    """Operating point of the bias with both interpolators on it at codes 0 and 16, the clocks standing
+    at their first level; the clock buffer and its loads hang on the interpolators' outputs only, so
+    they are left out."""
+    return bench.deck_head("LEPSA slice clocks, operating point of the interpolators' bias", env) + [
         "", *STEADY_SUPPLIES,
         "xbias vbn vddb 0 bias",
         *clock_sources(),
@@ -459,7 +490,6 @@ def bias_point(env):
         *[bench.route_load(net) for net in ("ip", "in", "qp", "qn", "vbn", "pip", "pin", "pqp", "pqn")],
         "", ".options klu", ".op",
     ]
-    return bias_level(env, "phase_table_bias", lines)
 
 
 def bias_level(env, name, lines):
@@ -488,24 +518,6 @@ def vbn_force(level):
         f"vforce vbn_set 0 {level:.6f}",
         f"rforce vbn_set vbn {FORCE_OHMS}",
     ]
-
-
-def settled_phase(delays, code):
-    """Where three successive edges that approach their phase geometrically end up (Aitken's extrapolation).
-
-    A last move under SETTLED_MOVE is taken as settled, since the power-up's own creep (about 0.05 ps a
-    period at tt and slow) is then as large as the step's. A code window that straddles the next code,
-    or an edge that moves away, has no such limit and fails.
-    """
-    first, second, third = delays[-3:]
-    previous, last = second - first, third - second
-    if abs(last) <= SETTLED_MOVE:
-        return third
-    ratio = last / previous if previous else np.inf
-    if not 0 < ratio < SETTLE_RATIO:
-        raise bench.BenchError(f"ck0 at code {code} moves {previous * 1e12:.3f} then {last * 1e12:.3f} ps over two "
-                               "periods and does not settle")
-    return third + last * ratio / (1 - ratio)
 
 
 def source_crossings(stop):

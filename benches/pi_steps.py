@@ -28,8 +28,14 @@ REACH = 2
 # two periods and an eighth, so that the changes walked through the cycle, read only 3.74 ps at slow.
 HOLD = 4 * PERIOD
 
-# At slow the first edges counted still move by up to 2 ps while vbn settles, less than a code step.
-POWER_UP = 1.5e-9
+# The bias starts at its operating point and runs free, so that each step sees the bias's own dip of
+# vbn. From zero the bias still moved ck0 by up to 3.2 ps at slow after 1.5 ns, more than a code
+# step. The power-up then only starts clkbuf's latches and dividers.
+POWER_UP = 0.875e-9
+
+# With no breakpoints from the sources, steps_16 at fast read 1.66 ps with a 2.5 ps limit and 1.68 ps
+# with 1 ps. The pulse-clocked deck with a 2 ps limit read 1.49 ps against its own 1.65 ps at 1 ps.
+STEP_LIMIT = 2.5e-12
 
 # an edge pair further than this from 4 periods apart is a dropped or added divider edge
 DIVIDER_TOLERANCE = PERIOD / 4
@@ -46,15 +52,29 @@ def step_windows(count):
     return list(zip(np.concatenate([[0.0], ends[:-1]]), ends))
 
 
-def deck(env, boundary):
+def deck(env, boundary, bias):
     codes = code_sequence(boundary)
     windows = step_windows(len(codes))
     stop = windows[-1][1]
+    supplies = [line for line in pi.RAMPED_SUPPLIES if not line.startswith("vddb ")] + ["vddb vddb 0 {vdd}"]
     lines = bench.deck_head(f"LEPSA interpolator steps across code {boundary}", env) + [
-        "", *pi.clock_path(codes, windows, pi.RAMPED_SUPPLIES), "", *pi.power_up_transient(stop),
+        "", *pi.clock_path(codes, windows, supplies), "",
+        "* the bias from its operating point, its supply steady",
+        *[f".ic {node}={level:.6f}" for node, level in bias.items()],
+        "", *pi.power_up_transient(stop, STEP_LIMIT),
         ".save v(ck0) v(ck4g) v(ck2g)",
     ]
     return lines, stop
+
+
+def bias_start(env):
+    """Node voltages of the bias and vbn at their operating point, the devices' internal nodes left out."""
+    result = pi.operating_point(env, "bias", pi.bias_deck(env))
+    start = {name: float(np.asarray(result[name]).ravel()[0]) for name in result.names
+             if name == "v(vbn)" or (name.startswith("v(xbias.") and "#" not in name)}
+    if len(start) < 2 or not all(0 <= level <= env.vdd for level in start.values()):
+        raise bench.BenchError(f"the bias's operating point is missing or outside the rails: {start}")
+    return start
 
 
 def edge_steps(edges):
@@ -91,8 +111,9 @@ def main():
     env = bench.environment()
     worst_step = 0.0
     faults = 0
+    bias = bias_start(env)
     for boundary in BOUNDARIES:
-        lines, stop = deck(env, boundary)
+        lines, stop = deck(env, boundary, bias)
         result = bench.run(env.folder, f"steps_{boundary}", lines, plot="Transient", stop=stop)[1]
         time = result.scale
         start = POWER_UP - 2 * PERIOD

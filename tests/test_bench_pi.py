@@ -101,14 +101,46 @@ def test_steps_come_at_one_point_of_the_clock_cycle():
     assert pi.wrap(changes) == pytest.approx(np.zeros(8), abs=1e-15)
 
 
+def source_value(expression, time):
+    """Value of a B source's expression at time, with ngspice's functions."""
+    body = expression.split("=", 1)[1]
+    return eval(body, {"min": min, "max": max, "floor": math.floor, "time": time, "vdd": 0.7})
+
+
 def test_clock_sources_are_quadrature_trapezoids():
     lines = pi.clock_sources()
-    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
-    assert set(sources) == {"vip", "vin", "vqp", "vqn"}
-    assert "pulse(0.3 0.7 2.000000e-11" in sources["vip"]
-    assert "pulse(0.7 0.3 2.000000e-11" in sources["vin"]
-    assert "pulse(0.3 0.7 5.125000e-11" in sources["vqp"]
+    sources = {line.split()[0]: line.split(" ", 3)[3] for line in lines if line.startswith("b")}
+    assert set(sources) == {"bip", "bin", "bqp", "bqn"}
     assert all(f"{name}_src {name} 50" in " ".join(lines) for name in ("ip", "in", "qp", "qn"))
+    for cycle in range(3):
+        for name, delay in (("bip", 0.0), ("bqp", pi.QUADRANT)):
+            crossing = pi.CLOCK_CROSSING + delay + cycle * PERIOD
+            assert source_value(sources[name], crossing) == pytest.approx(0.5, abs=1e-9)
+            assert source_value(sources[name], crossing + pi.CLOCK_EDGE / 2) == pytest.approx(0.7, abs=1e-9)
+            assert source_value(sources[name], crossing + PERIOD / 2) == pytest.approx(0.5, abs=1e-9)
+            assert source_value(sources[name], crossing - pi.CLOCK_EDGE / 2) == pytest.approx(0.3, abs=1e-9)
+        for offset in np.linspace(0, PERIOD, 11):
+            time = cycle * PERIOD + offset
+            assert source_value(sources["bin"], time) == pytest.approx(1 - source_value(sources["bip"], time), abs=1e-9)
+            assert source_value(sources["bqn"], time) == pytest.approx(1 - source_value(sources["bqp"], time), abs=1e-9)
+    assert source_value(sources["bip"], 0.0) == pytest.approx(0.3, abs=1e-9)
+    assert source_value(sources["bin"], 0.0) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_select_wires_step_at_their_windows_and_end_flat():
+    windows = [(0.0, 1e-9), (1e-9, 1.2e-9), (1.2e-9, 1.4e-9)]
+    lines = pi.select_sources("s", [0, 1, 2], windows)
+    sources = {line.split()[0]: line for line in lines if line.startswith(("b", "v"))}
+    changing = [name for name in sources if name.startswith("b")]
+    assert sorted(changing) == ["bs0", "bs2"]
+    assert sources["vs1"] == "vs1 s1_src 0 {0*vdd}"
+    for name in changing:
+        expression = sources[name].split(" ", 3)[3].replace("{", "(").replace("}", ")")
+        arguments = [float(eval(item, {"vdd": 0.7})) for item in expression[len("v = pwl(time, "):-1].split(", ")]
+        times, levels = arguments[0::2], arguments[1::2]
+        assert times[0] == 0.0 and times == sorted(times)
+        assert levels[-1] == levels[-2] and times[-1] > windows[-1][1]
+    assert "1.000000e-09, (0*vdd), 1.020000e-09, (1*vdd)" in sources["bs0"].replace("{", "(").replace("}", ")")
 
 
 def test_every_load_output_carries_a_wire():
@@ -325,7 +357,7 @@ class Result(dict):
         self.scale = scale
 
 
-def clock_path_run(code_phase, interpolator_move, corner="tt", settling=0.0, ratio=0.55):
+def clock_path_run(code_phase, interpolator_move, corner="tt", settling=0.0, ratio=0.0):
     """Both decks of the phase table: the interpolator alone moves by interpolator_move(code) from code 0,
     and ck0 settles to code_phase(code) after the source crossing for the code in place LEAD before the
     interpolator's edge, keeping ratio of the step's error from one edge to the next. settling adds a
@@ -339,8 +371,7 @@ def clock_path_run(code_phase, interpolator_move, corner="tt", settling=0.0, rat
             time, clock, output, _, _ = interpolator_run(extras)
             return Result(time, {"v(ip)": clock / 2, "v(in)": -clock / 2, "v(outp)": output / 2,
                                  "v(outn)": -output / 2, "i(vdd)": np.full_like(time, -1e-4)})
-        windows = pi.code_windows([pi.PATH_HOLD] * 9, pi.PI_DELAY, int(round(pi.POWER_UP / PERIOD)) - pi.PATH_HOLD + 1,
-                                  pi.PATH_STEP)
+        windows = pi.code_windows([1] * 9, pi.PI_DELAY, int(round(pi.POWER_UP / PERIOD)), pi.PATH_STEP)
         changes = [start for start, _ in windows[1:]]
         time = np.arange(0, stop, 0.25e-12)
         wave = np.zeros_like(time)
@@ -390,27 +421,8 @@ def test_phase_table_reads_ck0_from_the_source(monkeypatch, tmp_path, corner):
     assert not any(line.startswith("xclk") for line in seen["phase_table_bias"])
 
 
-@pytest.mark.parametrize("ratio", [0.2, 0.6])
-def test_settled_phase_of_a_geometric_approach(ratio):
-    delays = 60e-12 - 10e-12 * ratio ** np.arange(1, 4)
-    assert pi.settled_phase(delays, 6) == pytest.approx(60e-12, abs=1e-17)
-    assert pi.settled_phase(120e-12 + 10e-12 * ratio ** np.arange(1, 4), 6) == pytest.approx(120e-12, abs=1e-17)
-
-
-def test_settled_phase_of_settled_edges():
-    assert pi.settled_phase([60e-12, 60.01e-12, 60.01e-12], 6) == 60.01e-12
-    # a creep of 0.05 ps a period is taken as it stands
-    assert pi.settled_phase([60e-12, 60.04e-12, 60.09e-12], 6) == 60.09e-12
-
-
-@pytest.mark.parametrize("delays", [[60e-12, 60.5e-12, 63e-12], [60e-12, 61e-12, 60.5e-12], [60e-12, 60e-12, 61e-12]])
-def test_settled_phase_fails_on_a_jump_or_a_swing(delays):
-    with pytest.raises(BenchError, match="code 6 .*does not settle"):
-        pi.settled_phase(delays, 6)
-
-
-@pytest.mark.parametrize("late", [20e-12, 100e-12, 150e-12])
-def test_phase_table_holds_for_any_clkbuf_delay_that_keeps_three_edges(monkeypatch, tmp_path, late):
+@pytest.mark.parametrize("late", [20e-12, 60e-12, 100e-12])
+def test_phase_table_holds_for_any_clkbuf_delay_that_keeps_one_edge_a_window(monkeypatch, tmp_path, late):
     simulate, _ = clock_path_run(lambda code: late + bent(code), bent)
     monkeypatch.setattr(pi, "simulate", simulate)
     monkeypatch.setattr(pi, "operating_point", simulate.operating_point)
@@ -427,13 +439,57 @@ def test_phase_table_fails_when_ck0_has_not_settled(monkeypatch, tmp_path):
         pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "tt"))
 
 
-def test_phase_table_fails_when_ck0_leaves_its_window(monkeypatch, tmp_path):
-    # ck0 almost two periods behind the reads: each window ends on the first edge of the next code
-    simulate, _ = clock_path_run(lambda code: 240e-12 + bent(code), bent)
+@pytest.mark.parametrize("late", [150e-12, 240e-12])
+def test_phase_table_fails_when_ck0_leaves_its_window(monkeypatch, tmp_path, late):
+    # each window then reads the edge of the code before, which code 16 against code 0 shows
+    simulate, _ = clock_path_run(lambda code: late + bent(code), bent)
     monkeypatch.setattr(pi, "simulate", simulate)
     monkeypatch.setattr(pi, "operating_point", simulate.operating_point)
-    with pytest.raises(BenchError, match="does not settle"):
+    with pytest.raises(BenchError, match="code 16 lies"):
         pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "tt"))
+
+
+def test_phase_table_fails_on_a_second_edge_in_a_code_window(monkeypatch, tmp_path):
+    simulate, _ = clock_path_run(lambda code: 70e-12 + bent(code), bent)
+
+    def doubled(env, name, lines, stop):
+        result = simulate(env, name, lines, stop)
+        if name == "phase_table":
+            shifted = np.interp(result.scale - PERIOD / 2, result.scale, result["v(ck0)"], left=0.0)
+            result["v(ck0)"] = np.maximum(result["v(ck0)"], shifted * (result.scale > 1.2e-9))
+        return result
+
+    monkeypatch.setattr(pi, "simulate", doubled)
+    monkeypatch.setattr(pi, "operating_point", simulate.operating_point)
+    with pytest.raises(BenchError, match="ck0 edges at code .*not one"):
+        pi.phase_table(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "tt"))
+
+
+def test_steps_deck_starts_the_bias_at_its_operating_point(monkeypatch, tmp_path):
+    levels = {"v(vbn)": 0.35, "v(xbias.g)": 0.44, "v(xbias.d2)": 0.31, "v(n.xbias.nst#di)": 0.2, "v(ip)": 0.3}
+
+    class Point(dict):
+        names = list(levels)
+
+    monkeypatch.setattr(pi_steps.pi, "operating_point", lambda env, name, lines: Point(levels))
+    env = Environment(tmp_path, "header.sp", "cells.sp", 0.7, "slow")
+    bias = pi_steps.bias_start(env)
+    assert bias == {"v(vbn)": 0.35, "v(xbias.g)": 0.44, "v(xbias.d2)": 0.31}
+    lines, stop = pi_steps.deck(env, 16, bias)
+    assert ".ic v(xbias.g)=0.440000" in lines and ".ic v(vbn)=0.350000" in lines
+    assert "vddb vddb 0 {vdd}" in lines
+    assert any(line.startswith("vddpi vddpi 0 pwl(0 0") for line in lines)
+    assert not any(line.startswith(("vforce", "rforce")) for line in lines)
+    assert stop == pytest.approx(pi_steps.POWER_UP + 8 * pi_steps.HOLD, abs=1e-18)
+
+
+def test_steps_deck_fails_on_a_bias_off_the_rails(monkeypatch, tmp_path):
+    class Point(dict):
+        names = ["v(vbn)", "v(xbias.g)"]
+
+    monkeypatch.setattr(pi_steps.pi, "operating_point", lambda env, name, lines: Point({"v(vbn)": 0.9, "v(xbias.g)": 0.4}))
+    with pytest.raises(BenchError, match="outside the rails"):
+        pi_steps.bias_start(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "slow"))
 
 
 # noise
