@@ -395,8 +395,8 @@ PATH_STEP = 2
 
 
 def power_up_transient(stop, max_step=CHAIN_MAX_STEP):
-    """The clock path keeps the 2 ps step limit: with 5 ps, ngspice stalls at fast in the power-up on
-    the fast edges of the port loads' outputs."""
+    """The clock path keeps a 2 ps step limit unless a bench has checked another: with 5 ps, ngspice
+    stalls at fast in the power-up on the fast edges of the port loads' outputs."""
     return [".options klu", f".tran {TIME_STEP:.3e} {stop:.6e} 0 {max_step:.3e} uic"]
 
 
@@ -456,7 +456,8 @@ def clock_path_phases(env):
     for index, (start, end) in enumerate(reads):
         inside = edges[(edges >= start) & (edges < end)]
         if (index == 0 and len(inside) < 2) or (index and len(inside) != 1):
-            raise bench.BenchError(f"{len(inside)} ck0 edges at code {codes[index]}, not " + ("two or more" if index == 0 else "one"))
+            wanted = "two or more" if index == 0 else "one"
+            raise bench.BenchError(f"{len(inside)} ck0 edges at code {codes[index]}, not {wanted}")
         delays = []
         for edge in inside[-2:]:
             earlier = references[references <= edge]

@@ -29,8 +29,8 @@ REACH = 2
 HOLD = 4 * PERIOD
 
 # The bias starts at its operating point and runs free, so that each step sees the bias's own dip of
-# vbn. From zero the bias still moved ck0 by up to 3.2 ps at slow after 1.5 ns, more than a code
-# step. The power-up then only starts clkbuf's latches and dividers.
+# vbn. Powered up from zero, it still moved ck0 by 3.2 ps in one period at slow at 1.4 ns, more
+# than a code step. The power-up then only starts clkbuf's latches and dividers.
 POWER_UP = 0.875e-9
 
 # With no breakpoints from the sources, steps_16 at fast read 1.66 ps with a 2.5 ps limit and 1.68 ps

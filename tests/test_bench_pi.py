@@ -163,6 +163,15 @@ def test_rising_crossings_of_a_sine():
     assert falling == pytest.approx(30e-12 + PERIOD / 2 + PERIOD * np.arange(4), abs=0.01e-12)
 
 
+def test_rising_crossings_of_a_sine_at_half_its_peak_on_a_coarse_grid():
+    time = np.arange(0, 4 * PERIOD, 5e-12)
+    wave = np.sin(2 * math.pi * (time - 30e-12) / PERIOD)
+    expected = 30e-12 + PERIOD / 12 + PERIOD * np.arange(4)
+    assert pi.rising_crossings(time, wave, 0.5) == pytest.approx(expected, abs=0.002e-12)
+    straight = np.interp(0.5, wave[:13], time[:13])
+    assert abs(straight - expected[0]) > 0.02e-12
+
+
 def test_rising_crossing_through_an_exact_zero_is_counted_once():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     assert list(pi.rising_crossings(time, np.array([-1.0, 0.0, 1.0, 0.0, -1.0]))) == [1.0]
@@ -487,7 +496,8 @@ def test_steps_deck_fails_on_a_bias_off_the_rails(monkeypatch, tmp_path):
     class Point(dict):
         names = ["v(vbn)", "v(xbias.g)"]
 
-    monkeypatch.setattr(pi_steps.pi, "operating_point", lambda env, name, lines: Point({"v(vbn)": 0.9, "v(xbias.g)": 0.4}))
+    point = Point({"v(vbn)": 0.9, "v(xbias.g)": 0.4})
+    monkeypatch.setattr(pi_steps.pi, "operating_point", lambda env, name, lines: point)
     with pytest.raises(BenchError, match="outside the rails"):
         pi_steps.bias_start(Environment(tmp_path, "header.sp", "cells.sp", 0.7, "slow"))
 
