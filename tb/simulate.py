@@ -16,6 +16,9 @@ TOP = "lepsa_logic"
 # runs the loops twice as fast as -O0.
 BUILD_JOBS = 2
 DEFINES = {"LEPSA_SYNC_MODEL": 1}
+# One C++ file for the whole model: split files each parse the runtime's headers through two
+# precompiled headers, which cost 31 CPU-s a build against 24 with the same -Os code.
+BUILD_ARGUMENTS = ["--output-split", "0"]
 # cocotb rewrites the asserts of every module that a test imports, numpy and scipy included, which
 # cost about 4 CPU-s a simulator start. Only the test modules need it.
 REWRITE = {"COCOTB_REWRITE_ASSERTION_FILES": "test_*.py"}
@@ -37,8 +40,8 @@ def build(folder):
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
     runner = cocotb_runner.get_runner("verilator")
     try:
-        runner.build(sources=rtl_files(), hdl_toplevel=TOP, build_dir=folder, timescale=("1ps", "1ps"),
-                     defines=DEFINES, log_file=folder / "build.log")
+        runner.build(sources=rtl_files(), hdl_toplevel=TOP, build_args=BUILD_ARGUMENTS, build_dir=folder,
+                     timescale=("1ps", "1ps"), defines=DEFINES, log_file=folder / "build.log")
     except (OSError, ValueError) as problem:
         raise SimulationError(f"no build of {TOP}: {problem}")
     except SystemExit:
