@@ -35,7 +35,7 @@ module calib (
     logic [3:0] trial, decided;
 
     // A synthesis that merges the tick into this subtraction makes a long one-cycle path.
-    adder #(.WIDTH(8)) u_count_less_one (.a(count), .b(8'hFF), .sum(count_less_one));
+    constant_adder #(.WIDTH(8), .VALUE(8'hFF)) u_count_less_one (.a(count), .sum(count_less_one));
 
     // The settle time loads between ticks, like the settings it comes from, so a trial takes it
     // from a register.

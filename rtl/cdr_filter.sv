@@ -5,8 +5,9 @@
 // the integrator is added to the accumulator every tick to follow a frequency offset. The code
 // steps at most once a tick towards the accumulator, so one select wire changes per step.
 // The vote is registered on the tick, and the code, the accumulator and the wires half a tick
-// later, on the clk2g edge between ticks. The wires of the code and of its two neighbours are
-// decoded from registers, so the vote and the step only pick one of them.
+// later, on the clk2g edge between ticks. The I wires of the code and of its two neighbours are
+// worked out from registers, so the vote and the step only pick one of them, and the Q wires
+// follow from the I wires.
 module cdr_filter (
     input  logic        clk2g,
     input  logic        rst_n,
@@ -45,7 +46,7 @@ module cdr_filter (
     logic [13:0] settled;
     logic [5:0]  code_up, code_down;
     logic [17:0] codes_up, codes_hold, codes_down, codes;
-    logic [63:0] wires_up, wires_hold, wires_down, wires;
+    logic [31:0] wires_up, wires_hold, wires_down, wires;
     logic        step_up, step_down;
     logic signed [9:0] frequency_up, frequency_down;
 
@@ -91,8 +92,8 @@ module cdr_filter (
     assign codes = ({18{vote_up}} & codes_up) | ({18{vote_down}} & codes_down)
                  | ({18{vote_none}} & codes_hold);
 
-    assign wires = ({64{vote_up}} & wires_up) | ({64{vote_down}} & wires_down)
-                 | ({64{vote_none}} & wires_hold);
+    assign wires = ({32{vote_up}} & wires_up) | ({32{vote_down}} & wires_down)
+                 | ({32{vote_none}} & wires_hold);
 
     // Step towards a forced code from the code after this step, for the next one. It is worked out
     // for each of the three codes the step can leave, so that it never waits for the step.
@@ -123,7 +124,7 @@ module cdr_filter (
             accumulator <= 14'sd0;
             frequency <= 10'sd0;
             pi_i_cell <= pi_wires::pi_cells(6'd0);
-            pi_q_cell <= pi_wires::pi_cells(6'd16);
+            pi_q_cell <= pi_wires::quadrature(pi_wires::pi_cells(6'd0));
         end else if (!tick) begin
             running <= enable;
             forcing <= force_code;
@@ -133,7 +134,8 @@ module cdr_filter (
 
             accumulator <= settled;
             {code, code_up, code_down} <= codes;
-            {pi_i_cell, pi_q_cell} <= wires;
+            pi_i_cell <= wires;
+            pi_q_cell <= pi_wires::quadrature(wires);
             if (running && !forcing)
                 frequency <= vote_up ? frequency_up : vote_down ? frequency_down : frequency;
         end
@@ -141,9 +143,9 @@ module cdr_filter (
 
     // Lock: votes balanced and transitions present in two windows in a row. The counters add in
     // modules of their own, so that synthesis cannot turn the tick into their carry.
-    adder #(.WIDTH(8)) u_window_count (.a(window_count), .b(8'd1), .sum(window_count_next));
+    constant_adder #(.WIDTH(8), .VALUE(8'd1)) u_window_count (.a(window_count), .sum(window_count_next));
     adder #(.WIDTH(10)) u_vote_sum (.a(vote_sum), .b(10'(vote)), .sum(vote_sum_next));
-    adder #(.WIDTH(9)) u_activity (.a(activity), .b({8'd0, vote != 2'sd0}), .sum(activity_next));
+    adder #(.WIDTH(9), .B_WIDTH(1)) u_activity (.a(activity), .b(vote != 2'sd0), .sum(activity_next));
 
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin

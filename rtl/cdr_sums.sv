@@ -25,9 +25,9 @@ module cdr_sums (
     output logic [17:0] codes_up,
     output logic [17:0] codes_hold,
     output logic [17:0] codes_down,
-    output logic [63:0] wires_up,
-    output logic [63:0] wires_hold,
-    output logic [63:0] wires_down
+    output logic [31:0] wires_up,
+    output logic [31:0] wires_hold,
+    output logic [31:0] wires_down
 );
 
     logic [13:0] frequency_wide;
@@ -35,7 +35,7 @@ module cdr_sums (
     logic [13:6] kp_up, kp_down;
     logic        filtering;
     logic signed [1:0] held_step;
-    logic [63:0] wires_now, wires_above, wires_below;
+    logic [31:0] wires_now, wires_above, wires_below;
 
     // The code and its neighbours after a step, {code, code up, code down}
     function automatic logic [17:0] stepped(input logic [1:0] outcome, input logic [5:0] now,
@@ -48,10 +48,24 @@ module cdr_sums (
             return {now, above, below};
     endfunction
 
-    // Wires, I then Q, after a step
-    function automatic logic [63:0] wired(input logic [1:0] outcome, input logic [63:0] now,
-                                          input logic [63:0] above, input logic [63:0] below);
+    // I wires after a step
+    function automatic logic [31:0] wired(input logic [1:0] outcome, input logic [31:0] now,
+                                          input logic [31:0] above, input logic [31:0] below);
         return outcome[1] ? above : outcome[0] ? below : now;
+    endfunction
+
+    // Wires with one cell moved to a phase, in Gray code
+    function automatic logic [31:0] moved(input logic [31:0] wires, input logic [3:0] index,
+                                          input logic [1:0] phase);
+        logic [31:0] result;
+        result = wires;
+        for (int k = 0; k < 16; k++) begin
+            if (4'(k) == index) begin
+                result[2 * k] = phase[0] ^ phase[1];
+                result[2 * k + 1] = phase[1];
+            end
+        end
+        return result;
     endfunction
 
     function automatic logic signed [9:0] saturated(input logic signed [10:0] sum);
@@ -109,9 +123,13 @@ module cdr_sums (
         codes_up = stepped(settled_up[15:14], code, code_up, code_down);
         codes_hold = stepped(settled_hold[15:14], code, code_up, code_down);
         codes_down = stepped(settled_down[15:14], code, code_up, code_down);
-        wires_now = {pi_wires::pi_cells(code), pi_wires::pi_cells(code + 6'd16)};
-        wires_above = {pi_wires::pi_cells(code_up), pi_wires::pi_cells(code_up + 6'd16)};
-        wires_below = {pi_wires::pi_cells(code_down), pi_wires::pi_cells(code_down + 6'd16)};
+
+        // One step up moves cell m of code 16q + m to phase q + 1, and one step down moves cell m
+        // of the code below back to its phase q, so the neighbours' wires need no decoder of
+        // their own.
+        wires_now = pi_wires::pi_cells(code);
+        wires_above = moved(wires_now, code[3:0], code[5:4] + 2'd1);
+        wires_below = moved(wires_now, code_down[3:0], code_down[5:4]);
         wires_up = wired(settled_up[15:14], wires_now, wires_above, wires_below);
         wires_hold = wired(settled_hold[15:14], wires_now, wires_above, wires_below);
         wires_down = wired(settled_down[15:14], wires_now, wires_above, wires_below);

@@ -1,5 +1,7 @@
-// Next values of saturating_counter's halves
-module counter_sums (
+// Next values of saturating_counter's halves, adding STEP instead of increment where it is set
+module counter_sums #(
+    parameter logic [4:0] STEP = 5'd0
+) (
     input  logic        clear,
     input  logic [4:0]  increment,
     input  logic [15:0] low,
@@ -13,7 +15,7 @@ module counter_sums (
     logic [16:0] low_sum;
 
     always_comb begin
-        low_sum = {1'b0, low} + {12'd0, increment};
+        low_sum = {1'b0, low} + {12'd0, STEP != 5'd0 ? STEP : increment};
         low_next = low_sum[15:0];
         high_next = high;
         high_plus_one_next = high_plus_one;

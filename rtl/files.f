@@ -1,6 +1,7 @@
 pi_wires.sv
 sync_bit.sv
 adder.sv
+constant_adder.sv
 gearbox.sv
 counter_sums.sv
 saturating_counter.sv

@@ -16,4 +16,15 @@ package pi_wires;
         return wires;
     endfunction
 
+    // Wires of the same code on the other interpolator, whose phases are one quadrant on: each
+    // cell's Gray pair {high, low} becomes {low, !high}
+    function automatic logic [31:0] quadrature(input logic [31:0] wires);
+        logic [31:0] moved;
+        for (int k = 0; k < 16; k++) begin
+            moved[2 * k] = !wires[2 * k + 1];
+            moved[2 * k + 1] = wires[2 * k];
+        end
+        return moved;
+    endfunction
+
 endpackage
