@@ -60,12 +60,13 @@ module boost_adapt (
     endfunction
 
     // Comparator protocol. count_done is count == 0, kept in a flip-flop of its own, and the
-    // auto-zero length is registered from its setting.
-    always_ff @(posedge clk2g or negedge rst_n) begin
-        if (!rst_n)
-            autozero_count <= AUTOZERO_MIN - 8'd1;
-        else
-            autozero_count <= autozero < AUTOZERO_MIN ? AUTOZERO_MIN - 8'd1 : autozero - 8'd1;
+    // auto-zero length is registered from its setting. The lengths have no reset, since run stays
+    // low for many cycles after the reset, and the window's length loads in every cycle of IDLE
+    // and DECIDE, so it is the window's value as AUTOZERO starts.
+    always_ff @(posedge clk2g) begin
+        autozero_count <= autozero < AUTOZERO_MIN ? AUTOZERO_MIN - 8'd1 : autozero - 8'd1;
+        if (phase == IDLE || phase == DECIDE)
+            window_length <= window;
     end
 
     always_ff @(posedge clk2g or negedge rst_n) begin
@@ -73,7 +74,6 @@ module boost_adapt (
             phase <= IDLE;
             count <= 8'd0;
             count_done <= 1'b1;
-            window_length <= 8'd0;
             pcmp_az <= 1'b0;
             pcmp_strobe <= 1'b0;
             pcmp_ratio <= 7'd68;
@@ -87,7 +87,6 @@ module boost_adapt (
                         pcmp_az <= 1'b1;
                         count <= autozero_count;
                         count_done <= 1'b0;
-                        window_length <= window;
                         pcmp_ratio <= ratio;
                     end
                 end
@@ -121,7 +120,6 @@ module boost_adapt (
                             pcmp_az <= 1'b1;
                             count <= autozero_count;
                             count_done <= 1'b0;
-                            window_length <= window;
                         end else begin
                             phase <= IDLE;
                         end
@@ -143,24 +141,17 @@ module boost_adapt (
     // Votes and code steps
     assign decide = since_strobe[DECISION_DELAY-1];
     // The vote count's comparisons are registered, since they change only with a decision, and
-    // the decision itself then only picks among them.
+    // the decision itself then only picks among them. They follow the reset counts from the first
+    // clock in the reset, long before the first decision, and need no reset of their own.
     assign more = ups_above || (ups_at_half && pcmp_up);
     assign fewer = ups_just_below ? !pcmp_up : ups_below;
 
-    always_ff @(posedge clk2g or negedge rst_n) begin
-        if (!rst_n) begin
-            last_vote <= 1'b0;
-            ups_above <= 1'b0;
-            ups_at_half <= 1'b0;
-            ups_below <= 1'b1;
-            ups_just_below <= 1'b0;
-        end else begin
-            last_vote <= votes == 3'(VOTES - 1);
-            ups_above <= ups > 4'(VOTES / 2);
-            ups_at_half <= ups == 4'(VOTES / 2);
-            ups_below <= ups < 4'(VOTES / 2 - 1);
-            ups_just_below <= ups == 4'(VOTES / 2 - 1);
-        end
+    always_ff @(posedge clk2g) begin
+        last_vote <= votes == 3'(VOTES - 1);
+        ups_above <= ups > 4'(VOTES / 2);
+        ups_at_half <= ups == 4'(VOTES / 2);
+        ups_below <= ups < 4'(VOTES / 2 - 1);
+        ups_just_below <= ups == 4'(VOTES / 2 - 1);
     end
 
     always_ff @(posedge clk2g or negedge rst_n) begin
@@ -231,15 +222,10 @@ module boost_adapt (
     assign settled = reversals >= 2'd2 || tied;
 
     // The comparison with a forced code is registered; the code steps only on ticks, so it is
-    // a cycle old at most when the next step uses it.
-    always_ff @(posedge clk2g or negedge rst_n) begin
-        if (!rst_n) begin
-            forced_higher <= 1'b0;
-            forced_lower <= 1'b0;
-        end else begin
-            forced_higher <= forced_code > code;
-            forced_lower <= forced_code < code;
-        end
+    // a cycle old at most when the next step uses it. It follows the reset code in the same way.
+    always_ff @(posedge clk2g) begin
+        forced_higher <= forced_code > code;
+        forced_lower <= forced_code < code;
     end
 
     always_ff @(posedge clk2g or negedge rst_n) begin

@@ -4,7 +4,6 @@
 // A transition whose edge bit equals the data bit before it is early, any other transition late.
 module gearbox (
     input  logic        clk2g,
-    input  logic        rst_n,
     input  logic        tick,
     input  logic [7:0]  word_d,
     input  logic [7:0]  word_e,
@@ -21,26 +20,21 @@ module gearbox (
     logic        last_edge;
 
     // The deserialisers change their words shortly after clk2g rises, so we take them on the
-    // falling edge.
-    always_ff @(negedge clk2g or negedge rst_n) begin
-        if (!rst_n) begin
-            data_fall <= 8'h00;
-            edge_fall <= 8'h00;
-        end else begin
-            data_fall <= word_d;
-            edge_fall <= word_e;
-        end
+    // falling edge. The gearbox holds only data and has no reset, since the words flush it within
+    // four clk2g cycles, while the reset holds rx_word for longer.
+    always_ff @(negedge clk2g) begin
+        data_fall <= word_d;
+        edge_fall <= word_e;
     end
 
-    // Back on the rising edge, with nothing but a flip-flop on the half-cycle path
-    always_ff @(posedge clk2g or negedge rst_n) begin
-        if (!rst_n) begin
-            data_rise <= 8'h00;
-            edge_rise <= 8'h00;
-        end else begin
-            data_rise <= data_fall;
-            edge_rise <= edge_fall;
-        end
+    // Back on the rising edge, with nothing but a flip-flop on the half-cycle path. The first
+    // half of a pair loads on every edge, since only the tick edge after it reads it, and so it
+    // also loads while the reset holds the tick high.
+    always_ff @(posedge clk2g) begin
+        data_rise <= data_fall;
+        edge_rise <= edge_fall;
+        data_first <= data_rise;
+        edge_first <= edge_rise;
     end
 
     // Pair on the tick, with the detector's marks
@@ -53,22 +47,12 @@ module gearbox (
         end
     end
 
-    always_ff @(posedge clk2g or negedge rst_n) begin
-        if (!rst_n) begin
-            data_first <= 8'h00;
-            edge_first <= 8'h00;
-            data <= 16'h0000;
-            last_edge <= 1'b0;
-            early_pairs <= 16'h0000;
-            late_pairs <= 16'h0000;
-        end else if (tick) begin
+    always_ff @(posedge clk2g) begin
+        if (tick) begin
             data <= {data_rise, data_first};
             last_edge <= edge_rise[7];
             early_pairs <= early_next;
             late_pairs <= late_next;
-        end else begin
-            data_first <= data_rise;
-            edge_first <= edge_rise;
         end
     end
 

@@ -104,7 +104,7 @@ module lepsa_logic (
     end
 
     gearbox u_gearbox (
-        .clk2g(clk2g), .rst_n(lane_rst_n), .tick(ticks[1]), .word_d(word_d), .word_e(word_e),
+        .clk2g(clk2g), .tick(ticks[1]), .word_d(word_d), .word_e(word_e),
         .data(data), .early_pairs(early_pairs), .late_pairs(late_pairs));
 
     prbs7_check u_prbs (

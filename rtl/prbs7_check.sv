@@ -61,16 +61,20 @@ module prbs7_check (
         lock_error_count = popcount16(lock_errors);
     end
 
+    // The received bits are only compared while unlocked, where a wrong tail costs a clean word.
+    always_ff @(posedge clk2g) begin
+        if (tick)
+            received_tail <= data[15:9];
+    end
+
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
-            received_tail <= 7'd0;
             expected_tail <= RESET_SEED;
             clean_words <= 3'd0;
             locked <= 1'b0;
             word_errors <= 1'b0;
             word_error_count <= 5'd0;
         end else if (tick) begin
-            received_tail <= data[15:9];
             expected_tail <= expected[15:9];
             word_errors <= 1'b0;
 
@@ -102,8 +106,8 @@ module prbs7_check (
         .clk2g(clk2g), .rst_n(rst_n), .tick(tick), .clear(clear), .increment(word_error_count),
         .count(error_count));
 
-    saturating_counter u_words (
-        .clk2g(clk2g), .rst_n(rst_n), .tick(tick), .clear(clear), .increment(5'd1),
+    saturating_counter #(.STEP(5'd1)) u_words (
+        .clk2g(clk2g), .rst_n(rst_n), .tick(tick), .clear(clear), .increment(5'd0),
         .count(word_count));
 
 endmodule

@@ -89,6 +89,7 @@ module regs (
     logic [3:0]  snap_boost, snap_term, snap_lpf;
     logic [5:0]  snap_pi;
     logic [31:0] snap_errors, snap_words;
+    logic [15:0] snap_errors_low, snap_errors_high, snap_words_low, snap_words_high;
     logic [9:0]  snap_frequency;
     logic [15:0] applied_word;
 
@@ -226,6 +227,25 @@ module regs (
     sync_bit load_request_sync (.clk(clk2g), .rst_n(rst_n), .in(load_request), .out(load_request_lane));
     sync_bit read_request_sync (.clk(clk2g), .rst_n(rst_n), .in(read_request), .out(read_request_lane));
 
+    assign snap_errors = {snap_errors_high, snap_errors_low};
+    assign snap_words = {snap_words_high, snap_words_low};
+
+    // Snapshots, read only after the acknowledge of their request. The counters' high halves keep
+    // a reset, because a read of a high half is answered at once from whatever they hold.
+    always_ff @(posedge clk2g) begin
+        if (read_request_lane != read_seen) begin
+            snap_status <= status;
+            snap_timeouts <= timeouts;
+            snap_boost <= boost_code;
+            snap_pi <= pi_code;
+            snap_term <= term_code;
+            snap_lpf <= lpf_code;
+            snap_errors_low <= error_count[15:0];
+            snap_words_low <= word_count[15:0];
+            snap_frequency <= frequency;
+        end
+    end
+
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
             applied <= DEFAULTS;
@@ -233,15 +253,8 @@ module regs (
             load_ack <= 1'b0;
             read_ack <= 1'b0;
             read_seen <= 1'b0;
-            snap_status <= 16'd0;
-            snap_timeouts <= 5'd0;
-            snap_boost <= 4'd0;
-            snap_pi <= 6'd0;
-            snap_term <= 4'd0;
-            snap_lpf <= 4'd0;
-            snap_errors <= 32'd0;
-            snap_words <= 32'd0;
-            snap_frequency <= 10'd0;
+            snap_errors_high <= 16'd0;
+            snap_words_high <= 16'd0;
         end else begin
             // Codes step only on ticks, so a load between ticks never meets a step. The load is
             // decided on the tick before, so that the enable of the whole vector is a flip-flop.
@@ -255,15 +268,8 @@ module regs (
 
             read_seen <= read_request_lane;
             if (read_request_lane != read_seen) begin
-                snap_status <= status;
-                snap_timeouts <= timeouts;
-                snap_boost <= boost_code;
-                snap_pi <= pi_code;
-                snap_term <= term_code;
-                snap_lpf <= lpf_code;
-                snap_errors <= error_count;
-                snap_words <= word_count;
-                snap_frequency <= frequency;
+                snap_errors_high <= error_count[31:16];
+                snap_words_high <= word_count[31:16];
                 read_ack <= read_request_lane;
             end
         end

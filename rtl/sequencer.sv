@@ -79,41 +79,17 @@ module sequencer (
 
     assign expired = past_limit && holdoff == 2'd0;
 
-    adder #(.WIDTH(10)) u_clean_words (.a(clean_words), .b(10'd1), .sum(clean_words_next));
+    constant_adder #(.WIDTH(10), .VALUE(10'd1)) u_clean_words (.a(clean_words), .sum(clean_words_next));
 
     assign boost_run = state >= S_ADAPT;
     assign boost_adapt = state >= S_ADAPT;
     assign cdr_enable = state >= S_LOCK;
 
-    always_ff @(posedge clk2g or negedge rst_n) begin
-        if (!rst_n) begin
-            state <= S_RESET;
-            prescale <= 4'd0;
-            elapsed <= 16'd0;
-            elapsed_plus_one <= 16'd1;
-            bias_limit <= 16'd0;
-            cal_limit <= 16'd0;
-            adapt_limit <= 16'd0;
-            lock_limit <= 16'd0;
-            check_limit <= 16'd0;
-            past_limit <= 1'b0;
-            holdoff <= 2'd1;
-            started <= 1'b0;
-            clean_words <= 10'd0;
-            testing <= 1'b0;
-            settled <= 1'b0;
-            locked <= 1'b0;
-            checked <= 1'b0;
-            word_errors <= 1'b0;
-            start_term <= 1'b0;
-            start_lpf <= 1'b0;
-            cal_abort <= 1'b0;
-            prbs_clear <= 1'b1;
-            prbs_pass <= 1'b0;
-            ready <= 1'b0;
-            timeouts <= 5'd0;
-        end else if (tick) begin
-            // Inputs from other modules and from the registers, one tick late
+    // Copies of inputs and limits, the timer's successor and its comparison, loaded on every tick.
+    // They have no reset: the state machine reads none of them in S_RESET, and the holdoff hides
+    // the comparison on the first tick of S_BIAS, so each has loaded before it counts.
+    always_ff @(posedge clk2g) begin
+        if (tick) begin
             testing <= test_mode;
             settled <= boost_settled;
             locked <= cdr_locked;
@@ -126,15 +102,35 @@ module sequencer (
             lock_limit <= timeout_lock;
             check_limit <= timeout_check;
             past_limit <= elapsed >= limit;
+
+            // elapsed steps once in 16 ticks, so its successor is ready a tick after every change.
+            elapsed_plus_one <= elapsed + 16'd1;
+        end
+    end
+
+    always_ff @(posedge clk2g or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= S_RESET;
+            prescale <= 4'd0;
+            elapsed <= 16'd0;
+            holdoff <= 2'd1;
+            started <= 1'b0;
+            clean_words <= 10'd0;
+            start_term <= 1'b0;
+            start_lpf <= 1'b0;
+            cal_abort <= 1'b0;
+            prbs_clear <= 1'b1;
+            prbs_pass <= 1'b0;
+            ready <= 1'b0;
+            timeouts <= 5'd0;
+        end else if (tick) begin
             if (holdoff != 2'd0)
                 holdoff <= holdoff - 2'd1;
 
             start_term <= 1'b0;
             start_lpf <= 1'b0;
             cal_abort <= 1'b0;
-            // elapsed steps once in 16 ticks, so its successor is ready a tick after every change.
             prescale <= prescale + 4'd1;
-            elapsed_plus_one <= elapsed + 16'd1;
             if (prescale == 4'd15 && elapsed != 16'hFFFF)
                 elapsed <= elapsed_plus_one;
 

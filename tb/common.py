@@ -26,18 +26,26 @@ async def tick_driver(dut):
         dut.tick.value = level
 
 
-async def start(dut, ticks=True, **inputs):
-    """Starts clk2g (and tick), sets inputs, pulses reset and releases it after a rising edge."""
+async def start(dut, ticks=True, resets=True, **inputs):
+    """Starts clk2g (and tick), sets inputs, pulses reset and releases it after a rising edge.
+    A module without a reset gets 4 cycles with its inputs held and tick running instead."""
     Clock(dut.clk2g, CLK2G_PS, unit="ps").start()
     for name, value in inputs.items():
         getattr(dut, name).value = value
     if ticks:
         dut.tick.value = 0
-    dut.rst_n.value = 1
+    if resets:
+        dut.rst_n.value = 1
     await Timer(10, unit="ps")
-    await reset(dut)
-    if ticks:
-        cocotb.start_soon(tick_driver(dut))
+    if resets:
+        await reset(dut)
+        if ticks:
+            cocotb.start_soon(tick_driver(dut))
+    else:
+        if ticks:
+            cocotb.start_soon(tick_driver(dut))
+        await ClockCycles(dut.clk2g, 4)
+        await Timer(INPUT_DELAY_PS, unit="ps")
 
 
 async def reset(dut):

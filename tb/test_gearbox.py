@@ -20,7 +20,7 @@ async def drive_words(dut, words):
 
 @cocotb.test()
 async def test_pairs_consecutive_words_oldest_low(dut):
-    await start(dut, word_d=0, word_e=0xFF)
+    await start(dut, resets=False, word_d=0, word_e=0xFF)
     words = list(range(1, 41))
     cocotb.start_soon(drive_words(dut, words))
 
@@ -40,7 +40,7 @@ async def test_pairs_consecutive_words_oldest_low(dut):
 async def test_pair_out_a_cycle_after_the_falling_edge_capture(dut):
     # Words change 50 ps after a rising edge, are captured on the falling edge and taken again on
     # the next rising edge, so a pair is out 950 ps after its newest word appeared.
-    await start(dut, word_d=0, word_e=0)
+    await start(dut, resets=False, word_d=0, word_e=0)
     driven = {}
 
     async def drive():
@@ -65,12 +65,13 @@ async def test_pair_out_a_cycle_after_the_falling_edge_capture(dut):
 
 
 @cocotb.test()
-async def test_reset_clears_words(dut):
-    await start(dut, word_d=0xA5, word_e=0x5A)
-    dut.rst_n.value = 0
-    await Timer(100, unit="ps")
-    assert int(dut.data.value) == 0
-    assert int(dut.early_pairs.value) == 0 and int(dut.late_pairs.value) == 0
+async def test_words_flush_the_gearbox(dut):
+    # No reset: held words fill every register within the 4 cycles of start.
+    await start(dut, resets=False, word_d=0xA5, word_e=0x5A)
+    for _ in range(4):
+        await FallingEdge(dut.clk2g)
+        assert dut.data.value.is_resolvable and int(dut.data.value) == 0xA5A5
+        assert dut.early_pairs.value.is_resolvable and dut.late_pairs.value.is_resolvable
 
 
 def expected_marks(data_bits, edge_bits, pair_start):
@@ -93,7 +94,7 @@ async def test_marks_early_and_late_pairs(dut):
     # pair of bits taking the last data and edge bits of the pair before.
     generator = random.Random(5)
     words = [(generator.getrandbits(8), generator.getrandbits(8)) for _ in range(40)]
-    await start(dut, word_d=0, word_e=0)
+    await start(dut, resets=False, word_d=0, word_e=0)
 
     async def drive():
         for data_word, edge_word in words:
