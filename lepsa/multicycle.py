@@ -62,19 +62,26 @@ def parse_sets(text):
     return sets
 
 
-def verilog_reference(name):
-    """Hierarchical reference to a flip-flop's QN under the testbench's dut."""
+def verilog_reference(name, pin="QN"):
+    """Hierarchical reference to a flip-flop's output pin under the testbench's dut."""
     parts = []
     for part in name.split("/"):
         parts.append(part if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", part) else f"\\{part} ")
-    return "dut." + ".".join(parts) + ".QN"
+    return "dut." + ".".join(parts) + "." + pin
 
 
-def watch_source(names):
+def output_pins(text):
+    """Output pin of each listed register by its cell: QN on the kit's DFF*QN* cells, else Q."""
+    return {name: "QN" if "QN" in cell else "Q"
+            for name, cell in re.findall(r"^register \S+ (\S+) (\S+)\s*$", text, re.MULTILINE)}
+
+
+def watch_source(names, pins=None):
     """Verilog text that packs the watched outputs, names[0] in bit 0."""
+    pins = pins or {}
     lines = [f"localparam int WATCHED = {len(names)};", "wire [WATCHED-1:0] watched;"]
     for index, name in enumerate(names):
-        lines.append(f"assign watched[{index}] = {verilog_reference(name)};")
+        lines.append(f"assign watched[{index}] = {verilog_reference(name, pins.get(name, 'QN'))};")
     return "\n".join(lines) + "\n"
 
 
@@ -218,7 +225,7 @@ def check(netlist, folder, sdc=SDC):
                   environment=dict(os.environ, NETLIST=str(netlist), SDC=str(sdc)))
     sets = parse_sets(listing)
     names = sets["tick"] + sets["between"]
-    (folder / "watch.svh").write_text(watch_source(names))
+    (folder / "watch.svh").write_text(watch_source(names, output_pins(listing)))
 
     # Bring-up
     image = folder / "multicycle_tb.vvp"

@@ -39,6 +39,13 @@ def test_references_escape_flat_names():
     assert multicycle.verilog_reference("u_cdr/code[0]_reg") == "dut.u_cdr.\\code[0]_reg .QN"
     assert multicycle.verilog_reference("u_calib.busy_reg") == "dut.\\u_calib.busy_reg .QN"
     assert multicycle.verilog_reference("cdr_enable_reg") == "dut.cdr_enable_reg.QN"
+    assert multicycle.verilog_reference("cdr_enable_reg", "Q") == "dut.cdr_enable_reg.Q"
+
+
+def test_pins_follow_the_cells():
+    listing = ("register tick u_prbs.locked_reg DFFASRHQNx1_ASAP7_75t_R\n"
+               "register tick u_gearbox.data[3]_reg DFFHQx4_ASAP7_75t_R\n")
+    assert multicycle.output_pins(listing) == {"u_prbs.locked_reg": "QN", "u_gearbox.data[3]_reg": "Q"}
 
 
 def test_changes_are_split_by_tick():
