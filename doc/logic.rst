@@ -13,14 +13,52 @@ Every flip-flop runs on clk2g. The 1 GHz part of the logic is enabled on every s
 ``tick``, which is high on the cycles where the divided clock ``clk1g`` rises, so the flow sees one
 clock. Each module takes its own copy of ``tick`` from a flip-flop of its own, which keeps the
 fanout of each copy small. ``clk1g`` is also an output, and ``rx_word`` changes while it falls.
-``rst_n`` clears every flip-flop at once and is released through two flip-flops on clk2g, and
-through two more on cfg_clk for the register port.
+``rst_n`` clears the control flip-flops at once and is released through two flip-flops on clk2g,
+and through two more on cfg_clk for the register port. The data-path registers have no reset,
+see Reset below.
 
 The deserialisers change ``word_d`` and ``word_e`` a short time after clk2g rises, so the gearbox
 takes them on the falling edge and again on the next rising edge, which leaves nothing but a
 flip-flop on the half-cycle path. It pairs two words on the tick, the older one in bits 0 to 7,
 and with each pair it marks the bit pairs that the CDR's phase detector counts. The PRBS7 checker
 and the CDR filter work on these 16-bit words.
+
+Reset
+~~~~~
+
+The kit has one flip-flop with an asynchronous reset, DFFASRHQNx1, and its unused set pin needs a
+tie cell, so a reset costs area and pins for the router. A register keeps its reset where its value
+after reset matters: the state machines, counters and flags, the settings, and every register that
+reaches an output before it is first loaded. The others have none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - module
+     - registers without a reset, and why they are loaded before they are read
+   * - gearbox
+     - all of them. The words flush the gearbox within four clk2g cycles while the reset holds
+       ``rx_word``, and the tick is held high in reset, so the pairs and marks load too. The first
+       half of a pair loads on every edge, since only the tick edge after it reads it.
+   * - sequencer
+     - the copies of its inputs and limits, the timer's successor and its comparison, loaded on
+       every tick. Nothing reads them in S_RESET, and the hold-off hides the comparison on the
+       first tick of S_BIAS.
+   * - boost_adapt
+     - the auto-zero and window lengths, the registered vote comparisons and the comparison with
+       the forced code. They follow their sources from the first clock, and ``run`` stays low
+       until the sequencer reaches S_ADAPT.
+   * - prbs7_check
+     - the received tail, which only costs a clean word while unlocked
+   * - regs
+     - the snapshots, read only after the acknowledge of their request, except the counters' high
+       halves, which a read of a high half returns at once
+
+calib's settle time keeps its reset although no start reads it before the bias wait ends. It loads
+only between ticks, so without a reset it would still be unknown on the first edges after the
+reset, and the gate-level run of ``make multicycle-check`` stops on any unknown flip-flop of the
+two-cycle sets. We left it in reset on reading the check and did not run that case.
 
 Timing
 ~~~~~~
@@ -72,13 +110,15 @@ counters and of the state timer, which need 4096 ticks or more. A copy of the co
      - 0
      - 89
    * - between
-     - 268
-     - 268
+     - 252
+     - 252
      - 0
      - 0
 
-The table is what ``make multicycle-check`` printed on 2026-12-20 for the RTL of commit 5f50d2a,
-after 11,051 clk2g cycles and 58 s of CPU.
+The table is what ``make multicycle-check`` printed on 2026-12-21 for the RTL of commit 868fa84,
+after 11,051 clk2g cycles and 70 s of CPU with the synthesis before it. The RTL of commit 5f50d2a
+had 268 registers in the between set. The 16 that are gone are Q wires' registers that synthesis
+merged with I wires' registers holding the same bit.
 
 The pre-layout estimate (``make timing-estimate``, flow/synth.tcl and flow/sta.tcl) synthesises
 the logic with Yosys (read_slang, the flow's Kogge-Stone carries, ABC with the flow's speed script
@@ -167,23 +207,25 @@ capacitance violations at both corners.
      - 0
      - 0 (at most 0)
    * - worst setup slack, 5 % derate
-     - +14.3 ps
-     - +151.6 ps
-     - +14.3 ps (at least 0)
+     - +27.8 ps
+     - +177.8 ps
+     - +27.8 ps (at least 0)
    * - worst hold slack, 5 % derate
-     - +52.7 ps
-     - +20.2 ps
-     - +20.2 ps (at least 0)
+     - +57.5 ps
+     - +28.0 ps
+     - +28.0 ps (at least 0)
    * - derate, early and late
      - 5 %
      - 5 %
      - 5 % (at least 5)
 
-The routed core is 2662 um2 with 9047 standard cells (fillers, taps and decaps left out) at 43.3 %
+The routed core is 2503 um2 with 8164 standard cells (fillers, taps and decaps left out) at 42.9 %
 utilisation. Both two-cycle sets match the same registers on the routed layout as on the estimate's
-netlist, 383 and 268. These figures come from one run of ``make flow`` from an empty build/flow on
-2026-12-21 with the flow inputs of commit 99f1971, which took 22 min 2 s and 52 CPU-minutes on
-3 cores (``/usr/bin/time -v make flow``):
+netlist, 383 and 252. These figures come from one run of the flow bench from an empty build/flow on
+2026-12-21 with the RTL and flow inputs of commit 868fa84 (``LEPSA_FLOW_CORES=3 signoff sim
+signoff/lepsa.toml flow``), see Size of the logic below. The stages below come from an earlier run
+of ``make flow`` from an empty build/flow on 2026-12-21 with the flow inputs of commit 99f1971,
+which took 22 min 2 s and 52 CPU-minutes on 3 cores (``/usr/bin/time -v make flow``):
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +354,104 @@ two full passes are fixed in the router, so we do not expect the flow to get muc
 CPU-minutes on this die with settings alone. Leaving M6 and M7 out of the router's graph saved only
 6 % of the first pass, so flow/config.mk keeps the platform's layers.
 
+Size of the logic
+~~~~~~~~~~~~~~~~~
+
+Since the router's cost follows the nets and pins, we made the logic smaller. The data-path
+registers lost their reset (see Reset above), so they map to flip-flops without the set and reset
+pins and their tie cells. The constants that reached kept modules through ports (the adders'
+increments and the word counter's step) are now parameters, and cdr_sums decodes the interpolator
+wires once instead of six times.
+
+We ran the flow bench from an empty build/flow on commit 374668c and then on commit 868fa84, one
+after the other on the same machine, both with ``LEPSA_FLOW_CORES=3 /usr/bin/time -v signoff sim
+signoff/lepsa.toml flow``. Other jobs shared the machine, with a load average of 8 to 11 during
+the first run and 6 to 10 during the second. Both runs met every row of the bench. The cell
+figures are those of the flow's synthesis statistics, its tie repair in the floorplan and its
+final cell report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - figure
+     - 374668c
+     - 868fa84
+   * - cells after synthesis
+     - 7851
+     - 7395
+   * - cell area after synthesis
+     - 1068 um2
+     - 1007 um2
+   * - DFFASRHQNx1_ASAP7_75t_R
+     - 1109
+     - 786
+   * - DFFHQx4_ASAP7_75t_R
+     - 0
+     - 291
+   * - DFFLQx4_ASAP7_75t_R (the gearbox's falling edge)
+     - 0
+     - 16
+   * - TIEHIx1_ASAP7_75t_R and TIELOx1_ASAP7_75t_R inserted
+     - 1151 and 106
+     - 788 and 0
+   * - standard cells of the routed layout
+     - 9047
+     - 8164
+   * - core area
+     - 2662 um2
+     - 2503 um2
+   * - worst setup and hold slack
+     - +14.3 ps, +20.2 ps
+     - +27.8 ps, +28.0 ps
+
+The flip-flops number 16 fewer because synthesis merged half of the Q wires' registers with the I
+wires' registers that hold the same bit. The flow maps a register without a reset to DFFHQx4
+(0.365 um2) rather than to the smaller DFFHQNx1, so the area of the flip-flops fell by only 3 %.
+The tie cells left are nearly all on the set pins of the remaining DFFASRHQNx1.
+
+The router's CPU for each pass is read from its own log lines (DRT-0267), with the violations left
+after each pass:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - detailed routing
+     - 374668c
+     - 868fa84
+   * - before pass 0, mostly pin access
+     - 33 s
+     - 37 s
+   * - pass 0
+     - 510 s, 715 left
+     - 499 s, 825 left
+   * - pass 1
+     - 696 s, 59 left
+     - 591 s, 77 left
+   * - pass 2
+     - 161 s, 34 left
+     - 133 s, 56 left
+   * - pass 3
+     - 21 s, 5 left
+     - 30 s, 0 left
+   * - passes 4 to 6
+     - 90 s, 0 left
+     - not run
+   * - detailed routing stage
+     - 1542 s (14 min 25 s wall)
+     - 1315 s (10 min 45 s wall)
+   * - whole bench, user and system
+     - 1879 s (19 min 15 s wall)
+     - 1619 s (16 min 40 s wall)
+
+The bench took 14 % less CPU and detailed routing 15 % less. The first pass, which routes every
+net, got only 2 % cheaper, and it left more violations than before. The later passes were cheaper
+and the router finished after pass 3 instead of pass 6. The second pass's CPU depends on the
+machine's load: the clean-clone CI run of 374668c, on the same inputs, spent 492 CPU-s on it
+against 696 s here. So we take the saving of the later passes as roughly 100 to 200 CPU-s, not as
+an exact figure.
+
 CDR latency
 ~~~~~~~~~~~
 
@@ -373,9 +513,12 @@ tick late.
 
 cdr_sums works out the step, the accumulator, the integrator and the wires for each of the three
 votes from registers, and the vote picks one outcome on the clk2g edge after the tick that
-registered it. The codes either side of the code are registers of their own, and cdr_sums decodes
-the wires of all three, so a step only picks a register and a set of wires that are already
-decoded, and the wires change with the code. A forced code is reached one step a tick, by a step
+registered it. The codes either side of the code are registers of their own. cdr_sums decodes the
+I wires of the code once, and the wires of each neighbour differ from them in one cell, which a
+step up moves to the next phase and a step down moves back. So a step only picks a register and
+a set of wires that are already worked out, and the wires change with the code. The Q wires are
+the I wires one quadrant on, so cdr_filter takes them from the I wires, whose Gray pair of each
+cell {high, low} becomes {low, not high}. A forced code is reached one step a tick, by a step
 towards it that is worked out on the edge before for each code the step can leave. The filter
 takes Kp, Ki and the enable on the same edges as the code, so a new setting acts on the step after
 next.
@@ -732,4 +875,7 @@ the Verilator build on two jobs). Ready came 2.82 us after reset release on the 
 5.14 us on the long one (also at +-200 ppm and with the jitter), 5.72 us on PRBS9 and 3.24 us in
 the test mode on the short channel. The reset bench read 0 unknown outputs and ratio code 68 in
 9.1 CPU-s, and 1 unknown output on a copy of the project with tests/faults/reset_ratio_unreset.patch
-applied.
+applied. On commit 868fa84, with the data-path registers out of reset, ``signoff sim`` of the
+logic bench again read 14 cases and 0 failures (50 CPU-s), and the reset bench 0 unknown outputs
+and ratio code 68. tests/test_rtl_reset.py read at least one unknown output with the fault's patch
+applied to that RTL.
