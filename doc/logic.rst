@@ -452,6 +452,13 @@ machine's load: the clean-clone CI run of 374668c, on the same inputs, spent 492
 against 696 s here. So we take the saving of the later passes as roughly 100 to 200 CPU-s, not as
 an exact figure.
 
+The layout fault costs the same as before. We applied tests/faults/flow_route_passes.patch to a
+copy of the project of commit 868fa84 with the finished build/flow of the run above and ran the
+flow bench there in the same way, right after that run. It reran detailed routing and the final
+stage from the copied global route in 4 min 55 s and 660 CPU-s, of which pass 0 took 540 s (499 s
+in the full run), and it read 1343 violations, so the routed row fails as it should (setup
++27.0 ps, hold +27.9 ps). The clean-clone CI run of 374668c spent 658 CPU-s on the same fault.
+
 CDR latency
 ~~~~~~~~~~~
 
