@@ -28,8 +28,9 @@ Reset
 
 The kit has one flip-flop with an asynchronous reset, DFFASRHQNx1, and its unused set pin needs a
 tie cell, so a reset costs area and pins for the router. A register keeps its reset where its value
-after reset matters: the state machines, counters and flags, the settings, and every register that
-reaches an output before it is first loaded. The others have none.
+after reset matters, as in the state machines, counters and flags, the settings, and every register
+that reaches an output before it is first loaded. The others have none. They rely on clk2g running
+for at least four cycles while rst_n is low, as it does in the reset test and the testbenches.
 
 .. list-table::
    :header-rows: 1
