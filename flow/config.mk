@@ -18,8 +18,8 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.50
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.60
 
 # One empty site each side of every cell. Abutting cells cost the router's pin access about
 # 5 CPU-minutes at global and again at detailed routing (doc/failures/flow-route-cost.rst).
