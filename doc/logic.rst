@@ -176,8 +176,8 @@ Layout
 
 The logic is laid out by the kit's stock OpenROAD flow (``$FLOW_HOME``) with flow/config.mk and the
 constraints of flow/constraints.sdc. Synthesis maps to the RVT cells for the slow corner, and every
-repair after it works on the slow and the fast corner at once. The core is sized for 40 %
-utilisation and placement spreads the cells to a density of 0.5, with one empty site on each side of
+repair after it works on the slow and the fast corner at once. The core is sized for 50 %
+utilisation and placement spreads the cells to a density of 0.6, with one empty site on each side of
 every cell. Global routing derates M2 and M3 more than the platform does (flow/grt_layers.tcl). Both
 settings are there to make the detailed router cheaper, see Router cost below. The flow's own timing
 repair after the clock tree is replaced by flow/post_cts.tcl, which reads the constraints again once
@@ -208,23 +208,24 @@ capacitance violations at both corners.
      - 0
      - 0 (at most 0)
    * - worst setup slack, 5 % derate
-     - +27.8 ps
-     - +177.8 ps
-     - +27.8 ps (at least 0)
+     - +40.6 ps
+     - +180.4 ps
+     - +40.6 ps (at least 0)
    * - worst hold slack, 5 % derate
-     - +57.5 ps
-     - +28.0 ps
-     - +28.0 ps (at least 0)
+     - +51.1 ps
+     - +20.6 ps
+     - +20.6 ps (at least 0)
    * - derate, early and late
      - 5 %
      - 5 %
      - 5 % (at least 5)
 
-The routed core is 2503 um2 with 8164 standard cells (fillers, taps and decaps left out) at 42.9 %
+The routed core is 1997 um2 with 8140 standard cells (fillers, taps and decaps left out) at 53.6 %
 utilisation. Both two-cycle sets match the same registers on the routed layout as on the estimate's
 netlist, 383 and 252. These figures come from one run of the flow bench from an empty build/flow on
-2026-12-21 with the RTL and flow inputs of commit 868fa84 (``LEPSA_FLOW_CORES=3 signoff sim
-signoff/lepsa.toml flow``), see Size of the logic below. The stages below come from an earlier run
+2026-12-21 with the RTL and flow inputs of commit 6d96dc9 (``LEPSA_FLOW_CORES=3 signoff sim
+signoff/lepsa.toml flow``), run in a copy of the project just before that commit, see Size of the
+logic below. The stages below come from an earlier run
 of ``make flow`` from an empty build/flow on 2026-12-21 with the flow inputs of commit 99f1971,
 which took 22 min 2 s and 52 CPU-minutes on 3 cores (``/usr/bin/time -v make flow``):
 
@@ -454,11 +455,53 @@ against 696 s here. So we take the saving of the later passes as roughly 100 to 
 an exact figure.
 
 The layout fault costs the same as before. We applied tests/faults/flow_route_passes.patch to a
-copy of the project of commit 868fa84 with the finished build/flow of the run above and ran the
+copy of the project of commit 868fa84 with the finished build/flow of its run above and ran the
 flow bench there in the same way, right after that run. It reran detailed routing and the final
 stage from the copied global route in 4 min 55 s and 660 CPU-s, of which pass 0 took 540 s (499 s
 in the full run), and it read 1343 violations, so the routed row fails as it should (setup
 +27.0 ps, hold +27.9 ps). The clean-clone CI run of 374668c spent 658 CPU-s on the same fault.
+
+Then, with the smaller logic, we ran the flow bench once more in the same way with the core sized
+for 50 % utilisation and a placement density of 0.6, in a copy of the project of commit 868fa84
+with only flow/config.mk changed (now commit 6d96dc9). It ran right after the fault's run above,
+while the machine's load average fell from 6 to 4, which is lighter than for the two runs above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - RTL of 868fa84
+     - 40 %, density 0.5
+     - 50 %, density 0.6
+   * - core area
+     - 2503 um2
+     - 1997 um2
+   * - pass 0
+     - 499 s, 825 left
+     - 426 s, 778 left
+   * - pass 1
+     - 591 s, 77 left
+     - 493 s, 61 left
+   * - pass 2
+     - 133 s, 56 left
+     - 129 s, 38 left
+   * - pass 3
+     - 30 s, 0 left
+     - 41 s, 0 left
+   * - detailed routing stage
+     - 1315 s (10 min 45 s wall)
+     - 1156 s (7 min 3 s wall)
+   * - whole bench, user and system
+     - 1619 s (16 min 40 s wall)
+     - 1458 s (10 min 57 s wall)
+   * - worst setup and hold slack
+     - +27.8 ps, +28.0 ps
+     - +40.6 ps, +20.6 ps
+
+The first two passes took 15 % and 17 % less CPU and left fewer violations, and every row of the
+bench was met, so flow/config.mk takes the denser core. Part of the saving may come from the
+lighter load, and these two runs were not made side by side. The earlier attempt at a 60 % core
+(Router cost above) had abutting cells and left more violations after the first pass.
 
 CDR latency
 ~~~~~~~~~~~
