@@ -503,6 +503,10 @@ bench was met, so flow/config.mk takes the denser core. Part of the saving may c
 lighter load, and these two runs were not made side by side. The earlier attempt at a 60 % core
 (Router cost above) had abutting cells and left more violations after the first pass.
 
+The layout fault on the denser core, run in the same way from a copy of that run's build/flow,
+took 3 min 55 s and 572 CPU-s, of which pass 0 took 460 s, and read 1306 violations (setup
++35.7 ps, hold +21.4 ps), so the routed row still fails under the fault.
+
 CDR latency
 ~~~~~~~~~~~
 
