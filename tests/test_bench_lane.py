@@ -100,6 +100,19 @@ def test_deck_lane_line_matches_the_subcircuit(tmp_path):
     assert lines[-1].startswith(".save") and any(line.startswith(".tran") for line in lines)
 
 
+@pytest.mark.parametrize("corner, step", [("tt", 2e-12), ("slow", 2e-12), ("fast", 1.5e-12)])
+def test_deck_solver_settings(tmp_path, corner, step):
+    env = bench.Environment(tmp_path, "h.spice", "n.spice", VDD, corner)
+    lines = lane.deck(env, 9, 8, 8, 8, 68, prbs.prbs7(300))
+    options = next(line for line in lines if line.startswith(".options")).split()[1:]
+    assert "klu" in options
+    tolerances = {key: float(value) for key, value in (item.split("=") for item in options if "=" in item)}
+    assert tolerances == {"reltol": 0.1, "vntol": 1e-3}
+    tran = next(line for line in lines if line.startswith(".tran")).split()
+    assert float(tran[2]) == pytest.approx(lane.STOP, rel=1e-4)
+    assert float(tran[4]) == pytest.approx(step) and tran[5] == "uic"
+
+
 # crossings
 
 def test_crossings_rising_and_falling():
