@@ -62,7 +62,7 @@ MAX_STEP_AT = {"fast": 1.5e-12}
 # Newton accepts a point when its last two iterates differ by less than reltol 0.1 and vntol 1 mV.
 # The step limit sets every step, so the iterations converge quadratically and the accepted point
 # is far closer than that. Each point then takes three iterations instead of four, and ck0's edges
-# moved by less than 0.4 ps. reltol also loosens the truncation-error check, which never sets the
+# moved by 0.43 ps at most. reltol also loosens the truncation-error check, which never sets the
 # step here.
 OPTIONS = "klu reltol=0.1 vntol=1e-3"
 
