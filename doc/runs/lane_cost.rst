@@ -115,10 +115,12 @@ Side by side
 ------------
 
 Each pair below is the lane deck of the clean-clone CI run of 374668c at that corner, unchanged and
-with the two tolerances added, both with ``.options acct``, run at the same time by hand on
-21 December (``/usr/bin/time -v ngspice -b``, one thread from signoff's start-up file) while other
-jobs kept the machine loaded. The figures come from the bench's own ``measure`` on the raw files.
-The new deck is the one that the bench now writes, which we checked line by line at tt.
+with the two tolerances added, both with ``.options acct``, run at the same time by hand on 21
+December (``/usr/bin/time -v ngspice -b``, one thread from signoff's start-up file) while other
+jobs kept the machine loaded. The figures come from the bench's own ``measure`` on the raw files,
+and eye_error_pct from those eye heights against the model's best eye height that bench ``lane``
+printed in that CI run. The new deck is the one that the bench now writes, which we checked line by
+line at tt.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +167,13 @@ The new deck is the one that the bench now writes, which we checked line by line
      - 158.317
      - 199.799
      - 199.801
+   * - eye_error_pct
+     - 1.575
+     - 1.541
+     - 5.875
+     - 5.881
+     - 0.396
+     - 0.395
    * - eye width (UI)
      - 0.75158
      - 0.75119
