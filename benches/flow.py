@@ -334,7 +334,8 @@ def measure(folder, work=WORK, cores=1):
 
 
 def main():
-    cores = int(os.environ.get("LEPSA_FLOW_CORES", os.cpu_count() or 1))
+    # The cores this process may run on, which taskset and the CI runner can hold below the machine's
+    cores = int(os.environ.get("LEPSA_FLOW_CORES", len(os.sched_getaffinity(0))))
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
         report(measure(folder, cores=cores))
