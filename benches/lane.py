@@ -99,12 +99,8 @@ def transmitter(bits):
 
 
 def clock(delay, invert=False):
-    """B-source expression of a trapezoidal clock that rises through its middle at delay + k PERIOD."""
-    shifted = f"(time - {delay - EDGE / 2:.6e})"
-    phase = f"({shifted} - {PERIOD:.6e}*floor({shifted}/{PERIOD:.6e}))"
-    level = f"min(1, max(0, min({phase}/{EDGE:.6e}, ({PERIOD / 2 + EDGE:.6e} - {phase})/{EDGE:.6e})))"
-    sign = -1 if invert else 1
-    return f"v = {CLOCK_CM} + {sign * CLOCK_SWING / 2:.4f}*(2*{level} - 1)"
+    """B-source expression of a bench clock that rises through its middle at delay + k PERIOD."""
+    return bench.trapezoid_clock(delay, PERIOD, EDGE, CLOCK_CM, CLOCK_SWING, invert)
 
 
 def behavioural(netlist, names):

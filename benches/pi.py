@@ -106,24 +106,12 @@ def select_sources(prefix, codes, windows):
     return lines
 
 
-def trapezoid(crossing, inverted=False):
-    """B-source expression of a bench clock that rises through its middle at crossing + k PERIOD."""
-    shifted = f"(time - {crossing - CLOCK_EDGE / 2:.6e})"
-    phase = f"({shifted} - {PERIOD:.6e}*floor({shifted}/{PERIOD:.6e}))"
-    level = f"min(1, max(0, min({phase}/{CLOCK_EDGE:.6e}, ({PERIOD / 2 + CLOCK_EDGE:.6e} - {phase})/{CLOCK_EDGE:.6e})))"
-    sign = -1 if inverted else 1
-    return f"v = {CLOCK_CM} + {sign * CLOCK_SWING / 2:.4f}*(2*{level} - 1)"
-
-
 def clock_sources():
-    """The four bench clocks, trapezoids through a 50 ohm source each, Q a quarter period after I.
-
-    They are B sources because a pulse source sets two breakpoints a period, and ngspice cuts the
-    step to a tenth after each.
-    """
+    """The four bench clocks, trapezoids through a 50 ohm source each, Q a quarter period after I."""
     lines = []
     for name, delay, inverted in (("ip", 0, False), ("in", 0, True), ("qp", QUADRANT, False), ("qn", QUADRANT, True)):
-        lines += [f"b{name} {name}_src 0 {trapezoid(CLOCK_CROSSING + delay, inverted)}",
+        clock = bench.trapezoid_clock(CLOCK_CROSSING + delay, PERIOD, CLOCK_EDGE, CLOCK_CM, CLOCK_SWING, inverted)
+        lines += [f"b{name} {name}_src 0 {clock}",
                   f"r{name} {name}_src {name} {CLOCK_OHMS}"]
     return lines
 

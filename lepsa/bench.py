@@ -65,6 +65,19 @@ def route_load(net, tag=""):
     return f"cw_{net}{tag} {net}{tag} 0 {{cwire+route_{net}}}"
 
 
+def trapezoid_clock(crossing, period, edge, common_mode, swing, inverted=False):
+    """B-source expression of a trapezoidal clock that rises through its middle at crossing + k period.
+
+    A pulse source sets two breakpoints a period, and ngspice cuts the step to a tenth after each, so
+    the bench clocks are B sources, which set none.
+    """
+    shifted = f"(time - {crossing - edge / 2:.6e})"
+    phase = f"({shifted} - {period:.6e}*floor({shifted}/{period:.6e}))"
+    level = f"min(1, max(0, min({phase}/{edge:.6e}, ({period / 2 + edge:.6e} - {phase})/{edge:.6e})))"
+    sign = -1 if inverted else 1
+    return f"v = {common_mode} + {sign * swing / 2:.4f}*(2*{level} - 1)"
+
+
 def check_log(text, name="deck"):
     """Raises on an ngspice log that shows an error, an abort or an analysis that never ran."""
     running = False
