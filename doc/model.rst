@@ -58,18 +58,20 @@ code's, taken within one UI (``edge_offset``). ``Link.margins`` and ``Link.eye``
 in the same way, so their best and centre delays are where ck0 should cross.
 
 The phase table is read at ck0 through both interpolators, clkbuf and the lane's loads
-(``benches/pi.py`` ``phase_table``), for the even codes 0 to 16 after a power-up of 1 ns. vbn is held
-at the bias's operating point from the start by a bench source through 1 ohm. From zero the bias took
-nanoseconds to settle vbn, and each code step recharges two tail gates from it, so ck0 crept by up
-to 0.8 ps while vbn followed the bias. Held, ck0 moves by less than 0.001 ps a period from 0.6 ns on,
-and the tables agree within 0.09 ps with those read after a power-up of 2.75 ns (4 ns at slow) with
-vbn held from its end (the CI run of 70918a7 against ``signoff sim model`` at 590d353). Each code is held for three periods, and
-what is left of its settling is extrapolated from the three edges. The odd codes add the
+(``benches/pi.py`` ``phase_table``), for the even codes 0 to 16 after a power-up of five periods.
+vbn is held at the bias's operating point from the start by a bench source through 1 ohm. From zero
+the bias took nanoseconds to settle vbn, and each code step recharges two tail gates from it, so ck0
+crept by up to 0.8 ps while vbn followed the bias. Held, ck0 moves by less than 0.005 ps a period
+from its fourth edge on, and the first edge after a code change lies within 0.09 ps of the third,
+so each code is read on the one ck0 edge that follows its change by three quarters of a period.
+The bench clocks and the select wires are B sources, which set no breakpoints, and each crossing is
+placed on a cubic through four points. These tables agree within 0.15 ps with the earlier ones,
+read on three edges a code after a 1 ns power-up (doc/runs/pi_cost.rst). The odd codes add the
 interpolator's own static move to the correction interpolated from their even neighbours, and the
 other three quadrants repeat the first a quarter period later. clkbuf's delay follows the
 interpolator's swing and edge, which change with the code, so the interpolator's moves alone put ck0
-1.5 ps early at code 54 at fast. The lane's ck0 lay within 0.05 ps of the table at codes 49 (tt), 7
-(slow) and 54 (fast). When the code changes, the clocks move the short way round the 125 ps period (``phase_step``), as the real clocks do,
+1.5 ps early at code 54 at fast. The lane's ck0 lay within 0.05 ps of the earlier table at codes 49 (tt),
+7 (slow) and 54 (fast). The present table has not been compared with the lane's ck0 edge by edge. When the code changes, the clocks move the short way round the 125 ps period (``phase_step``), as the real clocks do,
 so a wrap from code 63 to 0 is one step and not a jump of two UI.
 
 The transmitter carries the frequency offset and the sinusoidal jitter. A receiver instant t maps to the

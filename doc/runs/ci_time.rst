@@ -3,136 +3,236 @@ CI time
 
 CI runs `make test` on a clean clone: pytest beside ``signoff run signoff/lepsa.toml``, whose spec
 check runs every bench at its corners and whose faults group then reruns the rows of the five
-planted faults. It must finish within 30 minutes on 8 cores and use about 100 CPU-minutes, so that a
-2-core machine stays inside CI's 120 minutes. Neither holds yet.
+planted faults. A later machine may have only two cores, and CI must finish within 120 minutes
+there, so the whole run is held to at most 120 CPU-minutes (user and system), 30 minutes on 8 cores
+and 100 minutes on two.
 
-.. list-table:: Clean-clone CI runs (``/usr/bin/time -v bash .ci/run``)
+.. list-table:: Clean-clone CI runs (``/usr/bin/time -v bash .ci/run``, ``CI=true``, no HOME)
    :header-rows: 1
 
    * - run
+     - cores
      - wall
      - CPU (user and system)
      - spec check
-     - flow start, length
      - faults group
    * - 70918a7
+     - 8
      - 48.3 min
      - 246.8 min
      - 1674 s
-     - 337 s, 1337 s
      - 1177 s
    * - 835281a
+     - 8
      - 40.0 min
      - 248.4 min
      - 1696 s
-     - 439 s, 1257 s
      - 643 s
    * - c061d30
+     - 8
      - 39.6 min
      - 245.6 min
      - 1659 s
-     -
      - 662 s
+   * - 374668c
+     - 8
+     - 25.0 min
+     - 157.2 min
+     - 1074 s
+     - 395 s
+   * - 615a2f9
+     - 8
+     - 17.2 min
+     - 112.6 min
+     - 817 s
+     - 177 s
+   * - 7af91d9
+     - 2
+     - 52.1 min
+     - 101.9 min
+     - 2590 s
+     - 500 s
 
-A run of 763b388 in between took 61.3 minutes while four other jobs shared the machine, and bench
-``model`` timed out there (doc/failures/model-bench-timeout.rst), so its figures are left out.
+The runs of 374668c and later were made on this machine with nothing else running. A run of
+374668c held to two cores by an earlier session took 119.6 minutes and 236 CPU-minutes, and the
+same commit took 180 CPU-minutes on 8 cores there, against 157.2 here. Five runs of one interpolator
+deck, alone or two at a time, took 9.6 to 14.5 CPU-s within two minutes on this machine, so single
+figures carry about that spread. The code of 615a2f9 and 7af91d9 differs in two places. The flow
+bench starts as many threads as the cores that its process may run on, so taskset held the router
+to two threads in the 2-core run, where it had counted the machine's 8 (on 8 cores nothing changes).
+The lane and interpolator benches take their bench clocks from one function in lepsa/bench.py, and
+the decks that they write are the same to the byte. Both runs printed the same figure for every
+item.
 
-Where the time goes
--------------------
+Where the CPU goes
+------------------
 
-In the run of 835281a the stock flow was the longest chain: it started when the benches ahead of it
-in the specification's order had freed a slot, and its detailed router took 47 CPU-minutes, its
-first three passes rerouting every net (doc/failures/flow-route-cost.rst). The transistor lane took
-695, 611 and 899 CPU seconds at typical, slow and fast, and its block figures, which bench ``lane``
-and bench ``model`` each measure at every corner, 317 to 366 CPU seconds a reading. Among the
-faults, the layout slip reruns the router's first pass (313 s of wall time on 8 threads), and the
-lpf slip reruns bench ``model`` at three corners one after another (about 10.5 minutes).
+The kernel's process accounting (``accton``, read with ``dump-acct``) was on during the runs of
+374668c, 615a2f9 and 7af91d9, and ``ps`` was sampled every 2 s to name each process. Each figure below is
+the CPU of one bench's whole process tree at one corner, in seconds. Bench ``lane`` is
+``benches/model.py --lane``: its block figures, the logic's settling runs on the model and the
+transistor lane.
 
-.. list-table:: Wall seconds of the benches summed over their corners
+.. list-table:: CPU seconds of each bench
    :header-rows: 1
 
    * - bench
-     - 70918a7
-     - 835281a
+     - 374668c, 8 cores, tt / slow / fast
+     - 615a2f9, 8 cores
+     - 7af91d9, 2 cores
    * - lane
-     - 3294
-     - 3321
+     - 760 / 717 / 883
+     - 491 / 486 / 621
+     - 418 / 388 / 523
    * - model
-     - 1406
-     - 937
-   * - deser
-     - 922
-     - 674
-   * - pi_steps
-     - 735
-     - 886
-   * - pi
-     - 688
-     - 880
-   * - slicer
-     - 438
-     - 590
-   * - powcmp
-     - 416
-     - 481
-   * - balance
-     - 352
-     - 413
-   * - rcal, taucal
-     - 365
-     - 441
+     - 301 / 289 / 299
+     - 132 / 127 / 132
+     - 113 / 113 / 113
    * - flow
-     - 1337
-     - 1257
+     - 1581
+     - 1515
+     - 1428
+   * - deser (slow and fast)
+     - 224 / 239
+     - 207 / 239
+     - 158 / 181
+   * - pi_steps (slow and fast)
+     - 265 / 302
+     - 164 / 198
+     - 164 / 181
+   * - pi
+     - 143 / 141 / 173
+     - 82 / 74 / 64
+     - 58 / 47 / 53
+   * - balance
+     - 132 / 135 / 135
+     - 86 / 97 / 97
+     - 78 / 109 / 135
+   * - slicer
+     - 92 / 93 / 88
+     - 74 / 79 / 75
+     - 60 / 64 / 66
+   * - powcmp
+     - 82 / 85 / 90
+     - 85 / 80 / 80
+     - 77 / 77 / 65
+   * - rcal
+     - 38 / 41 / 41
+     - 38 / 35 / 34
+     - 54 / 48 / 37
+   * - taucal
+     - 48 / 44 / 42
+     - 32 / 33 / 40
+     - 31 / 28 / 28
+   * - logic
+     - 68
+     - 48
+     - 42
+   * - op, ctle, lpf, rl, reset, channel (all corners)
+     - 133
+     - 110
+     - 89
+   * - spec check, all benches
+     - 7704
+     - 5656
+     - 5025
+   * - faults: lpf slip (bench model at three corners)
+     - 649
+     - 344
+     - 350
+   * - faults: layout slip (detailed routing from the global route)
+     - 710
+     - 530
+     - 525
+   * - faults: logic, ctle and reset slips
+     - 90
+     - 61
+     - 66
+   * - pytest
+     - 189
+     - 72
+     - 64
+   * - whole run, every process
+     - 9399
+     - 6723
+     - 6091
+
+Inside bench ``lane`` the transistor lane took 336, 336 and 469 CPU-s in the run of 615a2f9 (2.6,
+2.6 and 3.7 CPU-s a counted bit), and each reading of the block figures 107 to 148 CPU-s, against
+478 to 634 and 231 to 276 in the run of 374668c. The detailed router took 1260 CPU-s of the flow's
+1515, passes 0 and 1 alone 1028.
 
 What was cut
 ------------
 
-These are the recorded attempts at the cost.
+Every change was run side by side with the old deck on the same figures, and its record gives the
+largest difference.
 
-1. The router (doc/failures/flow-route-cost.rst): padded cells and M2 and M3 derated at global
-   routing took the flow from 73 to 52 CPU-minutes on 3 cores.
-2. A store of ngspice results keyed by each deck's content took bench ``lane`` at typical from 1071
-   to 583 CPU seconds with the same figures. It was dropped unmerged, because benches share no
-   results and write no cache.
-3. The runs of 590d353 to 835281a:
+- Bench clocks and select wires as B sources, so that they set no breakpoints, in benches ``pi``,
+  ``pi_steps``, ``slicer`` and ``balance`` and in the phase table. The phase table reads each code
+  on one ck0 edge after a power-up of five periods, since vbn is held at its operating point, and
+  pi_steps starts its bias from its operating point. The phase table took 42 to 49 CPU-s a reading
+  against 131 to 143, and it is read nine times a run (doc/runs/pi_cost.rst).
+- The transistor lane's Newton test at ``reltol=0.1`` and ``vntol=1e-3``: the step limit sets
+  every step, so the iterations are already converging fast when the test stops them, and a point
+  takes three iterations instead of four. Every bit came out the same at every corner, and the eye
+  height moved by 0.07 mV at most (doc/runs/lane_cost.rst).
+- The slicer's sampling-window sweep in two passes, coarse and then fine around each turn, and an
+  offset search that does not simulate again a level that it has already read
+  (doc/runs/slicer_cost.rst).
+- taucal's trials start their operating point from the trial before, which saves its gmin
+  stepping, and bench ``balance`` ends its deck after the last read (doc/runs/balance_cost.rst).
+- The logic without a reset on its data-path registers, the interpolator wires decoded once, and
+  the core at 50 % utilisation: 8164 cells routed instead of 9047 (doc/logic.rst). The router's
+  cost hardly moved in CI.
+- The logic's Verilator model compiled as one C++ file, about 24 CPU-s a build instead of 31 (11
+  builds a run), and the model bench's tests no longer build it under a faked harness (pytest 72
+  CPU-s instead of 189).
 
-   - The phase table holds vbn at the bias's operating point from the start and powers up for 1 ns
-     instead of 2.75 ns (4 ns at slow): 2878 time points instead of 4060 to 4900, with tables
-     within 0.09 ps of the old (doc/model.rst).
-   - OpenMP's idle threads in the stock flow sleep instead of spinning: global placement took 60
-     CPU seconds instead of 279 (doc/failures/flow-spinning-threads.rst).
-   - Bench ``model`` and bench ``lane`` run the interpolator's decks and the logic's build beside
-     their other block figures, so bench ``model`` took 241 to 282 s a corner instead of 340 to 370
-     (``signoff sim model`` at the three corners, same figures), and the faults group fell from 1177
-     to 643 s.
-   - Bench ``deser`` holds vbn in the same way and reads its clocks from its two seeded words decks:
-     472 to 295 and 468 to 343 CPU seconds at slow and fast, side by side (doc/runs/deser_cost.rst).
+Solver options
+--------------
 
-Tried and not kept: looser ngspice tolerances on the phase table (``reltol=2e-3``, Gear, a larger
-``vntol``) took 188 to 204 CPU seconds against 195, because the 2 ps step limit and the sources'
-breakpoints set the time points. Instance multipliers on parallel interpolator cells gave a different
-output in ngspice (70 mV of a 155 mV swing on two cells against one with m = 2). Reading every
-fourth code of the phase table would have missed the clock buffer's correction by up to 0.44 ps at
-fast. A 30 % core at density 0.4 cost the router's first pass more (18.8 against 17.7 CPU-minutes,
-1368 against 1259 violations).
+KLU is on in every transient deck of the lane, the clock path, the interpolator, the deserialiser,
+bench ``balance``, the comparator and the slicer, where the matrix holds hundreds of devices. It is
+off in the AC and noise decks, because ngspice's ``.noise`` breaks under it and the AC decks take a
+few seconds, and in the calibration comparators' transient decks, where a seed deck of bench
+``rcal`` took 2.52 CPU-s without it and 2.69 with it. Tolerances are ngspice's defaults everywhere
+but in the transistor lane.
 
-What remains
-------------
+Tried and not kept
+------------------
 
-By the side-by-side figures above the cuts save about 20 CPU-minutes of work, but the run of
-835281a used as much CPU as that of 70918a7. The same work cost more CPU there: the transistor lane
-took 695, 611 and 899 CPU seconds against 603, 571 and 802, and the detailed router 2791 CPU seconds
-(user) against 2408. We put that down to the load, not measured apart: the flow now reaches its
-router while the spice benches still run, and bench ``model`` and bench ``lane`` run two or three
-processes each. With more processes than cores
-the benches that did not change also took 15 to 35 % longer in wall time (bench ``pi`` 688 to 880 s,
-bench ``slicer`` 438 to 590 s). pytest took 368 s beside it instead of 145 s, with 956 cases instead
-of 859.
+- The router's thread count: detailed routing's first two passes took 15 min 11 s of CPU with six
+  threads and 15 min 12 s with two, run side by side from the global route of 615a2f9.
+- Verilator's run-time library at ``-O0`` (about 4 CPU-s less a build), since the logic's runs on
+  the model were not measured with it.
+- A 150 ps step limit on the comparator's flip decks, the 2.5 ps step limit on the lane, and
+  ``method=gear`` on the lane and the deserialiser: each moved figures more than it saved
+  (doc/runs/balance_cost.rst, doc/runs/lane_cost.rst, doc/runs/deser_cost.rst).
+- Bench ``deser``: its words decks already run at the 2 ps step limit with B sources, 4.3
+  iterations a point, and 110 of 119 CPU-s in the devices.
 
-What is left is out of reach with the present design: the router's first three passes (about 40
-CPU-minutes, and about 15 more under the layout slip), the transistor lane (about 37 CPU-minutes for
-128 counted bits at the step limits of doc/failures/lane-fast-timestep.rst) and the block figures
-read twice at every corner (about 33 CPU-minutes) already pass 100 CPU-minutes. Larger cuts need the
-design to change: the interpolators hold 896 of the lane's 2235 devices and most of the phase
-table's, and 1257 tie cells sit on the set pins of the logic's reset flip-flops.
+Earlier rounds
+--------------
+
+Before 374668c, padded cells and derated M2 and M3 at global routing took the flow from 73 to 52
+CPU-minutes on 3 cores (doc/failures/flow-route-cost.rst). OpenMP's idle threads in the stock flow
+sleep instead of spinning (doc/failures/flow-spinning-threads.rst). The phase table held vbn at the
+bias's operating point and powered up for 1 ns instead of 2.75 ns, bench ``model`` and bench
+``lane`` run the interpolator's decks and the logic's build beside their other block figures, and
+bench ``deser`` holds vbn as well (doc/runs/deser_cost.rst). A store of ngspice results keyed by
+each deck's content was dropped unmerged, because benches share no results and write no cache.
+Looser tolerances on the phase table, instance multipliers on the interpolator's cells and a
+phase table read at every fourth code were tried and not kept.
+
+Two cores
+---------
+
+The run held to two cores (``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` on a clean clone of
+7af91d9, with ``CI=true`` and no HOME) took 52.1 minutes and 101.9 CPU-minutes. The spec check took
+43.2 minutes, with pytest beside it for its first 3 minutes, and the faults group 8.3 minutes.
+signoff ran two benches at a time, and the flow bench held one of the two places for most of the
+spec check, with its detailed router on two threads for 21.6 minutes. Every item printed the same
+figure as in the 8-core run of 615a2f9. The same work took about a tenth less CPU on two cores than
+on eight, where the load average reached 12.7 during the spec check, and the detailed router took
+1212 CPU-s against 1260.

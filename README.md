@@ -112,22 +112,22 @@ pin flag; any other run prints its length, which fails the row.
 
 With the logic out of the loop the model runs 1.9e5 bits a CPU second through the words and a
 reference CDR, and 9.1e6 in bulk, so a bathtub to 1e-6 takes about 2 CPU seconds (`make
-model-speed`, synthetic block figures, 2026-12-20). In the clean-clone CI run of 835281a the
-transistor lane cost 5.4, 4.8 and 7.0 CPU seconds a counted bit at typical, slow and fast (695, 611
-and 899 CPU seconds), and bench `lane` 950 to 1254 CPU seconds a corner with its block figures, the
-logic's runs and the model. Bench `model` took 374 to 417 CPU seconds a corner. Both read the phase
-table through the whole clock path with vbn held at the bias's operating point, in 2878 time points
-a corner where the power-up from zero took 4060 (4900 at slow), and both run the interpolator's
-decks and the logic's build beside their other block figures (doc/model.rst).
+model-speed`, synthetic block figures, 2026-12-20). In the clean-clone CI run of 615a2f9 the
+transistor lane cost 2.6, 2.6 and 3.7 CPU seconds a counted bit at typical, slow and fast (336, 336
+and 469 CPU seconds), and bench `lane` 486 to 621 CPU seconds a corner with its block figures, the
+logic's runs and the model. Bench `model` took 127 to 132 CPU seconds a corner. Both read the phase
+table through the whole clock path with vbn held at the bias's operating point, in 914 time points
+a corner, and both run the interpolator's decks and the logic's build beside their other block
+figures (doc/model.rst, doc/runs/pi_cost.rst).
 
-CI is over its time. The clean-clone run of 835281a took 40.0 minutes of wall time and 248.4
-CPU-minutes (user and system) on 8 cores, against the 30 minutes and about 100 CPU-minutes that it
-aims at, so a 2-core machine would need about its two hours. The specification's benches took 28.3
-minutes; the stock flow started 7.3 minutes in and took 21 minutes, 47 CPU-minutes of them in the
-detailed router. The planted faults took 10.7 minutes after them, most of it the lpf slip's three
-model runs. The run of 70918a7 had taken 48.3 minutes and 246.8 CPU-minutes. What was cut, what the
-machine's load added back, and the costs that remain are in doc/runs/ci_time.rst; CI time stands as
-ci-time in `signoff/pending`.
+CI fits a 2-core machine. The clean-clone run of 615a2f9 took 17.2 minutes of wall time and 112.6
+CPU-minutes (user and system) on 8 cores, against 30 minutes and 120 CPU-minutes, and the run of
+7af91d9 held to two cores (`taskset -c 0,1`) took 52.1 minutes and 101.9 CPU-minutes, with the same
+figure for every item. The stock flow is the largest
+single cost (25 CPU-minutes, 21 of them in the detailed router), then the transistor lane at three
+corners (19 CPU-minutes) and the block figures, which bench `lane` and bench `model` read at every
+corner and the lpf slip reads again (about 18 CPU-minutes in all). Each bench's CPU at each corner, what
+was cut and what was tried are in doc/runs/ci_time.rst.
 
 ## Release
 
