@@ -47,28 +47,37 @@ and 100 minutes on two.
      - 817 s
      - 177 s
    * - 7af91d9
+     - 8
+     - 15.7 min
+     - 102.2 min
+     - 728 s
+     - 176 s
+   * - 7af91d9
      - 2
      - 52.1 min
      - 101.9 min
      - 2590 s
      - 500 s
 
-The runs of 374668c and later were made on this machine with nothing else running. A run of
-374668c held to two cores by an earlier session took 119.6 minutes and 236 CPU-minutes, and the
-same commit took 180 CPU-minutes on 8 cores there, against 157.2 here. Five runs of one interpolator
-deck, alone or two at a time, took 9.6 to 14.5 CPU-s within two minutes on this machine, so single
-figures carry about that spread. The code of 615a2f9 and 7af91d9 differs in two places. The flow
-bench starts as many threads as the cores that its process may run on, so taskset held the router
-to two threads in the 2-core run, where it had counted the machine's 8 (on 8 cores nothing changes).
-The lane and interpolator benches take their bench clocks from one function in lepsa/bench.py, and
-the decks that they write are the same to the byte. Both runs printed the same figure for every
-item.
+The runs of 374668c and later were made on this machine with nothing else running. The run of
+615a2f9 came first, and the two runs of 7af91d9 are those of the present code. Their code differs in
+two places. The flow bench starts as many threads as the cores that its process may run on, so
+taskset held the router to two threads in the 2-core run, where it would have counted the machine's
+8 (on 8 cores nothing changes). The lane and interpolator benches take their bench clocks from one
+function in lepsa/bench.py, and the decks that they write are the same to the byte. All three runs
+printed the same figure for every item.
+
+The same work cost 112.6 CPU-minutes in one 8-core run and 102.2 in the other, so single figures
+carry about a tenth of spread. Five runs of one interpolator deck, alone or two at a time, took 9.6
+to 14.5 CPU-s within two minutes on this machine. A run of 374668c held to two cores by an earlier
+session took 119.6 minutes and 236 CPU-minutes, and the same commit took 180 CPU-minutes on 8 cores
+there, against 157.2 here.
 
 Where the CPU goes
 ------------------
 
 The kernel's process accounting (``accton``, read with ``dump-acct``) was on during the runs of
-374668c, 615a2f9 and 7af91d9, and ``ps`` was sampled every 2 s to name each process. Each figure below is
+374668c and 7af91d9, and ``ps`` was sampled every 2 s to name each process. Each figure below is
 the CPU of one bench's whole process tree at one corner, in seconds. Bench ``lane`` is
 ``benches/model.py --lane``: its block figures, the logic's settling runs on the model and the
 transistor lane.
@@ -78,89 +87,89 @@ transistor lane.
 
    * - bench
      - 374668c, 8 cores, tt / slow / fast
-     - 615a2f9, 8 cores
+     - 7af91d9, 8 cores
      - 7af91d9, 2 cores
    * - lane
      - 760 / 717 / 883
-     - 491 / 486 / 621
+     - 419 / 388 / 536
      - 418 / 388 / 523
    * - model
      - 301 / 289 / 299
-     - 132 / 127 / 132
+     - 121 / 125 / 126
      - 113 / 113 / 113
    * - flow
      - 1581
-     - 1515
+     - 1498
      - 1428
    * - deser (slow and fast)
      - 224 / 239
-     - 207 / 239
+     - 170 / 204
      - 158 / 181
    * - pi_steps (slow and fast)
      - 265 / 302
-     - 164 / 198
+     - 132 / 165
      - 164 / 181
    * - pi
      - 143 / 141 / 173
-     - 82 / 74 / 64
+     - 59 / 56 / 60
      - 58 / 47 / 53
    * - balance
      - 132 / 135 / 135
-     - 86 / 97 / 97
+     - 70 / 76 / 76
      - 78 / 109 / 135
    * - slicer
      - 92 / 93 / 88
-     - 74 / 79 / 75
+     - 60 / 62 / 60
      - 60 / 64 / 66
    * - powcmp
      - 82 / 85 / 90
-     - 85 / 80 / 80
+     - 75 / 72 / 70
      - 77 / 77 / 65
    * - rcal
      - 38 / 41 / 41
-     - 38 / 35 / 34
+     - 36 / 34 / 34
      - 54 / 48 / 37
    * - taucal
      - 48 / 44 / 42
-     - 32 / 33 / 40
+     - 28 / 28 / 38
      - 31 / 28 / 28
    * - logic
      - 68
-     - 48
+     - 46
      - 42
    * - op, ctle, lpf, rl, reset, channel (all corners)
      - 133
-     - 110
+     - 93
      - 89
    * - spec check, all benches
      - 7704
-     - 5656
+     - 5016
      - 5025
    * - faults: lpf slip (bench model at three corners)
      - 649
-     - 344
+     - 353
      - 350
    * - faults: layout slip (detailed routing from the global route)
      - 710
-     - 530
+     - 551
      - 525
    * - faults: logic, ctle and reset slips
      - 90
-     - 61
+     - 65
      - 66
    * - pytest
      - 189
-     - 72
+     - 61
      - 64
    * - whole run, every process
      - 9399
-     - 6723
+     - 6105
      - 6091
 
-Inside bench ``lane`` the transistor lane took 336, 336 and 469 CPU-s in the run of 615a2f9 (2.6,
-2.6 and 3.7 CPU-s a counted bit), and each reading of the block figures 107 to 148 CPU-s, against
-478 to 634 and 231 to 276 in the run of 374668c. The detailed router took 1260 CPU-s of the flow's
-1515, passes 0 and 1 alone 1028.
+Inside bench ``lane`` the transistor lane took 300, 266 and 416 CPU-s in the 8-core run of 7af91d9
+(2.3, 2.1 and 3.2 CPU-s a counted bit), and each reading of the block figures 100 to 116 CPU-s,
+against 478 to 634 and 231 to 276 in the run of 374668c. The detailed router took 1268 CPU-s of the
+flow's 1498, passes 0 and 1 alone 1044.
 
 What was cut
 ------------
@@ -233,6 +242,5 @@ The run held to two cores (``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` on a
 43.2 minutes, with pytest beside it for its first 3 minutes, and the faults group 8.3 minutes.
 signoff ran two benches at a time, and the flow bench held one of the two places for most of the
 spec check, with its detailed router on two threads for 21.6 minutes. Every item printed the same
-figure as in the 8-core run of 615a2f9. The same work took about a tenth less CPU on two cores than
-on eight, where the load average reached 12.7 during the spec check, and the detailed router took
-1212 CPU-s against 1260.
+figure as in the 8-core runs. It took as much CPU as the 8-core run of the same commit (101.9
+against 102.2 CPU-minutes), and its detailed router 1212 CPU-s against 1268.

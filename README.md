@@ -41,7 +41,7 @@ Verilator (`doc/model.rst`).
 
 Every transistor figure comes from the schematics with estimated wire loads doubled (`wire = 2`),
 since no layout exists. Figures marked model come from the link model, fed by block simulations at
-the same corner. The figures are those of one `signoff run signoff/lepsa.toml` of commit 835281a
+the same corner. The figures are those of one `signoff run signoff/lepsa.toml` of commit 7af91d9
 in a clean clone through `.ci/run` on 2026-12-21; its table is `build/signoff/lepsa/spec/table.md`
 after a run. doc/runs/wire_loads.rst gives every row at `wire = 1` too, on the logic before its
 timing repair. The datasheet (doc/datasheet.rst) gives every row with its limit and margin at each
@@ -54,9 +54,9 @@ registers, training sequence and energy of each block.
 | codes found by the logic on the model (boost, PI) | adapted = 1 | 10, 16 | 7, 6 | 12, 53 | model | lane |
 | eye height at xp/xn | at least 90 mV at slow | 184 mV | 158 mV | 200 mV | transistors | lane |
 | eye width at xp/xn | at least 0.4 UI at slow | 0.75 UI | 0.78 UI | 0.78 UI | transistors | lane |
-| edge samples early at the model's PI code (own row) | 30 to 70 % | 53.1 % | 68.8 % | 14.1 %, open | transistors | lane |
-| ck0's rising edge after the eye's centre | | +17.2 ps | +12.6 ps | +15.0 ps | transistors | lane |
-| model against transistors, eye height over one PRBS7 period | within 20 % | 1.6 % | 5.9 % | 0.4 % | both | lane |
+| edge samples early at the model's PI code (own row) | 30 to 70 % | 53.1 % | 68.8 % | 12.5 %, open | transistors | lane |
+| ck0's rising edge after the eye's centre | | +17.2 ps | +12.7 ps | +15.0 ps | transistors | lane |
+| model against transistors, eye height over one PRBS7 period | within 20 % | 1.5 % | 5.9 % | 0.4 % | both | lane |
 | energy of the analog lane | at most 1.1 pJ/bit at typical | 0.49 pJ/bit | 0.38 pJ/bit | 0.64 pJ/bit | transistors | lane |
 | boost settled and CDR locked with no flag, worst of both channels | at most 20 us | 3.98 us | 4.56 us | 4.56 us | model | model |
 | jitter tolerated at 10 MHz with +-200 ppm, first failure | at least 0.3 UIpp (stretch 0.5) | 0.7 UIpp, 0.8 | 0.8 UIpp, 0.9 | 0.8 UIpp, 0.9 | model | model |
@@ -65,8 +65,8 @@ registers, training sequence and energy of each block.
 | CTLE peaking at 8 GHz, highest code | at least 12 dB | 25.0 dB | 23.9 dB | 23.2 dB | transistors | ctle |
 | CTLE headroom (Vds - Vdsat) under the lane's largest pad swing (own row) | at least 50 mV at slow and fast | -81 mV, not judged | -105 mV, open | -71 mV, open | transistors | op |
 | slicer offset, \|mean\| + 3 sigma, 40 seeds | at most 35 mV | 13.6 mV | 14.4 mV | 13.1 mV | transistors | slicer |
-| PI step, 64 codes with the wrap | at most 4 ps, no reversal | 3.08 ps, 0 | 2.75 ps, 0 | 3.51 ps, 0 | transistors | pi |
-| PI code step through clkbuf, ck0 edge | at most 4 ps | | 3.19 ps, no divider fault | 1.49 ps, no divider fault | transistors | pi_steps |
+| PI step, 64 codes with the wrap | at most 4 ps, no reversal | 3.12 ps, 0 | 2.69 ps, 0 | 3.58 ps, 0 | transistors | pi |
+| PI code step through clkbuf, ck0 edge | at most 4 ps | | 2.21 ps, no divider fault | 1.66 ps, no divider fault | transistors | pi_steps |
 | channel loss at 8 GHz, long and short | 16.0 to 16.4 dB, 8.0 to 8.4 dB | 16.16 dB, 8.18 dB | | | channel model | channel |
 | termination after rcal, 6 seeds | within 2 % | -0.02 % | -1.06 % | -0.14 % | transistors | rcal |
 | replica time constant after taucal, 6 seeds | within 3 % | -1.12 % | +1.85 % | -0.28 % | transistors | taucal |
@@ -78,7 +78,7 @@ registers, training sequence and energy of each block.
 | quadrature error and duty error of the slicer clocks, seeded | at most 3 ps, 3 % | | 1.95 ps, 2.54 % | 0.62 ps, 1.33 % | transistors | deser |
 | logic: cases failed of cases run, unknown outputs after reset | 0 of at least 5, 0 | 0 of 14, 0 | | | RTL | logic, reset |
 | logic before placement: worst setup and hold slack at 500 ps, 5 % derate | | | +98.2 ps, +23.9 ps | +151.5 ps, +9.6 ps | synthesised logic | `make timing-estimate` on b939455 |
-| logic after the stock flow: violations, worst setup and hold slack, 5 % derate | 0, at least 0, at least 0 | 0 | +14.3 ps, +52.7 ps | +151.6 ps, +20.2 ps | routed logic | flow |
+| logic after the stock flow: violations, worst setup and hold slack, 5 % derate | 0, at least 0, at least 0 | 0 | +40.6 ps, +51.1 ps | +180.4 ps, +20.6 ps | routed logic | flow |
 
 The lane bench first measures every block at its corner, runs the RTL on the link model on both
 channels, and then runs the whole slice on transistors with the boost and PI codes that the logic
@@ -112,22 +112,23 @@ pin flag; any other run prints its length, which fails the row.
 
 With the logic out of the loop the model runs 1.9e5 bits a CPU second through the words and a
 reference CDR, and 9.1e6 in bulk, so a bathtub to 1e-6 takes about 2 CPU seconds (`make
-model-speed`, synthetic block figures, 2026-12-20). In the clean-clone CI run of 615a2f9 the
-transistor lane cost 2.6, 2.6 and 3.7 CPU seconds a counted bit at typical, slow and fast (336, 336
-and 469 CPU seconds), and bench `lane` 486 to 621 CPU seconds a corner with its block figures, the
-logic's runs and the model. Bench `model` took 127 to 132 CPU seconds a corner. Both read the phase
-table through the whole clock path with vbn held at the bias's operating point, in 914 time points
-a corner, and both run the interpolator's decks and the logic's build beside their other block
-figures (doc/model.rst, doc/runs/pi_cost.rst).
+model-speed`, synthetic block figures, 2026-12-20). In the clean-clone CI run of 7af91d9 on 8 cores
+the transistor lane cost 2.3, 2.1 and 3.2 CPU seconds a counted bit at typical, slow and fast (300,
+266 and 416 CPU seconds), and bench `lane` 388 to 536 CPU seconds a corner with its block figures,
+the logic's runs and the model. Bench `model` took 121 to 126 CPU seconds a corner. Both read the
+phase table through the whole clock path with vbn held at the bias's operating point, in 914 time
+points a corner, and both run the interpolator's decks and the logic's build beside their other
+block figures (doc/model.rst, doc/runs/pi_cost.rst).
 
-CI fits a 2-core machine. The clean-clone run of 615a2f9 took 17.2 minutes of wall time and 112.6
-CPU-minutes (user and system) on 8 cores, against 30 minutes and 120 CPU-minutes, and the run of
-7af91d9 held to two cores (`taskset -c 0,1`) took 52.1 minutes and 101.9 CPU-minutes, with the same
-figure for every item. The stock flow is the largest
-single cost (25 CPU-minutes, 21 of them in the detailed router), then the transistor lane at three
-corners (19 CPU-minutes) and the block figures, which bench `lane` and bench `model` read at every
-corner and the lpf slip reads again (about 18 CPU-minutes in all). Each bench's CPU at each corner, what
-was cut and what was tried are in doc/runs/ci_time.rst.
+CI fits a 2-core machine. The clean-clone run of 7af91d9 took 15.7 minutes of wall time and 102.2
+CPU-minutes (user and system) on 8 cores, against 30 minutes and 120 CPU-minutes, and 52.1 minutes
+and 101.9 CPU-minutes held to two cores (`taskset -c 0,1`), with the same figure for every item. An
+earlier 8-core run of the same work (615a2f9) took 112.6 CPU-minutes, so a run's CPU carries about
+a tenth of spread. The stock flow is the largest single cost (25 CPU-minutes, 21 of them in the
+detailed router), then the transistor lane at three corners (16 CPU-minutes) and the block figures,
+which bench `lane` and bench `model` read at every corner and the lpf slip reads again (about 16
+CPU-minutes in all). Each bench's CPU at each corner, what was cut and what was tried are in
+doc/runs/ci_time.rst.
 
 ## Release
 
@@ -139,7 +140,7 @@ project's Python environment built by make) on 2026-12-21, in 50.2 minutes. Its 
 The spec check passed 44 of 45 items and failed lane_edge_balance at fast (14.06 % against 30 to
 70 %), which is open in `signoff/pending` after three recorded attempts (doc/runs/sampling_phase.rst)
 and carries no `out_of_reach` mark. Every planted fault was caught (5 of 5). The release is not
-signed off. It was not run again on 835281a, whose own CI run fails ctle_signal_headroom as well,
+signed off. It was not run again on 835281a or later, whose CI runs fail ctle_signal_headroom as well,
 the project's row of the CTLE's headroom under the lane's largest pad swing (doc/failures/frontend-ctle-signal-headroom.rst).
 
 ## Wire loads
@@ -183,10 +184,10 @@ spreads at the worst signs the balance point lies up to 2.08, 2.00 and 3.45 code
 the plan asks for one (open in `signoff/pending`); the link still runs without error there on the
 model. The eye plots
 `doc/plots/eye_tt.png`, `eye_slow.png` and `eye_fast.png` are drawn (`make eye-plots`) from the
-lane's raw files of the clean-clone CI run of 835281a. The
+lane's raw files of the clean-clone CI run of 7af91d9. The
 training trace `doc/plots/training.png` and the bathtub `doc/plots/bathtub.png` come from the model
 bench at typical (`make model-plots`), as committed in f245d82 and dad262f, and
-`doc/plots/logic_layout.png` from the flow's final report in the run of 70918a7 (`make
+`doc/plots/logic_layout.png` from the flow's final report in the same run (`make
 layout-plot`).
 
 The figures not met and the parts not built are listed, with their reasons, in `signoff/pending`,
@@ -202,10 +203,10 @@ of the plan, the first lane, the logic and the route estimates in `doc/design_re
 Each planted fault is a slip that a designer could make, kept as a patch in `tests/faults/`.
 `signoff run` applies it to a copy of the project, reruns the row that its `[[fault]]` entry in
 `signoff/lepsa.toml` names at every corner of that row, and counts it as caught only when the row
-fails while the bench still runs to its end. In the clean-clone CI run of 835281a all five were
-caught, with the figures below (the clean figures are that run's own). The faults group took 643 s
-there, most of it the lpf slip's three model runs, which signoff runs one after the other (1177 s
-in the run of 70918a7, before the model bench ran its block figures side by side).
+fails while the bench still runs to its end. In the clean-clone CI run of 7af91d9 all five were
+caught, with the figures below (the clean figures are that run's own). The faults group took 176 s
+there on 8 cores and 500 s held to two, most of its CPU in the layout slip's detailed routing (551
+CPU-s) and the lpf slip's three model runs (353 CPU-s, doc/runs/ci_time.rst).
 Run alone (`signoff run signoff/lepsa.toml --only =faults`), the group also reruns the whole
 specification on a clean copy on one core, which took more than its 60-minute time-out here.
 
@@ -215,11 +216,10 @@ specification on a clean copy on one core, which took more than its 60-minute ti
 | `lpf_degeneration_scale` | lpf's degeneration multiplied by the impedance scale instead of divided, so lpf2 gets 16 kohm and a gain of 0.35 | settle | 3.98, 4.56, 4.56 us | 21 us, the run's length, at every corner |
 | `ctle_degeneration_value` | ctle_stage's degeneration resistor 70 ohm instead of 700 ohm | peaking_high | 25.0, 23.9, 23.2 dB | 0.52 dB at fast, 0.52 to 1.46 dB over the corners |
 | `cdr_edge_later_bit` | the gearbox compares each edge sample with the data bit after it, which swaps early and late | logic_bench | 0 of 14 cases | 9 of 14 cases |
-| `flow_route_passes` | a limit on the detailed router's passes, set at pass 0 while looking at its first violations, left in flow/route.mk | flow_routed | 0 violations | 1183 violations |
+| `flow_route_passes` | a limit on the detailed router's passes, set at pass 0 while looking at its first violations, left in flow/route.mk | flow_routed | 0 violations | 1306 violations |
 
 The layout fault reruns only detailed routing and the final stage, from the global route that the
-main run left in build/flow (the bench keeps a hash of the inputs of each part of the flow), and
-took 313 s of the faults group (268 s in the run of 70918a7).
+main run left in build/flow (the bench keeps a hash of the inputs of each part of the flow).
 
 The figures of the next two paragraphs come from `signoff sim` runs of the benches on a copy of
 fae1eba with each patch applied, whose product files are those of 70918a7. With the lpf slip both
