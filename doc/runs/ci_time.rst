@@ -192,10 +192,10 @@ largest difference.
 - taucal's trials start their operating point from the trial before, which saves its gmin
   stepping, and bench ``balance`` ends its deck after the last read (doc/runs/balance_cost.rst).
 - The logic without a reset on its data-path registers, the interpolator wires decoded once, and
-  the core at 50 % utilisation: 8164 cells routed instead of 9047 (doc/logic.rst). The router's
-  cost hardly moved in CI.
+  the core at 50 % utilisation: 8140 cells routed in the run of 7af91d9 instead of 9047
+  (doc/logic.rst). The router's cost hardly moved in CI.
 - The logic's Verilator model compiled as one C++ file, about 24 CPU-s a build instead of 31 (11
-  builds a run), and the model bench's tests no longer build it under a faked harness (pytest 72
+  builds a run), and the model bench's tests no longer build it under a faked harness (pytest 61
   CPU-s instead of 189).
 
 Solver options
