@@ -176,36 +176,6 @@ def protocol_lines(env, cells, title, charge=False, autozero=AUTOZERO):
     return lines
 
 
-def operating_point(text):
-    """{node: voltage} of the initial transient solution in an ngspice log, without branch currents."""
-    if "Initial Transient Solution" not in text:
-        raise BenchError("the log holds no initial transient solution")
-    voltages = {}
-    for line in text.split("Initial Transient Solution", 1)[1].splitlines():
-        words = line.split()
-        if not words:
-            if voltages:
-                break
-            continue
-        if len(words) != 2 or words[0] == "Node" or words[0].startswith("-") or "#" in words[0]:
-            continue
-        try:
-            voltages[words[0]] = float(words[1])
-        except ValueError:
-            raise BenchError(f"cannot read the initial solution's line '{line.strip()}'")
-    if not voltages:
-        raise BenchError("the initial transient solution lists no node")
-    return voltages
-
-
-def nodeset_lines(voltages, per_line=8):
-    """.nodeset lines that start the operating point from a neighbouring deck's solution."""
-    # Only nodes inside the instances, since the code wires at the top change from deck to deck.
-    names = sorted(name for name in voltages if "." in name)
-    return [".nodeset " + " ".join(f"v({name})={voltages[name]:.6g}" for name in names[start:start + per_line])
-            for start in range(0, len(names), per_line)]
-
-
 def trial_deck(env, cells, seed, code):
     strobe_fall = trial_times()[2]
     tag = suffix(seed)
@@ -234,7 +204,7 @@ def run_search(env, cells, seeds, deck=trial_deck, name="rcal", carry=False):
                 lines, stop = deck(env, cells, seed, code)
             text, result = bench.run(env.folder, f"{name}_trial{round_number[0]}_{suffix(seed)}", lines, stop=stop)
             if carry:
-                starts[seed] = operating_point(text)
+                starts[seed] = bench.initial_solution(text)
             ups.append(decision(result.scale, result["v(up)"], read, env.vdd))
         round_number[0] += 1
         return ups

@@ -77,10 +77,8 @@ def clock_source(edge=CLOCK_EDGE):
     B sources set no breakpoints. As a pulse and V sources, every corner of the clock and the inputs
     cut the step to a tenth, and a search deck at tt took 1097 time points instead of 981.
     """
-    shifted = f"(time-{CLOCK_DELAY:.6e})"
-    phase = f"({shifted}-{PERIOD:.6e}*floor({shifted}/{PERIOD:.6e}))"
-    level = f"min(1,max(0,min({phase}/{edge:.6e},({PERIOD / 2 + edge:.6e}-{phase})/{edge:.6e})))"
-    return f"Bclk clksrc 0 v={{vdd}}*u{shifted}*{level}"
+    level = bench.trapezoid_level(CLOCK_DELAY, PERIOD, edge)
+    return f"Bclk clksrc 0 v={{vdd}}*u(time - {CLOCK_DELAY:.6e})*{level}"
 
 
 def pwl_source(name, node, points):

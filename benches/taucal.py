@@ -13,9 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from lepsa import bench  # noqa: E402
 from lepsa.bench import BenchError  # noqa: E402
-from rcal import (CLOCK, CODES, MAX_STEP, STEP, code_sources, comparator_offsets, nodeset_lines,  # noqa: E402
-                  operating_point, protocol_lines, run_search, search_figures, suffix, trial_times, variants,
-                  write_cells)
+from rcal import (CLOCK, CODES, MAX_STEP, STEP, code_sources, comparator_offsets, protocol_lines,  # noqa: E402
+                  run_search, search_figures, suffix, trial_times, variants, write_cells)
 
 # The target is the replica's time constant where both filters sit on their corners: 1.765, 1.823
 # and 1.758 ns at tt, slow and fast (replica_figures against lpf.filter_figures per code,
@@ -50,7 +49,7 @@ def trial_deck(env, cells, seed, code, start=None):
     lines += [f"Xtaucal_{tag} t0_{tag} t1_{tag} t2_{tag} t3_{tag} charge az strobe up vbn vdd 0 taucal_{tag}",
               "Cup up 0 2f"]
     stop = strobe_fall - CLOCK / 2
-    lines += nodeset_lines(start or {})
+    lines += bench.nodeset_lines(start or {})
     lines += [".save v(up)", f".tran {STEP} {stop:.6e} 0 {MAX_STEP}"]
     return lines, stop
 
@@ -63,7 +62,7 @@ def replica_deck(env, cells, code, start=None):
     lines += code_sources(tag, code)
     lines += [f"Xtaucal t0_{tag} t1_{tag} t2_{tag} t3_{tag} charge az strobe up vbn vdd 0 taucal_nom", "Cup up 0 2f"]
     stop = strobe_rise + SETTLE
-    lines += nodeset_lines(start or {})
+    lines += bench.nodeset_lines(start or {})
     lines += [".save v(xtaucal.y) v(xtaucal.th)", f".tran {STEP} {stop:.6e} 0 {MAX_STEP}"]
     return lines, stop
 
@@ -78,7 +77,7 @@ def replica_figures(env, cells, codes=tuple(range(CODES))):
     for code in codes:
         lines, stop = replica_deck(env, cells, code, start)
         text, result = bench.run(env.folder, f"taucal_replica_c{code}", lines, stop=stop)
-        start = operating_point(text)
+        start = bench.initial_solution(text)
         charged = result["v(xtaucal.y)"]
         points = [(fall + at, float(np.interp(fall + at, result.scale, charged))) for at in FIT]
         taus.append(time_constant(points[0], points[1], env.vdd))

@@ -65,16 +65,22 @@ def route_load(net, tag=""):
     return f"cw_{net}{tag} {net}{tag} 0 {{cwire+route_{net}}}"
 
 
+def trapezoid_level(rise, period, edge):
+    """Expression from 0 to 1 of a trapezoid that starts to rise at rise + k period, with linear edges
+    and its top half a period long from the middle of one edge to the middle of the next."""
+    shifted = f"(time - {rise:.6e})"
+    phase = f"({shifted} - {period:.6e}*floor({shifted}/{period:.6e}))"
+    return f"min(1, max(0, min({phase}/{edge:.6e}, ({period / 2 + edge:.6e} - {phase})/{edge:.6e})))"
+
+
 def trapezoid_clock(crossing, period, edge, common_mode, swing, inverted=False):
     """B-source expression of a trapezoidal clock that rises through its middle at crossing + k period.
 
     A pulse source sets two breakpoints a period, and ngspice cuts the step to a tenth after each, so
     the bench clocks are B sources, which set none.
     """
-    shifted = f"(time - {crossing - edge / 2:.6e})"
-    phase = f"({shifted} - {period:.6e}*floor({shifted}/{period:.6e}))"
-    level = f"min(1, max(0, min({phase}/{edge:.6e}, ({period / 2 + edge:.6e} - {phase})/{edge:.6e})))"
     sign = -1 if inverted else 1
+    level = trapezoid_level(crossing - edge / 2, period, edge)
     return f"v = {common_mode} + {sign * swing / 2:.4f}*(2*{level} - 1)"
 
 
@@ -122,6 +128,36 @@ def run(folder, name, lines, raw_file=True, plot=None, stop=None):
     if stop is not None and result.scale[-1] < stop * (1 - 1e-3):
         raise BenchError(f"{name}: the transient stopped at {result.scale[-1]:.4g} s, not {stop:.4g} s; see {log}")
     return text, result
+
+
+def initial_solution(text):
+    """{node: voltage} of the initial transient solution in an ngspice log, without branch currents."""
+    if "Initial Transient Solution" not in text:
+        raise BenchError("the log holds no initial transient solution")
+    voltages = {}
+    for line in text.split("Initial Transient Solution", 1)[1].splitlines():
+        words = line.split()
+        if not words:
+            if voltages:
+                break
+            continue
+        if len(words) != 2 or words[0] == "Node" or words[0].startswith("-") or "#" in words[0]:
+            continue
+        try:
+            voltages[words[0]] = float(words[1])
+        except ValueError:
+            raise BenchError(f"cannot read the initial solution's line '{line.strip()}'")
+    if not voltages:
+        raise BenchError("the initial transient solution lists no node")
+    return voltages
+
+
+def nodeset_lines(voltages, per_line=8):
+    """.nodeset lines that start the operating point from a neighbouring deck's solution."""
+    # Only nodes inside the instances, since the code wires at the top change from deck to deck.
+    names = sorted(name for name in voltages if "." in name)
+    return [".nodeset " + " ".join(f"v({name})={voltages[name]:.6g}" for name in names[start:start + per_line])
+            for start in range(0, len(names), per_line)]
 
 
 def report(figures, stream=None):

@@ -52,3 +52,20 @@ def assert_import_is_quiet(name, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == "" and captured.err == ""
     return module
+
+
+# An ngspice log with the initial transient solution that a deck prints before its transient
+LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xbias.vref                            0.172843
+xrcal_s1.n.xm1#dint                    0.31
+up                                 8.0118e-08
+vdd#branch                        -8.28612e-05
+
+
+No. of Data Rows : 92
+"""

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from benchlib import LOG
 from lepsa import bench
 
 VARIABLES = {"SIGNOFF_DIR": "/tmp/x", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
@@ -102,3 +103,28 @@ def test_report_prints_and_refuses_missing(capsys):
     assert capsys.readouterr().out == "eye_mv = 184.38\nerrors = 0\n"
     with pytest.raises(bench.BenchError):
         bench.report({"eye_mv": float("nan")})
+
+
+# initial solution of a deck, carried to the next
+
+
+def test_initial_solution_reads_node_voltages_only():
+    assert bench.initial_solution(LOG) == {"vdd": 0.7, "xbias.vref": 0.172843, "up": 8.0118e-08}
+
+
+@pytest.mark.parametrize("text", ["No. of Data Rows : 1\n", "Initial Transient Solution\n\nNode Voltage\n",
+                                  "Initial Transient Solution\n\nvdd 0.7x\n"])
+def test_initial_solution_fails_without_a_solution(text):
+    with pytest.raises(bench.BenchError):
+        bench.initial_solution(text)
+
+
+def test_nodeset_lines_cover_the_instances_nodes():
+    voltages = {f"x.n{index}": index / 100 for index in range(10)}
+    voltages.update({"t0_s1": 0.7, "vbn": 0.3})
+    lines = bench.nodeset_lines(voltages, per_line=4)
+    assert len(lines) == 3 and all(line.startswith(".nodeset ") for line in lines)
+    assert " ".join(lines).count("v(") == 10
+    assert "v(x.n9)=0.09" in lines[-1]
+    assert "t0_s1" not in " ".join(lines) and "vbn" not in " ".join(lines)
+    assert bench.nodeset_lines({}) == []

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benchlib import assert_import_is_quiet, load
+from benchlib import LOG, assert_import_is_quiet, load
 
 rcal = load("rcal")
 
@@ -159,44 +159,6 @@ def test_bridge_copy_without_one_comparator_raises():
 
 
 # operating point carried between trials
-
-LOG = """Initial Transient Solution
---------------------------
-
-Node                                   Voltage
-----                                   -------
-vdd                                        0.7
-xbias.vref                            0.172843
-xrcal_s1.n.xm1#dint                    0.31
-up                                 8.0118e-08
-vdd#branch                        -8.28612e-05
-
-
-No. of Data Rows : 92
-"""
-
-
-def test_operating_point_reads_node_voltages_only():
-    assert rcal.operating_point(LOG) == {"vdd": 0.7, "xbias.vref": 0.172843, "up": 8.0118e-08}
-
-
-@pytest.mark.parametrize("text", ["No. of Data Rows : 1\n", "Initial Transient Solution\n\nNode Voltage\n",
-                                  "Initial Transient Solution\n\nvdd 0.7x\n"])
-def test_operating_point_fails_without_a_solution(text):
-    with pytest.raises(rcal.BenchError):
-        rcal.operating_point(text)
-
-
-def test_nodeset_lines_cover_the_instances_nodes():
-    voltages = {f"x.n{index}": index / 100 for index in range(10)}
-    voltages.update({"t0_s1": 0.7, "vbn": 0.3})
-    lines = rcal.nodeset_lines(voltages, per_line=4)
-    assert len(lines) == 3 and all(line.startswith(".nodeset ") for line in lines)
-    assert " ".join(lines).count("v(") == 10
-    assert "v(x.n9)=0.09" in lines[-1]
-    assert "t0_s1" not in " ".join(lines) and "vbn" not in " ".join(lines)
-    assert rcal.nodeset_lines({}) == []
-
 
 def test_search_carries_each_copys_operating_point(monkeypatch, tmp_path):
     env = rcal.bench.Environment(folder=tmp_path, header="h", netlist="n", vdd=0.7, corner="tt")
