@@ -1,8 +1,9 @@
 Flow bench: the router counted the machine's cores under taskset
 ================================================================
 
-A clean-clone CI run of 3895946 held to two cores with ``taskset -c 0,1`` was started and then
-stopped when the flow bench was seen to pass ``NUM_CORES=8`` to the stock flow. signoff itself
+A clean-clone CI run held to two cores with ``taskset -c 0,1`` was started on 38e5cea and stopped a
+few minutes in, once a reading of benches/flow.py showed that it would pass ``NUM_CORES=8`` to the
+stock flow. signoff itself
 runs two benches at a time there, since it counts the cores that its process may run on.
 
 Cause
