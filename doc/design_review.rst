@@ -207,8 +207,11 @@ whose part is not built yet says what it waits for, and the part stands in signo
        counted bit at typical, slow and fast, and the whole CI took 15.2 minutes of wall time and
        94.7 CPU-minutes on 8 cores, against 30 and 100. In the clean-clone run of 42577a0 the lane
        cost 4.7, 4.7 and 6.4 CPU seconds a counted bit, and the whole CI took 24.3 minutes and
-       155.4 CPU-minutes with a jitter-curve run beside it for 7 minutes. The lane and deser stay
-       above the per-bench budgets they were given (5 and 3 CPU-minutes a corner).
+       155.4 CPU-minutes with a jitter-curve run beside it for 7 minutes. In the clean-clone runs of
+       7af91d9 the lane cost 2.3, 2.1 and 3.2 CPU seconds a counted bit, and the whole CI took 15.7
+       minutes and 102.2 CPU-minutes on 8 cores and 52.1 minutes and 101.9 CPU-minutes held to two
+       (doc/runs/ci_time.rst). The lane and deser stay above the per-bench budgets they were given
+       (5 and 3 CPU-minutes a corner).
    * - L5
      - The filters' gain ratio was 1.668 at fast: lpf2's pmos load sat at the edge of triode, so
        the ratio followed a device that changed region across the corners.
@@ -228,7 +231,9 @@ whose part is not built yet says what it waits for, and the part stands in signo
        differential preamplifiers (clkbuf-input-coupling.rst, pi-code-step-clkbuf.rst). The deser
        bench runs from both transistor PIs, with mismatch seeds on both PIs and clkbuf.
      - Bench ``pi_steps``: 2.15 ps at slow, 1.83 ps at fast (clean-clone run of 05979be), now
-       3.21 and 1.49 ps in the clean-clone run of 42577a0. All four boundaries at slow read 2.15,
+       3.21 and 1.49 ps in the clean-clone run of 42577a0, and 2.21 and 1.66 ps in the clean-clone
+       run of 7af91d9, where the bias starts at its operating point (the 3.21 ps at slow was the
+       bias's power-up, doc/failures/pi-steps-power-up-read.rst). All four boundaries at slow read 2.15,
        2.18, 1.78 and 2.12 ps on the development decks of clkbuf-input-coupling.rst. Bench
        ``deser``: quadrature error 1.43 and 0.56 ps, duty error 1.91 and 0.91 % at slow and fast
        (clean-clone run of 05979be), now 1.62 and 0.60 ps and 2.32 and 1.26 % in the clean-clone
