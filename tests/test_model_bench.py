@@ -19,7 +19,7 @@ model = load("model")
 
 @pytest.fixture(autouse=True)
 def no_logic_build(monkeypatch):
-    # The harness is faked here, so the bench's Verilator build (about 40 CPU-s) would go unused.
+    # The harness is faked here, so the bench's Verilator build (about 25 CPU-s) would go unused.
     monkeypatch.setattr(model, "logic_build", lambda: None)
 
 
