@@ -58,6 +58,12 @@ and 100 minutes on two.
      - 101.9 min
      - 2590 s
      - 500 s
+   * - 5c38b2b
+     - 8
+     - 20.3 min
+     - 131.4 min
+     - 950 s
+     - 230 s
 
 The runs of 374668c and later were made on this machine with nothing else running. The run of
 615a2f9 came first, and the two runs of 7af91d9 are those of the present code. Their code differs in
@@ -67,8 +73,16 @@ taskset held the router to two threads in the 2-core run, where it would have co
 function in lepsa/bench.py, and the decks that they write are the same to the byte. All three runs
 printed the same figure for every item.
 
-The same work cost 112.6 CPU-minutes in one 8-core run and 102.2 in the other, so single figures
-carry about a tenth of spread. Five runs of one interpolator deck, alone or two at a time, took 9.6
+The run of 5c38b2b was made last, without process accounting. Against 7af91d9 it moves the deck's
+initial solution and .nodeset lines into lepsa/bench.py and gives the slicer's clock the shared
+trapezoid expression, and it printed the same figure for every item.
+
+The same work cost 112.6, 102.2 and 131.4 CPU-minutes in three 8-core runs. The transistor lane's
+deck, the same to the byte, took 300, 266 and 416 CPU-s at tt, slow and fast in the run of 7af91d9
+and 409, 370 and 516 in the run of 5c38b2b, and the detailed router 1268 against 1410 CPU-s, so the
+machine's speed moved by up to a third between runs made an hour apart. The last run is over the
+120 CPU-minutes, and the design has no margin yet against that spread. Held to two cores, 131
+CPU-minutes would still take about 70 minutes, inside CI's 120. Five runs of one interpolator deck, alone or two at a time, took 9.6
 to 14.5 CPU-s within two minutes on this machine. A run of 374668c held to two cores by an earlier
 session took 119.6 minutes and 236 CPU-minutes, and the same commit took 180 CPU-minutes on 8 cores
 there, against 157.2 here.
