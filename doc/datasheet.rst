@@ -81,8 +81,9 @@ control wire, so the slice's only pins toward the rest of the chip are the logic
        vdd
    * - ip, in, qp, qn
      - in
-     - 8 GHz quadrature clocks (I and Q, each differential); the benches drive them through 50 ohm
-       per side with 15 ps edges
+     - 8 GHz quadrature clocks (I and Q, each differential) of 0.4 Vpp a side about a common mode
+       of 0.5 V, driven through 50 ohm per side with 15 ps edges (20 to 80 %). The interpolator's
+       step row holds at this swing, and a rail-to-rail clock fails it at fast.
    * - rext
      - in
      - 50 ohm board resistor (1 %), the reference of rcal

@@ -631,3 +631,9 @@ that will cover it.
        CONTROL bit 4 selects the PRBS7 test mode, which adds the check and its own pass flag.
      - Bench ``logic``, cases ``test_mission_mode_on_prbs9_data_reaches_ready_with_no_flag`` and
        ``test_prbs7_test_mode_passes_with_its_flag``; tb/test_sequencer.py.
+   * - T14
+     - The interpolator's step row was met at the benches' 0.4 Vpp clock swing, which no document
+       stated; at fast a rail-to-rail clock misses it.
+     - major
+     - The datasheet's port table states the swing.
+     - Bench ``pi``, at that swing only.
