@@ -5,10 +5,12 @@ The current bench figures in these tables are those of the clean-clone CI run of
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand.
 A second reading of the plan and the specification added the cases S1 to S3, and the review
-of the first transistor lane added L1 to L12. The logic, the route estimates and the trained lane
-got their own reviews, with their own lists below (G1 to G5, W1 to W13, T1 to T13). Each row gives the
-failing case, how bad it is, the fix now in the design, and the bench or run that covers it. A row
-whose part is not built yet says what it waits for, and the part stands in signoff/pending.
+of the first transistor lane added L1 to L12. The logic, the route estimates, the trained lane and
+the specification as built got their own reviews, with their own lists below (G1 to G5, W1 to W13,
+T1 to T14, V1 to V14), and so did the plan's changes for the work after it (P1 to P7). Each row
+gives the failing case, how bad it is, the fix now in the design, and the bench or run that covers
+it. A row whose part is not built yet says what it waits for, and the part stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -475,10 +477,10 @@ The lane trained on the model and signed off at ``wire = 2`` was read as netlist
 (the clean-clone run after the doubled wire loads, at typical, slow and fast), the logic and the model
 were read for faults, and the logic was timed before placement (Yosys with read_slang, the flow's ABC
 script at 500 ps, OpenSTA on the kit's slow, typical and fast Liberty with a 5 % derate, ideal clocks,
-no wires). T13 was found when the model was run on data that is not PRBS7. T6 to T10 are circuit
-findings. T8 and T9 are fixed, and T10 is measured and open in signoff/pending; T6 and T7 wait for
-the circuits' repairs, and each still names the run
-that will cover it.
+no wires). T13 was found when the model was run on data that is not PRBS7, and T14 is a gap in
+the datasheet. T6 to T10 are circuit findings. T8 and T9 are fixed, and T10 is measured and open in
+signoff/pending; T6 and T7 wait for the circuits' repairs, and each still names the run that will
+cover it.
 
 .. list-table::
    :header-rows: 1
@@ -637,3 +639,192 @@ that will cover it.
      - major
      - The datasheet's port table states the swing.
      - Bench ``pi``, at that swing only.
+
+Review of the specification as built
+------------------------------------
+
+The tree of commit 374668c was read as netlists, RTL, constraints and waveforms of its clean-clone
+CI run at typical, slow and fast, and the real RTL was run on the model in mission mode on PRBS15
+and PRBS31. The figures in the failing cases are those of that reading unless a row names another
+run. V14 is fixed. The others are open in signoff/pending, V5 as review-t6-comparator-bias, V6's
+headroom as the row ``ctle_signal_headroom`` and each of the rest under its own review-v key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The boost loop settles above the best eye. On PRBS7 the 16 dB channel adapts to code 10 at
+       typical and 12 at fast against best-eye codes 8 and 10. On PRBS15 and PRBS31 in mission
+       mode it settles 1 to 3 codes higher still, up to 5 codes from that pattern's best eye (fast,
+       8 dB channel, code 10 against 5), and the eye at the logic's codes is 9 to 27 % below the
+       best. The module carries scrambled traffic, so this is the product's operating point.
+     - blocker
+     - None yet.
+     - Bench ``model`` on PRBS15 in mission mode at every corner on both channels, with the mean
+       code within one code of the best eye and its eye within 5 % of the best, PRBS7's distance
+       printed, and PRBS31 in a make target (not built yet). PRBS7's distance stands as
+       balance-best-eye.
+   * - V2
+     - rcal settles at code 15, the end of its range, at slow and raises ``term_range`` in every
+       slow run on the model, and the settle row does not read the flag.
+     - major
+     - None yet.
+     - Every corner settling inside codes 1 to 14 with no flag, and settle counted only on runs
+       without a calibration flag (not built yet).
+   * - V3
+     - The comparator front end's sigma rests on 3 seeds, whose 95 % upper bound is 4.4 times the
+       estimate, at ratio code 68 only, while a fixed offset costs twice the ratio at code 34.
+     - major
+     - None yet. Only the latch runs 20 seeds.
+     - At least 20 seeds on the whole comparator at codes 34 and 68 (not built yet).
+   * - V4
+     - powcmp's first preamplifier output (about 40 kohm and 205 fF, 8.2 ns at typical and
+       10.8 ns at slow) is slower than the product's 8 ns auto-zero, so about half of the previous
+       window stays behind as offset. The bench's 9.6 ns auto-zero hides it.
+     - major
+     - None yet.
+     - Consecutive windows with the product's auto-zero, where the vote at ratio 1.0 after windows
+       at 0.8 and 1.2 equals the vote after a neutral window (not built yet).
+   * - V5
+     - T6 seen again: in the lane the comparator draws 98 uA at typical against about 447 uA in
+       its bench and its vote never moves, because the bias nodes need 40 to 72 ns from zero.
+     - major
+     - None yet (T6).
+     - As T6 (not built yet).
+   * - V6
+     - xp/xn limit at about +-0.27 V at typical in the lane, with flat tops on runs of equal bits,
+       because the CTLE switches its whole tail current at the peaks. The model's tanh at the pad
+       raises P2/P1 by 3 to 5 % where the transistors lower it by 1 to 6 %.
+     - major
+     - None yet. The headroom part is T10.
+     - The model's P2/P1 on the lane's signal within 2 % of the transistor front end near the
+       balance point, and bench ``op`` at each corner's own pad swing (not built yet).
+   * - V7
+     - Bench ``deser`` drives the slicers through 300 ohm at 100 mV and 1 mV, timed from the
+       corner's name, while the lane's xp/xn reach about 270 mV peak, which makes the slicers
+       decide sooner and shortens hold. ``deser_hold`` at fast comes from 2 seeds that differ by
+       3.7 ps (40.74 ps in the clean-clone run of 83a83d3).
+     - major
+     - None yet.
+     - Bench ``deser`` at the lane's largest slicer input as well, timed from the run's own clock
+       path, with at least 5 seeds (not built yet).
+   * - V8
+     - Each module's tick copy toggles on its own, so one late reset release or runt pulse leaves
+       a module out of phase for good and its two-cycle paths become one-cycle paths. The SDC
+       false-paths the reset, but the flow builds no tree for it: recovery had +22.2 ps at slow
+       after routing, and the flow's own repair ended at -15.8 ps (RSZ-0062).
+     - major
+     - None yet.
+     - Tick copies realigned from one source every cycle, recovery and removal timed in the
+       estimate and the flow, and bench ``reset`` releasing at every clk2g phase (not built yet).
+   * - V9
+     - The parallel port is not timed against clk1g. rx_word and ready are timed to clk2g with
+       zero delay, and ready changes on the clk2g edge that raises clk1g.
+     - major
+     - None yet.
+     - Output delays against clk1g, with ready launched away from clk1g's edge (not built yet).
+   * - V10
+     - The SDC has no clock uncertainty, no duty-cycle term on half-cycle paths and no drivers
+       or loads. Setup slack at slow was +14.3 ps with no jitter, while one PI step is 3.3 ps and
+       clkbuf's 3 % duty row is 15 ps of a half cycle.
+     - major
+     - None yet.
+     - The flow rows met with uncertainty, duty term, drivers and loads in the SDC (not built
+       yet).
+   * - V11
+     - The two-cycle sets rest on a zero-delay simulation of the estimate's netlist outside CI
+       (``make multicycle-check``), where 89 of 383 tick registers never move and are exempted by
+       name. A set that is too wide only loosens timing, so every flow row would still pass.
+     - major
+     - None yet.
+     - A formal check on the routed netlist that each listed register holds while its tick is
+       inactive, as a command bench with a row, with planted faults that widen a set and invert a
+       tick copy (P6) (not built yet).
+   * - V12
+     - The crossings have no bound. The shadow to applied settings (160 bits) and the snapshots to
+       cfg_rdata are left untimed by the asynchronous clock groups.
+     - minor
+     - None yet.
+     - Max delay on the crossings, hold false-pathed (not built yet).
+   * - V13
+     - The words' input delays were measured before the deserialiser was resized, and the
+       earliest change is taken at the doubled wire load, not the lightest. In the clean-clone run
+       of 83a83d3 bench ``deser`` reads 84.62 ps at slow and 35.88 ps at fast, outside the SDC's
+       84.4 and 35.9 ps.
+     - minor
+     - None yet.
+     - Word timing remeasured on the present deserialiser at both loads (not built yet).
+   * - V14
+     - All 1,109 flip-flops were set/reset flip-flops (39 % of the area), the flow inserted 1,257
+       tie cells and the PI wires were decoded six times, while the router's cost follows nets and
+       pins.
+     - minor
+     - The data-path registers have no reset and cdr_sums decodes the wires once: 786 set/reset
+       flip-flops, 788 tie cells and 8164 routed cells against 9047.
+     - Flow bench runs of 374668c and 868fa84, every flow row met (doc/logic.rst, Router cost);
+       the flow bench in every CI run.
+
+Review of the changed plan
+--------------------------
+
+The plan's changes for the boost loop on long patterns, the logic's constraints and the low-power
+mode were read against the specification before that work began. The fixes are in the plan and
+none is built yet. The low-power mode lies beyond the specification, so P4, P5 and P7 have no row
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - id
+     - failing case
+     - fix in the plan
+     - covered by
+   * - P1
+     - With one target, PRBS7 and the long patterns cannot both settle within one code of their
+       best eyes. Near the balance point P2/P1 rises 17 to 21 % a code, and PRBS15 reads 1.2 to 1.7
+       times lower than PRBS7 at the same code. A mission-mode target would drop the default of
+       6.8, and mission mode is the default.
+     - The design is placed for mission mode with the target at 6.8 in every mode. The mean code
+       on long patterns is judged, and PRBS7's distance is printed.
+     - V1's run (not built yet).
+   * - P2
+     - On PRBS15, P1 varies about 16 % at one sigma from one 1016 UI window to the next, close to
+       a code's step, so the dither is wider than two codes.
+     - The mean code over the last 2 us is judged, with the dither's spread printed.
+     - V1's run (not built yet).
+   * - P3
+     - A second transistor lane per corner adds about 60 CPU-minutes, which takes CI to about 38
+       minutes on 8 cores.
+     - CI stays under 40 minutes while it aims at 30. The time comes from the lane's own cost and
+       from block figures, never from bits or corners.
+     - No second lane runs yet. CI's time is the ci-time row.
+   * - P4
+     - A comparator woken from off votes up for about 5 time constants of its bias (330 ns at
+       slow), five votes of eight, so every wake raises the code.
+     - Votes are discarded until the bias has settled, or only the tails are gated.
+     - Bench ``powcmp`` from off and a logic case of repeated wakes (low-power mode, not built
+       yet).
+   * - P5
+     - A mode change alters the interpolators' and clkbuf's currents, which sit in the 79.7 ps path
+       that makes clk2g. An 18 % change moves an edge by 14 ps, the whole setup slack then.
+     - A mode change moves no clk2g edge by more than 4 ps and drops or adds none.
+     - Transistors both ways at slow and fast (low-power mode, not built yet).
+   * - P6
+     - A proof that each tick register holds while its tick copy is inactive, and that the copies
+       share a source, passes with one copy realigned inverted. The paths between modules then
+       get 500 ps where 1000 are timed.
+     - The proof shows every copy equal to one reference in every cycle after reset, and a second
+       planted fault inverts a copy.
+     - V11's check (not built yet).
+   * - P7
+     - The low-power mode cuts the interpolators' current, but its rows dropped the interpolator's
+       step and monotonicity.
+     - Those rows hold in the mode too.
+     - The mode's rows (low-power mode, not built yet).
