@@ -129,7 +129,8 @@ clocks and no wires. The word inputs change 73.0 to 84.4 ps after clk2g rises at
 --at wire=2`` and the same at fast, run on 2026-12-20), and the constraints take the latest and
 the earliest. The comparators' decisions are two-cycle paths, because the protocols read them at
 least a cycle after their decision gaps. The estimate leaves the synchronised resets' recovery and
-removal to the flow, which builds their trees as it builds the clock's.
+removal out. The flow builds no tree for those nets as it does for the clocks, so the reset's
+timing is open (doc/design_review.rst, V8).
 
 ABC maps a flat design in one run and recovers area on every path shorter than the longest, and in
 the estimate it made one-cycle paths as long as the two-cycle ones. Where a register loads on the

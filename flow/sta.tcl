@@ -15,8 +15,8 @@ read_verilog $out/lepsa_logic.v
 link_design lepsa_logic
 read_sdc flow/constraints.sdc
 
-# Before placement the synchronised resets drive every flip-flop through one cell. The flow
-# builds their trees, as it does the clocks' ones, so recovery and removal are left to it here.
+# Before placement the synchronised resets drive every flip-flop through one cell, so their
+# recovery and removal are left out here. The flow builds no tree for them (design review, V8).
 set_false_path -from [get_cells {lane_reset_stages[1]_reg cfg_reset_stages[1]_reg}]
 
 # Summary first, then the paths behind it
