@@ -568,11 +568,11 @@ cover it.
      - major
      - Bench ``powcmp`` finds the StrongARM's threshold on 20 seeds by a successive
        approximation on the cut-out latch, reads seeds 1 to 3 at 0 and 180 degrees, and the row
-       is |mean| + 3 sigma. That read 10.8 % at slow, so the comparator got a third auto-zeroed
+       is \|mean\| + 3 sigma. That read 10.8 % at slow, so the comparator got a third auto-zeroed
        preamplifier, a 4:1 squarer bias mirror on a four-fin reference and 150 fF on the first
        stage's outputs (powcmp-mismatch-spread.rst, powcmp-latch-deck-stall.rst).
      - Bench ``powcmp`` at every corner: ``ratio_error_whole_pct`` 3.25, 3.78 and 3.10 % at
-       typical, slow and fast, where |mean| + 3 sigma is the larger (nominal codes 2.71, 3.46
+       typical, slow and fast, where \|mean\| + 3 sigma is the larger (nominal codes 2.71, 3.46
        and 2.36 %), with latch brackets of +-0.66 mV, 0.04, 0.21 and 0.02 % of ratio (signoff
        sim powcmp on branch powcmp, typical and slow on the tree of 9c4e119, fast on that of
        3c308ae); the clean-clone CI run of 835281a reads the same.
