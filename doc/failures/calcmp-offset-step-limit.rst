@@ -1,5 +1,5 @@
 Calibration comparator: a longer step limit stops ngspice at the decision
-========================================================================
+=========================================================================
 
 The offset decks of the rcal and taucal testbenches spend 2073 of their 2242 time points at the
 20 ps step limit, and their figures are decisions only, so we tried a longer limit on them. By

@@ -1,5 +1,5 @@
 Deserialiser testbench: clocks from the interpolators start late and drift at slow
-================================================================================
+==================================================================================
 
 The deserialiser testbench used to drive clkbuf with ideal quadrature clocks of 0.3 V per side. It
 now powers up the bias, both interpolators (Q at the I code plus 16, mismatch seed 1 on both) and

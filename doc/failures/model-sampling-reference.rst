@@ -1,5 +1,5 @@
 Model: edge samples late on the transistors at the model's PI code
-=================================================================
+==================================================================
 
 The trained lane at wire = 2 ran at the PI code that the logic had found on the model, and its edge
 samples came after the crossing in 89 % of the transitions at tt and 98 % at fast (48 % at slow). A

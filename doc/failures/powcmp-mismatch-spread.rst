@@ -1,7 +1,7 @@
 powcmp: the ratio row missed at slow once its mismatch was counted as a spread
 ==============================================================================
 
-With the StrongARM's threshold measured on 20 seeds and the row read as |mean| + 3 sigma
+With the StrongARM's threshold measured on 20 seeds and the row read as \|mean\| + 3 sigma
 (``signoff sim signoff/lepsa.toml powcmp --corner slow`` on branch powcmp, commit 02c98ea),
 ``powcmp_ratio`` came out at 10.8 % at slow against 5 %, and 4.16 % at tt. At slow the mean
 was 2.40 % and sigma 2.79 %, of which 2.33 % came from the three seeds of the comparator up to

@@ -150,7 +150,7 @@ Rerun at wire = 2
 The whole set ran again once the route estimates were in and every wire load was doubled
 (``wire = 2``, the configuration's default), on the circuits of commit 6ae35f3, from the tree of
 89c88d7 between 17:54 and 18:03 UTC: the ten blocks' benches with ``-j 2`` at each crossing, the
-four crossings at once, then the balance bench at each crossing (folders build/crossed/*, the
+four crossings at once, then the balance bench at each crossing (folders ``build/crossed/*``, the
 same commands as ``make crossed-corners``). Since the first runs, lpf2 runs at half its
 impedance, the slicer's precharge, the deserialiser and clkbuf's drivers have changed, and the
 deser bench times its inputs for 102 ps at slow and 69 ps at fast.
