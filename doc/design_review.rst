@@ -212,8 +212,8 @@ signoff/pending.
        155.4 CPU-minutes with a jitter-curve run beside it for 7 minutes. In the clean-clone runs of
        7af91d9 the lane cost 2.3, 2.1 and 3.2 CPU seconds a counted bit, and the whole CI took 15.7
        minutes and 102.2 CPU-minutes on 8 cores and 52.1 minutes and 101.9 CPU-minutes held to two,
-       and the same work 131.4 CPU-minutes in the run of 5c38b2b on a slower machine (ci-time in
-       signoff/pending, doc/runs/ci_time.rst). The lane and deser stay above the per-bench budgets they were given
+       and the same work 131.4 CPU-minutes in the run of 5c38b2b on a slower machine and 72.4 in
+       the run of 83a83d3 (ci-time in signoff/pending, doc/runs/ci_time.rst). The lane and deser stay above the per-bench budgets they were given
        (5 and 3 CPU-minutes a corner).
    * - L5
      - The filters' gain ratio was 1.668 at fast: lpf2's pmos load sat at the edge of triode, so

@@ -64,6 +64,12 @@ and 100 minutes on two.
      - 131.4 min
      - 950 s
      - 230 s
+   * - 83a83d3
+     - 8
+     - 11.2 min
+     - 72.4 min
+     - 517 s
+     - 130 s
 
 The runs of 374668c and later were made on this machine with nothing else running. The run of
 615a2f9 came first, and the two runs of 7af91d9 are those of the present code. Their code differs in
@@ -75,13 +81,16 @@ printed the same figure for every item.
 
 The run of 5c38b2b was made last, without process accounting. Against 7af91d9 it moves the deck's
 initial solution and .nodeset lines into lepsa/bench.py and gives the slicer's clock the shared
-trapezoid expression, and it printed the same figure for every item.
+trapezoid expression, and it printed the same figure for every item. The run of 83a83d3, also
+without process accounting, differs from 5c38b2b in documents only. Its datasheet tables, generated
+again from its folder, match those of 7af91d9 in every figure.
 
-The same work cost 112.6, 102.2 and 131.4 CPU-minutes in three 8-core runs. The transistor lane's
+The same work cost 112.6, 102.2, 131.4 and 72.4 CPU-minutes in four 8-core runs. The transistor lane's
 deck, the same to the byte, took 300, 266 and 416 CPU-s at tt, slow and fast in the run of 7af91d9
 and 409, 370 and 516 in the run of 5c38b2b, and the detailed router 1268 against 1410 CPU-s, so the
-machine's speed moved by up to a third between runs made an hour apart. The last run is over the
-120 CPU-minutes, and the design has no margin yet against that spread. Held to two cores, 131
+machine's speed moved by up to a third between runs made an hour apart, and by nearly a factor of
+two from 5c38b2b to 83a83d3. The run of 5c38b2b is over the 120 CPU-minutes, and the design has no
+margin yet against that spread. Held to two cores, 131
 CPU-minutes would still take about 70 minutes, inside CI's 120. Five runs of one interpolator deck, alone or two at a time, took 9.6
 to 14.5 CPU-s within two minutes on this machine. A run of 374668c held to two cores by an earlier
 session took 119.6 minutes and 236 CPU-minutes, and the same commit took 180 CPU-minutes on 8 cores

@@ -123,9 +123,9 @@ block figures (doc/model.rst, doc/runs/pi_cost.rst).
 CI is at its CPU limit. The clean-clone run of 7af91d9 took 15.7 minutes of wall time and 102.2 CPU-
 minutes (user and system) on 8 cores, against 30 minutes and 120 CPU-minutes, and 52.1 minutes and
 101.9 CPU-minutes held to two cores (`taskset -c 0,1`), with the same figure for every item. The
-same work took 112.6 CPU-minutes in the run of 615a2f9 and 131.4 in the last run, of 5c38b2b, where
-the lane's identical deck took a third more CPU, so a run's CPU moves by up to a third with the
-machine's speed and CI stands as ci-time in `signoff/pending`. The stock flow is the largest single
+same work took 112.6 CPU-minutes in the run of 615a2f9, 131.4 in the run of 5c38b2b, where the
+lane's identical deck took a third more CPU, and 72.4 in the run of 83a83d3, so a run's CPU moves by
+nearly a factor of two with the machine's speed and CI stands as ci-time in `signoff/pending`. The stock flow is the largest single
 cost (25 CPU-minutes, 21 of them in the detailed router), then the transistor lane at three corners
 (16 CPU-minutes) and the block figures, which bench `lane` and bench `model` read at every corner
 and the lpf slip reads again (about 16 CPU-minutes in all). Each bench's CPU at each corner, what
