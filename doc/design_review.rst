@@ -646,8 +646,9 @@ Review of the specification as built
 The tree of commit 374668c was read as netlists, RTL, constraints and waveforms of its clean-clone
 CI run at typical, slow and fast, and the real RTL was run on the model in mission mode on PRBS15
 and PRBS31. The figures in the failing cases are those of that reading unless a row names another
-run. V14 is fixed. The others are open in signoff/pending, V5 as review-t6-comparator-bias, V6's
-headroom as the row ``ctle_signal_headroom`` and each of the rest under its own review-v key.
+run. V14 is fixed. The others are open in signoff/pending, V5 as review-t6-comparator-bias, V6 as
+the row ``ctle_signal_headroom``, whose text carries the model's part too, and each of the rest
+under its own review-v key.
 
 .. list-table::
    :header-rows: 1
@@ -716,9 +717,10 @@ headroom as the row ``ctle_signal_headroom`` and each of the rest under its own 
        path, with at least 5 seeds (not built yet).
    * - V8
      - Each module's tick copy toggles on its own, so one late reset release or runt pulse leaves
-       a module out of phase for good and its two-cycle paths become one-cycle paths. The SDC
-       false-paths the reset, but the flow builds no tree for it: recovery had +22.2 ps at slow
-       after routing, and the flow's own repair ended at -15.8 ps (RSZ-0062).
+       a module out of phase for good and its two-cycle paths become one-cycle paths. The
+       estimate false-paths the synchronised resets on the claim that the flow builds their tree,
+       which it does not. Recovery had +22.2 ps at slow after routing, and the flow's own repair
+       ended at -15.8 ps (RSZ-0062).
      - major
      - None yet.
      - Tick copies realigned from one source every cycle, recovery and removal timed in the
