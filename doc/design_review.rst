@@ -760,7 +760,7 @@ under its own review-v key.
        of 83a83d3 bench ``deser`` reads 84.62 ps at slow and 35.88 ps at fast, outside the SDC's
        84.4 and 35.9 ps.
      - minor
-     - None yet.
+     - None yet (doc/failures/logic-word-input-delays.rst).
      - Word timing remeasured on the present deserialiser at both loads (not built yet).
    * - V14
      - All 1,109 flip-flops were set/reset flip-flops (39 % of the area), the flow inserted 1,257
